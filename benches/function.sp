@@ -1,0 +1,80 @@
+SAVIR function bench
+.include include/dut.sp
+.include include/sink_loads.sp
+
+* supply through its source resistance
+vsup vsup 0 {vdd}
+rsup vsup vdd 10
+vss vss 0 0
+vld vdd vload 0
+
+* PD released with a 1 ns edge at 2 us
+vpd pdsrc 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
+rpd pdsrc pd 1k
+
+.control
+tran 50n 120u
+let isnk0 = i(vm0)
+let isnk1 = i(vm1)
+let isnk2 = i(vm2)
+let isnk3 = i(vm3)
+let isrc0 = i(vm4)
+let isrc1 = i(vm5)
+set wr_vecnames
+set wr_singlescale
+wrdata function.dat isnk0 isnk1 isnk2 isnk3 isrc0 isrc1
+
+* print saturation margins of the mirrors and cascodes
+echo "saturation margin V_DS - V_DSsat at the end of the run (V):"
+let margin = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+echo "  xcore.xm1 $&margin"
+let margin = @m.xdut.xcore.xm2a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xm2a.msky130_fd_pr__nfet_01v8[vdsat]
+echo "  xcore.xm2a $&margin"
+let margin = @m.xdut.xcore.xmc2a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmc2a.msky130_fd_pr__nfet_01v8[vdsat]
+echo "  xcore.xmc2a $&margin"
+let margin = @m.xdut.xcb.xncp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcb.xncp.msky130_fd_pr__nfet_01v8[vdsat]
+echo "  xcb.xncp $&margin"
+let margin = @m.xdut.xbank.xnr.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbank.xnr.msky130_fd_pr__nfet_01v8[vdsat]
+echo "  xbank.xnr $&margin"
+let margin = @m.xdut.xbank.xnrc.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbank.xnrc.msky130_fd_pr__nfet_01v8[vdsat]
+echo "  xbank.xnrc $&margin"
+let margin = @m.xdut.xbank.xns0.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbank.xns0.msky130_fd_pr__nfet_01v8[vdsat]
+echo "  xbank.xns0 $&margin"
+let margin = @m.xdut.xbank.xnsc0.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbank.xnsc0.msky130_fd_pr__nfet_01v8[vdsat]
+echo "  xbank.xnsc0 $&margin"
+let margin = @m.xdut.xbank.xns3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbank.xns3.msky130_fd_pr__nfet_01v8[vdsat]
+echo "  xbank.xns3 $&margin"
+let margin = @m.xdut.xbank.xnsc3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbank.xnsc3.msky130_fd_pr__nfet_01v8[vdsat]
+echo "  xbank.xnsc3 $&margin"
+let margin = @m.xdut.xcore.xm3.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcore.xm3.msky130_fd_pr__pfet_01v8[vdsat]
+echo "  xcore.xm3 $&margin"
+let margin = @m.xdut.xcore.xm4.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcore.xm4.msky130_fd_pr__pfet_01v8[vdsat]
+echo "  xcore.xm4 $&margin"
+let margin = @m.xdut.xcore.xmc3.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcore.xmc3.msky130_fd_pr__pfet_01v8[vdsat]
+echo "  xcore.xmc3 $&margin"
+let margin = @m.xdut.xcore.xmc4.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcore.xmc4.msky130_fd_pr__pfet_01v8[vdsat]
+echo "  xcore.xmc4 $&margin"
+let margin = @m.xdut.xcb.xpcn.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcb.xpcn.msky130_fd_pr__pfet_01v8[vdsat]
+echo "  xcb.xpcn $&margin"
+let margin = @m.xdut.xcb.xpcnc.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcb.xpcnc.msky130_fd_pr__pfet_01v8[vdsat]
+echo "  xcb.xpcnc $&margin"
+let margin = @m.xdut.xbank.xpr.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xpr.msky130_fd_pr__pfet_01v8[vdsat]
+echo "  xbank.xpr $&margin"
+let margin = @m.xdut.xbank.xprc.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xprc.msky130_fd_pr__pfet_01v8[vdsat]
+echo "  xbank.xprc $&margin"
+let margin = @m.xdut.xbank.xps0.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xps0.msky130_fd_pr__pfet_01v8[vdsat]
+echo "  xbank.xps0 $&margin"
+let margin = @m.xdut.xbank.xpsc0.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xpsc0.msky130_fd_pr__pfet_01v8[vdsat]
+echo "  xbank.xpsc0 $&margin"
+let margin = @m.xdut.xbank.xps1.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xps1.msky130_fd_pr__pfet_01v8[vdsat]
+echo "  xbank.xps1 $&margin"
+let margin = @m.xdut.xbank.xpsc1.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xpsc1.msky130_fd_pr__pfet_01v8[vdsat]
+echo "  xbank.xpsc1 $&margin"
+let margin = @m.xdut.xstart.xpc.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xstart.xpc.msky130_fd_pr__pfet_01v8[vdsat]
+echo "  xstart.xpc $&margin"
+let margin = @m.xdut.xstart.xpcc.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xstart.xpcc.msky130_fd_pr__pfet_01v8[vdsat]
+echo "  xstart.xpcc $&margin"
+echo "node voltages at the end of the run (V):"
+print v(xdut.vbp) v(xdut.vcp) v(xdut.vgn) v(xdut.vcn) v(isnk0) v(isrc0) v(vgm)
+.endc
+.end

@@ -1,0 +1,125 @@
+"""SAVIR bench measurements"""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path, columns):
+    """Read an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    if len(lines) < 2:
+        raise MeasureError(f"{path} holds no data rows")
+
+    header = lines[0]
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise MeasureError(f"{path} lacks the columns {', '.join(missing)} (has {', '.join(header)})")
+
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields where the header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in '{' '.join(fields)}'") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    return {name: data[:, header.index(name)] for name in columns}
+
+
+def window_mean(time, value, start, stop):
+    """Time-weighted mean of a waveform over [start, stop]."""
+    if stop <= start:
+        raise MeasureError("the averaging window is empty")
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError(f"the waveform ({time[0]:g} to {time[-1]:g} s) does not cover {start:g} to {stop:g} s")
+    grid = np.linspace(start, stop, 2001)
+    return float(np.mean(np.interp(grid, time, value)))
+
+
+def settle_time(time, value, start, final, tolerance=0.01):
+    """Time from start until the waveform last enters, and stays in, final +/- tolerance * |final|."""
+    if final == 0:
+        raise MeasureError("settling is undefined for a final value of zero")
+    band = tolerance * abs(final)
+    after = time >= start
+    if not np.any(after):
+        raise MeasureError(f"the waveform ends before {start:g} s")
+    t = time[after]
+    outside = np.abs(value[after] - final) > band
+    if not np.any(outside):
+        return 0.0
+    last = int(np.nonzero(outside)[0][-1])
+    if last == len(t) - 1:
+        raise MeasureError("the waveform is still outside its settling band at the end of the run")
+    # interpolate the crossing into the band
+    v0, v1 = value[after][last], value[after][last + 1]
+    edge = final + band if v0 > final else final - band
+    fraction = (v0 - edge) / (v0 - v1) if v1 != v0 else 1.0
+    crossing = t[last] + min(max(fraction, 0.0), 1.0) * (t[last + 1] - t[last])
+    return float(crossing - start)
+
+
+def relative_span_pct(x, value, x_ref):
+    """(max - min) of value, in percent of its value at x_ref."""
+    if not (min(x) <= x_ref <= max(x)):
+        raise MeasureError(f"the reference point {x_ref:g} lies outside the sweep {min(x):g} to {max(x):g}")
+    order = np.argsort(x)
+    reference = float(np.interp(x_ref, np.asarray(x)[order], np.asarray(value)[order]))
+    if reference == 0:
+        raise MeasureError("the value at the reference point is zero")
+    return float(100 * (np.max(value) - np.min(value)) / abs(reference))
+
+
+def drift_pct(x, value, x_ref):
+    """Largest deviation from the value at x_ref, in percent; x_ref must be a grid point."""
+    x = np.asarray(x)
+    hits = np.nonzero(np.isclose(x, x_ref, rtol=0, atol=1e-9))[0]
+    if len(hits) != 1:
+        raise MeasureError(f"the grid holds {x_ref:g} {len(hits)} times, not once")
+    reference = float(value[hits[0]])
+    if reference == 0:
+        raise MeasureError("the value at the reference point is zero")
+    return float(100 * np.max(np.abs(np.asarray(value) / reference - 1)))
+
+
+def copy_errors_pct(currents):
+    """Each current against the mean of all, in percent."""
+    values = np.asarray(currents, dtype=float)
+    mean = float(np.mean(values))
+    if mean == 0:
+        raise MeasureError("the mean current is zero")
+    return [float(100 * abs(value / mean - 1)) for value in values]
+
+
+def tian_loop_gain(voltage_run, current_run):
+    """Loop gain from Tian's two injections.
+
+    Each run is a pair (v, i) of complex arrays over frequency: the node voltage at the
+    probe and the current through its voltage source. The voltage run drives the probe's
+    series source, the current run its shunt source.
+    """
+    v1, i1 = (np.asarray(part, dtype=complex) for part in voltage_run)
+    v2, i2 = (np.asarray(part, dtype=complex) for part in current_run)
+    if not (len(v1) == len(i1) == len(v2) == len(i2)) or len(v1) == 0:
+        raise MeasureError("the two injection runs differ in length or are empty")
+    denominator = 2 * (i1 * v2 - v1 * i2) + v1 + i2
+    return -1 / (1 - 1 / denominator)
+
+
+def peak_db(gain):
+    magnitude = np.abs(np.asarray(gain))
+    if len(magnitude) == 0 or not np.all(np.isfinite(magnitude)):
+        raise MeasureError("the loop gain is empty or not finite")
+    return float(20 * math.log10(np.max(magnitude)))

@@ -1,0 +1,55 @@
+SAVIR core loop stability bench
+* The leaf cells are wired here so that the probe can sit between VGN and VGN2.
+.include include/sink_loads.sp
+.param vrun=1 irun=0
+
+* supply through its source resistance
+vsup vsup 0 {vdd}
+rsup vsup vdd 10
+vss vss 0 0
+vld vdd vload 0
+
+* PD held low through its driver's resistance
+vpd pdsrc 0 0
+rpd pdsrc pd 1k
+
+* leaf cells, wired as in savir_top but for the probe
+xpd    vdd vss pd pdi pdb savir_pd
+xcore  vdd vss pdi pdb vbp vcp vgn vgn2 savir_core
+xstart vdd vss pdi pdb vbp vcp vgn savir_startup
+xcb    vdd vss pdi pdb vbp vgn vcp vcn savir_cascode_bias
+xbank  vdd vss pdi pdb vbp vcp vcn isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 vgm savir_bank
+
+* source loads
+vm4 isrc0 l4 0
+xl4 l4 l4 vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+vm5 isrc1 vgm 0
+
+* Tian probe: series source from VGN to VGN2, shunt source into VGN
+vprobe vgn vgn2 dc 0 ac {vrun}
+iprobe 0 vgn dc 0 ac {irun}
+
+.control
+set wr_vecnames
+set wr_singlescale
+
+* voltage injection
+ac dec 20 1 1e9
+let v_re = real(v(vgn))
+let v_im = imag(v(vgn))
+let i_re = real(i(vprobe))
+let i_im = imag(i(vprobe))
+wrdata tian_voltage.dat v_re v_im i_re i_im
+
+* current injection
+alterparam vrun=0
+alterparam irun=1
+reset
+ac dec 20 1 1e9
+let v_re = real(v(vgn))
+let v_im = imag(v(vgn))
+let i_re = real(i(vprobe))
+let i_im = imag(i(vprobe))
+wrdata tian_current.dat v_re v_im i_re i_im
+.endc
+.end

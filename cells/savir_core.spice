@@ -1,0 +1,72 @@
+* SAVIR core
+
+* R1 row of eight high-poly segments
+* Short segments give the zero-TC contact heads about a 29% share of R1.
+.subckt savir_core_r1row a b vss
+xs1 a  s1 vss sky130_fd_pr__res_high_po w=1 l=2
+xs2 s1 s2 vss sky130_fd_pr__res_high_po w=1 l=2
+xs3 s2 s3 vss sky130_fd_pr__res_high_po w=1 l=2
+xs4 s3 s4 vss sky130_fd_pr__res_high_po w=1 l=2
+xs5 s4 s5 vss sky130_fd_pr__res_high_po w=1 l=2
+xs6 s5 s6 vss sky130_fd_pr__res_high_po w=1 l=2
+xs7 s6 s7 vss sky130_fd_pr__res_high_po w=1 l=2
+xs8 s7 b  vss sky130_fd_pr__res_high_po w=1 l=2
+.ends savir_core_r1row
+
+.subckt savir_core VDD VSS PDI PDB VBP VCP VGN VGN2
+
+* M1 diode with its self-cascode
+* M1 sits in weak inversion at 1 uA (W/L = 16); its cascode is 8x wider in W/L.
+xm1  n1  VGN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmc1 VGN VGN n1  VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
+
+* M2, eight units of M1, each with its cascode unit
+xm2a n2 VGN2 ns VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xm2b n2 VGN2 ns VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xm2c n2 VGN2 ns VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xm2d n2 VGN2 ns VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xm2e n2 VGN2 ns VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xm2f n2 VGN2 ns VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xm2g n2 VGN2 ns VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xm2h n2 VGN2 ns VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmc2a VBP VGN2 n2 VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
+xmc2b VBP VGN2 n2 VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
+xmc2c VBP VGN2 n2 VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
+xmc2d VBP VGN2 n2 VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
+xmc2e VBP VGN2 n2 VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
+xmc2f VBP VGN2 n2 VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
+xmc2g VBP VGN2 n2 VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
+xmc2h VBP VGN2 n2 VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
+
+* PMOS mirror, wide-swing cascoded
+* M3/M4 at gm/I near 11/V keep V_SG about 1.28 V at ss and -40 C; 192 um^2 each for matching.
+xm3  p3  VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=12 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm4  p4  VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=12 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmc3 VGN VCP p3  VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmc4 VBP VCP p4  VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* R = R1 + R2
+* Set from the simulated V_R for 1.00 uA at typical; R2 holds about 5% of R.
+xr1a ns  r1a VSS savir_core_r1row
+xr1b r1a r1b VSS savir_core_r1row
+xr1c r1b r1c VSS savir_core_r1row
+xr1d r1c r1d VSS savir_core_r1row
+xr1e r1d r1e VSS savir_core_r1row
+xr1f r1e r1f VSS savir_core_r1row
+xr1g r1f r1g VSS savir_core_r1row
+xr1h r1g nr  VSS savir_core_r1row
+xr2  nr  VSS sky130_fd_pr__res_generic_po w=1 l=65
+
+* power-down switches
+* Long channels keep their off-state leakage well under the core current at ff and 125 C.
+xsgn  VGN  PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsgn2 VGN2 PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsbp  VBP  PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* estimated wire loads
+cw1 VGN VSS 20f
+cw2 VGN2 VSS 20f
+cw3 VBP VSS 30f
+cw4 ns VSS 15f
+cw5 n2 VSS 10f
+.ends savir_core

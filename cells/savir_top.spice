@@ -1,0 +1,9 @@
+* SAVIR top level
+
+.subckt savir_top VDD VSS PD ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 VGM
+xpd    VDD VSS PD PDI PDB savir_pd
+xcore  VDD VSS PDI PDB VBP VCP VGN VGN savir_core
+xstart VDD VSS PDI PDB VBP VCP VGN savir_startup
+xcb    VDD VSS PDI PDB VBP VGN VCP VCN savir_cascode_bias
+xbank  VDD VSS PDI PDB VBP VCP VCN ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 VGM savir_bank
+.ends savir_top
