@@ -71,6 +71,30 @@ def settle_time(time, value, start, final, tolerance=0.01):
     return float(crossing - start)
 
 
+def high_intervals(time, signal, threshold):
+    """(rise, fall) times of every interval where the signal is above threshold.
+
+    An interval that is high at the start of the run starts at its first sample.
+    A signal still high at the end of the run is an error, because that interval has no release.
+    """
+    high = np.asarray(signal) > threshold
+    if high[-1]:
+        raise MeasureError("the signal is still high at the end of the run")
+    intervals = []
+    rise = time[0] if high[0] else None
+    for index in range(1, len(high)):
+        if high[index] and not high[index - 1]:
+            rise = _crossing(time, signal, index, threshold)
+        elif high[index - 1] and not high[index]:
+            intervals.append((rise, _crossing(time, signal, index, threshold)))
+    return intervals
+
+
+def _crossing(time, signal, index, threshold):
+    v0, v1 = signal[index - 1], signal[index]
+    return float(time[index - 1] + (threshold - v0) / (v1 - v0) * (time[index] - time[index - 1]))
+
+
 def relative_span_pct(x, value, x_ref):
     """(max - min) of value, in percent of its value at x_ref."""
     if not (min(x) <= x_ref <= max(x)):

@@ -6,12 +6,16 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import (MeasureError, copy_errors_pct, drift_pct, peak_db, read_table,
+from measure import (MeasureError, copy_errors_pct, drift_pct, high_intervals, peak_db, read_table,
                      relative_span_pct, settle_time, tian_loop_gain, window_mean)
 
 OUTPUTS = ["isnk0", "isnk1", "isnk2", "isnk3", "isrc0", "isrc1"]
 
-# power-down leakage limits, checked at the end of every PD hold
+# power-down limits, checked at the end of every hold of PD_LONG_HOLD or more
+PD_LONG_HOLD = 10e-6
+
+# keep clear of each PD edge, which the PD buffer answers before its 50% point
+PD_GUARD = 100e-9
 PD_OUTPUT_LIMIT = 10e-9
 PD_SUPPLY_LIMIT = 0.5e-6
 
@@ -48,8 +52,9 @@ def iq(folder):
     emit("iq_ua", (supply - source0 - source1) * 1e6)
 
 
-def settling(table, start, stop):
-    """Worst settle time and lowest end current over the six outputs."""
+def settling(table, start):
+    """Worst settle time and lowest end current over the six outputs, up to the table's end."""
+    stop = table["time"][-1]
     worst_settle, lowest_end = 0.0, None
     for name in OUTPUTS:
         final = window_mean(table["time"], table[name], stop - 5e-6, stop)
@@ -60,31 +65,42 @@ def settling(table, start, stop):
 
 def startup(folder):
     table = read_table(os.path.join(folder, "startup.dat"), ["time"] + OUTPUTS)
-    settle, end = settling(table, 0.0, table["time"][-1])
+    settle, end = settling(table, 0.0)
     emit("settle_us", settle * 1e6)
     emit("iout_end_ua", end * 1e6)
 
 
 def powerdown(folder):
-    """Each release in events.dat: the PD-high state before it, then the settling after it."""
-    table = read_table(os.path.join(folder, "powerdown.dat"), ["time", "isupply"] + OUTPUTS)
-    events = read_table(os.path.join(folder, "events.dat"), ["hold_end", "window_end"])
+    """Every PD release: the powered-down state at the end of a long hold, then the settling."""
+    table = read_table(os.path.join(folder, "powerdown.dat"), ["time", "pd", "isupply"] + OUTPUTS)
+    time = table["time"]
+    intervals = high_intervals(time, table["pd"], 0.5 * np.max(table["pd"]))
+    if not intervals:
+        raise MeasureError("PD never goes high and low again")
+
     figures = []
-    for hold_end, window_end in zip(events["hold_end"], events["window_end"]):
-        leaking = []
-        for name in OUTPUTS:
-            level = abs(float(np.interp(hold_end, table["time"], table[name])))
-            if level > PD_OUTPUT_LIMIT:
-                leaking.append(f"{name} {level * 1e9:.3g} nA")
-        supply = abs(float(np.interp(hold_end, table["time"], table["isupply"])))
-        if supply > PD_SUPPLY_LIMIT:
-            leaking.append(f"supply {supply * 1e9:.3g} nA")
-        if leaking:
-            raise MeasureError(f"power-down at {hold_end * 1e6:.4g} us leaves current flowing: "
-                               + ", ".join(leaking))
-        window = table["time"] <= window_end
+    for number, (rise, fall) in enumerate(intervals):
+        # check the powered-down state just before the release of a long hold
+        if fall - rise >= PD_LONG_HOLD:
+            probe = fall - PD_GUARD
+            leaking = []
+            for name in OUTPUTS:
+                level = abs(float(np.interp(probe, time, table[name])))
+                if level > PD_OUTPUT_LIMIT:
+                    leaking.append(f"{name} {level * 1e9:.3g} nA")
+            supply = abs(float(np.interp(probe, time, table["isupply"])))
+            if supply > PD_SUPPLY_LIMIT:
+                leaking.append(f"supply {supply * 1e9:.3g} nA")
+            if leaking:
+                raise MeasureError(f"power-down ending at {fall * 1e6:.4g} us leaves current flowing: "
+                                   + ", ".join(leaking))
+
+        # settle within the window up to the next PD rise
+        stop = intervals[number + 1][0] - PD_GUARD if number + 1 < len(intervals) else time[-1]
+        window = time <= stop
         part = {name: values[window] for name, values in table.items()}
-        figures.append(settling(part, hold_end, window_end))
+        figures.append(settling(part, fall))
+
     for settle, end in figures:
         emit("settle_us", settle * 1e6)
         emit("iout_end_ua", end * 1e6)

@@ -3,20 +3,25 @@
 .subckt savir_bank VDD VSS PDI PDB VBP VCP VCN ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 VGM
 
 * PMOS copy into the reference diode
-xpr  pr  VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=12 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* xpr holds M4's W/L at L=20 to cut its mismatch against M4. W is 1.7% over the 4:3 scale
+* to cancel the Vt shift between L=12 and L=20, which keeps the sinks within 0.2% of the sources.
+xpr  pr  VBP VDD VDD sky130_fd_pr__pfet_01v8 w=27.1 l=20 ad=7.859 as=7.859 pd=54.78 ps=54.78
 xprc nr  VCP pr  VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xnrc nr  VCN nr1 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnr  nr1 nr  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnrc nr  VCN nr1 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnr  nr1 nr  VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * cascoded sinks
-xns0  s0    nr  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnsc0 ISNK0 VCN s0  VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xns1  s1    nr  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnsc1 ISNK1 VCN s1  VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xns2  s2    nr  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnsc2 ISNK2 VCN s2  VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xns3  s3    nr  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnsc3 ISNK3 VCN s3  VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The bottom devices run near gm/I 16/V at typical for matching (320 um^2 each).
+* Wide cascodes drop their V_GS off the fixed VCN, so the bottom devices keep over 130 mV
+* of saturation margin while the output still complies down to 0.35 V at ss_cold.
+xns0  s0    nr  VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnsc0 ISNK0 VCN s0  VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xns1  s1    nr  VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnsc1 ISNK1 VCN s1  VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xns2  s2    nr  VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnsc2 ISNK2 VCN s2  VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xns3  s3    nr  VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnsc3 ISNK3 VCN s3  VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * cascoded sources
 xps0  ps0   VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=12 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -31,5 +36,6 @@ xrep VGM VGM VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 p
 xsnr nr PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * estimated wire loads
-cw1 nr VSS 30f
+cw1 nr VSS 50f
+cw2 VCN VSS 20f
 .ends savir_bank

@@ -46,7 +46,7 @@ xmc3 VGN VCP p3  VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 p
 xmc4 VBP VCP p4  VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * R = R1 + R2
-* Set from the simulated V_R for 1.00 uA at typical; R2 holds about 5% of R.
+* Set from the simulated V_R (69 mV) for 1.00 uA at typical. R2 holds about 3.5% of R.
 xr1a ns  r1a VSS savir_core_r1row
 xr1b r1a r1b VSS savir_core_r1row
 xr1c r1b r1c VSS savir_core_r1row
@@ -55,7 +55,7 @@ xr1e r1d r1e VSS savir_core_r1row
 xr1f r1e r1f VSS savir_core_r1row
 xr1g r1f r1g VSS savir_core_r1row
 xr1h r1g nr  VSS savir_core_r1row
-xr2  nr  VSS sky130_fd_pr__res_generic_po w=1 l=65
+xr2  nr  VSS sky130_fd_pr__res_generic_po w=1 l=46
 
 * power-down switches
 * Long channels keep their off-state leakage well under the core current at ff and 125 C.

@@ -1,0 +1,74 @@
+SAVIR design review
+===================
+
+The plan was reviewed before design by working concrete cases through it at the worst corners. A second review of the plan and the specification added two cases (11 and 12). The table keeps each case that held, how the design answers it, and the test or run that covers it. Benches are run with ``signoff sim signoff/savir.toml BENCH --corner CORNER`` on the schematic, and the whole set with ``make test``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - res_high_po (+5.14e-4/K body, zero-TC heads) and res_generic_po (+8.92e-4/K) have TCs of the same sign in the models that sign-off loads, so TC_R = 0 has no solution with both parts present. res_xhigh_po loses its body TC in ngspice.
+     - misses the technique as written
+     - The weighting target is the least replica-gm drift. R1 is built of 2 um segments so that the contact heads hold about 29% of R1. R2 keeps 5% of R, and its cost (0.2% of drift) is measured. res_xhigh_po is not used.
+     - gm bench at every corner (gm_drift); the R2-share and segment-length sweep in ``make decide``
+   * - 2
+     - The gm drift budget summed to 7.8% at 125 C against the 8% row, before R2.
+     - misses gm_drift
+     - Both bulk connections were simulated at every corner. Grounded bulks leave 5.5% of margin, so M2 stays out of a deep n-well.
+     - gm bench at every corner; ``make decide``
+   * - 3
+     - M2's drain follows VBP and the supply, and DIBL moves the core current by 2 to 3% from 1.62 to 1.98 V.
+     - misses supply
+     - M1 and M2 carry self-cascodes on VGN and VGN2 (8 times their W/L, L = 1 um), which exist whenever VGN does.
+     - supply bench at every corner, -40 and 125 C
+   * - 4
+     - At ss_cold and 1.62 V, a strong-inversion PMOS diode leaves VCP near 0 V and the PMOS mirror in triode.
+     - blocks the product at ss_cold
+     - M3/M4 run at gm/I near 11/V (W = 16 um, L = 12 um), the PMOS cascodes in weak inversion, and VCP stays at 0.17 V at ss_cold. The function bench prints every mirror and cascode margin.
+     - function bench at ss_cold; supply bench at 1.62 V and -40 C
+   * - 5
+     - A PMOS mirror input from VDD puts a sink pin at 0.25 to 0.48 V at ss_cold, below the 0.5 V first budgeted.
+     - misses function at ss_cold
+     - Every deck loads each sink with a weak-inversion pfet_01v8 mirror input (W = 30 um, L = 1 um). The sinks are sized for 0.35 V of compliance.
+     - function bench at every corner; sink bench at ss_cold
+   * - 6
+     - A loop probe at the top level opens a side path, and one inside the core opens M1's own diode loop.
+     - the stability row is never shown
+     - savir_core has a separate M2-gate port VGN2, joined to VGN in savir_top. The stability bench wires the leaf cells with a Tian probe between VGN and VGN2.
+     - stability bench at every corner; the known answer 1/(1 + ln 8) = -9.8 dB in ``tests/test_benches.py``
+   * - 7
+     - R from the one-slope equation gives 1.1 to 1.2 uA.
+     - misses iout
+     - R was set from the simulated V_R (69 mV at tt) to about 68 kOhm.
+     - function bench at tt (iout)
+   * - 8
+     - A sense sink gated from the core floats when the core is off, and one gated from a rail follows (VDD - V_T)^2.
+     - misses powerdown_alive
+     - The sense sink is a long NMOS stack gated from PDB, weaker than half the copy current at the strongest crossing and able to discharge the sense node at the weakest.
+     - startup and powerdown benches at every corner; the crossing runs in the design notes; the planted fault ``sense_sink_on_vgn``
+   * - 9
+     - A deep-n-well M2 conflicts with the one-in-eight common-centroid array.
+     - risk to gm_drift after extraction
+     - Grounded bulks were kept (case 2), so M1 and M2 share the substrate and the array needs no well spacing.
+     - ``make decide``; LVS of the drawn core when it is drawn
+   * - 10
+     - A sweep from -40 C in 5 K steps never lands on 27 C.
+     - risk to gm_drift
+     - The gm bench adds 27 C to its grid, and the drift computation refuses a grid without it.
+     - gm bench; ``tests/test_measure.py``
+   * - 11
+     - A PD pulse of about 10 ns takes VGN to VSS and VCP to VDD but barely lifts VBP. An uncascoded start-up copy then still carries most of the core current, keeps the sense node high and the injector off, and the core rests at zero.
+     - misses powerdown_alive
+     - The start-up copy is cascoded from VCP (a port added to savir_startup), so it conducts only when the core can.
+     - powerdown bench with PD pulses of 1 ns, 10 ns, 100 ns and 1 us at every corner
+   * - 12
+     - With PD stuck inactive or the switches missing, the outputs stay at 1 uA through the hold, settle_us reads 0 and both power-down rows pass.
+     - power-down never verified
+     - At the end of the 20 us hold the powerdown bench requires every output below 10 nA and the supply current below 0.5 uA, and prints no figures otherwise.
+     - powerdown bench; ``tests/test_measure.py``; the planted fault ``pd_input_on_vss``

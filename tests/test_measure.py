@@ -1,0 +1,258 @@
+"""Known-answer tests of the bench measurements"""
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import post  # noqa: E402
+from measure import (MeasureError, copy_errors_pct, drift_pct, high_intervals, peak_db,  # noqa: E402
+                     read_table, relative_span_pct, settle_time, tian_loop_gain, window_mean)
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def write_table(path, columns):
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns.values()):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+# settling
+
+def exponential(tau, final=1e-6, start=10e-6, stop=200e-6):
+    time = np.linspace(0, stop, 20001)
+    value = np.where(time < start, 0.0, final * (1 - np.exp(-(time - start) / tau)))
+    return time, value
+
+
+def test_settle_time_of_an_exponential():
+    time, value = exponential(tau=5e-6)
+    # 1% band: ln(100) time constants after the start
+    assert settle_time(time, value, 10e-6, 1e-6) == pytest.approx(5e-6 * np.log(100), rel=1e-3)
+
+
+def test_settle_time_scales_with_the_time_constant():
+    slow = settle_time(*exponential(tau=10e-6), 10e-6, 1e-6)
+    fast = settle_time(*exponential(tau=5e-6), 10e-6, 1e-6)
+    assert slow == pytest.approx(2 * fast, rel=1e-3)
+
+
+def test_settle_time_from_above_and_below():
+    time, rising = exponential(tau=5e-6)
+    falling = 2e-6 - rising
+    assert settle_time(time, falling, 10e-6, 1e-6) == pytest.approx(
+        settle_time(time, rising, 10e-6, 1e-6), rel=1e-3)
+
+
+def test_settle_time_counts_from_the_given_edge():
+    time, value = exponential(tau=5e-6)
+    assert settle_time(time, value, 0.0, 1e-6) == pytest.approx(10e-6 + 5e-6 * np.log(100), rel=1e-3)
+
+
+def test_settle_time_sees_a_late_excursion():
+    time, value = exponential(tau=1e-6)
+    value = value.copy()
+    value[(time > 150e-6) & (time < 151e-6)] *= 0.9
+    assert settle_time(time, value, 10e-6, 1e-6) == pytest.approx(141e-6, abs=0.1e-6)
+
+
+def test_settle_time_fails_when_never_settled():
+    time = np.linspace(0, 100e-6, 1001)
+    with pytest.raises(MeasureError, match="still outside"):
+        settle_time(time, time * 1e-2, 0.0, 0.5e-6)
+
+
+# windows and spans
+
+def test_window_mean_of_a_ramp():
+    time = np.linspace(0, 10, 101)
+    assert window_mean(time, 2 * time, 4, 6) == pytest.approx(10.0)
+
+
+def test_window_mean_outside_the_run_fails():
+    time = np.linspace(0, 10, 101)
+    with pytest.raises(MeasureError, match="does not cover"):
+        window_mean(time, time, 5, 11)
+
+
+def test_relative_span_known_answer():
+    supply = np.array([1.62, 1.8, 1.98])
+    current = np.array([0.99e-6, 1.00e-6, 1.02e-6])
+    assert relative_span_pct(supply, current, 1.8) == pytest.approx(3.0)
+
+
+def test_relative_span_in_both_orders():
+    supply = np.array([1.62, 1.8, 1.98])
+    current = np.array([0.99e-6, 1.00e-6, 1.02e-6])
+    assert relative_span_pct(supply[::-1], current[::-1], 1.8) == pytest.approx(3.0)
+    assert relative_span_pct(supply, current[::-1], 1.8) == pytest.approx(3.0)
+
+
+def test_relative_span_reference_outside_fails():
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        relative_span_pct(np.array([0.5, 1.2]), np.array([1.0, 1.0]), 1.5)
+
+
+def test_drift_picks_the_larger_side_in_both_orders():
+    temps = np.array([-40.0, 27.0, 125.0])
+    assert drift_pct(temps, np.array([1.02, 1.0, 0.95]), 27) == pytest.approx(5.0)
+    assert drift_pct(temps, np.array([0.95, 1.0, 1.02]), 27) == pytest.approx(5.0)
+    assert drift_pct(temps[::-1], np.array([0.95, 1.0, 1.02]), 27) == pytest.approx(5.0)
+
+
+def test_drift_needs_the_reference_on_the_grid():
+    with pytest.raises(MeasureError, match="0 times"):
+        drift_pct(np.array([-40.0, 25.0, 30.0]), np.array([1.0, 1.0, 1.0]), 27)
+
+
+def test_copy_errors_known_answer_and_order():
+    errors = copy_errors_pct([1.01, 0.99, 1.0, 1.0, 1.0, 1.0])
+    assert errors[0] == pytest.approx(1.0) and errors[1] == pytest.approx(1.0)
+    assert copy_errors_pct([0.99, 1.01, 1.0, 1.0, 1.0, 1.0])[0] == pytest.approx(1.0)
+
+
+# PD intervals
+
+def test_high_intervals_known_edges():
+    time = np.linspace(0, 10, 1001)
+    signal = np.where((time < 2) | ((time > 5) & (time < 6)), 1.8, 0.0)
+    intervals = high_intervals(time, signal, 0.9)
+    assert len(intervals) == 2
+    assert intervals[0][0] == 0 and intervals[0][1] == pytest.approx(2.0, abs=0.01)
+    assert intervals[1][0] == pytest.approx(5.0, abs=0.01) and intervals[1][1] == pytest.approx(6.0, abs=0.01)
+
+
+def test_high_intervals_still_high_at_the_end_fails():
+    time = np.linspace(0, 10, 11)
+    with pytest.raises(MeasureError, match="still high"):
+        high_intervals(time, time, 5)
+
+
+# loop gain
+
+def unilateral_runs(gain, r_out, r_in, frequencies=5):
+    """Node voltage and probe current of Tian's two runs for a driver of gain `gain` and
+    output resistance r_out, loaded by r_in, with the probe between them."""
+    v_load = 1 / (gain - 1 - r_out / r_in)
+    voltage_run = (np.full(frequencies, v_load + 1, complex), np.full(frequencies, v_load / r_in, complex))
+    v_node = 1 / (1 / r_in - (gain - 1) / r_out)
+    current_run = (np.full(frequencies, v_node, complex), np.full(frequencies, v_node / r_in, complex))
+    return voltage_run, current_run
+
+
+@pytest.mark.parametrize("gain, expected", [(0.5, 0.25), (0.25, 0.125), (-1.0, 0.5)])
+def test_tian_known_loop(gain, expected):
+    loop = tian_loop_gain(*unilateral_runs(gain, 10e3, 10e3))
+    assert np.abs(loop[0]) == pytest.approx(expected, rel=1e-9)
+
+
+def test_tian_runs_swapped_give_another_answer():
+    voltage_run, current_run = unilateral_runs(0.5, 10e3, 10e3)
+    assert np.abs(tian_loop_gain(current_run, voltage_run)[0]) != pytest.approx(0.25, rel=0.05)
+
+
+def test_peak_db_in_both_orders():
+    assert peak_db([0.1, 0.5, 0.2]) == pytest.approx(20 * np.log10(0.5))
+    assert peak_db([0.5, 0.1, 0.2][::-1]) == pytest.approx(20 * np.log10(0.5))
+
+
+def test_peak_db_empty_fails():
+    with pytest.raises(MeasureError):
+        peak_db([])
+
+
+# tables
+
+def test_read_table_missing_file_fails():
+    with pytest.raises(MeasureError, match="cannot read"):
+        read_table(os.path.join(CASES, "no_such_file.dat"), ["time"])
+
+
+def test_read_table_garbled_row_fails():
+    with pytest.raises(MeasureError, match="not a number"):
+        read_table(os.path.join(CASES, "garbled.dat"), ["time", "isnk0"])
+
+
+def test_read_table_short_row_fails():
+    with pytest.raises(MeasureError, match="fields where the header has"):
+        read_table(os.path.join(CASES, "short_row.dat"), ["time", "isnk0"])
+
+
+def test_read_table_missing_column_fails():
+    with pytest.raises(MeasureError, match="lacks the columns isnk1"):
+        read_table(os.path.join(CASES, "garbled.dat"), ["time", "isnk1"])
+
+
+# whole post runs
+
+def run_post(bench, folder):
+    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post.py"), bench],
+                          env={**os.environ, "SIGNOFF_DIR": str(folder)}, capture_output=True, text=True)
+
+
+def figures(stdout):
+    pairs = [line.split(" = ") for line in stdout.splitlines() if " = " in line]
+    return [(name, float(value)) for name, value in pairs]
+
+
+def powerdown_case(folder, leak=0.0, pulse_recovery_tau=2e-6):
+    """PD high to 20 us, a 1 us pulse at 100 us; outputs recover exponentially."""
+    time = np.linspace(0, 200e-6, 40001)
+    pd = np.where((time < 20e-6) | ((time >= 100e-6) & (time < 101e-6)), 1.8, 0.0)
+    current = np.where(time < 20e-6, leak, 1e-6 * (1 - np.exp(-(time - 20e-6) / 5e-6)))
+    after = time >= 100e-6
+    current = np.where(after & (time < 101e-6), 0.0, current)
+    later = time >= 101e-6
+    current[later] = 1e-6 * (1 - np.exp(-(time[later] - 101e-6) / pulse_recovery_tau))
+    columns = {"time": time, "pd": pd, "isupply": np.where(time < 20e-6, 1e-9, 5e-6)}
+    for name in post.OUTPUTS:
+        columns[name] = current
+    write_table(os.path.join(folder, "powerdown.dat"), columns)
+
+
+def test_post_powerdown_known_answer(tmp_path):
+    powerdown_case(tmp_path)
+    result = run_post("powerdown", tmp_path)
+    assert result.returncode == 0, result.stderr
+    settles = [value for name, value in figures(result.stdout) if name == "settle_us"]
+    assert settles == pytest.approx([5 * np.log(100), 2 * np.log(100)], rel=2e-3)
+
+
+def test_post_powerdown_refuses_a_leaking_hold(tmp_path):
+    powerdown_case(tmp_path, leak=50e-9)
+    result = run_post("powerdown", tmp_path)
+    assert result.returncode != 0
+    assert "leaves current flowing" in result.stderr
+    assert "settle_us" not in result.stdout
+
+
+def test_post_function_known_answer(tmp_path):
+    time = np.linspace(0, 120e-6, 1201)
+    levels = [1.00e-6, 1.00e-6, 1.00e-6, 1.00e-6, 1.03e-6, 0.97e-6]
+    columns = {"time": time}
+    for name, level in zip(post.OUTPUTS, levels):
+        columns[name] = np.full_like(time, level)
+    write_table(os.path.join(tmp_path, "function.dat"), columns)
+    result = run_post("function", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert [value for name, value in values if name == "iout_ua"] == pytest.approx([1, 1, 1, 1, 1.03, 0.97])
+    assert max(value for name, value in values if name == "copy_error_pct") == pytest.approx(3.0)
+
+
+def test_post_missing_data_fails_clearly(tmp_path):
+    result = run_post("gm", tmp_path)
+    assert result.returncode != 0
+    assert "cannot read" in result.stderr and "gm.dat" in result.stderr
+
+
+def test_post_unknown_bench_fails(tmp_path):
+    assert run_post("nobench", tmp_path).returncode == 2
