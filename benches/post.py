@@ -11,7 +11,8 @@ from measure import (MeasureError, copy_errors_pct, drift_pct, high_intervals, p
 
 OUTPUTS = ["isnk0", "isnk1", "isnk2", "isnk3", "isrc0", "isrc1"]
 
-# power-down limits, checked at the end of every hold of PD_LONG_HOLD or more
+# power-down state at the end of every hold of PD_LONG_HOLD or more; the same
+# limits stand as the project's own rows in signoff/savir.toml
 PD_LONG_HOLD = 10e-6
 
 # keep clear of each PD edge, which the PD buffer answers before its 50% point
@@ -79,21 +80,18 @@ def powerdown(folder):
         raise MeasureError("PD never goes high and low again")
 
     figures = []
+    leaking = []
     for number, (rise, fall) in enumerate(intervals):
-        # check the powered-down state just before the release of a long hold
+        # report the powered-down state just before the release of a long hold
         if fall - rise >= PD_LONG_HOLD:
             probe = fall - PD_GUARD
-            leaking = []
-            for name in OUTPUTS:
-                level = abs(float(np.interp(probe, time, table[name])))
-                if level > PD_OUTPUT_LIMIT:
-                    leaking.append(f"{name} {level * 1e9:.3g} nA")
+            outputs = {name: abs(float(np.interp(probe, time, table[name]))) for name in OUTPUTS}
             supply = abs(float(np.interp(probe, time, table["isupply"])))
+            emit("hold_output_na", max(outputs.values()) * 1e9)
+            emit("hold_supply_na", supply * 1e9)
+            leaking += [f"{name} {level * 1e9:.3g} nA" for name, level in outputs.items() if level > PD_OUTPUT_LIMIT]
             if supply > PD_SUPPLY_LIMIT:
                 leaking.append(f"supply {supply * 1e9:.3g} nA")
-            if leaking:
-                raise MeasureError(f"power-down ending at {fall * 1e6:.4g} us leaves current flowing: "
-                                   + ", ".join(leaking))
 
         # settle within the window up to the next PD rise
         stop = intervals[number + 1][0] - PD_GUARD if number + 1 < len(intervals) else time[-1]
@@ -101,6 +99,11 @@ def powerdown(folder):
         part = {name: values[window] for name, values in table.items()}
         figures.append(settling(part, fall))
 
+    # settling means nothing where PD did not power the outputs down
+    if leaking:
+        print("post.py powerdown: power-down leaves current flowing (" + ", ".join(leaking)
+              + "), so no settle figures are printed", file=sys.stderr)
+        return
     for settle, end in figures:
         emit("settle_us", settle * 1e6)
         emit("iout_end_ua", end * 1e6)

@@ -224,14 +224,18 @@ def test_post_powerdown_known_answer(tmp_path):
     assert result.returncode == 0, result.stderr
     settles = [value for name, value in figures(result.stdout) if name == "settle_us"]
     assert settles == pytest.approx([5 * np.log(100), 2 * np.log(100)], rel=2e-3)
+    values = dict(figures(result.stdout))
+    assert values["hold_output_na"] == pytest.approx(0.0, abs=1e-6)
+    assert values["hold_supply_na"] == pytest.approx(1.0, rel=1e-3)
 
 
 def test_post_powerdown_refuses_a_leaking_hold(tmp_path):
     powerdown_case(tmp_path, leak=50e-9)
     result = run_post("powerdown", tmp_path)
-    assert result.returncode != 0
     assert "leaves current flowing" in result.stderr
     assert "settle_us" not in result.stdout
+    values = dict(figures(result.stdout))
+    assert values["hold_output_na"] == pytest.approx(50.0, rel=1e-3)
 
 
 def test_post_function_known_answer(tmp_path):
