@@ -49,7 +49,11 @@ def window_mean(time, value, start, stop):
 
 
 def settle_time(time, value, start, final, tolerance=0.01):
-    """Time from start until the waveform last enters, and stays in, final +/- tolerance * |final|."""
+    """Time from start until the waveform last enters, and stays in, final +/- tolerance * |final|.
+
+    A waveform still outside its band at its last sample reads as the whole window, a lower
+    bound on its settling that fails any limit shorter than the window.
+    """
     if final == 0:
         raise MeasureError("settling is undefined for a final value of zero")
     band = tolerance * abs(final)
@@ -62,7 +66,7 @@ def settle_time(time, value, start, final, tolerance=0.01):
         return 0.0
     last = int(np.nonzero(outside)[0][-1])
     if last == len(t) - 1:
-        raise MeasureError("the waveform is still outside its settling band at the end of the run")
+        return float(t[-1] - start)
     # interpolate the crossing into the band
     v0, v1 = value[after][last], value[after][last + 1]
     edge = final + band if v0 > final else final - band

@@ -15,7 +15,7 @@ The plan was reviewed before design by working concrete cases through it at the 
    * - 1
      - res_high_po (+5.14e-4/K body, zero-TC heads) and res_generic_po (+8.92e-4/K) have TCs of the same sign in the models that sign-off loads, so TC_R = 0 has no solution with both parts present. res_xhigh_po loses its body TC in ngspice.
      - misses the technique as written
-     - The weighting target is the least replica-gm drift. R1 is built of 2 um segments so that the contact heads hold about 29% of R1. R2 keeps 5% of R, and its cost (0.2% of drift) is measured. res_xhigh_po is not used.
+     - The weighting target is the least replica-gm drift. R1 is built of 2 um segments so that the contact heads hold about 29% of R1. R2 keeps about 3.5% of R, which costs about 0.15% of drift. res_xhigh_po is not used.
      - gm bench at every corner (gm_drift); the R2-share and segment-length sweep in ``make decide``
    * - 2
      - The gm drift budget summed to 7.8% at 125 C against the 8% row, before R2.

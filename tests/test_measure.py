@@ -64,10 +64,9 @@ def test_settle_time_sees_a_late_excursion():
     assert settle_time(time, value, 10e-6, 1e-6) == pytest.approx(141e-6, abs=0.1e-6)
 
 
-def test_settle_time_fails_when_never_settled():
+def test_settle_time_never_settled_reads_the_whole_window():
     time = np.linspace(0, 100e-6, 1001)
-    with pytest.raises(MeasureError, match="still outside"):
-        settle_time(time, time * 1e-2, 0.0, 0.5e-6)
+    assert settle_time(time, time * 1e-2, 20e-6, 0.5e-6) == pytest.approx(80e-6)
 
 
 # windows and spans
