@@ -13,7 +13,7 @@ deps:
 # run the function bench at typical and print its figures and operating point
 function: deps
 	signoff sim $(CONFIG) function --corner tt
-	@sed -n '/saturation margin/,/^$$/p' $(FUNCTION_LOG)
+	@grep -E '^(node voltages|saturation margin|  )' $(FUNCTION_LOG)
 
 # run everything that CI runs
 test: deps pytest pending signoff

@@ -14,6 +14,24 @@ rpd pdsrc pd 1k
 
 .control
 tran 50n 120u
+
+* print the bias and pin voltages at the end of the run
+echo "node voltages at the end of the run (V):"
+let level = v(xdut.vbp)[length(time) - 1]
+echo "  xdut.vbp $&level"
+let level = v(xdut.vcp)[length(time) - 1]
+echo "  xdut.vcp $&level"
+let level = v(xdut.vgn)[length(time) - 1]
+echo "  xdut.vgn $&level"
+let level = v(xdut.vcn)[length(time) - 1]
+echo "  xdut.vcn $&level"
+let level = v(isnk0)[length(time) - 1]
+echo "  isnk0 $&level"
+let level = v(isrc0)[length(time) - 1]
+echo "  isrc0 $&level"
+let level = v(vgm)[length(time) - 1]
+echo "  vgm $&level"
+
 let isnk0 = i(vm0)
 let isnk1 = i(vm1)
 let isnk2 = i(vm2)
@@ -74,7 +92,5 @@ let margin = @m.xdut.xstart.xpc.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xstart.x
 echo "  xstart.xpc $&margin"
 let margin = @m.xdut.xstart.xpcc.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xstart.xpcc.msky130_fd_pr__pfet_01v8[vdsat]
 echo "  xstart.xpcc $&margin"
-echo "node voltages at the end of the run (V):"
-print v(xdut.vbp) v(xdut.vcp) v(xdut.vgn) v(xdut.vcn) v(isnk0) v(isrc0) v(vgm)
 .endc
 .end
