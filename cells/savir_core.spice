@@ -58,7 +58,7 @@ xr1h r1g nr  VSS savir_core_r1row
 xr2  nr  VSS sky130_fd_pr__res_generic_po w=1 l=46
 
 * power-down switches
-* Long channels keep their off-state leakage well under the core current at ff and 125 C.
+* Long channels keep their off-state leakage low.
 xsgn  VGN  PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsgn2 VGN2 PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsbp  VBP  PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,7 +1,7 @@
 SAVIR design notes
 ==================
 
-These notes keep the choices that were settled by simulation and every design failure met on the way, with its cause and fix. Unless a note says otherwise, a figure comes from ``signoff sim signoff/savir.toml BENCH --corner CORNER`` on the schematic netlists in ``cells/``.
+These notes keep the choices that were settled by simulation and every design failure met on the way, with its cause and fix. Unless a note says otherwise, a figure comes from ``signoff sim signoff/savir.toml BENCH --corner CORNER`` on the schematic netlists in ``cells/``. Scratch runs are named as such; they are not committed.
 
 Core decisions
 --------------
@@ -119,13 +119,13 @@ Design failures
 ---------------
 
 Self-cascode too short
-   The first self-cascodes on M1 and M2 (W = 64 um, L = 0.5 um) let the output move 1.5% from 1.62 to 1.98 V at tt. The short channel raises their threshold and DIBL, so M2's drain still followed VBP. Cascodes of W = 128 um and L = 1 um (eight per M2) brought the change to 0.6%, and the supply bench now reads at most 0.57% at every corner and both temperature ends.
+   In a scratch deck of the core alone, with VCP from an ideal source and a cascoded PMOS copy into the replica, the first self-cascodes on M1 and M2 (W = 64 um, L = 0.5 um) let the copy move 1.5% from 1.62 to 1.98 V at tt. The short channel raises their threshold and DIBL, so M2's drain still followed VBP. Cascodes of W = 128 um and L = 1 um (eight per M2) brought the change to 0.6% in that deck, and the supply bench now reads at most 0.57% at every corner and both temperature ends.
 
 Fatal model bin
    The first sense sink used nfet W = 0.42 um, L = 20 um, whose ss bin has a negative Pclm, so ngspice stopped before the operating point at ss_cold. The same holds for pfet_01v8. The start-up now uses W = 0.5 um.
 
 Sense sink stronger than the copy when cold
-   With a four-device sink against a 1:1 copy, the sink carried 0.97 uA against 0.97 uA at tt and -40 C. The injector stayed on, pushed 0.48 uA into VGN, and the output rose 40% from 1.62 to 1.98 V, which also read as 22% of gm drift. The sink is now a 16-device stack against a 2:1 copy (ratio 0.31 at the strongest crossing).
+   With a four-device sink against a 1:1 copy, the sink carried 0.97 uA against 0.97 uA at tt and -40 C (an operating point in a scratch copy of the function deck, PD low). The injector stayed on, pushed 0.48 uA into VGN, and the supply bench read 40% from 1.62 to 1.98 V at -40 C, while the gm bench read 22% of drift. The sink is now a 16-device stack against a 2:1 copy (ratio 0.31 at the strongest crossing).
 
 Sense node slow to discharge
    A 32-device stack switched from PDB at its bottom took 11.3 us to pull the sense node down at ss, 125 C, because its internal nodes charged up in power-down and had to drain through 640 um of channel. The PDB switch is now a short device at the top of the stack, so the rest stays drained in power-down and the release pulls the sense node down by charge sharing in about 5 ns.
