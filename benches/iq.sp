@@ -15,10 +15,14 @@ rpd pdsrc pd 1k
 .control
 tran 50n 120u
 let isupply = -i(vsup)
+let isnk0 = i(vm0)
+let isnk1 = i(vm1)
+let isnk2 = i(vm2)
+let isnk3 = i(vm3)
 let isrc0 = i(vm4)
 let isrc1 = i(vm5)
 set wr_vecnames
 set wr_singlescale
-wrdata iq.dat isupply isrc0 isrc1
+wrdata iq.dat isupply isnk0 isnk1 isnk2 isnk3 isrc0 isrc1
 .endc
 .end

@@ -131,6 +131,13 @@ def copy_errors_pct(currents):
     return [float(100 * abs(value / mean - 1)) for value in values]
 
 
+def outputs_below(currents, floor):
+    """Names of the outputs whose current is below floor, in the order given."""
+    if not currents:
+        raise MeasureError("no output currents to check")
+    return [name for name, value in currents.items() if not value >= floor]
+
+
 def tian_loop_gain(voltage_run, current_run):
     """Loop gain from Tian's two injections.
 

@@ -6,8 +6,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import (MeasureError, copy_errors_pct, drift_pct, high_intervals, peak_db, read_table,
-                     relative_span_pct, settle_time, tian_loop_gain, window_mean)
+from measure import (MeasureError, copy_errors_pct, drift_pct, high_intervals, outputs_below, peak_db,
+                     read_table, relative_span_pct, settle_time, tian_loop_gain, window_mean)
 
 OUTPUTS = ["isnk0", "isnk1", "isnk2", "isnk3", "isrc0", "isrc1"]
 
@@ -19,6 +19,9 @@ PD_LONG_HOLD = 10e-6
 PD_GUARD = 100e-9
 PD_OUTPUT_LIMIT = 10e-9
 PD_SUPPLY_LIMIT = 0.5e-6
+
+# an output below half its 1.00 uA value means the core is not running
+RUNNING_FLOOR = 0.5e-6
 
 
 def emit(name, value):
@@ -45,12 +48,24 @@ def mismatch(folder):
     emit("iout_ua", window_mean(table["time"], table["isnk0"], stop - 10e-6, stop) * 1e6)
 
 
+def core_running(bench, currents):
+    """Report the outputs of a core that is not running; an upper-limit figure means nothing then."""
+    dead = outputs_below(currents, RUNNING_FLOOR)
+    if dead:
+        print(f"post.py {bench}: the core is not running ("
+              + ", ".join(f"{name} {currents[name] * 1e6:.3g} uA" for name in dead)
+              + "), so no figure is printed", file=sys.stderr)
+    return not dead
+
+
 def iq(folder):
-    table = read_table(os.path.join(folder, "iq.dat"), ["time", "isupply", "isrc0", "isrc1"])
+    table = read_table(os.path.join(folder, "iq.dat"), ["time", "isupply"] + OUTPUTS)
     stop = table["time"][-1]
-    supply, source0, source1 = (window_mean(table["time"], table[name], stop - 10e-6, stop)
-                                for name in ("isupply", "isrc0", "isrc1"))
-    emit("iq_ua", (supply - source0 - source1) * 1e6)
+    currents = dict(zip(OUTPUTS, settled_currents(table, stop - 10e-6, stop)))
+    if not core_running("iq", currents):
+        return
+    supply = window_mean(table["time"], table["isupply"], stop - 10e-6, stop)
+    emit("iq_ua", (supply - currents["isrc0"] - currents["isrc1"]) * 1e6)
 
 
 def settling(table, start):
@@ -130,6 +145,9 @@ def gm(folder):
 
 
 def stability(folder):
+    operating = read_table(os.path.join(folder, "stability_op.dat"), OUTPUTS)
+    if not core_running("stability", {name: float(operating[name][0]) for name in OUTPUTS}):
+        return
     columns = ["frequency", "v_re", "v_im", "i_re", "i_im"]
     runs = []
     for name in ("tian_voltage.dat", "tian_current.dat"):

@@ -33,6 +33,16 @@ iprobe 0 vgn dc 0 ac {irun}
 set wr_vecnames
 set wr_singlescale
 
+* write the output currents at the operating point
+op
+let isnk0 = i(vm0)
+let isnk1 = i(vm1)
+let isnk2 = i(vm2)
+let isnk3 = i(vm3)
+let isrc0 = i(vm4)
+let isrc1 = i(vm5)
+wrdata stability_op.dat isnk0 isnk1 isnk2 isnk3 isrc0 isrc1
+
 * voltage injection
 ac dec 20 1 1e9
 let v_re = real(v(vgn))

@@ -1,42 +1,49 @@
 * SAVIR core
 
-* R1 row of eight high-poly segments
-* Short segments give the zero-TC contact heads about a 29% share of R1.
+* R1 row of thirteen high-poly segments
+* Short segments give the zero-TC contact heads about 35% of R1, which holds the gm drift down.
 .subckt savir_core_r1row a b vss
-xs1 a  s1 vss sky130_fd_pr__res_high_po w=1 l=2
-xs2 s1 s2 vss sky130_fd_pr__res_high_po w=1 l=2
-xs3 s2 s3 vss sky130_fd_pr__res_high_po w=1 l=2
-xs4 s3 s4 vss sky130_fd_pr__res_high_po w=1 l=2
-xs5 s4 s5 vss sky130_fd_pr__res_high_po w=1 l=2
-xs6 s5 s6 vss sky130_fd_pr__res_high_po w=1 l=2
-xs7 s6 s7 vss sky130_fd_pr__res_high_po w=1 l=2
-xs8 s7 b  vss sky130_fd_pr__res_high_po w=1 l=2
+xs1 a   s1  vss sky130_fd_pr__res_high_po w=1.41 l=1.5
+xs2 s1  s2  vss sky130_fd_pr__res_high_po w=1.41 l=1.5
+xs3 s2  s3  vss sky130_fd_pr__res_high_po w=1.41 l=1.5
+xs4 s3  s4  vss sky130_fd_pr__res_high_po w=1.41 l=1.5
+xs5 s4  s5  vss sky130_fd_pr__res_high_po w=1.41 l=1.5
+xs6 s5  s6  vss sky130_fd_pr__res_high_po w=1.41 l=1.5
+xs7 s6  s7  vss sky130_fd_pr__res_high_po w=1.41 l=1.5
+xs8 s7  s8  vss sky130_fd_pr__res_high_po w=1.41 l=1.5
+xs9 s8  s9  vss sky130_fd_pr__res_high_po w=1.41 l=1.5
+xs10 s9  s10 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
+xs11 s10 s11 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
+xs12 s11 s12 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
+xs13 s12 b   vss sky130_fd_pr__res_high_po w=1.41 l=1.5
 .ends savir_core_r1row
 
 .subckt savir_core VDD VSS PDI PDB VBP VCP VGN VGN2
 
 * M1 diode with its self-cascode
 * M1 sits in weak inversion at 1 uA (W/L = 16); its cascode is 8x wider in W/L.
-xm1  n1  VGN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmc1 VGN VGN n1  VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
+xm1  n1  VGN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=4.48 as=9.28 pd=32.56 ps=65.16
+xmc1 VGN VGN n1  VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=17.92 as=22.72 pd=130.24 ps=162.84
 
 * M2, eight units of M1, each with its cascode unit
-xm2a n2 VGN2 ns VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xm2b n2 VGN2 ns VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xm2c n2 VGN2 ns VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xm2d n2 VGN2 ns VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xm2e n2 VGN2 ns VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xm2f n2 VGN2 ns VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xm2g n2 VGN2 ns VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xm2h n2 VGN2 ns VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmc2a VBP VGN2 n2 VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
-xmc2b VBP VGN2 n2 VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
-xmc2c VBP VGN2 n2 VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
-xmc2d VBP VGN2 n2 VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
-xmc2e VBP VGN2 n2 VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
-xmc2f VBP VGN2 n2 VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
-xmc2g VBP VGN2 n2 VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
-xmc2h VBP VGN2 n2 VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
+* Every unit is folded into 16 um fingers with shared drains. Junction leakage on VBP flows
+* through M4 but not through R, so the cascodes' drain area is kept to the folded minimum.
+xm2a n2 VGN2 ns VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=4.48 as=9.28 pd=32.56 ps=65.16
+xm2b n2 VGN2 ns VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=4.48 as=9.28 pd=32.56 ps=65.16
+xm2c n2 VGN2 ns VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=4.48 as=9.28 pd=32.56 ps=65.16
+xm2d n2 VGN2 ns VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=4.48 as=9.28 pd=32.56 ps=65.16
+xm2e n2 VGN2 ns VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=4.48 as=9.28 pd=32.56 ps=65.16
+xm2f n2 VGN2 ns VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=4.48 as=9.28 pd=32.56 ps=65.16
+xm2g n2 VGN2 ns VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=4.48 as=9.28 pd=32.56 ps=65.16
+xm2h n2 VGN2 ns VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=4.48 as=9.28 pd=32.56 ps=65.16
+xmc2a VBP VGN2 n2 VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=17.92 as=22.72 pd=130.24 ps=162.84
+xmc2b VBP VGN2 n2 VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=17.92 as=22.72 pd=130.24 ps=162.84
+xmc2c VBP VGN2 n2 VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=17.92 as=22.72 pd=130.24 ps=162.84
+xmc2d VBP VGN2 n2 VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=17.92 as=22.72 pd=130.24 ps=162.84
+xmc2e VBP VGN2 n2 VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=17.92 as=22.72 pd=130.24 ps=162.84
+xmc2f VBP VGN2 n2 VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=17.92 as=22.72 pd=130.24 ps=162.84
+xmc2g VBP VGN2 n2 VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=17.92 as=22.72 pd=130.24 ps=162.84
+xmc2h VBP VGN2 n2 VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=17.92 as=22.72 pd=130.24 ps=162.84
 
 * PMOS mirror, wide-swing cascoded
 * M3/M4 at gm/I near 11/V keep V_SG about 1.28 V at ss and -40 C; 192 um^2 each for matching.
@@ -46,7 +53,8 @@ xmc3 VGN VCP p3  VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 p
 xmc4 VBP VCP p4  VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * R = R1 + R2
-* Set from the simulated V_R (69 mV) for 1.00 uA at typical. R2 holds about 3.5% of R.
+* R1 is 104 segments of res_high_po at the kit width 1.41 um. R2 takes about 5% of R in eight
+* res_generic_po segments, set from the simulated V_R for 1.00 uA at typical.
 xr1a ns  r1a VSS savir_core_r1row
 xr1b r1a r1b VSS savir_core_r1row
 xr1c r1b r1c VSS savir_core_r1row
@@ -55,7 +63,14 @@ xr1e r1d r1e VSS savir_core_r1row
 xr1f r1e r1f VSS savir_core_r1row
 xr1g r1f r1g VSS savir_core_r1row
 xr1h r1g nr  VSS savir_core_r1row
-xr2  nr  VSS sky130_fd_pr__res_generic_po w=1 l=46
+xr2a nr  r2a sky130_fd_pr__res_generic_po w=1 l=8.5
+xr2b r2a r2b sky130_fd_pr__res_generic_po w=1 l=8.5
+xr2c r2b r2c sky130_fd_pr__res_generic_po w=1 l=8.5
+xr2d r2c r2d sky130_fd_pr__res_generic_po w=1 l=8.5
+xr2e r2d r2e sky130_fd_pr__res_generic_po w=1 l=8.5
+xr2f r2e r2f sky130_fd_pr__res_generic_po w=1 l=8.5
+xr2g r2f r2g sky130_fd_pr__res_generic_po w=1 l=8.5
+xr2h r2g VSS sky130_fd_pr__res_generic_po w=1 l=8.5
 
 * power-down switches
 * Long channels keep their off-state leakage low.

@@ -1,4 +1,4 @@
-"""Core decision runs: M2 bulk connection and R2 share, on the gm bench"""
+"""Core decision runs on the gm and function benches"""
 
 import argparse
 import os
@@ -7,68 +7,111 @@ import shutil
 import subprocess
 import sys
 
-SEGMENT_OHMS = {2: 1029.4, 5: 2004.0}   # res_high_po w=1 at 27 C, body plus head
-R2_OHMS_PER_UM = 51.06                  # res_generic_po w=1 at 27 C
-TOTAL_OHMS = {"ground": 69200.0, "well": 83200.0}   # about 1.00 uA at tt for each bulk
+# res_high_po at 27 C, from the kit's scalable card: body from tnom 30 C, head with no TC
+HIGH_SHEET = 325.0
+HIGH_HEAD = 345.8312
+HIGH_TC1, HIGH_TC2 = 5.14e-4, 1.22e-6
+GENERIC_SHEET = 48.2
+TOTAL_OHMS = {"ground": 68300.0, "well": 83200.0}   # about 1.00 uA at tt for each bulk
+
+# the kit's commented head card, for the head-TC estimate only
+HEAD_TC1, HEAD_TC2 = -4.3e-4, 12e-6
+
+HEADTC_SUBCKT = """
+.subckt savir_hpo_headtc r0 r1 b w=1 l=1
+.param weff = {w-0.001-0.0672*max(0.69-w,0)}
+rhead r0 rb rhead_tc w = {weff+0.1558} l = 1
+rbody rb r1 rbody_tc w = {weff} l = {l+0.247}
+.model rhead_tc r rsh = {345.8312*sw_poly_head_res} tc1 = -4.3e-4 tc2 = 12e-6 tnom = 30
+.model rbody_tc r rsh = {sw_sky130_fd_pr__res_high_po_rs} tc1 = 5.14e-4 tc2 = 1.22e-6 tnom = 30
+.ends savir_hpo_headtc
+"""
 
 
-def core_variant(source, share, segment, bulk):
+def segment_ohms(width, length):
+    """Return one res_high_po segment's resistance at 27 C and its head share."""
+    weff = width - 0.001 - 0.0672 * max(0.69 - width, 0)
+    body = HIGH_SHEET * (length + 0.247) / weff * (1 + HIGH_TC1 * -3 + HIGH_TC2 * 9)
+    head = HIGH_HEAD / (weff + 0.1558)
+    return body + head, head / (body + head)
+
+
+def generic_ohms(width, length):
+    return GENERIC_SHEET * length / (width - 0.056)
+
+
+def core_variant(source, share, width, segment, bulk, head_tc, r2_segments=4):
     """Return the core netlist with R1, R2 and M2's bulk replaced."""
     total = TOTAL_OHMS[bulk]
-    count = round((1 - share) * total / SEGMENT_OHMS[segment])
-    body = source[:source.index(".subckt savir_core ")]
-    core = source[source.index(".subckt savir_core "):]
+    ohms, _ = segment_ohms(width, segment)
+    count = round((1 - share) * total / ohms)
+    r2_total = total - count * ohms
+    device = "savir_hpo_headtc" if head_tc else "sky130_fd_pr__res_high_po"
 
     # replace the R1 rows and R2 with a flat string
     lines = []
     previous = "ns"
     for index in range(count):
         following = "nr" if index == count - 1 else f"rs{index}"
-        lines.append(f"xr1_{index} {previous} {following} VSS sky130_fd_pr__res_high_po w=1 l={segment}")
+        lines.append(f"xr1_{index} {previous} {following} VSS {device} w={width} l={segment}")
         previous = following
-    if share > 0:
-        lines.append(f"xr2 nr VSS sky130_fd_pr__res_generic_po w=1 l={share * total / R2_OHMS_PER_UM:.2f}")
-    else:
-        lines.append("vr2 nr VSS 0")
-    core = re.sub(r"xr1a .*?\nxr2 [^\n]*\n", "\n".join(lines) + "\n", core, flags=re.S)
+    r2_length = r2_total / r2_segments * (1.0 - 0.056) / GENERIC_SHEET
+    previous = "nr"
+    for index in range(r2_segments):
+        following = "VSS" if index == r2_segments - 1 else f"r2s{index}"
+        lines.append(f"xr2_{index} {previous} {following} sky130_fd_pr__res_generic_po w=1 l={r2_length:.3f}")
+        previous = following
+    start = source.index(".subckt savir_core ")
+    core = re.sub(r"^xr1a .*?\n(?:xr2\w* [^\n]*\n)+", "\n".join(lines) + "\n", source[start:], flags=re.S | re.M)
+    if core == source[start:]:
+        sys.exit("decide_core.py: the core's resistor lines were not found")
 
     # move M2 into its own well, bulk on its source
     if bulk == "well":
         core = re.sub(r"^(xm2[a-h] n2 VGN2 ns) VSS", r"\1 ns", core, flags=re.M)
-    return body + core
+    extra = HEADTC_SUBCKT if head_tc else ""
+    return source[:start] + extra + core, count, r2_total / total
 
 
-def run_gm(root, corner):
-    result = subprocess.run(["signoff", "sim", "signoff/savir.toml", "gm", "--corner", corner],
+def run_bench(root, bench, corner, pattern):
+    result = subprocess.run(["signoff", "sim", "signoff/savir.toml", bench, "--corner", corner],
                             cwd=root, capture_output=True, text=True)
-    match = re.search(r"gm \S+: drift_pct=([\d.eE+-]+), gm_us=([\d.eE+-]+)", result.stdout)
+    match = re.search(pattern, result.stdout)
     if not match:
-        sys.exit(f"gm bench failed at {corner}:\n{result.stdout}\n{result.stderr}")
-    return float(match.group(1)), float(match.group(2))
+        sys.exit(f"{bench} bench failed at {corner}:\n{result.stdout}\n{result.stderr}")
+    return [float(value) for value in match.groups()]
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("root", help="a scratch clone of the project; its core is rewritten")
-    parser.add_argument("--shares", default="0,0.05,0.1,0.2")
+    parser.add_argument("--shares", default="0.035")
+    parser.add_argument("--widths", default="1.41")
     parser.add_argument("--segments", default="2")
-    parser.add_argument("--bulks", default="ground,well")
+    parser.add_argument("--bulks", default="ground")
     parser.add_argument("--corners", default="tt,ss_cold,ff_hot")
+    parser.add_argument("--head-tc", action="store_true", help="give the R1 heads the kit's commented TC")
     arguments = parser.parse_args()
 
     path = os.path.join(arguments.root, "cells", "savir_core.spice")
     original = open(path).read()
     shutil.copy(path, path + ".orig")
-    print("bulk    segment_um  r2_share  corner   drift_pct  gm_us")
+    print("bulk    width  segment  heads  count  r2_share  corner   drift_pct  gm_us   iout_ua", flush=True)
     try:
         for bulk in arguments.bulks.split(","):
-            for segment in (int(value) for value in arguments.segments.split(",")):
-                for share in (float(value) for value in arguments.shares.split(",")):
-                    with open(path, "w") as handle:
-                        handle.write(core_variant(original, share, segment, bulk))
-                    for corner in arguments.corners.split(","):
-                        drift, gm = run_gm(arguments.root, corner)
-                        print(f"{bulk:7} {segment:10} {share:9.2f}  {corner:8} {drift:9.3f}  {gm:6.3f}", flush=True)
+            for width in (float(value) for value in arguments.widths.split(",")):
+                for segment in (float(value) for value in arguments.segments.split(",")):
+                    for share in (float(value) for value in arguments.shares.split(",")):
+                        text, count, r2_share = core_variant(original, share, width, segment, bulk, arguments.head_tc)
+                        with open(path, "w") as handle:
+                            handle.write(text)
+                        head_share = segment_ohms(width, segment)[1]
+                        for corner in arguments.corners.split(","):
+                            drift, gm = run_bench(arguments.root, "gm", corner,
+                                                  r"drift_pct=([\d.eE+-]+), gm_us=([\d.eE+-]+)")
+                            current = run_bench(arguments.root, "function", corner, r"iout_ua=(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)")[0]
+                            print(f"{bulk:7} {width:5.2f} {segment:8.2f} {head_share:6.3f} {count:6} {r2_share:9.3f}  "
+                                  f"{corner:8} {drift:9.3f}  {gm:6.3f}  {current:7.4f}", flush=True)
     finally:
         shutil.move(path + ".orig", path)
 

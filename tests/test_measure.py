@@ -11,8 +11,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import post  # noqa: E402
-from measure import (MeasureError, copy_errors_pct, drift_pct, high_intervals, peak_db,  # noqa: E402
-                     read_table, relative_span_pct, settle_time, tian_loop_gain, window_mean)
+from measure import (MeasureError, copy_errors_pct, drift_pct, high_intervals, outputs_below,  # noqa: E402
+                     peak_db, read_table, relative_span_pct, settle_time, tian_loop_gain, window_mean)
 
 CASES = os.path.join(ROOT, "tests", "cases")
 
@@ -190,6 +190,23 @@ def test_read_table_missing_column_fails():
         read_table(os.path.join(CASES, "garbled.dat"), ["time", "isnk1"])
 
 
+# core running
+
+def test_outputs_below_names_the_dead_ones_in_both_orders():
+    assert outputs_below({"a": 1e-6, "b": 0.2e-6}, 0.5e-6) == ["b"]
+    assert outputs_below({"b": 0.2e-6, "a": 1e-6}, 0.5e-6) == ["b"]
+    assert outputs_below({"a": 0.6e-6, "b": -1e-6}, 0.5e-6) == ["b"]
+
+
+def test_outputs_below_a_nan_counts_as_dead():
+    assert outputs_below({"a": float("nan")}, 0.5e-6) == ["a"]
+
+
+def test_outputs_below_needs_currents():
+    with pytest.raises(MeasureError):
+        outputs_below({}, 0.5e-6)
+
+
 # whole post runs
 
 def run_post(bench, folder):
@@ -249,6 +266,35 @@ def test_post_function_known_answer(tmp_path):
     values = figures(result.stdout)
     assert [value for name, value in values if name == "iout_ua"] == pytest.approx([1, 1, 1, 1, 1.03, 0.97])
     assert max(value for name, value in values if name == "copy_error_pct") == pytest.approx(3.0)
+
+
+def iq_case(folder, output):
+    time = np.linspace(0, 120e-6, 1201)
+    columns = {"time": time, "isupply": np.full_like(time, 7e-6)}
+    for name in post.OUTPUTS:
+        columns[name] = np.full_like(time, output)
+    write_table(os.path.join(folder, "iq.dat"), columns)
+
+
+def test_post_iq_known_answer(tmp_path):
+    iq_case(tmp_path, 1e-6)
+    result = run_post("iq", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert dict(figures(result.stdout))["iq_ua"] == pytest.approx(5.0)
+
+
+def test_post_iq_refuses_a_dead_core(tmp_path):
+    iq_case(tmp_path, 0.3e-6)
+    result = run_post("iq", tmp_path)
+    assert "not running" in result.stderr
+    assert "iq_ua" not in result.stdout
+
+
+def test_post_stability_refuses_a_dead_core(tmp_path):
+    write_table(os.path.join(tmp_path, "stability_op.dat"), {name: [1e-9] for name in post.OUTPUTS})
+    result = run_post("stability", tmp_path)
+    assert "not running" in result.stderr
+    assert "loop_gain_db" not in result.stdout
 
 
 def test_post_missing_data_fails_clearly(tmp_path):
