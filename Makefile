@@ -1,22 +1,28 @@
 # SAVIR constant-gm bias reference
 
 CONFIG := signoff/savir.toml
+DRAWN := signoff/savir_drawn.toml
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 FUNCTION_LOG := build/signoff/savir.sim.function/spec/function/tt/run.log
 
-.PHONY: deps function test pytest signoff pending decide clean
+.PHONY: deps layout function test pytest signoff drawn pending decide clean
 
 # install the Python packages that benches and tests import
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 
+# draw the layout cells into build/gds
+layout:
+	$(PYTHON_EXE) layout/draw.py
+
 # run the function bench at typical and print its figures and operating point
-function: deps
+function: deps layout
 	signoff sim $(CONFIG) function --corner tt
 	@grep -E '^(node voltages|saturation margin|  )' $(FUNCTION_LOG)
 
 # run everything that CI runs
-test: deps pytest pending signoff
+test: deps pytest pending drawn signoff
 
 pytest:
 	$(PYTHON) -m pytest -v tests
@@ -25,8 +31,11 @@ pending:
 	@echo "signoff/pending, the open items:"
 	@cat signoff/pending
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
+
+drawn: layout
+	signoff run $(DRAWN)
 
 # rerun the recorded core decisions (bulk connection, R2 share), outside CI
 decide: deps

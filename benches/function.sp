@@ -42,14 +42,8 @@ set wr_vecnames
 set wr_singlescale
 wrdata function.dat isnk0 isnk1 isnk2 isnk3 isrc0 isrc1
 
-* print saturation margins of the mirrors and cascodes
+* print saturation margins of the mirrors and cascodes that are simulated from their schematic
 echo "saturation margin V_DS - V_DSsat at the end of the run (V):"
-let margin = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-echo "  xcore.xm1 $&margin"
-let margin = @m.xdut.xcore.xm2a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xm2a.msky130_fd_pr__nfet_01v8[vdsat]
-echo "  xcore.xm2a $&margin"
-let margin = @m.xdut.xcore.xmc2a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmc2a.msky130_fd_pr__nfet_01v8[vdsat]
-echo "  xcore.xmc2a $&margin"
 let margin = @m.xdut.xcb.xncp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcb.xncp.msky130_fd_pr__nfet_01v8[vdsat]
 echo "  xcb.xncp $&margin"
 let margin = @m.xdut.xbank.xnr.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbank.xnr.msky130_fd_pr__nfet_01v8[vdsat]
@@ -64,33 +58,44 @@ let margin = @m.xdut.xbank.xns3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbank.xn
 echo "  xbank.xns3 $&margin"
 let margin = @m.xdut.xbank.xnsc3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbank.xnsc3.msky130_fd_pr__nfet_01v8[vdsat]
 echo "  xbank.xnsc3 $&margin"
-let margin = @m.xdut.xcore.xm3.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcore.xm3.msky130_fd_pr__pfet_01v8[vdsat]
-echo "  xcore.xm3 $&margin"
-let margin = @m.xdut.xcore.xm4.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcore.xm4.msky130_fd_pr__pfet_01v8[vdsat]
-echo "  xcore.xm4 $&margin"
-let margin = @m.xdut.xcore.xmc3.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcore.xmc3.msky130_fd_pr__pfet_01v8[vdsat]
-echo "  xcore.xmc3 $&margin"
-let margin = @m.xdut.xcore.xmc4.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcore.xmc4.msky130_fd_pr__pfet_01v8[vdsat]
-echo "  xcore.xmc4 $&margin"
-let margin = @m.xdut.xcb.xpcn.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcb.xpcn.msky130_fd_pr__pfet_01v8[vdsat]
-echo "  xcb.xpcn $&margin"
+let margin = @m.xdut.xcb.xpcna.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcb.xpcna.msky130_fd_pr__pfet_01v8[vdsat]
+echo "  xcb.xpcna $&margin"
 let margin = @m.xdut.xcb.xpcnc.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcb.xpcnc.msky130_fd_pr__pfet_01v8[vdsat]
 echo "  xcb.xpcnc $&margin"
 let margin = @m.xdut.xbank.xpr.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xpr.msky130_fd_pr__pfet_01v8[vdsat]
 echo "  xbank.xpr $&margin"
 let margin = @m.xdut.xbank.xprc.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xprc.msky130_fd_pr__pfet_01v8[vdsat]
 echo "  xbank.xprc $&margin"
-let margin = @m.xdut.xbank.xps0.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xps0.msky130_fd_pr__pfet_01v8[vdsat]
-echo "  xbank.xps0 $&margin"
+let margin = @m.xdut.xbank.xps0a.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xps0a.msky130_fd_pr__pfet_01v8[vdsat]
+echo "  xbank.xps0a $&margin"
 let margin = @m.xdut.xbank.xpsc0.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xpsc0.msky130_fd_pr__pfet_01v8[vdsat]
 echo "  xbank.xpsc0 $&margin"
-let margin = @m.xdut.xbank.xps1.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xps1.msky130_fd_pr__pfet_01v8[vdsat]
-echo "  xbank.xps1 $&margin"
+let margin = @m.xdut.xbank.xps1a.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xps1a.msky130_fd_pr__pfet_01v8[vdsat]
+echo "  xbank.xps1a $&margin"
 let margin = @m.xdut.xbank.xpsc1.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xpsc1.msky130_fd_pr__pfet_01v8[vdsat]
 echo "  xbank.xpsc1 $&margin"
-let margin = @m.xdut.xstart.xpc.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xstart.xpc.msky130_fd_pr__pfet_01v8[vdsat]
-echo "  xstart.xpc $&margin"
-let margin = @m.xdut.xstart.xpcc.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xstart.xpcc.msky130_fd_pr__pfet_01v8[vdsat]
-echo "  xstart.xpcc $&margin"
+
+* print V_DS of the core and start-up devices, by node, since their extraction renames devices
+echo "drain-source voltage at the end of the run (V):"
+let level = v(xdut.xcore.n1)[length(time) - 1]
+echo "  xcore.xm1 $&level"
+let level = v(xdut.vgn)[length(time) - 1] - v(xdut.xcore.n1)[length(time) - 1]
+echo "  xcore.xmc1 $&level"
+let level = v(xdut.xcore.n2)[length(time) - 1] - v(xdut.xcore.ns)[length(time) - 1]
+echo "  xcore.xm2 $&level"
+let level = v(xdut.vbp)[length(time) - 1] - v(xdut.xcore.n2)[length(time) - 1]
+echo "  xcore.xmc2 $&level"
+let level = v(vdd)[length(time) - 1] - v(xdut.xcore.p3)[length(time) - 1]
+echo "  xcore.xm3 $&level"
+let level = v(vdd)[length(time) - 1] - v(xdut.xcore.p4)[length(time) - 1]
+echo "  xcore.xm4 $&level"
+let level = v(xdut.xcore.p3)[length(time) - 1] - v(xdut.vgn)[length(time) - 1]
+echo "  xcore.xmc3 $&level"
+let level = v(xdut.xcore.p4)[length(time) - 1] - v(xdut.vbp)[length(time) - 1]
+echo "  xcore.xmc4 $&level"
+let level = v(vdd)[length(time) - 1] - v(xdut.xstart.pc)[length(time) - 1]
+echo "  xstart.xpc $&level"
+let level = v(xdut.xstart.pc)[length(time) - 1] - v(xdut.xstart.sn)[length(time) - 1]
+echo "  xstart.xpcc $&level"
 .endc
 .end

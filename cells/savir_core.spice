@@ -18,39 +18,71 @@ xs12 s11 s12 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
 xs13 s12 b   vss sky130_fd_pr__res_high_po w=1.41 l=1.5
 .ends savir_core_r1row
 
+* M1 unit, two 16 um fingers on a shared drain
+* Fingers are simulated one by one, as drawn, because a 16 um finger and a 32 um device fall in
+* different model bins.
+.subckt savir_core_unit d g s b
+xf1 d g s b sky130_fd_pr__nfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
+xf2 d g s b sky130_fd_pr__nfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
+.ends savir_core_unit
+
+* cascode unit, eight 16 um fingers with the drain on the four inner strips
+.subckt savir_core_cascode d g s b
+xf1 d g s b sky130_fd_pr__nfet_01v8 w=16 l=1 ad=2.32 as=4.64 pd=16.29 ps=32.58
+xf2 d g s b sky130_fd_pr__nfet_01v8 w=16 l=1 ad=2.32 as=2.32 pd=16.29 ps=16.29
+xf3 d g s b sky130_fd_pr__nfet_01v8 w=16 l=1 ad=2.32 as=2.32 pd=16.29 ps=16.29
+xf4 d g s b sky130_fd_pr__nfet_01v8 w=16 l=1 ad=2.32 as=2.32 pd=16.29 ps=16.29
+xf5 d g s b sky130_fd_pr__nfet_01v8 w=16 l=1 ad=2.32 as=2.32 pd=16.29 ps=16.29
+xf6 d g s b sky130_fd_pr__nfet_01v8 w=16 l=1 ad=2.32 as=2.32 pd=16.29 ps=16.29
+xf7 d g s b sky130_fd_pr__nfet_01v8 w=16 l=1 ad=2.32 as=2.32 pd=16.29 ps=16.29
+xf8 d g s b sky130_fd_pr__nfet_01v8 w=16 l=1 ad=2.32 as=4.64 pd=16.29 ps=32.58
+.ends savir_core_cascode
+
+* PMOS mirror device, two 8 um fingers of the ABBA row
+.subckt savir_core_mirror d g s b
+xf1 d g s b sky130_fd_pr__pfet_01v8 w=8 l=12 ad=1.16 as=1.16 pd=8.29 ps=8.29
+xf2 d g s b sky130_fd_pr__pfet_01v8 w=8 l=12 ad=1.16 as=1.16 pd=8.29 ps=8.29
+.ends savir_core_mirror
+
+* PMOS cascode, two 8 um fingers on a shared drain
+.subckt savir_core_mirror_cascode d g s b
+xf1 d g s b sky130_fd_pr__pfet_01v8 w=8 l=1 ad=1.16 as=2.32 pd=8.29 ps=16.58
+xf2 d g s b sky130_fd_pr__pfet_01v8 w=8 l=1 ad=1.16 as=2.32 pd=8.29 ps=16.58
+.ends savir_core_mirror_cascode
+
 .subckt savir_core VDD VSS PDI PDB VBP VCP VGN VGN2
 
 * M1 diode with its self-cascode
 * M1 sits in weak inversion at 1 uA (W/L = 16); its cascode is 8x wider in W/L.
-xm1  n1  VGN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=4.48 as=9.28 pd=32.56 ps=65.16
-xmc1 VGN VGN n1  VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=17.92 as=22.72 pd=130.24 ps=162.84
+xm1  n1  VGN VSS VSS savir_core_unit
+xmc1 VGN VGN n1  VSS savir_core_cascode
 
 * M2, eight units of M1, each with its cascode unit
-* Every unit is folded into 16 um fingers with shared drains. Junction leakage on VBP flows
-* through M4 but not through R, so the cascodes' drain area is kept to the folded minimum.
-xm2a n2 VGN2 ns VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=4.48 as=9.28 pd=32.56 ps=65.16
-xm2b n2 VGN2 ns VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=4.48 as=9.28 pd=32.56 ps=65.16
-xm2c n2 VGN2 ns VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=4.48 as=9.28 pd=32.56 ps=65.16
-xm2d n2 VGN2 ns VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=4.48 as=9.28 pd=32.56 ps=65.16
-xm2e n2 VGN2 ns VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=4.48 as=9.28 pd=32.56 ps=65.16
-xm2f n2 VGN2 ns VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=4.48 as=9.28 pd=32.56 ps=65.16
-xm2g n2 VGN2 ns VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=4.48 as=9.28 pd=32.56 ps=65.16
-xm2h n2 VGN2 ns VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=4.48 as=9.28 pd=32.56 ps=65.16
-xmc2a VBP VGN2 n2 VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=17.92 as=22.72 pd=130.24 ps=162.84
-xmc2b VBP VGN2 n2 VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=17.92 as=22.72 pd=130.24 ps=162.84
-xmc2c VBP VGN2 n2 VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=17.92 as=22.72 pd=130.24 ps=162.84
-xmc2d VBP VGN2 n2 VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=17.92 as=22.72 pd=130.24 ps=162.84
-xmc2e VBP VGN2 n2 VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=17.92 as=22.72 pd=130.24 ps=162.84
-xmc2f VBP VGN2 n2 VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=17.92 as=22.72 pd=130.24 ps=162.84
-xmc2g VBP VGN2 n2 VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=17.92 as=22.72 pd=130.24 ps=162.84
-xmc2h VBP VGN2 n2 VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=17.92 as=22.72 pd=130.24 ps=162.84
+* Junction leakage on VBP flows through M4 but not through R, so the cascodes' drains sit on
+* the shared inner strips.
+xm2a n2 VGN2 ns VSS savir_core_unit
+xm2b n2 VGN2 ns VSS savir_core_unit
+xm2c n2 VGN2 ns VSS savir_core_unit
+xm2d n2 VGN2 ns VSS savir_core_unit
+xm2e n2 VGN2 ns VSS savir_core_unit
+xm2f n2 VGN2 ns VSS savir_core_unit
+xm2g n2 VGN2 ns VSS savir_core_unit
+xm2h n2 VGN2 ns VSS savir_core_unit
+xmc2a VBP VGN2 n2 VSS savir_core_cascode
+xmc2b VBP VGN2 n2 VSS savir_core_cascode
+xmc2c VBP VGN2 n2 VSS savir_core_cascode
+xmc2d VBP VGN2 n2 VSS savir_core_cascode
+xmc2e VBP VGN2 n2 VSS savir_core_cascode
+xmc2f VBP VGN2 n2 VSS savir_core_cascode
+xmc2g VBP VGN2 n2 VSS savir_core_cascode
+xmc2h VBP VGN2 n2 VSS savir_core_cascode
 
 * PMOS mirror, wide-swing cascoded
 * M3/M4 at gm/I near 11/V keep V_SG about 1.28 V at ss and -40 C; 192 um^2 each for matching.
-xm3  p3  VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=12 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm4  p4  VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=12 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmc3 VGN VCP p3  VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmc4 VBP VCP p4  VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm3  p3  VBP VDD VDD savir_core_mirror
+xm4  p4  VBP VDD VDD savir_core_mirror
+xmc3 VGN VCP p3  VDD savir_core_mirror_cascode
+xmc4 VBP VCP p4  VDD savir_core_mirror_cascode
 
 * R = R1 + R2
 * R1 is 104 segments of res_high_po at the kit width 1.41 um. R2 takes about 5% of R in eight
@@ -78,10 +110,4 @@ xsgn  VGN  PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4
 xsgn2 VGN2 PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsbp  VBP  PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire loads
-cw1 VGN VSS 20f
-cw2 VGN2 VSS 20f
-cw3 VBP VSS 30f
-cw4 ns VSS 15f
-cw5 n2 VSS 10f
 .ends savir_core

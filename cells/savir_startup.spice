@@ -4,8 +4,11 @@
 
 * copy of the core current
 * Twice M3, cascoded from VCP so that it carries nothing while VCP is high after a short PD pulse.
-xpc  pc VBP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=12 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xpcc sn VCP pc  VDD sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* Each is two 16 um fingers, as drawn, on a shared pc strip.
+xpca  pc VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=12 ad=2.32 as=4.64 pd=16.29 ps=32.58
+xpcb  pc VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=12 ad=2.32 as=4.64 pd=16.29 ps=32.58
+xpcca sn VCP pc  VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=2.32 as=2.32 pd=16.29 ps=16.29
+xpccb sn VCP pc  VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=2.32 as=2.32 pd=16.29 ps=16.29
 
 * sense sink
 * The 16 long devices hold the sink to 0.31 of the copy at ff, -40 C, 1.98 V and resistors high.
@@ -35,6 +38,4 @@ xinj VGN sn VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 p
 * sense node held high in power-down
 xssn sn PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* estimated wire loads
-cw1 sn VSS 10f
 .ends savir_startup
