@@ -6,7 +6,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 FUNCTION_LOG := build/signoff/savir.sim.function/spec/function/tt/run.log
 
-.PHONY: deps layout function test pytest signoff drawn pending decide clean
+.PHONY: deps layout picture function test pytest signoff drawn pending decide clean
 
 # install the Python packages that benches and tests import
 deps:
@@ -15,6 +15,10 @@ deps:
 # draw the layout cells into build/gds
 layout:
 	$(PYTHON_EXE) layout/draw.py
+
+# draw the core's picture for the documents into doc/plots
+picture: layout
+	$(PYTHON_EXE) layout/picture.py savir_core 1400
 
 # run the function bench at typical and print its figures and operating point
 function: deps layout
@@ -37,10 +41,11 @@ signoff: layout
 drawn: layout
 	signoff run $(DRAWN)
 
-# rerun the recorded core decisions (bulk connection, R2 share), outside CI
+# rerun the recorded core decisions (R1 segment length, with and without a head TC), outside CI
 decide: deps
 	rm -rf build/decide && git worktree add --force --detach build/decide HEAD
-	$(PYTHON) scripts/decide_core.py build/decide --shares 0,0.05,0.1,0.2 --segments 2,5 --bulks ground,well
+	$(PYTHON) scripts/decide_core.py build/decide --widths 1.41 --segments 1.5,2,3 --shares 0.05
+	$(PYTHON) scripts/decide_core.py build/decide --widths 1.41 --segments 1.5,2,3 --shares 0.05 --head-tc
 	git worktree remove --force build/decide
 
 clean:

@@ -6,85 +6,125 @@ These notes keep the choices that were settled by simulation and every design fa
 Core decisions
 --------------
 
-The bulk connection of M2 and the share of R2 in R were settled on the gm bench before anything is drawn. ``make decide`` reruns them in a scratch worktree with ``scripts/decide_core.py``, which rewrites the core's resistor as a flat string of ``res_high_po`` segments (w = 1 um) plus one ``res_generic_po`` section, keeps R at about 1.00 uA for each bulk connection (69.2 kOhm grounded, 83.2 kOhm with M2 in its own well), and runs the gm bench at tt, ss_cold and ff_hot. The run below was made with the first-cut bank and an interim start-up, before R was set for 1.00 uA; the 5% case read 2.535% at tt then, against 2.48% for the final netlist with its smaller R2.
+The bulk connection of M2 and the share of R2 in R were settled first, on the first build's 1 um wide R1. Both bulk connections gave the same gm drift within 0.05% at every corner, so M2 stays on the grounded substrate, which also keeps the one-in-eight common-centroid array free of well spacing. Every percent of R2 share added about 0.04% of drift, because both resistor TCs are positive, so R2 is kept near 5% of R.
 
-.. list-table:: gm.drift_pct (%) from ``make decide``
+R1 at a kit width
+~~~~~~~~~~~~~~~~~
+
+R1 moved to 1.41 um, one of the kit's res_high_po widths, and its segment length was chosen again on the gm bench. ``make decide`` reruns the choice in a scratch worktree with ``scripts/decide_core.py``. The script rewrites the core's resistor as a flat string of 1.41 um segments and four ``res_generic_po`` segments at about 5% of R, keeps R at 68.3 kOhm (1.00 uA at tt), and runs the gm and function benches on the schematic at tt, ss_cold and ff_hot. Its second run gives the R1 heads the TC of the kit's commented head card (tc1 = -4.3e-4/K, tc2 = +12e-6/K^2 about 30 C), which the models that sign-off loads leave out.
+
+.. list-table:: gm.drift_pct (%) from ``make decide``, schematic
    :header-rows: 1
 
-   * - M2 bulk
-     - segment
-     - R2 share
+   * - Segment
+     - Head share of R1
+     - Segments
      - tt
      - ss_cold
      - ff_hot
-   * - VSS
-     - 2 um
-     - 0
-     - 2.340
-     - 2.307
-     - 2.346
-   * - VSS
-     - 2 um
-     - 5%
-     - 2.535
-     - 2.508
-     - 2.539
-   * - VSS
-     - 2 um
-     - 10%
-     - 2.727
-     - 2.707
-     - 2.729
-   * - VSS
-     - 2 um
-     - 20%
-     - 3.114
-     - 3.107
-     - 3.133
-   * - VSS
-     - 5 um
-     - 0
-     - 2.965
-     - 2.925
-     - 2.996
-   * - VSS
-     - 5 um
-     - 5%
-     - 3.127
-     - 3.094
-     - 3.166
-   * - VSS
-     - 5 um
-     - 20%
-     - 3.616
-     - 3.585
-     - 3.666
-   * - own well
-     - 2 um
-     - 0
-     - 2.340
-     - 2.286
-     - 2.366
-   * - own well
-     - 2 um
-     - 5%
-     - 2.534
-     - 2.489
-     - 2.570
-   * - own well
-     - 2 um
-     - 20%
-     - 3.131
-     - 3.085
-     - 3.177
-   * - own well
-     - 5 um
-     - 5%
-     - 3.158
-     - 3.077
-     - 3.216
+     - tt, head TC
+     - ss_cold, head TC
+     - ff_hot, head TC
+   * - 1.5 um
+     - 0.355
+     - 104
+     - 2.781
+     - 2.770
+     - 2.781
+     - 4.691
+     - 4.583
+     - 4.784
+   * - 2 um
+     - 0.299
+     - 88
+     - 3.041
+     - 3.024
+     - 3.056
+     - 4.663
+     - 4.555
+     - 4.757
+   * - 3 um
+     - 0.228
+     - 67
+     - 3.408
+     - 3.367
+     - 3.429
+     - 4.639
+     - 4.530
+     - 4.733
 
-The two bulk connections differ by less than 0.05% of drift at every corner, and grounded bulks leave 5.5% of margin on the 8% row. M2 therefore stays on the grounded substrate, which also keeps the one-in-eight common-centroid array free of well spacing. Because both resistor TCs are positive, every step of R2 share adds drift (about 0.04% for each percent of share) and longer segments add more, since the zero-TC contact heads then hold a smaller part of R1. R1 is built of 2 um segments, and R2 is kept small. After R was set for 1.00 uA at tt, R2 holds about 3.5% of R (46 um of ``res_generic_po``), and the gm bench gives 2.45 to 2.48% at the three corners. The 3% stretch row is met on the schematic with an R2 share up to about 15%. Keeping it will need the extracted core to add less than 0.5% of drift, and the later R2 trim ladder to trim within that share.
+Without a head TC, shorter segments give the zero-TC heads a larger share and less drift. With the commented head TC, the heads' negative TC cancels most of that benefit and the three lengths lie within 0.06% of each other, at about 4.7%. The 1.5 um segment is best in the models that sign-off loads and costs nothing under the head TC, so R1 is 104 segments of 1.41 um by 1.5 um in eight rows of thirteen. R2 is eight ``res_generic_po`` segments of 1 um by 8.5 um (5.1% of R). If the heads have the commented TC on silicon, the gm drift is about 4.7% at every corner instead of 2.8%. That still meets the 8% row but misses the 3% stretch row.
+
+Replica gm above 105 C
+~~~~~~~~~~~~~~~~~~~~~~
+
+The first build's replica gm fell to about -2.5% near 105 C and rose again by about 1.1% to 125 C at every corner. An operating point at 27, 105 and 125 C at tt, in a scratch deck made from the schematic headroom run, printed the drain, source and junction currents of each M2 unit, cascode and mirror finger. With the first build's single-finger cascodes, M4 carried 1.8% more than the eight M2 units at 125 C. The difference is the reverse current of n+ junctions to the grounded substrate, on VBP (the cascodes' drains) and on the cascode node n2. That current flows through M4, and M3 copies it into M1, but it never passes through R. It doubles about every 10 K, so it lifts I and gm only near the top of the range. The injector and the PD switches carried less than 10 pA at 125 C.
+
+The M2 cascodes are now folded with their drains on the shared inner strips. In the same scratch deck on the present netlist, the leakage is 3.2 nA on VBP and 5.7 nA on n2 at 125 C (0.69% of the current together), against 0.7 nA and 1.3 nA at 105 C. The gm curve now turns at 115 to 120 C and rises 0.1 to 0.2% to 125 C, as the gm bench shows at the three corners. The remaining leakage is set by the junction area that the drawn devices need, so it is not treated as a defect. The model must carry it, or state how far it departs above 105 C.
+
+Dead-core cases
+~~~~~~~~~~~~~~~
+
+The iq and stability rows are upper limits, which a core that never runs would meet (with the IP held powered down, the iq bench read about 0.05 nA). Both benches now write the six output currents, and ``benches/post.py`` prints no figure unless every output carries at least half of 1.00 uA. Two planted faults show it. ``pd_input_on_vdd`` ties the PD buffer's input to VDD, so the IP stays powered down, and the iq row fails. ``pdi_from_pd`` drives the second PD inverter from PD, so PDI is high and the VGN clamps hold the core at zero, and the stability row fails.
+
+Drawn core
+----------
+
+``make layout`` runs ``layout/draw.py``, which draws savir_core (``layout/core.py``) and savir_startup (``layout/startup.py``) with the klayout.db primitives of ``layout/devices.py`` into ``build/gds``. ``signoff run signoff/savir_drawn.toml`` runs DRC in KLayout and Magic, LVS in Netgen and the extraction on both cells. The drawn sizes are 268 by 196 um (52,474 um^2) for the core and 29.2 by 35.0 um (1,024 um^2) for the start-up.
+
+.. image:: plots/savir_core_layout.png
+   :width: 100%
+
+The core has three parts in one substrate ring.
+
+- The M1/M2 array is three rows of three units at a 12 um pitch, M1 in the centre. Each unit is its main device (two 16 um fingers, L = 2 um, shared drain) under its self-cascode (eight 16 um fingers, L = 1 um, drains on the four inner strips). Each row ends in dummy fingers tied to VSS, and substrate tap columns between the units keep every n-diffusion within 15 um of a tap. The VGN and VGN2 clamps sit at the end of the bottom row.
+- The resistor row holds the 104 R1 segments and the 8 R2 segments at every fourteenth place, with plain poly dummies at both ends. R1 runs as a serpentine from ns at the left end, and R2 returns from the right end to VSS. One P+ implant, nitride cut and resistor marker covers each run of R1 segments between two R2 segments.
+- The PMOS row in its n-well ring holds M3 and M4 as an ABBA group of 8 um fingers (L = 12 um) between dummies, then the two cascodes (two 8 um fingers each) and the VBP pull-up.
+
+Every net leaves on a metal2 track to a metal1 spine on the left, and the ports are labelled on the spines and on the rings. The resistor row sets the width of the cell, so the area right of the M1/M2 array is empty.
+
+Extracted against schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the layout keys in ``signoff/savir.toml``, every bench simulates the Magic extraction of both drawn cells with their capacitance, and the schematic of the other blocks. ``signoff sim signoff/savir.toml BENCH --corner CORNER`` gives the extracted figures, and the same command with ``--schematic`` the schematic ones.
+
+.. list-table:: extracted against schematic
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Extracted
+     - Schematic
+   * - function.iout_ua (ISNK0 to ISRC1)
+     - tt
+     - 1.0004
+     - 1.0004
+   * - gm.drift_pct
+     - tt
+     - 2.778
+     - 2.781
+   * - gm.drift_pct
+     - ss_cold
+     - 2.768
+     - 2.770
+   * - gm.drift_pct
+     - ff_hot
+     - 2.778
+     - 2.781
+   * - stability.loop_gain_db
+     - tt
+     - -9.303
+     - -9.303
+   * - stability.loop_gain_db
+     - ss_cold
+     - -9.205
+     - -9.205
+   * - stability.loop_gain_db
+     - ff_hot
+     - -9.393
+     - -9.392
+
+The extraction adds only capacitance, so the DC and low-frequency figures agree within 0.003%. Both netlists describe every drawn finger, which was not true of the first extraction (see Design failures).
 
 Crossing runs
 -------------
@@ -117,6 +157,15 @@ The copy current at the crossings was read from a copy of the start-up copy adde
 
 Design failures
 ---------------
+
+Schematic widths that the layout did not draw
+   The first extraction read 0.960 uA on the sinks at tt against 1.000 uA on the schematic, and 2.03% of gm drift against 2.81%. The drawn M3/M4 were 8 um fingers and the M1/M2 units 16 um fingers, while the schematic gave single devices of 16 and 32 um and the bank copied VBP into 16 um devices. Those widths fall in different model bins, so M4 needed 3.5 mV less V_SG for the same current and every copy moved. The schematic now lists every device as drawn, finger by finger (``savir_core_unit``, ``savir_core_cascode``, ``savir_core_mirror``), the bank sources and the VCN copy use the same 8 um fingers as M4, the replica the same 16 um fingers as M1, and the reference copy xpr was widened from 27.1 to 28.26 um to keep the sinks on the sources.
+
+Resistor markers too close
+   The first drawn resistor row gave every R1 segment its own resistor marker, 0.2 um from the next, against the 0.84 um spacing of rule rpm.2 (95 KLayout errors). One marker, implant and nitride cut now covers each run of R1 segments.
+
+Taps out of reach
+   The first drawn array tapped the substrate only in its ring, so the cascode fingers of the top rows lay more than 15 um from a tap (91 Magic LU.2 errors). Tap columns between the units fixed it.
 
 Self-cascode too short
    In a scratch deck of the core alone, with VCP from an ideal source and a cascoded PMOS copy into the replica, the first self-cascodes on M1 and M2 (W = 64 um, L = 0.5 um) let the copy move 1.5% from 1.62 to 1.98 V at tt. The short channel raises their threshold and DIBL, so M2's drain still followed VBP. Cascodes of W = 128 um and L = 1 um (eight per M2) brought the change to 0.6% in that deck, and the supply bench now reads at most 0.57% at every corner and both temperature ends.

@@ -1,7 +1,7 @@
 SAVIR design review
 ===================
 
-The plan was reviewed before design by working concrete cases through it at the worst corners. A second review of the plan and the specification added two cases (11 and 12). The table keeps each case that held, how the design answers it, and the test or run that covers it. Benches are run with ``signoff sim signoff/savir.toml BENCH --corner CORNER`` on the schematic, and the whole set with ``make test``.
+The plan was reviewed before design by working concrete cases through it at the worst corners. A second review of the plan and the specification added two cases (11 and 12). The first build was then reviewed as netlists and waveforms and run beyond its own benches (cases B1 to B6), and the revised plan was worked by hand against the kit's model files (cases C1 to C3). The tables keep each case that held, how the design answers it, and the test or run that covers it. Benches are run with ``signoff sim signoff/savir.toml BENCH --corner CORNER`` on the schematic, and the whole set with ``make test``.
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +72,74 @@ The plan was reviewed before design by working concrete cases through it at the 
      - power-down never verified
      - At the end of the 20 us hold the powerdown bench requires every output below 10 nA and the supply current below 0.5 uA, and prints no figures otherwise.
      - powerdown bench; ``tests/test_measure.py``; the planted fault ``pd_input_on_vss``
+
+First build
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Thirty fixed Monte Carlo seeds read sigma/mean 0.79% at tt, while 200 samples of the same bench read 1.13%. The claim that the 1% stretch row was met rested on the short run.
+     - the stretch row was reported met
+     - The locked mismatch rows take 200 samples, and the README reports the 200-sample figure. The sizing tool predicts sigma and is set beside that run.
+     - ``signoff run signoff/savir.toml``, mismatch row at tt with 200 samples; ``make montecarlo``
+   * - B2
+     - R1 was drawn 1 um wide, which is not one of the kit's P+ poly widths and which Magic can't extract as res_high_po.
+     - blocks the drawn core
+     - R1 is 104 segments at the kit width 1.41 um and 1.5 um long, chosen on the gm bench against 2 and 3 um (design notes). R2 and R were set again for 1.00 uA.
+     - ``make decide``; function and gm benches; LVS of savir_core in ``signoff/savir_drawn.toml``
+   * - B3
+     - Replica gm turned up by about 1% from 105 to 125 C at every corner.
+     - risk to gm_drift and to the model
+     - The cause is junction leakage of the n+ diffusions on VBP and on the M2 cascode node to the grounded substrate, which M4 carries and R does not. The M2 cascodes now keep their drains on shared inner strips, which leaves an upturn of 0.1 to 0.2%. The remaining leakage is physical and is recorded for the model.
+     - gm bench at every corner; the leakage account in the design notes
+   * - B4
+     - The iq and stability rows are upper limits, so a core that never runs passes both.
+     - a dead core passes two rows
+     - Both benches print no figure unless every output carries at least half its current.
+     - planted faults ``pd_input_on_vdd`` (iq) and ``pdi_from_pd`` (stability); ``tests/test_measure.py``
+   * - B5
+     - Crossings that the sign-off corners leave out had been run for the bank and the start-up only.
+     - corners not closed
+     - Every block's shortest bench runs at the crossings, and each case is recorded.
+     - ``make crossings``; crossing table in the design notes
+   * - B6
+     - Above about 100 kHz a supply ripple reaches the source currents up to about 16 times its relative size.
+     - not a row, a risk for consumers
+     - The supply rejection of a sink and of a source against frequency goes into the datasheet. A circuit fix is later work.
+     - not covered yet, the datasheet is open in ``signoff/pending``
+
+Revised plan
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The planned model used the form for M2 in its own well, I = n U_T ln K/R, which is about 27% high in gm for grounded bulks.
+     - misses the model row
+     - The model takes the grounded-bulk form I = (n/m) U_T ln K/R, with V_R and R taken from block simulations at several temperatures of each corner.
+     - not covered yet, the model is open in ``signoff/pending``
+   * - C2
+     - A sensitivity to a group's threshold shifted as a whole cancels in ln K, and ngspice's .sens gives no usable delvto sensitivity on kit devices.
+     - the sizing tool would shrink the matched devices
+     - The sizing tool takes a finite difference for each flattened device and each resistor body and head, and sums the squares within each group. Each sigma comes from the kit's own mismatch expression.
+     - ``tests/test_sizing.py`` (lone 1:8 pair, common shift of every device); ``make sizing`` beside ``make montecarlo``
+   * - C3
+     - The res_high_po contact heads carry no TC in the models that sign-off loads.
+     - a silicon risk, no row fails
+     - The gm sweep was run once with the kit's commented head TC for each segment length, and the result was weighed in the choice of 1.5 um segments.
+     - ``make decide`` (second run, ``--head-tc``); design notes

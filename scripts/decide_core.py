@@ -74,7 +74,8 @@ def core_variant(source, share, width, segment, bulk, head_tc, r2_segments=4):
 
 
 def run_bench(root, bench, corner, pattern):
-    result = subprocess.run(["signoff", "sim", "signoff/savir.toml", bench, "--corner", corner],
+    # The rewritten core exists only as a schematic, so the drawn cells' extraction must not stand in.
+    result = subprocess.run(["signoff", "sim", "signoff/savir.toml", bench, "--corner", corner, "--schematic"],
                             cwd=root, capture_output=True, text=True)
     match = re.search(pattern, result.stdout)
     if not match:
