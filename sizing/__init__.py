@@ -1,0 +1,1 @@
+"""SAVIR mismatch sizing"""

@@ -68,7 +68,18 @@ make function
 make test
 ```
 
-`make function` runs the function bench at typical and prints its figures, the saturation margin V_DS - V_DSsat of every mirror and cascode device, and the bias node voltages. `make test` installs the Python packages (numpy, pytest), runs the tests of the measurement code and the stability bench's known answer, prints `signoff/pending`, and runs `signoff run signoff/savir.toml`, whole, which is what CI runs.
+`make function` runs the function bench at typical and prints its figures, the saturation margin V_DS - V_DSsat of every mirror and cascode device, and the bias node voltages. `make test` installs the Python packages (numpy, scipy, pytest), runs the tests of the measurement code, the sizing tool and the stability bench's known answer, prints `signoff/pending`, and runs `signoff run signoff/savir.toml`, whole, which is what CI runs.
+
+### Mismatch sizing
+
+```
+make sizing
+make montecarlo
+```
+
+`make sizing` predicts sigma(ISNK0)/ISNK0 at typical (tt, 1.8 V, 27 C) and proposes the least-area split for 1% with a 10% guard. Every transistor's delvto and every resistor body and head is stepped on its own in an ngspice operating point of the sign-off netlists, and each sensitivity is weighted with that device's sigma from the kit's own mismatch expression, read from `libs.tech/combined`. The variances are summed in four groups (M1/M2, the PMOS mirror, the output mirrors and the resistor segments). A golden-section search then scales the gate area of each transistor group at a fixed W/L, and R1 is tried at every kit width with its total and head share held. The operating point is checked against the function bench at typical, and a common threshold shift of every device of one type must cancel.
+
+The report goes to `build/sizing/report.txt`, the sensitivities of every device to `build/sizing/sensitivities.csv`, and resized copies of the cells that the split touches to `build/sizing/proposal/cells/`. The cells themselves are never changed by the tool. `make montecarlo` runs the 200-sample mismatch bench at typical on two cores and prints sigma/mean with its 95% chi-square interval beside the prediction.
 
 While you design, `signoff sim signoff/savir.toml BENCH --corner CORNER` prints what one bench prints in a few seconds. `make decide` reruns the recorded core decisions (M2's bulk and the R2 share) on the gm bench, outside CI.
 
@@ -92,6 +103,6 @@ Each deck writes its waveforms, and `benches/post.py` turns them into figures wi
 
 - `doc/design_review.rst`: the cases found in the review of the plan, their fixes and the runs that cover them.
 - `doc/design_notes.rst`: the core decisions with their runs, the crossing runs, and every design failure with its cause and fix.
-- `signoff/pending`: everything that is not met or not built yet. The Verilog-A model, the drawn and extracted core, the sizing tool and the datasheet are still to come.
+- `signoff/pending`: everything that is not met or not built yet. The Verilog-A model, the drawn and extracted core and the datasheet are still to come.
 
-The specification names numpy, scipy and pytest for analysis code; the code here needs numpy and pytest only.
+The analysis code needs numpy, scipy and pytest, which `make deps` installs from `requirements.txt`.
