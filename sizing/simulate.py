@@ -31,8 +31,8 @@ MODEL_FILES = [
     "rescap/res_typical__cap_typical__lin.spice",
 ]
 
-# Sign-off runs ngspice in hsa compatibility mode, which moves the operating point by
-# about 5e-5 against the default mode, so the decks here run in the same mode.
+# The bench logs show ngspice in hsa compatibility mode, and the default mode moves ISNK0
+# by about 5e-5, so the decks here select hsa too.
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
