@@ -5,8 +5,9 @@ DRAWN := signoff/savir_drawn.toml
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 FUNCTION_LOG := build/signoff/savir.sim.function/spec/function/tt/run.log
+SIZING := build/sizing
 
-.PHONY: deps layout picture function test pytest signoff drawn pending decide clean
+.PHONY: deps layout picture function test pytest signoff drawn pending decide sizing montecarlo clean
 
 # install the Python packages that benches and tests import
 deps:
@@ -47,6 +48,17 @@ decide: deps
 	$(PYTHON) scripts/decide_core.py build/decide --widths 1.41 --segments 1.5,2,3 --shares 0.05
 	$(PYTHON) scripts/decide_core.py build/decide --widths 1.41 --segments 1.5,2,3 --shares 0.05 --head-tc
 	git worktree remove --force build/decide
+
+# predict sigma/mean of ISNK0 device by device and propose the least-area split at 1%
+sizing: deps
+	signoff sim $(CONFIG) function --corner tt --schematic -j 2 --out $(SIZING)/function
+	$(PYTHON) -m sizing predict --out $(SIZING) --reference $(SIZING)/function/spec/function/tt/function.dat
+
+# sample the mismatch bench 200 times at typical and print sigma/mean beside the prediction
+montecarlo: sizing
+	signoff sim $(CONFIG) mismatch --corner tt --samples 200 -j 2 --out $(SIZING)/montecarlo || \
+	  echo "montecarlo: signoff sim exited non-zero, as it does for a missed row; every sample is read below"
+	$(PYTHON) -m sizing montecarlo $(SIZING)/montecarlo/spec/mismatch --samples 200 --prediction $(SIZING)/prediction.csv
 
 clean:
 	rm -rf build
