@@ -4,7 +4,7 @@ CONFIG := signoff/savir.toml
 PYTHON ?= python3
 FUNCTION_LOG := build/signoff/savir.sim.function/spec/function/tt/run.log
 
-.PHONY: deps function test pytest signoff pending decide clean
+.PHONY: deps function test pytest signoff pending decide crossings clean
 
 # install the Python packages that benches and tests import
 deps:
@@ -33,6 +33,10 @@ decide: deps
 	rm -rf build/decide && git worktree add --force --detach build/decide HEAD
 	$(PYTHON) scripts/decide_core.py build/decide --shares 0,0.05,0.1,0.2 --segments 2,5 --bulks ground,well
 	git worktree remove --force build/decide
+
+# run every block's benches at the crossings that the sign-off corners leave out, outside CI
+crossings: deps
+	$(PYTHON) scripts/crossings.py crossings/savir_crossings.toml --jobs 2
 
 clean:
 	rm -rf build

@@ -110,6 +110,31 @@ def relative_span_pct(x, value, x_ref):
     return float(100 * (np.max(value) - np.min(value)) / abs(reference))
 
 
+def compliance_floor(x, value, x_ref, limit_pct):
+    """Lowest sweep point from which (max - min) up to the top of the sweep stays within
+    limit_pct of the value at x_ref.
+
+    A sweep that already meets the limit at its lowest point does not reach the floor, which
+    is an error, because the true floor lies somewhere below it.
+    """
+    order = np.argsort(x)
+    x = np.asarray(x, dtype=float)[order]
+    value = np.asarray(value, dtype=float)[order]
+    if not (x[0] <= x_ref <= x[-1]):
+        raise MeasureError(f"the reference point {x_ref:g} lies outside the sweep {x[0]:g} to {x[-1]:g}")
+    reference = float(np.interp(x_ref, x, value))
+    if reference == 0:
+        raise MeasureError("the value at the reference point is zero")
+
+    # span from each point up to the top of the sweep
+    highest = np.maximum.accumulate(value[::-1])[::-1]
+    lowest = np.minimum.accumulate(value[::-1])[::-1]
+    within = 100 * (highest - lowest) / abs(reference) <= limit_pct
+    if within[0]:
+        raise MeasureError(f"the sweep from {x[0]:g} already stays within {limit_pct:g}%, so it does not reach the floor")
+    return float(x[np.nonzero(~within)[0][-1] + 1])
+
+
 def drift_pct(x, value, x_ref):
     """Largest deviation from the value at x_ref, in percent; x_ref must be a grid point."""
     x = np.asarray(x)

@@ -6,8 +6,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import (MeasureError, copy_errors_pct, drift_pct, high_intervals, peak_db, read_table,
-                     relative_span_pct, settle_time, tian_loop_gain, window_mean)
+from measure import (MeasureError, compliance_floor, copy_errors_pct, drift_pct, high_intervals, peak_db,
+                     read_table, relative_span_pct, settle_time, tian_loop_gain, window_mean)
 
 OUTPUTS = ["isnk0", "isnk1", "isnk2", "isnk3", "isrc0", "isrc1"]
 
@@ -19,6 +19,9 @@ PD_LONG_HOLD = 10e-6
 PD_GUARD = 100e-9
 PD_OUTPUT_LIMIT = 10e-9
 PD_SUPPLY_LIMIT = 0.5e-6
+
+# spread that the sink row allows, for the compliance floor
+SINK_SPREAD_PCT = 2.0
 
 
 def emit(name, value):
@@ -122,6 +125,13 @@ def sink(folder):
         emit("spread_pct", relative_span_pct(table["vout"], table[name], 0.85))
 
 
+def sink_floor(folder):
+    names = ["isnk0", "isnk1", "isnk2", "isnk3"]
+    table = read_table(os.path.join(folder, "sink_floor.dat"), ["vout"] + names)
+    for name in names:
+        emit("floor_v", compliance_floor(table["vout"], table[name], 0.85, SINK_SPREAD_PCT))
+
+
 def gm(folder):
     table = read_table(os.path.join(folder, "gm.dat"), ["temp", "gm"])
     emit("drift_pct", drift_pct(table["temp"], table["gm"], 27.0))
@@ -139,7 +149,8 @@ def stability(folder):
 
 
 BENCHES = {name: globals()[name] for name in
-           ("function", "mismatch", "iq", "startup", "powerdown", "supply", "sink", "gm", "stability")}
+           ("function", "mismatch", "iq", "startup", "powerdown", "supply", "sink", "sink_floor", "gm",
+            "stability")}
 
 
 def main(argv):

@@ -11,8 +11,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import post  # noqa: E402
-from measure import (MeasureError, copy_errors_pct, drift_pct, high_intervals, peak_db,  # noqa: E402
-                     read_table, relative_span_pct, settle_time, tian_loop_gain, window_mean)
+from measure import (MeasureError, compliance_floor, copy_errors_pct, drift_pct, high_intervals,  # noqa: E402
+                     peak_db, read_table, relative_span_pct, settle_time, tian_loop_gain, window_mean)
 
 CASES = os.path.join(ROOT, "tests", "cases")
 
@@ -98,6 +98,44 @@ def test_relative_span_in_both_orders():
 def test_relative_span_reference_outside_fails():
     with pytest.raises(MeasureError, match="outside the sweep"):
         relative_span_pct(np.array([0.5, 1.2]), np.array([1.0, 1.0]), 1.5)
+
+
+# sink compliance floor
+
+def sink_curve(knee=0.4):
+    """Flat 1 uA above the knee, falling by 0.9 uA per volt below it, on a 5 mV grid."""
+    vout = np.round(np.arange(0, 1.2001, 0.005), 6)
+    return vout, np.where(vout >= knee, 1e-6, 1e-6 * (1 - 0.9 * (knee - vout)))
+
+
+def test_compliance_floor_known_answer():
+    vout, current = sink_curve()
+    # 2% of 1 uA is lost 22 mV below the knee, so 0.38 V is the last grid point within
+    assert compliance_floor(vout, current, 0.85, 2.0) == pytest.approx(0.38)
+
+
+def test_compliance_floor_follows_the_knee():
+    vout, current = sink_curve(knee=0.5)
+    assert compliance_floor(vout, current, 0.85, 2.0) == pytest.approx(0.48)
+    assert compliance_floor(vout, current, 0.85, 4.0) == pytest.approx(0.46)
+
+
+def test_compliance_floor_in_both_orders():
+    vout, current = sink_curve()
+    assert compliance_floor(vout[::-1], current[::-1], 0.85, 2.0) == pytest.approx(0.38)
+
+
+def test_compliance_floor_sees_a_rise_at_the_top():
+    vout, current = sink_curve()
+    current = np.where(vout > 1.1, 1.03e-6, current)
+    assert compliance_floor(vout, current, 0.85, 2.0) == pytest.approx(1.105)
+
+
+def test_compliance_floor_sweep_too_short_fails():
+    vout, current = sink_curve()
+    upper = vout >= 0.4
+    with pytest.raises(MeasureError, match="does not reach the floor"):
+        compliance_floor(vout[upper], current[upper], 0.85, 2.0)
 
 
 def test_drift_picks_the_larger_side_in_both_orders():
@@ -249,6 +287,18 @@ def test_post_function_known_answer(tmp_path):
     values = figures(result.stdout)
     assert [value for name, value in values if name == "iout_ua"] == pytest.approx([1, 1, 1, 1, 1.03, 0.97])
     assert max(value for name, value in values if name == "copy_error_pct") == pytest.approx(3.0)
+
+
+def test_post_sink_floor_known_answer(tmp_path):
+    vout, current = sink_curve()
+    columns = {"vout": vout}
+    for number, knee in enumerate([0.40, 0.40, 0.45, 0.40]):
+        columns[f"isnk{number}"] = sink_curve(knee)[1]
+    write_table(os.path.join(tmp_path, "sink_floor.dat"), columns)
+    result = run_post("sink_floor", tmp_path)
+    assert result.returncode == 0, result.stderr
+    floors = [value for name, value in figures(result.stdout) if name == "floor_v"]
+    assert floors == pytest.approx([0.38, 0.38, 0.43, 0.38])
 
 
 def test_post_missing_data_fails_clearly(tmp_path):
