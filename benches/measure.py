@@ -94,6 +94,26 @@ def high_intervals(time, signal, threshold):
     return intervals
 
 
+def first_fall(time, signal, start, threshold):
+    """Time from start until the signal first falls to threshold or below.
+
+    A signal already at or below threshold at start reads zero. One that never falls is an
+    error, because the run then shows no discharge at all.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    after = np.nonzero(time >= start)[0]
+    if len(after) == 0:
+        raise MeasureError(f"the waveform ends before {start:g} s")
+    below = signal[after] <= threshold
+    if not np.any(below):
+        raise MeasureError(f"the signal never falls to {threshold:g} after {start:g} s")
+    index = int(after[np.argmax(below)])
+    if index == after[0]:
+        return 0.0
+    return _crossing(time, signal, index, threshold) - start
+
+
 def _crossing(time, signal, index, threshold):
     v0, v1 = signal[index - 1], signal[index]
     return float(time[index - 1] + (threshold - v0) / (v1 - v0) * (time[index] - time[index - 1]))

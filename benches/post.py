@@ -6,8 +6,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import (MeasureError, compliance_floor, copy_errors_pct, drift_pct, high_intervals, outputs_below,
-                     peak_db, read_table, relative_span_pct, settle_time, tian_loop_gain, window_mean)
+from measure import (MeasureError, compliance_floor, copy_errors_pct, drift_pct, first_fall, high_intervals,
+                     outputs_below, peak_db, read_table, relative_span_pct, settle_time, tian_loop_gain, window_mean)
 
 OUTPUTS = ["isnk0", "isnk1", "isnk2", "isnk3", "isrc0", "isrc1"]
 
@@ -127,6 +127,30 @@ def powerdown(folder):
         emit("iout_end_ua", end * 1e6)
 
 
+def sense(folder):
+    """Sense-node discharge after a long PD hold, then the settled sink current against the core's."""
+    table = read_table(os.path.join(folder, "sense.dat"), ["time", "pd", "vdd", "sense", "isink", "icore"])
+    time = table["time"]
+    intervals = high_intervals(time, table["pd"], 0.5 * np.max(table["pd"]))
+    if len(intervals) != 1:
+        raise MeasureError(f"PD is released {len(intervals)} times, not once")
+
+    # discharge to half the supply, where the injector is well on
+    release = intervals[0][1]
+    half = 0.5 * float(np.interp(release, time, table["vdd"]))
+    emit("discharge_us", first_fall(time, table["sense"], release, half) * 1e6)
+
+    # compare the settled currents
+    stop = time[-1]
+    sink = window_mean(time, table["isink"], stop - 10e-6, stop)
+    core = window_mean(time, table["icore"], stop - 10e-6, stop)
+    if core <= 0:
+        raise MeasureError(f"the core current is {core:g} A at the end of the run")
+    emit("sink_na", sink * 1e9)
+    emit("core_ua", core * 1e6)
+    emit("sink_ratio", sink / core)
+
+
 def supply(folder):
     table = read_table(os.path.join(folder, "supply.dat"), ["vdd"] + OUTPUTS)
     for name in OUTPUTS:
@@ -167,8 +191,8 @@ def stability(folder):
 
 
 BENCHES = {name: globals()[name] for name in
-           ("function", "mismatch", "iq", "startup", "powerdown", "supply", "sink", "sink_floor", "gm",
-            "stability")}
+           ("function", "mismatch", "iq", "startup", "powerdown", "sense", "supply", "sink", "sink_floor",
+            "gm", "stability")}
 
 
 def main(argv):

@@ -11,19 +11,30 @@ import tomllib
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIMIT_FILES = ["signoff/savir.limits.toml", "signoff/savir.toml"]
 OUT = "build/crossings"
+TABLE = "crossings/table.rst"
 
 BENCHES = {
     "function": ["iout_ua", "copy_error_pct"],
     "supply": ["change_pct"],
     "startup": ["settle_us", "iout_end_ua"],
     "powerdown": ["hold_output_na", "hold_supply_na", "settle_us", "iout_end_ua"],
+    "sense": ["discharge_us", "sink_ratio", "sink_na", "core_ua"],
     "sink": ["spread_pct"],
     "sink_floor": ["floor_v"],
     "stability": ["loop_gain_db"],
 }
 
-# The iout row holds the untrimmed current at tt only, and VCP and the floor have no row.
-RECORDED = {"function.iout_ua", "function.vcp", "sink_floor.floor_v"}
+# The iout row holds the untrimmed current at tt only. VCP, the floor and the two sense
+# currents have no row.
+RECORDED = {"function.iout_ua", "function.vcp", "sink_floor.floor_v", "sense.sink_na", "sense.core_ua"}
+
+# The start-up sense sink has bounds in the design's start-up budget but no locked row, so they
+# are judged here under that name and never counted as a row of the specification.
+DESIGN_BOUNDS = {
+    "sense.sink_ratio": ("start-up budget", None, 0.5, ""),
+    "sense.discharge_us": ("start-up budget", None, 5.0, "us"),
+}
+UNITS = {"function.vcp": "V", "sink_floor.floor_v": "V", "sense.sink_na": "nA", "sense.core_ua": "uA"}
 
 # The start-up copy is only recorded. Once the core runs it wins against the sense sink and
 # pulls the sense node to VDD, so it sits in triode by design.
@@ -33,26 +44,9 @@ TRIODE_BY_DESIGN = {"xstart.xpc", "xstart.xpcc"}
 # construction, so their few millivolts of margin are kept apart from the headroom of the rest.
 SELF_CASCODE = {"xcore.xm1", "xcore.xm2a"}
 
-# columns of the design-notes table: heading, figure key and scale
-NOTE_COLUMNS = [
-    ("I_out (uA)", "function.iout_ua", 1),
-    ("Copy error (%)", "function.copy_error_pct", 1),
-    ("Least margin, M1 and M2 (mV)", "function.margin, M1 and M2", 1e3),
-    ("Least margin, other devices (mV)", "function.margin, other devices", 1e3),
-    ("VCP (V)", "function.vcp", 1),
-    ("Supply change (%)", "supply.change_pct", 1),
-    ("Start-up settle (us)", "startup.settle_us", 1),
-    ("PD settle (us)", "powerdown.settle_us", 1),
-    ("Lowest end current (uA)", "end current", 1),
-    ("Hold output (nA)", "powerdown.hold_output_na", 1),
-    ("Hold supply (nA)", "powerdown.hold_supply_na", 1),
-    ("Sink spread (%)", "sink.spread_pct", 1),
-    ("Sink floor (V)", "sink_floor.floor_v", 1),
-    ("Loop gain (dB)", "stability.loop_gain_db", 1),
-]
-
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 TABLE_LINE = re.compile(r"^  (\S+) (\S+)$")
+HEADER = ["crossing", "bench", "figure", "worst", "row", "limit", "result"]
 
 
 def load(path):
@@ -61,13 +55,16 @@ def load(path):
 
 
 def limits():
-    """Bounds of every figure from the rows that hold at each corner."""
-    bounds = {}
+    """Row name and bounds of every figure, from the rows that gate sign-off."""
+    bounds = dict(DESIGN_BOUNDS)
     for path in LIMIT_FILES:
         for row in load(path).get("spec", []):
             if row.get("stretch") or row.get("samples"):
                 continue
-            bounds[row["figure"]] = (row.get("min"), row.get("max"), row.get("unit", ""))
+            name = row["name"]
+            if row.get("corners"):
+                name += f" ({', '.join(row['corners'])} in sign-off)"
+            bounds[row["figure"]] = (name, row.get("min"), row.get("max"), row.get("unit", ""))
     return bounds
 
 
@@ -117,29 +114,29 @@ def read_listing(crossing, heading):
     return listing
 
 
-def judge(key, values, bounds):
-    """Worst values, worst text, limit text and verdict of one figure."""
-    low, high, unit = bounds.get(key, (None, None, ""))
-    unit = {"sink_floor.floor_v": "V", "function.vcp": "V"}.get(key, unit)
-    if not values:
-        return [], "none", limit_text(low, high, unit, key), "no figure"
-    if key in RECORDED or (low is None and high is None):
-        text = f"{min(values):.4g} to {max(values):.4g} {unit}" if len(set(values)) > 1 else f"{values[0]:.4g} {unit}"
-        return values, text, "none", "recorded"
-    worst = max(values) if high is not None else min(values)
-    met = (high is None or worst <= high) and (low is None or worst >= low)
-    return [worst], f"{worst:.4g} {unit}", limit_text(low, high, unit, key), "met" if met else "missed"
-
-
-def limit_text(low, high, unit, key):
-    if key in RECORDED:
-        return "none"
+def limit_text(low, high, unit):
     parts = []
     if low is not None:
-        parts.append(f"at least {low:g} {unit}")
+        parts.append(f"at least {low:g} {unit}".rstrip())
     if high is not None:
-        parts.append(f"at most {high:g} {unit}")
+        parts.append(f"at most {high:g} {unit}".rstrip())
     return ", ".join(parts) or "none"
+
+
+def judge(key, values, bounds):
+    """Worst value text, row, limit text and verdict of one figure."""
+    row, low, high, unit = bounds.get(key, ("none", None, None, ""))
+    unit = UNITS.get(key, unit)
+    if key in RECORDED or (low is None and high is None):
+        if not values:
+            return "none", "none", "none", "no figure"
+        text = f"{min(values):.4g} to {max(values):.4g} {unit}" if len(set(values)) > 1 else f"{values[0]:.4g} {unit}"
+        return text.rstrip(), "none", "none", "recorded"
+    if not values:
+        return "none", row, limit_text(low, high, unit), "no figure"
+    worst = max(values) if high is not None else min(values)
+    met = (high is None or worst <= high) and (low is None or worst >= low)
+    return f"{worst:.4g} {unit}".rstrip(), row, limit_text(low, high, unit), "met" if met else "missed"
 
 
 def margin_rows(margins):
@@ -153,64 +150,59 @@ def margin_rows(margins):
     rows = []
     for name, devices, judged in groups:
         if not devices:
-            rows.append((name, ([], "none", "above 0 V" if judged else "none", "no figure")))
+            rows.append((name, "none", "saturation" if judged else "none", "above 0 V" if judged else "none",
+                         "no figure"))
             continue
         device = min(devices, key=margins.get)
         value = margins[device]
         text = f"{value * 1e3:.1f} mV ({device})"
         if judged:
-            rows.append((name, ([value, device], text, "above 0 V", "met" if value > 0 else "missed")))
+            rows.append((name, text, "saturation", "above 0 V", "met" if value > 0 else "missed"))
         else:
-            rows.append((name, ([value, device], text, "none", "recorded")))
+            rows.append((name, text, "none", "none", "recorded"))
     return rows
 
 
-def note_cell(values, key, scale):
-    if not values:
-        return "none"
-    if key in RECORDED:
-        low, high = min(values) * scale, max(values) * scale
-        return f"{low:.3g}" if f"{low:.3g}" == f"{high:.3g}" else f"{low:.3g} to {high:.3g}"
-    if key.startswith("function.margin"):
-        return f"{values[0] * scale:.3g} ({values[1]})"
-    return f"{values[0] * scale:.3g}"
-
-
-def write_notes_table(path, corners, worst, verdicts, bounds):
-    """Write the crossing table as a reStructuredText list-table, a row for each crossing."""
-    lines = [".. list-table:: Crossing runs, worst value over the outputs", "   :header-rows: 2", ""]
-    lines.append("   * - Crossing")
-    lines += [f"     - {heading}" for heading, _, _ in NOTE_COLUMNS]
-    lines.append("     - Result")
-    lines.append("   * - Limit")
-    for _, key, scale in NOTE_COLUMNS:
-        low, high, _ = bounds.get(key, (None, None, ""))
-        if key.startswith("function.margin"):
-            text = "above 0"
-        elif key == "end current":
-            low = bounds.get("startup.iout_end_ua", (None, None, ""))[0]
-            text = f"at least {low:g}"
-        elif key in RECORDED or (low is None and high is None):
-            text = "none"
-        else:
-            text = limit_text(low, high, "", key).strip()
-        lines.append(f"     - {text}")
-    lines.append("     -")
-    for corner in corners:
-        crossing = corner["name"]
-        lines.append(f"   * - {describe(corner)}")
-        for _, key, scale in NOTE_COLUMNS:
-            lines.append(f"     - {note_cell(worst[crossing].get(key, []), key, scale)}")
-        missed = [key for key, verdict in verdicts[crossing].items() if verdict in ("missed", "no figure")]
-        lines.append(f"     - {'met' if not missed else 'missed: ' + ', '.join(missed)}")
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
+def collect(corner, bounds):
+    """Table rows of one crossing."""
+    crossing = corner["name"]
+    rows = []
+    for bench, names in BENCHES.items():
+        figures = read_figures(crossing, bench)
+        for name in names:
+            rows.append([crossing, bench, name, *judge(f"{bench}.{name}", figures.get(name, []), bounds)])
+        if bench == "function":
+            margins = read_listing(crossing, "saturation margin")
+            rows += [[crossing, bench, *row] for row in margin_rows(margins)]
+            vcp = read_listing(crossing, "node voltages").get("xdut.vcp")
+            rows.append([crossing, bench, "vcp", *judge("function.vcp", [] if vcp is None else [vcp], bounds)])
+    return rows
 
 
 def print_table(header, rows):
     widths = [max(len(str(row[column])) for row in [header] + rows) for column in range(len(header))]
     for row in [header, ["-" * width for width in widths]] + rows:
         print("  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip())
+
+
+def rst_list_table(title, header, rows):
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
+    for row in [[cell.capitalize() for cell in header]] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines
+
+
+def write_rst(path, corners, rows, summary):
+    """Write the crossings and every judged figure as reStructuredText."""
+    lines = [".. Generated by scripts/crossings.py from the runs of make crossings. Rerun it rather than edit.", ""]
+    lines += rst_list_table("Crossings", ["crossing", "process, temperature, supply, resistors"],
+                            [[corner["name"], describe(corner)] for corner in corners])
+    lines.append("")
+    lines += rst_list_table("Figures at each crossing, worst value over the outputs", HEADER, rows)
+    lines += ["", summary]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
 
 
 def main(argv):
@@ -224,6 +216,10 @@ def main(argv):
     corners = load(arguments.config)["corner"]
     if arguments.only:
         wanted = arguments.only.split(",")
+        unknown = sorted(set(wanted) - {corner["name"] for corner in corners})
+        if unknown:
+            print(f"crossings: no crossing named {', '.join(unknown)}", file=sys.stderr)
+            return 2
         corners = [corner for corner in corners if corner["name"] in wanted]
     bounds = limits()
     print(f"crossings: {len(corners)} crossings, {len(BENCHES)} benches, {arguments.jobs} runs at a time")
@@ -242,50 +238,38 @@ def main(argv):
                 failed.append((crossing, bench))
             print(f"[{count}/{len(cases)}] {'ok' if status == 0 else f'exit {status}'}: {first}", flush=True)
 
-    # collect the figures
-    rows = []
-    worst = {}
-    verdicts = {}
-    for corner in corners:
-        crossing = corner["name"]
-        worst[crossing], verdicts[crossing] = {}, {}
-        for bench, names in BENCHES.items():
-            figures = read_figures(crossing, bench)
-            results = [(f"{bench}.{name}", judge(f"{bench}.{name}", figures.get(name, []), bounds)) for name in names]
-            if bench == "function":
-                margins = read_listing(crossing, "saturation margin")
-                results += [(f"{bench}.{name}", result) for name, result in margin_rows(margins)]
-                vcp = read_listing(crossing, "node voltages").get("xdut.vcp")
-                results.append((f"{bench}.vcp", judge(f"{bench}.vcp", [] if vcp is None else [vcp], bounds)))
-            for key, (values, text, limit, verdict) in results:
-                worst[crossing][key] = values
-                verdicts[crossing][key] = verdict
-                rows.append([crossing, bench, key.split(".", 1)[1], text, limit, verdict])
-        ends = worst[crossing]["startup.iout_end_ua"] + worst[crossing]["powerdown.iout_end_ua"]
-        worst[crossing]["end current"] = [min(ends)] if ends else []
+    # collect and judge the figures
+    rows = [row for corner in corners for row in collect(corner, bounds)]
+    judged = [row for row in rows if row[6] != "recorded"]
+    missed = [row for row in judged if row[6] != "met"]
+    summary = (f"{len(judged) - len(missed)} of {len(judged)} judged figures met, {len(missed)} missed"
+               f" or without a figure, over {len(corners)} crossings.")
 
     # print the crossings and the table
     print()
     print_table(["crossing", "process, temperature, supply, resistors"],
                 [[corner["name"], describe(corner)] for corner in corners])
     print()
-    print_table(["crossing", "bench", "figure", "worst", "limit", "result"], rows)
-    with open(os.path.join(ROOT, OUT, "table.txt"), "w") as handle:
-        widths = [max(len(row[column]) for row in rows) for column in range(6)]
-        for row in rows:
-            handle.write("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() + "\n")
-
-    write_notes_table(os.path.join(ROOT, OUT, "table.rst"), corners, worst, verdicts, bounds)
-
-    # summarize
-    judged = [row for row in rows if row[5] in ("met", "missed", "no figure")]
-    missed = [row for row in judged if row[5] != "met"]
+    print_table(HEADER, rows)
     print()
-    print(f"crossings: {len(judged) - len(missed)} of {len(judged)} judged figures met, {len(missed)} missed")
-    print(f"crossings: tables in {OUT}/table.txt and {OUT}/table.rst")
+    print(f"crossings: {summary}")
+    for row in missed:
+        print(f"crossings: {row[6]}: {row[1]} {row[2]} at {row[0]} reads {row[3]} against {row[4]}, {row[5]}")
     for crossing, bench in failed:
         print(f"crossings: {bench} at {crossing} did not run cleanly, see {OUT}/{crossing}/{bench}.log")
-    return 1 if failed else 0
+
+    # write the tables, the committed one only from a whole run
+    with open(os.path.join(ROOT, OUT, "table.txt"), "w") as handle:
+        widths = [max(len(row[column]) for row in [HEADER] + rows) for column in range(len(HEADER))]
+        for row in [HEADER] + rows:
+            handle.write("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() + "\n")
+    write_rst(os.path.join(ROOT, OUT, "table.rst"), corners, rows, summary)
+    if not arguments.only:
+        write_rst(os.path.join(ROOT, TABLE), corners, rows, summary)
+        print(f"crossings: tables in {OUT}/table.txt and {TABLE}")
+    else:
+        print(f"crossings: tables in {OUT}/table.txt and {OUT}/table.rst")
+    return 1 if failed or missed else 0
 
 
 if __name__ == "__main__":

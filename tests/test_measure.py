@@ -11,8 +11,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import post  # noqa: E402
-from measure import (MeasureError, compliance_floor, copy_errors_pct, drift_pct, high_intervals,  # noqa: E402
-                     outputs_below, peak_db, read_table, relative_span_pct, settle_time, tian_loop_gain,
+from measure import (MeasureError, compliance_floor, copy_errors_pct, drift_pct, first_fall,  # noqa: E402
+                     high_intervals, outputs_below, peak_db, read_table, relative_span_pct, settle_time, tian_loop_gain,
                      window_mean)
 
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -174,6 +174,43 @@ def test_high_intervals_still_high_at_the_end_fails():
         high_intervals(time, time, 5)
 
 
+# sense-node discharge
+
+def discharge(tau, start=20e-6, level=1.8):
+    """A node held at level until start, then falling with time constant tau."""
+    time = np.linspace(0, 40e-6, 40001)
+    return time, np.where(time < start, level, level * np.exp(-(time - start) / tau))
+
+
+def test_first_fall_known_answer():
+    time, sense = discharge(tau=1e-6)
+    # half the level is reached ln 2 time constants after the release
+    assert first_fall(time, sense, 20e-6, 0.9) == pytest.approx(np.log(2) * 1e-6, rel=1e-3)
+
+
+def test_first_fall_scales_with_the_time_constant():
+    slow = first_fall(*discharge(tau=2e-6), 20e-6, 0.9)
+    fast = first_fall(*discharge(tau=1e-6), 20e-6, 0.9)
+    assert slow == pytest.approx(2 * fast, rel=1e-3)
+
+
+def test_first_fall_takes_the_first_of_two_falls():
+    time, sense = discharge(tau=1e-6)
+    sense = np.where(time > 25e-6, 1.8 - sense, sense)
+    assert first_fall(time, sense, 20e-6, 0.9) == pytest.approx(np.log(2) * 1e-6, rel=1e-3)
+
+
+def test_first_fall_already_low_reads_zero():
+    time, sense = discharge(tau=1e-6, start=5e-6)
+    assert first_fall(time, sense, 20e-6, 0.9) == 0.0
+
+
+def test_first_fall_never_falling_fails():
+    time = np.linspace(0, 40e-6, 401)
+    with pytest.raises(MeasureError, match="never falls"):
+        first_fall(time, np.full_like(time, 1.8), 20e-6, 0.9)
+
+
 # loop gain
 
 def unilateral_runs(gain, r_out, r_in, frequencies=5):
@@ -317,6 +354,53 @@ def test_post_sink_floor_known_answer(tmp_path):
     assert result.returncode == 0, result.stderr
     floors = [value for name, value in figures(result.stdout) if name == "floor_v"]
     assert floors == pytest.approx([0.38, 0.38, 0.43, 0.38])
+
+
+def sense_case(folder, sink=0.3e-6, core=1e-6, tau=5e-9, releases=1):
+    """PD high to 20 us (and again from 40 to 45 us for two releases), sense node falling after."""
+    time = np.linspace(0, 80e-6, 80001)
+    release = 20e-6
+    pd = np.where(time < release, 1.8, 0.0)
+    if releases == 2:
+        pd = np.where((time > 40e-6) & (time < 45e-6), 1.8, pd)
+    fine = np.linspace(release, release + 50e-9, 501)
+    time = np.union1d(time, fine)
+    pd = np.interp(time, np.linspace(0, 80e-6, 80001), pd)
+    sense = 1.8 * np.exp(-np.clip(time - release, 0, None) / tau)
+    write_table(os.path.join(folder, "sense.dat"),
+                {"time": time, "pd": pd, "vdd": np.full_like(time, 1.8), "sense": sense,
+                 "isink": np.full_like(time, sink), "icore": np.full_like(time, core)})
+
+
+def test_post_sense_known_answer(tmp_path):
+    sense_case(tmp_path)
+    result = run_post("sense", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = dict(figures(result.stdout))
+    assert values["sink_ratio"] == pytest.approx(0.3)
+    assert values["sink_na"] == pytest.approx(300)
+    assert values["core_ua"] == pytest.approx(1.0)
+    # the PD edge crosses half the supply within one 1 ns step of the release
+    assert values["discharge_us"] == pytest.approx(5e-3 * np.log(2), abs=1.1e-3)
+
+
+def test_post_sense_ratio_is_sink_over_core(tmp_path):
+    sense_case(tmp_path, sink=0.6e-6, core=0.75e-6)
+    assert dict(figures(run_post("sense", tmp_path).stdout))["sink_ratio"] == pytest.approx(0.8)
+
+
+def test_post_sense_needs_one_release(tmp_path):
+    sense_case(tmp_path, releases=2)
+    result = run_post("sense", tmp_path)
+    assert result.returncode != 0
+    assert "not once" in result.stderr
+
+
+def test_post_sense_dead_core_fails(tmp_path):
+    sense_case(tmp_path, core=0.0)
+    result = run_post("sense", tmp_path)
+    assert result.returncode != 0
+    assert "sink_ratio" not in result.stdout
 
 
 def iq_case(folder, output):
