@@ -8,7 +8,7 @@ xpc  pc VBP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=12 ad=9.28 as=9.28 pd=64.58 p
 xpcc sn VCP pc  VDD sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * sense sink
-* The 16 long devices hold the sink to 0.31 of the copy at ff, -40 C, 1.98 V and resistors high.
+* The 24 long devices hold the sink to 0.39 of the core current at ff, -40 C, 1.98 V and resistors high.
 * Only the short top device is switched from PDB. The stack below it stays on and drains its own
 * nodes in power-down, so on release it pulls the sense node down by charge sharing.
 xks  sn  PDB k0  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
@@ -27,7 +27,15 @@ xk12 k11 VDD k12 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 
 xk13 k12 VDD k13 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xk14 k13 VDD k14 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xk15 k14 VDD k15 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xk16 k15 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xk16 k15 VDD k16 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xk17 k16 VDD k17 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xk18 k17 VDD k18 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xk19 k18 VDD k19 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xk20 k19 VDD k20 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xk21 k20 VDD k21 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xk22 k21 VDD k22 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xk23 k22 VDD k23 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xk24 k23 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * injector into VGN
 xinj VGN sn VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
