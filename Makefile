@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 FUNCTION_LOG := build/signoff/savir.sim.function/spec/function/tt/run.log
 SIZING := build/sizing
 
-.PHONY: deps layout picture function test pytest signoff drawn pending decide sizing montecarlo clean
+.PHONY: deps layout picture function test pytest signoff drawn pending decide sizing montecarlo crossings clean
 
 # install the Python packages that benches and tests import
 deps:
@@ -59,6 +59,10 @@ montecarlo: sizing
 	signoff sim $(CONFIG) mismatch --corner tt --samples 200 -j 2 --out $(SIZING)/montecarlo || \
 	  echo "montecarlo: signoff sim exited non-zero, as it does for a missed row; every sample is read below"
 	$(PYTHON) -m sizing montecarlo $(SIZING)/montecarlo/spec/mismatch --samples 200 --prediction $(SIZING)/prediction.csv
+
+# run every block's benches at the crossings that the sign-off corners leave out, outside CI
+crossings: deps
+	$(PYTHON) scripts/crossings.py crossings/savir_crossings.toml --jobs 2
 
 clean:
 	rm -rf build

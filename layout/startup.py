@@ -4,14 +4,14 @@ import klayout.db as db
 
 import devices as dv
 
-ROWS = 16
+ROWS = 24
 ROW_W = 0.5
 ROW_PITCH = 0.77
 ROW_L = 20.0
 TURN = 0.55
 SWITCH_GAP = 0.3
 SWITCH_L = 1.0
-RING_GAP = 0.3
+RING_GAP = 0.27
 
 
 def sense_stack(layout):
@@ -88,7 +88,7 @@ def draw_startup(layout):
     sink_x = sn_pair.center().x - sink_device.pins["sn"][0].center().x
     n_well = ring_around(layout, top, "n", [copy.box, pair.box], "savir_startup_nring")
     sink_top = sink_device.box.top
-    sink_y = n_well.box.bottom - 0.3 - 0.29 - RING_GAP - sink_top
+    sink_y = n_well.box.bottom - 0.15 - 0.29 - RING_GAP - sink_top
     sink = dv.place(top, sink_device, sink_x, sink_y)
     p_ring = ring_around(layout, top, "p", [sink.box], "savir_startup_pring")
 

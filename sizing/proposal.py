@@ -36,12 +36,13 @@ def write_cells(cell_folder, changes, out_folder):
         by_cell.setdefault(cell, {})[change.device.path.split(".")[-1]] = change
     os.makedirs(out_folder, exist_ok=True)
     written = []
+    texts = {}
     for cell, members in sorted(by_cell.items()):
-        source = os.path.join(cell_folder, f"{cell}.spice")
-        if not os.path.isfile(source):
-            raise ProposalError(f"cell file not found: {source}")
-        with open(source) as handle:
-            lines = handle.read().split("\n")
+        source = defining_file(cell_folder, cell)
+        if source not in texts:
+            with open(source) as handle:
+                texts[source] = handle.read().split("\n")
+        lines = texts[source]
 
         # resize the named instances inside their own subcircuit only
         inside = False
@@ -60,11 +61,28 @@ def write_cells(cell_folder, changes, out_folder):
         if missing:
             raise ProposalError(f"{source}: no instance {', '.join(missing)} in .subckt {cell}")
 
-        target = os.path.join(out_folder, f"{cell}.spice")
+
+    # write each touched file once, with every subcircuit it holds resized
+    for source, lines in texts.items():
+        target = os.path.join(out_folder, os.path.basename(source))
         with open(target, "w") as handle:
             handle.write("\n".join(lines))
         written.append(target)
     return written
+
+
+def defining_file(cell_folder, cell):
+    """The cell file that holds .subckt cell, which may be a helper inside another cell's file."""
+    own = os.path.join(cell_folder, f"{cell}.spice")
+    if os.path.isfile(own):
+        return own
+    for name in sorted(os.listdir(cell_folder)):
+        path = os.path.join(cell_folder, name)
+        if name.endswith(".spice"):
+            with open(path) as handle:
+                if any(line.lower().split()[:2] == [".subckt", cell] for line in handle):
+                    return path
+    raise ProposalError(f"no cell file in {cell_folder} holds .subckt {cell}")
 
 
 def same_resistor(prediction, option):

@@ -11,8 +11,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import post  # noqa: E402
-from measure import (MeasureError, copy_errors_pct, drift_pct, high_intervals, outputs_below,  # noqa: E402
-                     peak_db, read_table, relative_span_pct, settle_time, tian_loop_gain, window_mean)
+from measure import (MeasureError, compliance_floor, copy_errors_pct, drift_pct, first_fall,  # noqa: E402
+                     high_intervals, outputs_below, peak_db, read_table, relative_span_pct, settle_time, tian_loop_gain,
+                     window_mean)
 
 CASES = os.path.join(ROOT, "tests", "cases")
 
@@ -100,6 +101,44 @@ def test_relative_span_reference_outside_fails():
         relative_span_pct(np.array([0.5, 1.2]), np.array([1.0, 1.0]), 1.5)
 
 
+# sink compliance floor
+
+def sink_curve(knee=0.4):
+    """Flat 1 uA above the knee, falling by 0.9 uA per volt below it, on a 5 mV grid."""
+    vout = np.round(np.arange(0, 1.2001, 0.005), 6)
+    return vout, np.where(vout >= knee, 1e-6, 1e-6 * (1 - 0.9 * (knee - vout)))
+
+
+def test_compliance_floor_known_answer():
+    vout, current = sink_curve()
+    # 2% of 1 uA is lost 22 mV below the knee, so 0.38 V is the last grid point within
+    assert compliance_floor(vout, current, 0.85, 2.0) == pytest.approx(0.38)
+
+
+def test_compliance_floor_follows_the_knee():
+    vout, current = sink_curve(knee=0.5)
+    assert compliance_floor(vout, current, 0.85, 2.0) == pytest.approx(0.48)
+    assert compliance_floor(vout, current, 0.85, 4.0) == pytest.approx(0.46)
+
+
+def test_compliance_floor_in_both_orders():
+    vout, current = sink_curve()
+    assert compliance_floor(vout[::-1], current[::-1], 0.85, 2.0) == pytest.approx(0.38)
+
+
+def test_compliance_floor_sees_a_rise_at_the_top():
+    vout, current = sink_curve()
+    current = np.where(vout > 1.1, 1.03e-6, current)
+    assert compliance_floor(vout, current, 0.85, 2.0) == pytest.approx(1.105)
+
+
+def test_compliance_floor_sweep_too_short_fails():
+    vout, current = sink_curve()
+    upper = vout >= 0.4
+    with pytest.raises(MeasureError, match="does not reach the floor"):
+        compliance_floor(vout[upper], current[upper], 0.85, 2.0)
+
+
 def test_drift_picks_the_larger_side_in_both_orders():
     temps = np.array([-40.0, 27.0, 125.0])
     assert drift_pct(temps, np.array([1.02, 1.0, 0.95]), 27) == pytest.approx(5.0)
@@ -133,6 +172,43 @@ def test_high_intervals_still_high_at_the_end_fails():
     time = np.linspace(0, 10, 11)
     with pytest.raises(MeasureError, match="still high"):
         high_intervals(time, time, 5)
+
+
+# sense-node discharge
+
+def discharge(tau, start=20e-6, level=1.8):
+    """A node held at level until start, then falling with time constant tau."""
+    time = np.linspace(0, 40e-6, 40001)
+    return time, np.where(time < start, level, level * np.exp(-(time - start) / tau))
+
+
+def test_first_fall_known_answer():
+    time, sense = discharge(tau=1e-6)
+    # half the level is reached ln 2 time constants after the release
+    assert first_fall(time, sense, 20e-6, 0.9) == pytest.approx(np.log(2) * 1e-6, rel=1e-3)
+
+
+def test_first_fall_scales_with_the_time_constant():
+    slow = first_fall(*discharge(tau=2e-6), 20e-6, 0.9)
+    fast = first_fall(*discharge(tau=1e-6), 20e-6, 0.9)
+    assert slow == pytest.approx(2 * fast, rel=1e-3)
+
+
+def test_first_fall_takes_the_first_of_two_falls():
+    time, sense = discharge(tau=1e-6)
+    sense = np.where(time > 25e-6, 1.8 - sense, sense)
+    assert first_fall(time, sense, 20e-6, 0.9) == pytest.approx(np.log(2) * 1e-6, rel=1e-3)
+
+
+def test_first_fall_already_low_reads_zero():
+    time, sense = discharge(tau=1e-6, start=5e-6)
+    assert first_fall(time, sense, 20e-6, 0.9) == 0.0
+
+
+def test_first_fall_never_falling_fails():
+    time = np.linspace(0, 40e-6, 401)
+    with pytest.raises(MeasureError, match="never falls"):
+        first_fall(time, np.full_like(time, 1.8), 20e-6, 0.9)
 
 
 # loop gain
@@ -266,6 +342,65 @@ def test_post_function_known_answer(tmp_path):
     values = figures(result.stdout)
     assert [value for name, value in values if name == "iout_ua"] == pytest.approx([1, 1, 1, 1, 1.03, 0.97])
     assert max(value for name, value in values if name == "copy_error_pct") == pytest.approx(3.0)
+
+
+def test_post_sink_floor_known_answer(tmp_path):
+    vout, current = sink_curve()
+    columns = {"vout": vout}
+    for number, knee in enumerate([0.40, 0.40, 0.45, 0.40]):
+        columns[f"isnk{number}"] = sink_curve(knee)[1]
+    write_table(os.path.join(tmp_path, "sink_floor.dat"), columns)
+    result = run_post("sink_floor", tmp_path)
+    assert result.returncode == 0, result.stderr
+    floors = [value for name, value in figures(result.stdout) if name == "floor_v"]
+    assert floors == pytest.approx([0.38, 0.38, 0.43, 0.38])
+
+
+def sense_case(folder, sink=0.3e-6, core=1e-6, tau=5e-9, releases=1):
+    """PD high to 20 us (and again from 40 to 45 us for two releases), sense node falling after."""
+    time = np.linspace(0, 80e-6, 80001)
+    release = 20e-6
+    pd = np.where(time < release, 1.8, 0.0)
+    if releases == 2:
+        pd = np.where((time > 40e-6) & (time < 45e-6), 1.8, pd)
+    fine = np.linspace(release, release + 50e-9, 501)
+    time = np.union1d(time, fine)
+    pd = np.interp(time, np.linspace(0, 80e-6, 80001), pd)
+    sense = 1.8 * np.exp(-np.clip(time - release, 0, None) / tau)
+    write_table(os.path.join(folder, "sense.dat"),
+                {"time": time, "pd": pd, "vdd": np.full_like(time, 1.8), "sense": sense,
+                 "isink": np.full_like(time, sink), "icore": np.full_like(time, core)})
+
+
+def test_post_sense_known_answer(tmp_path):
+    sense_case(tmp_path)
+    result = run_post("sense", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = dict(figures(result.stdout))
+    assert values["sink_ratio"] == pytest.approx(0.3)
+    assert values["sink_na"] == pytest.approx(300)
+    assert values["core_ua"] == pytest.approx(1.0)
+    # the PD edge crosses half the supply within one 1 ns step of the release
+    assert values["discharge_us"] == pytest.approx(5e-3 * np.log(2), abs=1.1e-3)
+
+
+def test_post_sense_ratio_is_sink_over_core(tmp_path):
+    sense_case(tmp_path, sink=0.6e-6, core=0.75e-6)
+    assert dict(figures(run_post("sense", tmp_path).stdout))["sink_ratio"] == pytest.approx(0.8)
+
+
+def test_post_sense_needs_one_release(tmp_path):
+    sense_case(tmp_path, releases=2)
+    result = run_post("sense", tmp_path)
+    assert result.returncode != 0
+    assert "not once" in result.stderr
+
+
+def test_post_sense_dead_core_fails(tmp_path):
+    sense_case(tmp_path, core=0.0)
+    result = run_post("sense", tmp_path)
+    assert result.returncode != 0
+    assert "sink_ratio" not in result.stdout
 
 
 def iq_case(folder, output):

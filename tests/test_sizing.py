@@ -157,8 +157,9 @@ def test_lone_pair_sigma(tmp_path):
 
 def test_lone_pair_slopes_carry_their_sign(tmp_path):
     prediction = law_prediction(str(tmp_path))
-    unit, others = predict.pair_rows(prediction)
-    assert unit.slope == pytest.approx(1 / (M_SLOPE * prediction.source_voltage), rel=1e-3)
+    fingers, others = predict.pair_rows(prediction)
+    assert len(fingers) == 1
+    assert fingers[0].slope == pytest.approx(1 / (M_SLOPE * prediction.source_voltage), rel=1e-3)
     for row in others:
         assert row.slope == pytest.approx(-1 / (8 * M_SLOPE * prediction.source_voltage), rel=1e-3)
 
