@@ -24,7 +24,7 @@ picture: layout
 # run the function bench at typical and print its figures and operating point
 function: deps layout
 	signoff sim $(CONFIG) function --corner tt
-	@grep -E '^(node voltages|saturation margin|  )' $(FUNCTION_LOG)
+	@grep -E '^(node voltages|saturation margin|drain-source voltage|  )' $(FUNCTION_LOG)
 
 # run everything that CI runs
 test: deps pytest pending drawn signoff

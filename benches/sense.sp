@@ -14,15 +14,16 @@ rpd pdsrc pd 1k
 
 .control
 save v(pd) v(vdd) v(xdut.xstart.sn)
-+ @m.xdut.xstart.xks.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xstart.xks.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xcore.xm1.xf1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm1.xf2.msky130_fd_pr__nfet_01v8[id]
 tran 10n 80u
 
-* the sink current is the current of its PDB-switched top device
+* the sink current is the current of its PDB-switched top device, the core current M1's two fingers
 let pd = v(pd)
 let vdd = v(vdd)
 let sense = v(xdut.xstart.sn)
 let isink = @m.xdut.xstart.xks.msky130_fd_pr__nfet_01v8[id]
-let icore = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
+let icore = @m.xdut.xcore.xm1.xf1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm1.xf2.msky130_fd_pr__nfet_01v8[id]
 set wr_vecnames
 set wr_singlescale
 wrdata sense.dat pd vdd sense isink icore

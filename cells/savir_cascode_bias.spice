@@ -8,8 +8,8 @@ xncp VCP VGN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 p
 xpcp VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * VCN branch, a cascoded M4 copy into a long NMOS diode
-xpcna pcn VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=12 ad=1.16 as=1.16 pd=8.29 ps=8.29
-xpcnb pcn VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=12 ad=1.16 as=1.16 pd=8.29 ps=8.29
+xpcna pcn VBP VDD VDD sky130_fd_pr__pfet_01v8 w=13.34 l=20 ad=1.93 as=1.93 pd=13.63 ps=13.63
+xpcnb pcn VBP VDD VDD sky130_fd_pr__pfet_01v8 w=13.34 l=20 ad=1.93 as=1.93 pd=13.63 ps=13.63
 xpcnc VCN VCP pcn VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xncn  VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

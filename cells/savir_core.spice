@@ -18,12 +18,12 @@ xs12 s11 s12 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
 xs13 s12 b   vss sky130_fd_pr__res_high_po w=1.41 l=1.5
 .ends savir_core_r1row
 
-* M1 unit, two 16 um fingers on a shared drain
+* M1 unit, two 18.69 um fingers on a shared drain
 * Fingers are simulated one by one, as drawn, because a 16 um finger and a 32 um device fall in
 * different model bins.
 .subckt savir_core_unit d g s b
-xf1 d g s b sky130_fd_pr__nfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
-xf2 d g s b sky130_fd_pr__nfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
+xf1 d g s b sky130_fd_pr__nfet_01v8 w=18.69 l=2.34 ad=2.71 as=5.42 pd=18.98 ps=37.96
+xf2 d g s b sky130_fd_pr__nfet_01v8 w=18.69 l=2.34 ad=2.71 as=5.42 pd=18.98 ps=37.96
 .ends savir_core_unit
 
 * cascode unit, eight 16 um fingers with the drain on the four inner strips
@@ -38,10 +38,10 @@ xf7 d g s b sky130_fd_pr__nfet_01v8 w=16 l=1 ad=2.32 as=2.32 pd=16.29 ps=16.29
 xf8 d g s b sky130_fd_pr__nfet_01v8 w=16 l=1 ad=2.32 as=4.64 pd=16.29 ps=32.58
 .ends savir_core_cascode
 
-* PMOS mirror device, two 8 um fingers of the ABBA row
+* PMOS mirror device, two 13.34 um fingers of the ABBA row
 .subckt savir_core_mirror d g s b
-xf1 d g s b sky130_fd_pr__pfet_01v8 w=8 l=12 ad=1.16 as=1.16 pd=8.29 ps=8.29
-xf2 d g s b sky130_fd_pr__pfet_01v8 w=8 l=12 ad=1.16 as=1.16 pd=8.29 ps=8.29
+xf1 d g s b sky130_fd_pr__pfet_01v8 w=13.34 l=20 ad=1.93 as=1.93 pd=13.63 ps=13.63
+xf2 d g s b sky130_fd_pr__pfet_01v8 w=13.34 l=20 ad=1.93 as=1.93 pd=13.63 ps=13.63
 .ends savir_core_mirror
 
 * PMOS cascode, two 8 um fingers on a shared drain
@@ -78,7 +78,8 @@ xmc2g VBP VGN2 n2 VSS savir_core_cascode
 xmc2h VBP VGN2 n2 VSS savir_core_cascode
 
 * PMOS mirror, wide-swing cascoded
-* M3/M4 at gm/I near 11/V keep V_SG about 1.28 V at ss and -40 C; 192 um^2 each for matching.
+* M3/M4 keep W/L = 4/3 at L = 20 um, 534 um^2 each, sized with M1/M2 and the output mirrors
+* for the least area at the mismatch target.
 xm3  p3  VBP VDD VDD savir_core_mirror
 xm4  p4  VBP VDD VDD savir_core_mirror
 xmc3 VGN VCP p3  VDD savir_core_mirror_cascode
@@ -95,14 +96,14 @@ xr1e r1d r1e VSS savir_core_r1row
 xr1f r1e r1f VSS savir_core_r1row
 xr1g r1f r1g VSS savir_core_r1row
 xr1h r1g nr  VSS savir_core_r1row
-xr2a nr  r2a sky130_fd_pr__res_generic_po w=1 l=8.5
-xr2b r2a r2b sky130_fd_pr__res_generic_po w=1 l=8.5
-xr2c r2b r2c sky130_fd_pr__res_generic_po w=1 l=8.5
-xr2d r2c r2d sky130_fd_pr__res_generic_po w=1 l=8.5
-xr2e r2d r2e sky130_fd_pr__res_generic_po w=1 l=8.5
-xr2f r2e r2f sky130_fd_pr__res_generic_po w=1 l=8.5
-xr2g r2f r2g sky130_fd_pr__res_generic_po w=1 l=8.5
-xr2h r2g VSS sky130_fd_pr__res_generic_po w=1 l=8.5
+xr2a nr  r2a sky130_fd_pr__res_generic_po w=1 l=8.15
+xr2b r2a r2b sky130_fd_pr__res_generic_po w=1 l=8.15
+xr2c r2b r2c sky130_fd_pr__res_generic_po w=1 l=8.15
+xr2d r2c r2d sky130_fd_pr__res_generic_po w=1 l=8.15
+xr2e r2d r2e sky130_fd_pr__res_generic_po w=1 l=8.15
+xr2f r2e r2f sky130_fd_pr__res_generic_po w=1 l=8.15
+xr2g r2f r2g sky130_fd_pr__res_generic_po w=1 l=8.15
+xr2h r2g VSS sky130_fd_pr__res_generic_po w=1 l=8.15
 
 * power-down switches
 * Long channels keep their off-state leakage low.

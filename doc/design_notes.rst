@@ -70,16 +70,16 @@ The iq and stability rows are upper limits, which a core that never runs would m
 Drawn core
 ----------
 
-``make layout`` runs ``layout/draw.py``, which draws savir_core (``layout/core.py``) and savir_startup (``layout/startup.py``) with the klayout.db primitives of ``layout/devices.py`` into ``build/gds``. ``signoff run signoff/savir_drawn.toml`` runs DRC in KLayout and Magic, LVS in Netgen and the extraction on both cells. The drawn sizes are 268 by 196 um (52,474 um^2) for the core and 29.2 by 35.0 um (1,024 um^2) for the start-up.
+``make layout`` runs ``layout/draw.py``, which draws savir_core (``layout/core.py``) and savir_startup (``layout/startup.py``) with the klayout.db primitives of ``layout/devices.py`` into ``build/gds``. ``signoff run signoff/savir_drawn.toml`` runs DRC in KLayout and Magic, LVS in Netgen and the extraction on both cells. The drawn sizes are 268 by 209 um (56,022 um^2) for the core and 29.2 by 40.9 um (1,194 um^2) for the start-up.
 
 .. image:: plots/savir_core_layout.png
    :width: 100%
 
 The core has three parts in one substrate ring.
 
-- The M1/M2 array is three rows of three units at a 12 um pitch, M1 in the centre. Each unit is its main device (two 16 um fingers, L = 2 um, shared drain) under its self-cascode (eight 16 um fingers, L = 1 um, drains on the four inner strips). Each row ends in dummy fingers tied to VSS, and substrate tap columns between the units keep every n-diffusion within 15 um of a tap. The VGN and VGN2 clamps sit at the end of the bottom row.
+- The M1/M2 array is three rows of three units at a 12 um pitch, M1 in the centre. Each unit is its main device (two 18.69 um fingers, L = 2.34 um, shared drain) under its self-cascode (eight 16 um fingers, L = 1 um, drains on the four inner strips). Each row ends in dummy fingers tied to VSS, and substrate tap columns between the units keep every n-diffusion within 15 um of a tap. The VGN and VGN2 clamps sit at the end of the bottom row.
 - The resistor row holds the 104 R1 segments and the 8 R2 segments at every fourteenth place, with plain poly dummies at both ends. R1 runs as a serpentine from ns at the left end, and R2 returns from the right end to VSS. One P+ implant, nitride cut and resistor marker covers each run of R1 segments between two R2 segments.
-- The PMOS row in its n-well ring holds M3 and M4 as an ABBA group of 8 um fingers (L = 12 um) between dummies, then the two cascodes (two 8 um fingers each) and the VBP pull-up.
+- The PMOS row in its n-well ring holds M3 and M4 as an ABBA group of 13.34 um fingers (L = 20 um) between dummies, then the two cascodes (two 8 um fingers each) and the VBP pull-up.
 
 Every net leaves on a metal2 track to a metal1 spine on the left, and the ports are labelled on the spines and on the rings. The resistor row sets the width of the cell, so the area right of the M1/M2 array is empty.
 
@@ -97,34 +97,98 @@ With the layout keys in ``signoff/savir.toml``, every bench simulates the Magic 
      - Schematic
    * - function.iout_ua (ISNK0 to ISRC1)
      - tt
-     - 1.0004
-     - 1.0004
+     - 1.0001 to 1.0002
+     - 1.0001 to 1.0002
+   * - function.iout_ua
+     - ss_cold
+     - 0.7098 to 0.7131
+     - 0.7098 to 0.7131
+   * - function.iout_ua
+     - ff_hot
+     - 1.4832 to 1.4890
+     - 1.4831 to 1.4889
    * - gm.drift_pct
      - tt
-     - 2.778
-     - 2.781
+     - 2.725
+     - 2.729
    * - gm.drift_pct
      - ss_cold
-     - 2.768
-     - 2.770
+     - 2.695
+     - 2.699
    * - gm.drift_pct
      - ff_hot
-     - 2.778
-     - 2.781
+     - 2.735
+     - 2.739
    * - stability.loop_gain_db
      - tt
-     - -9.303
-     - -9.303
+     - -9.292
+     - -9.292
    * - stability.loop_gain_db
      - ss_cold
-     - -9.205
-     - -9.205
+     - -9.191
+     - -9.191
    * - stability.loop_gain_db
      - ff_hot
-     - -9.393
-     - -9.392
+     - -9.387
+     - -9.385
 
-The extraction adds only capacitance, so the DC and low-frequency figures agree within 0.003%. Both netlists describe every drawn finger, which was not true of the first extraction (see Design failures).
+The extraction adds only capacitance, so the currents agree within 0.01%, the drift within 0.005% of drift and the loop gain within 0.002 dB. The extraction reads 0.004% less drift at every corner, which is far inside the rows and was not traced further. Both netlists describe every drawn finger, which was not true of the first extraction (see Design failures).
+
+Mismatch and the sizing tool
+----------------------------
+
+``make sizing`` predicts sigma(ISNK0)/ISNK0 at tt from the schematic netlists, one device at a time, and proposes the least-area split at 1% with a 10% guard (0.900%). ``make montecarlo`` runs the 200-sample mismatch bench at tt on the sign-off netlist, which holds the drawn core's extraction, and prints sigma/mean with its 95% chi-square interval beside the prediction.
+
+.. list-table:: sigma(ISNK0)/ISNK0 at tt
+   :header-rows: 1
+
+   * - Netlist
+     - M1/M2
+     - PMOS mirror
+     - Output mirrors
+     - Resistors
+     - Predicted
+     - 200 samples (95% interval)
+   * - Before the resize
+     - 0.484%
+     - 0.811%
+     - 0.515%
+     - 0.221%
+     - 1.098%
+     - 1.026% (0.934 to 1.137%)
+   * - Adopted split
+     - 0.401%
+     - 0.481%
+     - 0.597%
+     - 0.218%
+     - 0.892%
+     - 0.806% (0.734 to 0.894%)
+
+The "before" row is the netlist with every drawn finger listed, the M1/M2 unit fingers at 16/2 um and M3/M4 at 8/12 um, predicted by ``make sizing`` and sampled by ``signoff run signoff/savir.toml``. The PMOS mirror held more than half of the variance, because M4 is the diode whose gate every copy shares, so one M4 finger moves ISNK0 by 0.91%/mV. The split that the tool proposed scales M1/M2 by 1.36 in area and the mirror by 2.78, at fixed W/L, and takes back a quarter of the output mirrors' area. It was adopted with the mirror's L rounded from 20.01 to 20 um:
+
+.. list-table:: adopted split
+   :header-rows: 1
+
+   * - Devices
+     - Before (W/L, um)
+     - After (W/L, um)
+   * - M1/M2 unit fingers (18), replica fingers (2)
+     - 16/2
+     - 18.69/2.34
+   * - M3/M4 fingers (4), source fingers (4), VCN copy fingers (2)
+     - 8/12
+     - 13.34/20
+   * - Reference copy xpr
+     - 28.26/20
+     - 23.59/17.32
+   * - Reference diode xnr and sinks xns0 to xns3
+     - 16/20
+     - 13.86/17.32
+   * - R1
+     - 104 at 1.41/1.5
+     - unchanged (1.41 um is the cheapest kit width)
+
+The sources and the VCN copy follow M4 so that every copy of VBP stays in M4's model bin, and the replica follows M1. R2 was shortened from 8.5 to 8.15 um a segment to hold 1.00 uA, and xpr was trimmed from the proposed 24.47 um to 23.59 um, which brings the sinks from 1.036 uA back to the sources' 1.000 uA at tt. The device area (gate W L and resistor bodies, from ``make sizing``) went from 2433 to 3325 um^2 in savir_core and from 2742 to 2892 um^2 in savir_bank, and the drawn core from 52,474 to 56,022 um^2. A second ``make sizing`` on the adopted cells proposes scales of 0.96 to 1.0, so the split sits at the least area for the guard. Every row still holds after the resize (``signoff run signoff/savir.toml``), and the 200-sample figure meets the 1% stretch row.
 
 Crossing runs
 -------------
@@ -174,7 +238,7 @@ Fatal model bin
    The first sense sink used nfet W = 0.42 um, L = 20 um, whose ss bin has a negative Pclm, so ngspice stopped before the operating point at ss_cold. The same holds for pfet_01v8. The start-up now uses W = 0.5 um.
 
 Sense sink stronger than the copy when cold
-   With a four-device sink against a 1:1 copy, the sink carried 0.97 uA against 0.97 uA at tt and -40 C (an operating point in a scratch copy of the function deck, PD low). The injector stayed on, pushed 0.48 uA into VGN, and the supply bench read 40% from 1.62 to 1.98 V at -40 C, while the gm bench read 22% of drift. The sink is now a 16-device stack against a 2:1 copy (ratio 0.31 at the strongest crossing).
+   With a four-device sink against a 1:1 copy, the sink carried 0.97 uA against 0.97 uA at tt and -40 C (an operating point in a scratch copy of the function deck, PD low). The injector stayed on, pushed 0.48 uA into VGN, and the supply bench read 40% from 1.62 to 1.98 V at -40 C, while the gm bench read 22% of drift. The sink became a 16-device stack against a 2:1 copy, and later a 24-device one (see "Sense sink judged against the copy").
 
 Sense node slow to discharge
    A 32-device stack switched from PDB at its bottom took 11.3 us to pull the sense node down at ss, 125 C, because its internal nodes charged up in power-down and had to drain through 640 um of channel. The PDB switch is now a short device at the top of the stack, so the rest stays drained in power-down and the release pulls the sense node down by charge sharing in about 5 ns.

@@ -50,7 +50,7 @@ The plan was reviewed before design by working concrete cases through it at the 
    * - 8
      - A sense sink gated from the core floats when the core is off, and one gated from a rail follows (VDD - V_T)^2.
      - misses powerdown_alive
-     - The sense sink is a long NMOS stack gated from PDB, weaker than half the copy current at the strongest crossing and able to discharge the sense node at the weakest.
+     - The sense sink is a long NMOS stack gated from PDB, weaker than half the core current at the strongest crossing and able to discharge the sense node at the weakest.
      - startup and powerdown benches at every corner; the crossing runs in the design notes; the planted fault ``sense_sink_on_vgn``
    * - 9
      - A deep-n-well M2 conflicts with the one-in-eight common-centroid array.

@@ -5,15 +5,14 @@ import klayout.db as db
 import devices as dv
 
 # device sizes, as in cells/savir_core.spice
-FINGER = 16.0
-UNIT = dict(l=2.0, fingers=2)
-CASCODE = dict(l=1.0, fingers=8)
-MIRROR = dict(w=8.0, l=12.0)
+UNIT = dict(w=18.69, l=2.34, fingers=2)
+CASCODE = dict(w=16.0, l=1.0, fingers=8)
+MIRROR = dict(w=13.34, l=20.0)
 MIRROR_CASCODE = dict(w=8.0, l=1.0, fingers=2)
 SWITCH = dict(w=0.42, l=1.0)
 BIAS_SWITCH = dict(w=1.0, l=0.5)
 R1 = dict(w=1.41, l=1.5, count=104)
-R2 = dict(w=1.0, l=8.5, count=8)
+R2 = dict(w=1.0, l=8.15, count=8)
 
 # wiring
 TRACK = 0.3
@@ -64,10 +63,10 @@ class Core:
         self.channels = []
 
         # devices, drawn once
-        self.main = dv.mos(layout, "n", FINGER, UNIT["l"], fingers=UNIT["fingers"], gate="bottom")
-        self.cascode = dv.mos(layout, "n", FINGER, CASCODE["l"], fingers=CASCODE["fingers"], gate="top")
-        self.main_dummy = dv.mos(layout, "n", FINGER, UNIT["l"], fingers=1, gate="bottom")
-        self.cascode_dummy = dv.mos(layout, "n", FINGER, CASCODE["l"], fingers=1, gate="top")
+        self.main = dv.mos(layout, "n", UNIT["w"], UNIT["l"], fingers=UNIT["fingers"], gate="bottom")
+        self.cascode = dv.mos(layout, "n", CASCODE["w"], CASCODE["l"], fingers=CASCODE["fingers"], gate="top")
+        self.main_dummy = dv.mos(layout, "n", UNIT["w"], UNIT["l"], fingers=1, gate="bottom")
+        self.cascode_dummy = dv.mos(layout, "n", CASCODE["w"], CASCODE["l"], fingers=1, gate="top")
         self.switch = dv.mos(layout, "n", SWITCH["w"], SWITCH["l"], fingers=1, gate="bottom")
         self.column_tap = None
 
@@ -114,9 +113,9 @@ class Core:
     def unit_row(self, kinds, bottom, x0, switches=False):
         lower = Channel(["PDI", "VSS", "VGN2", "VGN"], bottom)
         main_y = lower.top + 0.9
-        middle = Channel(["VSS", "ns", "n1", "n2", "VGN", "VGN2", "VBP"], main_y + FINGER + 0.3)
+        middle = Channel(["VSS", "ns", "n1", "n2", "VGN", "VGN2", "VBP"], main_y + UNIT["w"] + 0.3)
         cascode_y = middle.top + 0.3
-        upper = Channel(["VGN", "VGN2", "VSS"], cascode_y + FINGER + 0.9)
+        upper = Channel(["VGN", "VGN2", "VSS"], cascode_y + CASCODE["w"] + 0.9)
 
         # dummies at both ends
         cascode_length = diffusion_length([CASCODE["l"]] * CASCODE["fingers"])
@@ -134,9 +133,9 @@ class Core:
 
         # substrate taps between the columns, to keep every n-diffusion within latch-up reach
         if self.column_tap is None:
-            self.column_tap = dv.tap(self.layout, "p", cascode_y + FINGER - main_y)
+            self.column_tap = dv.tap(self.layout, "p", cascode_y + CASCODE["w"] - main_y)
         column_tap = self.column_tap
-        edges = [dummy_x[0] + diffusion_length([CASCODE["l"]])]
+        edges = [dummy_x[0] + max(diffusion_length([CASCODE["l"]]), diffusion_length([UNIT["l"]]))]
         edges += [x0 + 4.5 + UNIT_PITCH * column for column in range(len(kinds))]
         edges += [dummy_x[1]]
         for column in range(len(edges) - 1):

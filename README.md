@@ -1,8 +1,8 @@
 # SAVIR
 
-SAVIR is a constant-gm bias reference IP on SKY130 (sky130A, 1.62 to 1.98 V core supply, -40 to 125 C, no trim). A weak-inversion beta-multiplier sets one current, I = V_R/R, with V_R proportional to U_T ln K (K = 8). A device matched to M1 then has gm = ln K/(m R), so the replica's gm holds while the current runs roughly proportional to absolute temperature. R is a composite of short `res_high_po` segments (R1) and a `res_generic_po` section (R2). Both parts have positive TCs in the kit's models, so the weighting aims at the least gm drift rather than at TC_R = 0: the zero-TC contact heads of 2 um segments carry about 29% of R1, and R2 keeps about 3.5% of R. An output bank copies the core current into four cascoded 1.00 uA sinks and two cascoded 1.00 uA sources. One source feeds an NMOS diode replica of M1, on which gm is measured.
+SAVIR is a constant-gm bias reference IP on SKY130 (sky130A, 1.62 to 1.98 V core supply, -40 to 125 C, no trim). A weak-inversion beta-multiplier sets one current, I = V_R/R, with V_R proportional to U_T ln K (K = 8). A device matched to M1 then has gm = ln K/(m R), so the replica's gm holds while the current runs roughly proportional to absolute temperature. R is a composite of short `res_high_po` segments (R1, 104 segments of 1.41 by 1.5 um) and a `res_generic_po` section (R2). Both parts have positive TCs in the kit's models, so the weighting aims at the least gm drift rather than at TC_R = 0: the zero-TC contact heads carry about 35% of R1, and R2 keeps about 5% of R. An output bank copies the core current into four cascoded 1.00 uA sinks and two cascoded 1.00 uA sources. One source feeds an NMOS diode replica of M1, on which gm is measured.
 
-The circuits are hand-written ngspice subcircuits in `cells/`, one block a file, on `nfet_01v8`, `pfet_01v8`, `res_high_po` and `res_generic_po`. Every MOS has its junction areas, and each block has a group of estimated wire loads. The benches are plain ngspice decks in `benches/`.
+The circuits are hand-written ngspice subcircuits in `cells/`, one block a file, on `nfet_01v8`, `pfet_01v8`, `res_high_po` and `res_generic_po`. Every MOS has its junction areas. The core and the start-up are drawn (`layout/`), so sign-off simulates their extraction, and their schematics list every device finger by finger as drawn. The other blocks keep a group of estimated wire loads. The benches are plain ngspice decks in `benches/`.
 
 ## Block diagram
 
@@ -37,38 +37,55 @@ Load each sink with a weak-inversion PMOS mirror input (pfet_01v8, W/L of 30 or 
 
 ## Results
 
-All figures are on the schematic netlists (no layout is drawn yet), taken before trim, from `make test`, which runs `signoff run signoff/savir.toml` with the kit's `libs.tech/combined` models. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, resistors and capacitors low). Each figure is the worst over the corners and outputs that its row names.
+Every figure below is taken before trim from `make test`, which runs `signoff run signoff/savir.toml` with the kit's `libs.tech/combined` models. In that run savir_core and savir_startup are simulated from the Magic extraction of their drawn layout (with capacitance), and savir_pd, savir_cascode_bias and savir_bank from their schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, resistors and capacitors low). Each figure is the worst over the corners and outputs that its row names.
 
-| Row | Specification | Result | Bench, corner | Status |
-|---|---|---|---|---|
-| iout | 0.95 to 1.05 uA | 1.0009 to 1.0014 uA | function, tt | met on the schematic; extracted core not drawn yet |
-| function | copy error at most 2% | 0.18% | function, ss_cold | met |
-| gm_drift | at most 8% | 2.48% | gm, ff_hot (2.45% at ss_cold) | met on the schematic; extracted core not drawn yet |
-| gm_drift_stretch | at most 3% | 2.48% | gm, ff_hot | met (stretch) |
-| supply | at most 2% | 0.48% | supply, ss_cold at -40 C | met |
-| mismatch | sigma/mean at most 2% | 0.79% | mismatch, tt, 30 fixed-seed samples | met |
-| mismatch_stretch | at most 1% | 0.79% | mismatch, tt | met (stretch) |
-| startup_settle | at most 50 us | 25.4 us | startup, ss_cold | met |
-| startup_alive | at least 0.5 uA | 0.716 uA | startup, ss_cold | met |
-| powerdown_settle | at most 50 us | 15.4 us | powerdown, ss_cold | met |
-| powerdown_alive | at least 0.5 uA | 0.716 uA | powerdown, ss_cold | met |
-| sink | spread at most 2% | 0.045% | sink, ss_cold | met |
-| iq | at most 8 uA | 5.39 uA | iq, tt | met |
-| stability | loop gain at most -3 dB | -9.20 dB | stability, ss_cold | met |
-| model | error at most 2% | none | model | open: the Verilog-A model is not built |
+| Row | Specification | Result | Bench, corner | Netlist | Status |
+|---|---|---|---|---|---|
+| iout | 0.95 to 1.05 uA | 1.0001 to 1.0002 uA | function, tt | extracted core | met |
+| function | copy error at most 2% | 0.31% | function, ss_cold | extracted core | met |
+| gm_drift | at most 8% | 2.73% | gm, ff_hot (2.69% at ss_cold) | extracted core | met |
+| gm_drift_stretch | at most 3% | 2.73% | gm, ff_hot | extracted core | met (stretch) |
+| supply | at most 2% | 0.58% | supply, ss_cold at -40 C | extracted core | met |
+| mismatch | sigma/mean at most 2% | 0.806% | mismatch, tt, 200 samples | extracted core | met |
+| mismatch_stretch | at most 1% | 0.806% (95% interval 0.734 to 0.894%) | mismatch, tt, 200 samples | extracted core | met (stretch) |
+| startup_settle | at most 50 us | 38.9 us | startup, ss_cold | extracted core | met |
+| startup_alive | at least 0.5 uA | 0.710 uA | startup, ss_cold | extracted core | met |
+| powerdown_settle | at most 50 us | 26.0 us | powerdown, ss_cold | extracted core | met |
+| powerdown_alive | at least 0.5 uA | 0.710 uA | powerdown, ss_cold | extracted core | met |
+| sink | spread at most 2% | 0.045% | sink, ss_cold | extracted core | met |
+| iq | at most 8 uA | 5.23 uA | iq, tt | extracted core | met |
+| stability | loop gain at most -3 dB | -9.19 dB | stability, ss_cold | extracted core | met |
+| model | error at most 2% | none | model | model | open: the Verilog-A model is not built |
 
-The powerdown bench also holds the powered-down state to two rows of the project's own: at the end of a 20 us PD hold every output carries at most 0.33 nA (limit 10 nA) and the supply 22.4 nA (limit 500 nA), both at ff_hot. The stability bench's loop gain at tt, -9.30 dB, is checked against its known answer 1/(1 + ln 8) = -9.8 dB in `tests/test_benches.py`.
+The sizing tool predicts sigma/mean 0.892% for ISNK0 at tt on the schematic (`make sizing`), beside the 0.806% of the 200 samples above. The first build's README reported the stretch mismatch row as met from 30 samples (0.79%). That run was too short to judge it, and 200 samples of the same circuit read 1.13%. The row is met now because the mirror and the M1/M2 array were resized with the sizing tool.
+
+The powerdown bench also holds the powered-down state to two rows of the project's own: at the end of a 20 us PD hold every output carries at most 0.32 nA (limit 10 nA) and the supply 12.6 nA (limit 500 nA), both at ff_hot. The stability bench's loop gain at tt, -9.30 dB, is checked against its known answer 1/(1 + ln 8) = -9.8 dB in `tests/test_benches.py`.
+
+`signoff run signoff/savir_drawn.toml` checks the drawn cells. Both pass DRC in KLayout and in Magic, and both match their schematic in Netgen.
+
+| Row (project's own) | Limit | Result | Corner |
+|---|---|---|---|
+| core_area | at most 60,000 um^2 | 56,022 um^2 (268 by 209 um) | drawn savir_core |
+| startup_area | at most 1,200 um^2 | 1,194 um^2 (29.2 by 40.9 um) | drawn savir_startup |
+| startup_kick | at least 1 uA | 6.05 uA | kick, ss_cold, extracted start-up |
+| startup_residual | at most 1 nA | 0.011 nA | kick, ff_hot, extracted start-up |
 
 ## Running
 
-You need the SKY130 kit under `$PDK_ROOT`, ngspice, Python 3 and `signoff`, the project's sign-off tool, on PATH. Only a run whose last line is `SIGNOFF PASS` is signed off. The current verdict is `SIGNOFF OPEN`, because the items in `signoff/pending` are not done.
+You need the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Netgen, KLayout, Python 3 and `signoff`, the project's sign-off tool, on PATH. Only a run whose last line is `SIGNOFF PASS` is signed off. The current verdict of `signoff/savir.toml` is `SIGNOFF OPEN`, because the items in `signoff/pending` are not done, and `signoff/savir_drawn.toml` ends `SIGNOFF PASS`.
 
 ```
 make function
 make test
 ```
 
-`make function` runs the function bench at typical and prints its figures, the saturation margin V_DS - V_DSsat of every mirror and cascode device, and the bias node voltages. `make test` installs the Python packages (numpy, scipy, pytest), runs the tests of the measurement code, the sizing tool and the stability bench's known answer, prints `signoff/pending`, and runs `signoff run signoff/savir.toml`, whole, which is what CI runs.
+`make function` draws the layout and runs the function bench at typical. It prints the figures, the bias node voltages, the saturation margin V_DS - V_DSsat of every mirror and cascode device of the blocks that are simulated from their schematic, and V_DS of the drawn core's devices. `make test` installs the Python packages (numpy, scipy, pytest, klayout), runs the tests of the measurement code and the sizing tool and the stability bench's known answer, prints `signoff/pending`, draws the layout, and runs `signoff run` on `signoff/savir_drawn.toml` and then on `signoff/savir.toml`, whole, which is what CI runs.
+
+While you design, `signoff sim signoff/savir.toml BENCH --corner CORNER` prints what one bench prints in a few seconds, on the extracted core. Add `--schematic` to simulate the drawn cells from their schematic instead.
+
+### Layout
+
+`make layout` runs `layout/draw.py`, which draws savir_core and savir_startup with klayout.db into `build/gds/` (no GDS is committed). `make picture` writes `doc/plots/savir_core_layout.png`. The core holds a common-centroid 3 by 3 array of M1/M2 units with M1 in the centre and dummies at the row ends, an ABBA M3/M4 group with its cascodes and dummies, and one row of R1 and R2 segments with R2 spread among R1 and dummy ends, in a substrate ring and an n-well ring. The design notes describe it and compare its extraction with the schematic.
 
 ### Mismatch sizing
 
@@ -77,17 +94,19 @@ make sizing
 make montecarlo
 ```
 
-`make sizing` predicts sigma(ISNK0)/ISNK0 at typical (tt, 1.8 V, 27 C) and proposes the least-area split for 1% with a 10% guard. Every transistor's delvto and every resistor body and head is stepped on its own in an ngspice operating point of the sign-off netlists, and each sensitivity is weighted with that device's sigma from the kit's own mismatch expression, read from `libs.tech/combined`. The variances are summed in four groups (M1/M2, the PMOS mirror, the output mirrors and the resistor segments). A golden-section search then scales the gate area of each transistor group at a fixed W/L, and R1 is tried at every kit width with its total and head share held. The operating point is checked against the function bench at typical, and a common threshold shift of every device of one type must cancel.
+`make sizing` predicts sigma(ISNK0)/ISNK0 at typical (tt, 1.8 V, 27 C) and proposes the least-area split for 1% with a 10% guard. Every transistor finger's delvto and every resistor body and head is stepped on its own in an ngspice operating point of the schematic netlists, and each sensitivity is weighted with that device's sigma from the kit's own mismatch expression, read from `libs.tech/combined`. The variances are summed in four groups (M1/M2, the PMOS mirror, the output mirrors and the resistor segments). A golden-section search then scales the gate area of each transistor group at a fixed W/L, and R1 is tried at every kit width with its total and head share held. The operating point is checked against the function bench at typical, and a common threshold shift of every device of one type must cancel.
 
 The report goes to `build/sizing/report.txt`, the sensitivities of every device to `build/sizing/sensitivities.csv`, and resized copies of the cells that the split touches to `build/sizing/proposal/cells/`. The cells themselves are never changed by the tool. `make montecarlo` runs the 200-sample mismatch bench at typical on two cores and prints sigma/mean with its 95% chi-square interval beside the prediction.
 
-While you design, `signoff sim signoff/savir.toml BENCH --corner CORNER` prints what one bench prints in a few seconds. `make decide` reruns the recorded core decisions (M2's bulk and the R2 share) on the gm bench, outside CI.
+### Outside CI
+
+`make crossings` runs every block's benches at 14 crossings of process, temperature, supply and resistor corner that the sign-off corners leave out, judges each figure against its row, and writes `crossings/table.rst`. `make decide` reruns the R1 segment-length choice on the gm bench, with and without the contact-head TC of the kit's commented card.
 
 ## Verification
 
 | Bench | What it does | Figures |
 |---|---|---|
-| function | settled transient after a PD release, every output in its reference load, operating-point table | iout_ua, copy_error_pct |
+| function | settled transient after a PD release, every output in its reference load, bias voltages and device headroom | iout_ua, copy_error_pct |
 | gm | replica gm by small-signal injection at VGM, -40 to 125 C in 5 K steps and at 27 C | drift_pct, gm_us |
 | supply | supply swept from 1.62 to 1.98 V, at -40 and 125 C | change_pct |
 | mismatch | settled ISNK0, one Monte Carlo sample a run | iout_ua |
@@ -96,13 +115,27 @@ While you design, `signoff sim signoff/savir.toml BENCH --corner CORNER` prints 
 | sink | each sink swept from 0.5 to 1.2 V | spread_pct |
 | iq | supply current less the two delivered source currents, sink loads on their own supply | iq_ua |
 | stability | leaf cells wired with a Tian probe between VGN and VGN2, 1 Hz to 1 GHz | loop_gain_db |
+| kick | the drawn start-up alone, with the core off and with the core at 0.7 uA | kick_ua, residual_na |
+| headroom | operating point with every mirror and cascode margin by device name, schematic only (crossing runs) | iout_ua |
+| sense | sense-sink current against the core current, and the sense node's fall after a PD release (crossing runs) | sink_ratio, discharge_us |
+| sink_floor | all sinks swept from 0 V, to find where each leaves its 2% band (crossing runs) | floor_v |
 
-Each deck writes its waveforms, and `benches/post.py` turns them into figures with the functions of `benches/measure.py`, which `tests/test_measure.py` tests on signals with known answers. Two planted faults in `tests/faults/` must each turn a passing row into a failing one: the sense-sink switch gated from VGN instead of PDB (`powerdown_alive`), and the PD buffer's input wired to VSS (`powerdown_off_outputs`).
+Each deck writes its waveforms, and `benches/post.py` turns them into figures with the functions of `benches/measure.py`, which `tests/test_measure.py` tests on signals with known answers. The iq and stability benches print no figure unless every output carries at least half its current, because a dead core would meet both upper limits.
+
+Planted faults in `tests/faults/` must each turn a passing item into a failing one:
+
+| Fault | What the patch does | Caught by |
+|---|---|---|
+| pd_input_on_vss | PD buffer input wired to VSS, so PD has no effect | powerdown_off_outputs |
+| sense_sink_on_vgn | sense-sink switch gated from VGN instead of PDB, in the schematic and the drawn start-up | powerdown_alive |
+| pd_input_on_vdd | PD buffer input wired to VDD, so the core never runs | iq |
+| pdi_from_pd | second PD inverter driven from PD, so the VGN clamps hold the core at zero | stability |
+| array_two_m1 | the layout script lists M1 twice in the centre row of the array | LVS of savir_core (`signoff/savir_drawn.toml`) |
 
 ## Documents
 
-- `doc/design_review.rst`: the cases found in the review of the plan, their fixes and the runs that cover them.
-- `doc/design_notes.rst`: the core decisions with their runs, the crossing runs, and every design failure with its cause and fix.
-- `signoff/pending`: everything that is not met or not built yet. The Verilog-A model, the drawn and extracted core and the datasheet are still to come.
+- `doc/design_review.rst`: the cases found in the reviews of the plan and of the first build, their fixes and the runs that cover them.
+- `doc/design_notes.rst`: the core decisions with their runs, the drawn core and its extraction, the mismatch sizing, the crossing runs, and every design failure with its cause and fix.
+- `signoff/pending`: everything that is not met or not built yet. The Verilog-A model, its planted fault and the datasheet are still to come.
 
-The analysis code needs numpy, scipy and pytest, which `make deps` installs from `requirements.txt`.
+The analysis code needs numpy, scipy and pytest, and the layout scripts klayout, which `make deps` installs from `requirements.txt`.
