@@ -193,34 +193,71 @@ The sources and the VCN copy follow M4 so that every copy of VBP stays in M4's m
 Crossing runs
 -------------
 
-The blocks' own checks at crossings that no sign-off corner covers were run on scratch copies of a bench deck with the corner's parameter files swapped.
+``make crossings`` runs every block's shortest benches (function, headroom, supply, startup, powerdown, sense, sink, sink_floor and stability) at 14 crossings that the sign-off corners leave out, with ``scripts/crossings.py`` and the configuration ``crossings/savir_crossings.toml``, on the schematic netlists. The crossings are ss and ff at both temperature ends and both supply ends with the resistors high and low against the transistors, and sf and fs cold at 1.62 V and hot at 1.98 V, with typical and with adverse resistors. Each figure is judged against its row, the sense-sink figures against the start-up budget (sink below 0.5 of the core current, sense node down within 5 us), and the saturation margins against zero. The script writes the whole table into ``crossings/table.rst``. The last run (on the adopted sizes) met all 196 judged figures. The worst case of each figure is below.
 
-.. list-table::
+.. list-table:: worst case over the 14 crossings, ``make crossings``
    :header-rows: 1
 
-   * - Case
-     - Figure
-     - Result
-   * - Sinks, ss, -40 C, 1.62 V, resistors low (0.94 uA)
-     - spread from 0.35 to 1.2 V
-     - 0.054%
-   * - Sinks, ss_cold
-     - spread from 0.35 to 1.2 V
-     - 0.062%
-   * - Start-up, ff, -40 C, 1.98 V, resistors high (core 0.70 uA)
-     - sense sink against copy current
-     - 417 nA against 1354 nA, a ratio of 0.31 (limit 0.5)
-   * - Start-up, ss, 125 C, 1.62 V, resistors low
-     - sense-node discharge after release
-     - 5 ns after a 20 us hold, 0.23 us after a 100 ns pulse (limit 5 us)
-   * - Start-up, ff_hot
-     - injector leakage with the core running
-     - 0.17 pA (limit 1 nA)
+   * - Figure
+     - Worst
+     - Crossing
+     - Judged against
+   * - function.copy_error_pct
+     - 0.57%
+     - ff, -40 C, 1.98 V, R high
+     - function, at most 2%
+   * - supply.change_pct
+     - 0.58%
+     - ss, -40 C, 1.62 V, R low
+     - supply, at most 2%
+   * - startup.settle_us
+     - 38.7 us
+     - ss, -40 C, 1.62 V, R high
+     - startup_settle, at most 50 us
+   * - powerdown.settle_us
+     - 25.6 us
+     - ss, -40 C, 1.62 V, R high
+     - powerdown_settle, at most 50 us
+   * - powerdown.hold_supply_na
+     - 14.0 nA
+     - sf, 125 C, 1.98 V
+     - powerdown_off_supply, at most 500 nA
+   * - sense.sink_ratio
+     - 0.393
+     - ff, -40 C, 1.98 V, R high
+     - start-up budget, at most 0.5
+   * - sense.discharge_us
+     - 0.0022 us
+     - ss, -40 C, 1.62 V
+     - start-up budget, at most 5 us
+   * - sink_floor.floor_v
+     - 0.215 V
+     - ss, 125 C, 1.62 V, R low
+     - 0.35 V compliance target
+   * - stability.loop_gain_db
+     - -9.15 dB
+     - ss, -40 C, 1.62 V, R low
+     - stability, at most -3 dB
+   * - margin of M1 and M2
+     - 1.7 mV (M1)
+     - fs, 125 C, 1.62 V, R low
+     - above 0 V
+   * - margin of every other mirror and cascode
+     - 92 mV (xpcnc, the VCN copy's cascode)
+     - ss, 125 C, 1.62 V, R low
+     - above 0 V
+   * - VCP
+     - 0.139 V
+     - sf, -40 C, 1.62 V, R low
+     - recorded, no row
 
-The copy current at the crossings was read from a copy of the start-up copy added in the scratch deck with its drain at VDD/2, because the copy in the running circuit sits in triode and carries exactly the sink current.
+The bottom devices of the M1 and M2 self-cascodes run at a V_DS of about U_T ln 9 by construction, so their few millivolts of margin are listed apart from the others. VCP falls below the 0.15 V of the headroom budget at one crossing (sf, -40 C, 1.62 V, resistors low, 0.139 V; the same with ss reads 0.161 V). No row holds VCP, and every PMOS cascode keeps a positive margin there, so it is recorded and not mended. The start-up copy in savir_startup sits in triode by design once the core runs, so its margin is recorded and not judged.
 
 Design failures
 ---------------
+
+Sense sink judged against the copy
+   The 16-device sense sink was first checked against the 2:1 start-up copy (0.31 of it at ff, -40 C, 1.98 V, resistors high), while the start-up budget bounds it at 0.5 of the core current. The crossing runs judged it against the core current and read 0.589 there (417 nA against 0.71 uA) and 0.551 with sf. The stack is now 24 devices of the same size, which reads 0.393 at that crossing. Start-up settling grew by 2.5 to 6 us, because the injector turns off at a lower core current.
 
 Schematic widths that the layout did not draw
    The first extraction read 0.960 uA on the sinks at tt against 1.000 uA on the schematic, and 2.03% of gm drift against 2.81%. The drawn M3/M4 were 8 um fingers and the M1/M2 units 16 um fingers, while the schematic gave single devices of 16 and 32 um and the bank copied VBP into 16 um devices. Those widths fall in different model bins, so M4 needed 3.5 mV less V_SG for the same current and every copy moved. The schematic now lists every device as drawn, finger by finger (``savir_core_unit``, ``savir_core_cascode``, ``savir_core_mirror``), the bank sources and the VCN copy use the same 8 um fingers as M4, the replica the same 16 um fingers as M1, and the reference copy xpr was widened from 27.1 to 28.26 um to keep the sinks on the sources.

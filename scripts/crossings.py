@@ -15,7 +15,7 @@ TABLE = "crossings/table.rst"
 
 BENCHES = {
     "function": ["iout_ua", "copy_error_pct"],
-    "headroom": ["iout_ua"],
+    "headroom": [],
     "supply": ["change_pct"],
     "startup": ["settle_us", "iout_end_ua"],
     "powerdown": ["hold_output_na", "hold_supply_na", "settle_us", "iout_end_ua"],
@@ -27,7 +27,7 @@ BENCHES = {
 
 # The iout row holds the untrimmed current at tt only. VCP, the floor and the two sense
 # currents have no row.
-RECORDED = {"function.iout_ua", "headroom.iout_ua", "function.vcp", "sink_floor.floor_v", "sense.sink_na", "sense.core_ua"}
+RECORDED = {"function.iout_ua", "function.vcp", "sink_floor.floor_v", "sense.sink_na", "sense.core_ua"}
 
 # The start-up sense sink has bounds in the design's start-up budget but no locked row, so they
 # are judged here under that name and never counted as a row of the specification.
