@@ -6,8 +6,10 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 FUNCTION_LOG := build/signoff/savir.sim.function/spec/function/tt/run.log
 SIZING := build/sizing
+CURVES := curves/savir_curves.toml
+CURVE_RUNS := $(foreach bench,psrr noise,$(foreach corner,tt ss_cold ff_hot,curve/$(bench)/$(corner)))
 
-.PHONY: deps layout picture function test pytest signoff drawn pending decide sizing montecarlo crossings clean
+.PHONY: deps layout picture function test pytest signoff drawn pending decide sizing montecarlo crossings curves clean
 
 # install the Python packages that benches and tests import
 deps:
@@ -63,6 +65,18 @@ montecarlo: sizing
 # run every block's benches at the crossings that the sign-off corners leave out, outside CI
 crossings: deps
 	$(PYTHON) scripts/crossings.py crossings/savir_crossings.toml --jobs 2
+
+# draw the supply rejection and noise curves at three corners, two runs at a time, outside CI
+curves: deps layout
+	$(MAKE) --no-print-directory -j 2 $(CURVE_RUNS)
+	@echo "curves: the CSV files"
+	@for run in $(CURVE_RUNS:curve/%=%); do \
+	  bench=$${run%%/*}; corner=$${run#*/}; csv=build/curves/$$run/spec/$$bench/$$corner/$$bench.csv; \
+	  test -f $$csv || { echo "curves: $$csv is missing" >&2; exit 1; }; echo "  $$csv"; \
+	done
+
+curve/%:
+	signoff sim $(CURVES) $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) -j 1 --out build/curves/$*
 
 clean:
 	rm -rf build

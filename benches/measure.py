@@ -203,3 +203,87 @@ def peak_db(gain):
     if len(magnitude) == 0 or not np.all(np.isfinite(magnitude)):
         raise MeasureError("the loop gain is empty or not finite")
     return float(20 * math.log10(np.max(magnitude)))
+
+
+def check_sweep(frequency, start, stop, per_decade):
+    """The frequency grid rises, covers start to stop and has at least per_decade points a decade."""
+    frequency = np.asarray(frequency, dtype=float)
+    if len(frequency) < 2 or not np.all(np.diff(frequency) > 0):
+        raise MeasureError("the frequency grid does not rise")
+    if not (math.isclose(frequency[0], start, rel_tol=1e-6) or frequency[0] < start):
+        raise MeasureError(f"the sweep starts at {frequency[0]:g} Hz, above {start:g} Hz")
+    if not (math.isclose(frequency[-1], stop, rel_tol=1e-6) or frequency[-1] > stop):
+        raise MeasureError(f"the sweep stops at {frequency[-1]:g} Hz, below {stop:g} Hz")
+    widest = float(np.max(np.diff(np.log10(frequency))))
+    if widest > 1 / per_decade + 1e-9:
+        raise MeasureError(f"the sweep has a step of {widest:.3g} decades, wider than 1/{per_decade:g}")
+
+
+def rejection_db(current, supply, current_ripple, supply_ripple):
+    """Relative supply rejection, 20 log10(|dI/I| / |dV/V|), at each frequency.
+
+    current and supply are the operating-point values, the ripples complex small-signal arrays.
+    """
+    if current == 0 or supply == 0:
+        raise MeasureError("the operating-point current or supply is zero")
+    ripple = np.abs(np.asarray(supply_ripple, dtype=complex))
+    if not np.all(ripple > 0):
+        raise MeasureError("the supply ripple is zero at some frequency")
+    relative = (np.abs(np.asarray(current_ripple, dtype=complex)) / abs(current)) / (ripple / abs(supply))
+    with np.errstate(divide="ignore"):
+        return 20 * np.log10(relative)
+
+
+def peak_point(x, value):
+    """Largest value and the x at which it occurs."""
+    value = np.asarray(value, dtype=float)
+    if len(value) == 0 or not np.all(np.isfinite(value)):
+        raise MeasureError("the curve is empty or not finite")
+    index = int(np.argmax(value))
+    return float(value[index]), float(np.asarray(x)[index])
+
+
+def spot_density(frequency, density, at):
+    """Density at one frequency, interpolated on log-log axes."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if not (frequency[0] <= at <= frequency[-1]):
+        raise MeasureError(f"{at:g} Hz lies outside the sweep {frequency[0]:g} to {frequency[-1]:g} Hz")
+    if not np.all(density > 0):
+        raise MeasureError("the noise density is not positive everywhere")
+    return float(np.exp(np.interp(math.log(at), np.log(frequency), np.log(density))))
+
+
+def integrated_rms(frequency, density):
+    """Root of the integral of density squared over the sweep.
+
+    Each step is integrated as a power law between its end points, which is exact for white
+    and 1/f noise and needs no fine grid.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.asarray(density, dtype=float) ** 2
+    if len(frequency) < 2 or not np.all(np.diff(frequency) > 0):
+        raise MeasureError("the frequency grid does not rise")
+    if not np.all(power > 0) or not np.all(np.isfinite(power)):
+        raise MeasureError("the noise density is not positive and finite everywhere")
+    total = 0.0
+    for f0, f1, p0, p1 in zip(frequency[:-1], frequency[1:], power[:-1], power[1:]):
+        ratio = f1 / f0
+        slope = math.log(p1 / p0) / math.log(ratio)
+        if abs(slope + 1) < 1e-9:
+            total += p0 * f0 * math.log(ratio)
+        else:
+            total += p0 * f0 * (ratio ** (slope + 1) - 1) / (slope + 1)
+    return math.sqrt(total)
+
+
+def write_csv(path, columns):
+    """Write equal-length columns, given as a dict of name to values, with a header line."""
+    names = list(columns)
+    lengths = {len(values) for values in columns.values()}
+    if len(lengths) != 1:
+        raise MeasureError(f"the columns of {path} differ in length")
+    with open(path, "w") as handle:
+        handle.write(",".join(names) + "\n")
+        for row in zip(*columns.values()):
+            handle.write(",".join(f"{value:.6e}" for value in row) + "\n")

@@ -6,8 +6,9 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import (MeasureError, compliance_floor, copy_errors_pct, drift_pct, first_fall, high_intervals,
-                     outputs_below, peak_db, read_table, relative_span_pct, settle_time, tian_loop_gain, window_mean)
+from measure import (MeasureError, check_sweep, compliance_floor, copy_errors_pct, drift_pct, first_fall,
+                     high_intervals, integrated_rms, outputs_below, peak_db, peak_point, read_table, rejection_db,
+                     relative_span_pct, settle_time, spot_density, tian_loop_gain, window_mean, write_csv)
 
 OUTPUTS = ["isnk0", "isnk1", "isnk2", "isnk3", "isrc0", "isrc1"]
 
@@ -25,6 +26,12 @@ SINK_SPREAD_PCT = 2.0
 
 # an output below half its 1.00 uA value means the core is not running
 RUNNING_FLOOR = 0.5e-6
+
+# band of the supply rejection and noise curves
+CURVE_START = 10.0
+CURVE_STOP = 100e6
+CURVE_PER_DECADE = 10
+SPOT_FREQUENCY = 1e3
 
 
 def emit(name, value):
@@ -190,9 +197,71 @@ def stability(folder):
     emit("loop_gain_db", peak_db(tian_loop_gain(*runs)))
 
 
+def operating_currents(path):
+    """Output currents at the operating point; a curve of a core that is not running is refused."""
+    operating = read_table(path, OUTPUTS)
+    currents = {name: abs(float(operating[name][0])) for name in OUTPUTS}
+    dead = outputs_below(currents, RUNNING_FLOOR)
+    if dead:
+        raise MeasureError("the core is not running (" + ", ".join(f"{name} {currents[name] * 1e6:.3g} uA"
+                                                                 for name in dead) + ")")
+    return currents
+
+
+def psrr(folder):
+    currents = operating_currents(os.path.join(folder, "psrr_op.dat"))
+    supply = float(read_table(os.path.join(folder, "psrr_op.dat"), ["vdd"])["vdd"][0])
+    table = read_table(os.path.join(folder, "psrr_ac.dat"),
+                       ["frequency", "vdd_re", "vdd_im", "isnk0_re", "isnk0_im", "isrc0_re", "isrc0_im"])
+    frequency = table["frequency"]
+    check_sweep(frequency, CURVE_START, CURVE_STOP, CURVE_PER_DECADE)
+
+    # compute the relative rejection of each output
+    ripple = table["vdd_re"] + 1j * table["vdd_im"]
+    curves = {}
+    for name in ("isnk0", "isrc0"):
+        output = table[f"{name}_re"] + 1j * table[f"{name}_im"]
+        curves[name] = rejection_db(currents[name], supply, output, ripple)
+    write_csv(os.path.join(folder, "psrr.csv"),
+              {"freq_hz": frequency, "isnk0_db": curves["isnk0"], "isrc0_db": curves["isrc0"]})
+    print(f"post.py psrr: wrote {os.path.join(folder, 'psrr.csv')}", file=sys.stderr)
+
+    for name, curve in curves.items():
+        worst, where = peak_point(frequency, curve)
+        emit(f"psrr_lf_{name}_db", curve[0])
+        emit(f"psrr_max_{name}_db", worst)
+        emit(f"psrr_max_{name}_hz", where)
+        if where == frequency[-1]:
+            print(f"post.py psrr: {name} is worst at the top of the sweep and may rise further", file=sys.stderr)
+
+
+def noise(folder):
+    operating_currents(os.path.join(folder, "noise_op.dat"))
+    densities = {}
+    frequency = None
+    for name in ("isnk0", "isrc0"):
+        table = read_table(os.path.join(folder, f"noise_{name}.dat"), ["frequency", name])
+        if frequency is not None and (len(table["frequency"]) != len(frequency)
+                                      or not np.allclose(table["frequency"], frequency, rtol=1e-9)):
+            raise MeasureError(f"noise_{name}.dat is on another frequency grid")
+        frequency = table["frequency"]
+        densities[name] = table[name]
+    check_sweep(frequency, CURVE_START, CURVE_STOP, CURVE_PER_DECADE)
+
+    write_csv(os.path.join(folder, "noise.csv"),
+              {"freq_hz": frequency, "isnk0_a_per_rthz": densities["isnk0"], "isrc0_a_per_rthz": densities["isrc0"]})
+    print(f"post.py noise: wrote {os.path.join(folder, 'noise.csv')}", file=sys.stderr)
+
+    # print the spot noise and the rms over the whole band
+    band = (frequency >= CURVE_START * (1 - 1e-9)) & (frequency <= CURVE_STOP * (1 + 1e-9))
+    for name, density in densities.items():
+        emit(f"noise_1khz_{name}_pa_per_rthz", spot_density(frequency, density, SPOT_FREQUENCY) * 1e12)
+        emit(f"noise_rms_{name}_na", integrated_rms(frequency[band], density[band]) * 1e9)
+
+
 BENCHES = {name: globals()[name] for name in
            ("function", "mismatch", "iq", "startup", "powerdown", "sense", "supply", "sink", "sink_floor",
-            "gm", "stability")}
+            "gm", "stability", "psrr", "noise")}
 
 
 def main(argv):

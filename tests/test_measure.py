@@ -11,9 +11,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import post  # noqa: E402
-from measure import (MeasureError, compliance_floor, copy_errors_pct, drift_pct, first_fall,  # noqa: E402
-                     high_intervals, outputs_below, peak_db, read_table, relative_span_pct, settle_time, tian_loop_gain,
-                     window_mean)
+from measure import (MeasureError, check_sweep, compliance_floor, copy_errors_pct, drift_pct,  # noqa: E402
+                     first_fall, high_intervals, integrated_rms, outputs_below, peak_db, peak_point, read_table,
+                     rejection_db, relative_span_pct, settle_time, spot_density, tian_loop_gain, window_mean)
 
 CASES = os.path.join(ROOT, "tests", "cases")
 
@@ -244,6 +244,116 @@ def test_peak_db_empty_fails():
         peak_db([])
 
 
+# frequency curves
+
+def decades(start=10.0, stop=100e6, per_decade=20):
+    count = int(round(per_decade * np.log10(stop / start))) + 1
+    return np.logspace(np.log10(start), np.log10(stop), count)
+
+
+def test_check_sweep_accepts_the_bench_grid():
+    check_sweep(decades(), 10, 100e6, 10)
+
+
+def test_check_sweep_too_coarse_fails():
+    with pytest.raises(MeasureError, match="wider than"):
+        check_sweep(decades(per_decade=5), 10, 100e6, 10)
+
+
+def test_check_sweep_short_band_fails():
+    with pytest.raises(MeasureError, match="stops at"):
+        check_sweep(decades(stop=10e6), 10, 100e6, 10)
+    with pytest.raises(MeasureError, match="starts at"):
+        check_sweep(decades(start=100), 10, 100e6, 10)
+
+
+def test_check_sweep_falling_grid_fails():
+    with pytest.raises(MeasureError, match="does not rise"):
+        check_sweep(decades()[::-1], 10, 100e6, 10)
+
+
+def test_rejection_of_a_proportional_output_is_zero_db():
+    # 1 uA at 1.8 V moving by 1 uA/1.8 V per volt of ripple moves by the supply's own fraction
+    frequency = decades()
+    ripple = np.full(len(frequency), 1 + 0j)
+    output = np.full(len(frequency), 1e-6 / 1.8 * 1j)
+    assert rejection_db(1e-6, 1.8, output, ripple) == pytest.approx(np.zeros(len(frequency)), abs=1e-9)
+
+
+def test_rejection_known_answers():
+    ripple = np.array([-1.0, 0.5j])
+    output = np.array([1e-8 / 1.8, 10 * 0.5e-6 / 1.8])
+    assert rejection_db(1e-6, 1.8, output, ripple) == pytest.approx([-40.0, 20.0])
+    # a sink current reads negative through its ammeter, with the same answer
+    assert rejection_db(-1e-6, 1.8, output, ripple) == pytest.approx([-40.0, 20.0])
+
+
+def test_rejection_scales_with_the_supply():
+    low = rejection_db(1e-6, 0.9, [1e-8], [1.0])[0]
+    high = rejection_db(1e-6, 1.8, [1e-8], [1.0])[0]
+    assert high - low == pytest.approx(20 * np.log10(2))
+
+
+def test_rejection_without_ripple_fails():
+    with pytest.raises(MeasureError, match="ripple is zero"):
+        rejection_db(1e-6, 1.8, [1e-8, 1e-8], [1.0, 0.0])
+
+
+def test_peak_point_in_both_orders():
+    frequency = np.array([10.0, 1e3, 1e5, 1e7])
+    curve = np.array([-30.0, -10.0, 5.0, -2.0])
+    assert peak_point(frequency, curve) == (5.0, 1e5)
+    assert peak_point(frequency[::-1], curve[::-1]) == (5.0, 1e5)
+
+
+def test_spot_density_of_flicker_between_points():
+    frequency = decades(per_decade=2)
+    density = 1e-9 / np.sqrt(frequency)
+    # 1 kHz is a grid point; 2 kHz falls between 1 and 3.16 kHz
+    assert spot_density(frequency, density, 1e3) == pytest.approx(1e-9 / np.sqrt(1e3), rel=1e-9)
+    assert spot_density(frequency, density, 2e3) == pytest.approx(1e-9 / np.sqrt(2e3), rel=1e-9)
+
+
+def test_spot_density_outside_the_sweep_fails():
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        spot_density(decades(start=1e4), np.ones(len(decades(start=1e4))), 1e3)
+
+
+def test_integrated_rms_of_white_noise():
+    frequency = decades()
+    assert integrated_rms(frequency, np.full(len(frequency), 1e-12)) == pytest.approx(
+        1e-12 * np.sqrt(100e6 - 10), rel=1e-9)
+
+
+def test_integrated_rms_of_flicker_noise():
+    frequency = decades(per_decade=3)
+    # K/f integrates to K ln(f2/f1), here 7 decades
+    power = 1e-20 / frequency
+    assert integrated_rms(frequency, np.sqrt(power)) == pytest.approx(np.sqrt(1e-20 * np.log(1e7)), rel=1e-9)
+
+
+def test_integrated_rms_of_a_rising_spectrum():
+    frequency = decades(start=1e3, stop=1e6, per_decade=4)
+    # density rising as f gives power f^2, whose integral is (f2^3 - f1^3)/3
+    density = 1e-15 * frequency
+    expected = 1e-15 * np.sqrt((1e6 ** 3 - 1e3 ** 3) / 3)
+    assert integrated_rms(frequency, density) == pytest.approx(expected, rel=1e-9)
+
+
+def test_integrated_rms_of_flicker_and_white_adds_in_power():
+    frequency = decades()
+    white, corner = 1e-12, 1e4
+    density = white * np.sqrt(1 + corner / frequency)
+    expected = white * np.sqrt((100e6 - 10) + corner * np.log(1e7))
+    # a sum of two power laws is not one, so the 20-a-decade grid is close rather than exact
+    assert integrated_rms(frequency, density) == pytest.approx(expected, rel=2e-3)
+
+
+def test_integrated_rms_zero_density_fails():
+    with pytest.raises(MeasureError, match="not positive"):
+        integrated_rms(decades(), np.zeros(len(decades())))
+
+
 # tables
 
 def test_read_table_missing_file_fails():
@@ -430,6 +540,121 @@ def test_post_stability_refuses_a_dead_core(tmp_path):
     result = run_post("stability", tmp_path)
     assert "not running" in result.stderr
     assert "loop_gain_db" not in result.stdout
+
+
+def operating_case(folder, name, current=1e-6, extra=None):
+    columns = {name: [current] for name in post.OUTPUTS}
+    columns.update(extra or {})
+    write_table(os.path.join(folder, name), columns)
+
+
+def read_csv(path):
+    with open(path) as handle:
+        header = handle.readline().strip().split(",")
+        rows = np.array([[float(field) for field in line.split(",")] for line in handle if line.strip()])
+    return header, rows
+
+
+def psrr_case(folder, current=1e-6, stop=100e6):
+    """A sink flat at -30 dB, and a source at -30 dB that rises by 20 dB a decade above 100 kHz."""
+    frequency = decades(stop=stop)
+    supply, ripple = 1.8, -1.0 + 0j
+    sink = np.full(len(frequency), 10 ** (-30 / 20) * current / supply * 1j)
+    source = 10 ** (-30 / 20) * current / supply * np.maximum(1.0, frequency / 1e5) * (1 - 1j) / np.sqrt(2)
+    operating_case(folder, "psrr_op.dat", current, {"vdd": [supply]})
+    write_table(os.path.join(folder, "psrr_ac.dat"),
+                {"frequency": frequency, "vdd_re": np.full(len(frequency), ripple.real),
+                 "vdd_im": np.full(len(frequency), ripple.imag), "isnk0_re": sink.real, "isnk0_im": sink.imag,
+                 "isrc0_re": source.real, "isrc0_im": source.imag})
+    return frequency
+
+
+def test_post_psrr_known_answer(tmp_path):
+    frequency = psrr_case(tmp_path)
+    result = run_post("psrr", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = dict(figures(result.stdout))
+    assert values["psrr_lf_isnk0_db"] == pytest.approx(-30.0)
+    assert values["psrr_max_isnk0_db"] == pytest.approx(-30.0)
+    assert values["psrr_lf_isrc0_db"] == pytest.approx(-30.0)
+    # three decades of 20 dB above 100 kHz, worst at the top of the band
+    assert values["psrr_max_isrc0_db"] == pytest.approx(30.0)
+    assert values["psrr_max_isrc0_hz"] == pytest.approx(100e6)
+    assert "top of the sweep" in result.stderr
+
+    header, rows = read_csv(os.path.join(tmp_path, "psrr.csv"))
+    assert header == ["freq_hz", "isnk0_db", "isrc0_db"]
+    assert rows[:, 0] == pytest.approx(frequency, rel=1e-6)
+    assert rows[np.argmin(np.abs(frequency - 1e6)), 2] == pytest.approx(-10.0, abs=1e-4)
+
+
+def test_post_psrr_short_sweep_fails(tmp_path):
+    psrr_case(tmp_path, stop=10e6)
+    result = run_post("psrr", tmp_path)
+    assert result.returncode != 0
+    assert "stops at" in result.stderr
+    assert not os.path.exists(os.path.join(tmp_path, "psrr.csv"))
+
+
+def test_post_psrr_refuses_a_dead_core(tmp_path):
+    psrr_case(tmp_path, current=1e-9)
+    result = run_post("psrr", tmp_path)
+    assert result.returncode != 0
+    assert "not running" in result.stderr
+    assert "psrr_max_isnk0_db" not in result.stdout
+
+
+def noise_case(folder, white=(1e-12, 0.5e-12), corner=1e3, per_decade=20):
+    """White noise with a 1/f corner on each output."""
+    frequency = decades(per_decade=per_decade)
+    operating_case(folder, "noise_op.dat")
+    for name, level in zip(("isnk0", "isrc0"), white):
+        density = level * np.sqrt(1 + corner / frequency)
+        write_table(os.path.join(folder, f"noise_{name}.dat"), {"frequency": frequency, name: density})
+    return frequency
+
+
+def test_post_noise_known_answer(tmp_path):
+    frequency = noise_case(tmp_path)
+    result = run_post("noise", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = dict(figures(result.stdout))
+    # at the 1 kHz corner the density is sqrt(2) times the white level
+    assert values["noise_1khz_isnk0_pa_per_rthz"] == pytest.approx(np.sqrt(2), rel=1e-4)
+    assert values["noise_1khz_isrc0_pa_per_rthz"] == pytest.approx(0.5 * np.sqrt(2), rel=1e-4)
+    expected = np.sqrt((100e6 - 10) + 1e3 * np.log(1e7))
+    assert values["noise_rms_isnk0_na"] == pytest.approx(1e-3 * expected, rel=1e-3)
+    assert values["noise_rms_isrc0_na"] == pytest.approx(0.5e-3 * expected, rel=1e-3)
+
+    header, rows = read_csv(os.path.join(tmp_path, "noise.csv"))
+    assert header == ["freq_hz", "isnk0_a_per_rthz", "isrc0_a_per_rthz"]
+    assert rows[:, 0] == pytest.approx(frequency, rel=1e-6)
+    assert rows[-1, 1] == pytest.approx(1e-12, rel=1e-4)
+
+
+def test_post_noise_coarse_grid_fails(tmp_path):
+    noise_case(tmp_path, per_decade=5)
+    result = run_post("noise", tmp_path)
+    assert result.returncode != 0
+    assert "wider than" in result.stderr
+
+
+def test_post_noise_grids_must_agree(tmp_path):
+    noise_case(tmp_path)
+    frequency = decades(per_decade=10)
+    write_table(os.path.join(tmp_path, "noise_isrc0.dat"),
+                {"frequency": frequency, "isrc0": np.full(len(frequency), 1e-12)})
+    result = run_post("noise", tmp_path)
+    assert result.returncode != 0
+    assert "another frequency grid" in result.stderr
+
+
+def test_post_noise_missing_output_fails(tmp_path):
+    noise_case(tmp_path)
+    os.remove(os.path.join(tmp_path, "noise_isrc0.dat"))
+    result = run_post("noise", tmp_path)
+    assert result.returncode != 0
+    assert "noise_isrc0.dat" in result.stderr
 
 
 def test_post_missing_data_fails_clearly(tmp_path):
