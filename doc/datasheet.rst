@@ -1,0 +1,287 @@
+SAVIR constant-gm bias reference
+================================
+
+SAVIR is a bias reference IP for SKY130 (sky130A) that delivers four 1.00 uA current sinks and two 1.00 uA current sources from a 1.62 to 1.98 V core supply over -40 to 125 C. Its current is set so that a transistor matched to the core's M1 keeps a nearly constant transconductance over temperature. Use it to bias amplifiers, PLLs, clock buffers and sensor front ends whose speed or gain depends on gm rather than on an absolute current. SAVIR has no trim, and every figure in this datasheet is taken before trim.
+
+Inside, a weak-inversion beta-multiplier (M1, and M2 of eight units of M1, under a cascoded PMOS mirror) sets I = V_R/R, with V_R = (n/m) U_T ln 8 on a composite resistor of ``res_high_po`` and ``res_generic_po`` segments. A device matched to M1 then has gm = I/(n U_T) = ln 8/(m R). A cascoded output bank copies the core current to the six outputs. One source is meant to feed the replica of M1 at VGM, so that the gm that SAVIR holds can be measured or mirrored.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - core supply, 1.62 to 1.98 V
+   * - VSS
+     - supply
+     - ground, also the substrate tie
+   * - PD
+     - input
+     - power-down, active high, 1.8 V CMOS. High turns every output off and holds the core at zero.
+   * - ISNK0 to ISNK3
+     - output
+     - 1.00 uA current sinks into SAVIR
+   * - ISRC0, ISRC1
+     - output
+     - 1.00 uA current sources out of SAVIR
+   * - VGM
+     - analog
+     - drain and gate of the replica of M1. Strap ISRC1 to VGM.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Max
+     - Unit
+   * - Supply VDD
+     - 1.62
+     - 1.98
+     - V
+   * - Junction temperature
+     - -40
+     - 125
+     - C
+   * - Sink pin voltage (ISNK0 to ISNK3), for the stated accuracy
+     - 0.35
+     - 1.2
+     - V
+
+Load each sink with a weak-inversion PMOS mirror input (``pfet_01v8``, W/L of 30 or more, diode-connected to VDD), the input that the characterisation uses. Load each source with an NMOS diode of the replica's size (``nfet_01v8``, two 18.69 um fingers at L = 2.34 um) or a circuit of similar impedance. Keep ISRC1 strapped to VGM, even if VGM is not used, so that the source stays in its operating region. Drive PD through a real CMOS output. The source compliance has not been swept, so the figures below hold for a source pin near 0.5 V, where the NMOS diode load puts it.
+
+Operation
+---------
+
+When PD falls, the sense sink in the start-up re-arms its injector, which lifts the core out of its zero-current state. Once the core current wins against the sense sink, the injector turns off with no gate drive, so it adds less than 1 nA to the core at 125 C. The outputs settle to within 1% of their final value in at most 39 us from the start of a 10 us supply ramp, and in at most 26 us from the PD release edge, at every corner.
+
+While PD is high, VGN and VGN2 are pulled to VSS, VBP and VCP to VDD and VCN to VSS, so every output carries at most 0.33 nA and the supply at most 12.6 nA at 125 C. A PD pulse as short as 1 ns is followed by a clean restart.
+
+Electrical characteristics
+--------------------------
+
+Every figure is taken before trim. The corners are tt (tt devices, typical resistors, 1.8 V, 27 C), ss_cold (ss devices, resistors and capacitors high, 1.62 V, -40 C) and ff_hot (ff devices, resistors and capacitors low, 1.98 V, 125 C). Min, typ and max are the least, the tt value and the greatest over these three corners unless the condition says otherwise. Where a bench gives several values at one corner (six outputs, two temperature ends), min is the least of all of them and typ and max are the worst at tt and over the corners. The source of a figure is "extracted" where savir_core and savir_startup are simulated from their Magic extraction and the other blocks from their schematic, which is how ``signoff run signoff/savir.toml`` simulates every figure. Run names give the command.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 18 8 8 8 6 12 22
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+     - Run
+   * - Output current, each output
+     - tt, 1.8 V, 27 C
+     - 1.0001
+     - 1.0002
+     - 1.0002
+     - uA
+     - extracted
+     - ``make test``, function bench
+   * - Output current, each output
+     - over the three corners
+     - 0.710
+     - 1.000
+     - 1.489
+     - uA
+     - extracted
+     - ``make test``, function bench
+   * - Output copy error against the mean of the six
+     - over the corners
+     -
+     - 0.005
+     - 0.31
+     - %
+     - extracted
+     - ``make test``, function bench
+   * - Replica gm at 27 C
+     - at each corner's process and supply
+     - 20.9
+     - 23.6
+     - 27.4
+     - uS
+     - extracted
+     - ``make test``, gm bench
+   * - Replica gm drift, -40 to 125 C, against 27 C
+     - at each corner's process and supply
+     - 2.695
+     - 2.725
+     - 2.735
+     - %
+     - extracted
+     - ``make test``, gm bench
+   * - Output current change, 1.62 to 1.98 V
+     - at -40 C and 125 C, each output
+     - 0.35
+     - 0.57
+     - 0.58
+     - %
+     - extracted
+     - ``make test``, supply bench
+   * - Output current mismatch, sigma/mean of ISNK0
+     - tt, 200 samples
+     -
+     - 0.806
+     -
+     - %
+     - extracted
+     - ``make test``, mismatch bench
+   * - Sink current spread, pin at 0.5 to 1.2 V
+     - ss_cold
+     -
+     -
+     - 0.045
+     - %
+     - extracted
+     - ``make test``, sink bench
+   * - Sink compliance floor, where a sink leaves a 2% band
+     - 14 crossings of process, supply, temperature and resistors
+     - 0.125
+     -
+     - 0.215
+     - V
+     - schematic
+     - ``make crossings``, sink_floor bench
+   * - Supply current, outputs excluded
+     - over the corners
+     - 3.70
+     - 5.23
+     - 7.77
+     - uA
+     - extracted
+     - ``make test`` (tt), ``signoff sim signoff/savir.toml iq --corner ss_cold`` and ``ff_hot``
+   * - Supply current, PD high
+     - end of a 20 us hold
+     - 0.13
+     - 0.17
+     - 12.6
+     - nA
+     - extracted
+     - ``make test``, powerdown bench
+   * - Output current, PD high
+     - end of a 20 us hold, each output
+     -
+     - 0.002
+     - 0.32
+     - nA
+     - extracted
+     - ``make test``, powerdown bench
+   * - Settling after a 10 us supply ramp, to 1%
+     - from the ramp start
+     - 29.1
+     - 32.7
+     - 38.9
+     - us
+     - extracted
+     - ``make test``, startup bench
+   * - Settling after a PD release, to 1%
+     - from the release edge, worst over PD pulses of 1 ns to 20 us
+     - 16.6
+     - 20.2
+     - 26.0
+     - us
+     - extracted
+     - ``make test``, powerdown bench
+   * - Core loop gain, peak magnitude
+     - 1 Hz to 1 GHz
+     - -9.39
+     - -9.29
+     - -9.19
+     - dB
+     - extracted
+     - ``make test``, stability bench
+   * - Supply rejection of ISNK0, 20 log10 of (dI/I)/(dVDD/VDD)
+     - 10 Hz
+     - -35.1
+     - -32.7
+     - -29.9
+     - dB
+     - extracted
+     - ``make curves``, psrr bench
+   * - Supply rejection of ISNK0
+     - worst from 10 Hz to 100 MHz (at 100 MHz)
+     - 18.0
+     - 21.5
+     - 24.3
+     - dB
+     - extracted
+     - ``make curves``, psrr bench
+   * - Supply rejection of ISRC0
+     - 10 Hz
+     - -35.4
+     - -33.0
+     - -30.3
+     - dB
+     - extracted
+     - ``make curves``, psrr bench
+   * - Supply rejection of ISRC0
+     - worst from 10 Hz to 100 MHz (at 100 MHz)
+     - 24.3
+     - 26.1
+     - 26.7
+     - dB
+     - extracted
+     - ``make curves``, psrr bench
+   * - Output current noise density, ISNK0
+     - 1 kHz
+     - 1.94
+     - 2.31
+     - 2.82
+     - pA/sqrt(Hz)
+     - extracted
+     - ``make curves``, noise bench
+   * - Output current noise, ISNK0
+     - rms, 10 Hz to 100 MHz
+     - 6.09
+     - 7.83
+     - 10.1
+     - nA
+     - extracted
+     - ``make curves``, noise bench
+   * - Output current noise density, ISRC0
+     - 1 kHz
+     - 1.33
+     - 1.58
+     - 1.93
+     - pA/sqrt(Hz)
+     - extracted
+     - ``make curves``, noise bench
+   * - Output current noise, ISRC0
+     - rms, 10 Hz to 100 MHz
+     - 3.88
+     - 4.77
+     - 5.98
+     - nA
+     - extracted
+     - ``make curves``, noise bench
+
+The output current runs roughly proportional to absolute temperature and follows the resistor corner, so it is 0.71 uA at ss_cold and 1.48 uA at ff_hot. It is the gm of a matched device, not the current, that SAVIR holds. The mismatch figure comes from 200 fixed-seed Monte Carlo samples at tt (95% confidence interval 0.734 to 0.894%). The sizing tool predicts 0.892% for the same output (``make sizing``).
+
+Above about 100 kHz the PMOS gates no longer follow VDD, so supply ripple reaches the outputs. Both outputs cross 0 dB of relative rejection between 0.1 and 3 MHz, and the rejection is still falling at the 100 MHz end of the sweep. Filter VDD, or give SAVIR its own supply, where the consumers need clean bias above 100 kHz. The rejection above 1 MHz also depends on the capacitance of savir_bank, savir_cascode_bias and savir_pd, which are simulated from their schematic with estimated wire loads.
+
+Resistor head TC
+----------------
+
+The contact heads of ``res_high_po`` carry no temperature coefficient in the kit's models that characterise SAVIR, while the kit's own commented head card gives them tc1 = -4.3e-4/K and tc2 = +12e-6/K^2 about 30 C. The heads hold about 35% of R1. With that head TC, the gm drift over -40 to 125 C is about 4.7% at every corner instead of 2.7 to 2.8% (``make decide``, schematic), which still meets the 8% limit of the specification.
+
+Layout
+------
+
+savir_core and savir_startup are drawn. savir_core is 268 by 209 um and savir_startup 29.2 by 40.9 um, wells and guard rings included. Both pass the kit's DRC in KLayout and in Magic and match their schematic in Netgen (``signoff run signoff/savir_drawn.toml``). The other blocks are not drawn yet.
+
+.. image:: plots/savir_core_layout.png
+   :width: 100%
+
+The M1/M2 array is a 3 by 3 common-centroid group of equal units with M1 in the centre, the PMOS mirror an ABBA group with dummies, and R1 and R2 one row of segments with R2 spread among R1 and dummy poly at both ends.
