@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 FUNCTION_LOG := build/signoff/savir.sim.function/spec/function/tt/run.log
 SIZING := build/sizing
 
-.PHONY: deps layout picture function test pytest signoff drawn pending decide sizing montecarlo crossings clean
+.PHONY: deps layout picture function test pytest signoff drawn pending decide sizing montecarlo crossings plots plots-pending clean
 
 # install the Python packages that benches and tests import
 deps:
@@ -63,6 +63,47 @@ montecarlo: sizing
 # run every block's benches at the crossings that the sign-off corners leave out, outside CI
 crossings: deps
 	$(PYTHON) scripts/crossings.py crossings/savir_crossings.toml --jobs 2
+
+# datasheet plots from their own runs in build/plots
+PLOTS := build/plots
+PLOT_CORNERS := tt,ss_cold,ff_hot
+PLOT_BENCHES := gm supply startup powerdown
+GDS := build/gds/savir_core.gds build/gds/savir_startup.gds
+RUN_INPUTS := $(CONFIG) signoff/savir.limits.toml $(GDS) \
+  $(wildcard cells/*.spice benches/*.sp benches/include/*.sp benches/*.py)
+
+# draw the layout again when its scripts change
+$(GDS) &: $(wildcard layout/*.py)
+	$(PYTHON_EXE) layout/draw.py
+
+# run a bench at the three corners; signoff empties the folder first, so the stamp goes with it
+$(PLOT_BENCHES:%=$(PLOTS)/%/made): $(PLOTS)/%/made: $(RUN_INPUTS)
+	signoff sim $(CONFIG) $* --corner $(PLOT_CORNERS) -j 2 --out $(PLOTS)/$*
+	touch $@
+
+$(PLOTS)/mismatch/made: $(RUN_INPUTS)
+	signoff sim $(CONFIG) mismatch --corner tt --samples 200 -j 2 --out $(PLOTS)/mismatch
+	touch $@
+
+$(SIZING)/prediction.csv: $(wildcard cells/*.spice sizing/*.py)
+	$(MAKE) sizing
+
+# keep to two ngspice jobs even under make -j
+.NOTPARALLEL: plots
+
+plots: deps $(PLOT_BENCHES:%=$(PLOTS)/%/made) $(PLOTS)/mismatch/made $(SIZING)/prediction.csv
+	$(PYTHON) doc/plots.py --out doc/plots \
+	  --gm $(PLOTS)/gm/spec/gm --supply $(PLOTS)/supply/spec/supply \
+	  --startup $(PLOTS)/startup/spec/startup --powerdown $(PLOTS)/powerdown/spec/powerdown \
+	  --mismatch $(PLOTS)/mismatch/spec/mismatch --prediction $(SIZING)/prediction.csv \
+	  gm_temperature iout_supply release mismatch_histogram
+	@$(MAKE) --no-print-directory plots-pending
+
+# fail until the model and curves runs are wired in above
+plots-pending:
+	@echo "plots: iout_temperature.png, psrr.png, noise.png and the model curve of gm_temperature.png are not made," >&2
+	@echo "plots: because make plots does not run the model bench or curves/savir_curves.toml yet" >&2
+	@false
 
 clean:
 	rm -rf build

@@ -79,7 +79,7 @@ make function
 make test
 ```
 
-`make function` draws the layout and runs the function bench at typical. It prints the figures, the bias node voltages, the saturation margin V_DS - V_DSsat of every mirror and cascode device of the blocks that are simulated from their schematic, and V_DS of the drawn core's devices. `make test` installs the Python packages (numpy, scipy, pytest, klayout), runs the tests of the measurement code and the sizing tool and the stability bench's known answer, prints `signoff/pending`, draws the layout, and runs `signoff run` on `signoff/savir_drawn.toml` and then on `signoff/savir.toml`, whole, which is what CI runs.
+`make function` draws the layout and runs the function bench at typical. It prints the figures, the bias node voltages, the saturation margin V_DS - V_DSsat of every mirror and cascode device of the blocks that are simulated from their schematic, and V_DS of the drawn core's devices. `make test` installs the Python packages (numpy, scipy, pytest, klayout, matplotlib), runs the tests of the measurement code, the sizing tool and the plot script and the stability bench's known answer, prints `signoff/pending`, draws the layout, and runs `signoff run` on `signoff/savir_drawn.toml` and then on `signoff/savir.toml`, whole, which is what CI runs.
 
 While you design, `signoff sim signoff/savir.toml BENCH --corner CORNER` prints what one bench prints in a few seconds, on the extracted core. Add `--schematic` to simulate the drawn cells from their schematic instead.
 
@@ -101,6 +101,21 @@ The report goes to `build/sizing/report.txt`, the sensitivities of every device 
 ### Outside CI
 
 `make crossings` runs every block's benches at 14 crossings of process, temperature, supply and resistor corner that the sign-off corners leave out, judges each figure against its row, and writes `crossings/table.rst`. `make decide` reruns the R1 segment-length choice on the gm bench, with and without the contact-head TC of the kit's commented card.
+
+### Datasheet plots
+
+`make plots` runs the gm, supply, startup and powerdown benches at tt, ss_cold and ff_hot and the 200-sample mismatch bench at tt into `build/plots/`, then `doc/plots.py` draws the datasheet figures from those run folders into `doc/plots/`. Each legend names the corner and the netlist that its run simulated. A missing or garbled input stops that plot with the name of the file, and no PNG is written for it.
+
+| PNG | Runs |
+|---|---|
+| gm_temperature.png | gm, three corners, and the model bench's gm once it runs |
+| iout_supply.png | supply, three corners at -40 and 125 C (ISNK0 and ISRC0) |
+| release.png | startup and powerdown, three corners (ISNK0) |
+| mismatch_histogram.png | mismatch, 200 samples at tt, with `build/sizing/prediction.csv` from `make sizing` |
+| iout_temperature.png | model bench, three corners |
+| psrr.png, noise.png | psrr and noise benches of `curves/savir_curves.toml` |
+
+The model bench and the curves configuration are not in the project yet, so `make plots` draws the first four and then fails with that reason. `python3 doc/plots.py --help` lists the input of each plot.
 
 ## Verification
 
@@ -138,4 +153,4 @@ Planted faults in `tests/faults/` must each turn a passing item into a failing o
 - `doc/design_notes.rst`: the core decisions with their runs, the drawn core and its extraction, the mismatch sizing, the crossing runs, and every design failure with its cause and fix.
 - `signoff/pending`: everything that is not met or not built yet. The Verilog-A model, its planted fault and the datasheet are still to come.
 
-The analysis code needs numpy, scipy and pytest, and the layout scripts klayout, which `make deps` installs from `requirements.txt`.
+The analysis code needs numpy, scipy and pytest, the plots matplotlib, and the layout scripts klayout, which `make deps` installs from `requirements.txt`.
