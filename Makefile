@@ -9,7 +9,7 @@ SIZING := build/sizing
 CURVES := curves/savir_curves.toml
 CURVE_RUNS := $(foreach bench,psrr noise,$(foreach corner,tt ss_cold ff_hot,curve/$(bench)/$(corner)))
 
-.PHONY: deps layout picture function test pytest signoff drawn pending decide sizing montecarlo crossings curves clean
+.PHONY: deps layout picture function test pytest signoff drawn pending decide sizing montecarlo crossings curves plots plots-pending clean
 
 # install the Python packages that benches and tests import
 deps:
@@ -77,6 +77,54 @@ curves: deps layout
 
 curve/%:
 	signoff sim $(CURVES) $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) -j 1 --out build/curves/$*
+
+# datasheet plots from their own runs in build/plots
+PLOTS := build/plots
+PLOT_CORNERS := tt,ss_cold,ff_hot
+PLOT_BENCHES := gm supply startup powerdown
+PLOT_CURVES := psrr noise
+GDS := build/gds/savir_core.gds build/gds/savir_startup.gds
+RUN_INPUTS := $(CONFIG) signoff/savir.limits.toml $(GDS) \
+  $(wildcard cells/*.spice benches/*.sp benches/include/*.sp benches/*.py)
+
+# draw the layout again when its scripts change
+$(GDS) &: $(wildcard layout/*.py)
+	$(PYTHON_EXE) layout/draw.py
+
+# run a bench at the three corners; signoff empties the folder first, so the stamp goes with it
+$(PLOT_BENCHES:%=$(PLOTS)/%/made): $(PLOTS)/%/made: $(RUN_INPUTS)
+	signoff sim $(CONFIG) $* --corner $(PLOT_CORNERS) -j 2 --out $(PLOTS)/$*
+	touch $@
+
+# the supply rejection and noise benches of the curves configuration
+$(PLOT_CURVES:%=$(PLOTS)/%/made): $(PLOTS)/%/made: $(RUN_INPUTS) $(CURVES)
+	signoff sim $(CURVES) $* --corner $(PLOT_CORNERS) -j 2 --out $(PLOTS)/$*
+	touch $@
+
+$(PLOTS)/mismatch/made: $(RUN_INPUTS)
+	signoff sim $(CONFIG) mismatch --corner tt --samples 200 -j 2 --out $(PLOTS)/mismatch
+	touch $@
+
+$(SIZING)/prediction.csv: $(wildcard cells/*.spice sizing/*.py)
+	$(MAKE) sizing
+
+# keep to two ngspice jobs even under make -j
+.NOTPARALLEL: plots
+
+plots: deps $(PLOT_BENCHES:%=$(PLOTS)/%/made) $(PLOT_CURVES:%=$(PLOTS)/%/made) $(PLOTS)/mismatch/made $(SIZING)/prediction.csv
+	$(PYTHON) doc/plots.py --out doc/plots \
+	  --gm $(PLOTS)/gm/spec/gm --supply $(PLOTS)/supply/spec/supply \
+	  --startup $(PLOTS)/startup/spec/startup --powerdown $(PLOTS)/powerdown/spec/powerdown \
+	  --mismatch $(PLOTS)/mismatch/spec/mismatch --prediction $(SIZING)/prediction.csv \
+	  --psrr $(PLOTS)/psrr/spec/psrr --noise $(PLOTS)/noise/spec/noise \
+	  gm_temperature iout_supply release mismatch_histogram psrr noise
+	@$(MAKE) --no-print-directory plots-pending
+
+# fail until the model and curves runs are wired in above
+plots-pending:
+	@echo "plots: iout_temperature.png and the model curve of gm_temperature.png are not made," >&2
+	@echo "plots: because make plots does not run the model bench yet" >&2
+	@false
 
 clean:
 	rm -rf build

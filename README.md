@@ -79,7 +79,7 @@ make function
 make test
 ```
 
-`make function` draws the layout and runs the function bench at typical. It prints the figures, the bias node voltages, the saturation margin V_DS - V_DSsat of every mirror and cascode device of the blocks that are simulated from their schematic, and V_DS of the drawn core's devices. `make test` installs the Python packages (numpy, scipy, pytest, klayout), runs the tests of the measurement code and the sizing tool and the stability bench's known answer, prints `signoff/pending`, draws the layout, and runs `signoff run` on `signoff/savir_drawn.toml` and then on `signoff/savir.toml`, whole, which is what CI runs.
+`make function` draws the layout and runs the function bench at typical. It prints the figures, the bias node voltages, the saturation margin V_DS - V_DSsat of every mirror and cascode device of the blocks that are simulated from their schematic, and V_DS of the drawn core's devices. `make test` installs the Python packages (numpy, scipy, pytest, klayout, matplotlib), runs the tests of the measurement code, the sizing tool and the plot script and the stability bench's known answer, prints `signoff/pending`, draws the layout, and runs `signoff run` on `signoff/savir_drawn.toml` and then on `signoff/savir.toml`, whole, which is what CI runs.
 
 While you design, `signoff sim signoff/savir.toml BENCH --corner CORNER` prints what one bench prints in a few seconds, on the extracted core. Add `--schematic` to simulate the drawn cells from their schematic instead.
 
@@ -103,6 +103,21 @@ The report goes to `build/sizing/report.txt`, the sensitivities of every device 
 `make crossings` runs every block's benches at 14 crossings of process, temperature, supply and resistor corner that the sign-off corners leave out, judges each figure against its row, and writes `crossings/table.rst`. `make decide` reruns the R1 segment-length choice on the gm bench, with and without the contact-head TC of the kit's commented card.
 
 `make curves` runs the supply rejection bench (`benches/psrr.sp`) and the output noise bench (`benches/noise.sp`) from `curves/savir_curves.toml` at tt, ss_cold and ff_hot, on the extracted core, two runs at a time, and lists the CSV files it wrote under `build/curves/BENCH/CORNER/`. The rejection is 20 log10(|dI/I| / |dVDD/VDD|) of ISNK0 and ISRC0 in their reference loads from 10 Hz to 100 MHz, so 0 dB means that an output moves by the same fraction as the supply. The noise is the current density of the same two outputs from `.noise`, with the spot value at 1 kHz and the rms over 10 Hz to 100 MHz.
+
+### Datasheet plots
+
+`make plots` runs the gm, supply, startup and powerdown benches at tt, ss_cold and ff_hot and the 200-sample mismatch bench at tt into `build/plots/`, then `doc/plots.py` draws the datasheet figures from those run folders into `doc/plots/`. Each legend names the corner and the netlist that its run simulated. A missing or garbled input stops that plot with the name of the file, and no PNG is written for it.
+
+| PNG | Runs |
+|---|---|
+| gm_temperature.png | gm, three corners, and the model bench's gm once it runs |
+| iout_supply.png | supply, three corners at -40 and 125 C (ISNK0 and ISRC0) |
+| release.png | startup and powerdown, three corners (ISNK0) |
+| mismatch_histogram.png | mismatch, 200 samples at tt, with `build/sizing/prediction.csv` from `make sizing` |
+| iout_temperature.png | model bench, three corners |
+| psrr.png, noise.png | psrr and noise benches of `curves/savir_curves.toml`, three corners |
+
+The model bench is not in the project yet, so `make plots` draws every plot but iout_temperature.png and the model curve, and then fails with that reason. `python3 doc/plots.py --help` lists the input of each plot.
 
 ## Verification
 
@@ -140,4 +155,4 @@ Planted faults in `tests/faults/` must each turn a passing item into a failing o
 - `doc/design_notes.rst`: the core decisions with their runs, the drawn core and its extraction, the mismatch sizing, the crossing runs, and every design failure with its cause and fix.
 - `signoff/pending`: everything that is not met or not built yet. The Verilog-A model, its planted fault and the datasheet are still to come.
 
-The analysis code needs numpy, scipy and pytest, and the layout scripts klayout, which `make deps` installs from `requirements.txt`.
+The analysis code needs numpy, scipy and pytest, the plots matplotlib, and the layout scripts klayout, which `make deps` installs from `requirements.txt`.
