@@ -271,6 +271,41 @@ The output current runs roughly proportional to absolute temperature and follows
 
 Above about 100 kHz the PMOS gates no longer follow VDD, so supply ripple reaches the outputs. Both outputs cross 0 dB of relative rejection between 0.1 and 3 MHz, and the rejection is still falling at the 100 MHz end of the sweep. Filter VDD, or give SAVIR its own supply, where the consumers need clean bias above 100 kHz. The rejection above 1 MHz also depends on the capacitance of savir_bank, savir_cascode_bias and savir_pd, which are simulated from their schematic with estimated wire loads.
 
+Typical curves
+--------------
+
+The curves are drawn by ``doc/plots.py`` from the runs of ``make plots``, with savir_core and savir_startup simulated from their extraction and the other blocks from their schematic.
+
+.. image:: plots/gm_temperature.png
+   :width: 80%
+
+Replica gm against temperature, relative to its 27 C value at each corner (gm bench).
+
+.. image:: plots/iout_supply.png
+   :width: 80%
+
+Output current of ISNK0 and ISRC0 against VDD at -40 and 125 C, relative to its 1.80 V value (supply bench).
+
+.. image:: plots/release.png
+   :width: 80%
+
+ISNK0 after a 10 us supply ramp and after the release of a 20 us PD hold (startup and powerdown benches).
+
+.. image:: plots/mismatch_histogram.png
+   :width: 80%
+
+ISNK0 over 200 Monte Carlo samples at tt, with normal curves of the samples' own sigma and of the sizing tool's prediction (mismatch bench, ``make sizing``).
+
+.. image:: plots/psrr.png
+   :width: 80%
+
+Relative supply rejection of ISNK0 and ISRC0, 10 Hz to 100 MHz (psrr bench of ``curves/savir_curves.toml``).
+
+.. image:: plots/noise.png
+   :width: 80%
+
+Output current noise density of ISNK0 and ISRC0 from ``.noise`` (noise bench of ``curves/savir_curves.toml``).
+
 Resistor head TC
 ----------------
 

@@ -60,7 +60,7 @@ Replica gm above 105 C
 
 The first build's replica gm fell to about -2.5% near 105 C and rose again by about 1.1% to 125 C at every corner. An operating point at 27, 105 and 125 C at tt, in a scratch deck made from the schematic headroom run, printed the drain, source and junction currents of each M2 unit, cascode and mirror finger. With the first build's single-finger cascodes, M4 carried 1.8% more than the eight M2 units at 125 C. The difference is the reverse current of n+ junctions to the grounded substrate, on VBP (the cascodes' drains) and on the cascode node n2. That current flows through M4, and M3 copies it into M1, but it never passes through R. It doubles about every 10 K, so it lifts I and gm only near the top of the range. The injector and the PD switches carried less than 10 pA at 125 C.
 
-The M2 cascodes are now folded with their drains on the shared inner strips. In the same scratch deck on the present netlist, the leakage is 3.2 nA on VBP and 5.7 nA on n2 at 125 C (0.69% of the current together), against 0.7 nA and 1.3 nA at 105 C. The gm curve now turns at 115 to 120 C and rises 0.1 to 0.2% to 125 C, as the gm bench shows at the three corners. The remaining leakage is set by the junction area that the drawn devices need, so it is not treated as a defect. The model must carry it, or state how far it departs above 105 C.
+The M2 cascodes are now folded with their drains on the shared inner strips. In the same scratch deck on the netlist before the mismatch resize, the leakage is 3.2 nA on VBP and 5.7 nA on n2 at 125 C (0.69% of the current together), against 0.7 nA and 1.3 nA at 105 C. On the adopted sizes the gm curve turns at 115 C (120 C at ff_hot) and rises 0.14% at tt, 0.22% at ss_cold and 0.07% at ff_hot to 125 C (gm runs of ``make plots``, extracted core). The remaining leakage is set by the junction area that the drawn devices need, so it is not treated as a defect. The model must carry it, or state how far it departs above 105 C.
 
 Dead-core cases
 ~~~~~~~~~~~~~~~

@@ -98,7 +98,7 @@ First build
    * - B3
      - Replica gm turned up by about 1% from 105 to 125 C at every corner.
      - risk to gm_drift and to the model
-     - The cause is junction leakage of the n+ diffusions on VBP and on the M2 cascode node to the grounded substrate, which M4 carries and R does not. The M2 cascodes now keep their drains on shared inner strips, which leaves an upturn of 0.1 to 0.2%. The remaining leakage is physical and is recorded for the model.
+     - The cause is junction leakage of the n+ diffusions on VBP and on the M2 cascode node to the grounded substrate, which M4 carries and R does not. The M2 cascodes now keep their drains on shared inner strips, which leaves an upturn of 0.07 to 0.22%. The remaining leakage is physical and is recorded for the model.
      - gm bench at every corner; the leakage account in the design notes
    * - B4
      - The iq and stability rows are upper limits, so a core that never runs passes both.
