@@ -160,23 +160,29 @@ def cut_array(cell, layer, box, size, space):
     return (start_x, start_y, start_x + used_x, start_y + used_y)
 
 
+def cut_run(cell, layer, low, high, space, at, vertical):
+    """A centred run of contact-sized cuts from low to high at x (vertical) or y = at; returns its span."""
+    pitch = CONTACT + space
+    count = max(1, (high - low + space) // pitch)
+    used = count * CONTACT + (count - 1) * space
+    start = low + snap((high - low - used) // 2)
+    for i in range(count):
+        position = start + i * pitch
+        if vertical:
+            ibox(cell, layer, at, position, at + CONTACT, position + CONTACT)
+        else:
+            ibox(cell, layer, position, at, position + CONTACT, at + CONTACT)
+    return (start, start + used)
+
+
 # contacted strips
 def strip_contacts(cell, x1, y1, x2, y2, end=60):
     """licon, li, mcon and met1 along a vertical diffusion or tap strip; returns met1 box (nm)."""
-    inner_y1, inner_y2 = y1 + end, y2 - end
-    x = x1 + (x2 - x1 - CONTACT) // 2
-    x = snap(x)
-    pitch = CONTACT + CONTACT_SPACE
-    count = max(1, (inner_y2 - inner_y1 + CONTACT_SPACE) // pitch)
-    used = count * CONTACT + (count - 1) * CONTACT_SPACE
-    start = inner_y1 + snap((inner_y2 - inner_y1 - used) // 2)
-    for i in range(count):
-        y = start + i * pitch
-        ibox(cell, "licon", x, y, x + CONTACT, y + CONTACT)
-    li_y1 = start - 85
-    li_y2 = start + used + 85
+    x = snap(x1 + (x2 - x1 - CONTACT) // 2)
+    start, stop = cut_run(cell, "licon", y1 + end, y2 - end, CONTACT_SPACE, x, vertical=True)
+    li_y1, li_y2 = start - 85, stop + 85
     ibox(cell, "li", x, li_y1, x + CONTACT, li_y2)
-    cuts = cut_array_column(cell, "mcon", x, li_y1, li_y2, MCON_SPACE)
+    cuts = cut_run(cell, "mcon", li_y1, li_y2, MCON_SPACE, x, vertical=True)
     metal_y1, metal_y2 = cuts[0] - 60, cuts[1] + 60
     short = MET1_AREA // (CONTACT + 90) + GRID - (metal_y2 - metal_y1)
     if short > 0:
@@ -187,40 +193,17 @@ def strip_contacts(cell, x1, y1, x2, y2, end=60):
     return metal
 
 
-def cut_array_column(cell, layer, x, y1, y2, space):
-    """One column of contact-sized cuts centred in [y1, y2]; returns the covered span."""
-    pitch = CONTACT + space
-    count = max(1, (y2 - y1 + space) // pitch)
-    used = count * CONTACT + (count - 1) * space
-    start = y1 + snap((y2 - y1 - used) // 2)
-    for i in range(count):
-        y = start + i * pitch
-        ibox(cell, layer, x, y, x + CONTACT, y + CONTACT)
-    return (start, start + used)
 
 
 def poly_contacts(cell, x1, y1, x2, y2):
     """Contacts along a horizontal poly bar [x1, x2] x [y1, y2] (nm); returns met1 box (nm)."""
-    y = y1 + (y2 - y1 - CONTACT) // 2
-    y = snap(y)
-    pitch = CONTACT + CONTACT_SPACE
-    inner_x1, inner_x2 = x1 + 50, x2 - 50
-    count = max(1, (inner_x2 - inner_x1 + CONTACT_SPACE) // pitch)
-    used = count * CONTACT + (count - 1) * CONTACT_SPACE
-    start = inner_x1 + snap((inner_x2 - inner_x1 - used) // 2)
-    for i in range(count):
-        x = start + i * pitch
-        ibox(cell, "licon", x, y, x + CONTACT, y + CONTACT)
-    ibox(cell, "npc", start - 100, y - 100, start + used + 100, y + CONTACT + 100)
-    li = (start - 80, y - 30, start + used + 80, y + CONTACT + 30)
+    y = snap(y1 + (y2 - y1 - CONTACT) // 2)
+    start, stop = cut_run(cell, "licon", x1 + 50, x2 - 50, CONTACT_SPACE, y, vertical=False)
+    ibox(cell, "npc", start - 100, y - 100, stop + 100, y + CONTACT + 100)
+    li = (start - 80, y - 30, stop + 80, y + CONTACT + 30)
     ibox(cell, "li", *li)
-    count = max(1, (li[2] - li[0] + MCON_SPACE) // (CONTACT + MCON_SPACE))
-    used = count * CONTACT + (count - 1) * MCON_SPACE
-    mcon_x = li[0] + snap((li[2] - li[0] - used) // 2)
-    for i in range(count):
-        x = mcon_x + i * (CONTACT + MCON_SPACE)
-        ibox(cell, "mcon", x, y, x + CONTACT, y + CONTACT)
-    metal = (mcon_x - 60, y - 60, mcon_x + used + 60, y + CONTACT + 60)
+    mcon_x1, mcon_x2 = cut_run(cell, "mcon", li[0], li[2], MCON_SPACE, y, vertical=False)
+    metal = (mcon_x1 - 60, y - 60, mcon_x2 + 60, y + CONTACT + 60)
     ibox(cell, "met1", *metal)
     return metal
 
@@ -376,25 +359,12 @@ def guard_ring(layout, kind, width, height, ring=0.29, name=None):
 
 def strip_contacts_horizontal(cell, x1, y1, x2, y2):
     """strip_contacts for a horizontal strip; returns met1 box (nm)."""
-    inner_x1, inner_x2 = x1 + 60, x2 - 60
     y = snap(y1 + (y2 - y1 - CONTACT) // 2)
-    pitch = CONTACT + CONTACT_SPACE
-    count = max(1, (inner_x2 - inner_x1 + CONTACT_SPACE) // pitch)
-    used = count * CONTACT + (count - 1) * CONTACT_SPACE
-    start = inner_x1 + snap((inner_x2 - inner_x1 - used) // 2)
-    for i in range(count):
-        x = start + i * pitch
-        ibox(cell, "licon", x, y, x + CONTACT, y + CONTACT)
-    li_x1, li_x2 = start - 85, start + used + 85
+    start, stop = cut_run(cell, "licon", x1 + 60, x2 - 60, CONTACT_SPACE, y, vertical=False)
+    li_x1, li_x2 = start - 85, stop + 85
     ibox(cell, "li", li_x1, y, li_x2, y + CONTACT)
-    pitch = CONTACT + MCON_SPACE
-    count = max(1, (li_x2 - li_x1 + MCON_SPACE) // pitch)
-    used = count * CONTACT + (count - 1) * MCON_SPACE
-    mcon_x = li_x1 + snap((li_x2 - li_x1 - used) // 2)
-    for i in range(count):
-        x = mcon_x + i * pitch
-        ibox(cell, "mcon", x, y, x + CONTACT, y + CONTACT)
-    metal = (mcon_x - 60, y - 45, mcon_x + used + 60, y + CONTACT + 45)
+    mcon_x1, mcon_x2 = cut_run(cell, "mcon", li_x1, li_x2, MCON_SPACE, y, vertical=False)
+    metal = (mcon_x1 - 60, y - 45, mcon_x2 + 60, y + CONTACT + 45)
     ibox(cell, "met1", *metal)
     return metal
 
@@ -464,17 +434,10 @@ def res_generic_po(layout, w, l, name=None):
 
     # one row of poly contacts in each head
     for y in (-head + 80, body + head - 80 - CONTACT):
-        inner_x1, inner_x2 = 50, width - 50
-        pitch = CONTACT + CONTACT_SPACE
-        count = max(1, (inner_x2 - inner_x1 + CONTACT_SPACE) // pitch)
-        used = count * CONTACT + (count - 1) * CONTACT_SPACE
-        start = inner_x1 + snap((inner_x2 - inner_x1 - used) // 2)
-        for i in range(count):
-            x = start + i * pitch
-            ibox(cell, "licon", x, y, x + CONTACT, y + CONTACT)
-        ibox(cell, "npc", min(-100, start - 100), y - 100, max(width + 100, start + used + 100),
+        start, stop = cut_run(cell, "licon", 50, width - 50, CONTACT_SPACE, y, vertical=False)
+        ibox(cell, "npc", min(-100, start - 100), y - 100, max(width + 100, stop + 100),
              y + CONTACT + 100)
-        li = (start - 80, y, start + used + 80, y + CONTACT)
+        li = (start - 80, y, stop + 80, y + CONTACT)
         if li[2] - li[0] < 340:
             li = (snap(width // 2 - 170), y, snap(width // 2 - 170) + 340, y + CONTACT)
         pin = "a" if y < 0 else "b"
