@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 FUNCTION_LOG := build/signoff/savir.sim.function/spec/function/tt/run.log
 SIZING := build/sizing
 
-.PHONY: deps layout picture function test pytest signoff drawn pending decide sizing montecarlo crossings clean
+.PHONY: deps layout picture function model test pytest signoff drawn pending decide sizing montecarlo crossings clean
 
 # install the Python packages that benches and tests import
 deps:
@@ -25,6 +25,10 @@ picture: layout
 function: deps layout
 	signoff sim $(CONFIG) function --corner tt
 	@grep -E '^(node voltages|saturation margin|drain-source voltage|  )' $(FUNCTION_LOG)
+
+# run the model bench at typical and print its figures
+model: deps layout
+	signoff sim $(CONFIG) model --corner tt
 
 # run everything that CI runs
 test: deps pytest pending drawn signoff

@@ -219,6 +219,116 @@ The blocks' own checks at crossings that no sign-off corner covers were run on s
 
 The copy current at the crossings was read from a copy of the start-up copy added in the scratch deck with its drain at VDD/2, because the copy in the running circuit sits in triode and carries exactly the sink current.
 
+Verilog-A model
+---------------
+
+``model/savir.va`` is a behavioural model of SAVIR for system simulation, compiled with OpenVAF and loaded in ngspice as an OSDI device (``pre_osdi savir.osdi``, instance name starting with N). It has the pins VDD, VSS, PD, ISNK0, ISRC0 and VGM, and it gives the output current and the replica gm against temperature and supply. The model codes the grounded-bulk loop:
+
+.. code-block:: text
+
+   n      = n0 (1 + n_tc1 dT + n_tc2 dT^2)             dT = T - 27 C
+   m      = m0 (1 + m_tc1 dT + m_tc2 dT^2)
+   R      = r1 (1 + r1_tc1 (T - 30) + r1_tc2 (T - 30)^2)
+          + r2 (1 + r2_tc1 (T - 27) + r2_tc2 (T - 27)^2)
+   I_leak = ileak 2^((T - 125 C)/ileak_double)
+   I_0    = (n/m) U_T ln K / R + I_leak
+   V_R    = (n/m) U_T ln(K I_0/(I_0 - I_leak))
+   I_out  = (V_R/R + I_leak) (1 + (ksup + ksup_tc dT) (VDD - 1.8 V))
+   gm     = I_out/(n U_T)
+
+M4 carries I_leak and R does not, and M2 runs at I less I_leak, so the leakage appears twice. The replica is a diode on VGM that carries I_out at vgm0 (with its own TCs) and has the slope gm there. The sink and the source carry I_out above a soft knee of 50 mV and stop while PD is above half the supply. The model file lists what it leaves out.
+
+``signoff sim signoff/savir.toml model --corner CORNER`` runs ``model/bench.py``, which takes every parameter from block simulations of the sign-off netlist at the corner and never from the output current that it is compared with. The blocks run at 1.8 V and at -40, -10, 27, 65, 105, 115 and 125 C.
+
+.. list-table:: model blocks
+   :header-rows: 1
+
+   * - Block
+     - Set-up
+     - Parameters
+   * - resistor string
+     - extracted core unpowered, xcore.nr held at 60 mV, xcore.ns and VSS at 0 V, so that no junction of ns leaks
+     - r1 and r2 with their tc1 and tc2, fitted about 30 C and 27 C
+   * - core against supply
+     - core, start-up and cascode bias at 1.62, 1.80 and 1.98 V
+     - ksup and ksup_tc from v(xcore.ns), and VBP for the pair block
+   * - replica
+     - savir_bank with its copies off, the current forced into VGM, gm by small-signal injection
+     - n from I/(gm U_T), vgm0 and its TCs
+   * - M1/M2 pair
+     - extracted core with the PMOS cascodes off, the current forced into VGN, VBP held at its level from the core block, and a behavioural source on xcore.ns that holds the current into VBP at the same value
+     - V_R, and I_leak as the forced current less V_R/R and the source's own current. ileak and ileak_double from 105, 115 and 125 C, then m from V_R
+
+The replica and pair blocks are forced at the model's own current, which depends on their results, so the bench repeats them until that current moves less than 0.01% (four passes at every corner). The parameters go to ``savir.params`` in the run folder, which the bench reads back before it compiles and runs the model. A missing parameter, a line that is not ``name = number`` or a value that does not parse stops the bench with the file and line. The bench then runs the model and savir_top in the reference loads of ``benches/include/`` from -40 to 125 C in 5 K steps with 27 C, at the corner's supply, and prints ``iout_error_pct``, the largest relative difference of ISNK0. It writes the sweep to ``model_sweep.csv`` in the run folder (``build/signoff/savir/spec/model/CORNER/`` under ``make test``) with the columns temp_c, iout_model_ua, iout_circuit_ua, gm_model_us and gm_circuit_us.
+
+.. list-table:: model parameters from the blocks
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - n0, n_tc1 (1/K), n_tc2 (1/K^2)
+     - 1.6370, -3.154e-4, 2.016e-6
+     - 1.6305, -2.966e-4, 1.932e-6
+     - 1.6453, -3.379e-4, 2.120e-6
+   * - m0, m_tc1, m_tc2
+     - 1.2909, -8.005e-5, 6.493e-7
+     - 1.2922, -6.962e-5, 6.456e-7
+     - 1.2895, -9.225e-5, 6.574e-7
+   * - r1 (kOhm at 30 C), r1_tc1, r1_tc2
+     - 64.893, 3.319e-4, 7.879e-7
+     - 73.019, 3.332e-4, 7.910e-7
+     - 56.254, 3.289e-4, 7.807e-7
+   * - r2 (kOhm at 27 C), r2_tc1, r2_tc2
+     - 3.3291, 8.916e-4, 8.443e-7
+     - 3.9318, 8.916e-4, 8.443e-7
+     - 2.8415, 8.916e-4, 8.443e-7
+   * - ileak (nA at 125 C), ileak_double (K)
+     - 11.89, 9.19
+     - 11.88, 9.19
+     - 11.90, 9.19
+   * - ksup (1/V), ksup_tc (1/V/K)
+     - 1.253e-2, -3.05e-5
+     - 1.269e-2, -3.19e-5
+     - 1.244e-2, -2.93e-5
+   * - vgm0 (V), vgm_tc1, vgm_tc2
+     - 0.4947, -1.643e-3, 7.04e-7
+     - 0.5045, -1.641e-3, 6.85e-7
+     - 0.4860, -1.635e-3, 7.26e-7
+
+K is 8 at every corner. The n of the replica is 1.61 to 1.70 over temperature, above the card's weak-inversion 1.42, because the replica runs at about one tenth of its specific current and its gm/I is that of moderate inversion. m takes up the same effect in V_R, so n/m stays near 1.27. The resistor fits are exact to the printed digits, since R1's zero-TC heads only add a constant to a quadratic body. The pair's V_R agrees with v(xcore.ns) of the closed core loop within 0.007% at tt.
+
+.. list-table:: model against the whole circuit, -40 to 125 C
+   :header-rows: 1
+
+   * - Corner
+     - iout_error_pct
+     - I_out error at 105 C, 125 C
+     - gm error (largest)
+     - iout_error_pct without the leakage term
+   * - tt
+     - 0.497 (+0.50% at -25 C)
+     - -0.49%, -0.37%
+     - 0.032%
+     - 1.74 (at 125 C)
+   * - ss_cold
+     - 0.580 (-0.58% at 105 C)
+     - -0.58%, -0.47%
+     - 0.043%
+     - 2.01 (at 125 C)
+   * - ff_hot
+     - 0.575 (+0.58% at -25 C)
+     - -0.39%, -0.27%
+     - 0.062%
+     - 1.45 (at 125 C)
+
+The remaining I_out error is the output bank's copy ratio, which the model takes as exact. The pair and the closed core loop agree within 0.01%, so the error comes from the bank. In a scratch copy of the bench's circuit deck at tt, the source ISRC0, which copies M4 in the same fingers, stays within 0.17% of the model over temperature. ISNK0 is copied through the shorter reference copy xpr and the NMOS reference diode, and it runs 0.45% below the model at -40 C and 0.48% above it near 95 C. The model carries the leakage term because the numbers need it. Without the term, the model falls 1.45 to 2.01% below the circuit at 125 C, which misses the 2% row at ss_cold. With it, the replica gm of the model turns at the same temperature as the circuit's (115 C at tt and ss_cold, 120 C at ff_hot) and rises to 125 C by 0.19, 0.28 and 0.11% against the circuit's 0.15, 0.22 and 0.08%. The model's gm stays within 0.07% of the circuit over the whole range, and its I_out is 0.27 to 0.58% low from 105 to 125 C. The bench prints these as ``iout_error_above_105c_pct``, ``gm_error_pct`` and ``iout_error_without_leakage_pct``.
+
+``tests/test_model.py`` checks the model on known answers from ``tests/cases/``: an ideal 60 kOhm resistor with tc1 = +1e-3/K in R1 or in R2 (current at 27 C, the ratio 1.451 of the 125 C and -40 C currents, and the slope at 27 C), gm = I_out/(n U_T), the supply term, and the leakage term against the loop equation solved by iteration. It also checks that the bench's own copy of the equations follows the Verilog-A, and that a missing or garbled parameter file and a failed simulation stop the bench with a message.
+
+The planted fault ``sink0_width_slip`` enters the bottom device of the ISNK0 sink at w = 14.86 instead of 13.86 um. No block of the model sees the sinks, so only the circuit moves, and the model row reads 7.09 to 7.36% against its limit of 2%.
+
 Design failures
 ---------------
 

@@ -99,7 +99,7 @@ First build
      - Replica gm turned up by about 1% from 105 to 125 C at every corner.
      - risk to gm_drift and to the model
      - The cause is junction leakage of the n+ diffusions on VBP and on the M2 cascode node to the grounded substrate, which M4 carries and R does not. The M2 cascodes now keep their drains on shared inner strips, which leaves an upturn of 0.1 to 0.2%. The remaining leakage is physical and is recorded for the model.
-     - gm bench at every corner; the leakage account in the design notes
+     - gm bench at every corner; the leakage account in the design notes; the model's leakage term, from the pair block, on the model row
    * - B4
      - The iq and stability rows are upper limits, so a core that never runs passes both.
      - a dead core passes two rows
@@ -132,7 +132,7 @@ Revised plan
      - The planned model used the form for M2 in its own well, I = n U_T ln K/R, which is about 27% high in gm for grounded bulks.
      - misses the model row
      - The model takes the grounded-bulk form I = (n/m) U_T ln K/R, with V_R and R taken from block simulations at several temperatures of each corner.
-     - not covered yet, the model is open in ``signoff/pending``
+     - model row at every corner; ``tests/test_model.py``
    * - C2
      - A sensitivity to a group's threshold shifted as a whole cancels in ln K, and ngspice's .sens gives no usable delvto sensitivity on kit devices.
      - the sizing tool would shrink the matched devices

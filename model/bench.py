@@ -1,0 +1,547 @@
+"""SAVIR model bench"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, HERE)
+
+import params  # noqa: E402
+from measure import MeasureError, read_table  # noqa: E402
+
+# block temperatures, and the sweep of the comparison with 27 C on its grid
+BLOCK_TEMPS = [-40, -10, 27, 65, 105, 115, 125]
+SWEEP_TEMPS = list(range(-40, 27, 5)) + [27] + list(range(30, 126, 5))
+
+# leakage is read only where it stands well above the solver's tolerance
+LEAK_TEMPS = [105, 115, 125]
+ILEAK_TEMP = 125.0
+
+SUPPLIES = [1.62, 1.8, 1.98]
+VDD_REF = 1.8
+K = 8
+TNOM_NM = 27.0
+R1_TNOM = 30.0
+R2_TNOM = 27.0
+
+# voltage across each resistor part in the resistor block, about its share of V_R
+R_TEST_VOLTAGE = 0.06
+
+# sink pin voltage in the model deck, inside the sinks' compliance
+SINK_VOLTAGE = 0.6
+
+# gain of the behavioural loop that forces M2's current in the pair block (V/A)
+FORCE_GAIN = 1e10
+
+BOLTZMANN_OVER_Q = 8.617333262e-5
+CELSIUS0 = 273.15
+
+PASSES = 5
+SETTLED = 1e-4
+
+# starting point of the passes only; n and m are then read from the blocks
+N_GUESS = 1.42
+M_GUESS = 1.27
+
+# a core below these levels is not running, and its figures mean nothing
+RUNNING_VR = 0.03
+RUNNING_IOUT = 0.5e-6
+
+# ngspice log lines that void a run
+FAILURE = re.compile(r"^\s*error|aborted|timestep too small|unrecognized parameter|unknown parameter|"
+                     r"no such (vector|device)|singular matrix", re.I)
+
+
+class BenchError(Exception):
+    pass
+
+
+def report(text):
+    print(f"model bench: {text}", flush=True)
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN_OVER_Q * (np.asarray(temp_c, dtype=float) + CELSIUS0)
+
+
+# ngspice runs
+
+def simulate(folder, name, text):
+    deck = os.path.join(folder, f"{name}.sp")
+    log = os.path.join(folder, f"{name}.log")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=600)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice ran past 600 s; see {deck}") from None
+    with open(log, "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {result.returncode}; see {log}")
+    failures = [line.strip() for line in (result.stdout + result.stderr).splitlines() if FAILURE.search(line)]
+    if failures:
+        raise BenchError(f"{name}: ngspice reported '{failures[0]}'; see {log}")
+
+
+def read_rows(folder, name, columns, count):
+    path = os.path.join(folder, f"{name}.dat")
+    try:
+        table = read_table(path, columns)
+    except MeasureError as error:
+        raise BenchError(f"{name}: {error}") from None
+    if len(table[columns[0]]) != count:
+        raise BenchError(f"{name}: {path} has {len(table[columns[0]])} rows where the run made {count}")
+    return table
+
+
+def deck_head(title, corner):
+    return (f"SAVIR model bench, {title}\n"
+            f".include {corner['header']}\n"
+            f".include {corner['netlist']}\n")
+
+
+def vector_lines(name, values):
+    return f"compose {name} values {' '.join(f'{value:.10g}' for value in values)}\n"
+
+
+def write_lines(name, columns):
+    # one column per vector, written after the loop from the const plot
+    lets = "".join(f"let {column} = const.{column}_all\n" for column in columns)
+    return ("setplot new\n" + lets + "set wr_vecnames\nset wr_singlescale\n"
+            f"wrdata {name}.dat {' '.join(columns)}\n")
+
+
+def loop_vectors(columns, count):
+    return "".join(f"let {column}_all = vector({count})\n" for column in columns)
+
+
+# blocks
+
+def resistor_block(corner, folder):
+    """R1 and R2 of the core's string, each with its own voltage, ns and VSS at 0 V."""
+    columns = ["temp", "r1", "r2"]
+    text = deck_head("resistor string", corner) + f"""
+* core unpowered, R1 from nr to ns and R2 from nr to VSS
+xcore 0 0 0 0 0 0 0 0 savir_core
+vns xcore.ns 0 0
+vnr xcore.nr 0 {R_TEST_VOLTAGE}
+
+.control
+set num_threads=1
+{vector_lines('temps', BLOCK_TEMPS)}{loop_vectors(columns, len(BLOCK_TEMPS))}let k = 0
+foreach t {' '.join(str(t) for t in BLOCK_TEMPS)}
+  option temp=$t
+  op
+  let temp_all[k] = $t
+  let r1_all[k] = {R_TEST_VOLTAGE} / i(vns)
+  let r2_all[k] = {R_TEST_VOLTAGE} / (-i(vnr) - i(vns))
+  let k = k + 1
+end
+{write_lines('resistor', columns)}.endc
+.end
+"""
+    simulate(folder, "resistor", text)
+    return read_rows(folder, "resistor", columns, len(BLOCK_TEMPS))
+
+
+def core_block(corner, folder):
+    """Core with its start-up and cascode bias at each supply: v(ns) for the supply term, VBP for the pair."""
+    columns = ["temp", "vdd", "vns", "vbp"]
+    count = len(BLOCK_TEMPS) * len(SUPPLIES)
+    text = deck_head("core against supply", corner) + f"""
+xcore  vdd 0 0 vdd vbp vcp vgn vgn savir_core
+xstart vdd 0 0 vdd vbp vcp vgn savir_startup
+xcb    vdd 0 0 vdd vbp vgn vcp vcn savir_cascode_bias
+vdd vdd 0 {VDD_REF}
+
+.control
+set num_threads=1
+{loop_vectors(columns, count)}let k = 0
+foreach t {' '.join(str(t) for t in BLOCK_TEMPS)}
+  option temp=$t
+  foreach v {' '.join(str(v) for v in SUPPLIES)}
+    alter vdd dc=$v
+    op
+    let temp_all[k] = $t
+    let vdd_all[k] = $v
+    let vns_all[k] = v(xcore.ns)
+    let vbp_all[k] = v(vbp)
+    let k = k + 1
+  end
+end
+{write_lines('core', columns)}.endc
+.end
+"""
+    simulate(folder, "core", text)
+    table = read_rows(folder, "core", columns, count)
+    if np.any(table["vns"] < RUNNING_VR):
+        low = np.argmin(table["vns"])
+        raise BenchError(f"core: the core is not running at {table['temp'][low]:g} C, {table['vdd'][low]:g} V "
+                         f"(v(xcore.ns) {table['vns'][low] * 1e3:.3g} mV)")
+    return table
+
+
+def replica_block(corner, folder, currents, name):
+    """Replica of M1 in the bank at each forced current: gm by small-signal injection and its gate voltage."""
+    columns = ["temp", "gm", "vgm"]
+    text = deck_head("replica", corner) + f"""
+* bank with its copies off and its reference clamped, ISRC1 strapped to VGM
+xbank vdd 0 vdd 0 vdd vdd 0 snk snk snk snk src vgm vgm savir_bank
+vdd vdd 0 {VDD_REF}
+vsnk snk 0 {SINK_VOLTAGE}
+vsrc src 0 {SINK_VOLTAGE}
+ivgm 0 vgm dc 1u ac 1
+
+.control
+set num_threads=1
+{vector_lines('currents', currents)}{loop_vectors(columns, len(BLOCK_TEMPS))}let k = 0
+foreach t {' '.join(str(t) for t in BLOCK_TEMPS)}
+  option temp=$t
+  let current = currents[k]
+  alter ivgm dc=$&current
+  op
+  let vgm_all[k] = v(vgm)
+  ac lin 1 1 1
+  let gm_all[k] = 1 / mag(v(vgm))
+  let temp_all[k] = $t
+  let k = k + 1
+end
+{write_lines(name, columns)}.endc
+.end
+"""
+    simulate(folder, name, text)
+    return read_rows(folder, name, columns, len(BLOCK_TEMPS))
+
+
+def pair_block(corner, folder, currents, vbp, name):
+    """M1 and M2 at forced equal currents, PMOS cascodes off, VBP held at its operating level."""
+    columns = ["temp", "vr", "ins"]
+    text = deck_head("M1/M2 pair at equal currents", corner) + f"""
+* M1 takes the forced current at VGN, and the source on ns sets M2's current into VBP
+xcore vdd 0 0 vdd vbp vdd vgn vgn savir_core
+vdd vdd 0 {VDD_REF}
+ivgn 0 vgn dc 1u
+vbp vbp 0 0.5
+iref 0 nref dc 1u
+rref nref 0 1
+bns xcore.ns 0 v = 0.06 + {FORCE_GAIN:g} * (-i(vbp) - v(nref))
+
+.control
+set num_threads=1
+{vector_lines('currents', currents)}{vector_lines('levels', vbp)}{loop_vectors(columns, len(BLOCK_TEMPS))}let k = 0
+foreach t {' '.join(str(t) for t in BLOCK_TEMPS)}
+  option temp=$t
+  let current = currents[k]
+  let level = levels[k]
+  alter ivgn dc=$&current
+  alter iref dc=$&current
+  alter vbp dc=$&level
+  op
+  let vr_all[k] = v(xcore.ns)
+  let ins_all[k] = i(bns)
+  let temp_all[k] = $t
+  let k = k + 1
+end
+{write_lines(name, columns)}.endc
+.end
+"""
+    simulate(folder, name, text)
+    return read_rows(folder, name, columns, len(BLOCK_TEMPS))
+
+
+# fits
+
+def quadratic(temps, values, reference):
+    """value = a (1 + tc1 (T - reference) + tc2 (T - reference)^2), least squares; returns a, tc1, tc2, residual."""
+    offset = np.asarray(temps, dtype=float) - reference
+    c2, c1, c0 = np.polyfit(offset, values, 2)
+    fitted = c0 + c1 * offset + c2 * offset ** 2
+    residual = float(np.max(np.abs(fitted / values - 1)))
+    return float(c0), float(c1 / c0), float(c2 / c0), residual
+
+
+def leak_fit(temps, leaks):
+    """I_leak = ileak 2^((T - ILEAK_TEMP)/ileak_double) through the points at LEAK_TEMPS."""
+    temps = np.asarray(temps, dtype=float)
+    chosen = np.isin(temps, LEAK_TEMPS)
+    if np.any(leaks[chosen] <= 0):
+        raise BenchError("the pair block gives no positive leakage at "
+                         + ", ".join(f"{t:g} C" for t in temps[chosen]) + f" ({leaks[chosen]} A)")
+    slope, intercept = np.polyfit(temps[chosen] - ILEAK_TEMP, np.log2(leaks[chosen]), 1)
+    if slope <= 0:
+        raise BenchError(f"the leakage falls with temperature ({leaks[chosen]} A)")
+    return float(2 ** intercept), float(1 / slope)
+
+
+def second_order(value, tc1, tc2, dt):
+    return value * (1 + tc1 * dt + tc2 * dt * dt)
+
+
+def model_current(values, temp_c, vdd):
+    """The equations of model/savir.va, for the currents at which the blocks are forced."""
+    temp_c = np.asarray(temp_c, dtype=float)
+    ut = thermal_voltage(temp_c)
+    dt = temp_c - values["tnom_nm"]
+    n = second_order(values["n0"], values["n_tc1"], values["n_tc2"], dt)
+    m = second_order(values["m0"], values["m_tc1"], values["m_tc2"], dt)
+    resistance = (second_order(values["r1"], values["r1_tc1"], values["r1_tc2"], temp_c - values["r1_tnom"])
+                  + second_order(values["r2"], values["r2_tc1"], values["r2_tc2"], temp_c - values["r2_tnom"]))
+    leak = values["ileak"] * 2 ** ((temp_c - values["ileak_temp"]) / values["ileak_double"])
+    core = (n / m) * ut * math.log(values["k"]) / resistance + leak
+    vr = (n / m) * ut * np.log(values["k"] * core / (core - leak))
+    supply = 1 + (values["ksup"] + values["ksup_tc"] * dt) * (vdd - values["vdd_ref"])
+    return (vr / resistance + leak) * supply
+
+
+def fit_parameters(resistor, core, corner, folder):
+    temps = np.array(BLOCK_TEMPS, dtype=float)
+    ut = thermal_voltage(temps)
+    values = {"k": K, "tnom_nm": TNOM_NM, "r1_tnom": R1_TNOM, "r2_tnom": R2_TNOM, "vdd_ref": VDD_REF,
+              "ileak_temp": ILEAK_TEMP}
+
+    # resistor parts
+    values["r1"], values["r1_tc1"], values["r1_tc2"], residual1 = quadratic(temps, resistor["r1"], R1_TNOM)
+    values["r2"], values["r2_tc1"], values["r2_tc2"], residual2 = quadratic(temps, resistor["r2"], R2_TNOM)
+    report(f"R1 {values['r1'] / 1e3:.4f} kOhm at 30 C, tc1 {values['r1_tc1']:.4e}/K, tc2 {values['r1_tc2']:.4e}/K^2, "
+           f"fit within {residual1 * 100:.4f}%")
+    report(f"R2 {values['r2'] / 1e3:.4f} kOhm at 27 C, tc1 {values['r2_tc1']:.4e}/K, tc2 {values['r2_tc2']:.4e}/K^2, "
+           f"fit within {residual2 * 100:.4f}%")
+    resistance = resistor["r1"] + resistor["r2"]
+
+    # supply term from the core, referred to VDD_REF
+    sensitivity, vbp = [], []
+    for temp in BLOCK_TEMPS:
+        rows = {round(v, 3): (ns, bp) for t, v, ns, bp in zip(core["temp"], core["vdd"], core["vns"], core["vbp"])
+                if t == temp}
+        low, mid, high = rows[SUPPLIES[0]][0], rows[VDD_REF][0], rows[SUPPLIES[-1]][0]
+        sensitivity.append((high - low) / ((SUPPLIES[-1] - SUPPLIES[0]) * mid))
+        vbp.append(rows[VDD_REF][1])
+    slope, intercept = np.polyfit(temps - TNOM_NM, sensitivity, 1)
+    values["ksup"], values["ksup_tc"] = float(intercept), float(slope)
+    report(f"supply term {values['ksup'] * 100:.4f} %/V at 27 C, {values['ksup_tc'] * 100:.3e} %/V/K")
+
+    # pair and replica at the model's own current, until that current settles
+    currents = (N_GUESS / M_GUESS) * ut * math.log(K) / resistance
+    for number in range(1, PASSES + 1):
+        replica = replica_block(corner, folder, currents, f"replica{number}")
+        pair = pair_block(corner, folder, currents, vbp, f"pair{number}")
+
+        n = currents / (replica["gm"] * ut)
+        values["n0"], values["n_tc1"], values["n_tc2"], residual_n = quadratic(temps, n, TNOM_NM)
+        values["vgm0"], values["vgm_tc1"], values["vgm_tc2"], _ = quadratic(temps, replica["vgm"], TNOM_NM)
+
+        # current that M4 carries and R does not
+        leaks = currents - pair["vr"] / resistance - pair["ins"]
+        values["ileak"], values["ileak_double"] = leak_fit(temps, leaks)
+        leak = values["ileak"] * 2 ** ((temps - ILEAK_TEMP) / values["ileak_double"])
+
+        n_fit = second_order(values["n0"], values["n_tc1"], values["n_tc2"], temps - TNOM_NM)
+        m = n_fit * ut * np.log(K * currents / (currents - leak)) / pair["vr"]
+        values["m0"], values["m_tc1"], values["m_tc2"], residual_m = quadratic(temps, m, TNOM_NM)
+
+        settled = model_current(values, temps, VDD_REF)
+        change = float(np.max(np.abs(settled / currents - 1)))
+        report(f"pass {number}: n {n.min():.4f} to {n.max():.4f} (fit within {residual_n * 100:.4f}%), "
+               f"m {m.min():.4f} to {m.max():.4f} (fit within {residual_m * 100:.4f}%), "
+               f"leakage {leaks[-1] * 1e9:.3f} nA at 125 C, doubling every {values['ileak_double']:.2f} K, "
+               f"current moved {change * 100:.4f}%")
+        if change < SETTLED:
+            return values
+        currents = settled
+    raise BenchError(f"the block currents did not settle within {SETTLED * 100:g}% in {PASSES} passes")
+
+
+# model and circuit
+
+def compile_model(folder):
+    target = os.path.join(folder, "savir.osdi")
+    source = os.path.join(HERE, "savir.va")
+    try:
+        result = subprocess.run(["openvaf", source, "-o", target], capture_output=True, text=True, timeout=300)
+    except FileNotFoundError:
+        raise BenchError("openvaf is not on PATH") from None
+    if result.returncode != 0 or not os.path.exists(target):
+        raise BenchError(f"openvaf failed on {source}:\n{result.stdout}{result.stderr}")
+    return target
+
+
+def model_sweep(folder, values, vdd, temps, osdi, name="model"):
+    columns = ["temp", "iout", "gm"]
+    card = params.model_card(values, "savir_corner")
+    text = f"""SAVIR model bench, Verilog-A model
+{card}
+nsavir vdd 0 pd isnk0 vgm vgm savir_corner
+vdd vdd 0 {vdd}
+vpd pd 0 0
+vsnk sink isnk0 0
+vsink sink 0 {SINK_VOLTAGE}
+iinj 0 vgm dc 0 ac 1
+
+.control
+pre_osdi {osdi}
+set num_threads=1
+{loop_vectors(columns, len(temps))}let k = 0
+foreach t {' '.join(str(t) for t in temps)}
+  option temp=$t
+  op
+  let iout_all[k] = i(vsnk)
+  ac lin 1 1 1
+  let gm_all[k] = 1 / mag(v(vgm))
+  let temp_all[k] = $t
+  let k = k + 1
+end
+{write_lines(name, columns)}.endc
+.end
+"""
+    simulate(folder, name, text)
+    return read_rows(folder, name, columns, len(temps))
+
+
+def circuit_sweep(corner, folder):
+    """savir_top in the reference loads, supply and PD as in the gm bench."""
+    columns = ["temp", "iout", "gm"]
+    include = os.path.join(ROOT, "benches", "include")
+    text = deck_head("whole circuit", corner) + f"""
+.include {include}/dut.sp
+.include {include}/sink_loads.sp
+
+vsup vsup 0 {corner['vdd']}
+rsup vsup vdd 10
+vss vss 0 0
+vld vdd vload 0
+vpd pdsrc 0 0
+rpd pdsrc pd 1k
+iinj 0 vgm dc 0 ac 1
+
+.control
+set num_threads=1
+{loop_vectors(columns, len(SWEEP_TEMPS))}let k = 0
+foreach t {' '.join(str(t) for t in SWEEP_TEMPS)}
+  option temp=$t
+  op
+  let iout_all[k] = i(vm0)
+  ac lin 1 1 1
+  let gm_all[k] = 1 / mag(v(vgm))
+  let temp_all[k] = $t
+  let k = k + 1
+end
+{write_lines('circuit', columns)}.endc
+.end
+"""
+    simulate(folder, "circuit", text)
+    table = read_rows(folder, "circuit", columns, len(SWEEP_TEMPS))
+    if np.any(table["iout"] < RUNNING_IOUT):
+        low = np.argmin(table["iout"])
+        raise BenchError(f"circuit: the core is not running at {table['temp'][low]:g} C "
+                         f"(ISNK0 {table['iout'][low] * 1e6:.3g} uA)")
+    return table
+
+
+def write_csv(path, columns, rows):
+    with open(path, "w") as handle:
+        handle.write(",".join(columns) + "\n")
+        for row in rows:
+            handle.write(",".join(f"{value:.8g}" for value in row) + "\n")
+
+
+# flows
+
+def corner_from_environment():
+    names = {"dir": "SIGNOFF_DIR", "header": "SIGNOFF_HEADER", "netlist": "SIGNOFF_NETLIST",
+             "vdd": "SIGNOFF_VDD", "name": "SIGNOFF_CORNER"}
+    missing = [variable for variable in names.values() if not os.environ.get(variable)]
+    if missing:
+        raise BenchError(f"run under signoff: {', '.join(missing)} not set")
+    corner = {key: os.environ[variable] for key, variable in names.items()}
+    corner["vdd"] = float(corner["vdd"])
+    return corner
+
+
+def signoff_flow():
+    corner = corner_from_environment()
+    folder = corner["dir"]
+    report(f"corner {corner['name']}, VDD {corner['vdd']:g} V, blocks at {', '.join(f'{t} C' for t in BLOCK_TEMPS)}")
+
+    # block simulations and the parameter file
+    resistor = resistor_block(corner, folder)
+    core = core_block(corner, folder)
+    values = fit_parameters(resistor, core, corner, folder)
+    parameter_file = os.path.join(folder, "savir.params")
+    params.write(parameter_file, values, f"SAVIR model parameters, corner {corner['name']}")
+    report(f"wrote {parameter_file}")
+
+    # model and circuit over temperature
+    values = params.read(parameter_file)
+    osdi = compile_model(folder)
+    model = model_sweep(folder, values, corner["vdd"], SWEEP_TEMPS, osdi)
+    report("ran the model")
+    circuit = circuit_sweep(corner, folder)
+    report("ran the whole circuit")
+
+    # the same model without its leakage term, to show what the term is worth
+    values_without = dict(values, ileak=0.0)
+    without = model_sweep(folder, values_without, corner["vdd"], SWEEP_TEMPS, osdi, "model_without_leakage")
+
+    # compare
+    for column in ["iout", "gm"]:
+        if np.any(model[column] <= 0) or np.any(without[column] <= 0):
+            raise BenchError(f"a model {column} of the sweep is not above zero")
+    iout_error = np.abs(model["iout"] / circuit["iout"] - 1) * 100
+    without_error = np.abs(without["iout"] / circuit["iout"] - 1) * 100
+    gm_error = np.abs(model["gm"] / circuit["gm"] - 1) * 100
+    upper = np.array(SWEEP_TEMPS) > 105
+    write_csv(os.path.join(folder, "model_sweep.csv"),
+              ["temp_c", "iout_model_ua", "iout_circuit_ua", "gm_model_us", "gm_circuit_us"],
+              zip(SWEEP_TEMPS, model["iout"] * 1e6, circuit["iout"] * 1e6, model["gm"] * 1e6, circuit["gm"] * 1e6))
+    worst = int(np.argmax(iout_error))
+    report(f"largest I_out error at {SWEEP_TEMPS[worst]} C: model {model['iout'][worst] * 1e6:.5f} uA, "
+           f"circuit {circuit['iout'][worst] * 1e6:.5f} uA")
+    print(f"iout_error_pct = {np.max(iout_error):.6g}")
+    print(f"iout_error_above_105c_pct = {np.max(iout_error[upper]):.6g}")
+    print(f"gm_error_pct = {np.max(gm_error):.6g}")
+    print(f"iout_error_without_leakage_pct = {np.max(without_error):.6g}")
+    print(f"iout_error_without_leakage_above_105c_pct = {np.max(without_error[upper]):.6g}")
+
+
+def parameter_flow(parameter_file, folder, vdd):
+    values = params.read(parameter_file)
+    os.makedirs(folder, exist_ok=True)
+    osdi = compile_model(folder)
+    model = model_sweep(folder, values, vdd, SWEEP_TEMPS, osdi)
+    write_csv(os.path.join(folder, "model_sweep.csv"), ["temp_c", "iout_model_ua", "gm_model_us"],
+              zip(SWEEP_TEMPS, model["iout"] * 1e6, model["gm"] * 1e6))
+    report(f"wrote {os.path.join(folder, 'model_sweep.csv')}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="SAVIR model against the transistors")
+    parser.add_argument("--params", help="run only the model, from this parameter file")
+    parser.add_argument("--out", help="folder for --params")
+    parser.add_argument("--vdd", type=float, default=VDD_REF, help="supply for --params (V)")
+    arguments = parser.parse_args()
+    try:
+        if arguments.params:
+            if not arguments.out:
+                parser.error("--params needs --out")
+            parameter_flow(arguments.params, arguments.out, arguments.vdd)
+        else:
+            signoff_flow()
+    except (BenchError, params.ParameterError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+* SAVIR model bench input: a header with no models

@@ -55,7 +55,7 @@ Every figure below is taken before trim from `make test`, which runs `signoff ru
 | sink | spread at most 2% | 0.045% | sink, ss_cold | extracted core | met |
 | iq | at most 8 uA | 5.23 uA | iq, tt | extracted core | met |
 | stability | loop gain at most -3 dB | -9.19 dB | stability, ss_cold | extracted core | met |
-| model | error at most 2% | none | model | model | open: the Verilog-A model is not built |
+| model | error at most 2% | 0.580% | model, ss_cold (0.497% at tt, 0.575% at ff_hot) | extracted core | met |
 
 The sizing tool predicts sigma/mean 0.892% for ISNK0 at tt on the schematic (`make sizing`), beside the 0.806% of the 200 samples above. The first build's README reported the stretch mismatch row as met from 30 samples (0.79%). That run was too short to judge it, and 200 samples of the same circuit read 1.13%. The row is met now because the mirror and the M1/M2 array were resized with the sizing tool.
 
@@ -72,14 +72,14 @@ The powerdown bench also holds the powered-down state to two rows of the project
 
 ## Running
 
-You need the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Netgen, KLayout, Python 3 and `signoff`, the project's sign-off tool, on PATH. Only a run whose last line is `SIGNOFF PASS` is signed off. The current verdict of `signoff/savir.toml` is `SIGNOFF OPEN`, because the items in `signoff/pending` are not done, and `signoff/savir_drawn.toml` ends `SIGNOFF PASS`.
+You need the SKY130 kit under `$PDK_ROOT`, ngspice, OpenVAF, Magic, Netgen, KLayout, Python 3 and `signoff`, the project's sign-off tool, on PATH. Only a run whose last line is `SIGNOFF PASS` is signed off. Both `signoff/savir.toml` and `signoff/savir_drawn.toml` end `SIGNOFF PASS`. The datasheet in `signoff/pending` has no row of its own and is still to be written.
 
 ```
 make function
 make test
 ```
 
-`make function` draws the layout and runs the function bench at typical. It prints the figures, the bias node voltages, the saturation margin V_DS - V_DSsat of every mirror and cascode device of the blocks that are simulated from their schematic, and V_DS of the drawn core's devices. `make test` installs the Python packages (numpy, scipy, pytest, klayout), runs the tests of the measurement code and the sizing tool and the stability bench's known answer, prints `signoff/pending`, draws the layout, and runs `signoff run` on `signoff/savir_drawn.toml` and then on `signoff/savir.toml`, whole, which is what CI runs.
+`make function` draws the layout and runs the function bench at typical. It prints the figures, the bias node voltages, the saturation margin V_DS - V_DSsat of every mirror and cascode device of the blocks that are simulated from their schematic, and V_DS of the drawn core's devices. `make test` installs the Python packages (numpy, scipy, pytest, klayout), runs the tests of the measurement code, the sizing tool and the Verilog-A model and the stability bench's known answer, prints `signoff/pending`, draws the layout, and runs `signoff run` on `signoff/savir_drawn.toml` and then on `signoff/savir.toml`, whole, which is what CI runs.
 
 While you design, `signoff sim signoff/savir.toml BENCH --corner CORNER` prints what one bench prints in a few seconds, on the extracted core. Add `--schematic` to simulate the drawn cells from their schematic instead.
 
@@ -98,6 +98,14 @@ make montecarlo
 
 The report goes to `build/sizing/report.txt`, the sensitivities of every device to `build/sizing/sensitivities.csv`, and resized copies of the cells that the split touches to `build/sizing/proposal/cells/`. The cells themselves are never changed by the tool. `make montecarlo` runs the 200-sample mismatch bench at typical on two cores and prints sigma/mean with its 95% chi-square interval beside the prediction.
 
+### Verilog-A model
+
+```
+make model
+```
+
+`make model` runs the model bench at typical. `model/bench.py` simulates the resistor string, the core against supply, the replica and the M1/M2 pair at forced equal currents, fits the parameters of `model/savir.va` from them, compiles the model with OpenVAF and runs it beside the whole circuit from -40 to 125 C. The run folder holds the parameter file `savir.params` and the sweep `model_sweep.csv` (temp_c, iout_model_ua, iout_circuit_ua, gm_model_us, gm_circuit_us). To run the model alone on a parameter file of your own, use `python3 model/bench.py --params FILE --out FOLDER --vdd 1.8`. The design notes give the equations, the parameters at each corner and where the model departs from the transistors.
+
 ### Outside CI
 
 `make crossings` runs every block's benches at 14 crossings of process, temperature, supply and resistor corner that the sign-off corners leave out, judges each figure against its row, and writes `crossings/table.rst`. `make decide` reruns the R1 segment-length choice on the gm bench, with and without the contact-head TC of the kit's commented card.
@@ -115,6 +123,7 @@ The report goes to `build/sizing/report.txt`, the sensitivities of every device 
 | sink | each sink swept from 0.5 to 1.2 V | spread_pct |
 | iq | supply current less the two delivered source currents, sink loads on their own supply | iq_ua |
 | stability | leaf cells wired with a Tian probe between VGN and VGN2, 1 Hz to 1 GHz | loop_gain_db |
+| model | command bench: block simulations give the Verilog-A parameters, then model and whole circuit from -40 to 125 C | iout_error_pct, gm_error_pct |
 | kick | the drawn start-up alone, with the core off and with the core at 0.7 uA | kick_ua, residual_na |
 | headroom | operating point with every mirror and cascode margin by device name, schematic only (crossing runs) | iout_ua |
 | sense | sense-sink current against the core current, and the sense node's fall after a PD release (crossing runs) | sink_ratio, discharge_us |
@@ -130,12 +139,13 @@ Planted faults in `tests/faults/` must each turn a passing item into a failing o
 | sense_sink_on_vgn | sense-sink switch gated from VGN instead of PDB, in the schematic and the drawn start-up | powerdown_alive |
 | pd_input_on_vdd | PD buffer input wired to VDD, so the core never runs | iq |
 | pdi_from_pd | second PD inverter driven from PD, so the VGN clamps hold the core at zero | stability |
+| sink0_width_slip | ISNK0 bottom device at w = 14.86 instead of 13.86 um, which no block of the model sees | model |
 | array_two_m1 | the layout script lists M1 twice in the centre row of the array | LVS of savir_core (`signoff/savir_drawn.toml`) |
 
 ## Documents
 
 - `doc/design_review.rst`: the cases found in the reviews of the plan and of the first build, their fixes and the runs that cover them.
-- `doc/design_notes.rst`: the core decisions with their runs, the drawn core and its extraction, the mismatch sizing, the crossing runs, and every design failure with its cause and fix.
-- `signoff/pending`: everything that is not met or not built yet. The Verilog-A model, its planted fault and the datasheet are still to come.
+- `doc/design_notes.rst`: the core decisions with their runs, the drawn core and its extraction, the mismatch sizing, the crossing runs, the Verilog-A model, and every design failure with its cause and fix.
+- `signoff/pending`: everything that is not met or not built yet. The datasheet is still to come.
 
 The analysis code needs numpy, scipy and pytest, and the layout scripts klayout, which `make deps` installs from `requirements.txt`.
