@@ -9,7 +9,7 @@ SIZING := build/sizing
 CURVES := curves/savir_curves.toml
 CURVE_RUNS := $(foreach bench,psrr noise,$(foreach corner,tt ss_cold ff_hot,curve/$(bench)/$(corner)))
 
-.PHONY: deps layout picture function test pytest signoff drawn pending decide sizing montecarlo crossings curves plots plots-pending clean
+.PHONY: deps layout picture function model test pytest signoff drawn pending decide sizing montecarlo crossings curves plots plots-pending clean
 
 # install the Python packages that benches and tests import
 deps:
@@ -27,6 +27,10 @@ picture: layout
 function: deps layout
 	signoff sim $(CONFIG) function --corner tt
 	@grep -E '^(node voltages|saturation margin|drain-source voltage|  )' $(FUNCTION_LOG)
+
+# run the model bench at typical and print its figures
+model: deps layout
+	signoff sim $(CONFIG) model --corner tt
 
 # run everything that CI runs
 test: deps pytest pending drawn signoff
