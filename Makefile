@@ -9,7 +9,7 @@ SIZING := build/sizing
 CURVES := curves/savir_curves.toml
 CURVE_RUNS := $(foreach bench,psrr noise,$(foreach corner,tt ss_cold ff_hot,curve/$(bench)/$(corner)))
 
-.PHONY: deps layout picture function model test pytest signoff drawn pending decide sizing montecarlo crossings curves plots plots-pending clean
+.PHONY: deps layout picture function model test pytest signoff drawn pending decide sizing montecarlo crossings curves plots clean
 
 # install the Python packages that benches and tests import
 deps:
@@ -85,11 +85,11 @@ curve/%:
 # datasheet plots from their own runs in build/plots
 PLOTS := build/plots
 PLOT_CORNERS := tt,ss_cold,ff_hot
-PLOT_BENCHES := gm supply startup powerdown
+PLOT_BENCHES := gm supply startup powerdown model
 PLOT_CURVES := psrr noise
 GDS := build/gds/savir_core.gds build/gds/savir_startup.gds
 RUN_INPUTS := $(CONFIG) signoff/savir.limits.toml $(GDS) \
-  $(wildcard cells/*.spice benches/*.sp benches/include/*.sp benches/*.py)
+  $(wildcard cells/*.spice benches/*.sp benches/include/*.sp benches/*.py model/*.va model/*.py)
 
 # draw the layout again when its scripts change
 $(GDS) &: $(wildcard layout/*.py)
@@ -120,15 +120,8 @@ plots: deps $(PLOT_BENCHES:%=$(PLOTS)/%/made) $(PLOT_CURVES:%=$(PLOTS)/%/made) $
 	  --gm $(PLOTS)/gm/spec/gm --supply $(PLOTS)/supply/spec/supply \
 	  --startup $(PLOTS)/startup/spec/startup --powerdown $(PLOTS)/powerdown/spec/powerdown \
 	  --mismatch $(PLOTS)/mismatch/spec/mismatch --prediction $(SIZING)/prediction.csv \
-	  --psrr $(PLOTS)/psrr/spec/psrr --noise $(PLOTS)/noise/spec/noise \
-	  gm_temperature iout_supply release mismatch_histogram psrr noise
-	@$(MAKE) --no-print-directory plots-pending
+	  --psrr $(PLOTS)/psrr/spec/psrr --noise $(PLOTS)/noise/spec/noise --model $(PLOTS)/model/spec/model
 
-# fail until the model and curves runs are wired in above
-plots-pending:
-	@echo "plots: iout_temperature.png and the model curve of gm_temperature.png are not made," >&2
-	@echo "plots: because make plots does not run the model bench yet" >&2
-	@false
 
 clean:
 	rm -rf build

@@ -122,6 +122,14 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
      - %
      - extracted
      - ``make test``, gm bench
+   * - Model against transistors, largest I_out difference
+     - -40 to 125 C, ISNK0
+     - 0.497
+     - 0.497
+     - 0.580
+     - %
+     - model, extracted
+     - ``make test``, model bench
    * - Output current change, 1.62 to 1.98 V
      - at -40 C and 125 C, each output
      - 0.35
@@ -269,17 +277,22 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
 
 The output current runs roughly proportional to absolute temperature and follows the resistor corner, so it is 0.71 uA at ss_cold and 1.48 uA at ff_hot. It is the gm of a matched device, not the current, that SAVIR holds. The mismatch figure comes from 200 fixed-seed Monte Carlo samples at tt (95% confidence interval 0.734 to 0.894%). The sizing tool predicts 0.892% for the same output (``make sizing``).
 
-Above about 100 kHz the PMOS gates no longer follow VDD, so supply ripple reaches the outputs. Both outputs cross 0 dB of relative rejection between 0.1 and 3 MHz, and the rejection is still falling at the 100 MHz end of the sweep. Filter VDD, or give SAVIR its own supply, where the consumers need clean bias above 100 kHz. The rejection above 1 MHz also depends on the capacitance of savir_bank, savir_cascode_bias and savir_pd, which are simulated from their schematic with estimated wire loads.
+Above about 100 kHz the PMOS gates no longer follow VDD, so supply ripple reaches the outputs. ISRC0 crosses 0 dB of relative rejection between 0.1 and 3.2 MHz and ISNK0 between 5.6 and 12.6 MHz, and both still rise at the 100 MHz end of the sweep. Filter VDD, or give SAVIR its own supply, where the consumers need clean bias above 100 kHz. The rejection above 1 MHz also depends on the capacitance of savir_bank, savir_cascode_bias and savir_pd, which are simulated from their schematic with estimated wire loads.
 
 Typical curves
 --------------
 
 The curves are drawn by ``doc/plots.py`` from the runs of ``make plots``, with savir_core and savir_startup simulated from their extraction and the other blocks from their schematic.
 
+.. image:: plots/iout_temperature.png
+   :width: 80%
+
+ISNK0 against temperature at each corner, transistors (extracted core) and model (model bench).
+
 .. image:: plots/gm_temperature.png
    :width: 80%
 
-Replica gm against temperature, relative to its 27 C value at each corner (gm bench).
+Replica gm against temperature, relative to the transistors' 27 C value at each corner (gm and model benches).
 
 .. image:: plots/iout_supply.png
    :width: 80%
@@ -305,6 +318,22 @@ Relative supply rejection of ISNK0 and ISRC0, 10 Hz to 100 MHz (psrr bench of ``
    :width: 80%
 
 Output current noise density of ISNK0 and ISRC0 from ``.noise`` (noise bench of ``curves/savir_curves.toml``).
+
+Behavioural model
+-----------------
+
+``model/savir.va`` is a Verilog-A model of SAVIR for system simulation. Compile it with OpenVAF and load it in ngspice as an OSDI device (``pre_osdi savir.osdi``, an instance name that starts with N). Its pins are VDD, VSS, PD, ISNK0, ISRC0 and VGM, and it gives the output current and the replica gm against temperature and supply from the equations of the core:
+
+.. code-block:: text
+
+   I_out = (V_R/R + I_leak) (1 + k_sup (VDD - 1.8 V))
+   V_R   = (n/m) U_T ln(K I_0/(I_0 - I_leak)),  I_0 = (n/m) U_T ln K / R + I_leak
+   R     = R1 (T) + R2 (T),  each with its own tc1 and tc2
+   gm    = I_out/(n U_T)
+
+The parameters of each corner come from block simulations (the resistor string, the core against supply, the replica and the M1/M2 pair at forced equal currents) and never from the output current that the model is compared with. ``make model`` makes them at tt, and ``signoff run signoff/savir.toml`` at every corner. The model carries the junction leakage that M4 carries and R does not (I_leak, 11.9 nA at 125 C, doubling every 9.2 K), so it follows the gm upturn above 115 C. Without that term it would fall up to 2.0% below the transistors at 125 C. With it, the model's output current lies within 0.58% of the transistors over -40 to 125 C at every corner, and its gm within 0.07%. Its largest remaining error is the bank's copy ratio, which the model takes as exact.
+
+The model leaves out the start-up, the power-down dynamics, the quiescent current, noise, mismatch, the supply rejection above DC and the copy errors between outputs. Use the transistor netlists for those. Records longer than the sign-off sweeps, such as fine grids of temperature and supply, should come from the model.
 
 Resistor head TC
 ----------------

@@ -190,6 +190,13 @@ The "before" row is the netlist with every drawn finger listed, the M1/M2 unit f
 
 The sources and the VCN copy follow M4 so that every copy of VBP stays in M4's model bin, and the replica follows M1. R2 was shortened from 8.5 to 8.15 um a segment to hold 1.00 uA, and xpr was trimmed from the proposed 24.47 um to 23.59 um, which brings the sinks from 1.036 uA back to the sources' 1.000 uA at tt. The device area (gate W L and resistor bodies, from ``make sizing``) went from 2433 to 3325 um^2 in savir_core and from 2742 to 2892 um^2 in savir_bank, and the drawn core from 52,474 to 56,022 um^2. A second ``make sizing`` on the adopted cells proposes scales of 0.96 to 1.0, so the split sits at the least area for the guard. Every row still holds after the resize (``signoff run signoff/savir.toml``), and the 200-sample figure meets the 1% stretch row.
 
+Supply rejection and noise
+--------------------------
+
+``make curves`` runs the psrr and noise benches of ``curves/savir_curves.toml`` at tt, ss_cold and ff_hot on the extracted core. Before the noise bench was trusted, a scratch deck with the sign-off model includes ran ``.noise`` on one device of each kind at tt, each short-circuit current turned into a voltage by a current-controlled source. An R1 segment (623.4 Ohm) gave 5.157 pA/sqrt(Hz) and an R2 segment (416.1 Ohm) 6.311 pA/sqrt(Hz), both flat and equal to sqrt(4kT/R) to four digits, and an nfet_01v8 and a pfet_01v8 showed both flicker and thermal noise. The noise bench reads each output's current from the 0 V ammeter in series with its reference load, so the outputs see the same load as in the function bench, and the rms that its post step integrates agrees with ngspice's own total to 0.03% at tt. ngspice refuses ``.noise`` under ``option klu``, so the deck names the sparse solver.
+
+The supply rejection at 10 Hz (-30 to -35 dB) agrees with the supply bench. Both outputs approach 0 dB by about 100 kHz, where the PMOS gates stop following VDD. ISRC0 crosses 0 dB between 0.1 and 3.2 MHz. ISNK0 peaks near 150 kHz (-1.9 dB at tt, +0.3 dB at ss_cold), dips to -26 to -34 dB near 1.5 MHz and crosses 0 dB for good between 5.6 and 12.6 MHz (psrr.csv of the curves runs). At 100 MHz, the end of the sweep, they read +24 to +27 dB and +18 to +24 dB and are still rising. That is worse than the +24 dB near tens of MHz that the first build's review gave for the sources, and the sinks go above 0 dB too.
+
 Crossing runs
 -------------
 

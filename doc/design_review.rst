@@ -113,7 +113,7 @@ First build
    * - B6
      - Above about 100 kHz a supply ripple reaches the source currents up to about 16 times its relative size.
      - not a row, a risk for consumers
-     - The supply rejection of a sink and of a source against frequency is measured from 10 Hz to 100 MHz and stated in the datasheet. Both outputs cross 0 dB between 0.1 and 3 MHz and reach +18 to +27 dB at 100 MHz on the extracted core. A circuit fix is later work.
+     - The supply rejection of a sink and of a source against frequency is measured from 10 Hz to 100 MHz and stated in the datasheet. ISRC0 crosses 0 dB between 0.1 and 3.2 MHz and ISNK0 between 5.6 and 12.6 MHz, and they reach +18 to +27 dB at 100 MHz on the extracted core. A circuit fix is later work.
      - ``make curves`` (psrr bench at tt, ss_cold and ff_hot); the datasheet's electrical characteristics
 
 Revised plan

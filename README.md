@@ -72,7 +72,7 @@ The powerdown bench also holds the powered-down state to two rows of the project
 
 ## Running
 
-You need the SKY130 kit under `$PDK_ROOT`, ngspice, OpenVAF, Magic, Netgen, KLayout, Python 3 and `signoff`, the project's sign-off tool, on PATH. Only a run whose last line is `SIGNOFF PASS` is signed off. Both `signoff/savir.toml` and `signoff/savir_drawn.toml` end `SIGNOFF PASS`. The datasheet in `signoff/pending` has no row of its own and is still to be written.
+You need the SKY130 kit under `$PDK_ROOT`, ngspice, OpenVAF, Magic, Netgen, KLayout, Python 3 and `signoff`, the project's sign-off tool, on PATH. Only a run whose last line is `SIGNOFF PASS` is signed off. Both `signoff/savir.toml` and `signoff/savir_drawn.toml` end `SIGNOFF PASS`, also with `--release`, and `signoff/pending` is empty.
 
 ```
 make function
@@ -118,14 +118,14 @@ make model
 
 | PNG | Runs |
 |---|---|
-| gm_temperature.png | gm, three corners, and the model bench's gm once it runs |
+| gm_temperature.png | gm and model, three corners |
 | iout_supply.png | supply, three corners at -40 and 125 C (ISNK0 and ISRC0) |
 | release.png | startup and powerdown, three corners (ISNK0) |
 | mismatch_histogram.png | mismatch, 200 samples at tt, with `build/sizing/prediction.csv` from `make sizing` |
 | iout_temperature.png | model bench, three corners |
 | psrr.png, noise.png | psrr and noise benches of `curves/savir_curves.toml`, three corners |
 
-The model bench is not in the project yet, so `make plots` draws every plot but iout_temperature.png and the model curve, and then fails with that reason. `python3 doc/plots.py --help` lists the input of each plot.
+`python3 doc/plots.py --help` lists the input of each plot. The datasheet (`doc/datasheet.rst`) shows the plots with the electrical characteristics.
 
 ## Verification
 
@@ -163,6 +163,7 @@ Planted faults in `tests/faults/` must each turn a passing item into a failing o
 
 - `doc/design_review.rst`: the cases found in the reviews of the plan and of the first build, their fixes and the runs that cover them.
 - `doc/design_notes.rst`: the core decisions with their runs, the drawn core and its extraction, the mismatch sizing, the crossing runs, the Verilog-A model, and every design failure with its cause and fix.
-- `signoff/pending`: everything that is not met or not built yet. The datasheet is still to come.
+- `doc/datasheet.rst`: the user guide and electrical characteristics of the IP, with its plots.
+- `signoff/pending`: everything that is not met or not built yet, empty now.
 
 The analysis code needs numpy, scipy and pytest, the plots matplotlib, and the layout scripts klayout, which `make deps` installs from `requirements.txt`.
