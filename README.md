@@ -55,11 +55,11 @@ Every figure below is taken before trim from `make test`, which runs `signoff ru
 | sink | spread at most 2% | 0.045% | sink, ss_cold | extracted core | met |
 | iq | at most 8 uA | 5.23 uA | iq, tt | extracted core | met |
 | stability | loop gain at most -3 dB | -9.19 dB | stability, ss_cold | extracted core | met |
-| model | error at most 2% | 0.580% | model, ss_cold (0.497% at tt, 0.575% at ff_hot) | extracted core | met |
+| model | error at most 2% | 0.580% | model, ss_cold (0.497% at tt, 0.575% at ff_hot) | model against extracted core | met |
 
 The sizing tool predicts sigma/mean 0.892% for ISNK0 at tt on the schematic (`make sizing`), beside the 0.806% of the 200 samples above. The first build's README reported the stretch mismatch row as met from 30 samples (0.79%). That run was too short to judge it, and 200 samples of the same circuit read 1.13%. The row is met now because the mirror and the M1/M2 array were resized with the sizing tool.
 
-The powerdown bench also holds the powered-down state to two rows of the project's own: at the end of a 20 us PD hold every output carries at most 0.32 nA (limit 10 nA) and the supply 12.6 nA (limit 500 nA), both at ff_hot. The stability bench's loop gain at tt, -9.30 dB, is checked against its known answer 1/(1 + ln 8) = -9.8 dB in `tests/test_benches.py`.
+The powerdown bench also holds the powered-down state to two rows of the project's own: at the end of a 20 us PD hold every output carries at most 0.32 nA (limit 10 nA) and the supply 12.6 nA (limit 500 nA), both at ff_hot. The stability bench's loop gain at tt, -9.29 dB, is checked against its known answer 1/(1 + ln 8) = -9.8 dB in `tests/test_benches.py`.
 
 `signoff run signoff/savir_drawn.toml` checks the drawn cells. Both pass DRC in KLayout and in Magic, and both match their schematic in Netgen.
 
