@@ -404,13 +404,13 @@ Slow PD buffer
    The first PD buffer gave a 5.25 ns PDB rise at ss_cold. The wider second version gives edges of 2 ns or less.
 
 Thin sink margins
-   The first bank's bottom sink devices kept only 45 mV of V_DS - V_DSsat, because narrow cascodes (W = 4 um, L = 1 um) took most of VCN as V_GS. Wider cascodes (W = 16 um) and bottom devices of W = 16 um, L = 20 um keep at least 137 mV at every corner.
+   The first bank's bottom sink devices kept only 45 mV of V_DS - V_DSsat, because narrow cascodes (W = 4 um, L = 1 um) took most of VCN as V_GS. Wider cascodes (W = 16 um) and longer bottom devices (16/20 um, 13.86/17.32 um after the mismatch resize) keep at least 123 mV at the sign-off corners and the crossings.
 
 Output mirror mismatch
-   The first bank's NMOS pair of 16 um^2 alone gave about 1.2% of sigma, and whole-IP mismatch was 1.46%. Bottom devices of 320 um^2 and a reference copy of L = 20 um bring the 30-sample figure to 0.79% at tt.
+   The first bank's NMOS pair of 16 um^2 alone gave about 1.2% of sigma, and whole-IP mismatch was 1.46%. Bottom devices of 320 um^2 and a reference copy of L = 20 um brought the 30-sample figure to 0.79% at tt. Thirty samples were too few to judge it, because 200 samples of the same circuit read 1.13%, and the sizing tool later set the split (see Mismatch and the sizing tool).
 
 Reference copy off by its length
-   The L = 20 um reference copy ran 1.5% below the sources at M4's W/L, because the threshold depends on L between 12 and 20 um. Its width is 1.7% above the scaled value, which keeps the sinks within 0.2% of the sources at every corner.
+   The L = 20 um reference copy ran 1.5% below the sources at M4's W/L, because the threshold depends on L between 12 and 20 um. Its width was set 1.7% above the scaled value, which kept the sinks within 0.2% of the sources at every corner. Every resize of M4 or of the output mirrors needs this trim again, so xpr is now 23.59/17.32 um, 2.1% over M4's W/L.
 
 Integration ringing
    With trapezoidal integration, output currents alternated by 1 to 2% from one time point to the next at ss_cold, so the powerdown bench read 58 to 80 us of settling for a core that had settled in 13 us. Every simulation now uses ``method=gear``.
