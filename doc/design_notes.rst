@@ -404,7 +404,7 @@ Slow PD buffer
    The first PD buffer gave a 5.25 ns PDB rise at ss_cold. The wider second version gives edges of 2 ns or less.
 
 Thin sink margins
-   The first bank's bottom sink devices kept only 45 mV of V_DS - V_DSsat, because narrow cascodes (W = 4 um, L = 1 um) took most of VCN as V_GS. Wider cascodes (W = 16 um) and longer bottom devices (16/20 um, 13.86/17.32 um after the mismatch resize) keep at least 123 mV at the sign-off corners and the crossings.
+   The first bank's bottom sink devices kept only 45 mV of V_DS - V_DSsat, because narrow cascodes (W = 4 um, L = 1 um) took most of VCN as V_GS. Wider cascodes (W = 16 um) and longer bottom devices (16/20 um, 13.86/17.32 um after the mismatch resize) keep at least 125 mV at the 14 crossings (headroom bench of ``make crossings``).
 
 Output mirror mismatch
    The first bank's NMOS pair of 16 um^2 alone gave about 1.2% of sigma, and whole-IP mismatch was 1.46%. Bottom devices of 320 um^2 and a reference copy of L = 20 um brought the 30-sample figure to 0.79% at tt. Thirty samples were too few to judge it, because 200 samples of the same circuit read 1.13%, and the sizing tool later set the split (see Mismatch and the sizing tool).
