@@ -141,7 +141,7 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
    * - Output current mismatch, sigma/mean of ISNK0
      - tt, 200 samples
      -
-     - 0.806
+     - 0.888
      -
      - %
      - extracted
@@ -275,7 +275,7 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
      - extracted
      - ``make curves``, noise bench
 
-The output current runs roughly proportional to absolute temperature and follows the resistor corner, so it is 0.71 uA at ss_cold and 1.48 uA at ff_hot. It is the gm of a matched device, not the current, that SAVIR holds. The mismatch figure comes from 200 fixed-seed Monte Carlo samples at tt (95% confidence interval 0.734 to 0.894%). The sizing tool predicts 0.892% for the same output (``make sizing``).
+The output current runs roughly proportional to absolute temperature and follows the resistor corner, so it is 0.71 uA at ss_cold and 1.48 uA at ff_hot. It is the gm of a matched device, not the current, that SAVIR holds. The mismatch figure comes from 200 fixed-seed Monte Carlo samples at tt (95% confidence interval 0.809 to 0.985%). The sizing tool predicts 0.892% for the same output (``make sizing``).
 
 Above about 100 kHz the PMOS gates no longer follow VDD, so supply ripple reaches the outputs. ISRC0 crosses 0 dB of relative rejection between 0.1 and 3.2 MHz and ISNK0 between 5.6 and 12.6 MHz, and both still rise at the 100 MHz end of the sweep. Filter VDD, or give SAVIR its own supply, where the consumers need clean bias above 100 kHz. The rejection above 1 MHz also depends on the capacitance of savir_bank, savir_cascode_bias and savir_pd, which are simulated from their schematic with estimated wire loads.
 
@@ -343,9 +343,9 @@ The contact heads of ``res_high_po`` carry no temperature coefficient in the kit
 Layout
 ------
 
-savir_core and savir_startup are drawn. savir_core is 268 by 209 um and savir_startup 29.2 by 40.9 um, wells and guard rings included. Both pass the kit's DRC in KLayout and in Magic and match their schematic in Netgen (``signoff run signoff/savir_drawn.toml``). The other blocks are not drawn yet.
+savir_core and savir_startup are drawn. savir_core is 268 by 179 um and savir_startup 29.2 by 40.9 um, wells and guard rings included. Both pass the kit's DRC in KLayout and in Magic and match their schematic in Netgen (``signoff run signoff/savir_drawn.toml``). The other blocks are not drawn yet.
 
 .. image:: plots/savir_core_layout.png
    :width: 100%
 
-The M1/M2 array is a 3 by 3 common-centroid group of equal units with M1 in the centre, the PMOS mirror an ABBA group with dummies, and R1 and R2 one row of segments with R2 spread among R1 and dummy poly at both ends.
+The M1/M2 array is a 3 by 3 common-centroid group of equal units with M1 in the centre, the PMOS mirror an ABBA group with dummies beside it, and R1 and R2 one row of segments with R2 spread among R1 and dummy poly at both ends.

@@ -70,7 +70,7 @@ The iq and stability rows are upper limits, which a core that never runs would m
 Drawn core
 ----------
 
-``make layout`` runs ``layout/draw.py``, which draws savir_core (``layout/core.py``) and savir_startup (``layout/startup.py``) with the klayout.db primitives of ``layout/devices.py`` into ``build/gds``. ``signoff run signoff/savir_drawn.toml`` runs DRC in KLayout and Magic, LVS in Netgen and the extraction on both cells. The drawn sizes are 268 by 209 um (56,022 um^2) for the core and 29.2 by 40.9 um (1,194 um^2) for the start-up.
+``make layout`` runs ``layout/draw.py``, which draws savir_core (``layout/core.py``) and savir_startup (``layout/startup.py``) with the klayout.db primitives of ``layout/devices.py`` into ``build/gds``. ``signoff run signoff/savir_drawn.toml`` runs DRC in KLayout and Magic, LVS in Netgen and the extraction on both cells. The drawn sizes are 268 by 179 um (47,984 um^2) for the core and 29.2 by 40.9 um (1,194 um^2) for the start-up.
 
 .. image:: plots/savir_core_layout.png
    :width: 100%
@@ -79,9 +79,9 @@ The core has three parts in one substrate ring.
 
 - The M1/M2 array is three rows of three units at a 12 um pitch, M1 in the centre. Each unit is its main device (two 18.69 um fingers, L = 2.34 um, shared drain) under its self-cascode (eight 16 um fingers, L = 1 um, drains on the four inner strips). Each row ends in dummy fingers tied to VSS, and substrate tap columns between the units keep every n-diffusion within 15 um of a tap. The VGN and VGN2 clamps sit at the end of the bottom row.
 - The resistor row holds the 104 R1 segments and the 8 R2 segments at every fourteenth place, with plain poly dummies at both ends. R1 runs as a serpentine from ns at the left end, and R2 returns from the right end to VSS. One P+ implant, nitride cut and resistor marker covers each run of R1 segments between two R2 segments.
-- The PMOS row in its n-well ring holds M3 and M4 as an ABBA group of 13.34 um fingers (L = 20 um) between dummies, then the two cascodes (two 8 um fingers each) and the VBP pull-up.
+- The PMOS row in its n-well ring, beside the bottom row of the array and above the resistor row, holds M3 and M4 as an ABBA group of 13.34 um fingers (L = 20 um) between dummies, then the two cascodes (two 8 um fingers each) and the VBP pull-up.
 
-Every net leaves on a metal2 track to a metal1 spine on the left, and the ports are labelled on the spines and on the rings. The resistor row sets the width of the cell, so the area right of the M1/M2 array is empty.
+Every net leaves on a metal2 track to a metal1 spine on the left, and the ports are labelled on the spines and on the rings. The PMOS row's two channels sit at the height of the bottom array row's main devices and cascodes, where the array has no metal2, so its tracks cross the array to the spines. The resistor row sets the width of the cell and the array its height. The PMOS row first stood in its own ring above the array, and moving it beside the array took the cell from 268 by 209 um to 268 by 179 um.
 
 Extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -162,7 +162,7 @@ Mismatch and the sizing tool
      - 0.597%
      - 0.218%
      - 0.892%
-     - 0.806% (0.734 to 0.894%)
+     - 0.888% (0.809 to 0.985%)
 
 The "before" row is the netlist with every drawn finger listed, the M1/M2 unit fingers at 16/2 um and M3/M4 at 8/12 um, predicted by ``make sizing`` and sampled by ``signoff run signoff/savir.toml``. The PMOS mirror held more than half of the variance, because M4 is the diode whose gate every copy shares, so one M4 finger moves ISNK0 by 0.91%/mV. The split that the tool proposed scales M1/M2 by 1.36 in area and the mirror by 2.78, at fixed W/L, and takes back a quarter of the output mirrors' area. It was adopted with the mirror's L rounded from 20.01 to 20 um:
 
@@ -188,7 +188,7 @@ The "before" row is the netlist with every drawn finger listed, the M1/M2 unit f
      - 104 at 1.41/1.5
      - unchanged (1.41 um is the cheapest kit width)
 
-The sources and the VCN copy follow M4 so that every copy of VBP stays in M4's model bin, and the replica follows M1. R2 was shortened from 8.5 to 8.15 um a segment to hold 1.00 uA, and xpr was trimmed from the proposed 24.47 um to 23.59 um, which brings the sinks from 1.036 uA back to the sources' 1.000 uA at tt. The device area (gate W L and resistor bodies, from ``make sizing``) went from 2433 to 3325 um^2 in savir_core and from 2742 to 2892 um^2 in savir_bank, and the drawn core from 52,474 to 56,022 um^2. A second ``make sizing`` on the adopted cells proposes scales of 0.96 to 1.0, so the split sits at the least area for the guard. Every row still holds after the resize (``signoff run signoff/savir.toml``), and the 200-sample figure meets the 1% stretch row.
+The sources and the VCN copy follow M4 so that every copy of VBP stays in M4's model bin, and the replica follows M1. R2 was shortened from 8.5 to 8.15 um a segment to hold 1.00 uA, and xpr was trimmed from the proposed 24.47 um to 23.59 um, which brings the sinks from 1.036 uA back to the sources' 1.000 uA at tt. The device area (gate W L and resistor bodies, from ``make sizing``) went from 2433 to 3325 um^2 in savir_core and from 2742 to 2892 um^2 in savir_bank, and the drawn core from 52,474 to 56,022 um^2 (47,984 um^2 once the PMOS row moved beside the array). A second ``make sizing`` on the adopted cells proposes scales of 0.96 to 1.0, so the split sits at the least area for the guard. Every row still holds after the resize (``signoff run signoff/savir.toml``), and the 200-sample figure meets the 1% stretch row. The 200 fixed seeds fall on the devices in the order of the extracted netlist, so redrawing the core draws another sample of the same circuit. The adopted sizes read 0.806% (0.734 to 0.894%) before the PMOS row moved beside the array and 0.888% after. The predicted 0.892% lies inside both intervals.
 
 Supply rejection and noise
 --------------------------

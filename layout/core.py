@@ -33,6 +33,10 @@ UNIT_PITCH = 12.0
 SPINES = ["n2", "ns", "VGN2", "VGN", "VBP", "VCP", "PDB", "PDI"]
 PORTS = ["VGN2", "VGN", "VBP", "VCP", "PDB", "PDI"]
 
+# PMOS row's lower channel above the bottom array row's main devices, so that its upper
+# channel lands over their cascodes
+MIRROR_OFFSET = 9.0
+
 # resistor row: R2 segments spread among the R1 segments
 R1_PITCH = 2.01
 R2_GAP = 2.0
@@ -61,6 +65,7 @@ class Core:
         self.cell = layout.create_cell("savir_core")
         self.taps = {}
         self.channels = []
+        self.bodies = []
 
         # devices, drawn once
         self.main = dv.mos(layout, "n", UNIT["w"], UNIT["l"], fingers=UNIT["fingers"], gate="bottom")
@@ -115,6 +120,7 @@ class Core:
         main_y = lower.top + 0.9
         middle = Channel(["VSS", "ns", "n1", "n2", "VGN", "VGN2", "VBP"], main_y + UNIT["w"] + 0.3)
         cascode_y = middle.top + 0.3
+        self.bodies.append((main_y, cascode_y))
         upper = Channel(["VGN", "VGN2", "VSS"], cascode_y + CASCODE["w"] + 0.9)
 
         # dummies at both ends
@@ -298,25 +304,28 @@ def draw_core(layout):
     x0 = 0.0
 
     # resistor row, then the NMOS array above it, in one substrate ring
-    top, right = core.resistor_row(x0 + 1.0, 6.0)
-    nmos_right = right
+    top, resistor_right = core.resistor_row(x0 + 1.0, 6.0)
+    array_right = 0.0
     for number, kinds in enumerate(ARRAY):
         top, row_right = core.unit_row(kinds, top, x0 + 1.0, switches=(number == 0))
-        nmos_right = max(nmos_right, row_right)
+        array_right = max(array_right, row_right)
     p_top = top + 0.8
-    p_right = nmos_right + 1.5
-    substrate = ring(core, "p", x0, 0.0, p_right, p_top)
 
-    # PMOS row in its n-well ring
-    n_bottom = p_top + RING + 3.0
-    top, right = core.mirror_row(x0 + 1.5, n_bottom + 0.5)
+    # PMOS row in its n-well ring beside the array, its two channels over the bottom row's
+    # device bodies, where the array has no metal2, so that its tracks can cross to the spines
+    main_y, cascode_y = core.bodies[0]
+    n_left = array_right + 4.0
+    n_bottom = main_y + MIRROR_OFFSET - 0.5
+    top, right = core.mirror_row(n_left + 1.5, n_bottom + 0.5)
     n_top = top + 0.5
     n_right = right + 1.5
-    well = ring(core, "n", x0, n_bottom, n_right, n_top)
-    dv.rect(cell, "nwell", x0 - RING - 0.18, n_bottom - RING - 0.18, n_right + RING + 0.18, n_top + RING + 0.18)
+    well = ring(core, "n", n_left, n_bottom, n_right, n_top)
+    dv.rect(cell, "nwell", n_left - RING - 0.18, n_bottom - RING - 0.18, n_right + RING + 0.18, n_top + RING + 0.18)
+    p_right = max(resistor_right, n_right + RING + 3.0) + 1.5
+    substrate = ring(core, "p", x0, 0.0, p_right, p_top)
 
     # spines and tracks
-    ring_x = {"VSS": x0 - RING / 2, "VDD": x0 - RING / 2}
+    ring_x = {"VSS": x0 - RING / 2, "VDD": n_left - RING / 2}
     spine_x = {net: x0 - RING - 2.0 - SPINE_PITCH * index for index, net in enumerate(SPINES)}
     ends = core.trunks(spine_x, ring_x)
     for net, ys in ends.items():
@@ -331,5 +340,5 @@ def draw_core(layout):
         x = spine_x[net]
         dv.label(cell, net, "met1", db.DBox(x - SPINE / 2, -RING - 1.0, x + SPINE / 2, -RING - 0.2))
     dv.label(cell, "VSS", "met1", db.DBox(x0 - RING + 0.02, 1.0, x0 - 0.02, 2.0))
-    dv.label(cell, "VDD", "met1", db.DBox(x0 - RING + 0.02, n_bottom + 1.0, x0 - 0.02, n_bottom + 2.0))
+    dv.label(cell, "VDD", "met1", db.DBox(n_left - RING + 0.02, n_bottom + 1.0, n_left - 0.02, n_bottom + 2.0))
     return cell

@@ -46,8 +46,8 @@ Every figure below is taken before trim from `make test`, which runs `signoff ru
 | gm_drift | at most 8% | 2.73% | gm, ff_hot (2.69% at ss_cold) | extracted core | met |
 | gm_drift_stretch | at most 3% | 2.73% | gm, ff_hot | extracted core | met (stretch) |
 | supply | at most 2% | 0.58% | supply, ss_cold at -40 C | extracted core | met |
-| mismatch | sigma/mean at most 2% | 0.806% | mismatch, tt, 200 samples | extracted core | met |
-| mismatch_stretch | at most 1% | 0.806% (95% interval 0.734 to 0.894%) | mismatch, tt, 200 samples | extracted core | met (stretch) |
+| mismatch | sigma/mean at most 2% | 0.888% | mismatch, tt, 200 samples | extracted core | met |
+| mismatch_stretch | at most 1% | 0.888% (95% interval 0.809 to 0.985%) | mismatch, tt, 200 samples | extracted core | met (stretch) |
 | startup_settle | at most 50 us | 38.9 us | startup, ss_cold | extracted core | met |
 | startup_alive | at least 0.5 uA | 0.710 uA | startup, ss_cold | extracted core | met |
 | powerdown_settle | at most 50 us | 26.0 us | powerdown, ss_cold | extracted core | met |
@@ -57,7 +57,7 @@ Every figure below is taken before trim from `make test`, which runs `signoff ru
 | stability | loop gain at most -3 dB | -9.19 dB | stability, ss_cold | extracted core | met |
 | model | error at most 2% | 0.580% | model, ss_cold (0.497% at tt, 0.575% at ff_hot) | model against extracted core | met |
 
-The sizing tool predicts sigma/mean 0.892% for ISNK0 at tt on the schematic (`make sizing`), beside the 0.806% of the 200 samples above. The first build's README reported the stretch mismatch row as met from 30 samples (0.79%). That run was too short to judge it, and 200 samples of the same circuit read 1.13%. The row is met now because the mirror and the M1/M2 array were resized with the sizing tool.
+The sizing tool predicts sigma/mean 0.892% for ISNK0 at tt on the schematic (`make sizing`), beside the 0.888% of the 200 samples above. The 200 fixed seeds fall on the devices in the order of the extracted netlist, so a layout change that renumbers the devices draws another sample: the same circuit read 0.806% before the PMOS row moved beside the array. The first build's README reported the stretch mismatch row as met from 30 samples (0.79%). That run was too short to judge it, and 200 samples of the same circuit read 1.13%. The row is met now because the mirror and the M1/M2 array were resized with the sizing tool.
 
 The powerdown bench also holds the powered-down state to two rows of the project's own: at the end of a 20 us PD hold every output carries at most 0.32 nA (limit 10 nA) and the supply 12.6 nA (limit 500 nA), both at ff_hot. The stability bench's loop gain at tt, -9.29 dB, is checked against its known answer 1/(1 + ln 8) = -9.8 dB in `tests/test_benches.py`.
 
@@ -65,7 +65,7 @@ The powerdown bench also holds the powered-down state to two rows of the project
 
 | Row (project's own) | Limit | Result | Corner |
 |---|---|---|---|
-| core_area | at most 60,000 um^2 | 56,022 um^2 (268 by 209 um) | drawn savir_core |
+| core_area | at most 60,000 um^2 | 47,984 um^2 (268 by 179 um) | drawn savir_core |
 | startup_area | at most 1,200 um^2 | 1,194 um^2 (29.2 by 40.9 um) | drawn savir_startup |
 | startup_kick | at least 1 uA | 6.05 uA | kick, ss_cold, extracted start-up |
 | startup_residual | at most 1 nA | 0.011 nA | kick, ff_hot, extracted start-up |
