@@ -236,8 +236,8 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
      - ``make curves``, psrr bench
    * - Supply rejection of ISRC0
      - worst from 10 Hz to 100 MHz (at 100 MHz)
-     - 24.3
-     - 26.1
+     - 24.4
+     - 26.2
      - 26.7
      - dB
      - extracted
