@@ -35,7 +35,8 @@ model: deps layout
 # run everything that CI runs
 test: deps pytest pending drawn signoff
 
-pytest:
+# the stability known answer simulates the drawn core, so the layout comes first
+pytest: layout
 	$(PYTHON) -m pytest -v tests
 
 pending:
