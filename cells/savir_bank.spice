@@ -5,7 +5,7 @@
 * PMOS copy into the reference diode
 * xpr takes the output mirrors' L, set with them for the least area at the mismatch target. Its
 * W/L is 2.1% over M4's to cancel the Vt shift between the two lengths, which keeps the sinks
-* within 0.3% of the sources at every corner.
+* within 0.5% of the sources at the sign-off corners.
 xpr  pr  VBP VDD VDD sky130_fd_pr__pfet_01v8 w=23.59 l=17.32 ad=6.84 as=6.84 pd=47.76 ps=47.76
 xprc nr  VCP pr  VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xnrc nr  VCN nr1 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -3,7 +3,7 @@
 .subckt savir_cascode_bias VDD VSS PDI PDB VBP VGN VCP VCN
 
 * VCP branch, pulled by an M1 copy on VGN
-* The diode runs 0.27 to 0.46 V more V_SG than the core's PMOS cascodes over the corners, which is the mirror's V_SD.
+* The diode runs 0.25 to 0.48 V more V_SG than the core's PMOS cascodes over the corners, which is the mirror's V_SD.
 xncp VCP VGN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xpcp VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -61,9 +61,9 @@ Load each sink with a weak-inversion PMOS mirror input (``pfet_01v8``, W/L of 30
 Operation
 ---------
 
-When PD falls, the sense sink in the start-up re-arms its injector, which lifts the core out of its zero-current state. Once the core current wins against the sense sink, the injector turns off with no gate drive, so it adds less than 1 nA to the core at 125 C. The outputs settle to within 1% of their final value in at most 39 us from the start of a 10 us supply ramp, and in at most 26 us from the PD release edge, at every corner.
+When PD falls, the sense sink in the start-up re-arms its injector, which lifts the core out of its zero-current state. Once the core current wins against the sense sink, the injector turns off with no gate drive, so it adds less than 1 nA to the core at 125 C (0.011 nA at ff_hot, kick bench of ``signoff run signoff/savir_drawn.toml``, extracted start-up). The outputs settle to within 1% of their final value in at most 39 us from the start of a 10 us supply ramp, and in at most 26 us from the PD release edge, at every corner (startup and powerdown benches of ``make test``, extracted core).
 
-While PD is high, VGN and VGN2 are pulled to VSS, VBP and VCP to VDD and VCN to VSS, so every output carries at most 0.33 nA and the supply at most 12.6 nA at 125 C. A PD pulse as short as 1 ns is followed by a clean restart.
+While PD is high, VGN and VGN2 are pulled to VSS, VBP and VCP to VDD and VCN to VSS, so every output carries at most 0.32 nA and the supply at most 12.6 nA at ff_hot (powerdown bench of ``make test``, extracted core). A PD pulse as short as 1 ns is followed by a clean restart (the same bench's pulses of 1 ns to 1 us).
 
 Electrical characteristics
 --------------------------
@@ -331,7 +331,7 @@ Behavioural model
    R     = R1 (T) + R2 (T),  each with its own tc1 and tc2
    gm    = I_out/(n U_T)
 
-The parameters of each corner come from block simulations (the resistor string, the core against supply, the replica and the M1/M2 pair at forced equal currents) and never from the output current that the model is compared with. ``make model`` makes them at tt, and ``signoff run signoff/savir.toml`` at every corner. The model carries the junction leakage that M4 carries and R does not (I_leak, 11.9 nA at 125 C, doubling every 9.2 K), so it follows the gm upturn above 115 C. Without that term it would fall up to 2.0% below the transistors at 125 C. With it, the model's output current lies within 0.58% of the transistors over -40 to 125 C at every corner, and its gm within 0.07%. Its largest remaining error is the bank's copy ratio, which the model takes as exact.
+The parameters of each corner come from block simulations (the resistor string, the core against supply, the replica and the M1/M2 pair at forced equal currents) and never from the output current that the model is compared with. ``make model`` makes them at tt, and ``signoff run signoff/savir.toml`` at every corner. The model carries the junction leakage that M4 carries and R does not (I_leak, 11.9 nA at 125 C, doubling every 9.2 K), so it follows the gm upturn above 115 C. Without that term it would fall up to 2.0% below the transistors at 125 C. With it, the model's output current lies within 0.58% of the transistors over -40 to 125 C at every corner, and its gm within 0.07% (model bench of ``make test``, against the extracted core). Its largest remaining error is the bank's copy ratio, which the model takes as exact.
 
 The model leaves out the start-up, the power-down dynamics, the quiescent current, noise, mismatch, the supply rejection above DC and the copy errors between outputs. Use the transistor netlists for those. Records longer than the sign-off sweeps, such as fine grids of temperature and supply, should come from the model.
 

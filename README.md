@@ -1,6 +1,6 @@
 # SAVIR
 
-SAVIR is a constant-gm bias reference IP on SKY130 (sky130A, 1.62 to 1.98 V core supply, -40 to 125 C, no trim). A weak-inversion beta-multiplier sets one current, I = V_R/R, with V_R proportional to U_T ln K (K = 8). A device matched to M1 then has gm = ln K/(m R), so the replica's gm holds while the current runs roughly proportional to absolute temperature. R is a composite of short `res_high_po` segments (R1, 104 segments of 1.41 by 1.5 um) and a `res_generic_po` section (R2). Both parts have positive TCs in the kit's models, so the weighting aims at the least gm drift rather than at TC_R = 0: the zero-TC contact heads carry about 35% of R1, and R2 keeps about 5% of R. An output bank copies the core current into four cascoded 1.00 uA sinks and two cascoded 1.00 uA sources. One source feeds an NMOS diode replica of M1, on which gm is measured.
+SAVIR is a constant-gm bias reference IP on SKY130 (sky130A, 1.62 to 1.98 V core supply, -40 to 125 C, no trim). A weak-inversion beta-multiplier sets one current, I = V_R/R, with V_R proportional to U_T ln K (K = 8). A device matched to M1 then has gm = ln K/(m R), so the replica's gm holds while the current runs roughly proportional to absolute temperature. R is a composite of short `res_high_po` segments (R1, 104 segments of 1.41 by 1.5 um) and a `res_generic_po` section (R2). Both parts have positive TCs in the kit's models, so the weighting aims at the least gm drift rather than at TC_R = 0: the zero-TC contact heads carry about 35% of R1 and R2 keeps about 5% of R (`make decide`, schematic). An output bank copies the core current into four cascoded 1.00 uA sinks and two cascoded 1.00 uA sources. One source feeds an NMOS diode replica of M1, on which gm is measured.
 
 The circuits are hand-written ngspice subcircuits in `cells/`, one block a file, on `nfet_01v8`, `pfet_01v8`, `res_high_po` and `res_generic_po`. Every MOS has its junction areas. The core and the start-up are drawn (`layout/`), so sign-off simulates their extraction, and their schematics list every device finger by finger as drawn. The other blocks keep a group of estimated wire loads. The benches are plain ngspice decks in `benches/`.
 
