@@ -304,58 +304,106 @@ def model_current(values, temp_c, vdd):
     return (vr / resistance + leak) * supply
 
 
-def fit_parameters(resistor, core, corner, folder):
-    temps = np.array(BLOCK_TEMPS, dtype=float)
-    ut = thermal_voltage(temps)
-    values = {"k": K, "tnom_nm": TNOM_NM, "r1_tnom": R1_TNOM, "r2_tnom": R2_TNOM, "vdd_ref": VDD_REF,
-              "ileak_temp": ILEAK_TEMP}
+def check_temperatures(name, table, expected):
+    """A block table must hold exactly the block temperatures, in order."""
+    if len(table["temp"]) != len(expected) or not np.allclose(table["temp"], expected, rtol=0, atol=1e-9):
+        raise BenchError(f"{name}: the table holds {', '.join(f'{t:g}' for t in table['temp'])} C, "
+                         f"not {', '.join(f'{t:g}' for t in expected)} C")
 
-    # resistor parts
+
+def fit_resistors(resistor):
+    """r1 and r2 with their TCs from the resistor block."""
+    check_temperatures("resistor", resistor, BLOCK_TEMPS)
+    temps = np.array(BLOCK_TEMPS, dtype=float)
+    values = {}
     values["r1"], values["r1_tc1"], values["r1_tc2"], residual1 = quadratic(temps, resistor["r1"], R1_TNOM)
     values["r2"], values["r2_tc1"], values["r2_tc2"], residual2 = quadratic(temps, resistor["r2"], R2_TNOM)
     report(f"R1 {values['r1'] / 1e3:.4f} kOhm at 30 C, tc1 {values['r1_tc1']:.4e}/K, tc2 {values['r1_tc2']:.4e}/K^2, "
            f"fit within {residual1 * 100:.4f}%")
     report(f"R2 {values['r2'] / 1e3:.4f} kOhm at 27 C, tc1 {values['r2_tc1']:.4e}/K, tc2 {values['r2_tc2']:.4e}/K^2, "
            f"fit within {residual2 * 100:.4f}%")
-    resistance = resistor["r1"] + resistor["r2"]
+    return values
 
-    # supply term from the core, referred to VDD_REF
+
+def fit_supply(core):
+    """ksup and ksup_tc from v(ns) at the three supplies, and VBP at VDD_REF for the pair block."""
+    expected = [temp for temp in BLOCK_TEMPS for _ in SUPPLIES]
+    check_temperatures("core", core, expected)
+    temps = np.array(BLOCK_TEMPS, dtype=float)
     sensitivity, vbp = [], []
     for temp in BLOCK_TEMPS:
         rows = {round(v, 3): (ns, bp) for t, v, ns, bp in zip(core["temp"], core["vdd"], core["vns"], core["vbp"])
                 if t == temp}
+        if sorted(rows) != sorted(SUPPLIES):
+            raise BenchError(f"core: the table holds {', '.join(f'{v:g}' for v in sorted(rows))} V at {temp} C, "
+                             f"not {', '.join(f'{v:g}' for v in SUPPLIES)} V")
         low, mid, high = rows[SUPPLIES[0]][0], rows[VDD_REF][0], rows[SUPPLIES[-1]][0]
         sensitivity.append((high - low) / ((SUPPLIES[-1] - SUPPLIES[0]) * mid))
         vbp.append(rows[VDD_REF][1])
     slope, intercept = np.polyfit(temps - TNOM_NM, sensitivity, 1)
-    values["ksup"], values["ksup_tc"] = float(intercept), float(slope)
+    values = {"ksup": float(intercept), "ksup_tc": float(slope)}
     report(f"supply term {values['ksup'] * 100:.4f} %/V at 27 C, {values['ksup_tc'] * 100:.3e} %/V/K")
+    return values, vbp
 
-    # pair and replica at the model's own current, until that current settles
+
+def fit_pair(currents, resistance, replica, pair):
+    """n and vgm from the replica, then the leakage and m from the pair, at the forced currents.
+
+    resistance is R1 + R2 of the resistor block at each block temperature.
+    """
+    check_temperatures("replica", replica, BLOCK_TEMPS)
+    check_temperatures("pair", pair, BLOCK_TEMPS)
+    temps = np.array(BLOCK_TEMPS, dtype=float)
+    ut = thermal_voltage(temps)
+    values = {}
+
+    # read n and the gate voltage from the replica
+    n = currents / (replica["gm"] * ut)
+    values["n0"], values["n_tc1"], values["n_tc2"], residual_n = quadratic(temps, n, TNOM_NM)
+    values["vgm0"], values["vgm_tc1"], values["vgm_tc2"], _ = quadratic(temps, replica["vgm"], TNOM_NM)
+
+    # take the current that M4 carries and R does not
+    leaks = currents - pair["vr"] / resistance - pair["ins"]
+    values["ileak"], values["ileak_double"] = leak_fit(temps, leaks)
+    leak = values["ileak"] * 2 ** ((temps - ILEAK_TEMP) / values["ileak_double"])
+
+    # read m from V_R with the fitted n and leakage
+    n_fit = second_order(values["n0"], values["n_tc1"], values["n_tc2"], temps - TNOM_NM)
+    m = n_fit * ut * np.log(K * currents / (currents - leak)) / pair["vr"]
+    values["m0"], values["m_tc1"], values["m_tc2"], residual_m = quadratic(temps, m, TNOM_NM)
+    summary = (f"n {n.min():.4f} to {n.max():.4f} (fit within {residual_n * 100:.4f}%), "
+               f"m {m.min():.4f} to {m.max():.4f} (fit within {residual_m * 100:.4f}%), "
+               f"leakage {leaks[-1] * 1e9:.3f} nA at 125 C, doubling every {values['ileak_double']:.2f} K")
+    return values, summary
+
+
+def fit_parameters(resistor, core, run_blocks):
+    """Every model parameter from the block tables.
+
+    run_blocks(currents, vbp, number) returns the replica and pair tables at the forced
+    currents. Those are the model's own currents, so they depend on the fit, and the passes
+    repeat until they settle.
+    """
+    temps = np.array(BLOCK_TEMPS, dtype=float)
+    ut = thermal_voltage(temps)
+    values = {"k": K, "tnom_nm": TNOM_NM, "r1_tnom": R1_TNOM, "r2_tnom": R2_TNOM, "vdd_ref": VDD_REF,
+              "ileak_temp": ILEAK_TEMP}
+
+    # fit the resistor parts and the supply term
+    values.update(fit_resistors(resistor))
+    resistance = resistor["r1"] + resistor["r2"]
+    supply, vbp = fit_supply(core)
+    values.update(supply)
+
+    # force the pair and replica at the model's own current until that current settles
     currents = (N_GUESS / M_GUESS) * ut * math.log(K) / resistance
     for number in range(1, PASSES + 1):
-        replica = replica_block(corner, folder, currents, f"replica{number}")
-        pair = pair_block(corner, folder, currents, vbp, f"pair{number}")
-
-        n = currents / (replica["gm"] * ut)
-        values["n0"], values["n_tc1"], values["n_tc2"], residual_n = quadratic(temps, n, TNOM_NM)
-        values["vgm0"], values["vgm_tc1"], values["vgm_tc2"], _ = quadratic(temps, replica["vgm"], TNOM_NM)
-
-        # current that M4 carries and R does not
-        leaks = currents - pair["vr"] / resistance - pair["ins"]
-        values["ileak"], values["ileak_double"] = leak_fit(temps, leaks)
-        leak = values["ileak"] * 2 ** ((temps - ILEAK_TEMP) / values["ileak_double"])
-
-        n_fit = second_order(values["n0"], values["n_tc1"], values["n_tc2"], temps - TNOM_NM)
-        m = n_fit * ut * np.log(K * currents / (currents - leak)) / pair["vr"]
-        values["m0"], values["m_tc1"], values["m_tc2"], residual_m = quadratic(temps, m, TNOM_NM)
-
+        replica, pair = run_blocks(currents, vbp, number)
+        pair_values, summary = fit_pair(currents, resistance, replica, pair)
+        values.update(pair_values)
         settled = model_current(values, temps, VDD_REF)
         change = float(np.max(np.abs(settled / currents - 1)))
-        report(f"pass {number}: n {n.min():.4f} to {n.max():.4f} (fit within {residual_n * 100:.4f}%), "
-               f"m {m.min():.4f} to {m.max():.4f} (fit within {residual_m * 100:.4f}%), "
-               f"leakage {leaks[-1] * 1e9:.3f} nA at 125 C, doubling every {values['ileak_double']:.2f} K, "
-               f"current moved {change * 100:.4f}%")
+        report(f"pass {number}: {summary}, current moved {change * 100:.4f}%")
         if change < SETTLED:
             return values
         currents = settled
@@ -476,7 +524,13 @@ def signoff_flow():
     # block simulations and the parameter file
     resistor = resistor_block(corner, folder)
     core = core_block(corner, folder)
-    values = fit_parameters(resistor, core, corner, folder)
+
+    # run the replica and pair blocks at the currents that the fit asks for
+    def run_blocks(currents, vbp, number):
+        return (replica_block(corner, folder, currents, f"replica{number}"),
+                pair_block(corner, folder, currents, vbp, f"pair{number}"))
+
+    values = fit_parameters(resistor, core, run_blocks)
     parameter_file = os.path.join(folder, "savir.params")
     params.write(parameter_file, values, f"SAVIR model parameters, corner {corner['name']}")
     report(f"wrote {parameter_file}")

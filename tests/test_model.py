@@ -106,6 +106,172 @@ def test_bench_equations_follow_the_verilog_a(tmp_path):
     assert [sweep[t][0] for t in temps] == pytest.approx(list(expected), rel=1e-4)
 
 
+# parameter fit on synthetic block tables
+
+@pytest.fixture
+def truth():
+    return params.read(os.path.join(CASES, "model_fit_truth.params"))
+
+
+def block_temps():
+    return np.array(bench.BLOCK_TEMPS, dtype=float)
+
+
+def slope_factors(truth, temps):
+    dt = temps - truth["tnom_nm"]
+    return (bench.second_order(truth["n0"], truth["n_tc1"], truth["n_tc2"], dt),
+            bench.second_order(truth["m0"], truth["m_tc1"], truth["m_tc2"], dt))
+
+
+def resistor_table(truth):
+    temps = block_temps()
+    return {"temp": temps,
+            "r1": bench.second_order(truth["r1"], truth["r1_tc1"], truth["r1_tc2"], temps - truth["r1_tnom"]),
+            "r2": bench.second_order(truth["r2"], truth["r2_tc1"], truth["r2_tc2"], temps - truth["r2_tnom"])}
+
+
+def core_level(temps):
+    """V_R and VBP of the synthetic core at VDD_REF, whose values the fit must not depend on."""
+    return 0.062 + 2e-4 * (temps - 27), 0.95 - 1.5e-3 * (temps - 27)
+
+
+def core_table(truth):
+    temps, supplies = [], []
+    for temp in bench.BLOCK_TEMPS:
+        for vdd in bench.SUPPLIES:
+            temps.append(float(temp))
+            supplies.append(vdd)
+    temps, supplies = np.array(temps), np.array(supplies)
+    vr, vbp = core_level(temps)
+    sensitivity = truth["ksup"] + truth["ksup_tc"] * (temps - truth["tnom_nm"])
+    # move VBP with the supply so that a VBP read at the wrong supply shows
+    return {"temp": temps, "vdd": supplies, "vns": vr * (1 + sensitivity * (supplies - truth["vdd_ref"])),
+            "vbp": vbp + 0.5 * (supplies - truth["vdd_ref"])}
+
+
+def replica_table(truth, currents):
+    temps = block_temps()
+    n, _ = slope_factors(truth, temps)
+    return {"temp": temps, "gm": currents / (n * bench.thermal_voltage(temps)),
+            "vgm": bench.second_order(truth["vgm0"], truth["vgm_tc1"], truth["vgm_tc2"], temps - truth["tnom_nm"])}
+
+
+def pair_table(truth, currents):
+    """M2 at the forced current less the leakage, which M4 carries and R does not."""
+    temps = block_temps()
+    n, m = slope_factors(truth, temps)
+    resistor = resistor_table(truth)
+    leak = truth["ileak"] * 2 ** ((temps - truth["ileak_temp"]) / truth["ileak_double"])
+    vr = (n / m) * bench.thermal_voltage(temps) * np.log(truth["k"] * currents / (currents - leak))
+    return {"temp": temps, "vr": vr, "ins": currents - vr / (resistor["r1"] + resistor["r2"]) - leak}
+
+
+def synthetic_blocks(truth, calls):
+    expected_vbp = core_level(block_temps())[1]
+
+    def run_blocks(currents, vbp, number):
+        print(f"synthetic replica and pair blocks, pass {number}")
+        assert vbp == pytest.approx(list(expected_vbp), rel=1e-12)
+        calls.append(np.array(currents))
+        return replica_table(truth, currents), pair_table(truth, currents)
+    return run_blocks
+
+
+def assert_recovered(values, truth, names):
+    # hold each value to 1e-6, far inside a slip of sign or a factor of 2
+    for name in names:
+        assert values[name] == pytest.approx(truth[name], rel=1e-6, abs=1e-15), name
+
+
+def test_fit_resistors_known_answer(truth):
+    print("resistor fit on R1 and R2 of known TCs")
+    values = bench.fit_resistors(resistor_table(truth))
+    assert_recovered(values, truth, ["r1", "r1_tc1", "r1_tc2", "r2", "r2_tc1", "r2_tc2"])
+
+
+def test_fit_supply_known_answer(truth):
+    print("supply fit on v(ns) of a known supply term")
+    values, vbp = bench.fit_supply(core_table(truth))
+    assert_recovered(values, truth, ["ksup", "ksup_tc"])
+    assert vbp == pytest.approx(list(core_level(block_temps())[1]), rel=1e-12)
+
+
+def test_fit_supply_of_a_falling_core(truth):
+    # take the other sign so that a sign slip can't meet both
+    truth.update(ksup=-0.02, ksup_tc=4e-5)
+    values, _ = bench.fit_supply(core_table(truth))
+    assert_recovered(values, truth, ["ksup", "ksup_tc"])
+
+
+def test_fit_pair_known_answer(truth):
+    print("replica and pair fit at a known current")
+    currents = bench.model_current(truth, block_temps(), truth["vdd_ref"])
+    resistor = resistor_table(truth)
+    values, _ = bench.fit_pair(currents, resistor["r1"] + resistor["r2"],
+                               replica_table(truth, currents), pair_table(truth, currents))
+    assert_recovered(values, truth, ["n0", "n_tc1", "n_tc2", "m0", "m_tc1", "m_tc2", "ileak", "ileak_double",
+                                     "vgm0", "vgm_tc1", "vgm_tc2"])
+
+
+def test_fit_pair_gm_is_the_replica_gm(truth):
+    # give back the replica's gm from the model's gm = I/(n U_T) at the forced current
+    currents = bench.model_current(truth, block_temps(), truth["vdd_ref"])
+    resistor = resistor_table(truth)
+    replica = replica_table(truth, currents)
+    values, _ = bench.fit_pair(currents, resistor["r1"] + resistor["r2"], replica, pair_table(truth, currents))
+    n, _ = slope_factors(dict(values, tnom_nm=bench.TNOM_NM), block_temps())
+    assert currents / (n * bench.thermal_voltage(block_temps())) == pytest.approx(list(replica["gm"]), rel=1e-6)
+
+
+def test_fit_parameters_recover_every_parameter(truth):
+    print("whole fit on synthetic blocks, repeated until the current settles")
+    calls = []
+    values = bench.fit_parameters(resistor_table(truth), core_table(truth), synthetic_blocks(truth, calls))
+    assert_recovered(values, truth, params.NAMES)
+    assert 2 <= len(calls) <= bench.PASSES
+    assert calls[-1] == pytest.approx(list(bench.model_current(truth, block_temps(), truth["vdd_ref"])), rel=1e-4)
+
+
+def test_fit_parameters_give_the_model_current(truth):
+    # compare the fitted model with the truth at every supply
+    values = bench.fit_parameters(resistor_table(truth), core_table(truth), synthetic_blocks(truth, []))
+    for vdd in bench.SUPPLIES:
+        expected = bench.model_current(truth, block_temps(), vdd)
+        assert bench.model_current(values, block_temps(), vdd) == pytest.approx(list(expected), rel=1e-7)
+
+
+def test_fit_refuses_a_leakage_that_falls_with_temperature(truth):
+    truth["ileak_double"] = -60.0
+    currents = bench.model_current(dict(truth, ileak=0.0), block_temps(), truth["vdd_ref"])
+    resistor = resistor_table(truth)
+    with pytest.raises(bench.BenchError, match="falls with temperature"):
+        bench.fit_pair(currents, resistor["r1"] + resistor["r2"], replica_table(truth, currents),
+                       pair_table(truth, currents))
+
+
+def test_fit_refuses_a_pair_without_leakage(truth):
+    truth["ileak"] = 0.0
+    currents = bench.model_current(truth, block_temps(), truth["vdd_ref"])
+    resistor = resistor_table(truth)
+    with pytest.raises(bench.BenchError, match="no positive leakage"):
+        bench.fit_pair(currents, resistor["r1"] + resistor["r2"], replica_table(truth, currents),
+                       pair_table(truth, currents))
+
+
+def test_fit_refuses_a_table_at_other_temperatures(truth):
+    resistor = resistor_table(truth)
+    resistor["temp"] = resistor["temp"] + 1
+    with pytest.raises(bench.BenchError, match="resistor: the table holds"):
+        bench.fit_resistors(resistor)
+
+
+def test_fit_refuses_a_missing_supply(truth):
+    core = core_table(truth)
+    core["vdd"] = np.where(np.isclose(core["vdd"], 1.98), 1.9, core["vdd"])
+    with pytest.raises(bench.BenchError, match="core: the table holds"):
+        bench.fit_supply(core)
+
+
 def test_every_parameter_is_in_the_verilog_a():
     with open(os.path.join(ROOT, "model", "savir.va")) as handle:
         source = handle.read()
@@ -118,6 +284,10 @@ def test_every_parameter_is_in_the_verilog_a():
     ("model_bad_number.params", "'1.2e-2%' is not a number"),
     ("model_missing_name.params", "lacks r2_tnom"),
     ("no_such_file.params", "cannot read the parameter file"),
+    ("model_unknown_name.params", "model_unknown_name.params:5: 'n1' is not a parameter of the SAVIR model"),
+    ("model_repeated_name.params", "model_repeated_name.params:27: 'ksup' is given twice"),
+    ("model_nan.params", "model_nan.params:7: 'm0' is not finite"),
+    ("model_inf.params", "model_inf.params:18: 'ileak' is not finite"),
 ])
 def test_bad_parameter_file_fails_clearly(tmp_path, case, message):
     result = run_bench(["--params", os.path.join(CASES, case), "--out", str(tmp_path)])
