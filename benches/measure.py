@@ -34,7 +34,8 @@ def read_table(path, columns):
             raise MeasureError(f"{path}:{number}: not a number in '{' '.join(fields)}'") from None
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path} holds a value that is not finite")
+        row, column = (int(index) for index in np.argwhere(~np.isfinite(data))[0])
+        raise MeasureError(f"{path}:{row + 2}: {header[column]} is {data[row, column]}, not a finite number")
     return {name: data[:, header.index(name)] for name in columns}
 
 

@@ -84,6 +84,8 @@ def settling(table, start):
     worst_settle, lowest_end = 0.0, None
     for name in OUTPUTS:
         final = window_mean(table["time"], table[name], stop - 5e-6, stop)
+        if final == 0:
+            raise MeasureError(f"{name} rests at zero at the end of the run")
         worst_settle = max(worst_settle, settle_time(table["time"], table[name], start, final))
         lowest_end = final if lowest_end is None else min(lowest_end, final)
     return worst_settle, lowest_end

@@ -376,6 +376,19 @@ def test_read_table_missing_column_fails():
         read_table(os.path.join(CASES, "garbled.dat"), ["time", "isnk1"])
 
 
+@pytest.mark.parametrize("case, message", [("nan_row.dat", r"nan_row\.dat:3: isnk0 is nan"),
+                                           ("inf_row.dat", r"inf_row\.dat:4: isnk0 is -inf")])
+def test_read_table_refuses_a_value_that_is_not_finite(case, message):
+    with pytest.raises(MeasureError, match=message):
+        read_table(os.path.join(CASES, case), ["time", "isnk0"])
+
+
+def test_read_table_refuses_a_nan_in_a_column_not_asked_for():
+    # refuse a nan in any column, because it means that the run went wrong
+    with pytest.raises(MeasureError, match="isnk0 is nan"):
+        read_table(os.path.join(CASES, "nan_row.dat"), ["time"])
+
+
 # core running
 
 def test_outputs_below_names_the_dead_ones_in_both_orders():
@@ -405,8 +418,8 @@ def figures(stdout):
     return [(name, float(value)) for name, value in pairs]
 
 
-def powerdown_case(folder, leak=0.0, pulse_recovery_tau=2e-6):
-    """PD high to 20 us, a 1 us pulse at 100 us; outputs recover exponentially."""
+def powerdown_case(folder, leak=0.0, pulse_recovery_tau=2e-6, dead=None, dead_level=2e-12):
+    """PD high to 20 us, a 1 us pulse at 100 us; outputs recover exponentially, except a dead one."""
     time = np.linspace(0, 200e-6, 40001)
     pd = np.where((time < 20e-6) | ((time >= 100e-6) & (time < 101e-6)), 1.8, 0.0)
     current = np.where(time < 20e-6, leak, 1e-6 * (1 - np.exp(-(time - 20e-6) / 5e-6)))
@@ -416,7 +429,7 @@ def powerdown_case(folder, leak=0.0, pulse_recovery_tau=2e-6):
     current[later] = 1e-6 * (1 - np.exp(-(time[later] - 101e-6) / pulse_recovery_tau))
     columns = {"time": time, "pd": pd, "isupply": np.where(time < 20e-6, 1e-9, 5e-6)}
     for name in post.OUTPUTS:
-        columns[name] = current
+        columns[name] = np.full_like(time, dead_level) if name == dead else current
     write_table(os.path.join(folder, "powerdown.dat"), columns)
 
 
@@ -438,6 +451,55 @@ def test_post_powerdown_refuses_a_leaking_hold(tmp_path):
     assert "settle_us" not in result.stdout
     values = dict(figures(result.stdout))
     assert values["hold_output_na"] == pytest.approx(50.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("dead", [post.OUTPUTS[0], post.OUTPUTS[-1]])
+def test_post_powerdown_lowest_end_current_with_one_dead_output(tmp_path, dead):
+    print(f"powerdown with {dead} dead among five live outputs")
+    powerdown_case(tmp_path, dead=dead)
+    result = run_post("powerdown", tmp_path)
+    assert result.returncode == 0, result.stderr
+    ends = [value for name, value in figures(result.stdout) if name == "iout_end_ua"]
+    assert ends == pytest.approx([2e-6, 2e-6], rel=1e-3)
+
+
+def startup_case(folder, dead=None, dead_level=2e-12):
+    """Supply ramp at 0, every output rising to 1 uA from 10 us with a 5 us time constant, except a dead one."""
+    time = np.linspace(0, 200e-6, 20001)
+    current = np.where(time < 10e-6, 0.0, 1e-6 * (1 - np.exp(-(time - 10e-6) / 5e-6)))
+    columns = {"time": time}
+    for name in post.OUTPUTS:
+        columns[name] = np.full_like(time, dead_level) if name == dead else current
+    write_table(os.path.join(folder, "startup.dat"), columns)
+
+
+def test_post_startup_known_answer(tmp_path):
+    startup_case(tmp_path)
+    result = run_post("startup", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = dict(figures(result.stdout))
+    assert values["settle_us"] == pytest.approx(10 + 5 * np.log(100), rel=2e-3)
+    assert values["iout_end_ua"] == pytest.approx(1.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("dead", [post.OUTPUTS[0], post.OUTPUTS[-1]])
+def test_post_startup_lowest_end_current_with_one_dead_output(tmp_path, dead):
+    print(f"startup with {dead} dead among five live outputs")
+    startup_case(tmp_path, dead=dead)
+    result = run_post("startup", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = dict(figures(result.stdout))
+    assert values["iout_end_ua"] == pytest.approx(2e-6, rel=1e-3)
+    assert values["settle_us"] == pytest.approx(10 + 5 * np.log(100), rel=2e-3)
+
+
+@pytest.mark.parametrize("dead", [post.OUTPUTS[0], post.OUTPUTS[-1]])
+def test_post_startup_output_at_zero_fails(tmp_path, dead):
+    startup_case(tmp_path, dead=dead, dead_level=0.0)
+    result = run_post("startup", tmp_path)
+    assert result.returncode != 0
+    assert f"{dead} rests at zero" in result.stderr
+    assert "iout_end_ua" not in result.stdout
 
 
 def test_post_function_known_answer(tmp_path):

@@ -35,6 +35,9 @@ PLAIN_KIT = kit.Kit(nfet_avt=3.356e-3, pfet_avt=5.856e-3, body=0.0206, head=0.06
 
 NFET, PFET, HIGH_PO = kit.NFET, kit.PFET, kit.HIGH_PO
 
+# res_generic_po sheet (Ohm/sq) of the kit notes
+GENERIC_SHEET = 48.2
+
 
 def progress(text):
     print(f"test_sizing: {text}", flush=True)
@@ -114,6 +117,8 @@ def write_logs(folder, varied, terms, flip_m2=False, drop=None, garble=None):
             nominal[variation.vector] = 0.0
         elif variation.part == "head":
             nominal[variation.vector] = terms.high_po_head_ohms(device.w)
+        elif variation.part == "resistance":
+            nominal[variation.vector] = GENERIC_SHEET * device.l / device.w
         else:
             nominal[variation.vector] = terms.high_po_body_ohms(device.w, device.l)
     current, source_voltage = core_law(nominal, varied, flip_m2)
@@ -140,8 +145,8 @@ def write_logs(folder, varied, terms, flip_m2=False, drop=None, garble=None):
     return nominal_log, step_log
 
 
-def law_prediction(folder, terms=PLAIN_KIT, flip_m2=False):
-    varied = simulate.variations(core_devices(), terms)
+def law_prediction(folder, terms=PLAIN_KIT, flip_m2=False, devices=None):
+    varied = simulate.variations(devices or core_devices(), terms)
     nominal_log, step_log = write_logs(folder, varied, terms, flip_m2)
     return predict.Prediction(varied, simulate.sensitivities(varied, nominal_log, step_log), terms)
 
@@ -212,6 +217,64 @@ def test_nfet_size_factor_enters_the_sigma(tmp_path):
     sized = law_prediction(str(tmp_path / "sized"), sized_kit)
     factor = (0.008 * 8 / 2 + 0.992) * (0.035 * 7 / 32 + 0.965) * (0.001 * 56 / 64 + 0.999)
     assert math.sqrt(sized.variance(predict.M1_M2) / plain.variance(predict.M1_M2)) == pytest.approx(factor, rel=1e-6)
+
+
+def drawn_string():
+    """The core of the law with R as drawn: 104 R1 segments of 1.41 by 1.5 um and 8 R2 segments of 1 by 8.15 um."""
+    devices = [device for device in core_devices() if device.model != HIGH_PO]
+    devices += [Device(f"xdut.xcore.xr1.xs{index}", HIGH_PO, 1.41, 1.5, ("", "savir_core", "savir_core_r1row"))
+                for index in range(1, 105)]
+    devices += [Device(f"xdut.xcore.xr2.xs{index}", kit.GENERIC_PO, 1.0, 8.15, ("", "savir_core", "savir_core_r2"))
+                for index in range(1, 9)]
+    return devices
+
+
+def hand_resistor_sigma(r1_count, r1_width, r1_length, r2_count, r2_width, r2_length):
+    """sigma(R)/R of the string from the kit notes' terms, each piece weighted by its share of R.
+
+    A res_high_po head is 345.8312 Ohm um over (w_eff + 0.1558) with 6.3% um^0.5 over sqrt(w), and
+    its body 325 Ohm/sq times (l + 0.247)/w_eff with 2.06% um over sqrt(w l). w_eff is w - 0.001,
+    less 0.0672 (0.69 - w) below 0.69 um. A res_generic_po segment is 48.2 Ohm/sq with 12% um over
+    sqrt(w l). I = V_R/R, so d(ln I)/d(ln R) is -1.
+    """
+    effective = r1_width - 0.001 - 0.0672 * max(0.69 - r1_width, 0.0)
+    head = 345.8312 / (effective + 0.1558)
+    body = 325.0 * (r1_length + 0.247) / effective
+    generic = 48.2 * r2_length / r2_width
+    total = r1_count * (head + body) + r2_count * generic
+    variance = r1_count * ((head / total * 0.063 / math.sqrt(r1_width)) ** 2
+                           + (body / total * 0.0206 / math.sqrt(r1_width * r1_length)) ** 2)
+    variance += r2_count * (generic / total * 0.12 / math.sqrt(r2_width * r2_length)) ** 2
+    return math.sqrt(variance)
+
+
+def test_resistor_group_sigma_against_the_hand_formula(tmp_path):
+    progress("resistor group of 104 R1 and 8 R2 segments against the hand formula")
+    prediction = law_prediction(str(tmp_path), devices=drawn_string())
+    expected = hand_resistor_sigma(104, 1.41, 1.5, 8, 1.0, 8.15)
+    assert math.sqrt(prediction.variance(predict.RESISTORS)) == pytest.approx(expected, rel=1e-3)
+    assert expected == pytest.approx(0.002072, rel=1e-3)
+
+
+def test_resistor_group_sigma_of_r1_alone(tmp_path):
+    prediction = law_prediction(str(tmp_path))
+    expected = hand_resistor_sigma(80, 1.41, 1.5, 0, 1.0, 1.0)
+    assert math.sqrt(prediction.variance(predict.RESISTORS)) == pytest.approx(expected, rel=1e-3)
+
+
+def test_resistor_option_sigma_against_the_hand_formula(tmp_path):
+    progress("R1 options of the split against the hand formula at each kit width")
+    prediction = law_prediction(str(tmp_path), devices=drawn_string())
+    options = predict.resistor_options(prediction)
+    assert [option.width for option in options] == list(kit.HIGH_PO_WIDTHS)
+    for option in options:
+        expected = hand_resistor_sigma(option.count, option.width, option.length, 8, 1.0, 8.15)
+        assert math.sqrt(option.variance) == pytest.approx(expected, rel=1e-3), option.name
+
+    # keep the drawn string at the drawn width
+    drawn = [option for option in options if option.width == 1.41][0]
+    assert (drawn.count, drawn.length) == (104, 1.5)
+    assert math.sqrt(drawn.variance) == pytest.approx(math.sqrt(prediction.variance(predict.RESISTORS)), rel=1e-3)
 
 
 # simulation output
