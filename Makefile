@@ -9,7 +9,7 @@ SIZING := build/sizing
 CURVES := curves/savir_curves.toml
 CURVE_RUNS := $(foreach bench,psrr noise,$(foreach corner,tt ss_cold ff_hot,curve/$(bench)/$(corner)))
 
-.PHONY: deps layout picture function model test pytest signoff drawn pending decide sizing montecarlo crossings curves plots clean
+.PHONY: deps layout picture function model test pytest signoff drawn pending decide sizing montecarlo crossings curves rc plots clean
 
 # install the Python packages that benches and tests import
 deps:
@@ -82,6 +82,20 @@ curves: deps layout
 
 curve/%:
 	signoff sim $(CURVES) $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) -j 1 --out build/curves/$*
+
+# run the function and gm benches on an RC extraction of the drawn cells beside the sign-off one, outside CI
+RC := rc/savir_rc.toml
+RC_OUT := build/rc
+RC_CORNERS := tt,ss_cold,ff_hot
+
+# signoff sim judges the iout row of $(CONFIG) at every corner that it runs and exits non-zero at
+# ss_cold and ff_hot, so its status is not used. rc_compare.py fails on any run without its figures.
+rc: deps layout
+	signoff sim $(RC) function --corner $(RC_CORNERS) -j 2 --out $(RC_OUT)/rc/function || true
+	signoff sim $(RC) gm --corner $(RC_CORNERS) -j 2 --out $(RC_OUT)/rc/gm || true
+	signoff sim $(CONFIG) function --corner $(RC_CORNERS) -j 2 --out $(RC_OUT)/c/function || true
+	signoff sim $(CONFIG) gm --corner $(RC_CORNERS) -j 2 --out $(RC_OUT)/c/gm || true
+	$(PYTHON) scripts/rc_compare.py $(RC_OUT)
 
 # datasheet plots from their own runs in build/plots
 PLOTS := build/plots

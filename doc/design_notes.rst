@@ -134,6 +134,41 @@ With the layout keys in ``signoff/savir.toml``, every bench simulates the Magic 
 
 The extraction adds only capacitance, so the currents agree within 0.01%, the drift within 0.005% of drift and the loop gain within 0.002 dB. The extraction reads 0.004% less drift at every corner, which is far inside the rows and was not traced further. Both netlists describe every drawn finger, which was not true of the first extraction (see Design failures).
 
+RC extraction
+~~~~~~~~~~~~~
+
+The sign-off extraction holds capacitance only, with no wire resistance and no SA and SB. ``make rc`` extracts savir_core and savir_startup again with ``parasitics = "rc"`` from ``rc/savir_rc.toml``, which is kept outside ``signoff/`` so that CI never runs it. It runs the function and gm benches at tt, ss_cold and ff_hot on that extraction and on the sign-off one, two runs at a time, and ``scripts/rc_compare.py`` prints the table below from the run folders in ``build/rc/``. Neither extraction carries SA and SB, and the other blocks are simulated from their schematic in both. The whole target takes about 6 minutes.
+
+.. list-table:: capacitance-only against RC extraction, ``make rc``
+   :header-rows: 1
+
+   * - Corner
+     - function.iout_ua, C
+     - function.iout_ua, RC
+     - Change
+     - gm.drift_pct, C
+     - gm.drift_pct, RC
+   * - tt
+     - 1.0001 to 1.0002
+     - 0.9659 to 0.9660
+     - -3.42%
+     - 2.725
+     - 2.607
+   * - ss_cold
+     - 0.7098 to 0.7131
+     - 0.6875 to 0.6909
+     - -3.12%
+     - 2.695
+     - 2.587
+   * - ff_hot
+     - 1.4832 to 1.4890
+     - 1.4281 to 1.4334
+     - -3.72%
+     - 2.735
+     - 2.594
+
+Wire resistance is not negligible in the resistor string. A nodal solution of the RC netlist's string at tt, with the kit's segment resistances at nominal and the wires as extracted, gives 70.38 kOhm from the M2 sources to VSS, against 68.02 kOhm with the wires shorted (3.5% more). The 103 joints between R1 segments add 11.6 to 13.2 Ohm each in the local interconnect, contacts and metal1 that join the segments. The seven joints at the R2 segments add 143 Ohm each in the poly heads and contacts of R2, which the kit's res_generic_po model leaves out because it models the body alone. The ns and nr wiring adds about 0.14 kOhm. In a scratch copy of the RC netlist at tt, shorting the string's wire resistors gave 1.0015 uA and shorting the VSS resistors alone 0.9666 uA, against 0.9659 uA, so the string accounts for almost all of the change. The iout row at tt still holds on the RC extraction (0.966 uA against at least 0.95 uA), with 1.6% of margin instead of 5%. The gm drift falls by 0.11 to 0.14%, because Magic's wire resistors carry no TC and dilute the positive TC of the segments. Real interconnect and contacts have TCs of their own, so that part of the change is a property of the extraction and not a measured one. The layout and the resistor sizes were not changed here (see "Wire resistance in the resistor string" under Design failures).
+
 Mismatch and the sizing tool
 ----------------------------
 
@@ -366,7 +401,27 @@ K is 8 at every corner. The n of the replica is 1.61 to 1.70 over temperature, a
 
 The remaining I_out error is the output bank's copy ratio, which the model takes as exact. The pair and the closed core loop agree within 0.01%, so the error comes from the bank. In a scratch copy of the bench's circuit deck at tt, the source ISRC0, which copies M4 in the same fingers, stays within 0.17% of the model over temperature. ISNK0 is copied through the shorter reference copy xpr and the NMOS reference diode, and it runs 0.45% below the model at -40 C and 0.48% above it near 95 C. The model carries the leakage term because the numbers need it. Without the term, the model falls 1.45 to 2.01% below the circuit at 125 C, which misses the 2% row at ss_cold. With it, the replica gm of the model turns at the same temperature as the circuit's (115 C at tt and ss_cold, 120 C at ff_hot) and rises to 125 C by 0.19, 0.28 and 0.11% against the circuit's 0.15, 0.22 and 0.08%. The model's gm stays within 0.07% of the circuit over the whole range, and its I_out is 0.27 to 0.58% low from 105 to 125 C. The bench prints these as ``iout_error_above_105c_pct``, ``gm_error_pct`` and ``iout_error_without_leakage_pct``.
 
-``tests/test_model.py`` checks the model on known answers from ``tests/cases/``: an ideal 60 kOhm resistor with tc1 = +1e-3/K in R1 or in R2 (current at 27 C, the ratio 1.451 of the 125 C and -40 C currents, and the slope at 27 C), gm = I_out/(n U_T), the supply term, and the leakage term against the loop equation solved by iteration. It also checks that the bench's own copy of the equations follows the Verilog-A, and that a missing or garbled parameter file and a failed simulation stop the bench with a message.
+The model row judges I_out only, and n cancels in n/m, so it can't see a slip in the model's gm. The project's own row ``model_gm`` in ``signoff/savir.toml`` holds ``gm_error_pct`` to at most 0.25% at every corner. The model stands in for the transistors when you simulate a system that takes its gm from SAVIR, and a gm error of 0.25% at one end of the range and -0.25% at the other misstates the drift by 0.5%, a third of the 1.5% gm drift goal. Two slips in scratch copies of ``model/bench.py``, run with ``signoff sim signoff/savir.toml model --corner ss_cold`` on the extracted core, show why the row is needed:
+
+.. list-table:: scratch slips in the fit, ss_cold
+   :header-rows: 1
+
+   * - Slip
+     - iout_error_pct (model, at most 2%)
+     - gm_error_pct (model_gm, at most 0.25%)
+   * - none
+     - 0.580
+     - 0.043
+   * - n doubled
+     - 0.580
+     - 50.0
+   * - sign of ksup reversed
+     - 0.902
+     - 0.501
+
+``tests/test_model.py`` checks the model on known answers from ``tests/cases/``: an ideal 60 kOhm resistor with tc1 = +1e-3/K in R1 or in R2 (current at 27 C, the ratio 1.451 of the 125 C and -40 C currents, and the slope at 27 C), gm = I_out/(n U_T), the supply term, and the leakage term against the loop equation solved by iteration. It also checks that the bench's own copy of the equations follows the Verilog-A, and that a missing or garbled parameter file, one with an unknown or repeated name or a value of nan or inf, and a failed simulation stop the bench with a message that names the line.
+
+The fit is tested without ngspice. ``fit_resistors``, ``fit_supply`` and ``fit_pair`` in ``model/bench.py`` take the block tables, and ``fit_parameters`` takes a function that returns the replica and pair tables at the currents that each pass forces. The tests build those tables with the model's own equations from ``tests/cases/model_fit_truth.params``, in which every TC, the leakage and the supply term are non-zero, and require every parameter back within 1e-6 of its value (the supply term with both signs). A factor of 2 or a sign slip in n, m, the quadratic fit, either resistor TC, the leakage, its doubling temperature or the supply term, each applied to a scratch copy of the bench, fails these tests. The split left the parameter file unchanged, because ``savir.params`` and ``model_sweep.csv`` from ``signoff sim signoff/savir.toml model --corner CORNER`` are identical before and after it at tt, ss_cold and ff_hot.
 
 The planted fault ``sink0_width_slip`` enters the bottom device of the ISNK0 sink at w = 14.86 instead of 13.86 um. No block of the model sees the sinks, so only the circuit moves, and the model row reads 7.09 to 7.36% against its limit of 2%.
 
@@ -423,6 +478,12 @@ A power-down that powers nothing down
 
 A core that never settles read as an error
    The settling measurement first raised an error for a waveform still outside its band at the end of the run. With the sense sink gated from VGN, the core at ff_hot creeps up on leakage after release, so the powerdown rows read as errors there instead of failures. Such a waveform now reads as the whole window, a lower bound that fails the 50 us limit.
+
+A model gm that nothing held
+   The model bench printed ``gm_error_pct`` but no row judged it, and no test reached the fit. With n doubled in the fit, gm_error_pct read 50% while the model row and every test passed, because n cancels in n/m, and a sign slip in the supply fit read 0.902% at ss_cold, inside the 2% model row. The fit is now split into functions of the block tables with known-answer tests, and the row ``model_gm`` holds the gm error to 0.25%.
+
+Wire resistance in the resistor string
+   The capacitance-only extraction hid 2.35 kOhm of wiring in series with R (3.5%), in the joints between R1 segments and in the poly heads and contacts of R2. The RC extraction of ``make rc`` reads 3.1 to 3.7% less current at every corner. The sizes of R1 and R2 are still set on the capacitance-only extraction, so the RC figures stand as recorded and the string is not yet shortened to make up for the joints.
 
 Parameter named ln
    A scratch deck with ``.param ln=10`` failed with undefined model parameters, because ``ln`` is an ngspice function. Parameters in decks avoid function names.

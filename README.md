@@ -37,7 +37,7 @@ Load each sink with a weak-inversion PMOS mirror input (pfet_01v8, W/L of 30 or 
 
 ## Results
 
-Every figure below is taken before trim from `make test`, which runs `signoff run signoff/savir.toml` with the kit's `libs.tech/combined` models. In that run savir_core and savir_startup are simulated from the Magic extraction of their drawn layout (with capacitance), and savir_pd, savir_cascode_bias and savir_bank from their schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, resistors and capacitors low). Each figure is the worst over the corners and outputs that its row names.
+Every figure below is taken before trim from `make test`, which runs `signoff run signoff/savir.toml` with the kit's `libs.tech/combined` models. In that run savir_core and savir_startup are simulated from the Magic extraction of their drawn layout, and savir_pd, savir_cascode_bias and savir_bank from their schematic. The extraction holds capacitance only, with no wire resistance and no SA/SB. An RC extraction (`make rc`, outside CI) reads 3.1 to 3.7% less current at every corner, because the joints of the resistor string add 3.5% to R. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, resistors and capacitors low). Each figure is the worst over the corners and outputs that its row names.
 
 | Row | Specification | Result | Bench, corner | Netlist | Status |
 |---|---|---|---|---|---|
@@ -69,6 +69,7 @@ The powerdown bench also holds the powered-down state to two rows of the project
 | startup_area | at most 1,200 um^2 | 1,194 um^2 (29.2 by 40.9 um) | drawn savir_startup |
 | startup_kick | at least 1 uA | 6.05 uA | kick, ss_cold, extracted start-up |
 | startup_residual | at most 1 nA | 0.011 nA | kick, ff_hot, extracted start-up |
+| model_gm | at most 0.25% | 0.062% | model, ff_hot (0.032% at tt, 0.043% at ss_cold), model against extracted core |
 
 ## Running
 
@@ -79,7 +80,7 @@ make function
 make test
 ```
 
-`make function` draws the layout and runs the function bench at typical. It prints the figures, the bias node voltages, the saturation margin V_DS - V_DSsat of every mirror and cascode device of the blocks that are simulated from their schematic, and V_DS of the drawn core's devices. `make test` installs the Python packages (numpy, scipy, pytest, klayout, matplotlib, pillow), runs the tests of the measurement code, the sizing tool, the Verilog-A model and the plot script and the stability bench's known answer, prints `signoff/pending`, draws the layout, and runs `signoff run` on `signoff/savir_drawn.toml` and then on `signoff/savir.toml`, whole, which is what CI runs.
+`make function` draws the layout and runs the function bench at typical. It prints the figures, the bias node voltages, the saturation margin V_DS - V_DSsat of every mirror and cascode device of the blocks that are simulated from their schematic, and V_DS of the drawn core's devices. `make test` installs the Python packages (numpy, scipy, pytest, klayout, matplotlib, pillow), runs the tests of the measurement code, the sizing tool, the Verilog-A model and its parameter fit, and the plot script and the stability bench's known answer, prints `signoff/pending`, draws the layout, and runs `signoff run` on `signoff/savir_drawn.toml` and then on `signoff/savir.toml`, whole, which is what CI runs.
 
 While you design, `signoff sim signoff/savir.toml BENCH --corner CORNER` prints what one bench prints in a few seconds, on the extracted core. Add `--schematic` to simulate the drawn cells from their schematic instead.
 
@@ -109,6 +110,8 @@ make model
 ### Outside CI
 
 `make crossings` runs every block's benches at 14 crossings of process, temperature, supply and resistor corner that the sign-off corners leave out, judges each figure against its row, and writes `crossings/table.rst`. `make decide` reruns the R1 segment-length choice on the gm bench, with and without the contact-head TC of the kit's commented card.
+
+`make rc` runs the function and gm benches at tt, ss_cold and ff_hot on an RC extraction of savir_core and savir_startup (`rc/savir_rc.toml`, `parasitics = "rc"`) and on the sign-off extraction, and `scripts/rc_compare.py` prints the currents and the gm drift of both side by side. The design notes give the last run.
 
 `make curves` runs the supply rejection bench (`benches/psrr.sp`) and the output noise bench (`benches/noise.sp`) from `curves/savir_curves.toml` at tt, ss_cold and ff_hot, on the extracted core, two runs at a time, and lists the CSV files it wrote under `build/curves/BENCH/CORNER/`. The rejection is 20 log10(|dI/I| / |dVDD/VDD|) of ISNK0 and ISRC0 in their reference loads from 10 Hz to 100 MHz, so 0 dB means that an output moves by the same fraction as the supply. The noise is the current density of the same two outputs from `.noise`, with the spot value at 1 kHz and the rms over 10 Hz to 100 MHz.
 
