@@ -254,6 +254,28 @@ def spot_density(frequency, density, at):
     return float(np.exp(np.interp(math.log(at), np.log(frequency), np.log(density))))
 
 
+def level_at(frequency, level_db, at):
+    """Level in dB at one frequency, interpolated against log frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    level_db = np.asarray(level_db, dtype=float)
+    if not (frequency[0] * (1 - 1e-9) <= at <= frequency[-1] * (1 + 1e-9)):
+        raise MeasureError(f"{at:g} Hz lies outside the sweep {frequency[0]:g} to {frequency[-1]:g} Hz")
+    if not np.all(np.isfinite(level_db)):
+        raise MeasureError("the curve is not finite")
+    return float(np.interp(math.log(at), np.log(frequency), level_db))
+
+
+def pin_capacitance(frequency, admittance):
+    """Capacitance of a pin from its complex admittance at one frequency."""
+    admittance = complex(admittance)
+    if not frequency > 0 or not np.isfinite(admittance):
+        raise MeasureError(f"no admittance at {frequency:g} Hz")
+    capacitance = admittance.imag / (2 * math.pi * frequency)
+    if capacitance <= 0:
+        raise MeasureError(f"the pin is not capacitive at {frequency:g} Hz ({admittance:.3g} S)")
+    return capacitance
+
+
 def integrated_rms(frequency, density):
     """Root of the integral of density squared over the sweep.
 

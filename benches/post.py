@@ -7,8 +7,9 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import (MeasureError, check_sweep, compliance_floor, copy_errors_pct, drift_pct, first_fall,
-                     high_intervals, integrated_rms, outputs_below, peak_db, peak_point, read_table, rejection_db,
-                     relative_span_pct, settle_time, spot_density, tian_loop_gain, window_mean, write_csv)
+                     high_intervals, integrated_rms, level_at, outputs_below, peak_db, peak_point, pin_capacitance,
+                     read_table, rejection_db, relative_span_pct, settle_time, spot_density, tian_loop_gain,
+                     window_mean, write_csv)
 
 OUTPUTS = ["isnk0", "isnk1", "isnk2", "isnk3", "isrc0", "isrc1"]
 
@@ -32,6 +33,10 @@ CURVE_START = 10.0
 CURVE_STOP = 100e6
 CURVE_PER_DECADE = 10
 SPOT_FREQUENCY = 1e3
+
+# spot frequencies of the supply rejection, and of the pin capacitance run
+REJECTION_SPOTS = {"100khz": 100e3, "1mhz": 1e6, "10mhz": 10e6, "100mhz": 100e6}
+PIN_FREQUENCY = 10e6
 
 
 def emit(name, value):
@@ -226,13 +231,25 @@ def psrr(folder):
               {"freq_hz": frequency, "isnk0_db": curves["isnk0"], "isrc0_db": curves["isrc0"]})
     print(f"post.py psrr: wrote {os.path.join(folder, 'psrr.csv')}", file=sys.stderr)
 
+    # read each pin's capacitance before any figure is printed
+    capacitances = {}
+    for name in OUTPUTS:
+        pin = read_table(os.path.join(folder, f"psrr_pin_{name}.dat"), ["frequency", "y_re", "y_im"])
+        if len(pin["frequency"]) != 1 or not np.isclose(pin["frequency"][0], PIN_FREQUENCY, rtol=1e-6):
+            raise MeasureError(f"psrr_pin_{name}.dat is not one point at {PIN_FREQUENCY:g} Hz")
+        capacitances[name] = pin_capacitance(PIN_FREQUENCY, pin["y_re"][0] + 1j * pin["y_im"][0])
+
     for name, curve in curves.items():
         worst, where = peak_point(frequency, curve)
         emit(f"psrr_lf_{name}_db", curve[0])
+        for label, spot in REJECTION_SPOTS.items():
+            emit(f"psrr_{label}_{name}_db", level_at(frequency, curve, spot))
         emit(f"psrr_max_{name}_db", worst)
         emit(f"psrr_max_{name}_hz", where)
         if where == frequency[-1]:
             print(f"post.py psrr: {name} is worst at the top of the sweep and may rise further", file=sys.stderr)
+    for name, capacitance in capacitances.items():
+        emit(f"cout_{name}_ff", capacitance * 1e15)
 
 
 def noise(folder):

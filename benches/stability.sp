@@ -20,9 +20,22 @@ xstart vdd vss pdi pdb vbp vcp vgn savir_startup
 xcb    vdd vss pdi pdb vbp vgn vcp vcn savir_cascode_bias
 xbank  vdd vss pdi pdb vbp vcp vcn isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 vgm savir_bank
 
+* estimated wire loads of the routing, as in savir_top
+cw1 vbp vss 35f
+cw2 vcp vss 35f
+cw3 vgn vss 15f
+cw4 vcn vss 10f
+cw5 isnk0 vss 15f
+cw6 isnk1 vss 15f
+cw7 isnk2 vss 15f
+cw8 isnk3 vss 15f
+cw9 isrc0 vss 15f
+cw10 isrc1 vss 15f
+
 * source loads
 vm4 isrc0 l4 0
-xl4 l4 l4 vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xl4a l4 l4 vss vss sky130_fd_pr__nfet_01v8 w=18.69 l=2.34 ad=2.71 as=5.42 pd=18.98 ps=37.96
+xl4b l4 l4 vss vss sky130_fd_pr__nfet_01v8 w=18.69 l=2.34 ad=2.71 as=5.42 pd=18.98 ps=37.96
 vm5 isrc1 vgm 0
 
 * Tian probe: series source from VGN to VGN2, shunt source into VGN

@@ -1,14 +1,23 @@
 * SAVIR output bank
 
+* filter resistor row, five high-poly segments of about 100 kOhm
+.subckt savir_bank_filter_row a b vss
+xs1 a  s1 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xs2 s1 s2 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xs3 s2 s3 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xs4 s3 s4 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xs5 s4 b  vss sky130_fd_pr__res_high_po w=0.35 l=100
+.ends savir_bank_filter_row
+
 .subckt savir_bank VDD VSS PDI PDB VBP VCP VCN ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 VGM
 
 * PMOS copy into the reference diode
 * xpr takes the output mirrors' L, set with them for the least area at the mismatch target. Its
 * W/L is 2.1% over M4's to cancel the Vt shift between the two lengths, which keeps the sinks
 * within 0.5% of the sources at the sign-off corners.
-xpr  pr  VBP VDD VDD sky130_fd_pr__pfet_01v8 w=23.59 l=17.32 ad=6.84 as=6.84 pd=47.76 ps=47.76
-xprc nr  VCP pr  VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xnrc nr  VCN nr1 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpr  pr  bp  VDD VDD sky130_fd_pr__pfet_01v8 w=23.59 l=17.32 ad=6.84 as=6.84 pd=47.76 ps=47.76
+xprc nr  cp  pr  VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnrc nr  cn  nr1 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xnr  nr1 nr  VSS VSS sky130_fd_pr__nfet_01v8 w=13.86 l=17.32 ad=4.02 as=4.02 pd=28.3 ps=28.3
 
 * cascoded sinks
@@ -16,32 +25,90 @@ xnr  nr1 nr  VSS VSS sky130_fd_pr__nfet_01v8 w=13.86 l=17.32 ad=4.02 as=4.02 pd=
 * Wide cascodes drop their V_GS off the fixed VCN, so the bottom devices keep over 130 mV
 * of saturation margin while the output still complies down to 0.35 V at ss_cold.
 xns0  s0    nr  VSS VSS sky130_fd_pr__nfet_01v8 w=13.86 l=17.32 ad=4.02 as=4.02 pd=28.3 ps=28.3
-xnsc0 ISNK0 VCN s0  VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnsc0 ISNK0 cn  s0  VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xns1  s1    nr  VSS VSS sky130_fd_pr__nfet_01v8 w=13.86 l=17.32 ad=4.02 as=4.02 pd=28.3 ps=28.3
-xnsc1 ISNK1 VCN s1  VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnsc1 ISNK1 cn  s1  VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xns2  s2    nr  VSS VSS sky130_fd_pr__nfet_01v8 w=13.86 l=17.32 ad=4.02 as=4.02 pd=28.3 ps=28.3
-xnsc2 ISNK2 VCN s2  VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnsc2 ISNK2 cn  s2  VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xns3  s3    nr  VSS VSS sky130_fd_pr__nfet_01v8 w=13.86 l=17.32 ad=4.02 as=4.02 pd=28.3 ps=28.3
-xnsc3 ISNK3 VCN s3  VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnsc3 ISNK3 cn  s3  VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * cascoded sources
 * Each source is two 13.34 um fingers like M4, so that both sit in the same model bin.
-xps0a ps0   VBP VDD VDD sky130_fd_pr__pfet_01v8 w=13.34 l=20 ad=1.93 as=1.93 pd=13.63 ps=13.63
-xps0b ps0   VBP VDD VDD sky130_fd_pr__pfet_01v8 w=13.34 l=20 ad=1.93 as=1.93 pd=13.63 ps=13.63
-xpsc0 ISRC0 VCP ps0 VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xps1a ps1   VBP VDD VDD sky130_fd_pr__pfet_01v8 w=13.34 l=20 ad=1.93 as=1.93 pd=13.63 ps=13.63
-xps1b ps1   VBP VDD VDD sky130_fd_pr__pfet_01v8 w=13.34 l=20 ad=1.93 as=1.93 pd=13.63 ps=13.63
-xpsc1 ISRC1 VCP ps1 VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* The cascodes are folded on a shared drain, which halves the drain junction to the n-well. That
+* junction carries VDD ripple straight into the output and sets its rejection above 10 MHz.
+xps0a ps0   bp  VDD VDD sky130_fd_pr__pfet_01v8 w=13.34 l=20 ad=1.93 as=1.93 pd=13.63 ps=13.63
+xps0b ps0   bp  VDD VDD sky130_fd_pr__pfet_01v8 w=13.34 l=20 ad=1.93 as=1.93 pd=13.63 ps=13.63
+xpsc0a ISRC0 cp ps0 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=1.16 as=2.32 pd=8.29 ps=16.58
+xpsc0b ISRC0 cp ps0 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=1.16 as=2.32 pd=8.29 ps=16.58
+xps1a ps1   bp  VDD VDD sky130_fd_pr__pfet_01v8 w=13.34 l=20 ad=1.93 as=1.93 pd=13.63 ps=13.63
+xps1b ps1   bp  VDD VDD sky130_fd_pr__pfet_01v8 w=13.34 l=20 ad=1.93 as=1.93 pd=13.63 ps=13.63
+xpsc1a ISRC1 cp ps1 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=1.16 as=2.32 pd=8.29 ps=16.58
+xpsc1b ISRC1 cp ps1 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=1.16 as=2.32 pd=8.29 ps=16.58
 
 * replica of M1
 * Two 18.69 um fingers on a shared drain, exactly as M1 is drawn.
 xrepa VGM VGM VSS VSS sky130_fd_pr__nfet_01v8 w=18.69 l=2.34 ad=2.71 as=5.42 pd=18.98 ps=37.96
 xrepb VGM VGM VSS VSS sky130_fd_pr__nfet_01v8 w=18.69 l=2.34 ad=2.71 as=5.42 pd=18.98 ps=37.96
 
-* power-down switch
+* VBP filter to VDD
+xrb1 VBP rb1 VDD savir_bank_filter_row
+xrb2 rb1 rb2 VDD savir_bank_filter_row
+xrb3 rb2 rb3 VDD savir_bank_filter_row
+xrb4 rb3 bp  VDD savir_bank_filter_row
+xcb  VDD bp  VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* VCP filter to VDD
+xrc1 VCP rc1 VDD savir_bank_filter_row
+xrc2 rc1 cp  VDD savir_bank_filter_row
+xcc  VDD cp  VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* VCN filter to VSS
+xrn1 VCN cn  VSS savir_bank_filter_row
+xcn  VSS cn  VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* filter bypass, closed in power-down and until the timer runs out
+xsbn VBP byn bp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsbp VBP byb bp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xscn VCP byn cp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xscp VCP byb cp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* bypass timer
+xtc1  tc  VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xtc2  tm  VBP tc  VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xtcap VSS tm  VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtr   tm  PDI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xti1n by  tm  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xti1p by  tm  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xti2n byb by  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xti2p byb by  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xti3n byn byb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xti3p byn byb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* power-down switches
 xsnr nr PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xspb bp PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xspc cp PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xspn cn PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * estimated wire loads
+* Metal over the substrate is taken at 0.1 fF/um, all to VSS.
+* nr and VCN keep the first build's figures, about 500 um and 200 um of gate straps.
 cw1 nr VSS 50f
-cw2 VCN VSS 20f
+cw2 cn VSS 20f
+* The filtered VBP crosses the five PMOS copies, about 200 um.
+cw3 bp VDD 20f
+* The filtered VCP crosses the three PMOS cascodes, about 150 um.
+cw4 cp VDD 15f
+* VBP, VCP and VCN reach their filters and the timer, about 50 um each.
+cw11 VBP VSS 5f
+cw12 VCP VSS 5f
+cw13 VCN VSS 5f
+* Each output leaves its cascode's drain for the block's edge, about 50 um.
+cw5 ISNK0 VSS 5f
+cw6 ISNK1 VSS 5f
+cw7 ISNK2 VSS 5f
+cw8 ISNK3 VSS 5f
+cw9 ISRC0 VSS 5f
+cw10 ISRC1 VSS 5f
 .ends savir_bank

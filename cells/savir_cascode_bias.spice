@@ -18,6 +18,12 @@ xsvcp VCP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 xsvcn VCN PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * estimated wire loads
+* Metal over the substrate is taken at 0.1 fF/um, all to VSS. VCP and VCN are held at the 300 um
+* that the first build gave them, more than their tracks in a block of about 60 um need.
 cw1 VCP VSS 30f
 cw2 VCN VSS 30f
+* VBP crosses the two fingers of xpcna and xpcnb, about 50 um.
+cw3 VBP VSS 5f
+* VGN reaches the gate of xncp, about 50 um.
+cw4 VGN VSS 5f
 .ends savir_cascode_bias

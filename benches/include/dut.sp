@@ -3,9 +3,10 @@
 
 xdut vdd vss pd isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 vgm savir_top
 
-* ISRC0 into a replica-sized NMOS diode
+* ISRC0 into a copy of the replica, two fingers on a shared drain
 vm4 isrc0 l4 0
-xl4 l4 l4 vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xl4a l4 l4 vss vss sky130_fd_pr__nfet_01v8 w=18.69 l=2.34 ad=2.71 as=5.42 pd=18.98 ps=37.96
+xl4b l4 l4 vss vss sky130_fd_pr__nfet_01v8 w=18.69 l=2.34 ad=2.71 as=5.42 pd=18.98 ps=37.96
 
 * ISRC1 strapped to VGM
 vm5 isrc1 vgm 0
