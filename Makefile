@@ -72,6 +72,7 @@ crossings: deps
 	$(PYTHON) scripts/crossings.py crossings/savir_crossings.toml --jobs 2
 
 # draw the supply rejection and noise curves at three corners, two runs at a time, outside CI
+# The psrr bench has rows in the sign-off configuration, the noise bench only in the curves one.
 curves: deps layout
 	$(MAKE) --no-print-directory -j 2 $(CURVE_RUNS)
 	@echo "curves: the CSV files"
@@ -81,13 +82,14 @@ curves: deps layout
 	done
 
 curve/%:
-	signoff sim $(CURVES) $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) -j 1 --out build/curves/$*
+	signoff sim $(if $(filter psrr,$(word 1,$(subst /, ,$*))),$(CONFIG),$(CURVES)) $(word 1,$(subst /, ,$*)) \
+	  --corner $(word 2,$(subst /, ,$*)) -j 1 --out build/curves/$*
 
 # datasheet plots from their own runs in build/plots
 PLOTS := build/plots
 PLOT_CORNERS := tt,ss_cold,ff_hot
-PLOT_BENCHES := gm supply startup powerdown model
-PLOT_CURVES := psrr noise
+PLOT_BENCHES := gm supply startup powerdown model psrr
+PLOT_CURVES := noise
 GDS := build/gds/savir_core.gds build/gds/savir_startup.gds
 RUN_INPUTS := $(CONFIG) signoff/savir.limits.toml $(GDS) \
   $(wildcard cells/*.spice benches/*.sp benches/include/*.sp benches/*.py model/*.va model/*.py)
@@ -101,7 +103,7 @@ $(PLOT_BENCHES:%=$(PLOTS)/%/made): $(PLOTS)/%/made: $(RUN_INPUTS)
 	signoff sim $(CONFIG) $* --corner $(PLOT_CORNERS) -j 2 --out $(PLOTS)/$*
 	touch $@
 
-# the supply rejection and noise benches of the curves configuration
+# the noise bench of the curves configuration
 $(PLOT_CURVES:%=$(PLOTS)/%/made): $(PLOTS)/%/made: $(RUN_INPUTS) $(CURVES)
 	signoff sim $(CURVES) $* --corner $(PLOT_CORNERS) -j 2 --out $(PLOTS)/$*
 	touch $@

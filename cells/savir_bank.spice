@@ -1,12 +1,12 @@
 * SAVIR output bank
 
 * filter resistor row, five high-poly segments of about 100 kOhm
-.subckt savir_bank_filter_row a b vss
-xs1 a  s1 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xs2 s1 s2 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xs3 s2 s3 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xs4 s3 s4 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xs5 s4 b  vss sky130_fd_pr__res_high_po w=0.35 l=100
+.subckt savir_bank_filter_row a b sub
+xs1 a  s1 sub sky130_fd_pr__res_high_po w=0.35 l=100
+xs2 s1 s2 sub sky130_fd_pr__res_high_po w=0.35 l=100
+xs3 s2 s3 sub sky130_fd_pr__res_high_po w=0.35 l=100
+xs4 s3 s4 sub sky130_fd_pr__res_high_po w=0.35 l=100
+xs5 s4 b  sub sky130_fd_pr__res_high_po w=0.35 l=100
 .ends savir_bank_filter_row
 
 .subckt savir_bank VDD VSS PDI PDB VBP VCP VCN ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 VGM
@@ -52,32 +52,45 @@ xrepa VGM VGM VSS VSS sky130_fd_pr__nfet_01v8 w=18.69 l=2.34 ad=2.71 as=5.42 pd=
 xrepb VGM VGM VSS VSS sky130_fd_pr__nfet_01v8 w=18.69 l=2.34 ad=2.71 as=5.42 pd=18.98 ps=37.96
 
 * VBP filter to VDD
+* About 2 MOhm into the 7.7 pF of the copies' own gates, a corner near 9 kHz. The copies' gates are
+* the whole capacitor to VDD, because any added gate also loads VBP while the bypass is closed and
+* slows the core's settling. Draw the rows over an n-well tied to VDD: their poly-to-substrate
+* capacitance to VSS would otherwise set a floor near -40 dB on the filtered line above 1 MHz.
 xrb1 VBP rb1 VDD savir_bank_filter_row
 xrb2 rb1 rb2 VDD savir_bank_filter_row
 xrb3 rb2 rb3 VDD savir_bank_filter_row
 xrb4 rb3 bp  VDD savir_bank_filter_row
-xcb  VDD bp  VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * VCP filter to VDD
+* About 1 MOhm into the three cascode gates. The source cascodes' nodes follow cp, so their
+* junctions to the n-well carry no ripple.
 xrc1 VCP rc1 VDD savir_bank_filter_row
 xrc2 rc1 cp  VDD savir_bank_filter_row
-xcc  VDD cp  VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * VCN filter to VSS
+* VCN comes from an unfiltered VBP copy in the cascode bias and would carry its ripple into the
+* sinks above 1 MHz. This corner is near 300 kHz, so cn needs no bypass.
 xrn1 VCN cn  VSS savir_bank_filter_row
-xcn  VSS cn  VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcn  VSS cn  VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * filter bypass, closed in power-down and until the timer runs out
+* Minimum devices keep the opening step on bp near 20 uV (0.03% of the outputs). Between about
+* 0.75 and 1.2 V at ss_cold neither device conducts, so bp trails VBP while it falls.
 xsbn VBP byn bp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsbp VBP byb bp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xscn VCP byn cp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xscp VCP byb cp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * bypass timer
+* A 1/80 copy of the core current charges about 3.4 pF, so the bypass opens about 38 us after a
+* release at ss_cold and sooner where the core settles faster.
 xtc1  tc  VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xtc2  tm  VBP tc  VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xtcap VSS tm  VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xtr   tm  PDI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The reset empties the capacitor within a 10 ns PD pulse. A partial reset retrips the timer
+* while the core is still settling, and the outputs then follow the filter's slow tail.
+xtr   tm  PDI VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The long NMOS lifts the first threshold toward mid-supply.
 xti1n by  tm  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xti1p by  tm  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xti2n byb by  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -87,6 +100,7 @@ xti3p byn byb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 
 * power-down switches
 xsnr nr PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The filtered lines' pull-ups are weak, so a short PD pulse barely moves them.
 xspb bp PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xspc cp PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xspn cn PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42

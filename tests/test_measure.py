@@ -12,8 +12,9 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import post  # noqa: E402
 from measure import (MeasureError, check_sweep, compliance_floor, copy_errors_pct, drift_pct,  # noqa: E402
-                     first_fall, high_intervals, integrated_rms, outputs_below, peak_db, peak_point, read_table,
-                     rejection_db, relative_span_pct, settle_time, spot_density, tian_loop_gain, window_mean)
+                     first_fall, high_intervals, integrated_rms, level_at, outputs_below, peak_db, peak_point,
+                     pin_capacitance, read_table, rejection_db, relative_span_pct, settle_time, spot_density,
+                     tian_loop_gain, window_mean)
 
 CASES = os.path.join(ROOT, "tests", "cases")
 
@@ -319,6 +320,32 @@ def test_spot_density_outside_the_sweep_fails():
         spot_density(decades(start=1e4), np.ones(len(decades(start=1e4))), 1e3)
 
 
+def test_level_at_a_slope_between_points():
+    frequency = decades(per_decade=2)
+    level = 20 * np.log10(frequency / 1e5)
+    # 20 dB a decade is a straight line against log frequency
+    assert level_at(frequency, level, 1e5) == pytest.approx(0.0, abs=1e-9)
+    assert level_at(frequency, level, 2e6) == pytest.approx(20 * np.log10(20), rel=1e-9)
+    assert level_at(frequency, level, 100e6) == pytest.approx(60.0, rel=1e-9)
+
+
+def test_level_at_outside_the_sweep_fails():
+    frequency = decades(stop=10e6)
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        level_at(frequency, np.zeros(len(frequency)), 100e6)
+
+
+def test_pin_capacitance_known_answer():
+    # 25 fF beside 1 nS of output conductance, at 10 MHz
+    admittance = 1e-9 + 2j * np.pi * 10e6 * 25e-15
+    assert pin_capacitance(10e6, admittance) == pytest.approx(25e-15, rel=1e-9)
+
+
+def test_pin_capacitance_of_an_inductive_pin_fails():
+    with pytest.raises(MeasureError, match="not capacitive"):
+        pin_capacitance(10e6, 1e-6 - 1e-9j)
+
+
 def test_integrated_rms_of_white_noise():
     frequency = decades()
     assert integrated_rms(frequency, np.full(len(frequency), 1e-12)) == pytest.approx(
@@ -555,8 +582,15 @@ def read_csv(path):
     return header, rows
 
 
-def psrr_case(folder, current=1e-6, stop=100e6):
+PIN_FARADS = {"isnk0": 30e-15, "isnk1": 31e-15, "isnk2": 32e-15, "isnk3": 33e-15, "isrc0": 24e-15, "isrc1": 25e-15}
+
+
+def psrr_case(folder, current=1e-6, stop=100e6, pins=PIN_FARADS):
     """A sink flat at -30 dB, and a source at -30 dB that rises by 20 dB a decade above 100 kHz."""
+    for name, farads in pins.items():
+        admittance = 1e-9 + 2j * np.pi * 10e6 * farads
+        write_table(os.path.join(folder, f"psrr_pin_{name}.dat"),
+                    {"frequency": [10e6], "y_re": [admittance.real], "y_im": [admittance.imag]})
     frequency = decades(stop=stop)
     supply, ripple = 1.8, -1.0 + 0j
     sink = np.full(len(frequency), 10 ** (-30 / 20) * current / supply * 1j)
@@ -582,6 +616,17 @@ def test_post_psrr_known_answer(tmp_path):
     assert values["psrr_max_isrc0_hz"] == pytest.approx(100e6)
     assert "top of the sweep" in result.stderr
 
+    # spot levels on the rising source and the flat sink
+    assert values["psrr_100khz_isrc0_db"] == pytest.approx(-30.0, abs=1e-6)
+    assert values["psrr_1mhz_isrc0_db"] == pytest.approx(-10.0, abs=1e-6)
+    assert values["psrr_10mhz_isrc0_db"] == pytest.approx(10.0, abs=1e-6)
+    assert values["psrr_100mhz_isrc0_db"] == pytest.approx(30.0, abs=1e-6)
+    assert values["psrr_1mhz_isnk0_db"] == pytest.approx(-30.0, abs=1e-6)
+
+    # each pin's own capacitance, in fF
+    for name, farads in PIN_FARADS.items():
+        assert values[f"cout_{name}_ff"] == pytest.approx(farads * 1e15, rel=1e-6)
+
     header, rows = read_csv(os.path.join(tmp_path, "psrr.csv"))
     assert header == ["freq_hz", "isnk0_db", "isrc0_db"]
     assert rows[:, 0] == pytest.approx(frequency, rel=1e-6)
@@ -594,6 +639,14 @@ def test_post_psrr_short_sweep_fails(tmp_path):
     assert result.returncode != 0
     assert "stops at" in result.stderr
     assert not os.path.exists(os.path.join(tmp_path, "psrr.csv"))
+
+
+def test_post_psrr_missing_pin_run_fails(tmp_path):
+    psrr_case(tmp_path, pins={name: farads for name, farads in PIN_FARADS.items() if name != "isrc1"})
+    result = run_post("psrr", tmp_path)
+    assert result.returncode != 0
+    assert "psrr_pin_isrc1.dat" in result.stderr
+    assert "psrr_100khz_isnk0_db" not in result.stdout
 
 
 def test_post_psrr_refuses_a_dead_core(tmp_path):
