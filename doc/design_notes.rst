@@ -193,9 +193,61 @@ The sources and the VCN copy follow M4 so that every copy of VBP stays in M4's m
 Supply rejection and noise
 --------------------------
 
-``make curves`` runs the psrr and noise benches of ``curves/savir_curves.toml`` at tt, ss_cold and ff_hot on the extracted core. Before the noise bench was trusted, a scratch deck with the sign-off model includes ran ``.noise`` on one device of each kind at tt, each short-circuit current turned into a voltage by a current-controlled source. An R1 segment (623.4 Ohm) gave 5.157 pA/sqrt(Hz) and an R2 segment (416.1 Ohm) 6.311 pA/sqrt(Hz), both flat and equal to sqrt(4kT/R) to four digits, and an nfet_01v8 and a pfet_01v8 showed both flicker and thermal noise. The noise bench reads each output's current from the 0 V ammeter in series with its reference load, so the outputs see the same load as in the function bench, and the rms that its post step integrates agrees with ngspice's own total to 0.03% at tt. ngspice refuses ``.noise`` under ``option klu``, so the deck names the sparse solver.
+VBP sits inside the core's loop at about 130 kOhm, with about 18 pF of PMOS gate to VDD and about 0.85 pF to VSS, so it stops following VDD above about 2 kHz and every PMOS copy turns supply ripple into output current. savir_bank therefore takes its own copies of VBP, VCP and VCN through high-poly filters:
 
-The supply rejection at 10 Hz (-30 to -35 dB) agrees with the supply bench. Both outputs approach 0 dB by about 100 kHz, where the PMOS gates stop following VDD. ISRC0 crosses 0 dB between 0.1 and 3.2 MHz. ISNK0 peaks near 150 kHz (-1.9 dB at tt, +0.3 dB at ss_cold), dips to -26 to -34 dB near 1.5 MHz and crosses 0 dB for good between 5.6 and 12.6 MHz (psrr.csv of the curves runs). At 100 MHz, the end of the sweep, they read +24 to +27 dB and +18 to +24 dB and are still rising. That is worse than the +24 dB near tens of MHz that the first build's review gave for the sources, and the sinks go above 0 dB too.
+.. list-table:: bank filters (typical resistors)
+   :header-rows: 1
+
+   * - Line
+     - Series resistor
+     - Capacitance
+     - Corner
+     - Bypass
+   * - bp, from VBP
+     - 20 segments of 0.35 by 100 um, about 2.0 MOhm
+     - the copies' own 7.7 pF of gate to VDD
+     - about 10 kHz
+     - yes
+   * - cp, from VCP
+     - 10 segments, about 1.0 MOhm
+     - the three cascode gates to VDD
+     - about 400 kHz
+     - yes
+   * - cn, from VCN
+     - 5 segments, about 0.5 MOhm
+     - a 5 by 10 um NMOS to VSS and the five NMOS cascode gates
+     - about 300 kHz
+     - no
+
+A transmission gate of minimum devices shorts the bp and cp resistors while PD is high and until a timer in the bank runs out. The timer charges about 3.4 pF (a 20 by 20 um NMOS) from a 1/80 copy of VBP, so it runs longest where the core current is lowest and the core settles slowest. It opens the bypass about 38 us after a PD release at ss_cold, after the outputs have settled, and the opening step on bp is about 20 uV (0.03% of the outputs). PDI empties the timer through a 4 um switch, which resets it fully within a 10 ns PD pulse. Weak pull-ups on bp and cp, and a pull-down on cn, hold the filtered lines off while PD is high. The source cascodes are folded on a shared drain, which halves the drain junction to the n-well that carries VDD ripple straight into ISRC0 and ISRC1.
+
+The filter resistor rows must be drawn over an n-well tied to VDD, and the bp and cp tracks over the PMOS n-well, which the schematic models by tying the resistors' substrate terminal and those wire loads to VDD. With the substrate terminal on VSS, the rows' own poly capacitance (about 70 fF on bp) set a floor near -40 dB on bp above 30 kHz, and ISRC0 read only -9.2 dB at 100 kHz at ss_cold.
+
+The psrr bench (``benches/psrr.sp``) puts the sink loads on their own quiet supply, as the iq bench does, so that a rippling load no longer drives the sink pins. The rejection is 20 log10(|dI/I| / |dVDD/VDD|) of ISNK0 and ISRC0 in their reference loads from 10 Hz to 100 MHz, so 0 dB means that an output moves by the same fraction as the supply. The deck then drives each output pin alone with a test current at 10 MHz, with the supply quiet, and takes the pin's own admittance as the test current less the current that its load's ammeter reads. The bench's post step prints the capacitance of each pin from that admittance. ``signoff/savir.toml`` holds stretch rows of the project's own on the rejection of both outputs at every corner (at most -10 dB at 100 kHz, -20 dB at 1 MHz and 0 dB at 10 MHz). The 100 MHz figure is printed without a row, because above about 10 MHz the output's own drain junction to its well sets a floor that no bias filter removes.
+
+The table gives the rejection before the filter (the same netlist with the bank's copies on VBP, VCP and VCN directly, quiet loads, the wire loads below, ``signoff sim signoff/savir.toml psrr --corner tt,ss_cold,ff_hot``, extracted core) and after it (``signoff run signoff/savir.toml``, extracted core).
+
+REJECTION_TABLE
+
+The pin capacitances are those of the IP alone, without the reference loads. They include the estimated wire loads of the bank and of the routing in savir_top (20 fF on each output).
+
+CAPACITANCE_TABLE
+
+The old psrr bench tied the sink loads to the rippling VDD, so its ISNK0 figure measured the load (+21.4 dB at 100 MHz against -3.6 dB into a quiet load at tt). The datasheet's earlier rejection rows came from that bench.
+
+Settling with the filter
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bypass keeps the filter out of the settling after a supply ramp or a PD release, but its devices and the timer's copy still load VBP while it falls. The table compares the settle times of the startup and powerdown benches (worst output, and for powerdown the worst release) before the work (the netlist as committed before the filter), with the wire loads alone, and with the filter (``signoff run signoff/savir.toml``), all on the extracted core.
+
+SETTLE_TABLE
+
+The filter costs about 0.4 to 0.6 us at ss_cold and tt, and the wire loads another 0.04 to 0.1 us, so the settling does not yet keep its earlier figures (see Design failures). Every settle row still holds with more than 10 us to spare.
+
+Noise
+~~~~~
+
+``make curves`` runs the noise bench of ``curves/savir_curves.toml`` at tt, ss_cold and ff_hot on the extracted core. Before the noise bench was trusted, a scratch deck with the sign-off model includes ran ``.noise`` on one device of each kind at tt, each short-circuit current turned into a voltage by a current-controlled source. An R1 segment (623.4 Ohm) gave 5.157 pA/sqrt(Hz) and an R2 segment (416.1 Ohm) 6.311 pA/sqrt(Hz), both flat and equal to sqrt(4kT/R) to four digits, and an nfet_01v8 and a pfet_01v8 showed both flicker and thermal noise. NOISE_ROW The noise bench reads each output's current from the 0 V ammeter in series with its reference load, so the outputs see the same load as in the function bench, and the rms that its post step integrates agrees with ngspice's own total to 0.03% at tt. ngspice refuses ``.noise`` under ``option klu``, so the deck names the sparse solver.
 
 Crossing runs
 -------------
@@ -426,3 +478,18 @@ A core that never settles read as an error
 
 Parameter named ln
    A scratch deck with ``.param ln=10`` failed with undefined model parameters, because ``ln`` is an ngspice function. Parameters in decks avoid function names.
+
+Bypass opened before the core settled
+   The first timer charged about 0.8 pF from a 1/40 copy of VBP and opened the bypass 6 us after the core current started. VBP was still 30 mV from its final value at ss_cold, so the outputs followed the filter's 20 us time constant, and the startup bench read 89.7 us at ss_cold (``signoff sim signoff/savir.toml startup``, extracted core). The timer now charges about 3.4 pF from a 1/80 copy through an inverter with a raised threshold, and opens about 38 us after the current starts.
+
+Filtered line tied to VSS by its own resistor
+   With the filter rows' substrate terminal on VSS, their poly capacitance and the bp track held bp near 0.8% of the supply ripple from 30 kHz up, whatever the resistor, and ISRC0 read -9.2 dB at 100 kHz and -14.6 dB at 1 MHz at ss_cold. The rows and the filtered tracks are now placed over VDD's n-well, which gives -14 to -20 dB and -25 to -33 dB.
+
+Sink rejection lost to VCN
+   Filtering VBP and VCP alone took ISNK0 at 10 MHz from -6.1 to +4.2 dB at ss_cold. The VBP copy in savir_cascode_bias is unfiltered, so VCN kept its ripple, and it no longer partly cancelled the ripple through the reference copy. The bank now filters its copy of VCN to VSS, and ISNK0 reads -18.7 dB there.
+
+Timer left half reset by a short PD pulse
+   A 10 ns PD pulse took the timer only from 1.6 to 0.5 V through a 1 um reset switch. The bypass closed and then opened again 11 us later, while the core was still recovering, and that release settled in 29.0 us instead of 14.0 us at ss_cold (powerdown bench). A 4 um reset switch empties the timer within the pulse.
+
+Settling slower than before the filter
+   Not fixed. At ss_cold VTn + abs(VTp) exceeds the 1.62 V supply, so between about 0.75 and 1.2 V neither device of the bypass conducts and bp trails VBP while it falls. The bank's gate charge then reaches VBP late, and the timer's copy adds 0.17 pF on VBP. The startup and powerdown settle times read about 0.5 us above their earlier figures at ss_cold (see Settling with the filter). Added MOS capacitors of 0.42 pF on bp and cp cost a further 0.4 us at ss_cold (startup bench) and were removed, so the copies' own gates are the filter's capacitance to VDD. A bypass that conducts over the whole range at 1.62 V is still needed.
