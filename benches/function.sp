@@ -68,12 +68,12 @@ let margin = @m.xdut.xbank.xprc.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xp
 echo "  xbank.xprc $&margin"
 let margin = @m.xdut.xbank.xps0a.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xps0a.msky130_fd_pr__pfet_01v8[vdsat]
 echo "  xbank.xps0a $&margin"
-let margin = @m.xdut.xbank.xpsc0.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xpsc0.msky130_fd_pr__pfet_01v8[vdsat]
-echo "  xbank.xpsc0 $&margin"
+let margin = @m.xdut.xbank.xpsc0a.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xpsc0a.msky130_fd_pr__pfet_01v8[vdsat]
+echo "  xbank.xpsc0a $&margin"
 let margin = @m.xdut.xbank.xps1a.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xps1a.msky130_fd_pr__pfet_01v8[vdsat]
 echo "  xbank.xps1a $&margin"
-let margin = @m.xdut.xbank.xpsc1.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xpsc1.msky130_fd_pr__pfet_01v8[vdsat]
-echo "  xbank.xpsc1 $&margin"
+let margin = @m.xdut.xbank.xpsc1a.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xpsc1a.msky130_fd_pr__pfet_01v8[vdsat]
+echo "  xbank.xpsc1a $&margin"
 
 * print V_DS of the core and start-up devices, by node, since their extraction renames devices
 echo "drain-source voltage at the end of the run (V):"

@@ -58,12 +58,12 @@ let margin = @m.xdut.xbank.xprc.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xp
 echo "  xbank.xprc $&margin"
 let margin = @m.xdut.xbank.xps0a.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xps0a.msky130_fd_pr__pfet_01v8[vdsat]
 echo "  xbank.xps0a $&margin"
-let margin = @m.xdut.xbank.xpsc0.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xpsc0.msky130_fd_pr__pfet_01v8[vdsat]
-echo "  xbank.xpsc0 $&margin"
+let margin = @m.xdut.xbank.xpsc0a.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xpsc0a.msky130_fd_pr__pfet_01v8[vdsat]
+echo "  xbank.xpsc0a $&margin"
 let margin = @m.xdut.xbank.xps1a.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xps1a.msky130_fd_pr__pfet_01v8[vdsat]
 echo "  xbank.xps1a $&margin"
-let margin = @m.xdut.xbank.xpsc1.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xpsc1.msky130_fd_pr__pfet_01v8[vdsat]
-echo "  xbank.xpsc1 $&margin"
+let margin = @m.xdut.xbank.xpsc1a.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xpsc1a.msky130_fd_pr__pfet_01v8[vdsat]
+echo "  xbank.xpsc1a $&margin"
 let margin = @m.xdut.xstart.xpca.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xstart.xpca.msky130_fd_pr__pfet_01v8[vdsat]
 echo "  xstart.xpca $&margin"
 let margin = @m.xdut.xstart.xpcca.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xstart.xpcca.msky130_fd_pr__pfet_01v8[vdsat]

@@ -52,7 +52,7 @@ xrepa VGM VGM VSS VSS sky130_fd_pr__nfet_01v8 w=18.69 l=2.34 ad=2.71 as=5.42 pd=
 xrepb VGM VGM VSS VSS sky130_fd_pr__nfet_01v8 w=18.69 l=2.34 ad=2.71 as=5.42 pd=18.98 ps=37.96
 
 * VBP filter to VDD
-* About 2 MOhm into the 7.7 pF of the copies' own gates, a corner near 9 kHz. The copies' gates are
+* About 2 MOhm into the 7.7 pF of the copies' own gates, a corner near 10 kHz. The copies' gates are
 * the whole capacitor to VDD, because any added gate also loads VBP while the bypass is closed and
 * slows the core's settling. Draw the rows over an n-well tied to VDD: their poly-to-substrate
 * capacitance to VSS would otherwise set a floor near -40 dB on the filtered line above 1 MHz.
@@ -62,41 +62,50 @@ xrb3 rb2 rb3 VDD savir_bank_filter_row
 xrb4 rb3 bp  VDD savir_bank_filter_row
 
 * VCP filter to VDD
-* About 1 MOhm into the three cascode gates. The source cascodes' nodes follow cp, so their
+* About 3 MOhm into the three cascode gates. The source cascodes' nodes follow cp, so their
 * junctions to the n-well carry no ripple.
 xrc1 VCP rc1 VDD savir_bank_filter_row
-xrc2 rc1 cp  VDD savir_bank_filter_row
+xrc2 rc1 rc2 VDD savir_bank_filter_row
+xrc3 rc2 rc3 VDD savir_bank_filter_row
+xrc4 rc3 rc4 VDD savir_bank_filter_row
+xrc5 rc4 rc5 VDD savir_bank_filter_row
+xrc6 rc5 cp  VDD savir_bank_filter_row
 
 * VCN filter to VSS
 * VCN comes from an unfiltered VBP copy in the cascode bias and would carry its ripple into the
-* sinks above 1 MHz. This corner is near 300 kHz, so cn needs no bypass.
-xrn1 VCN cn  VSS savir_bank_filter_row
-xcn  VSS cn  VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* sinks above 1 MHz. This corner is near 100 kHz, and VCN settles before the outputs turn on,
+* so cn needs no bypass.
+xrn1 VCN rn1 VSS savir_bank_filter_row
+xrn2 rn1 cn  VSS savir_bank_filter_row
+xcn  VSS cn  VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * filter bypass, closed in power-down and until the timer runs out
-* Minimum devices keep the opening step on bp near 20 uV (0.03% of the outputs). Between about
-* 0.75 and 1.2 V at ss_cold neither device conducts, so bp trails VBP while it falls.
+* Minimum devices keep the opening step under 0.04% of the outputs. Between about 0.75 and 1.2 V
+* at ss_cold neither device conducts, so bp trails VBP while it falls.
 xsbn VBP byn bp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsbp VBP byb bp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xscn VCP byn cp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xscp VCP byb cp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * bypass timer
-* A 1/80 copy of the core current charges about 3.4 pF, so the bypass opens about 38 us after a
-* release at ss_cold and sooner where the core settles faster.
-xtc1  tc  VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xtc2  tm  VBP tc  VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xtcap VSS tm  VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* A copy of about 1/40 of the sinks' reference current charges the timer, and the bypass opens 39
+* to 54 us after a release, after the outputs have settled at every corner. The copy is taken
+* from nr and not from VBP, because every gate on VBP slows the core's settling. The capacitor is
+* in depletion below its threshold, so the delay is longest at ff_hot, not at ss_cold.
+xtn   td  nr  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xtd   td  td  VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xtm   tm  td  VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xtcap VSS tm  VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * The reset empties the capacitor within a 10 ns PD pulse. A partial reset retrips the timer
 * while the core is still settling, and the outputs then follow the filter's slow tail.
 xtr   tm  PDI VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* The long NMOS lifts the first threshold toward mid-supply.
-xti1n by  tm  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xti1p by  tm  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xti2n byb by  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xti2p byb by  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xti3n byn byb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xti3p byn byb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The long NMOS lifts the threshold toward mid-supply. The slowly charging timer makes byn fall
+* over about a microsecond, and byb follows through a slow inverter, so the NMOS switch opens
+* first and the opening spike on the outputs stays small.
+xti1n byn tm  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xti1p byn tm  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xti2n byb byn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xti2p byb byn VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=10 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * power-down switches
 xsnr nr PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
