@@ -195,7 +195,7 @@ Supply rejection and noise
 
 VBP sits inside the core's loop at about 130 kOhm, with about 18 pF of PMOS gate to VDD and about 0.85 pF to VSS, so it stops following VDD above about 2 kHz and every PMOS copy turns supply ripple into output current. savir_bank therefore takes its own copies of VBP, VCP and VCN through high-poly filters:
 
-.. list-table:: bank filters (typical resistors)
+.. list-table:: bank filters (typical resistors, 27 C)
    :header-rows: 1
 
    * - Line
@@ -204,22 +204,24 @@ VBP sits inside the core's loop at about 130 kOhm, with about 18 pF of PMOS gate
      - Corner
      - Bypass
    * - bp, from VBP
-     - 20 segments of 0.35 by 100 um, about 2.0 MOhm
-     - the copies' own 7.7 pF of gate to VDD
+     - 20 segments of 0.35 by 100 um, 2.0 MOhm
+     - the five copies' own 7.7 pF of gate to VDD
      - about 10 kHz
      - yes
    * - cp, from VCP
-     - 10 segments, about 1.0 MOhm
-     - the three cascode gates to VDD
-     - about 400 kHz
+     - 30 segments, 3.0 MOhm
+     - the three cascode gates to VDD, about 0.45 pF
+     - about 120 kHz
      - yes
    * - cn, from VCN
-     - 5 segments, about 0.5 MOhm
-     - a 5 by 10 um NMOS to VSS and the five NMOS cascode gates
-     - about 300 kHz
+     - 10 segments, 1.0 MOhm
+     - a 10 by 10 um NMOS and the five NMOS cascode gates to VSS, about 1.5 pF
+     - about 100 kHz
      - no
 
-A transmission gate of minimum devices shorts the bp and cp resistors while PD is high and until a timer in the bank runs out. The timer charges about 3.4 pF (a 20 by 20 um NMOS) from a 1/80 copy of VBP, so it runs longest where the core current is lowest and the core settles slowest. It opens the bypass about 38 us after a PD release at ss_cold, after the outputs have settled, and the opening step on bp is about 20 uV (0.03% of the outputs). PDI empties the timer through a 4 um switch, which resets it fully within a 10 ns PD pulse. Weak pull-ups on bp and cp, and a pull-down on cn, hold the filtered lines off while PD is high. The source cascodes are folded on a shared drain, which halves the drain junction to the n-well that carries VDD ripple straight into ISRC0 and ISRC1.
+A transmission gate of minimum devices shorts the bp and cp resistors while PD is high and until a timer in the bank runs out. The timer charges a 16 by 16 um NMOS capacitor from a copy of about 1/40 of the sinks' reference current (taken from nr, so that no further gate loads VBP) and opens the bypass after the outputs have settled: 38.7 us after the release of the 20 us PD hold at ss_cold, 46.5 us at tt and 53.6 us at ff_hot (a scratch rerun of the powerdown deck that saves the timer node). The capacitor is in depletion below its threshold, which is higher at ss_cold, so the delay does not follow the core's settling time, and it is longest at ff_hot. The timer's inverter turns the NMOS switch off first and slowly, and a long-channel inverter then turns the PMOS switch off, so the outputs move by at most 0.037% at the opening, and that step decays with the filter's time constant. PDI empties the timer through a 4 um switch, which resets it fully within a 10 ns PD pulse. Weak pull-ups on bp and cp, and a pull-down on cn, hold the filtered lines off while PD is high. The source cascodes are folded on a shared drain, which halves the drain junction to the n-well that carries VDD ripple straight into ISRC0 and ISRC1.
+
+A poly resistor's thermal noise reaches the copies' gates below the filter's corner. A scratch ``.noise`` deck at tt with the sign-off model includes shorted one filter row (five segments, 502.3 kOhm from its operating point) into an ammeter and read 0.1817 pA/sqrt(Hz), flat from 1 to 3 kHz and equal to sqrt(4kT/R) to four digits, so the noise bench sees the filter resistors. With the filter, the noise density at 1 kHz rose from 2.31 to 3.12 pA/sqrt(Hz) on ISNK0 and from 1.58 to 2.62 pA/sqrt(Hz) on ISRC0 at tt, because the filter resistor's own noise reaches the copies' gates below its corner. The rms over 10 Hz to 100 MHz fell from 7.83 to 7.02 nA and from 4.77 to 4.54 nA, because the filter removes VBP's noise above its corner (``make curves``, noise bench, extracted core).
 
 The filter resistor rows must be drawn over an n-well tied to VDD, and the bp and cp tracks over the PMOS n-well, which the schematic models by tying the resistors' substrate terminal and those wire loads to VDD. With the substrate terminal on VSS, the rows' own poly capacitance (about 70 fF on bp) set a floor near -40 dB on bp above 30 kHz, and ISRC0 read only -9.2 dB at 100 kHz at ss_cold.
 
@@ -227,27 +229,122 @@ The psrr bench (``benches/psrr.sp``) puts the sink loads on their own quiet supp
 
 The table gives the rejection before the filter (the same netlist with the bank's copies on VBP, VCP and VCN directly, quiet loads, the wire loads below, ``signoff sim signoff/savir.toml psrr --corner tt,ss_cold,ff_hot``, extracted core) and after it (``signoff run signoff/savir.toml``, extracted core).
 
-REJECTION_TABLE
+.. list-table:: supply rejection in dB, before and after the filter
+   :header-rows: 1
 
-The pin capacitances are those of the IP alone, without the reference loads. They include the estimated wire loads of the bank and of the routing in savir_top (20 fF on each output).
+   * - Corner
+     - Output
+     - 100 kHz
+     - 1 MHz
+     - 10 MHz
+     - 100 MHz
+   * - tt
+     - ISNK0
+     - -1.7 / -18.5
+     - -8.1 / -27.4
+     - -10.7 / -22.8
+     - -3.6 / -13.8
+   * - tt
+     - ISRC0
+     - -1.5 / -17.8
+     - +0.1 / -28.1
+     - +10.8 / -4.3
+     - +26.0 / +13.3
+   * - ss_cold
+     - ISNK0
+     - +0.6 / -14.8
+     - -6.8 / -24.7
+     - -6.1 / -21.0
+     - -2.4 / -13.2
+   * - ss_cold
+     - ISRC0
+     - +0.8 / -14.3
+     - +2.5 / -25.3
+     - +12.3 / -1.1
+     - +26.3 / +15.8
+   * - ff_hot
+     - ISNK0
+     - -4.4 / -21.1
+     - -9.9 / -30.7
+     - -17.6 / -25.7
+     - -7.4 / -15.0
+   * - ff_hot
+     - ISRC0
+     - -4.2 / -20.5
+     - -2.5 / -31.3
+     - +8.1 / -8.0
+     - +24.5 / +10.1
 
-CAPACITANCE_TABLE
+The pin capacitances are those of the IP alone, without the reference loads. They include the estimated wire loads of the bank and of the routing in savir_top (20 fF on each output). Both netlists carry the wire loads and the replica-sized ISRC0 load, and the sources' cascodes are folded only in the second.
+
+.. list-table:: output pin capacitance in fF at 10 MHz, before and after the filter
+   :header-rows: 1
+
+   * - Corner
+     - ISNK0 to ISNK3, each
+     - ISRC0 and ISRC1, each
+   * - tt
+     - 32.5 / 32.1
+     - 27.1 / 25.0
+   * - ss_cold
+     - 34.7 / 34.2
+     - 27.7 / 25.5
+   * - ff_hot
+     - 30.7 / 30.4
+     - 26.4 / 24.5
 
 The old psrr bench tied the sink loads to the rippling VDD, so its ISNK0 figure measured the load (+21.4 dB at 100 MHz against -3.6 dB into a quiet load at tt). The datasheet's earlier rejection rows came from that bench.
 
 Settling with the filter
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The bypass keeps the filter out of the settling after a supply ramp or a PD release, but its devices and the timer's copy still load VBP while it falls. The table compares the settle times of the startup and powerdown benches (worst output, and for powerdown the worst release) before the work (the netlist as committed before the filter), with the wire loads alone, and with the filter (``signoff run signoff/savir.toml``), all on the extracted core.
+The bypass keeps the filter out of the settling after a supply ramp or a PD release, but the filter rows' own capacitance still loads VBP and VCP, and bp trails VBP while the bypass does not conduct. The table compares the settle times of the startup and powerdown benches (worst output, and for powerdown the worst release) before the work (the netlist as committed before the filter), with the wire loads alone, and with the filter (``signoff sim signoff/savir.toml BENCH --corner tt,ss_cold,ff_hot`` on each netlist, then ``signoff run signoff/savir.toml``), all on the extracted core.
 
-SETTLE_TABLE
+.. list-table:: settle time in us, worst output (and worst release for powerdown)
+   :header-rows: 1
 
-The filter costs about 0.4 to 0.6 us at ss_cold and tt, and the wire loads another 0.04 to 0.1 us, so the settling does not yet keep its earlier figures (see Design failures). Every settle row still holds with more than 10 us to spare.
+   * - Bench
+     - Corner
+     - As committed before
+     - With the wire loads
+     - With the filter
+   * - startup
+     - tt
+     - 32.75
+     - 32.79
+     - 33.08
+   * - startup
+     - ss_cold
+     - 38.92
+     - 38.95
+     - 39.28
+   * - startup
+     - ff_hot
+     - 29.14
+     - 29.18
+     - 29.36
+   * - powerdown
+     - tt
+     - 20.21
+     - 20.29
+     - 20.58
+   * - powerdown
+     - ss_cold
+     - 26.05
+     - 26.15
+     - 26.44
+   * - powerdown
+     - ff_hot
+     - 16.58
+     - 16.65
+     - 16.83
+
+The filter costs 0.2 to 0.3 us, and the wire loads another 0.04 to 0.1 us, so the settling does not yet keep its earlier figures (see Design failures). Every settle row still holds with more than 10 us to spare.
 
 Noise
 ~~~~~
 
-``make curves`` runs the noise bench of ``curves/savir_curves.toml`` at tt, ss_cold and ff_hot on the extracted core. Before the noise bench was trusted, a scratch deck with the sign-off model includes ran ``.noise`` on one device of each kind at tt, each short-circuit current turned into a voltage by a current-controlled source. An R1 segment (623.4 Ohm) gave 5.157 pA/sqrt(Hz) and an R2 segment (416.1 Ohm) 6.311 pA/sqrt(Hz), both flat and equal to sqrt(4kT/R) to four digits, and an nfet_01v8 and a pfet_01v8 showed both flicker and thermal noise. NOISE_ROW The noise bench reads each output's current from the 0 V ammeter in series with its reference load, so the outputs see the same load as in the function bench, and the rms that its post step integrates agrees with ngspice's own total to 0.03% at tt. ngspice refuses ``.noise`` under ``option klu``, so the deck names the sparse solver.
+``make curves`` runs the noise bench of ``curves/savir_curves.toml`` at tt, ss_cold and ff_hot on the extracted core. Before the noise bench was trusted, a scratch deck with the sign-off model includes ran ``.noise`` on one device of each kind at tt, each short-circuit current turned into a voltage by a current-controlled source. An R1 segment (623.4 Ohm) gave 5.157 pA/sqrt(Hz) and an R2 segment (416.1 Ohm) 6.311 pA/sqrt(Hz), both flat and equal to sqrt(4kT/R) to four digits, and an nfet_01v8 and a pfet_01v8 showed both flicker and thermal noise. The noise bench reads each output's current from the 0 V ammeter in series with its reference load, so the outputs see the same load as in the function bench, and the rms that its post step integrates agrees with ngspice's own total to 0.03% at tt. ngspice refuses ``.noise`` under ``option klu``, so the deck names the sparse solver.
 
 Crossing runs
 -------------
@@ -480,10 +577,10 @@ Parameter named ln
    A scratch deck with ``.param ln=10`` failed with undefined model parameters, because ``ln`` is an ngspice function. Parameters in decks avoid function names.
 
 Bypass opened before the core settled
-   The first timer charged about 0.8 pF from a 1/40 copy of VBP and opened the bypass 6 us after the core current started. VBP was still 30 mV from its final value at ss_cold, so the outputs followed the filter's 20 us time constant, and the startup bench read 89.7 us at ss_cold (``signoff sim signoff/savir.toml startup``, extracted core). The timer now charges about 3.4 pF from a 1/80 copy through an inverter with a raised threshold, and opens about 38 us after the current starts.
+   The first timer charged about 0.8 pF from a 1/40 copy of VBP and opened the bypass 6 us after the core current started. VBP was still 30 mV from its final value at ss_cold, so the outputs followed the filter's 20 us time constant, and the startup bench read 89.7 us at ss_cold (``signoff sim signoff/savir.toml startup``, extracted core). The timer now charges a 16 by 16 um NMOS capacitor from a copy of about 1/40 of the sinks' reference current, and opens the bypass 39 to 54 us after a release.
 
 Filtered line tied to VSS by its own resistor
-   With the filter rows' substrate terminal on VSS, their poly capacitance and the bp track held bp near 0.8% of the supply ripple from 30 kHz up, whatever the resistor, and ISRC0 read -9.2 dB at 100 kHz and -14.6 dB at 1 MHz at ss_cold. The rows and the filtered tracks are now placed over VDD's n-well, which gives -14 to -20 dB and -25 to -33 dB.
+   With the filter rows' substrate terminal on VSS, their poly capacitance and the bp track held bp near 0.8% of the supply ripple from 30 kHz up, whatever the resistor, and ISRC0 read -9.2 dB at 100 kHz and -14.6 dB at 1 MHz at ss_cold. The rows and the filtered tracks are now placed over VDD's n-well, which gives -14 to -21 dB at 100 kHz and -25 to -31 dB at 1 MHz on ISRC0.
 
 Sink rejection lost to VCN
    Filtering VBP and VCP alone took ISNK0 at 10 MHz from -6.1 to +4.2 dB at ss_cold. The VBP copy in savir_cascode_bias is unfiltered, so VCN kept its ripple, and it no longer partly cancelled the ripple through the reference copy. The bank now filters its copy of VCN to VSS, and ISNK0 reads -18.7 dB there.
@@ -492,4 +589,10 @@ Timer left half reset by a short PD pulse
    A 10 ns PD pulse took the timer only from 1.6 to 0.5 V through a 1 um reset switch. The bypass closed and then opened again 11 us later, while the core was still recovering, and that release settled in 29.0 us instead of 14.0 us at ss_cold (powerdown bench). A 4 um reset switch empties the timer within the pulse.
 
 Settling slower than before the filter
-   Not fixed. At ss_cold VTn + abs(VTp) exceeds the 1.62 V supply, so between about 0.75 and 1.2 V neither device of the bypass conducts and bp trails VBP while it falls. The bank's gate charge then reaches VBP late, and the timer's copy adds 0.17 pF on VBP. The startup and powerdown settle times read about 0.5 us above their earlier figures at ss_cold (see Settling with the filter). Added MOS capacitors of 0.42 pF on bp and cp cost a further 0.4 us at ss_cold (startup bench) and were removed, so the copies' own gates are the filter's capacitance to VDD. A bypass that conducts over the whole range at 1.62 V is still needed.
+   Not fixed. At ss_cold VTn + abs(VTp) exceeds the 1.62 V supply, so between about 0.75 and 1.2 V neither device of the bypass conducts and bp trails VBP while it falls. The bank's gate charge then reaches VBP late, which costs about 0.17 us in the first powerdown release at ss_cold (a scratch rerun with the bypass replaced by a 1 kOhm resistor), and the filter rows' own capacitance loads VBP and VCP. The startup and powerdown settle times read 0.2 to 0.4 us above their earlier figures at every corner (see Settling with the filter). A timer copy on VBP cost a further 0.15 us and was moved to nr. Added MOS capacitors of 0.42 pF on bp and cp cost a further 0.4 us at ss_cold (startup bench) and were removed, so the copies' own gates are the filter's capacitance to VDD. A bypass that conducts over the whole range at 1.62 V is still needed.
+
+Timer that never ran out at ff_hot
+   A timer discharged from VDD into a PMOS capacitor ran out 48 us after a release at ss_cold and not within the 80 us windows of the powerdown bench at ff_hot. The PMOS capacitor is in depletion near VDD, and its threshold, and so its capacitance over the timer's swing, moves with the corner. The timer now charges an NMOS capacitor from VSS.
+
+Opening spike on the sources
+   With the bypass switched by fast inverters, opening it moved ISRC0 by 0.14% at ss_cold, and by up to 0.59% at ff_hot when the PMOS switch opened first. The charge of the switches reached the sources' gates and cascodes within tens of nanoseconds. The NMOS switch now opens first, driven straight from the slowly charging timer, and the PMOS switch follows through a long-channel inverter, which keeps the step at or under 0.037%.

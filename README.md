@@ -42,24 +42,24 @@ Every figure below is taken before trim from `make test`, which runs `signoff ru
 | Row | Specification | Result | Bench, corner | Netlist | Status |
 |---|---|---|---|---|---|
 | iout | 0.95 to 1.05 uA | 1.0001 to 1.0002 uA | function, tt | extracted core | met |
-| function | copy error at most 2% | 0.31% | function, ss_cold | extracted core | met |
-| gm_drift | at most 8% | 2.73% | gm, ff_hot (2.69% at ss_cold) | extracted core | met |
-| gm_drift_stretch | at most 3% | 2.73% | gm, ff_hot | extracted core | met (stretch) |
+| function | copy error at most 2% | 0.33% | function, ss_cold | extracted core | met |
+| gm_drift | at most 8% | 2.75% | gm, ff_hot (2.71% at ss_cold) | extracted core | met |
+| gm_drift_stretch | at most 3% | 2.75% | gm, ff_hot | extracted core | met (stretch) |
 | supply | at most 2% | 0.58% | supply, ss_cold at -40 C | extracted core | met |
 | mismatch | sigma/mean at most 2% | 0.888% | mismatch, tt, 200 samples | extracted core | met |
 | mismatch_stretch | at most 1% | 0.888% (95% interval 0.809 to 0.985%) | mismatch, tt, 200 samples | extracted core | met (stretch) |
-| startup_settle | at most 50 us | 38.9 us | startup, ss_cold | extracted core | met |
+| startup_settle | at most 50 us | 39.3 us | startup, ss_cold | extracted core | met |
 | startup_alive | at least 0.5 uA | 0.710 uA | startup, ss_cold | extracted core | met |
-| powerdown_settle | at most 50 us | 26.0 us | powerdown, ss_cold | extracted core | met |
+| powerdown_settle | at most 50 us | 26.4 us | powerdown, ss_cold | extracted core | met |
 | powerdown_alive | at least 0.5 uA | 0.710 uA | powerdown, ss_cold | extracted core | met |
 | sink | spread at most 2% | 0.045% | sink, ss_cold | extracted core | met |
-| iq | at most 8 uA | 5.23 uA | iq, tt | extracted core | met |
+| iq | at most 8 uA | 5.28 uA | iq, tt | extracted core | met |
 | stability | loop gain at most -3 dB | -9.19 dB | stability, ss_cold | extracted core | met |
-| model | error at most 2% | 0.580% | model, ss_cold (0.497% at tt, 0.575% at ff_hot) | model against extracted core | met |
+| model | error at most 2% | 0.580% | model, ff_hot (0.503% at tt, 0.573% at ss_cold) | model against extracted core | met |
 
 The sizing tool predicts sigma/mean 0.892% for ISNK0 at tt on the schematic (`make sizing`), beside the 0.888% of the 200 samples above. The 200 fixed seeds fall on the devices in the order of the extracted netlist, so a layout change that renumbers the devices draws another sample: the same circuit read 0.806% before the PMOS row moved beside the array. The first build's README reported the stretch mismatch row as met from 30 samples (0.79%). That run was too short to judge it, and 200 samples of the same circuit read 1.13%. The row is met now because the mirror and the M1/M2 array were resized with the sizing tool.
 
-The powerdown bench also holds the powered-down state to two rows of the project's own: at the end of a 20 us PD hold every output carries at most 0.32 nA (limit 10 nA) and the supply 12.6 nA (limit 500 nA), both at ff_hot. The stability bench's loop gain at tt, -9.29 dB, is checked against its known answer 1/(1 + ln 8) = -9.8 dB in `tests/test_benches.py`.
+The powerdown bench also holds the powered-down state to two rows of the project's own: at the end of a 20 us PD hold every output carries at most 0.32 nA (limit 10 nA) and the supply 12.4 nA (limit 500 nA), both at ff_hot. The psrr bench holds the supply rejection of ISNK0 and ISRC0 into quiet loads to stretch rows of the project's own at every corner: at most -10 dB at 100 kHz (worst -14.3 dB, ISRC0 at ss_cold), -20 dB at 1 MHz (worst -24.7 dB, ISNK0 at ss_cold) and 0 dB at 10 MHz (worst -1.1 dB, ISRC0 at ss_cold). The stability bench's loop gain at tt, -9.29 dB, is checked against its known answer 1/(1 + ln 8) = -9.8 dB in `tests/test_benches.py`.
 
 `signoff run signoff/savir_drawn.toml` checks the drawn cells. Both pass DRC in KLayout and in Magic, and both match their schematic in Netgen.
 
@@ -110,7 +110,7 @@ make model
 
 `make crossings` runs every block's benches at 14 crossings of process, temperature, supply and resistor corner that the sign-off corners leave out, judges each figure against its row, and writes `crossings/table.rst`. `make decide` reruns the R1 segment-length choice on the gm bench, with and without the contact-head TC of the kit's commented card.
 
-`make curves` runs the supply rejection bench (`benches/psrr.sp`) and the output noise bench (`benches/noise.sp`) from `curves/savir_curves.toml` at tt, ss_cold and ff_hot, on the extracted core, two runs at a time, and lists the CSV files it wrote under `build/curves/BENCH/CORNER/`. The rejection is 20 log10(|dI/I| / |dVDD/VDD|) of ISNK0 and ISRC0 in their reference loads from 10 Hz to 100 MHz, so 0 dB means that an output moves by the same fraction as the supply. The noise is the current density of the same two outputs from `.noise`, with the spot value at 1 kHz and the rms over 10 Hz to 100 MHz.
+`make curves` runs the supply rejection bench (`benches/psrr.sp`, from `signoff/savir.toml`) and the output noise bench (`benches/noise.sp`, from `curves/savir_curves.toml`) at tt, ss_cold and ff_hot, on the extracted core, two runs at a time, and lists the CSV files it wrote under `build/curves/BENCH/CORNER/`. The rejection is 20 log10(|dI/I| / |dVDD/VDD|) of ISNK0 and ISRC0 in their reference loads from 10 Hz to 100 MHz, with the sink loads on their own quiet supply, so 0 dB means that an output moves by the same fraction as the supply. The noise is the current density of the same two outputs from `.noise`, with the spot value at 1 kHz and the rms over 10 Hz to 100 MHz.
 
 ### Datasheet plots
 
@@ -123,7 +123,7 @@ make model
 | release.png | startup and powerdown, three corners (ISNK0) |
 | mismatch_histogram.png | mismatch, 200 samples at tt, with `build/sizing/prediction.csv` from `make sizing` |
 | iout_temperature.png | model bench, three corners |
-| psrr.png, noise.png | psrr and noise benches of `curves/savir_curves.toml`, three corners |
+| psrr.png, noise.png | psrr bench of `signoff/savir.toml` and noise bench of `curves/savir_curves.toml`, three corners |
 
 `python3 doc/plots.py --help` lists the input of each plot. The datasheet (`doc/datasheet.rst`) shows the plots with the electrical characteristics.
 
@@ -139,6 +139,7 @@ make model
 | powerdown | PD held 20 us and released with a 1 ns edge, then PD pulses of 1 ns, 10 ns, 100 ns and 1 us | hold_output_na, hold_supply_na, settle_us, iout_end_ua |
 | sink | each sink swept from 0.5 to 1.2 V | spread_pct |
 | iq | supply current less the two delivered source currents, sink loads on their own supply | iq_ua |
+| psrr | supply ripple into quiet loads, 10 Hz to 100 MHz, then a test current into each output pin at 10 MHz | psrr_100khz_isnk0_db and the like at 100 kHz, 1, 10 and 100 MHz, cout_isnk0_ff and the like for each pin |
 | stability | leaf cells wired with a Tian probe between VGN and VGN2, 1 Hz to 1 GHz | loop_gain_db |
 | model | command bench: block simulations give the Verilog-A parameters, then model and whole circuit from -40 to 125 C | iout_error_pct, gm_error_pct |
 | kick | the drawn start-up alone, with the core off and with the core at 0.7 uA | kick_ua, residual_na |
