@@ -61,9 +61,9 @@ Load each sink with a weak-inversion PMOS mirror input (``pfet_01v8``, W/L of 30
 Operation
 ---------
 
-When PD falls, the sense sink in the start-up re-arms its injector, which lifts the core out of its zero-current state. Once the core current wins against the sense sink, the injector turns off with no gate drive, so it adds less than 1 nA to the core at 125 C (0.011 nA at ff_hot, kick bench of ``signoff run signoff/savir_drawn.toml``, extracted start-up). The outputs settle to within 1% of their final value in at most 39 us from the start of a 10 us supply ramp, and in at most 26 us from the PD release edge, at every corner (startup and powerdown benches of ``make test``, extracted core).
+When PD falls, the sense sink in the start-up re-arms its injector, which lifts the core out of its zero-current state. Once the core current wins against the sense sink, the injector turns off with no gate drive, so it adds less than 1 nA to the core at 125 C (0.011 nA at ff_hot, kick bench of ``signoff run signoff/savir_drawn.toml``, extracted start-up). The outputs settle to within 1% of their final value in at most 40 us from the start of a 10 us supply ramp, and in at most 27 us from the PD release edge, at every corner (startup and powerdown benches of ``make test``, extracted core).
 
-While PD is high, VGN and VGN2 are pulled to VSS, VBP and VCP to VDD and VCN to VSS, so every output carries at most 0.32 nA and the supply at most 12.6 nA at ff_hot (powerdown bench of ``make test``, extracted core). A PD pulse as short as 1 ns is followed by a clean restart (the same bench's pulses of 1 ns to 1 us).
+While PD is high, VGN and VGN2 are pulled to VSS, VBP and VCP to VDD and VCN to VSS, so every output carries at most 0.32 nA and the supply at most 12.4 nA at ff_hot (powerdown bench of ``make test``, extracted core). A PD pulse as short as 1 ns is followed by a clean restart (the same bench's pulses of 1 ns to 1 us).
 
 Electrical characteristics
 --------------------------
@@ -101,8 +101,8 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
    * - Output copy error against the mean of the six
      - over the corners
      -
-     - 0.005
-     - 0.31
+     - 0.004
+     - 0.33
      - %
      - extracted
      - ``make test``, function bench
@@ -116,16 +116,16 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
      - ``make test``, gm bench
    * - Replica gm drift, -40 to 125 C, against 27 C
      - at each corner's process and supply
-     - 2.695
-     - 2.725
-     - 2.735
+     - 2.710
+     - 2.739
+     - 2.751
      - %
      - extracted
      - ``make test``, gm bench
    * - Model against transistors, largest I_out difference
      - -40 to 125 C, ISNK0
-     - 0.497
-     - 0.497
+     - 0.503
+     - 0.503
      - 0.580
      - %
      - model, extracted
@@ -164,41 +164,41 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
      - ``make crossings``, sink_floor bench
    * - Supply current, outputs excluded
      - over the corners
-     - 3.70
-     - 5.23
-     - 7.77
+     - 3.73
+     - 5.28
+     - 7.81
      - uA
      - extracted
      - ``make test`` (tt), ``signoff sim signoff/savir.toml iq --corner ss_cold`` and ``ff_hot``
    * - Supply current, PD high
      - end of a 20 us hold
-     - 0.13
-     - 0.17
-     - 12.6
+     - 0.14
+     - 0.19
+     - 12.4
      - nA
      - extracted
      - ``make test``, powerdown bench
    * - Output current, PD high
      - end of a 20 us hold, each output
      -
-     - 0.002
+     - 0.004
      - 0.32
      - nA
      - extracted
      - ``make test``, powerdown bench
    * - Settling after a 10 us supply ramp, to 1%
      - from the ramp start
-     - 29.1
-     - 32.7
-     - 38.9
+     - 29.4
+     - 33.1
+     - 39.3
      - us
      - extracted
      - ``make test``, startup bench
    * - Settling after a PD release, to 1%
      - from the release edge, worst over PD pulses of 1 ns to 20 us
-     - 16.6
-     - 20.2
-     - 26.0
+     - 16.8
+     - 20.6
+     - 26.4
      - us
      - extracted
      - ``make test``, powerdown bench

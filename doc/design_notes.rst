@@ -219,15 +219,13 @@ VBP sits inside the core's loop at about 130 kOhm, with about 18 pF of PMOS gate
      - about 100 kHz
      - no
 
-A transmission gate of minimum devices shorts the bp and cp resistors while PD is high and until a timer in the bank runs out. The timer charges a 16 by 16 um NMOS capacitor from a copy of about 1/40 of the sinks' reference current (taken from nr, so that no further gate loads VBP) and opens the bypass after the outputs have settled: 38.7 us after the release of the 20 us PD hold at ss_cold, 46.5 us at tt and 53.6 us at ff_hot (a scratch rerun of the powerdown deck that saves the timer node). The capacitor is in depletion below its threshold, which is higher at ss_cold, so the delay does not follow the core's settling time, and it is longest at ff_hot. The timer's inverter turns the NMOS switch off first and slowly, and a long-channel inverter then turns the PMOS switch off, so the outputs move by at most 0.037% at the opening, and that step decays with the filter's time constant. PDI empties the timer through a 4 um switch, which resets it fully within a 10 ns PD pulse. Weak pull-ups on bp and cp, and a pull-down on cn, hold the filtered lines off while PD is high. The source cascodes are folded on a shared drain, which halves the drain junction to the n-well that carries VDD ripple straight into ISRC0 and ISRC1.
-
-A poly resistor's thermal noise reaches the copies' gates below the filter's corner. A scratch ``.noise`` deck at tt with the sign-off model includes shorted one filter row (five segments, 502.3 kOhm from its operating point) into an ammeter and read 0.1817 pA/sqrt(Hz), flat from 1 to 3 kHz and equal to sqrt(4kT/R) to four digits, so the noise bench sees the filter resistors. With the filter, the noise density at 1 kHz rose from 2.31 to 3.12 pA/sqrt(Hz) on ISNK0 and from 1.58 to 2.62 pA/sqrt(Hz) on ISRC0 at tt, because the filter resistor's own noise reaches the copies' gates below its corner. The rms over 10 Hz to 100 MHz fell from 7.83 to 7.02 nA and from 4.77 to 4.54 nA, because the filter removes VBP's noise above its corner (``make curves``, noise bench, extracted core).
+A transmission gate of minimum devices shorts the bp and cp resistors while PD is high and until a timer in the bank runs out. The timer charges a 16 by 16 um NMOS capacitor from a copy of about 1/40 of the sinks' reference current (taken from nr, so that no further gate loads VBP) and opens the bypass after the outputs have settled: 38.7 us after the release of the 20 us PD hold at ss_cold, 46.5 us at tt and 53.6 us at ff_hot (a scratch rerun of the powerdown deck that saves the timer node). The NMOS capacitor holds only its depletion capacitance below its threshold, which is highest at ss_cold, so the delay does not follow the core's settling time and is longest at ff_hot. The timer's inverter turns the NMOS switch off first and slowly, and a long-channel inverter then turns the PMOS switch off, so the outputs move by at most 0.037% at the opening, and that step decays with the filter's time constant. PDI empties the timer through a 4 um switch, which resets it fully within a 10 ns PD pulse. Weak pull-ups on bp and cp, and a pull-down on cn, hold the filtered lines off while PD is high. The source cascodes are folded on a shared drain, which halves the drain junction to the n-well that carries VDD ripple straight into ISRC0 and ISRC1.
 
 The filter resistor rows must be drawn over an n-well tied to VDD, and the bp and cp tracks over the PMOS n-well, which the schematic models by tying the resistors' substrate terminal and those wire loads to VDD. With the substrate terminal on VSS, the rows' own poly capacitance (about 70 fF on bp) set a floor near -40 dB on bp above 30 kHz, and ISRC0 read only -9.2 dB at 100 kHz at ss_cold.
 
 The psrr bench (``benches/psrr.sp``) puts the sink loads on their own quiet supply, as the iq bench does, so that a rippling load no longer drives the sink pins. The rejection is 20 log10(|dI/I| / |dVDD/VDD|) of ISNK0 and ISRC0 in their reference loads from 10 Hz to 100 MHz, so 0 dB means that an output moves by the same fraction as the supply. The deck then drives each output pin alone with a test current at 10 MHz, with the supply quiet, and takes the pin's own admittance as the test current less the current that its load's ammeter reads. The bench's post step prints the capacitance of each pin from that admittance. ``signoff/savir.toml`` holds stretch rows of the project's own on the rejection of both outputs at every corner (at most -10 dB at 100 kHz, -20 dB at 1 MHz and 0 dB at 10 MHz). The 100 MHz figure is printed without a row, because above about 10 MHz the output's own drain junction to its well sets a floor that no bias filter removes.
 
-The table gives the rejection before the filter (the same netlist with the bank's copies on VBP, VCP and VCN directly, quiet loads, the wire loads below, ``signoff sim signoff/savir.toml psrr --corner tt,ss_cold,ff_hot``, extracted core) and after it (``signoff run signoff/savir.toml``, extracted core).
+The table gives the rejection before the filter (the same netlist with the bank's copies on VBP, VCP and VCN directly, quiet loads, the estimated wire loads, ``signoff sim signoff/savir.toml psrr --corner tt,ss_cold,ff_hot``, extracted core) and after it (``signoff run signoff/savir.toml``, extracted core).
 
 .. list-table:: supply rejection in dB, before and after the filter
    :header-rows: 1
@@ -293,12 +291,47 @@ The pin capacitances are those of the IP alone, without the reference loads. The
      - 30.7 / 30.4
      - 26.4 / 24.5
 
-The old psrr bench tied the sink loads to the rippling VDD, so its ISNK0 figure measured the load (+21.4 dB at 100 MHz against -3.6 dB into a quiet load at tt). The datasheet's earlier rejection rows came from that bench.
+The old psrr bench tied the sink loads to the rippling VDD, so its ISNK0 figure measured the load (+21.5 dB at 100 MHz at tt in the earlier ``make curves`` runs, against -3.6 dB into a quiet load). The datasheet's earlier rejection rows came from that bench.
+
+Estimated wire loads
+~~~~~~~~~~~~~~~~~~~~
+
+Every net between blocks that is not drawn yet carries an estimated wire load, at 0.1 fF/um of metal over the substrate, with its basis beside the capacitor in the netlist. The routing between blocks sits in savir_top (and in the stability bench, which wires the leaf cells itself). The tracks inside a block sit in that block.
+
+.. list-table:: estimated wire loads
+   :header-rows: 1
+
+   * - Net
+     - savir_top
+     - savir_bank
+     - savir_cascode_bias
+   * - VBP
+     - 35 fF
+     - 5 fF, and 20 fF on bp to VDD
+     - 5 fF
+   * - VCP
+     - 35 fF
+     - 5 fF, and 15 fF on cp to VDD
+     - 30 fF
+   * - VGN
+     - 15 fF
+     -
+     - 5 fF
+   * - VCN
+     - 10 fF
+     - 5 fF, and 20 fF on cn
+     - 30 fF
+   * - each output
+     - 15 fF
+     - 5 fF
+     -
+
+ISRC0's reference load is now a copy of the replica, two 18.69/2.34 um fingers on a shared drain with their junction areas, in ``benches/include/dut.sp`` (which the model bench includes) and in ``benches/stability.sp``. With the wire loads and that load alone, ISRC0's rejection at 1 MHz moved from -0.5 to +0.1 dB at tt and the settle times rose by 0.04 to 0.1 us (``signoff sim``, extracted core).
 
 Settling with the filter
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The bypass keeps the filter out of the settling after a supply ramp or a PD release, but the filter rows' own capacitance still loads VBP and VCP, and bp trails VBP while the bypass does not conduct. The table compares the settle times of the startup and powerdown benches (worst output, and for powerdown the worst release) before the work (the netlist as committed before the filter), with the wire loads alone, and with the filter (``signoff sim signoff/savir.toml BENCH --corner tt,ss_cold,ff_hot`` on each netlist, then ``signoff run signoff/savir.toml``), all on the extracted core.
+The bypass keeps the filter out of the settling after a supply ramp or a PD release, but the filter rows' own capacitance still loads VBP and VCP, and bp trails VBP while the bypass does not conduct. The table compares the settle times of the startup and powerdown benches (worst output, and for powerdown the worst release) on the netlist before the filter and the wire loads, with the wire loads alone, and with the filter (``signoff sim signoff/savir.toml BENCH --corner tt,ss_cold,ff_hot`` on each netlist, then ``signoff run signoff/savir.toml``), all on the extracted core.
 
 .. list-table:: settle time in us, worst output (and worst release for powerdown)
    :header-rows: 1
@@ -345,6 +378,8 @@ Noise
 ~~~~~
 
 ``make curves`` runs the noise bench of ``curves/savir_curves.toml`` at tt, ss_cold and ff_hot on the extracted core. Before the noise bench was trusted, a scratch deck with the sign-off model includes ran ``.noise`` on one device of each kind at tt, each short-circuit current turned into a voltage by a current-controlled source. An R1 segment (623.4 Ohm) gave 5.157 pA/sqrt(Hz) and an R2 segment (416.1 Ohm) 6.311 pA/sqrt(Hz), both flat and equal to sqrt(4kT/R) to four digits, and an nfet_01v8 and a pfet_01v8 showed both flicker and thermal noise. The noise bench reads each output's current from the 0 V ammeter in series with its reference load, so the outputs see the same load as in the function bench, and the rms that its post step integrates agrees with ngspice's own total to 0.03% at tt. ngspice refuses ``.noise`` under ``option klu``, so the deck names the sparse solver.
+
+A poly resistor's thermal noise reaches the copies' gates below the filter's corner. A scratch ``.noise`` deck at tt with the sign-off model includes shorted one filter row (five segments, 502.3 kOhm from its operating point) into an ammeter and read 0.1817 pA/sqrt(Hz), flat from 1 to 3 kHz and equal to sqrt(4kT/R) to four digits, so the noise bench sees the filter resistors. With the filter, the noise density at 1 kHz rose from 2.31 to 3.12 pA/sqrt(Hz) on ISNK0 and from 1.58 to 2.62 pA/sqrt(Hz) on ISRC0 at tt, because the filter resistor's own noise reaches the copies' gates below its corner. The rms over 10 Hz to 100 MHz fell from 7.83 to 7.02 nA and from 4.77 to 4.54 nA, because the filter removes VBP's noise above its corner (``make curves``, noise bench, extracted core).
 
 Crossing runs
 -------------

@@ -143,3 +143,41 @@ Revised plan
      - a silicon risk, no row fails
      - The gm sweep was run once with the kit's commented head TC for each segment length, and the result was weighed in the choice of 1.5 um segments.
      - ``make decide`` (second run, ``--head-tc``); design notes
+
+Drawn build: supply rejection and wire loads
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D6
+     - VBP stops following VDD from about 2 kHz, so into quiet loads ISRC0 read -2.1 dB at 100 kHz, -0.5 dB at 1 MHz and +10.6 dB at 10 MHz at tt.
+     - a risk for the PLL and clock-buffer consumers
+     - savir_bank filters its copies of VBP and VCP to VDD and of VCN to VSS through high-poly resistors, with a timed bypass and power-down pull-ups. ISRC0 now reads -17.8, -28.1 and -4.3 dB there.
+     - psrr rows of the project's own (stretch) at every corner; startup and powerdown rows
+   * - D7
+     - The psrr bench tied the sink loads to the rippling VDD, so its ISNK0 figure measured the load.
+     - a datasheet figure that measured the bench
+     - The sink loads sit on their own quiet supply, and the bench prints each output pin's capacitance from a test current at 10 MHz.
+     - psrr bench in ``signoff/savir.toml``; ``tests/test_measure.py``
+   * - D8
+     - No wire load sat on VBP, VGN, the bank's VCP or the six outputs outside the drawn core.
+     - figures without their loads
+     - Estimated wire loads on VBP, VCP, VGN, VCN and the outputs in savir_top, savir_bank and savir_cascode_bias, and in the stability bench's wiring, each with its basis.
+     - every bench through savir_top; design notes
+   * - D9
+     - ISRC0's reference load was one 32/2 um NMOS, not the replica's two 18.69/2.34 um fingers.
+     - minor
+     - The load is a copy of the replica's fingers with their junction areas.
+     - function, psrr and stability benches; the model bench through ``benches/include/dut.sp``
+   * - E4
+     - A 1 MOhm filter on the bank's 7.7 pF of gate settles in about 56 us from VDD, past the 50 us rows.
+     - breaks startup_settle and powerdown_settle
+     - A transmission gate bypasses the bp and cp resistors until a timer, charged from a copy of the sinks' reference, runs out 39 to 54 us after a release. The settle times still read 0.2 to 0.4 us above their earlier figures, because the bypass does not conduct between about 0.75 and 1.2 V at ss_cold.
+     - startup and powerdown rows at every corner; design notes (Settling with the filter)
