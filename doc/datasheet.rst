@@ -341,7 +341,7 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
 
 The output current runs roughly proportional to absolute temperature and follows the resistor corner, so it is 0.71 uA at ss_cold and 1.48 uA at ff_hot. It is the gm of a matched device, not the current, that SAVIR holds. The mismatch figure comes from 200 fixed-seed Monte Carlo samples at tt (95% confidence interval 0.809 to 0.985%). The sizing tool predicts 0.892% for the same output (``make sizing``).
 
-SAVIR passes its PMOS bias lines to the outputs through on-chip low-pass filters to VDD (a corner near 10 kHz for the copies of the core's mirror gate), so a supply ripple reaches the outputs at least 14 dB below its own relative size from 100 kHz to 10 MHz into the loads named above, and 25 dB below it at 1 MHz. The filters are bypassed for about 40 to 55 us after a PD release or a supply ramp, so they do not slow the start. Above about 10 MHz a source's own drain junction to its n-well carries the ripple straight to the pin, so ISRC0 and ISRC1 reach +10 to +16 dB at 100 MHz, which no bias filter can remove. Filter VDD where a consumer needs clean bias there. The sinks' figures hold only while the load's own supply is quiet. A load on the rippling VDD drives the sink pin through the output capacitance above, and the rejection is then the load's. The filter resistors add their thermal noise below the filters' corners, which raises the noise density at 1 kHz, while the rms noise over the band falls. The rejection and the capacitance depend on savir_bank, savir_cascode_bias and savir_pd, which are simulated from their schematic with estimated wire loads.
+SAVIR passes its PMOS bias lines to the outputs through on-chip low-pass filters to VDD (a corner near 10 kHz for the copies of the core's mirror gate), so into the loads named above a supply ripple reaches the outputs at least 13 dB below its own relative size at every frequency up to 1 MHz, and 25 dB below it at 1 MHz. ISNK0 stays at -13 dB or better up to 100 MHz, while ISRC0 crosses 0 dB between 11 and 28 MHz. The filters are bypassed for about 40 to 55 us after a PD release or a supply ramp, so they do not slow the start. Above about 10 MHz a source's own drain junction to its n-well carries the ripple straight to the pin, so ISRC0 and ISRC1 reach +10 to +16 dB at 100 MHz, which no bias filter can remove. Filter VDD where a consumer needs clean bias there. The sinks' figures hold only while the load's own supply is quiet. A load on the rippling VDD drives the sink pin through the output capacitance above, and the rejection is then the load's. The filter resistors add their thermal noise below the filters' corners, which raises the noise density at 1 kHz, while the rms noise over the band falls. The rejection and the capacitance depend on savir_bank, savir_cascode_bias and savir_pd, which are simulated from their schematic with estimated wire loads.
 
 Typical curves
 --------------

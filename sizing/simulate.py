@@ -95,7 +95,9 @@ def model_header(pdk_root):
         if not os.path.isfile(path):
             raise kit.KitError(f"kit model file not found: {path}")
         lines.append(f".include {path}")
-    lines += [".option reltol=1e-6 method=gear", ".temp 27", ".param vdd=1.8"]
+    # A 0.1% step of one R1 head moves ISNK0 by about 3e-6, and at reltol=1e-6 a fresh operating point
+    # of the filtered bank can stop 8e-8 short, so the tolerances are set far below the smallest step.
+    lines += [".option reltol=1e-9 vntol=1e-12 method=gear", ".temp 27", ".param vdd=1.8"]
     return "\n".join(lines) + "\n"
 
 
