@@ -1,14 +1,23 @@
 * SAVIR output bank
 
+* filter resistor row, five high-poly segments of about 100 kOhm
+.subckt savir_bank_filter_row a b sub
+xs1 a  s1 sub sky130_fd_pr__res_high_po w=0.35 l=100
+xs2 s1 s2 sub sky130_fd_pr__res_high_po w=0.35 l=100
+xs3 s2 s3 sub sky130_fd_pr__res_high_po w=0.35 l=100
+xs4 s3 s4 sub sky130_fd_pr__res_high_po w=0.35 l=100
+xs5 s4 b  sub sky130_fd_pr__res_high_po w=0.35 l=100
+.ends savir_bank_filter_row
+
 .subckt savir_bank VDD VSS PDI PDB VBP VCP VCN ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 VGM
 
 * PMOS copy into the reference diode
 * xpr takes the output mirrors' L, set with them for the least area at the mismatch target. Its
 * W/L is 2.1% over M4's to cancel the Vt shift between the two lengths, which keeps the sinks
 * within 0.5% of the sources at the sign-off corners.
-xpr  pr  VBP VDD VDD sky130_fd_pr__pfet_01v8 w=23.59 l=17.32 ad=6.84 as=6.84 pd=47.76 ps=47.76
-xprc nr  VCP pr  VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xnrc nr  VCN nr1 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpr  pr  bp  VDD VDD sky130_fd_pr__pfet_01v8 w=23.59 l=17.32 ad=6.84 as=6.84 pd=47.76 ps=47.76
+xprc nr  cp  pr  VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnrc nr  cn  nr1 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xnr  nr1 nr  VSS VSS sky130_fd_pr__nfet_01v8 w=13.86 l=17.32 ad=4.02 as=4.02 pd=28.3 ps=28.3
 
 * cascoded sinks
@@ -16,32 +25,113 @@ xnr  nr1 nr  VSS VSS sky130_fd_pr__nfet_01v8 w=13.86 l=17.32 ad=4.02 as=4.02 pd=
 * Wide cascodes drop their V_GS off the fixed VCN, so the bottom devices keep over 130 mV
 * of saturation margin while the output still complies down to 0.35 V at ss_cold.
 xns0  s0    nr  VSS VSS sky130_fd_pr__nfet_01v8 w=13.86 l=17.32 ad=4.02 as=4.02 pd=28.3 ps=28.3
-xnsc0 ISNK0 VCN s0  VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnsc0 ISNK0 cn  s0  VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xns1  s1    nr  VSS VSS sky130_fd_pr__nfet_01v8 w=13.86 l=17.32 ad=4.02 as=4.02 pd=28.3 ps=28.3
-xnsc1 ISNK1 VCN s1  VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnsc1 ISNK1 cn  s1  VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xns2  s2    nr  VSS VSS sky130_fd_pr__nfet_01v8 w=13.86 l=17.32 ad=4.02 as=4.02 pd=28.3 ps=28.3
-xnsc2 ISNK2 VCN s2  VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnsc2 ISNK2 cn  s2  VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xns3  s3    nr  VSS VSS sky130_fd_pr__nfet_01v8 w=13.86 l=17.32 ad=4.02 as=4.02 pd=28.3 ps=28.3
-xnsc3 ISNK3 VCN s3  VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnsc3 ISNK3 cn  s3  VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * cascoded sources
 * Each source is two 13.34 um fingers like M4, so that both sit in the same model bin.
-xps0a ps0   VBP VDD VDD sky130_fd_pr__pfet_01v8 w=13.34 l=20 ad=1.93 as=1.93 pd=13.63 ps=13.63
-xps0b ps0   VBP VDD VDD sky130_fd_pr__pfet_01v8 w=13.34 l=20 ad=1.93 as=1.93 pd=13.63 ps=13.63
-xpsc0 ISRC0 VCP ps0 VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xps1a ps1   VBP VDD VDD sky130_fd_pr__pfet_01v8 w=13.34 l=20 ad=1.93 as=1.93 pd=13.63 ps=13.63
-xps1b ps1   VBP VDD VDD sky130_fd_pr__pfet_01v8 w=13.34 l=20 ad=1.93 as=1.93 pd=13.63 ps=13.63
-xpsc1 ISRC1 VCP ps1 VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* The cascodes are folded on a shared drain, which halves the drain junction to the n-well. That
+* junction carries VDD ripple straight into the output and sets its rejection above 10 MHz.
+xps0a ps0   bp  VDD VDD sky130_fd_pr__pfet_01v8 w=13.34 l=20 ad=1.93 as=1.93 pd=13.63 ps=13.63
+xps0b ps0   bp  VDD VDD sky130_fd_pr__pfet_01v8 w=13.34 l=20 ad=1.93 as=1.93 pd=13.63 ps=13.63
+xpsc0a ISRC0 cp ps0 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=1.16 as=2.32 pd=8.29 ps=16.58
+xpsc0b ISRC0 cp ps0 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=1.16 as=2.32 pd=8.29 ps=16.58
+xps1a ps1   bp  VDD VDD sky130_fd_pr__pfet_01v8 w=13.34 l=20 ad=1.93 as=1.93 pd=13.63 ps=13.63
+xps1b ps1   bp  VDD VDD sky130_fd_pr__pfet_01v8 w=13.34 l=20 ad=1.93 as=1.93 pd=13.63 ps=13.63
+xpsc1a ISRC1 cp ps1 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=1.16 as=2.32 pd=8.29 ps=16.58
+xpsc1b ISRC1 cp ps1 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=1.16 as=2.32 pd=8.29 ps=16.58
 
 * replica of M1
 * Two 18.69 um fingers on a shared drain, exactly as M1 is drawn.
 xrepa VGM VGM VSS VSS sky130_fd_pr__nfet_01v8 w=18.69 l=2.34 ad=2.71 as=5.42 pd=18.98 ps=37.96
 xrepb VGM VGM VSS VSS sky130_fd_pr__nfet_01v8 w=18.69 l=2.34 ad=2.71 as=5.42 pd=18.98 ps=37.96
 
-* power-down switch
+* VBP filter to VDD
+* About 2 MOhm into the 7.7 pF of the copies' own gates, a corner near 10 kHz. The copies' gates are
+* the whole capacitor to VDD, because any added gate also loads VBP while the bypass is closed and
+* slows the core's settling. Draw the rows over an n-well tied to VDD: their poly-to-substrate
+* capacitance to VSS would otherwise set a floor near -40 dB on the filtered line above 1 MHz.
+xrb1 VBP rb1 VDD savir_bank_filter_row
+xrb2 rb1 rb2 VDD savir_bank_filter_row
+xrb3 rb2 rb3 VDD savir_bank_filter_row
+xrb4 rb3 bp  VDD savir_bank_filter_row
+
+* VCP filter to VDD
+* About 3 MOhm into the three cascode gates. The source cascodes' nodes follow cp, so their
+* junctions to the n-well carry no ripple.
+xrc1 VCP rc1 VDD savir_bank_filter_row
+xrc2 rc1 rc2 VDD savir_bank_filter_row
+xrc3 rc2 rc3 VDD savir_bank_filter_row
+xrc4 rc3 rc4 VDD savir_bank_filter_row
+xrc5 rc4 rc5 VDD savir_bank_filter_row
+xrc6 rc5 cp  VDD savir_bank_filter_row
+
+* VCN filter to VSS
+* VCN comes from an unfiltered VBP copy in the cascode bias and would carry its ripple into the
+* sinks above 1 MHz. This corner is near 100 kHz, and VCN settles before the outputs turn on,
+* so cn needs no bypass.
+xrn1 VCN rn1 VSS savir_bank_filter_row
+xrn2 rn1 cn  VSS savir_bank_filter_row
+xcn  VSS cn  VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* filter bypass, closed in power-down and until the timer runs out
+* Minimum devices keep the opening step under 0.04% of the outputs. Between about 0.75 and 1.2 V
+* at ss_cold neither device conducts, so bp trails VBP while it falls.
+xsbn VBP byn bp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsbp VBP byb bp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xscn VCP byn cp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xscp VCP byb cp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* bypass timer
+* A copy of about 1/40 of the sinks' reference current charges the timer, and the bypass opens 39
+* to 54 us after a release, after the outputs have settled at every corner. The copy is taken
+* from nr and not from VBP, because every gate on VBP slows the core's settling. The capacitor is
+* in depletion below its threshold, so the delay is longest at ff_hot, not at ss_cold.
+xtn   td  nr  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xtd   td  td  VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xtm   tm  td  VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xtcap VSS tm  VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* The reset empties the capacitor within a 10 ns PD pulse. A partial reset retrips the timer
+* while the core is still settling, and the outputs then follow the filter's slow tail.
+xtr   tm  PDI VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The long NMOS lifts the threshold toward mid-supply. The slowly charging timer makes byn fall
+* over about a microsecond, and byb follows through a slow inverter, so the NMOS switch opens
+* first and the opening spike on the outputs stays small.
+xti1n byn tm  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xti1p byn tm  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xti2n byb byn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xti2p byb byn VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=10 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* power-down switches
 xsnr nr PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The filtered lines' pull-ups are weak, so a short PD pulse barely moves them.
+xspb bp PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xspc cp PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xspn cn PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * estimated wire loads
+* Metal over the substrate is taken at 0.1 fF/um, all to VSS.
+* nr and VCN keep the first build's figures, about 500 um and 200 um of gate straps.
 cw1 nr VSS 50f
-cw2 VCN VSS 20f
+cw2 cn VSS 20f
+* The filtered VBP crosses the five PMOS copies, about 200 um.
+cw3 bp VDD 20f
+* The filtered VCP crosses the three PMOS cascodes, about 150 um.
+cw4 cp VDD 15f
+* VBP, VCP and VCN reach their filters and the timer, about 50 um each.
+cw11 VBP VSS 5f
+cw12 VCP VSS 5f
+cw13 VCN VSS 5f
+* Each output leaves its cascode's drain for the block's edge, about 50 um.
+cw5 ISNK0 VSS 5f
+cw6 ISNK1 VSS 5f
+cw7 ISNK2 VSS 5f
+cw8 ISNK3 VSS 5f
+cw9 ISRC0 VSS 5f
+cw10 ISRC1 VSS 5f
 .ends savir_bank

@@ -61,9 +61,9 @@ Load each sink with a weak-inversion PMOS mirror input (``pfet_01v8``, W/L of 30
 Operation
 ---------
 
-When PD falls, the sense sink in the start-up re-arms its injector, which lifts the core out of its zero-current state. Once the core current wins against the sense sink, the injector turns off with no gate drive, so it adds less than 1 nA to the core at 125 C (0.011 nA at ff_hot, kick bench of ``signoff run signoff/savir_drawn.toml``, extracted start-up). The outputs settle to within 1% of their final value in at most 39 us from the start of a 10 us supply ramp, and in at most 26 us from the PD release edge, at every corner (startup and powerdown benches of ``make test``, extracted core).
+When PD falls, the sense sink in the start-up re-arms its injector, which lifts the core out of its zero-current state. Once the core current wins against the sense sink, the injector turns off with no gate drive, so it adds less than 1 nA to the core at 125 C (0.011 nA at ff_hot, kick bench of ``signoff run signoff/savir_drawn.toml``, extracted start-up). The outputs settle to within 1% of their final value in at most 40 us from the start of a 10 us supply ramp, and in at most 27 us from the PD release edge, at every corner (startup and powerdown benches of ``make test``, extracted core).
 
-While PD is high, VGN and VGN2 are pulled to VSS, VBP and VCP to VDD and VCN to VSS, so every output carries at most 0.32 nA and the supply at most 12.6 nA at ff_hot (powerdown bench of ``make test``, extracted core). A PD pulse as short as 1 ns is followed by a clean restart (the same bench's pulses of 1 ns to 1 us).
+While PD is high, VGN and VGN2 are pulled to VSS, VBP and VCP to VDD and VCN to VSS, so every output carries at most 0.32 nA and the supply at most 12.4 nA at ff_hot (powerdown bench of ``make test``, extracted core). A PD pulse as short as 1 ns is followed by a clean restart (the same bench's pulses of 1 ns to 1 us).
 
 Electrical characteristics
 --------------------------
@@ -101,8 +101,8 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
    * - Output copy error against the mean of the six
      - over the corners
      -
-     - 0.005
-     - 0.31
+     - 0.004
+     - 0.33
      - %
      - extracted
      - ``make test``, function bench
@@ -116,16 +116,16 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
      - ``make test``, gm bench
    * - Replica gm drift, -40 to 125 C, against 27 C
      - at each corner's process and supply
-     - 2.695
-     - 2.725
-     - 2.735
+     - 2.710
+     - 2.739
+     - 2.751
      - %
      - extracted
      - ``make test``, gm bench
    * - Model against transistors, largest I_out difference
      - -40 to 125 C, ISNK0
-     - 0.497
-     - 0.497
+     - 0.503
+     - 0.503
      - 0.580
      - %
      - model, extracted
@@ -164,41 +164,41 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
      - ``make crossings``, sink_floor bench
    * - Supply current, outputs excluded
      - over the corners
-     - 3.70
-     - 5.23
-     - 7.77
+     - 3.73
+     - 5.28
+     - 7.81
      - uA
      - extracted
      - ``make test`` (tt), ``signoff sim signoff/savir.toml iq --corner ss_cold`` and ``ff_hot``
    * - Supply current, PD high
      - end of a 20 us hold
-     - 0.13
-     - 0.17
-     - 12.6
+     - 0.14
+     - 0.19
+     - 12.4
      - nA
      - extracted
      - ``make test``, powerdown bench
    * - Output current, PD high
      - end of a 20 us hold, each output
      -
-     - 0.002
+     - 0.004
      - 0.32
      - nA
      - extracted
      - ``make test``, powerdown bench
    * - Settling after a 10 us supply ramp, to 1%
      - from the ramp start
-     - 29.1
-     - 32.7
-     - 38.9
+     - 29.4
+     - 33.1
+     - 39.3
      - us
      - extracted
      - ``make test``, startup bench
    * - Settling after a PD release, to 1%
      - from the release edge, worst over PD pulses of 1 ns to 20 us
-     - 16.6
-     - 20.2
-     - 26.0
+     - 16.8
+     - 20.6
+     - 26.4
      - us
      - extracted
      - ``make test``, powerdown bench
@@ -211,73 +211,137 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
      - extracted
      - ``make test``, stability bench
    * - Supply rejection of ISNK0, 20 log10 of (dI/I)/(dVDD/VDD)
-     - 10 Hz
-     - -35.1
-     - -32.7
-     - -29.9
+     - 10 Hz, quiet load
+     - -35.3
+     - -32.9
+     - -30.2
      - dB
      - extracted
-     - ``make curves``, psrr bench
+     - ``make test``, psrr bench
    * - Supply rejection of ISNK0
-     - worst from 10 Hz to 100 MHz (at 100 MHz)
-     - 18.0
-     - 21.5
-     - 24.3
+     - 100 kHz
+     - -21.1
+     - -18.5
+     - -14.8
      - dB
      - extracted
-     - ``make curves``, psrr bench
-   * - Supply rejection of ISRC0
-     - 10 Hz
+     - ``make test``, psrr bench
+   * - Supply rejection of ISNK0
+     - 1 MHz
+     - -30.7
+     - -27.4
+     - -24.7
+     - dB
+     - extracted
+     - ``make test``, psrr bench
+   * - Supply rejection of ISNK0
+     - 10 MHz
+     - -25.7
+     - -22.8
+     - -21.0
+     - dB
+     - extracted
+     - ``make test``, psrr bench
+   * - Supply rejection of ISNK0
+     - 100 MHz
+     - -15.0
+     - -13.8
+     - -13.2
+     - dB
+     - extracted
+     - ``make test``, psrr bench
+   * - Supply rejection of ISRC0, 20 log10 of (dI/I)/(dVDD/VDD)
+     - 10 Hz, quiet load
      - -35.4
      - -33.0
      - -30.3
      - dB
      - extracted
-     - ``make curves``, psrr bench
+     - ``make test``, psrr bench
    * - Supply rejection of ISRC0
-     - worst from 10 Hz to 100 MHz (at 100 MHz)
-     - 24.4
-     - 26.2
-     - 26.7
+     - 100 kHz
+     - -20.5
+     - -17.8
+     - -14.3
      - dB
      - extracted
-     - ``make curves``, psrr bench
+     - ``make test``, psrr bench
+   * - Supply rejection of ISRC0
+     - 1 MHz
+     - -31.3
+     - -28.1
+     - -25.3
+     - dB
+     - extracted
+     - ``make test``, psrr bench
+   * - Supply rejection of ISRC0
+     - 10 MHz
+     - -8.0
+     - -4.3
+     - -1.1
+     - dB
+     - extracted
+     - ``make test``, psrr bench
+   * - Supply rejection of ISRC0
+     - 100 MHz
+     - +10.1
+     - +13.3
+     - +15.8
+     - dB
+     - extracted
+     - ``make test``, psrr bench
+   * - Output capacitance, ISNK0 to ISNK3, each
+     - at 10 MHz, without the load
+     - 30.4
+     - 32.1
+     - 34.2
+     - fF
+     - extracted
+     - ``make test``, psrr bench
+   * - Output capacitance, ISRC0 and ISRC1, each
+     - at 10 MHz, without the load
+     - 24.5
+     - 25.0
+     - 25.5
+     - fF
+     - extracted
+     - ``make test``, psrr bench
    * - Output current noise density, ISNK0
      - 1 kHz
-     - 1.94
-     - 2.31
-     - 2.82
+     - 2.64
+     - 3.12
+     - 3.80
      - pA/sqrt(Hz)
      - extracted
      - ``make curves``, noise bench
    * - Output current noise, ISNK0
      - rms, 10 Hz to 100 MHz
-     - 6.09
-     - 7.83
-     - 10.1
+     - 5.44
+     - 7.02
+     - 9.14
      - nA
      - extracted
      - ``make curves``, noise bench
    * - Output current noise density, ISRC0
      - 1 kHz
-     - 1.33
-     - 1.58
-     - 1.93
+     - 2.23
+     - 2.62
+     - 3.18
      - pA/sqrt(Hz)
      - extracted
      - ``make curves``, noise bench
    * - Output current noise, ISRC0
      - rms, 10 Hz to 100 MHz
-     - 3.88
-     - 4.77
-     - 5.98
+     - 3.70
+     - 4.54
+     - 5.71
      - nA
      - extracted
      - ``make curves``, noise bench
 
 The output current runs roughly proportional to absolute temperature and follows the resistor corner, so it is 0.71 uA at ss_cold and 1.48 uA at ff_hot. It is the gm of a matched device, not the current, that SAVIR holds. The mismatch figure comes from 200 fixed-seed Monte Carlo samples at tt (95% confidence interval 0.809 to 0.985%). The sizing tool predicts 0.892% for the same output (``make sizing``).
 
-Above about 100 kHz the PMOS gates no longer follow VDD, so supply ripple reaches the outputs. ISRC0 crosses 0 dB of relative rejection between 0.1 and 3.2 MHz and ISNK0 between 5.6 and 12.6 MHz, and both still rise at the 100 MHz end of the sweep. Filter VDD, or give SAVIR its own supply, where the consumers need clean bias above 100 kHz. The rejection above 1 MHz also depends on the capacitance of savir_bank, savir_cascode_bias and savir_pd, which are simulated from their schematic with estimated wire loads.
+SAVIR passes its PMOS bias lines to the outputs through on-chip low-pass filters to VDD (a corner near 10 kHz for the copies of the core's mirror gate), so into the loads named above a supply ripple reaches the outputs at least 13 dB below its own relative size at every frequency up to 1 MHz, and 25 dB below it at 1 MHz. ISNK0 stays at -13 dB or better up to 100 MHz, while ISRC0 crosses 0 dB between 11 and 28 MHz. The filters are bypassed for about 40 to 55 us after a PD release or a supply ramp, so they do not slow the start. Above about 10 MHz a source's own drain junction to its n-well carries the ripple straight to the pin, so ISRC0 and ISRC1 reach +10 to +16 dB at 100 MHz, which no bias filter can remove. Filter VDD where a consumer needs clean bias there. The sinks' figures hold only while the load's own supply is quiet. A load on the rippling VDD drives the sink pin through the output capacitance above, and the rejection is then the load's. The filter resistors add their thermal noise below the filters' corners, which raises the noise density at 1 kHz, while the rms noise over the band falls. The rejection and the capacitance depend on savir_bank, savir_cascode_bias and savir_pd, which are simulated from their schematic with estimated wire loads.
 
 Typical curves
 --------------
@@ -312,7 +376,7 @@ ISNK0 over 200 Monte Carlo samples at tt, with normal curves of the samples' own
 .. image:: plots/psrr.png
    :width: 80%
 
-Relative supply rejection of ISNK0 and ISRC0, 10 Hz to 100 MHz (psrr bench of ``curves/savir_curves.toml``).
+Relative supply rejection of ISNK0 and ISRC0 into quiet loads, 10 Hz to 100 MHz (psrr bench of ``signoff/savir.toml``).
 
 .. image:: plots/noise.png
    :width: 80%
