@@ -44,8 +44,8 @@ wrdata function.dat isnk0 isnk1 isnk2 isnk3 isrc0 isrc1
 
 * print saturation margins of the mirrors and cascodes that are simulated from their schematic
 echo "saturation margin V_DS - V_DSsat at the end of the run (V):"
-let margin = @m.xdut.xcb.xncp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcb.xncp.msky130_fd_pr__nfet_01v8[vdsat]
-echo "  xcb.xncp $&margin"
+let margin = @m.xdut.xcb.xncpc.xf1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcb.xncpc.xf1.msky130_fd_pr__nfet_01v8[vdsat]
+echo "  xcb.xncpc.xf1 $&margin"
 let margin = @m.xdut.xbank.xnr.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbank.xnr.msky130_fd_pr__nfet_01v8[vdsat]
 echo "  xbank.xnr $&margin"
 let margin = @m.xdut.xbank.xnrc.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbank.xnrc.msky130_fd_pr__nfet_01v8[vdsat]

@@ -26,8 +26,8 @@ let margin = @m.xdut.xcore.xm2a.xf1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcor
 echo "  xcore.xm2a.xf1 $&margin"
 let margin = @m.xdut.xcore.xmc2a.xf1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmc2a.xf1.msky130_fd_pr__nfet_01v8[vdsat]
 echo "  xcore.xmc2a.xf1 $&margin"
-let margin = @m.xdut.xcb.xncp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcb.xncp.msky130_fd_pr__nfet_01v8[vdsat]
-echo "  xcb.xncp $&margin"
+let margin = @m.xdut.xcb.xncpc.xf1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcb.xncpc.xf1.msky130_fd_pr__nfet_01v8[vdsat]
+echo "  xcb.xncpc.xf1 $&margin"
 let margin = @m.xdut.xbank.xnr.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbank.xnr.msky130_fd_pr__nfet_01v8[vdsat]
 echo "  xbank.xnr $&margin"
 let margin = @m.xdut.xbank.xnrc.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbank.xnrc.msky130_fd_pr__nfet_01v8[vdsat]

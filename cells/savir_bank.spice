@@ -34,9 +34,9 @@ xps1b ps1   VBP VDD VDD sky130_fd_pr__pfet_01v8 w=13.34 l=20 ad=1.93 as=1.93 pd=
 xpsc1 ISRC1 VCP ps1 VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * replica of M1
-* Two 18.69 um fingers on a shared drain, exactly as M1 is drawn.
-xrepa VGM VGM VSS VSS sky130_fd_pr__nfet_01v8 w=18.69 l=2.34 ad=2.71 as=5.42 pd=18.98 ps=37.96
-xrepb VGM VGM VSS VSS sky130_fd_pr__nfet_01v8 w=18.69 l=2.34 ad=2.71 as=5.42 pd=18.98 ps=37.96
+* Two 20.5 um fingers on a shared drain, exactly as M1 is drawn.
+xrepa VGM VGM VSS VSS sky130_fd_pr__nfet_01v8 w=20.5 l=5.13 ad=2.97 as=5.95 pd=20.79 ps=41.58
+xrepb VGM VGM VSS VSS sky130_fd_pr__nfet_01v8 w=20.5 l=5.13 ad=2.97 as=5.95 pd=20.79 ps=41.58
 
 * power-down switch
 xsnr nr PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

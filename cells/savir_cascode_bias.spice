@@ -1,10 +1,27 @@
 * SAVIR cascode bias
 
+* copy of the M1 unit, two 20.5 um fingers on a shared drain
+* The core's subcircuits are gone once the core is extracted, so this cell keeps its own copies.
+.subckt savir_cascode_bias_unit d g s b
+xf1 d g s b sky130_fd_pr__nfet_01v8 w=20.5 l=5.13 ad=2.97 as=5.95 pd=20.79 ps=41.58
+xf2 d g s b sky130_fd_pr__nfet_01v8 w=20.5 l=5.13 ad=2.97 as=5.95 pd=20.79 ps=41.58
+.ends savir_cascode_bias_unit
+
+* copy of the M1 self-cascode, four 16 um fingers
+.subckt savir_cascode_bias_cascode d g s b
+xf1 d g s b sky130_fd_pr__nfet_01v8 w=16 l=1 ad=2.32 as=4.64 pd=16.29 ps=32.58
+xf2 d g s b sky130_fd_pr__nfet_01v8 w=16 l=1 ad=2.32 as=2.32 pd=16.29 ps=16.29
+xf3 d g s b sky130_fd_pr__nfet_01v8 w=16 l=1 ad=2.32 as=2.32 pd=16.29 ps=16.29
+xf4 d g s b sky130_fd_pr__nfet_01v8 w=16 l=1 ad=2.32 as=4.64 pd=16.29 ps=32.58
+.ends savir_cascode_bias_cascode
+
 .subckt savir_cascode_bias VDD VSS PDI PDB VBP VGN VCP VCN
 
-* VCP branch, pulled by an M1 copy on VGN
-* The diode runs 0.25 to 0.48 V more V_SG than the core's PMOS cascodes over the corners, which is the mirror's V_SD.
-xncp VCP VGN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* VCP branch, pulled by a copy of the M1 composite on VGN
+* The copy carries the core current at every M1 size, so the diode keeps its V_SG over the
+* core's PMOS cascodes, which is the mirror's V_SD.
+xncp  ncp VGN VSS VSS savir_cascode_bias_unit
+xncpc VCP VGN ncp VSS savir_cascode_bias_cascode
 xpcp VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * VCN branch, a cascoded M4 copy into a long NMOS diode

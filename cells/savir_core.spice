@@ -1,41 +1,39 @@
 * SAVIR core
 
-* R1 row of thirteen high-poly segments
-* Short segments give the zero-TC contact heads about 35% of R1, which holds the gm drift down.
+* R1 row of fifteen high-poly segments
+* Segments of 0.69 by 0.52 um give the zero-TC contact heads 53% of R1, which sets the gm drift.
 .subckt savir_core_r1row a b vss
-xs1 a   s1  vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xs2 s1  s2  vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xs3 s2  s3  vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xs4 s3  s4  vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xs5 s4  s5  vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xs6 s5  s6  vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xs7 s6  s7  vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xs8 s7  s8  vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xs9 s8  s9  vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xs10 s9  s10 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xs11 s10 s11 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xs12 s11 s12 vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-xs13 s12 b   vss sky130_fd_pr__res_high_po w=1.41 l=1.5
+xs1 a   s1  vss sky130_fd_pr__res_high_po w=0.69 l=0.53
+xs2 s1  s2  vss sky130_fd_pr__res_high_po w=0.69 l=0.53
+xs3 s2  s3  vss sky130_fd_pr__res_high_po w=0.69 l=0.53
+xs4 s3  s4  vss sky130_fd_pr__res_high_po w=0.69 l=0.53
+xs5 s4  s5  vss sky130_fd_pr__res_high_po w=0.69 l=0.53
+xs6 s5  s6  vss sky130_fd_pr__res_high_po w=0.69 l=0.53
+xs7 s6  s7  vss sky130_fd_pr__res_high_po w=0.69 l=0.53
+xs8 s7  s8  vss sky130_fd_pr__res_high_po w=0.69 l=0.53
+xs9 s8  s9  vss sky130_fd_pr__res_high_po w=0.69 l=0.53
+xs10 s9  s10 vss sky130_fd_pr__res_high_po w=0.69 l=0.53
+xs11 s10 s11 vss sky130_fd_pr__res_high_po w=0.69 l=0.53
+xs12 s11 s12 vss sky130_fd_pr__res_high_po w=0.69 l=0.53
+xs13 s12 s13 vss sky130_fd_pr__res_high_po w=0.69 l=0.53
+xs14 s13 s14 vss sky130_fd_pr__res_high_po w=0.69 l=0.53
+xs15 s14 b   vss sky130_fd_pr__res_high_po w=0.69 l=0.53
 .ends savir_core_r1row
 
-* M1 unit, two 18.69 um fingers on a shared drain
-* Fingers are simulated one by one, as drawn, because a 16 um finger and a 32 um device fall in
-* different model bins.
+* M1 unit, two 20.5 um fingers on a shared drain
+* Fingers are simulated one by one, as drawn, because a finger and a device of twice its
+* width fall in different model bins.
 .subckt savir_core_unit d g s b
-xf1 d g s b sky130_fd_pr__nfet_01v8 w=18.69 l=2.34 ad=2.71 as=5.42 pd=18.98 ps=37.96
-xf2 d g s b sky130_fd_pr__nfet_01v8 w=18.69 l=2.34 ad=2.71 as=5.42 pd=18.98 ps=37.96
+xf1 d g s b sky130_fd_pr__nfet_01v8 w=20.5 l=5.13 ad=2.97 as=5.95 pd=20.79 ps=41.58
+xf2 d g s b sky130_fd_pr__nfet_01v8 w=20.5 l=5.13 ad=2.97 as=5.95 pd=20.79 ps=41.58
 .ends savir_core_unit
 
-* cascode unit, eight 16 um fingers with the drain on the four inner strips
+* cascode unit, four 16 um fingers with the drain on the two inner strips
 .subckt savir_core_cascode d g s b
 xf1 d g s b sky130_fd_pr__nfet_01v8 w=16 l=1 ad=2.32 as=4.64 pd=16.29 ps=32.58
 xf2 d g s b sky130_fd_pr__nfet_01v8 w=16 l=1 ad=2.32 as=2.32 pd=16.29 ps=16.29
 xf3 d g s b sky130_fd_pr__nfet_01v8 w=16 l=1 ad=2.32 as=2.32 pd=16.29 ps=16.29
-xf4 d g s b sky130_fd_pr__nfet_01v8 w=16 l=1 ad=2.32 as=2.32 pd=16.29 ps=16.29
-xf5 d g s b sky130_fd_pr__nfet_01v8 w=16 l=1 ad=2.32 as=2.32 pd=16.29 ps=16.29
-xf6 d g s b sky130_fd_pr__nfet_01v8 w=16 l=1 ad=2.32 as=2.32 pd=16.29 ps=16.29
-xf7 d g s b sky130_fd_pr__nfet_01v8 w=16 l=1 ad=2.32 as=2.32 pd=16.29 ps=16.29
-xf8 d g s b sky130_fd_pr__nfet_01v8 w=16 l=1 ad=2.32 as=4.64 pd=16.29 ps=32.58
+xf4 d g s b sky130_fd_pr__nfet_01v8 w=16 l=1 ad=2.32 as=4.64 pd=16.29 ps=32.58
 .ends savir_core_cascode
 
 * PMOS mirror device, two 13.34 um fingers of the ABBA row
@@ -53,7 +51,8 @@ xf2 d g s b sky130_fd_pr__pfet_01v8 w=8 l=1 ad=1.16 as=2.32 pd=8.29 ps=16.58
 .subckt savir_core VDD VSS PDI PDB VBP VCP VGN VGN2
 
 * M1 diode with its self-cascode
-* M1 sits in weak inversion at 1 uA (W/L = 16); its cascode is 8x wider in W/L.
+* M1 runs in moderate inversion at 1 uA (W/L = 8, gm/I_D about 0.87 of 1/(n U_T)). A deeper
+* level gave more gm drift, see the design notes. Its cascode is 8x wider in W/L.
 xm1  n1  VGN VSS VSS savir_core_unit
 xmc1 VGN VGN n1  VSS savir_core_cascode
 
@@ -86,24 +85,22 @@ xmc3 VGN VCP p3  VDD savir_core_mirror_cascode
 xmc4 VBP VCP p4  VDD savir_core_mirror_cascode
 
 * R = R1 + R2
-* R1 is 104 segments of res_high_po at the kit width 1.41 um. R2 takes about 5% of R in eight
+* R1 is 90 segments of res_high_po at the kit width 0.69 um. R2 takes about 1.2% of R in eight
 * res_generic_po segments, set from the simulated V_R for 1.00 uA at typical.
 xr1a ns  r1a VSS savir_core_r1row
 xr1b r1a r1b VSS savir_core_r1row
 xr1c r1b r1c VSS savir_core_r1row
 xr1d r1c r1d VSS savir_core_r1row
 xr1e r1d r1e VSS savir_core_r1row
-xr1f r1e r1f VSS savir_core_r1row
-xr1g r1f r1g VSS savir_core_r1row
-xr1h r1g nr  VSS savir_core_r1row
-xr2a nr  r2a sky130_fd_pr__res_generic_po w=1 l=8.15
-xr2b r2a r2b sky130_fd_pr__res_generic_po w=1 l=8.15
-xr2c r2b r2c sky130_fd_pr__res_generic_po w=1 l=8.15
-xr2d r2c r2d sky130_fd_pr__res_generic_po w=1 l=8.15
-xr2e r2d r2e sky130_fd_pr__res_generic_po w=1 l=8.15
-xr2f r2e r2f sky130_fd_pr__res_generic_po w=1 l=8.15
-xr2g r2f r2g sky130_fd_pr__res_generic_po w=1 l=8.15
-xr2h r2g VSS sky130_fd_pr__res_generic_po w=1 l=8.15
+xr1f r1e nr  VSS savir_core_r1row
+xr2a nr  r2a sky130_fd_pr__res_generic_po w=6.5 l=7.1
+xr2b r2a r2b sky130_fd_pr__res_generic_po w=6.5 l=7.1
+xr2c r2b r2c sky130_fd_pr__res_generic_po w=6.5 l=7.1
+xr2d r2c r2d sky130_fd_pr__res_generic_po w=6.5 l=7.1
+xr2e r2d r2e sky130_fd_pr__res_generic_po w=6.5 l=7.1
+xr2f r2e r2f sky130_fd_pr__res_generic_po w=6.5 l=7.1
+xr2g r2f r2g sky130_fd_pr__res_generic_po w=6.5 l=7.1
+xr2h r2g VSS sky130_fd_pr__res_generic_po w=6.5 l=7.1
 
 * power-down switches
 * Long channels keep their off-state leakage low.

@@ -5,14 +5,14 @@ import klayout.db as db
 import devices as dv
 
 # device sizes, as in cells/savir_core.spice
-UNIT = dict(w=18.69, l=2.34, fingers=2)
-CASCODE = dict(w=16.0, l=1.0, fingers=8)
+UNIT = dict(w=20.5, l=5.13, fingers=2)
+CASCODE = dict(w=16.0, l=1.0, fingers=4)
 MIRROR = dict(w=13.34, l=20.0)
 MIRROR_CASCODE = dict(w=8.0, l=1.0, fingers=2)
 SWITCH = dict(w=0.42, l=1.0)
 BIAS_SWITCH = dict(w=1.0, l=0.5)
-R1 = dict(w=1.41, l=1.5, count=104)
-R2 = dict(w=1.0, l=8.15, count=8)
+R1 = dict(w=0.69, l=0.53, count=90)
+R2 = dict(w=6.5, l=7.1, count=8)
 
 # wiring
 TRACK = 0.3
@@ -27,7 +27,7 @@ RING = 0.29
 ARRAY = [["M2", "M2", "M2"], ["M2", "M1", "M2"], ["M2", "M2", "M2"]]
 UNIT_NETS = {"M1": dict(source="VSS", middle="n1", drain="VGN", gate="VGN"),
              "M2": dict(source="ns", middle="n2", drain="VBP", gate="VGN2")}
-UNIT_PITCH = 12.0
+UNIT_GAP = 1.39
 
 # spines outside the rings, innermost first
 SPINES = ["n2", "ns", "VGN2", "VGN", "VBP", "VCP", "PDB", "PDI"]
@@ -38,9 +38,9 @@ PORTS = ["VGN2", "VGN", "VBP", "VCP", "PDB", "PDI"]
 MIRROR_OFFSET = 9.0
 
 # resistor row: R2 segments spread among the R1 segments
-R1_PITCH = 2.01
+R1_PITCH = R1["w"] + 0.6
 R2_GAP = 2.0
-R2_EVERY = 14
+R2_EVERY = (R1["count"] + R2["count"]) // R2["count"]
 
 
 def diffusion_length(lengths):
@@ -126,7 +126,11 @@ class Core:
         # dummies at both ends
         cascode_length = diffusion_length([CASCODE["l"]] * CASCODE["fingers"])
         main_length = diffusion_length([UNIT["l"]] * UNIT["fingers"])
-        dummy_x = [x0, x0 + 4.5 + UNIT_PITCH * len(kinds) - (UNIT_PITCH - cascode_length) + 1.4]
+        footprint = max(cascode_length, main_length)
+        pitch = footprint + UNIT_GAP
+        dummy_length = max(diffusion_length([CASCODE["l"]]), diffusion_length([UNIT["l"]]))
+        start = x0 + max(4.5, dummy_length + UNIT_GAP)
+        dummy_x = [x0, start + pitch * len(kinds) - UNIT_GAP + 1.4]
         for x in dummy_x:
             lower_dummy = dv.place(self.cell, self.main_dummy, x, main_y)
             upper_dummy = dv.place(self.cell, self.cascode_dummy, x, cascode_y)
@@ -141,19 +145,19 @@ class Core:
         if self.column_tap is None:
             self.column_tap = dv.tap(self.layout, "p", cascode_y + CASCODE["w"] - main_y)
         column_tap = self.column_tap
-        edges = [dummy_x[0] + max(diffusion_length([CASCODE["l"]]), diffusion_length([UNIT["l"]]))]
-        edges += [x0 + 4.5 + UNIT_PITCH * column for column in range(len(kinds))]
+        edges = [dummy_x[0] + dummy_length]
+        edges += [start + pitch * column for column in range(len(kinds))]
         edges += [dummy_x[1]]
         for column in range(len(edges) - 1):
-            left = edges[column] + (cascode_length if column > 0 else 0)
+            left = edges[column] + (footprint if column > 0 else 0)
             dv.place(self.cell, column_tap, (left + edges[column + 1]) / 2 - 0.145, main_y)
 
         # units: main device under its cascode
         for column, kind in enumerate(kinds):
             nets = UNIT_NETS[kind]
-            x = x0 + 4.5 + UNIT_PITCH * column
-            main = dv.place(self.cell, self.main, x + (cascode_length - main_length) / 2, main_y)
-            cascode = dv.place(self.cell, self.cascode, x, cascode_y)
+            x = start + pitch * column
+            main = dv.place(self.cell, self.main, x + (footprint - main_length) / 2, main_y)
+            cascode = dv.place(self.cell, self.cascode, x + (footprint - cascode_length) / 2, cascode_y)
             for pin in main.pins["s"]:
                 self.drop(pin, middle, nets["source"])
             for pin in main.pins["d"]:
