@@ -57,9 +57,10 @@ decide: deps
 	git worktree remove --force build/decide
 
 # predict sigma/mean of ISNK0 device by device and propose the least-area split at 1%
+# M1/M2 keep the size that the gm drift sets
 sizing: deps
 	signoff sim $(CONFIG) function --corner tt --schematic -j 2 --out $(SIZING)/function
-	$(PYTHON) -m sizing predict --out $(SIZING) --reference $(SIZING)/function/spec/function/tt/function.dat
+	$(PYTHON) -m sizing predict --out $(SIZING) --reference $(SIZING)/function/spec/function/tt/function.dat --hold M1/M2
 
 # sample the mismatch bench 200 times at typical and print sigma/mean beside the prediction
 montecarlo: sizing

@@ -1,23 +1,29 @@
 * SAVIR core
 
-* R1 row of fifteen high-poly segments
-* Segments of 0.69 by 0.52 um give the zero-TC contact heads 53% of R1, which sets the gm drift.
+* R1 row of 21 high-poly segments
+* Segments of 1.41 by 0.6 um give the zero-TC contact heads 53% of R1, which sets the gm drift.
 .subckt savir_core_r1row a b vss
-xs1 a   s1  vss sky130_fd_pr__res_high_po w=0.69 l=0.53
-xs2 s1  s2  vss sky130_fd_pr__res_high_po w=0.69 l=0.53
-xs3 s2  s3  vss sky130_fd_pr__res_high_po w=0.69 l=0.53
-xs4 s3  s4  vss sky130_fd_pr__res_high_po w=0.69 l=0.53
-xs5 s4  s5  vss sky130_fd_pr__res_high_po w=0.69 l=0.53
-xs6 s5  s6  vss sky130_fd_pr__res_high_po w=0.69 l=0.53
-xs7 s6  s7  vss sky130_fd_pr__res_high_po w=0.69 l=0.53
-xs8 s7  s8  vss sky130_fd_pr__res_high_po w=0.69 l=0.53
-xs9 s8  s9  vss sky130_fd_pr__res_high_po w=0.69 l=0.53
-xs10 s9  s10 vss sky130_fd_pr__res_high_po w=0.69 l=0.53
-xs11 s10 s11 vss sky130_fd_pr__res_high_po w=0.69 l=0.53
-xs12 s11 s12 vss sky130_fd_pr__res_high_po w=0.69 l=0.53
-xs13 s12 s13 vss sky130_fd_pr__res_high_po w=0.69 l=0.53
-xs14 s13 s14 vss sky130_fd_pr__res_high_po w=0.69 l=0.53
-xs15 s14 b   vss sky130_fd_pr__res_high_po w=0.69 l=0.53
+xs1 a   s1  vss sky130_fd_pr__res_high_po w=1.41 l=0.6
+xs2 s1  s2  vss sky130_fd_pr__res_high_po w=1.41 l=0.6
+xs3 s2  s3  vss sky130_fd_pr__res_high_po w=1.41 l=0.6
+xs4 s3  s4  vss sky130_fd_pr__res_high_po w=1.41 l=0.6
+xs5 s4  s5  vss sky130_fd_pr__res_high_po w=1.41 l=0.6
+xs6 s5  s6  vss sky130_fd_pr__res_high_po w=1.41 l=0.6
+xs7 s6  s7  vss sky130_fd_pr__res_high_po w=1.41 l=0.6
+xs8 s7  s8  vss sky130_fd_pr__res_high_po w=1.41 l=0.6
+xs9 s8  s9  vss sky130_fd_pr__res_high_po w=1.41 l=0.6
+xs10 s9  s10 vss sky130_fd_pr__res_high_po w=1.41 l=0.6
+xs11 s10 s11 vss sky130_fd_pr__res_high_po w=1.41 l=0.6
+xs12 s11 s12 vss sky130_fd_pr__res_high_po w=1.41 l=0.6
+xs13 s12 s13 vss sky130_fd_pr__res_high_po w=1.41 l=0.6
+xs14 s13 s14 vss sky130_fd_pr__res_high_po w=1.41 l=0.6
+xs15 s14 s15 vss sky130_fd_pr__res_high_po w=1.41 l=0.6
+xs16 s15 s16 vss sky130_fd_pr__res_high_po w=1.41 l=0.6
+xs17 s16 s17 vss sky130_fd_pr__res_high_po w=1.41 l=0.6
+xs18 s17 s18 vss sky130_fd_pr__res_high_po w=1.41 l=0.6
+xs19 s18 s19 vss sky130_fd_pr__res_high_po w=1.41 l=0.6
+xs20 s19 s20 vss sky130_fd_pr__res_high_po w=1.41 l=0.6
+xs21 s20 b   vss sky130_fd_pr__res_high_po w=1.41 l=0.6
 .ends savir_core_r1row
 
 * M1 unit, two 20.5 um fingers on a shared drain
@@ -85,22 +91,24 @@ xmc3 VGN VCP p3  VDD savir_core_mirror_cascode
 xmc4 VBP VCP p4  VDD savir_core_mirror_cascode
 
 * R = R1 + R2
-* R1 is 90 segments of res_high_po at the kit width 0.69 um. R2 takes about 1.2% of R in eight
+* R1 is 168 segments of res_high_po at the kit width 1.41 um. R2 takes about 0.5% of R in eight
 * res_generic_po segments, set from the simulated V_R for 1.00 uA at typical.
 xr1a ns  r1a VSS savir_core_r1row
 xr1b r1a r1b VSS savir_core_r1row
 xr1c r1b r1c VSS savir_core_r1row
 xr1d r1c r1d VSS savir_core_r1row
 xr1e r1d r1e VSS savir_core_r1row
-xr1f r1e nr  VSS savir_core_r1row
-xr2a nr  r2a sky130_fd_pr__res_generic_po w=6.5 l=7.1
-xr2b r2a r2b sky130_fd_pr__res_generic_po w=6.5 l=7.1
-xr2c r2b r2c sky130_fd_pr__res_generic_po w=6.5 l=7.1
-xr2d r2c r2d sky130_fd_pr__res_generic_po w=6.5 l=7.1
-xr2e r2d r2e sky130_fd_pr__res_generic_po w=6.5 l=7.1
-xr2f r2e r2f sky130_fd_pr__res_generic_po w=6.5 l=7.1
-xr2g r2f r2g sky130_fd_pr__res_generic_po w=6.5 l=7.1
-xr2h r2g VSS sky130_fd_pr__res_generic_po w=6.5 l=7.1
+xr1f r1e r1f VSS savir_core_r1row
+xr1g r1f r1g VSS savir_core_r1row
+xr1h r1g nr  VSS savir_core_r1row
+xr2a nr  r2a sky130_fd_pr__res_generic_po w=7.5 l=5.9
+xr2b r2a r2b sky130_fd_pr__res_generic_po w=7.5 l=5.9
+xr2c r2b r2c sky130_fd_pr__res_generic_po w=7.5 l=5.9
+xr2d r2c r2d sky130_fd_pr__res_generic_po w=7.5 l=5.9
+xr2e r2d r2e sky130_fd_pr__res_generic_po w=7.5 l=5.9
+xr2f r2e r2f sky130_fd_pr__res_generic_po w=7.5 l=5.9
+xr2g r2f r2g sky130_fd_pr__res_generic_po w=7.5 l=5.9
+xr2h r2g VSS sky130_fd_pr__res_generic_po w=7.5 l=5.9
 
 * power-down switches
 * Long channels keep their off-state leakage low.

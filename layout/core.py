@@ -11,8 +11,8 @@ MIRROR = dict(w=13.34, l=20.0)
 MIRROR_CASCODE = dict(w=8.0, l=1.0, fingers=2)
 SWITCH = dict(w=0.42, l=1.0)
 BIAS_SWITCH = dict(w=1.0, l=0.5)
-R1 = dict(w=0.69, l=0.53, count=90)
-R2 = dict(w=6.5, l=7.1, count=8)
+R1 = dict(w=1.41, l=0.6, count=168)
+R2 = dict(w=7.5, l=5.9, count=8)
 
 # wiring
 TRACK = 0.3
@@ -37,10 +37,10 @@ PORTS = ["VGN2", "VGN", "VBP", "VCP", "PDB", "PDI"]
 # channel lands over their cascodes
 MIRROR_OFFSET = 9.0
 
-# resistor row: R2 segments spread among the R1 segments
+# resistor rows: R2 segments spread among the R1 segments
+RESISTOR_ROWS = 2
 R1_PITCH = R1["w"] + 0.6
 R2_GAP = 2.0
-R2_EVERY = (R1["count"] + R2["count"]) // R2["count"]
 
 
 def diffusion_length(lengths):
@@ -181,12 +181,11 @@ class Core:
         return upper.top, right
 
     # resistor string
-    def resistor_row(self, x0, y0):
+    def resistor_row(self, x0, y0, high, generic, r1_count, r2_count):
         """R1 and R2 segments in one row, R2 spread among R1, plain poly dummies at the ends."""
-        high = dv.res_high_po(self.layout, R1["w"], R1["l"])
-        generic = dv.res_generic_po(self.layout, R2["w"], R2["l"])
         generic_shift = (R1["l"] - R2["l"]) / 2
-        slots = R1["count"] + R2["count"]
+        slots = r1_count + r2_count
+        every = slots // r2_count
 
         # dummy poly at both ends
         x = x0
@@ -194,7 +193,7 @@ class Core:
         x += R1["w"] + 1.5
         first, second = [], []
         for slot in range(slots):
-            if slot % R2_EVERY == R2_EVERY // 2:
+            if slot % every == every // 2:
                 x += R2_GAP
                 second.append(dv.place(self.cell, generic, x, y0 + generic_shift))
                 x += R2["w"] + R2_GAP
@@ -206,7 +205,7 @@ class Core:
         # one implant, nitride cut and marker over each run of R1 segments
         runs, run = [], []
         for slot in range(slots):
-            if slot % R2_EVERY == R2_EVERY // 2:
+            if slot % every == every // 2:
                 runs.append(run)
                 run = []
             else:
@@ -219,30 +218,48 @@ class Core:
             dv.rect(self.cell, "npc", x1 - 0.095, y1 - 0.095, x2 + 0.095, y2 + 0.095)
             dv.rect(self.cell, "rpm", x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)
         dv.rect(self.cell, "poly", x, y0 - 2.08, x + R1["w"], y0 + R1["l"] + 2.08)
-        right = x + R1["w"]
+        return first, second, x + R1["w"]
 
-        # R1 as a serpentine from its left end, alternately joined below and above
-        for index in range(len(first) - 1):
-            side = "a" if index % 2 == 0 else "b"
-            self.join(first[index].pin(side), first[index + 1].pin(side))
+    def serpentine(self, pieces, first_side):
+        """Join each piece to the next, alternately on first_side and the other side."""
+        other = "b" if first_side == "a" else "a"
+        for index in range(len(pieces) - 1):
+            side = first_side if index % 2 == 0 else other
+            self.join(pieces[index].pin(side), pieces[index + 1].pin(side))
 
-        # R2 from its right end back to the left, so it starts next to R1's end
-        second.reverse()
-        for index in range(len(second) - 1):
-            side = "a" if index % 2 == 0 else "b"
-            self.join(second[index].pin(side), second[index + 1].pin(side))
+    def resistor(self, x0, y0):
+        """R1 and R2 in two rows: ns, R1 left to right in both rows, R2 right to left, VSS."""
+        high = dv.res_high_po(self.layout, R1["w"], R1["l"])
+        generic = dv.res_generic_po(self.layout, R2["w"], R2["l"])
+        r1_count, r2_count = R1["count"] // RESISTOR_ROWS, R2["count"] // RESISTOR_ROWS
+        half_height = (R1["l"] + R2["l"]) / 2
 
-        # R1's end to R2's start above the row
-        end, start = first[-1].pin("b"), second[0].pin("b")
+        # lower row, every free end on its upper side
+        lower_r1, lower_r2, lower_right = self.resistor_row(x0, y0, high, generic, r1_count, r2_count)
+        self.serpentine(lower_r1, "a")
+        lower_r2.reverse()
+        self.serpentine(lower_r2, "a")
+        channel = Channel(["VSS", "ns", "r1m", "r2m"], y0 + half_height + 1.2)
+        self.drop(lower_r1[0].pin("b"), channel, "ns")
+        self.drop(lower_r1[-1].pin("b"), channel, "r1m")
+        self.drop(lower_r2[0].pin("b"), channel, "r2m")
+        self.drop(lower_r2[-1].pin("b"), channel, "VSS")
+
+        # upper row, every free end on its lower side
+        y1 = channel.top + 1.2 + half_height - R1["l"]
+        upper_r1, upper_r2, upper_right = self.resistor_row(x0, y1, high, generic, r1_count, r2_count)
+        self.serpentine(upper_r1, "b")
+        upper_r2.reverse()
+        self.serpentine(upper_r2, "b")
+        self.drop(upper_r1[0].pin("a"), channel, "r1m")
+        self.drop(upper_r2[-1].pin("a"), channel, "r2m")
+
+        # R1's end to R2's start below the upper row
+        end, start = upper_r1[-1].pin("a"), upper_r2[0].pin("a")
         y = start.center().y
-        dv.rect(self.cell, "met1", end.center().x - 0.2, end.center().y, end.center().x + 0.2, y + 0.2)
+        dv.rect(self.cell, "met1", end.center().x - 0.2, y - 0.2, end.center().x + 0.2, end.center().y)
         dv.rect(self.cell, "met1", start.center().x, y - 0.2, end.center().x + 0.2, y + 0.2)
-
-        # risers to ns and VSS
-        channel = Channel(["VSS", "ns"], y0 + R1["l"] - generic_shift + 1.2)
-        self.drop(first[0].pin("b"), channel, "ns")
-        self.drop(second[-1].pin("b"), channel, "VSS")
-        return channel.top, right
+        return y1 + half_height + 1.2, max(lower_right, upper_right)
 
     def join(self, left, right):
         y = left.center().y
@@ -307,8 +324,8 @@ def draw_core(layout):
     cell = core.cell
     x0 = 0.0
 
-    # resistor row, then the NMOS array above it, in one substrate ring
-    top, resistor_right = core.resistor_row(x0 + 1.0, 6.0)
+    # resistor rows, then the NMOS array above them, in one substrate ring
+    top, resistor_right = core.resistor(x0 + 1.0, 6.0)
     array_right = 0.0
     for number, kinds in enumerate(ARRAY):
         top, row_right = core.unit_row(kinds, top, x0 + 1.0, switches=(number == 0))

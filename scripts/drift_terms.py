@@ -93,7 +93,7 @@ def replica_deck(deck, cells, currents, name):
 def run_deck(text, name):
     with open(name + ".sp", "w") as handle:
         handle.write(text)
-    result = subprocess.run(["ngspice", "-b", name + ".sp"], capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=os.path.dirname(name), capture_output=True, text=True)
     with open(name + ".log", "w") as handle:
         handle.write(result.stdout + result.stderr)
     values = {}

@@ -212,10 +212,12 @@ def predict_command(arguments):
 
     # search the least-area split
     design = arguments.target * (1 - arguments.guard)
-    chosen, candidates = predict.split(prediction, design)
+    chosen, candidates = predict.split(prediction, design, hold=arguments.hold)
     say()
     say(f"Least-area split for {arguments.target * 100:g}% with a {arguments.guard * 100:g}% guard "
         f"(designed for {design * 100:.3f}%)")
+    for group in arguments.hold:
+        say(f"{group} held at its size")
     say("R1 at each kit width, total and head share held (area: resistor bodies and resized transistors)")
     rows = []
     by_name = {candidate.option.name: candidate for candidate in candidates}
@@ -237,8 +239,8 @@ def predict_command(arguments):
         f" (cascodes, the rest of the IP and the loads included)")
 
     # compare the search with the closed form
-    groups = predict.transistor_groups(prediction)
-    budget = design ** 2 - predict.fixed_variance(prediction) - chosen.option.variance
+    groups = predict.transistor_groups(prediction, arguments.hold)
+    budget = design ** 2 - predict.fixed_variance(prediction, arguments.hold) - chosen.option.variance
     scales = search.lagrange_split([group.variance(1.0) for group in groups], [group.area(1.0) for group in groups],
                                    budget)
     closed = sum(group.area(scale) for group, scale in zip(groups, scales)) + chosen.option.area
@@ -291,6 +293,7 @@ def main():
     run.add_argument("--reference", help="function.dat of the function bench at tt, to check the operating point")
     run.add_argument("--target", type=float, default=0.01)
     run.add_argument("--guard", type=float, default=0.1, help="fraction of the target held back")
+    run.add_argument("--hold", action="append", default=[], help="transistor group kept at its size")
     run.set_defaults(handler=predict_command)
 
     sample = commands.add_parser("montecarlo", help="sigma/mean and its 95% interval from a sample folder")

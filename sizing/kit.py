@@ -59,6 +59,9 @@ SHEET = r"\.param sw_sky130_fd_pr__res_high_po_rs = \{(N)\+corner_factor\*0\.0\}
 # P+ poly widths that the kit draws and models
 HIGH_PO_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 
+# Magic reads res_high_po 0.16 um shorter than drawn and wants at least 0.35 um (P+poly.1a)
+HIGH_PO_MIN_LENGTH = 0.51
+
 
 class KitError(Exception):
     pass

@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass
 
 from . import formulas
-from .kit import GENERIC_PO, HIGH_PO, HIGH_PO_WIDTHS
+from .kit import GENERIC_PO, HIGH_PO, HIGH_PO_MIN_LENGTH, HIGH_PO_WIDTHS
 from .netlist import MOS
 from .search import Group, SearchError, least, least_area
 
@@ -252,7 +252,7 @@ def resistor_options(prediction, widths=HIGH_PO_WIDTHS):
         if body_target <= 0:
             continue
         length = round(terms.high_po_length(width, body_target), 2)
-        if length <= 0:
+        if length < HIGH_PO_MIN_LENGTH:
             continue
         body = terms.high_po_body_ohms(width, length)
         total = count * (head + body) + kept_ohms
@@ -273,10 +273,12 @@ def scaled_sigma(prediction, row, scale):
     return prediction.kit.threshold_sigma(device.model, device.w * root, device.l * root)
 
 
-def transistor_groups(prediction):
+def transistor_groups(prediction, hold=()):
     """Each transistor group's main devices scaled in area at a fixed W/L."""
     groups = []
     for name in TRANSISTOR_GROUPS:
+        if name in hold:
+            continue
         rows = prediction.group_rows(name, ("main",))
         area = sum(row.variation.device.area for row in rows)
         groups.append(Group(name, lambda scale, area=area: area * scale,
@@ -285,10 +287,11 @@ def transistor_groups(prediction):
     return groups
 
 
-def fixed_variance(prediction):
-    """Cascodes, the rest of the IP and the testbench loads, which the split does not resize."""
+def fixed_variance(prediction, hold=()):
+    """Cascodes, held groups, the rest of the IP and the testbench loads, which the split does not resize."""
     cascodes = sum(prediction.variance(name, ("cascode",)) for name in TRANSISTOR_GROUPS)
-    return cascodes + prediction.variance(REST) + prediction.variance(LOADS)
+    held = sum(prediction.variance(name, ("main",)) for name in hold)
+    return cascodes + held + prediction.variance(REST) + prediction.variance(LOADS)
 
 
 @dataclass
@@ -302,16 +305,23 @@ class Split:
         return self.option.name
 
 
-def split(prediction, sigma, widths=HIGH_PO_WIDTHS):
-    """Least-area split for a relative sigma: the best kit width for R1, then the transistor scales."""
-    groups = transistor_groups(prediction)
-    floor = fixed_variance(prediction)
+def split(prediction, sigma, widths=HIGH_PO_WIDTHS, hold=()):
+    """Least-area split for a relative sigma: the best kit width for R1, then the transistor scales.
+
+    Groups in hold keep their size, for a size that something other than mismatch sets.
+    """
+    unknown = set(hold) - set(TRANSISTOR_GROUPS)
+    if unknown:
+        raise SearchError(f"no transistor group named {', '.join(sorted(unknown))}")
+    groups = transistor_groups(prediction, hold)
+    floor = fixed_variance(prediction, hold)
     candidates = []
     for option in resistor_options(prediction, widths):
         try:
             scales = least_area(groups, sigma ** 2 - floor - option.variance)
         except SearchError:
             continue
+        scales.update({name: 1.0 for name in hold})
         area = option.area + sum(group.area(scales[group.name]) for group in groups)
         candidates.append(Split(option, scales, area))
     if not candidates:
