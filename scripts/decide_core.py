@@ -12,7 +12,8 @@ HIGH_SHEET = 325.0
 HIGH_HEAD = 345.8312
 HIGH_TC1, HIGH_TC2 = 5.14e-4, 1.22e-6
 GENERIC_SHEET = 48.2
-TOTAL_OHMS = {"ground": 68300.0, "well": 83200.0}   # about 1.00 uA at tt for each bulk
+GENERIC_WIDTH = 7.5
+TOTAL_OHMS = {"ground": 70206.0}   # 1.00 uA at tt with M1 at W/L 8, L = 5.13 um
 
 # the kit's commented head card, for the head-TC estimate only
 HEAD_TC1, HEAD_TC2 = -4.3e-4, 12e-6
@@ -40,7 +41,7 @@ def generic_ohms(width, length):
     return GENERIC_SHEET * length / (width - 0.056)
 
 
-def core_variant(source, share, width, segment, bulk, head_tc, r2_segments=4):
+def core_variant(source, share, width, segment, bulk, head_tc, r2_segments=8):
     """Return the core netlist with R1, R2 and M2's bulk replaced."""
     total = TOTAL_OHMS[bulk]
     ohms, _ = segment_ohms(width, segment)
@@ -55,20 +56,18 @@ def core_variant(source, share, width, segment, bulk, head_tc, r2_segments=4):
         following = "nr" if index == count - 1 else f"rs{index}"
         lines.append(f"xr1_{index} {previous} {following} VSS {device} w={width} l={segment}")
         previous = following
-    r2_length = r2_total / r2_segments * (1.0 - 0.056) / GENERIC_SHEET
+    r2_length = r2_total / r2_segments * (GENERIC_WIDTH - 0.056) / GENERIC_SHEET
     previous = "nr"
     for index in range(r2_segments):
         following = "VSS" if index == r2_segments - 1 else f"r2s{index}"
-        lines.append(f"xr2_{index} {previous} {following} sky130_fd_pr__res_generic_po w=1 l={r2_length:.3f}")
+        lines.append(f"xr2_{index} {previous} {following} sky130_fd_pr__res_generic_po w={GENERIC_WIDTH} "
+                     f"l={r2_length:.3f}")
         previous = following
     start = source.index(".subckt savir_core ")
     core = re.sub(r"^xr1a .*?\n(?:xr2\w* [^\n]*\n)+", "\n".join(lines) + "\n", source[start:], flags=re.S | re.M)
     if core == source[start:]:
         sys.exit("decide_core.py: the core's resistor lines were not found")
 
-    # move M2 into its own well, bulk on its source
-    if bulk == "well":
-        core = re.sub(r"^(xm2[a-h] n2 VGN2 ns) VSS", r"\1 ns", core, flags=re.M)
     extra = HEADTC_SUBCKT if head_tc else ""
     return source[:start] + extra + core, count, r2_total / total
 
@@ -89,7 +88,7 @@ def main():
     parser.add_argument("--shares", default="0.035")
     parser.add_argument("--widths", default="1.41")
     parser.add_argument("--segments", default="2")
-    parser.add_argument("--bulks", default="ground")
+    parser.add_argument("--bulks", default="ground", choices=sorted(TOTAL_OHMS))
     parser.add_argument("--corners", default="tt,ss_cold,ff_hot")
     parser.add_argument("--head-tc", action="store_true", help="give the R1 heads the kit's commented TC")
     arguments = parser.parse_args()
