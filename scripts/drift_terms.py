@@ -117,8 +117,8 @@ def main():
     parser.add_argument("--out", default="build/drift_terms")
     parser.add_argument("--root", default=".", help="project tree whose cells are simulated")
     arguments = parser.parse_args()
-    print("corner   temp  gm_us    drift  R_term  loop   leak   n      1/n_term  f      f_term  IC     "
-          "product  zeroTC_drift", flush=True)
+    print("corner   temp  gm_us    drift  R_term  loop   leak   n      1/n_term  gm/I   1/nUT  f      f_term  IC     "
+          "product  zeroTC_drift  leak_na", flush=True)
     for corner in arguments.corners.split(","):
         folder = os.path.abspath(os.path.join(arguments.out, corner))
         os.makedirs(folder, exist_ok=True)
@@ -145,15 +145,18 @@ def main():
                             loop=loop[(t, "vr")] / (thermal * math.log(8 * leak)),
                             leak=leak * math.log(8 * leak) / math.log(8),
                             copy=currents[t] / loop[(t, "im4")], slope=1 / slope, n=slope,
-                            ratio=ratio, ic=inversion_coefficient(ratio), zero=zero[(t, "gm")])
+                            ratio=ratio, ic=inversion_coefficient(ratio), zero=zero[(t, "gm")],
+                            gm_over_i=replica[(t, "on")] / currents[t], ideal=1 / (slope * thermal),
+                            leak_na=(loop[(t, "im4")] - loop[(t, "ir")]) * 1e9)
         for t in TEMPS:
             relative = {key: 100 * (terms[t][key] / terms[27][key] - 1) for key in terms[t]}
             product = 100 * (math.prod(terms[t][key] / terms[27][key]
                                        for key in ("resistor", "loop", "leak", "copy", "slope", "ratio")) - 1)
             print(f"{corner:8} {t:4}  {terms[t]['gm'] * 1e6:6.3f}  {relative['gm']:+6.3f}  "
                   f"{relative['resistor']:+6.3f}  {relative['loop']:+6.3f}  {relative['leak']:+6.3f}  "
-                  f"{terms[t]['n']:5.3f}  {relative['slope']:+6.3f}    {terms[t]['ratio']:5.3f}  "
-                  f"{relative['ratio']:+6.3f}  {terms[t]['ic']:5.3f}  {product:+6.3f}   {relative['zero']:+6.3f}",
+                  f"{terms[t]['n']:5.3f}  {relative['slope']:+6.3f}    {terms[t]['gm_over_i']:5.2f}  "
+                  f"{terms[t]['ideal']:5.2f}  {terms[t]['ratio']:5.3f}  {relative['ratio']:+6.3f}  "
+                  f"{terms[t]['ic']:5.3f}  {product:+6.3f}   {relative['zero']:+6.3f}        {terms[t]['leak_na']:6.2f}",
                   flush=True)
         print(f"{corner:8} gm bench drift_pct {drift:.3f}, copy term {relative['copy']:+.3f}% at 125 C", flush=True)
 

@@ -317,10 +317,10 @@ def test_project_netlists_flatten():
     for device in devices:
         group, role = predict.classify(device)
         groups.setdefault((group, role, device.model), []).append(device)
-    assert len(groups[(predict.RESISTORS, "main", HIGH_PO)]) == 104
+    assert len(groups[(predict.RESISTORS, "main", HIGH_PO)]) == 168
     assert len(groups[(predict.RESISTORS, "main", kit.GENERIC_PO)]) == 8
     assert len(groups[(predict.M1_M2, "main", NFET)]) == 18
-    assert len(groups[(predict.M1_M2, "cascode", NFET)]) == 72
+    assert len(groups[(predict.M1_M2, "cascode", NFET)]) == 36
     assert len(groups[(predict.MIRROR, "main", PFET)]) == 4
 
 
@@ -386,6 +386,25 @@ def test_split_in_both_orders(tmp_path):
     assert forward.scales == pytest.approx(backward.scales, rel=1e-9)
     changes = predict.resized(prediction, forward)
     assert predict.sigma_after(prediction, forward, changes) == pytest.approx(0.009, rel=0.01)
+
+
+def test_split_holds_a_group(tmp_path):
+    progress("least-area split with M1/M2 held at its size")
+    prediction = law_prediction(str(tmp_path))
+    held, _ = predict.split(prediction, 0.009, kit.HIGH_PO_WIDTHS, hold=(predict.M1_M2,))
+    assert held.scales[predict.M1_M2] == 1.0
+    changes = predict.resized(prediction, held)
+    assert all((change.w, change.l) == (change.device.w, change.device.l)
+               for change in changes if change.group == predict.M1_M2)
+    assert predict.sigma_after(prediction, held, changes) == pytest.approx(0.009, rel=0.01)
+    with pytest.raises(search.SearchError, match="no transistor group"):
+        predict.split(prediction, 0.009, kit.HIGH_PO_WIDTHS, hold=("M5",))
+
+
+def test_resistor_options_keep_magic_length(tmp_path):
+    progress("no R1 option shorter than Magic's least res_high_po length")
+    prediction = law_prediction(str(tmp_path))
+    assert all(option.length >= kit.HIGH_PO_MIN_LENGTH for option in predict.resistor_options(prediction))
 
 
 # Monte Carlo statistics
