@@ -57,8 +57,9 @@ xf2 d g s b sky130_fd_pr__pfet_01v8 w=8 l=1 ad=1.16 as=2.32 pd=8.29 ps=16.58
 .subckt savir_core VDD VSS PDI PDB VBP VCP VGN VGN2
 
 * M1 diode with its self-cascode
-* M1 runs in moderate inversion at 1 uA (W/L = 8, gm/I_D about 0.87 of 1/(n U_T)). A deeper
-* level gave more gm drift, see the design notes. Its cascode is 8x wider in W/L.
+* M1 runs in moderate inversion at 1 uA (W/L = 8, gm/I_D about 0.87 of 1/(n U_T)), where the
+* replica's gm/I_D rises with temperature and offsets part of R's TC. A deeper level drifted
+* more. Its cascode is 8x wider in W/L.
 xm1  n1  VGN VSS VSS savir_core_unit
 xmc1 VGN VGN n1  VSS savir_core_cascode
 

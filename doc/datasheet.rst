@@ -56,7 +56,7 @@ Operating conditions
      - 1.2
      - V
 
-Load each sink with a weak-inversion PMOS mirror input (``pfet_01v8``, W/L of 30 or more, diode-connected to VDD), the input that the characterisation uses. Load each source with an NMOS diode of the replica's size (``nfet_01v8``, two 18.69 um fingers at L = 2.34 um) or a circuit of similar impedance. Keep ISRC1 strapped to VGM, even if VGM is not used, so that the source stays in its operating region. Drive PD through a real CMOS output. The source compliance has not been swept, so the figures below hold for a source pin near 0.5 V, where the NMOS diode load puts it.
+Load each sink with a weak-inversion PMOS mirror input (``pfet_01v8``, W/L of 30 or more, diode-connected to VDD), the input that the characterisation uses. Load each source with an NMOS diode of the replica's size (``nfet_01v8``, two 20.5 um fingers at L = 5.13 um) or a circuit of similar impedance. Keep ISRC1 strapped to VGM, even if VGM is not used, so that the source stays in its operating region. Drive PD through a real CMOS output. The source compliance has not been swept, so the figures below hold for a source pin near 0.5 V, where the NMOS diode load puts it.
 
 Operation
 ---------

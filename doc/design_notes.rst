@@ -6,12 +6,172 @@ These notes keep the choices that were settled by simulation and every design fa
 Core decisions
 --------------
 
-The bulk connection of M2 and the share of R2 in R were settled first, on the first build's 1 um wide R1. Both bulk connections gave the same gm drift within 0.05% at every corner, so M2 stays on the grounded substrate, which also keeps the one-in-eight common-centroid array free of well spacing. Every percent of R2 share added about 0.04% of drift, because both resistor TCs are positive, so R2 is kept near 5% of R.
+The bulk connection of M2 was settled first, on the first build's 1 um wide R1. Both bulk connections gave the same gm drift within 0.05% at every corner, so M2 stays on the grounded substrate, which also keeps the one-in-eight common-centroid array free of well spacing.
 
-R1 at a kit width
-~~~~~~~~~~~~~~~~~
+gm drift, term by term
+~~~~~~~~~~~~~~~~~~~~~~
 
-R1 moved to 1.41 um, one of the kit's res_high_po widths, and its segment length was chosen again on the gm bench. ``make decide`` reruns the choice in a scratch worktree with ``scripts/decide_core.py``. The script rewrites the core's resistor as a flat string of 1.41 um segments and four ``res_generic_po`` segments at about 5% of R, keeps R at 68.3 kOhm (1.00 uA at tt), and runs the gm and function benches on the schematic at tt, ss_cold and ff_hot. Its second run gives the R1 heads the TC of the kit's commented head card (tc1 = -4.3e-4/K, tc2 = +12e-6/K^2 about 30 C), which the models that sign-off loads leave out.
+The replica's gm is the product of its current and its gm/I_D. Along the loop that product splits into five factors, each of which can be simulated:
+
+.. code-block:: text
+
+   gm = (ln 8 / R) * V_R / (U_T ln(8 I_M4/I_R))           resistor, loop
+        * (I_M4/I_R) ln(8 I_M4/I_R) / ln 8                  leakage
+        * (1/n) * (gm/I_D) n U_T                            slope factor, replica inversion
+        * I_rep/I_M4                                        copy
+
+I_R is the current through R, I_M4 the current of M4, which also carries the junction leakage on VBP and n2, and I_rep the replica's current. The loop factor is 1 for M1 and M2 in deep weak inversion and rises with their inversion level. n is the replica's slope factor, taken from its gm/I_D at 1% of its current, and f = (gm/I_D) n U_T is the replica's own inversion factor. The inversion coefficient IC follows from f = 2/(1 + sqrt(1 + 4 IC)). Each term below is the change of its factor from 27 C, and the product of the terms gives the gm bench's figure to 0.001%. The copy term stays under 0.02% and is left out.
+
+``python3 scripts/drift_terms.py`` makes the figures on the schematic. For each corner it runs the gm bench once, then scratch decks built from that run at -40, 27 and 125 C. One adds 0 V ammeters in series with R and with M4's cascode, one replaces R by a single resistor of its 27 C value with no TC, and one holds the replica alone on a current source. The scratch decks stay in ``build/`` and are never product netlists. The "before" rows are the previous core (M1 unit 2 x 18.69/2.34 um, self-cascode 8 x 16/1 um, R1 104 segments of 1.41 by 1.5 um, R2 5.1% of R, xncp a single 32/2 um device), run from a scratch worktree at commit 5755c28.
+
+.. list-table:: drift terms (%), ``scripts/drift_terms.py``, schematic
+   :header-rows: 1
+
+   * - Core, corner
+     - Temp (C)
+     - Resistor
+     - Loop
+     - Leakage
+     - Slope factor
+     - Replica inversion
+     - Total
+     - R at zero TC
+   * - before, tt
+     - -40, 125
+     - +2.07, -4.07
+     - +2.34, -1.05
+     - 0.00, +1.38
+     - -0.29, -0.49
+     - -2.81, +1.70
+     - +1.22, -2.59
+     - -0.83, +1.53
+   * - before, ss_cold
+     - -40, 125
+     - +2.08, -4.09
+     - +2.20, -0.99
+     - 0.00, +1.57
+     - -0.27, -0.67
+     - -2.66, +1.78
+     - +1.27, -2.49
+     - -0.79, +1.67
+   * - before, ff_hot
+     - -40, 125
+     - +2.05, -4.03
+     - +2.49, -1.11
+     - 0.00, +1.19
+     - -0.31, -0.30
+     - -2.99, +1.64
+     - +1.14, -2.67
+     - -0.88, +1.41
+   * - after, tt
+     - -40, 125
+     - +1.37, -2.83
+     - +3.03, -1.30
+     - 0.00, +1.05
+     - -0.45, -0.87
+     - -3.99, +2.83
+     - -0.18, -1.20
+     - -1.53, +1.67
+   * - after, ss_cold
+     - -40, 125
+     - +1.38, -2.85
+     - +2.76, -1.15
+     - 0.00, +1.19
+     - -0.42, -1.03
+     - -3.88, +2.91
+     - -0.29, -1.00
+     - -1.64, +1.89
+   * - after, ff_hot
+     - -40, 125
+     - +1.36, -2.79
+     - +3.29, -1.44
+     - 0.00, +0.91
+     - -0.49, -0.70
+     - -4.10, +2.75
+     - -0.11, -1.36
+     - -1.44, +1.46
+
+.. list-table:: replica inversion level, ``scripts/drift_terms.py``, schematic
+   :header-rows: 1
+
+   * - Core, corner
+     - gm/I_D (1/V) at -40, 27, 125 C
+     - 1/(n U_T) (1/V)
+     - f
+     - IC
+     - Leakage at 125 C (nA)
+   * - before, tt
+     - 29.5, 23.6, 18.0
+     - 34.1, 26.5, 19.9
+     - 0.865, 0.891, 0.906
+     - 0.180, 0.138, 0.115
+     - 11.8
+   * - before, ss_cold
+     - 29.7, 23.7, 18.1
+     - 34.1, 26.6, 19.9
+     - 0.869, 0.893, 0.909
+     - 0.173, 0.134, 0.110
+     - 11.8
+   * - before, ff_hot
+     - 29.3, 23.5, 18.0
+     - 34.0, 26.5, 19.9
+     - 0.861, 0.888, 0.902
+     - 0.187, 0.143, 0.120
+     - 11.9
+   * - after, tt
+     - 28.3, 23.0, 17.7
+     - 33.8, 26.4, 19.7
+     - 0.836, 0.870, 0.895
+     - 0.236, 0.171, 0.131
+     - 9.1
+   * - after, ss_cold
+     - 28.5, 23.1, 17.7
+     - 33.9, 26.5, 19.7
+     - 0.840, 0.874, 0.899
+     - 0.227, 0.165, 0.125
+     - 9.0
+   * - after, ff_hot
+     - 28.0, 22.8, 17.5
+     - 33.7, 26.3, 19.7
+     - 0.830, 0.865, 0.889
+     - 0.247, 0.180, 0.140
+     - 9.1
+
+The resistor's TC is the largest term by far. The loop and replica-inversion terms have opposite signs and nearly cancel (-0.5% at -40 C and +0.7% at 125 C before the change), the slope factor adds -0.3 to -0.9%, and the leakage lifts only the top of the range. The replica's IC falls with temperature, because the core current grows faster than the specific current, so its gm/I_D approaches 1/(n U_T) when hot and the replica term has a positive TC. Note that the IC here comes from the replica's simulated gm/I_D and n, and reads about half of a hand estimate from the card's mobility.
+
+A deeper inversion level does not help in this kit. In scratch runs on the previous resistor, with R set again for 1.00 uA each time, unit W/L of 32 and 48 (more 18.69/2.34 um fingers, self-cascodes kept at 8x) read 2.832% and 2.752% at tt against 2.729% at W/L 16. Both the loop and the replica terms shrink, the curve bends further, and the leakage on the wider self-cascodes rises to +2.3% and +3.4% at 125 C. W/L 8 read 2.842%, with a flatter curve (+0.74% at -40 C, -2.84% at 125 C). With R1's heads at 57% of R1 (0.69 by 0.4 um segments), W/L 8 read 1.399% against 1.566% at W/L 16, so the core moves toward stronger inversion and the resistor carries the correction. At W/L 8, a longer unit also lowers the drift. On 0.69 by 0.53 um segments the gm bench read, at tt and ff_hot, 1.403% and 1.480% at 2 x 18.69/4.68 um, 1.361% and 1.447% at 2 x 20.5/5.13 um, and 1.319% and 1.415% at 2 x 22.43/5.61 um. Each step in L adds gate capacitance on VGN, and the start-up bench at ss_cold read 38.6, 38.8 and 39.0 us on the schematic for the three units, so the unit stops at 2 x 20.5/5.13 um. A self-cascode wider than 8x the unit's W/L holds M2's drain better but costs drift. On the adopted resistor, 12x read 0.66% on the supply bench (ss_cold, -40 C) and 1.471% and 1.548% on the gm bench (tt, ff_hot), and 16x read 0.48% and 1.508% (tt), against 0.99%, 1.339% and 1.423% at 8x.
+
+Adopted core
+~~~~~~~~~~~~
+
+.. list-table:: core sizes
+   :header-rows: 1
+
+   * - Devices
+     - Before (um)
+     - After (um)
+   * - M1/M2 unit, replica, xncp unit
+     - 2 x 18.69/2.34 (W/L 16)
+     - 2 x 20.5/5.13 (W/L 8)
+   * - Self-cascode of each unit and of xncp
+     - 8 x 16/1 (W/L 128)
+     - 4 x 16/1 (W/L 64)
+   * - xncp (cascode bias)
+     - 32/2, single device
+     - copy of the M1 composite
+   * - R1 (res_high_po)
+     - 104 x 1.41/1.5, heads 35% of R1
+     - 168 x 1.41/0.6, heads 53% of R1
+   * - R2 (res_generic_po)
+     - 8 x 1/8.15, 5.1% of R
+     - 8 x 7.5/5.9, 0.46% of R
+   * - R at 27 C
+     - 68.3 kOhm
+     - 70.2 kOhm
+
+M1 now runs in moderate inversion, at gm/I_D about 0.87 of 1/(n U_T). The short R1 segments give the zero-TC heads 53% of R1, and R2 drops to 0.46% of R, which brings the composite TC from about 360 to 244 ppm/K (``make sizing``). The segment is 0.6 um long because Magic reads a res_high_po body 0.16 um shorter than drawn and flags one under 0.35 um (P+poly.1a), and R1 is 1.41 um wide because the sizing tool chose that kit width for the heads' mismatch (see Mismatch and the sizing tool). R2 is short and wide so that its ends still clear R1's heads in the drawn rows. xncp is now the M1 unit with its self-cascode, drawn from its own subcircuit copies in ``cells/savir_cascode_bias.spice``, so VCP's diode keeps the core current at any M1 size. On the extracted core, the gm bench reads 1.335% at tt, 1.220% at ss_cold and 1.420% at ff_hot, against 2.725%, 2.695% and 2.735% before.
+
+``make decide`` reruns the segment-length choice in a scratch worktree with ``scripts/decide_core.py``, which rewrites R1 as a flat string of 1.41 um segments and R2 as eight 7.5 um wide segments at 0.5% of R, and keeps R at 70.2 kOhm. Its second run gives the R1 heads the TC of the kit's commented head card (tc1 = -4.3e-4/K, tc2 = +12e-6/K^2 about 30 C), which the models that sign-off loads leave out.
 
 .. list-table:: gm.drift_pct (%) from ``make decide``, schematic
    :header-rows: 1
@@ -25,42 +185,42 @@ R1 moved to 1.41 um, one of the kit's res_high_po widths, and its segment length
      - tt, head TC
      - ss_cold, head TC
      - ff_hot, head TC
+   * - 0.6 um
+     - 0.531
+     - 168
+     - 1.339
+     - 1.222
+     - 1.423
+     - 4.644
+     - 4.722
+     - 4.628
+   * - 1 um
+     - 0.435
+     - 137
+     - 1.856
+     - 1.733
+     - 1.963
+     - 4.397
+     - 4.195
+     - 4.577
    * - 1.5 um
      - 0.355
-     - 104
-     - 2.781
-     - 2.770
-     - 2.781
-     - 4.691
-     - 4.583
-     - 4.784
-   * - 2 um
-     - 0.299
-     - 88
-     - 3.041
-     - 3.024
-     - 3.056
-     - 4.663
-     - 4.555
-     - 4.757
-   * - 3 um
-     - 0.228
-     - 67
-     - 3.408
-     - 3.367
-     - 3.429
-     - 4.639
-     - 4.530
-     - 4.733
+     - 112
+     - 2.273
+     - 2.129
+     - 2.385
+     - 4.357
+     - 4.155
+     - 4.538
 
-Without a head TC, shorter segments give the zero-TC heads a larger share and less drift. With the commented head TC, the heads' negative TC cancels most of that benefit and the three lengths lie within 0.06% of each other, at about 4.7%. The 1.5 um segment is best in the models that sign-off loads and costs nothing under the head TC, so R1 is 104 segments of 1.41 um by 1.5 um in eight rows of thirteen. R2 is eight ``res_generic_po`` segments of 1 um by 8.5 um (5.1% of R). If the heads have the commented TC on silicon, the gm drift is about 4.7% at every corner instead of 2.8%. That still meets the 8% row but misses the 3% stretch row.
+With the commented head TC, the heads' curvature dominates, and the shortest segment reads 0.1 to 0.5% more drift than 1.5 um segments. If the heads have that TC on silicon, the gm drift is about 4.6 to 4.7% at every corner instead of 1.2 to 1.4%, which still meets the 8% row but misses both the 3% stretch row and the 1.5% goal. The previous core read 4.6 to 4.8% under the same TC.
 
 Replica gm above 105 C
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The first build's replica gm fell to about -2.5% near 105 C and rose again by about 1.1% to 125 C at every corner. An operating point at 27, 105 and 125 C at tt, in a scratch deck made from the schematic headroom run, printed the drain, source and junction currents of each M2 unit, cascode and mirror finger. With the first build's single-finger cascodes, M4 carried 1.8% more than the eight M2 units at 125 C. The difference is the reverse current of n+ junctions to the grounded substrate, on VBP (the cascodes' drains) and on the cascode node n2. That current flows through M4, and M3 copies it into M1, but it never passes through R. It doubles about every 10 K, so it lifts I and gm only near the top of the range. The injector and the PD switches carried less than 10 pA at 125 C.
 
-The M2 cascodes are now folded with their drains on the shared inner strips. In the same scratch deck on the netlist before the mismatch resize, the leakage is 3.2 nA on VBP and 5.7 nA on n2 at 125 C (0.69% of the current together), against 0.7 nA and 1.3 nA at 105 C. On the adopted sizes the gm curve turns at 115 C (120 C at ff_hot) and rises 0.14% at tt, 0.22% at ss_cold and 0.07% at ff_hot to 125 C (gm runs of ``make plots``, extracted core). The remaining leakage is set by the junction area that the drawn devices need, so it is not treated as a defect. The model must carry it, or state how far it departs above 105 C.
+The M2 cascodes are folded with their drains on the shared inner strips. On the adopted core the leakage on VBP and n2 together is 9.1 nA at 125 C (11.8 nA before, ``scripts/drift_terms.py``), and it lifts gm by 0.9 to 1.2% there. The gm curve turns at 115 C (110 C at ss_cold) and rises 0.15% at tt, 0.22% at ss_cold and 0.08% at ff_hot to 125 C (gm bench, extracted core). The remaining leakage is set by the junction area that the drawn devices need, so it is not treated as a defect. The model must carry it, or state how far it departs above 105 C.
 
 Dead-core cases
 ~~~~~~~~~~~~~~~
@@ -70,18 +230,18 @@ The iq and stability rows are upper limits, which a core that never runs would m
 Drawn core
 ----------
 
-``make layout`` runs ``layout/draw.py``, which draws savir_core (``layout/core.py``) and savir_startup (``layout/startup.py``) with the klayout.db primitives of ``layout/devices.py`` into ``build/gds``. ``signoff run signoff/savir_drawn.toml`` runs DRC in KLayout and Magic, LVS in Netgen and the extraction on both cells. The drawn sizes are 268 by 179 um (47,984 um^2) for the core and 29.2 by 40.9 um (1,194 um^2) for the start-up.
+``make layout`` runs ``layout/draw.py``, which draws savir_core (``layout/core.py``) and savir_startup (``layout/startup.py``) with the klayout.db primitives of ``layout/devices.py`` into ``build/gds``. ``signoff run signoff/savir_drawn.toml`` runs DRC in KLayout and Magic, LVS in Netgen and the extraction on both cells. The drawn sizes are 233.9 by 192.8 um (45,079 um^2) for the core and 29.2 by 40.9 um (1,194 um^2) for the start-up.
 
 .. image:: plots/savir_core_layout.png
    :width: 100%
 
 The core has three parts in one substrate ring.
 
-- The M1/M2 array is three rows of three units at a 12 um pitch, M1 in the centre. Each unit is its main device (two 18.69 um fingers, L = 2.34 um, shared drain) under its self-cascode (eight 16 um fingers, L = 1 um, drains on the four inner strips). Each row ends in dummy fingers tied to VSS, and substrate tap columns between the units keep every n-diffusion within 15 um of a tap. The VGN and VGN2 clamps sit at the end of the bottom row.
-- The resistor row holds the 104 R1 segments and the 8 R2 segments at every fourteenth place, with plain poly dummies at both ends. R1 runs as a serpentine from ns at the left end, and R2 returns from the right end to VSS. One P+ implant, nitride cut and resistor marker covers each run of R1 segments between two R2 segments.
+- The M1/M2 array is three rows of three units at a 12.52 um pitch, M1 in the centre. Each unit is its main device (two 20.5 um fingers, L = 5.13 um, shared drain) under its self-cascode (four 16 um fingers, L = 1 um, drains on the two inner strips). Each row ends in dummy fingers tied to VSS, and substrate tap columns between the units keep every n-diffusion within 15 um of a tap. The VGN and VGN2 clamps sit at the end of the bottom row.
+- Two resistor rows each hold 84 R1 segments and 4 R2 segments, one R2 at every 22nd place, with plain poly dummies at both ends. R1 runs as a serpentine from ns at the left end of the lower row, continues from the left end of the upper row, and R2 returns from the right end of the upper row and then of the lower row to VSS. The two crossings between the rows go through local metal2 tracks in the channel between them. R2 is longer than R1 with its heads, so that the metal1 joins of R2 pass beyond R1's heads. One P+ implant, nitride cut and resistor marker covers each run of R1 segments between two R2 segments.
 - The PMOS row in its n-well ring, beside the bottom row of the array and above the resistor row, holds M3 and M4 as an ABBA group of 13.34 um fingers (L = 20 um) between dummies, then the two cascodes (two 8 um fingers each) and the VBP pull-up.
 
-Every net leaves on a metal2 track to a metal1 spine on the left, and the ports are labelled on the spines and on the rings. The PMOS row's two channels sit at the height of the bottom array row's main devices and cascodes, where the array has no metal2, so its tracks cross the array to the spines. The resistor row sets the width of the cell and the array its height. The PMOS row first stood in its own ring above the array, and moving it beside the array took the cell from 268 by 209 um to 268 by 179 um.
+Every net leaves on a metal2 track to a metal1 spine on the left, and the ports are labelled on the spines and on the rings. The PMOS row's two channels sit at the height of the bottom array row's main devices and cascodes, where the array has no metal2, so its tracks cross the array to the spines. The resistor rows set the width of the cell and the array its height. The PMOS row first stood in its own ring above the array, and moving it beside the array took the cell from 268 by 209 um to 268 by 179 um. With the present sizes, the area beside the upper two array rows is empty, about 40% of the cell, because the floorplan was kept for this resize.
 
 Extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -190,6 +350,47 @@ The "before" row is the netlist with every drawn finger listed, the M1/M2 unit f
 
 The sources and the VCN copy follow M4 so that every copy of VBP stays in M4's model bin, and the replica follows M1. R2 was shortened from 8.5 to 8.15 um a segment to hold 1.00 uA, and xpr was trimmed from the proposed 24.47 um to 23.59 um, which brings the sinks from 1.036 uA back to the sources' 1.000 uA at tt. The device area (gate W L and resistor bodies, from ``make sizing``) went from 2433 to 3325 um^2 in savir_core and from 2742 to 2892 um^2 in savir_bank, and the drawn core from 52,474 to 56,022 um^2 (47,984 um^2 once the PMOS row moved beside the array). A second ``make sizing`` on the adopted cells proposes scales of 0.96 to 1.0, so the split sits at the least area for the guard. Every row still holds after the resize (``signoff run signoff/savir.toml``), and the 200-sample figure meets the 1% stretch row. The 200 fixed seeds fall on the devices in the order of the extracted netlist, so redrawing the core draws another sample of the same circuit. The adopted sizes read 0.806% (0.734 to 0.894%) before the PMOS row moved beside the array and 0.888% after. The predicted 0.892% lies inside both intervals.
 
+Resize for the gm drift
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The gm drift sets the M1/M2 unit (see gm drift, term by term), which moved from 2 x 18.69/2.34 um to 2 x 20.5/5.13 um. ``make sizing`` on that core with R1 at 90 segments of 0.69 by 0.53 um predicted 0.945%, above the 0.900% design point. The 90 heads of a 0.69 um segment gave 0.482% alone, because a head's sigma goes as 1/sqrt(w). The tool's split took R1 to 1.41 um (head share and TC held) and shrank M1/M2 by 0.355 in area, which would have brought back the short unit and its drift. ``make sizing`` now holds M1/M2 at its size (``--hold M1/M2``) and keeps R1 at or above Magic's least length, and its split on the adopted cells is the following.
+
+.. list-table:: sigma(ISNK0)/ISNK0 at tt after the resize
+   :header-rows: 1
+
+   * - Netlist
+     - M1/M2
+     - PMOS mirror
+     - Output mirrors
+     - Resistors
+     - Predicted
+     - 200 samples (95% interval)
+   * - Before (sizes above)
+     - 0.401%
+     - 0.481%
+     - 0.597%
+     - 0.218%
+     - 0.892%
+     - 0.888% (0.809 to 0.985%)
+   * - R1 at 0.69 by 0.53 um
+     - 0.259%
+     - 0.488%
+     - 0.597%
+     - 0.482%
+     - 0.945%
+     - not sampled
+   * - Adopted
+     - 0.259%
+     - 0.488%
+     - 0.597%
+     - 0.246%
+     - 0.850%
+     - 0.888% (0.809 to 0.985%)
+
+The adopted row's prediction is ``make sizing`` and its sample ``make montecarlo`` (200 samples on the sign-off netlist with the extracted core). The sampled figure equals the previous one to the printed digits, because the mirrors' draws, which hold most of the variance, fall on the same devices. The tool chose R1 at 1.41 um (168 segments of 1.41 by 0.6 um, 142 um^2 of body), which was adopted. It also proposed scales of 0.870 for the PMOS mirror and 0.874 for the output mirrors, to spend the margin under 0.900% on area. Those were not adopted, since the sources and the output mirrors sit in savir_bank, which keeps its copies as they are in this change, so the prediction stays at 0.850%.
+
+The device area (gate W L and resistor bodies, ``make sizing``) went from 3325 to 4066 um^2 in savir_core and from 2892 to 3015 um^2 in savir_bank (the replica). The drawn core went from 47,984 um^2 (268 by 179 um) to 45,079 um^2 (233.9 by 192.8 um), ``signoff run signoff/savir_drawn.toml``.
+
 Supply rejection and noise
 --------------------------
 
@@ -200,7 +401,7 @@ The supply rejection at 10 Hz (-30 to -35 dB) agrees with the supply bench. Both
 Crossing runs
 -------------
 
-``make crossings`` runs every block's shortest benches (function, headroom, supply, startup, powerdown, sense, sink, sink_floor and stability) at 14 crossings that the sign-off corners leave out, with ``scripts/crossings.py`` and the configuration ``crossings/savir_crossings.toml``, on the schematic netlists. The crossings are ss and ff at both temperature ends and both supply ends with the resistors high and low against the transistors, and sf and fs cold at 1.62 V and hot at 1.98 V, with typical and with adverse resistors. Each figure is judged against its row, the sense-sink figures against the start-up budget (sink below 0.5 of the core current, sense node down within 5 us), and the saturation margins against zero. The script writes the whole table into ``crossings/table.rst``. The last run (on the adopted sizes) met all 196 judged figures. The worst case of each figure is below.
+``make crossings`` runs every block's shortest benches (function, headroom, supply, startup, powerdown, sense, sink, sink_floor and stability) at 14 crossings that the sign-off corners leave out, with ``scripts/crossings.py`` and the configuration ``crossings/savir_crossings.toml``, on the schematic netlists. The crossings are ss and ff at both temperature ends and both supply ends with the resistors high and low against the transistors, and sf and fs cold at 1.62 V and hot at 1.98 V, with typical and with adverse resistors. Each figure is judged against its row, the sense-sink figures against the start-up budget (sink below 0.5 of the core current, sense node down within 5 us), and the saturation margins against zero. The script writes the whole table into ``crossings/table.rst``. The last run, on the core resized for the gm drift, met 182 of the 196 judged figures. The 14 misses are all the saturation margin of M1's lower device (see below). The worst case of each figure is below.
 
 .. list-table:: worst case over the 14 crossings, ``make crossings``
    :header-rows: 1
@@ -210,23 +411,23 @@ Crossing runs
      - Crossing
      - Judged against
    * - function.copy_error_pct
-     - 0.57%
+     - 0.56%
      - ff, -40 C, 1.98 V, R high
      - function, at most 2%
    * - supply.change_pct
-     - 0.58%
+     - 1.00%
      - ss, -40 C, 1.62 V, R low
      - supply, at most 2%
    * - startup.settle_us
-     - 38.7 us
+     - 38.9 us
      - ss, -40 C, 1.62 V, R high
      - startup_settle, at most 50 us
    * - powerdown.settle_us
-     - 25.6 us
+     - 25.3 us
      - ss, -40 C, 1.62 V, R high
      - powerdown_settle, at most 50 us
    * - powerdown.hold_supply_na
-     - 14.0 nA
+     - 9.1 nA
      - sf, 125 C, 1.98 V
      - powerdown_off_supply, at most 500 nA
    * - sense.sink_ratio
@@ -235,30 +436,36 @@ Crossing runs
      - start-up budget, at most 0.5
    * - sense.discharge_us
      - 0.0022 us
-     - ss, -40 C, 1.62 V
+     - ss, -40 C, 1.62 V, R high
      - start-up budget, at most 5 us
+   * - sink.spread_pct
+     - 0.053%
+     - ff, -40 C, 1.98 V, R high
+     - sink, at most 2%
    * - sink_floor.floor_v
      - 0.215 V
      - ss, 125 C, 1.62 V, R low
      - 0.35 V compliance target
    * - stability.loop_gain_db
-     - -9.15 dB
+     - -8.89 dB
      - ss, -40 C, 1.62 V, R low
      - stability, at most -3 dB
    * - margin of M1 and M2
-     - 1.7 mV (M1)
+     - -14.8 mV (M1), missed at all 14 crossings
      - fs, 125 C, 1.62 V, R low
      - above 0 V
    * - margin of every other mirror and cascode
-     - 92 mV (xpcnc, the VCN copy's cascode)
-     - ss, 125 C, 1.62 V, R low
+     - 74 mV (xcb.xncpc.xf1, the VCP copy's cascode)
+     - sf, -40 C, 1.62 V, R low
      - above 0 V
    * - VCP
-     - 0.139 V
+     - 0.143 V
      - sf, -40 C, 1.62 V, R low
      - recorded, no row
 
-The bottom devices of the M1 and M2 self-cascodes run at a V_DS of about U_T ln 9 by construction, so their few millivolts of margin are listed apart from the others. VCP falls below the 0.15 V of the headroom budget at one crossing (sf, -40 C, 1.62 V, resistors low, 0.139 V; the same with ss reads 0.161 V). No row holds VCP, and every PMOS cascode keeps a positive margin there, so it is recorded and not mended. The start-up copy in savir_startup sits in triode by design once the core runs, so its margin is recorded and not judged.
+The lower device of each M1 and M2 self-cascode runs at a V_DS of about U_T ln 9, which the 8x cascode sets. In weak inversion that cleared its V_DSsat by a few millivolts (1.7 mV at worst before the resize). In moderate inversion V_DSsat is larger, and M1's lower finger now reads -2.5 to -14.8 mV, worst when hot. The lower device of a self-cascode works in its linear region without harm, because the upper device holds its drain, and every other figure at the same crossings is met. The check was kept as it is, and the misses are open. A 16x cascode would add about U_T ln(17/9) of V_DS (22 mV at 125 C), but in the scratch runs above it read 1.508% of drift at tt, so it was not adopted. The supply change at -40 C rose from 0.58% to 1.00% at its worst crossing for the same reason, and it stays under the 2% row.
+
+VCP falls below the 0.15 V of the headroom budget at one crossing (sf, -40 C, 1.62 V, resistors low, 0.143 V; the same with ss reads 0.168 V). No row holds VCP, and every PMOS cascode keeps a positive margin there, so it is recorded and not mended. It reads 4 mV above the previous build's 0.139 V there. The start-up copy in savir_startup sits in triode by design once the core runs, so its margin is recorded and not judged.
 
 Verilog-A model
 ---------------
@@ -372,6 +579,18 @@ The planted fault ``sink0_width_slip`` enters the bottom device of the ISNK0 sin
 
 Design failures
 ---------------
+
+Resistor segments shorter than Magic reads
+   The first drawn R1 of 0.69 by 0.4 um segments failed Magic's P+poly.1a at 98 places, although KLayout passed it. Magic reads a res_high_po body 0.16 um shorter than drawn and wants 0.35 um. Every segment is now at least 0.51 um long, and the sizing tool skips shorter R1 options.
+
+An odd segment count in the serpentine
+   With 97 R1 segments the serpentine ended on the lower side of the last segment, while the link to R2 was drawn on its upper side, so Netgen found an extra net where R1 meets R2. The layout now draws an even count in each row and starts each row's serpentine on the side that leaves its free ends where the links are.
+
+Narrow resistor heads
+   R1 at 0.69 um gave its 90 heads 0.482% of sigma and raised the prediction to 0.945%, above the 0.900% design point. R1 moved to the sizing tool's 1.41 um option, which keeps the head share and TC and brings the resistors to 0.246%, and it is drawn in two rows to fit the floorplan.
+
+A margin listing that named a removed device
+   Once xncp became the M1 composite, the function and headroom benches stopped with "no such device" on xcb.xncp. They now list the copy's cascode finger, xcb.xncpc.xf1.
 
 Sense sink judged against the copy
    The 16-device sense sink was first checked against the 2:1 start-up copy (0.31 of it at ff, -40 C, 1.98 V, resistors high), while the start-up budget bounds it at 0.5 of the core current. The crossing runs judged it against the core current and read 0.589 there (417 nA against 0.71 uA) and 0.551 with sf. The stack is now 24 devices of the same size, which reads 0.393 at that crossing. Start-up settling grew by 2.5 to 6 us, because the injector turns off at a lower core current.

@@ -1,6 +1,6 @@
 # SAVIR
 
-SAVIR is a constant-gm bias reference IP on SKY130 (sky130A, 1.62 to 1.98 V core supply, -40 to 125 C, no trim). A weak-inversion beta-multiplier sets one current, I = V_R/R, with V_R proportional to U_T ln K (K = 8). A device matched to M1 then has gm = ln K/(m R), so the replica's gm holds while the current runs roughly proportional to absolute temperature. R is a composite of short `res_high_po` segments (R1, 104 segments of 1.41 by 1.5 um) and a `res_generic_po` section (R2). Both parts have positive TCs in the kit's models, so the weighting aims at the least gm drift rather than at TC_R = 0: the zero-TC contact heads carry about 35% of R1 and R2 keeps about 5% of R (`make decide`, schematic). An output bank copies the core current into four cascoded 1.00 uA sinks and two cascoded 1.00 uA sources. One source feeds an NMOS diode replica of M1, on which gm is measured.
+SAVIR is a constant-gm bias reference IP on SKY130 (sky130A, 1.62 to 1.98 V core supply, -40 to 125 C, no trim). A beta-multiplier with M1 and M2 in moderate inversion sets one current, I = V_R/R, with V_R proportional to U_T ln K (K = 8). A device matched to M1 then has gm = ln K/(m R), so the replica's gm holds while the current runs roughly proportional to absolute temperature. R is a composite of short `res_high_po` segments (R1, 168 segments of 1.41 by 0.6 um) and a `res_generic_po` section (R2). Both parts have positive TCs in the kit's models, so the weighting aims at the least gm drift rather than at TC_R = 0. The zero-TC contact heads carry about 53% of R1, R2 keeps about 0.5% of R, and the rest of the resistor's TC is balanced by the inversion level of M1, M2 and the replica (`scripts/drift_terms.py` and `make decide`, schematic). An output bank copies the core current into four cascoded 1.00 uA sinks and two cascoded 1.00 uA sources. One source feeds an NMOS diode replica of M1, on which gm is measured.
 
 The circuits are hand-written ngspice subcircuits in `cells/`, one block a file, on `nfet_01v8`, `pfet_01v8`, `res_high_po` and `res_generic_po`. Every MOS has its junction areas. The core and the start-up are drawn (`layout/`), so sign-off simulates their extraction, and their schematics list every device finger by finger as drawn. The other blocks keep a group of estimated wire loads. The benches are plain ngspice decks in `benches/`.
 
@@ -18,7 +18,7 @@ The circuits are hand-written ngspice subcircuits in `cells/`, one block a file,
 
 | Cell | Contents | Ports |
 |---|---|---|
-| savir_core | M1 and M2 (8 units of M1) in weak inversion with self-cascodes on their gates, M3/M4 PMOS mirror with wide-swing PMOS cascodes, R1 + R2, power-down switches | VDD VSS PDI PDB VBP VCP VGN VGN2 |
+| savir_core | M1 and M2 (8 units of M1) in moderate inversion with self-cascodes on their gates, M3/M4 PMOS mirror with wide-swing PMOS cascodes, R1 + R2, power-down switches | VDD VSS PDI PDB VBP VCP VGN VGN2 |
 | savir_startup | 2:1 PMOS copy of the core current cascoded from VCP, sense sink switched from PDB, PMOS injector into VGN | VDD VSS PDI PDB VBP VCP VGN |
 | savir_cascode_bias | VCP from a PMOS diode pulled by an M1 copy on VGN, VCN from a cascoded M4 copy into a long NMOS diode | VDD VSS PDI PDB VBP VGN VCP VCN |
 | savir_bank | PMOS copy into a cascoded NMOS reference, four cascoded sinks, two cascoded sources, replica of M1 | VDD VSS PDI PDB VBP VCP VCN ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 VGM |
@@ -85,7 +85,7 @@ While you design, `signoff sim signoff/savir.toml BENCH --corner CORNER` prints 
 
 ### Layout
 
-`make layout` runs `layout/draw.py`, which draws savir_core and savir_startup with klayout.db into `build/gds/` (no GDS is committed). `make picture` writes `doc/plots/savir_core_layout.png`. The core holds a common-centroid 3 by 3 array of M1/M2 units with M1 in the centre and dummies at the row ends, an ABBA M3/M4 group with its cascodes and dummies, and one row of R1 and R2 segments with R2 spread among R1 and dummy ends, in a substrate ring and an n-well ring. The design notes describe it and compare its extraction with the schematic.
+`make layout` runs `layout/draw.py`, which draws savir_core and savir_startup with klayout.db into `build/gds/` (no GDS is committed). `make picture` writes `doc/plots/savir_core_layout.png`. The core holds a common-centroid 3 by 3 array of M1/M2 units with M1 in the centre and dummies at the row ends, an ABBA M3/M4 group with its cascodes and dummies, and two rows of R1 and R2 segments with R2 spread among R1 and dummy ends, in a substrate ring and an n-well ring. The design notes describe it and compare its extraction with the schematic.
 
 ### Mismatch sizing
 
@@ -94,7 +94,7 @@ make sizing
 make montecarlo
 ```
 
-`make sizing` predicts sigma(ISNK0)/ISNK0 at typical (tt, 1.8 V, 27 C) and proposes the least-area split for 1% with a 10% guard. Every transistor finger's delvto and every resistor body and head is stepped on its own in an ngspice operating point of the schematic netlists, and each sensitivity is weighted with that device's sigma from the kit's own mismatch expression, read from `libs.tech/combined`. The variances are summed in four groups (M1/M2, the PMOS mirror, the output mirrors and the resistor segments). A golden-section search then scales the gate area of each transistor group at a fixed W/L, and R1 is tried at every kit width with its total and head share held. The operating point is checked against the function bench at typical, and a common threshold shift of every device of one type must cancel.
+`make sizing` predicts sigma(ISNK0)/ISNK0 at typical (tt, 1.8 V, 27 C) and proposes the least-area split for 1% with a 10% guard. Every transistor finger's delvto and every resistor body and head is stepped on its own in an ngspice operating point of the schematic netlists, and each sensitivity is weighted with that device's sigma from the kit's own mismatch expression, read from `libs.tech/combined`. The variances are summed in four groups (M1/M2, the PMOS mirror, the output mirrors and the resistor segments). A golden-section search then scales the gate area of each transistor group at a fixed W/L, and R1 is tried at every kit width with its total and head share held, no shorter than the 0.51 um that Magic accepts. M1/M2 keep the size that the gm drift sets (`--hold M1/M2`), so the search splits the rest. The operating point is checked against the function bench at typical, and a common threshold shift of every device of one type must cancel.
 
 The report goes to `build/sizing/report.txt`, the sensitivities of every device to `build/sizing/sensitivities.csv`, and resized copies of the cells that the split touches to `build/sizing/proposal/cells/`. The cells themselves are never changed by the tool. `make montecarlo` runs the 200-sample mismatch bench at typical on two cores and prints sigma/mean with its 95% chi-square interval beside the prediction.
 
