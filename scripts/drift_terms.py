@@ -123,6 +123,8 @@ def main():
         folder = os.path.abspath(os.path.join(arguments.out, corner))
         os.makedirs(folder, exist_ok=True)
 
+        print(f"drift_terms.py: {corner}, gm bench and scratch decks in {folder}", file=sys.stderr, flush=True)
+
         # base bench, then the loop with its ammeters
         drift, deck, cells = base_run(arguments.root, corner, folder)
         loop = loop_deck(deck, with_ammeters(cells), os.path.join(folder, "loop"))

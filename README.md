@@ -108,7 +108,7 @@ make model
 
 ### Outside CI
 
-`make crossings` runs every block's benches at 14 crossings of process, temperature, supply and resistor corner that the sign-off corners leave out, judges each figure against its row, and writes `crossings/table.rst`. `make decide` reruns the R1 segment-length choice on the gm bench, with and without the contact-head TC of the kit's commented card.
+`make crossings` runs every block's benches at 14 crossings of process, temperature, supply and resistor corner that the sign-off corners leave out, judges each figure against its row, and writes `crossings/table.rst`. `make decide` reruns the R1 segment-length choice on the gm bench, with and without the contact-head TC of the kit's commented card. `python3 scripts/drift_terms.py` takes the replica gm drift apart into its resistor, loop, leakage, slope-factor and inversion terms at -40, 27 and 125 C, on the schematic at tt, ss_cold and ff_hot.
 
 `make curves` runs the supply rejection bench (`benches/psrr.sp`) and the output noise bench (`benches/noise.sp`) from `curves/savir_curves.toml` at tt, ss_cold and ff_hot, on the extracted core, two runs at a time, and lists the CSV files it wrote under `build/curves/BENCH/CORNER/`. The rejection is 20 log10(|dI/I| / |dVDD/VDD|) of ISNK0 and ISRC0 in their reference loads from 10 Hz to 100 MHz, so 0 dB means that an output moves by the same fraction as the supply. The noise is the current density of the same two outputs from `.noise`, with the spot value at 1 kHz and the rms over 10 Hz to 100 MHz.
 
