@@ -61,9 +61,9 @@ Load each sink with a weak-inversion PMOS mirror input (``pfet_01v8``, W/L of 30
 Operation
 ---------
 
-When PD falls, the sense sink in the start-up re-arms its injector, which lifts the core out of its zero-current state. Once the core current wins against the sense sink, the injector turns off with no gate drive, so it adds less than 1 nA to the core at 125 C (0.011 nA at ff_hot, kick bench of ``signoff run signoff/savir_drawn.toml``, extracted start-up). The outputs settle to within 1% of their final value in at most 39 us from the start of a 10 us supply ramp, and in at most 26 us from the PD release edge, at every corner (startup and powerdown benches of ``make test``, extracted core).
+When PD falls, the sense sink in the start-up re-arms its injector, which lifts the core out of its zero-current state. Once the core current wins against the sense sink, the injector turns off with no gate drive, so it adds less than 1 nA to the core at 125 C (0.011 nA at ff_hot, kick bench of ``signoff run signoff/savir_drawn.toml``, extracted start-up). The outputs settle to within 1% of their final value in at most 40 us from the start of a 10 us supply ramp, and in at most 26 us from the PD release edge, at every corner (startup and powerdown benches of ``signoff run signoff/savir.toml``, extracted core).
 
-While PD is high, VGN and VGN2 are pulled to VSS, VBP and VCP to VDD and VCN to VSS, so every output carries at most 0.32 nA and the supply at most 12.6 nA at ff_hot (powerdown bench of ``make test``, extracted core). A PD pulse as short as 1 ns is followed by a clean restart (the same bench's pulses of 1 ns to 1 us).
+While PD is high, VGN and VGN2 are pulled to VSS, VBP and VCP to VDD and VCN to VSS, so every output carries at most 0.32 nA and the supply at most 8.2 nA at ff_hot (powerdown bench of ``signoff run signoff/savir.toml``, extracted core). A PD pulse as short as 1 ns is followed by a clean restart (the same bench's pulses of 1 ns to 1 us).
 
 Electrical characteristics
 --------------------------
@@ -84,60 +84,60 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
      - Run
    * - Output current, each output
      - tt, 1.8 V, 27 C
-     - 1.0001
-     - 1.0002
-     - 1.0002
+     - 0.99996
+     - 1.0000
+     - 1.0000
      - uA
      - extracted
-     - ``make test``, function bench
+     - ``signoff run signoff/savir.toml``, function bench
    * - Output current, each output
      - over the three corners
      - 0.710
      - 1.000
-     - 1.489
+     - 1.496
      - uA
      - extracted
-     - ``make test``, function bench
+     - ``signoff run signoff/savir.toml``, function bench
    * - Output copy error against the mean of the six
      - over the corners
      -
-     - 0.005
+     - 0.006
      - 0.31
      - %
      - extracted
-     - ``make test``, function bench
+     - ``signoff run signoff/savir.toml``, function bench
    * - Replica gm at 27 C
      - at each corner's process and supply
-     - 20.9
-     - 23.6
-     - 27.4
+     - 20.4
+     - 23.0
+     - 26.5
      - uS
      - extracted
-     - ``make test``, gm bench
+     - ``signoff run signoff/savir.toml``, gm bench
    * - Replica gm drift, -40 to 125 C, against 27 C
      - at each corner's process and supply
-     - 2.695
-     - 2.725
-     - 2.735
+     - 1.220
+     - 1.335
+     - 1.420
      - %
      - extracted
-     - ``make test``, gm bench
+     - ``signoff run signoff/savir.toml``, gm bench
    * - Model against transistors, largest I_out difference
      - -40 to 125 C, ISNK0
-     - 0.497
-     - 0.497
-     - 0.580
+     - 0.528
+     - 0.528
+     - 0.621
      - %
      - model, extracted
-     - ``make test``, model bench
+     - ``signoff run signoff/savir.toml``, model bench
    * - Output current change, 1.62 to 1.98 V
      - at -40 C and 125 C, each output
-     - 0.35
-     - 0.57
-     - 0.58
+     - 0.46
+     - 0.97
+     - 0.99
      - %
      - extracted
-     - ``make test``, supply bench
+     - ``signoff run signoff/savir.toml``, supply bench
    * - Output current mismatch, sigma/mean of ISNK0
      - tt, 200 samples
      -
@@ -145,7 +145,7 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
      -
      - %
      - extracted
-     - ``make test``, mismatch bench
+     - ``signoff run signoff/savir.toml``, mismatch bench
    * - Sink current spread, pin at 0.5 to 1.2 V
      - ss_cold
      -
@@ -153,7 +153,7 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
      - 0.045
      - %
      - extracted
-     - ``make test``, sink bench
+     - ``signoff run signoff/savir.toml``, sink bench
    * - Sink compliance floor, where a sink leaves a 2% band
      - 14 crossings of process, supply, temperature and resistors
      - 0.125
@@ -164,20 +164,20 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
      - ``make crossings``, sink_floor bench
    * - Supply current, outputs excluded
      - over the corners
-     - 3.70
-     - 5.23
-     - 7.77
+     - 3.67
+     - 5.14
+     - 7.61
      - uA
      - extracted
-     - ``make test`` (tt), ``signoff sim signoff/savir.toml iq --corner ss_cold`` and ``ff_hot``
+     - ``signoff run signoff/savir.toml`` (tt), ``signoff sim signoff/savir.toml iq --corner ss_cold`` and ``ff_hot``
    * - Supply current, PD high
      - end of a 20 us hold
-     - 0.13
-     - 0.17
-     - 12.6
+     - 0.079
+     - 0.105
+     - 8.15
      - nA
      - extracted
-     - ``make test``, powerdown bench
+     - ``signoff run signoff/savir.toml``, powerdown bench
    * - Output current, PD high
      - end of a 20 us hold, each output
      -
@@ -185,31 +185,31 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
      - 0.32
      - nA
      - extracted
-     - ``make test``, powerdown bench
+     - ``signoff run signoff/savir.toml``, powerdown bench
    * - Settling after a 10 us supply ramp, to 1%
      - from the ramp start
-     - 29.1
-     - 32.7
-     - 38.9
+     - 29.5
+     - 32.9
+     - 39.1
      - us
      - extracted
-     - ``make test``, startup bench
+     - ``signoff run signoff/savir.toml``, startup bench
    * - Settling after a PD release, to 1%
      - from the release edge, worst over PD pulses of 1 ns to 20 us
-     - 16.6
-     - 20.2
-     - 26.0
+     - 16.5
+     - 19.9
+     - 25.6
      - us
      - extracted
-     - ``make test``, powerdown bench
+     - ``signoff run signoff/savir.toml``, powerdown bench
    * - Core loop gain, peak magnitude
      - 1 Hz to 1 GHz
-     - -9.39
-     - -9.29
-     - -9.19
+     - -9.12
+     - -9.08
+     - -8.98
      - dB
      - extracted
-     - ``make test``, stability bench
+     - ``signoff run signoff/savir.toml``, stability bench
    * - Supply rejection of ISNK0, 20 log10 of (dI/I)/(dVDD/VDD)
      - 10 Hz
      - -35.1
@@ -275,7 +275,7 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
      - extracted
      - ``make curves``, noise bench
 
-The output current runs roughly proportional to absolute temperature and follows the resistor corner, so it is 0.71 uA at ss_cold and 1.48 uA at ff_hot. It is the gm of a matched device, not the current, that SAVIR holds. The mismatch figure comes from 200 fixed-seed Monte Carlo samples at tt (95% confidence interval 0.809 to 0.985%). The sizing tool predicts 0.892% for the same output (``make sizing``).
+The output current runs roughly proportional to absolute temperature and follows the resistor corner, so it is 0.71 uA at ss_cold and 1.49 uA at ff_hot. It is the gm of a matched device, not the current, that SAVIR holds. The mismatch figure comes from 200 fixed-seed Monte Carlo samples at tt (95% confidence interval 0.809 to 0.985%). The sizing tool predicts 0.850% for the same output (``make sizing``).
 
 Above about 100 kHz the PMOS gates no longer follow VDD, so supply ripple reaches the outputs. ISRC0 crosses 0 dB of relative rejection between 0.1 and 3.2 MHz and ISNK0 between 5.6 and 12.6 MHz, and both still rise at the 100 MHz end of the sweep. Filter VDD, or give SAVIR its own supply, where the consumers need clean bias above 100 kHz. The rejection above 1 MHz also depends on the capacitance of savir_bank, savir_cascode_bias and savir_pd, which are simulated from their schematic with estimated wire loads.
 
@@ -331,14 +331,14 @@ Behavioural model
    R     = R1 (T) + R2 (T),  each with its own tc1 and tc2
    gm    = I_out/(n U_T)
 
-The parameters of each corner come from block simulations (the resistor string, the core against supply, the replica and the M1/M2 pair at forced equal currents) and never from the output current that the model is compared with. ``make model`` makes them at tt, and ``signoff run signoff/savir.toml`` at every corner. The model carries the junction leakage that M4 carries and R does not (I_leak, 11.9 nA at 125 C, doubling every 9.2 K), so it follows the gm upturn above 115 C. Without that term it would fall up to 2.0% below the transistors at 125 C. With it, the model's output current lies within 0.58% of the transistors over -40 to 125 C at every corner, and its gm within 0.07% (model bench of ``make test``, against the extracted core). Its largest remaining error is the bank's copy ratio, which the model takes as exact.
+The parameters of each corner come from block simulations (the resistor string, the core against supply, the replica and the M1/M2 pair at forced equal currents) and never from the output current that the model is compared with. ``make model`` makes them at tt, and ``signoff run signoff/savir.toml`` at every corner. The model carries the junction leakage that M4 carries and R does not (I_leak, 11.9 nA at 125 C, doubling every 9.2 K), so it follows the gm upturn above 115 C. Without that term it would fall up to 2.0% below the transistors at 125 C. With it, the model's output current lies within 0.58% of the transistors over -40 to 125 C at every corner, and its gm within 0.07% (model bench of ``signoff run signoff/savir.toml``, against the extracted core). Its largest remaining error is the bank's copy ratio, which the model takes as exact.
 
 The model leaves out the start-up, the power-down dynamics, the quiescent current, noise, mismatch, the supply rejection above DC and the copy errors between outputs. Use the transistor netlists for those. Records longer than the sign-off sweeps, such as fine grids of temperature and supply, should come from the model.
 
 Resistor head TC
 ----------------
 
-The contact heads of ``res_high_po`` carry no temperature coefficient in the kit's models that characterise SAVIR, while the kit's own commented head card gives them tc1 = -4.3e-4/K and tc2 = +12e-6/K^2 about 30 C. The heads hold about 35% of R1. With that head TC, the gm drift over -40 to 125 C is about 4.7% at every corner instead of 2.7 to 2.8% (``make decide``, schematic), which still meets the 8% limit of the specification.
+The contact heads of ``res_high_po`` carry no temperature coefficient in the kit's models that characterise SAVIR, while the kit's own commented head card gives them tc1 = -4.3e-4/K and tc2 = +12e-6/K^2 about 30 C. The heads hold about 53% of R1. With that head TC, the gm drift over -40 to 125 C is about 4.6 to 4.7% at every corner instead of 1.2 to 1.4% (``make decide``, schematic), which still meets the 8% limit of the specification.
 
 Layout
 ------

@@ -257,42 +257,42 @@ With the layout keys in ``signoff/savir.toml``, every bench simulates the Magic 
      - Schematic
    * - function.iout_ua (ISNK0 to ISRC1)
      - tt
-     - 1.0001 to 1.0002
-     - 1.0001 to 1.0002
+     - 0.99996 to 1.0000
+     - 0.99996 to 1.0000
    * - function.iout_ua
      - ss_cold
-     - 0.7098 to 0.7131
-     - 0.7098 to 0.7131
+     - 0.7097 to 0.7130
+     - 0.7097 to 0.7130
    * - function.iout_ua
      - ff_hot
-     - 1.4832 to 1.4890
-     - 1.4831 to 1.4889
+     - 1.4901 to 1.4961
+     - 1.4900 to 1.4959
    * - gm.drift_pct
      - tt
-     - 2.725
-     - 2.729
+     - 1.335
+     - 1.339
    * - gm.drift_pct
      - ss_cold
-     - 2.695
-     - 2.699
+     - 1.220
+     - 1.223
    * - gm.drift_pct
      - ff_hot
-     - 2.735
-     - 2.739
+     - 1.420
+     - 1.424
    * - stability.loop_gain_db
      - tt
-     - -9.292
-     - -9.292
+     - -9.077
+     - -9.077
    * - stability.loop_gain_db
      - ss_cold
-     - -9.191
-     - -9.191
+     - -8.980
+     - -8.980
    * - stability.loop_gain_db
      - ff_hot
-     - -9.387
-     - -9.385
+     - -9.120
+     - -9.119
 
-The extraction adds only capacitance, so the currents agree within 0.01%, the drift within 0.005% of drift and the loop gain within 0.002 dB. The extraction reads 0.004% less drift at every corner, which is far inside the rows and was not traced further. Both netlists describe every drawn finger, which was not true of the first extraction (see Design failures).
+The extraction adds only capacitance, so the currents agree within 0.02%, the drift within 0.005% of drift and the loop gain within 0.002 dB. The extraction reads 0.003 to 0.004% less drift at every corner, as it did before the resize, which is far inside the rows and was not traced further. Both netlists describe every drawn finger, which was not true of the first extraction (see Design failures).
 
 Mismatch and the sizing tool
 ----------------------------
@@ -509,7 +509,7 @@ M4 carries I_leak and R does not, and M2 runs at I less I_leak, so the leakage a
 
 The replica and pair blocks are forced at the model's own current, which depends on their results, so the bench repeats them until that current moves less than 0.01% (four passes at every corner). The parameters go to ``savir.params`` in the run folder, which the bench reads back before it compiles and runs the model. A missing parameter, a line that is not ``name = number`` or a value that does not parse stops the bench with the file and line. The bench then runs the model and savir_top in the reference loads of ``benches/include/`` from -40 to 125 C in 5 K steps with 27 C, at the corner's supply, and prints ``iout_error_pct``, the largest relative difference of ISNK0. It writes the sweep to ``model_sweep.csv`` in the run folder (``build/signoff/savir/spec/model/CORNER/`` under ``make test``) with the columns temp_c, iout_model_ua, iout_circuit_ua, gm_model_us and gm_circuit_us.
 
-.. list-table:: model parameters from the blocks
+.. list-table:: model parameters from the blocks, ``signoff run signoff/savir.toml``
    :header-rows: 1
 
    * - Parameter
@@ -517,37 +517,37 @@ The replica and pair blocks are forced at the model's own current, which depends
      - ss_cold
      - ff_hot
    * - n0, n_tc1 (1/K), n_tc2 (1/K^2)
-     - 1.6370, -3.154e-4, 2.016e-6
-     - 1.6305, -2.966e-4, 1.932e-6
-     - 1.6453, -3.379e-4, 2.120e-6
+     - 1.6842, -4.658e-4, 2.827e-6
+     - 1.6744, -4.509e-4, 2.748e-6
+     - 1.6973, -4.819e-4, 2.918e-6
    * - m0, m_tc1, m_tc2
-     - 1.2909, -8.005e-5, 6.493e-7
-     - 1.2922, -6.962e-5, 6.456e-7
-     - 1.2895, -9.225e-5, 6.574e-7
+     - 1.2893, -1.614e-4, 9.987e-7
+     - 1.2904, -1.583e-4, 1.013e-6
+     - 1.2885, -1.644e-4, 9.829e-7
    * - r1 (kOhm at 30 C), r1_tc1, r1_tc2
-     - 64.893, 3.319e-4, 7.879e-7
-     - 73.019, 3.332e-4, 7.910e-7
-     - 56.254, 3.289e-4, 7.807e-7
+     - 69.951, 2.412e-4, 5.724e-7
+     - 78.556, 2.426e-4, 5.758e-7
+     - 60.913, 2.379e-4, 5.647e-7
    * - r2 (kOhm at 27 C), r2_tc1, r2_tc2
-     - 3.3291, 8.916e-4, 8.443e-7
-     - 3.9318, 8.916e-4, 8.443e-7
-     - 2.8415, 8.916e-4, 8.443e-7
+     - 0.3056, 8.916e-4, 8.443e-7
+     - 0.3536, 8.916e-4, 8.443e-7
+     - 0.2662, 8.916e-4, 8.443e-7
    * - ileak (nA at 125 C), ileak_double (K)
-     - 11.89, 9.19
-     - 11.88, 9.19
-     - 11.90, 9.19
+     - 9.09, 9.15
+     - 9.08, 9.14
+     - 9.11, 9.13
    * - ksup (1/V), ksup_tc (1/V/K)
-     - 1.253e-2, -3.05e-5
-     - 1.269e-2, -3.19e-5
-     - 1.244e-2, -2.93e-5
+     - 1.978e-2, -7.75e-5
+     - 2.014e-2, -8.03e-5
+     - 1.954e-2, -7.50e-5
    * - vgm0 (V), vgm_tc1, vgm_tc2
-     - 0.4947, -1.643e-3, 7.04e-7
-     - 0.5045, -1.641e-3, 6.85e-7
-     - 0.4860, -1.635e-3, 7.26e-7
+     - 0.5101, -1.371e-3, 8.47e-7
+     - 0.5196, -1.374e-3, 8.18e-7
+     - 0.5017, -1.358e-3, 8.81e-7
 
-K is 8 at every corner. The n of the replica is 1.61 to 1.70 over temperature, above the card's weak-inversion 1.42, because the replica runs at about one tenth of its specific current and its gm/I is that of moderate inversion. m takes up the same effect in V_R, so n/m stays near 1.27. The resistor fits are exact to the printed digits, since R1's zero-TC heads only add a constant to a quadratic body. The pair's V_R agrees with v(xcore.ns) of the closed core loop within 0.007% at tt.
+K is 8 at every corner. The n of the replica is 1.65 to 1.76 over temperature, above the card's weak-inversion 1.42, because the replica runs in moderate inversion and its gm/I is about 0.87 of the weak-inversion value at 27 C (``scripts/drift_terms.py``). m takes up the same effect in V_R, so n/m stays near 1.31. The resistor fits are exact to the printed digits, since R1's zero-TC heads only add a constant to a quadratic body. On the previous core, the pair's V_R agreed with v(xcore.ns) of the closed core loop within 0.007% at tt.
 
-.. list-table:: model against the whole circuit, -40 to 125 C
+.. list-table:: model against the whole circuit, -40 to 125 C, ``signoff run signoff/savir.toml``
    :header-rows: 1
 
    * - Corner
@@ -556,22 +556,22 @@ K is 8 at every corner. The n of the replica is 1.61 to 1.70 over temperature, a
      - gm error (largest)
      - iout_error_pct without the leakage term
    * - tt
-     - 0.497 (+0.50% at -25 C)
-     - -0.49%, -0.37%
-     - 0.032%
-     - 1.74 (at 125 C)
+     - 0.528 (+0.53% at -25 C)
+     - -0.51%, -0.35%
+     - 0.046%
+     - 1.39 (at 125 C)
    * - ss_cold
-     - 0.580 (-0.58% at 105 C)
-     - -0.58%, -0.47%
-     - 0.043%
-     - 2.01 (at 125 C)
+     - 0.605 (-0.61% at 100 C)
+     - -0.60%, -0.44%
+     - 0.067%
+     - 1.61 (at 125 C)
    * - ff_hot
-     - 0.575 (+0.58% at -25 C)
-     - -0.39%, -0.27%
-     - 0.062%
-     - 1.45 (at 125 C)
+     - 0.621 (+0.62% at -20 C)
+     - -0.41%, -0.25%
+     - 0.091%
+     - 1.15 (at 125 C)
 
-The remaining I_out error is the output bank's copy ratio, which the model takes as exact. The pair and the closed core loop agree within 0.01%, so the error comes from the bank. In a scratch copy of the bench's circuit deck at tt, the source ISRC0, which copies M4 in the same fingers, stays within 0.17% of the model over temperature. ISNK0 is copied through the shorter reference copy xpr and the NMOS reference diode, and it runs 0.45% below the model at -40 C and 0.48% above it near 95 C. The model carries the leakage term because the numbers need it. Without the term, the model falls 1.45 to 2.01% below the circuit at 125 C, which misses the 2% row at ss_cold. With it, the replica gm of the model turns at the same temperature as the circuit's (115 C at tt and ss_cold, 120 C at ff_hot) and rises to 125 C by 0.19, 0.28 and 0.11% against the circuit's 0.15, 0.22 and 0.08%. The model's gm stays within 0.07% of the circuit over the whole range, and its I_out is 0.27 to 0.58% low from 105 to 125 C. The bench prints these as ``iout_error_above_105c_pct``, ``gm_error_pct`` and ``iout_error_without_leakage_pct``.
+The remaining I_out error is the output bank's copy ratio, which the model takes as exact. On the previous core, in a scratch copy of the bench's circuit deck at tt, the source ISRC0, which copies M4 in the same fingers, stayed within 0.17% of the model over temperature, while ISNK0, copied through the shorter reference copy xpr and the NMOS reference diode, ran 0.45% below the model at -40 C and 0.48% above it near 95 C. The bank is unchanged apart from the replica, and the error keeps that shape. The model carries the leakage term because the numbers need it. Without the term, the model falls 1.15 to 1.61% below the circuit at 125 C, which is inside the 2% row now that the leakage is 9.1 nA, but it was 2.01% at ss_cold on the previous core. With it, the replica gm of the model turns at the same temperature as the circuit's (115 C at tt and ff_hot, 110 C at ss_cold) and rises to 125 C by 0.18, 0.27 and 0.11% against the circuit's 0.15, 0.22 and 0.08%. The model's gm stays within 0.1% of the circuit over the whole range, and its I_out is 0.25 to 0.60% low from 105 to 125 C. The bench prints these as ``iout_error_above_105c_pct``, ``gm_error_pct`` and ``iout_error_without_leakage_pct``.
 
 ``tests/test_model.py`` checks the model on known answers from ``tests/cases/``: an ideal 60 kOhm resistor with tc1 = +1e-3/K in R1 or in R2 (current at 27 C, the ratio 1.451 of the 125 C and -40 C currents, and the slope at 27 C), gm = I_out/(n U_T), the supply term, and the leakage term against the loop equation solved by iteration. It also checks that the bench's own copy of the equations follows the Verilog-A, and that a missing or garbled parameter file and a failed simulation stop the bench with a message.
 

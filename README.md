@@ -37,35 +37,36 @@ Load each sink with a weak-inversion PMOS mirror input (pfet_01v8, W/L of 30 or 
 
 ## Results
 
-Every figure below is taken before trim from `make test`, which runs `signoff run signoff/savir.toml` with the kit's `libs.tech/combined` models. In that run savir_core and savir_startup are simulated from the Magic extraction of their drawn layout (with capacitance), and savir_pd, savir_cascode_bias and savir_bank from their schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, resistors and capacitors low). Each figure is the worst over the corners and outputs that its row names.
+Every figure below is taken before trim from `signoff run signoff/savir.toml`, the last step of `make test`, with the kit's `libs.tech/combined` models. In that run savir_core and savir_startup are simulated from the Magic extraction of their drawn layout (with capacitance), and savir_pd, savir_cascode_bias and savir_bank from their schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, resistors and capacitors low). Each figure is the worst over the corners and outputs that its row names.
 
 | Row | Specification | Result | Bench, corner | Netlist | Status |
 |---|---|---|---|---|---|
-| iout | 0.95 to 1.05 uA | 1.0001 to 1.0002 uA | function, tt | extracted core | met |
+| iout | 0.95 to 1.05 uA | 0.99996 to 1.0000 uA | function, tt | extracted core | met |
 | function | copy error at most 2% | 0.31% | function, ss_cold | extracted core | met |
-| gm_drift | at most 8% | 2.73% | gm, ff_hot (2.69% at ss_cold) | extracted core | met |
-| gm_drift_stretch | at most 3% | 2.73% | gm, ff_hot | extracted core | met (stretch) |
-| supply | at most 2% | 0.58% | supply, ss_cold at -40 C | extracted core | met |
+| gm_drift | at most 8% | 1.42% | gm, ff_hot (1.33% at tt, 1.22% at ss_cold) | extracted core | met |
+| gm_drift_stretch | at most 3% | 1.42% | gm, ff_hot | extracted core | met (stretch) |
+| gm_drift_goal (project's own) | at most 1.5% | 1.42% | gm, ff_hot | extracted core | met (stretch) |
+| supply | at most 2% | 0.99% | supply, ss_cold at -40 C | extracted core | met |
 | mismatch | sigma/mean at most 2% | 0.888% | mismatch, tt, 200 samples | extracted core | met |
 | mismatch_stretch | at most 1% | 0.888% (95% interval 0.809 to 0.985%) | mismatch, tt, 200 samples | extracted core | met (stretch) |
-| startup_settle | at most 50 us | 38.9 us | startup, ss_cold | extracted core | met |
+| startup_settle | at most 50 us | 39.1 us | startup, ss_cold | extracted core | met |
 | startup_alive | at least 0.5 uA | 0.710 uA | startup, ss_cold | extracted core | met |
-| powerdown_settle | at most 50 us | 26.0 us | powerdown, ss_cold | extracted core | met |
+| powerdown_settle | at most 50 us | 25.6 us | powerdown, ss_cold | extracted core | met |
 | powerdown_alive | at least 0.5 uA | 0.710 uA | powerdown, ss_cold | extracted core | met |
 | sink | spread at most 2% | 0.045% | sink, ss_cold | extracted core | met |
-| iq | at most 8 uA | 5.23 uA | iq, tt | extracted core | met |
-| stability | loop gain at most -3 dB | -9.19 dB | stability, ss_cold | extracted core | met |
-| model | error at most 2% | 0.580% | model, ss_cold (0.497% at tt, 0.575% at ff_hot) | model against extracted core | met |
+| iq | at most 8 uA | 5.14 uA | iq, tt | extracted core | met |
+| stability | loop gain at most -3 dB | -8.98 dB | stability, ss_cold | extracted core | met |
+| model | error at most 2% | 0.621% | model, ff_hot (0.528% at tt, 0.605% at ss_cold) | model against extracted core | met |
 
-The sizing tool predicts sigma/mean 0.892% for ISNK0 at tt on the schematic (`make sizing`), beside the 0.888% of the 200 samples above. The 200 fixed seeds fall on the devices in the order of the extracted netlist, so a layout change that renumbers the devices draws another sample: the same circuit read 0.806% before the PMOS row moved beside the array. The first build's README reported the stretch mismatch row as met from 30 samples (0.79%). That run was too short to judge it, and 200 samples of the same circuit read 1.13%. The row is met now because the mirror and the M1/M2 array were resized with the sizing tool.
+The sizing tool predicts sigma/mean 0.850% for ISNK0 at tt on the schematic (`make sizing`), beside the 0.888% of the 200 samples above. The 200 fixed seeds fall on the devices in the order of the extracted netlist, so a layout change that renumbers the devices draws another sample: the previous core read 0.806% before the PMOS row moved beside the array. The gm drift rows moved from 2.7% to 1.2 to 1.4% when M1, M2 and the replica went to W/L 8 at L = 5.13 um and R1's heads to 53% of R1. The design notes take the drift apart term by term. The first build's README reported the stretch mismatch row as met from 30 samples (0.79%). That run was too short to judge it, and 200 samples of the same circuit read 1.13%. The row is met now because the mirror and the M1/M2 array were resized with the sizing tool.
 
-The powerdown bench also holds the powered-down state to two rows of the project's own: at the end of a 20 us PD hold every output carries at most 0.32 nA (limit 10 nA) and the supply 12.6 nA (limit 500 nA), both at ff_hot. The stability bench's loop gain at tt, -9.29 dB, is checked against its known answer 1/(1 + ln 8) = -9.8 dB in `tests/test_benches.py`.
+The powerdown bench also holds the powered-down state to two rows of the project's own: at the end of a 20 us PD hold every output carries at most 0.32 nA (limit 10 nA) and the supply 8.2 nA (limit 500 nA), both at ff_hot. The stability bench's loop gain at tt, -9.08 dB, is checked against its known answer 1/(1 + ln 8) = -9.8 dB in `tests/test_benches.py`.
 
 `signoff run signoff/savir_drawn.toml` checks the drawn cells. Both pass DRC in KLayout and in Magic, and both match their schematic in Netgen.
 
 | Row (project's own) | Limit | Result | Corner |
 |---|---|---|---|
-| core_area | at most 60,000 um^2 | 47,984 um^2 (268 by 179 um) | drawn savir_core |
+| core_area | at most 60,000 um^2 | 45,079 um^2 (233.9 by 192.8 um) | drawn savir_core |
 | startup_area | at most 1,200 um^2 | 1,194 um^2 (29.2 by 40.9 um) | drawn savir_startup |
 | startup_kick | at least 1 uA | 6.05 uA | kick, ss_cold, extracted start-up |
 | startup_residual | at most 1 nA | 0.011 nA | kick, ff_hot, extracted start-up |
