@@ -137,7 +137,7 @@ I_R is the current through R, I_M4 the current of M4, which also carries the jun
      - 0.247, 0.180, 0.140
      - 9.1
 
-The resistor's TC is the largest term by far. The loop and replica-inversion terms have opposite signs and nearly cancel (-0.5% at -40 C and +0.7% at 125 C before the change), the slope factor adds -0.3 to -0.9%, and the leakage lifts only the top of the range. The replica's IC falls with temperature, because the core current grows faster than the specific current, so its gm/I_D approaches 1/(n U_T) when hot and the replica term has a positive TC. Note that the IC here comes from the replica's simulated gm/I_D and n, and reads about half of a hand estimate from the card's mobility.
+The resistor's TC is the largest term by far. The loop and replica-inversion terms have opposite signs and nearly cancel (-0.5% at -40 C and +0.7% at 125 C before the change), the slope factor adds -0.3 to -0.9%, and the leakage lifts only the top of the range. The replica's IC falls with temperature, because the core current grows faster than the specific current, so its gm/I_D approaches 1/(n U_T) when hot and the replica term has a positive TC. Note that the IC here comes from the replica's simulated gm/I_D and n.
 
 A deeper inversion level does not help in this kit. In scratch runs on the previous resistor, with R set again for 1.00 uA each time, unit W/L of 32 and 48 (more 18.69/2.34 um fingers, self-cascodes kept at 8x) read 2.832% and 2.752% at tt against 2.729% at W/L 16. Both the loop and the replica terms shrink, the curve bends further, and the leakage on the wider self-cascodes rises to +2.3% and +3.4% at 125 C. W/L 8 read 2.842%, with a flatter curve (+0.74% at -40 C, -2.84% at 125 C). With R1's heads at 57% of R1 (0.69 by 0.4 um segments), W/L 8 read 1.399% against 1.566% at W/L 16, so the core moves toward stronger inversion and the resistor carries the correction. At W/L 8, a longer unit also lowers the drift. On 0.69 by 0.53 um segments the gm bench read, at tt and ff_hot, 1.403% and 1.480% at 2 x 18.69/4.68 um, 1.361% and 1.447% at 2 x 20.5/5.13 um, and 1.319% and 1.415% at 2 x 22.43/5.61 um. Each step in L adds gate capacitance on VGN, and the start-up bench at ss_cold read 38.6, 38.8 and 39.0 us on the schematic for the three units, so the unit stops at 2 x 20.5/5.13 um. A self-cascode wider than 8x the unit's W/L holds M2's drain better but costs drift. On the adopted resistor, 12x read 0.66% on the supply bench (ss_cold, -40 C) and 1.471% and 1.548% on the gm bench (tt, ff_hot), and 16x read 0.48% and 1.508% (tt), against 0.99%, 1.339% and 1.423% at 8x.
 
@@ -169,7 +169,7 @@ Adopted core
      - 68.3 kOhm
      - 70.2 kOhm
 
-M1 now runs in moderate inversion, at gm/I_D about 0.87 of 1/(n U_T). The short R1 segments give the zero-TC heads 53% of R1, and R2 drops to 0.46% of R, which brings the composite TC from about 360 to 244 ppm/K (``make sizing``). The segment is 0.6 um long because Magic reads a res_high_po body 0.16 um shorter than drawn and flags one under 0.35 um (P+poly.1a), and R1 is 1.41 um wide because the sizing tool chose that kit width for the heads' mismatch (see Mismatch and the sizing tool). R2 is short and wide so that its ends still clear R1's heads in the drawn rows. xncp is now the M1 unit with its self-cascode, drawn from its own subcircuit copies in ``cells/savir_cascode_bias.spice``, so VCP's diode keeps the core current at any M1 size. On the extracted core, the gm bench reads 1.335% at tt, 1.220% at ss_cold and 1.420% at ff_hot, against 2.725%, 2.695% and 2.735% before.
+M1 now runs in moderate inversion, at gm/I_D about 0.87 of 1/(n U_T). The short R1 segments give the zero-TC heads 53% of R1, and R2 drops to 0.46% of R, which brings the composite TC from about 360 to 244 ppm/K (``make sizing``). The segment is 0.6 um long because Magic reads a res_high_po body 0.16 um shorter than drawn and flags one under 0.35 um (P+poly.1a), and R1 is 1.41 um wide because the sizing tool chose that kit width for the heads' mismatch (see Mismatch and the sizing tool). R2 is wide, so that each segment is long enough for its ends to clear R1's heads in the drawn rows while R2 stays at 0.46% of R. xncp is now the M1 unit with its self-cascode, drawn from its own subcircuit copies in ``cells/savir_cascode_bias.spice``, so VCP's diode keeps the core current at any M1 size. On the extracted core, the gm bench reads 1.335% at tt, 1.220% at ss_cold and 1.420% at ff_hot, against 2.725%, 2.695% and 2.735% before.
 
 ``make decide`` reruns the segment-length choice in a scratch worktree with ``scripts/decide_core.py``, which rewrites R1 as a flat string of 1.41 um segments and R2 as eight 7.5 um wide segments at 0.5% of R, and keeps R at 70.2 kOhm. Its second run gives the R1 heads the TC of the kit's commented head card (tc1 = -4.3e-4/K, tc2 = +12e-6/K^2 about 30 C), which the models that sign-off loads leave out.
 
