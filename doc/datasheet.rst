@@ -3,7 +3,7 @@ SAVIR constant-gm bias reference
 
 SAVIR is a bias reference IP for SKY130 (sky130A) that delivers four 1.00 uA current sinks and two 1.00 uA current sources from a 1.62 to 1.98 V core supply over -40 to 125 C. Its current is set so that a transistor matched to the core's M1 keeps a nearly constant transconductance over temperature. Use it to bias amplifiers, PLLs, clock buffers and sensor front ends whose speed or gain depends on gm rather than on an absolute current. SAVIR has no trim, and every figure in this datasheet is taken before trim.
 
-Inside, a weak-inversion beta-multiplier (M1, and M2 of eight units of M1, under a cascoded PMOS mirror) sets I = V_R/R, with V_R = (n/m) U_T ln 8 on a composite resistor of ``res_high_po`` and ``res_generic_po`` segments. A device matched to M1 then has gm = I/(n U_T) = ln 8/(m R). A cascoded output bank copies the core current to the six outputs. One source is meant to feed the replica of M1 at VGM, so that the gm that SAVIR holds can be measured or mirrored.
+Inside, a beta-multiplier in moderate inversion (M1, and M2 of eight units of M1, under a cascoded PMOS mirror) sets I = V_R/R, with V_R = (n/m) U_T ln 8 on a composite resistor of ``res_high_po`` and ``res_generic_po`` segments. A device matched to M1 then has gm = I/(n U_T) = ln 8/(m R). A cascoded output bank copies the core current to the six outputs. One source is meant to feed the replica of M1 at VGM, so that the gm that SAVIR holds can be measured or mirrored.
 
 Pins
 ----
@@ -277,12 +277,12 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
 
 The output current runs roughly proportional to absolute temperature and follows the resistor corner, so it is 0.71 uA at ss_cold and 1.49 uA at ff_hot. It is the gm of a matched device, not the current, that SAVIR holds. The mismatch figure comes from 200 fixed-seed Monte Carlo samples at tt (95% confidence interval 0.809 to 0.985%). The sizing tool predicts 0.850% for the same output (``make sizing``).
 
-Above about 100 kHz the PMOS gates no longer follow VDD, so supply ripple reaches the outputs. ISRC0 crosses 0 dB of relative rejection between 0.1 and 3.2 MHz and ISNK0 between 5.6 and 12.6 MHz, and both still rise at the 100 MHz end of the sweep. Filter VDD, or give SAVIR its own supply, where the consumers need clean bias above 100 kHz. The rejection above 1 MHz also depends on the capacitance of savir_bank, savir_cascode_bias and savir_pd, which are simulated from their schematic with estimated wire loads.
+Above about 100 kHz the PMOS gates no longer follow VDD, so supply ripple reaches the outputs. ISRC0 crosses 0 dB of relative rejection between 0.1 and 3.2 MHz and ISNK0 between 5.6 and 12.6 MHz, and both still rise at the 100 MHz end of the sweep. Filter VDD, or give SAVIR its own supply, where the consumers need clean bias above 100 kHz. The rejection above 1 MHz also depends on the capacitance of savir_bank, savir_cascode_bias and savir_pd, which are simulated from their schematic with estimated wire loads. The supply rejection and noise figures were made on the core before its resize for gm drift (M1 unit 2 x 18.69/2.34 um, R1 of 1.41 by 1.5 um segments), and ``make curves`` was not run again on the present core.
 
 Typical curves
 --------------
 
-The curves are drawn by ``doc/plots.py`` from the runs of ``make plots``, with savir_core and savir_startup simulated from their extraction and the other blocks from their schematic.
+The curves are drawn by ``doc/plots.py`` from the runs of ``make plots``, with savir_core and savir_startup simulated from their extraction and the other blocks from their schematic. The plots below were drawn on the core before its resize for gm drift and were not drawn again, so run ``make plots`` before you rely on them. The tables above hold the present core's figures.
 
 .. image:: plots/iout_temperature.png
    :width: 80%
@@ -331,7 +331,7 @@ Behavioural model
    R     = R1 (T) + R2 (T),  each with its own tc1 and tc2
    gm    = I_out/(n U_T)
 
-The parameters of each corner come from block simulations (the resistor string, the core against supply, the replica and the M1/M2 pair at forced equal currents) and never from the output current that the model is compared with. ``make model`` makes them at tt, and ``signoff run signoff/savir.toml`` at every corner. The model carries the junction leakage that M4 carries and R does not (I_leak, 11.9 nA at 125 C, doubling every 9.2 K), so it follows the gm upturn above 115 C. Without that term it would fall up to 2.0% below the transistors at 125 C. With it, the model's output current lies within 0.58% of the transistors over -40 to 125 C at every corner, and its gm within 0.07% (model bench of ``signoff run signoff/savir.toml``, against the extracted core). Its largest remaining error is the bank's copy ratio, which the model takes as exact.
+The parameters of each corner come from block simulations (the resistor string, the core against supply, the replica and the M1/M2 pair at forced equal currents) and never from the output current that the model is compared with. ``make model`` makes them at tt, and ``signoff run signoff/savir.toml`` at every corner. The model carries the junction leakage that M4 carries and R does not (I_leak, 9.1 nA at 125 C, doubling every 9.1 K), so it follows the gm upturn above 110 to 115 C. Without that term it would fall up to 1.6% below the transistors at 125 C. With it, the model's output current lies within 0.62% of the transistors over -40 to 125 C at every corner, and its gm within 0.1% (model bench of ``signoff run signoff/savir.toml``, against the extracted core). Its largest remaining error is the bank's copy ratio, which the model takes as exact.
 
 The model leaves out the start-up, the power-down dynamics, the quiescent current, noise, mismatch, the supply rejection above DC and the copy errors between outputs. Use the transistor netlists for those. Records longer than the sign-off sweeps, such as fine grids of temperature and supply, should come from the model.
 
