@@ -52,8 +52,8 @@ drawn: layout
 # rerun the recorded core decisions (R1 segment length, with and without a head TC), outside CI
 decide: deps
 	rm -rf build/decide && git worktree add --force --detach build/decide HEAD
-	$(PYTHON) scripts/decide_core.py build/decide --widths 1.41 --segments 0.6,1,1.5 --shares 0.005
-	$(PYTHON) scripts/decide_core.py build/decide --widths 1.41 --segments 0.6,1,1.5 --shares 0.005 --head-tc
+	$(PYTHON) scripts/decide_core.py build/decide --widths 1.41 --segments 0.51,1,1.5 --shares 0.011
+	$(PYTHON) scripts/decide_core.py build/decide --widths 1.41 --segments 0.51,1,1.5 --shares 0.011 --head-tc
 	git worktree remove --force build/decide
 
 # predict sigma/mean of ISNK0 device by device and propose the least-area split at 1%

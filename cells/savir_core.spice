@@ -1,29 +1,38 @@
 * SAVIR core
 
-* R1 row of 21 high-poly segments
-* Segments of 1.41 by 0.6 um give the zero-TC contact heads 53% of R1, which sets the gm drift.
+* R1 row of 29 high-poly segments
+* Segments of 1.41 by 0.51 um give the zero-TC contact heads 56% of R1, which sets the gm drift.
+* Magic wants no shorter body.
 .subckt savir_core_r1row a b vss
-xs1 a   s1  vss sky130_fd_pr__res_high_po w=1.41 l=0.6
-xs2 s1  s2  vss sky130_fd_pr__res_high_po w=1.41 l=0.6
-xs3 s2  s3  vss sky130_fd_pr__res_high_po w=1.41 l=0.6
-xs4 s3  s4  vss sky130_fd_pr__res_high_po w=1.41 l=0.6
-xs5 s4  s5  vss sky130_fd_pr__res_high_po w=1.41 l=0.6
-xs6 s5  s6  vss sky130_fd_pr__res_high_po w=1.41 l=0.6
-xs7 s6  s7  vss sky130_fd_pr__res_high_po w=1.41 l=0.6
-xs8 s7  s8  vss sky130_fd_pr__res_high_po w=1.41 l=0.6
-xs9 s8  s9  vss sky130_fd_pr__res_high_po w=1.41 l=0.6
-xs10 s9  s10 vss sky130_fd_pr__res_high_po w=1.41 l=0.6
-xs11 s10 s11 vss sky130_fd_pr__res_high_po w=1.41 l=0.6
-xs12 s11 s12 vss sky130_fd_pr__res_high_po w=1.41 l=0.6
-xs13 s12 s13 vss sky130_fd_pr__res_high_po w=1.41 l=0.6
-xs14 s13 s14 vss sky130_fd_pr__res_high_po w=1.41 l=0.6
-xs15 s14 s15 vss sky130_fd_pr__res_high_po w=1.41 l=0.6
-xs16 s15 s16 vss sky130_fd_pr__res_high_po w=1.41 l=0.6
-xs17 s16 s17 vss sky130_fd_pr__res_high_po w=1.41 l=0.6
-xs18 s17 s18 vss sky130_fd_pr__res_high_po w=1.41 l=0.6
-xs19 s18 s19 vss sky130_fd_pr__res_high_po w=1.41 l=0.6
-xs20 s19 s20 vss sky130_fd_pr__res_high_po w=1.41 l=0.6
-xs21 s20 b   vss sky130_fd_pr__res_high_po w=1.41 l=0.6
+xs1 a   s1  vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xs2 s1  s2  vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xs3 s2  s3  vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xs4 s3  s4  vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xs5 s4  s5  vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xs6 s5  s6  vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xs7 s6  s7  vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xs8 s7  s8  vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xs9 s8  s9  vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xs10 s9  s10 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xs11 s10 s11 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xs12 s11 s12 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xs13 s12 s13 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xs14 s13 s14 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xs15 s14 s15 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xs16 s15 s16 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xs17 s16 s17 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xs18 s17 s18 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xs19 s18 s19 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xs20 s19 s20 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xs21 s20 s21 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xs22 s21 s22 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xs23 s22 s23 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xs24 s23 s24 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xs25 s24 s25 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xs26 s25 s26 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xs27 s26 s27 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xs28 s27 s28 vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xs29 s28 b   vss sky130_fd_pr__res_high_po w=1.41 l=0.51
 .ends savir_core_r1row
 
 * M1 unit, two 20.5 um fingers on a shared drain
@@ -34,12 +43,16 @@ xf1 d g s b sky130_fd_pr__nfet_01v8 w=20.5 l=5.13 ad=2.97 as=5.95 pd=20.79 ps=41
 xf2 d g s b sky130_fd_pr__nfet_01v8 w=20.5 l=5.13 ad=2.97 as=5.95 pd=20.79 ps=41.58
 .ends savir_core_unit
 
-* cascode unit, four 16 um fingers with the drain on the two inner strips
+* cascode unit, eight 16 um fingers with the drain on the four inner strips
 .subckt savir_core_cascode d g s b
 xf1 d g s b sky130_fd_pr__nfet_01v8 w=16 l=1 ad=2.32 as=4.64 pd=16.29 ps=32.58
 xf2 d g s b sky130_fd_pr__nfet_01v8 w=16 l=1 ad=2.32 as=2.32 pd=16.29 ps=16.29
 xf3 d g s b sky130_fd_pr__nfet_01v8 w=16 l=1 ad=2.32 as=2.32 pd=16.29 ps=16.29
-xf4 d g s b sky130_fd_pr__nfet_01v8 w=16 l=1 ad=2.32 as=4.64 pd=16.29 ps=32.58
+xf4 d g s b sky130_fd_pr__nfet_01v8 w=16 l=1 ad=2.32 as=2.32 pd=16.29 ps=16.29
+xf5 d g s b sky130_fd_pr__nfet_01v8 w=16 l=1 ad=2.32 as=2.32 pd=16.29 ps=16.29
+xf6 d g s b sky130_fd_pr__nfet_01v8 w=16 l=1 ad=2.32 as=2.32 pd=16.29 ps=16.29
+xf7 d g s b sky130_fd_pr__nfet_01v8 w=16 l=1 ad=2.32 as=2.32 pd=16.29 ps=16.29
+xf8 d g s b sky130_fd_pr__nfet_01v8 w=16 l=1 ad=2.32 as=4.64 pd=16.29 ps=32.58
 .ends savir_core_cascode
 
 * PMOS mirror device, two 13.34 um fingers of the ABBA row
@@ -59,7 +72,7 @@ xf2 d g s b sky130_fd_pr__pfet_01v8 w=8 l=1 ad=1.16 as=2.32 pd=8.29 ps=16.58
 * M1 diode with its self-cascode
 * M1 runs in moderate inversion at 1 uA (W/L = 8, gm/I_D about 0.87 of 1/(n U_T)), where the
 * replica's gm/I_D rises with temperature and offsets part of R's TC. A deeper level drifted
-* more. Its cascode is 8x wider in W/L.
+* more. Its cascode is 16x wider in W/L, which keeps M1's lower device in saturation when hot.
 xm1  n1  VGN VSS VSS savir_core_unit
 xmc1 VGN VGN n1  VSS savir_core_cascode
 
@@ -92,24 +105,22 @@ xmc3 VGN VCP p3  VDD savir_core_mirror_cascode
 xmc4 VBP VCP p4  VDD savir_core_mirror_cascode
 
 * R = R1 + R2
-* R1 is 168 segments of res_high_po at the kit width 1.41 um. R2 takes about 0.5% of R in eight
+* R1 is 174 segments of res_high_po at the kit width 1.41 um. R2 takes about 1.1% of R in eight
 * res_generic_po segments, set from the simulated V_R for 1.00 uA at typical.
 xr1a ns  r1a VSS savir_core_r1row
 xr1b r1a r1b VSS savir_core_r1row
 xr1c r1b r1c VSS savir_core_r1row
 xr1d r1c r1d VSS savir_core_r1row
 xr1e r1d r1e VSS savir_core_r1row
-xr1f r1e r1f VSS savir_core_r1row
-xr1g r1f r1g VSS savir_core_r1row
-xr1h r1g nr  VSS savir_core_r1row
-xr2a nr  r2a sky130_fd_pr__res_generic_po w=7.5 l=5.9
-xr2b r2a r2b sky130_fd_pr__res_generic_po w=7.5 l=5.9
-xr2c r2b r2c sky130_fd_pr__res_generic_po w=7.5 l=5.9
-xr2d r2c r2d sky130_fd_pr__res_generic_po w=7.5 l=5.9
-xr2e r2d r2e sky130_fd_pr__res_generic_po w=7.5 l=5.9
-xr2f r2e r2f sky130_fd_pr__res_generic_po w=7.5 l=5.9
-xr2g r2f r2g sky130_fd_pr__res_generic_po w=7.5 l=5.9
-xr2h r2g VSS sky130_fd_pr__res_generic_po w=7.5 l=5.9
+xr1f r1e nr  VSS savir_core_r1row
+xr2a nr  r2a sky130_fd_pr__res_generic_po w=3.5 l=6.92
+xr2b r2a r2b sky130_fd_pr__res_generic_po w=3.5 l=6.92
+xr2c r2b r2c sky130_fd_pr__res_generic_po w=3.5 l=6.92
+xr2d r2c r2d sky130_fd_pr__res_generic_po w=3.5 l=6.92
+xr2e r2d r2e sky130_fd_pr__res_generic_po w=3.5 l=6.92
+xr2f r2e r2f sky130_fd_pr__res_generic_po w=3.5 l=6.92
+xr2g r2f r2g sky130_fd_pr__res_generic_po w=3.5 l=6.92
+xr2h r2g VSS sky130_fd_pr__res_generic_po w=3.5 l=6.92
 
 * power-down switches
 * Long channels keep their off-state leakage low.

@@ -6,13 +6,13 @@ import devices as dv
 
 # device sizes, as in cells/savir_core.spice
 UNIT = dict(w=20.5, l=5.13, fingers=2)
-CASCODE = dict(w=16.0, l=1.0, fingers=4)
+CASCODE = dict(w=16.0, l=1.0, fingers=8)
 MIRROR = dict(w=13.34, l=20.0)
 MIRROR_CASCODE = dict(w=8.0, l=1.0, fingers=2)
 SWITCH = dict(w=0.42, l=1.0)
 BIAS_SWITCH = dict(w=1.0, l=0.5)
-R1 = dict(w=1.41, l=0.6, count=168)
-R2 = dict(w=7.5, l=5.9, count=8)
+R1 = dict(w=1.41, l=0.51, count=174)
+R2 = dict(w=3.5, l=6.92, count=8)
 
 # wiring
 TRACK = 0.3
@@ -231,11 +231,15 @@ class Core:
         """R1 and R2 in two rows: ns, R1 left to right in both rows, R2 right to left, VSS."""
         high = dv.res_high_po(self.layout, R1["w"], R1["l"])
         generic = dv.res_generic_po(self.layout, R2["w"], R2["l"])
-        r1_count, r2_count = R1["count"] // RESISTOR_ROWS, R2["count"] // RESISTOR_ROWS
+        # each row's serpentine needs an even count, so an odd half moves one segment down
+        upper_count = R1["count"] // RESISTOR_ROWS
+        upper_count -= upper_count % 2
+        lower_count = R1["count"] - upper_count
+        r2_count = R2["count"] // RESISTOR_ROWS
         half_height = (R1["l"] + R2["l"]) / 2
 
         # lower row, every free end on its upper side
-        lower_r1, lower_r2, lower_right = self.resistor_row(x0, y0, high, generic, r1_count, r2_count)
+        lower_r1, lower_r2, lower_right = self.resistor_row(x0, y0, high, generic, lower_count, r2_count)
         self.serpentine(lower_r1, "a")
         lower_r2.reverse()
         self.serpentine(lower_r2, "a")
@@ -247,7 +251,7 @@ class Core:
 
         # upper row, every free end on its lower side
         y1 = channel.top + 1.2 + half_height - R1["l"]
-        upper_r1, upper_r2, upper_right = self.resistor_row(x0, y1, high, generic, r1_count, r2_count)
+        upper_r1, upper_r2, upper_right = self.resistor_row(x0, y1, high, generic, upper_count, r2_count)
         self.serpentine(upper_r1, "b")
         upper_r2.reverse()
         self.serpentine(upper_r2, "b")

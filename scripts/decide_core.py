@@ -12,8 +12,8 @@ HIGH_SHEET = 325.0
 HIGH_HEAD = 345.8312
 HIGH_TC1, HIGH_TC2 = 5.14e-4, 1.22e-6
 GENERIC_SHEET = 48.2
-GENERIC_WIDTH = 7.5
-TOTAL_OHMS = {"ground": 70206.0}   # 1.00 uA at tt with M1 at W/L 8, L = 5.13 um
+GENERIC_WIDTH = 3.5
+TOTAL_OHMS = {"ground": 69566.0}   # 1.00 uA at tt with M1 at W/L 8, L = 5.13 um, 16x self-cascode
 
 # the kit's commented head card, for the head-TC estimate only
 HEAD_TC1, HEAD_TC2 = -4.3e-4, 12e-6

@@ -317,10 +317,10 @@ def test_project_netlists_flatten():
     for device in devices:
         group, role = predict.classify(device)
         groups.setdefault((group, role, device.model), []).append(device)
-    assert len(groups[(predict.RESISTORS, "main", HIGH_PO)]) == 168
+    assert len(groups[(predict.RESISTORS, "main", HIGH_PO)]) == 174
     assert len(groups[(predict.RESISTORS, "main", kit.GENERIC_PO)]) == 8
     assert len(groups[(predict.M1_M2, "main", NFET)]) == 18
-    assert len(groups[(predict.M1_M2, "cascode", NFET)]) == 36
+    assert len(groups[(predict.M1_M2, "cascode", NFET)]) == 72
     assert len(groups[(predict.MIRROR, "main", PFET)]) == 4
 
 
