@@ -141,7 +141,7 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
    * - Output current mismatch, sigma/mean of ISNK0
      - tt, 200 samples
      -
-     - 0.888
+     - 0.855
      -
      - %
      - extracted
@@ -275,7 +275,7 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
      - extracted
      - ``make curves``, noise bench
 
-The output current runs roughly proportional to absolute temperature and follows the resistor corner, so it is 0.71 uA at ss_cold and 1.49 uA at ff_hot. It is the gm of a matched device, not the current, that SAVIR holds. The mismatch figure comes from 200 fixed-seed Monte Carlo samples at tt (95% confidence interval 0.809 to 0.985%). The sizing tool predicts 0.850% for the same output (``make sizing``).
+The output current runs roughly proportional to absolute temperature and follows the resistor corner, so it is 0.71 uA at ss_cold and 1.49 uA at ff_hot. It is the gm of a matched device, not the current, that SAVIR holds. The mismatch figure comes from 200 fixed-seed Monte Carlo samples at tt (95% confidence interval 0.779 to 0.949%). The sizing tool predicts 0.850% for the same output (``make sizing``).
 
 Above about 100 kHz the PMOS gates no longer follow VDD, so supply ripple reaches the outputs. ISRC0 crosses 0 dB of relative rejection between 0.1 and 3.2 MHz and ISNK0 between 5.6 and 12.6 MHz, and both still rise at the 100 MHz end of the sweep. Filter VDD, or give SAVIR its own supply, where the consumers need clean bias above 100 kHz. The rejection above 1 MHz also depends on the capacitance of savir_bank, savir_cascode_bias and savir_pd, which are simulated from their schematic with estimated wire loads. The supply rejection and noise figures were made on the core before its resize for gm drift (M1 unit 2 x 18.69/2.34 um, R1 of 1.41 by 1.5 um segments), and ``make curves`` was not run again on the present core.
 

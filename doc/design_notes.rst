@@ -65,31 +65,31 @@ I_R is the current through R, I_M4 the current of M4, which also carries the jun
      - -0.88, +1.41
    * - after, tt
      - -40, 125
-     - +1.37, -2.83
-     - +3.03, -1.30
-     - 0.00, +1.05
-     - -0.45, -0.87
-     - -3.99, +2.83
-     - -0.18, -1.20
-     - -1.53, +1.67
+     - +1.32, -2.71
+     - +3.40, -1.66
+     - 0.00, +1.42
+     - -0.46, -0.87
+     - -4.00, +2.83
+     - +0.11, -1.07
+     - -1.19, +1.63
    * - after, ss_cold
      - -40, 125
-     - +1.38, -2.85
-     - +2.76, -1.15
-     - 0.00, +1.19
-     - -0.42, -1.03
-     - -3.88, +2.91
-     - -0.29, -1.00
-     - -1.64, +1.89
+     - +1.33, -2.73
+     - +3.18, -1.55
+     - 0.00, +1.60
+     - -0.43, -1.03
+     - -3.90, +2.91
+     - +0.05, -0.88
+     - -1.26, +1.85
    * - after, ff_hot
      - -40, 125
-     - +1.36, -2.79
-     - +3.29, -1.44
-     - 0.00, +0.91
-     - -0.49, -0.70
-     - -4.10, +2.75
-     - -0.11, -1.36
-     - -1.44, +1.46
+     - +1.31, -2.68
+     - +3.62, -1.76
+     - 0.00, +1.23
+     - -0.50, -0.71
+     - -4.11, +2.74
+     - +0.15, -1.25
+     - -1.13, +1.41
 
 .. list-table:: replica inversion level, ``scripts/drift_terms.py``, schematic
    :header-rows: 1
@@ -121,25 +121,27 @@ I_R is the current through R, I_M4 the current of M4, which also carries the jun
    * - after, tt
      - 28.3, 23.0, 17.7
      - 33.8, 26.4, 19.7
-     - 0.836, 0.870, 0.895
+     - 0.835, 0.870, 0.895
      - 0.236, 0.171, 0.131
-     - 9.1
+     - 12.3
    * - after, ss_cold
      - 28.5, 23.1, 17.7
      - 33.9, 26.5, 19.7
      - 0.840, 0.874, 0.899
      - 0.227, 0.165, 0.125
-     - 9.0
+     - 12.3
    * - after, ff_hot
      - 28.0, 22.8, 17.5
      - 33.7, 26.3, 19.7
-     - 0.830, 0.865, 0.889
-     - 0.247, 0.180, 0.140
-     - 9.1
+     - 0.830, 0.866, 0.889
+     - 0.247, 0.179, 0.140
+     - 12.3
 
-The resistor's TC is the largest term by far. The loop and replica-inversion terms have opposite signs and nearly cancel (-0.5% at -40 C and +0.7% at 125 C before the change), the slope factor adds -0.3 to -0.9%, and the leakage lifts only the top of the range. The replica's IC falls with temperature, because the core current grows faster than the specific current, so its gm/I_D approaches 1/(n U_T) when hot and the replica term has a positive TC. Note that the IC here comes from the replica's simulated gm/I_D and n.
+The resistor's TC is the largest term by far. The loop and replica-inversion terms have opposite signs and nearly cancel (-0.5% at -40 C and +0.7% at 125 C before the change), the slope factor adds -0.3 to -0.9%, and the leakage lifts only the top of the range. The replica's IC falls with temperature, because the core current grows faster than the specific current, so its gm/I_D approaches 1/(n U_T) when hot and the replica term has a positive TC. Note that the IC here comes from the replica's simulated gm/I_D and n. On the adopted core the resistor term is two thirds of what it was, the replica term grows more than the loop term, and the leakage of the 16x self-cascodes, 12.3 nA at 125 C, lifts the hot end by 1.2 to 1.6%.
 
-A deeper inversion level does not help in this kit. In scratch runs on the previous resistor, with R set again for 1.00 uA each time, unit W/L of 32 and 48 (more 18.69/2.34 um fingers, self-cascodes kept at 8x) read 2.832% and 2.752% at tt against 2.729% at W/L 16. Both the loop and the replica terms shrink, the curve bends further, and the leakage on the wider self-cascodes rises to +2.3% and +3.4% at 125 C. W/L 8 read 2.842%, with a flatter curve (+0.74% at -40 C, -2.84% at 125 C). With R1's heads at 57% of R1 (0.69 by 0.4 um segments), W/L 8 read 1.399% against 1.566% at W/L 16, so the core moves toward stronger inversion and the resistor carries the correction. At W/L 8, a longer unit also lowers the drift. On 0.69 by 0.53 um segments the gm bench read, at tt and ff_hot, 1.403% and 1.480% at 2 x 18.69/4.68 um, 1.361% and 1.447% at 2 x 20.5/5.13 um, and 1.319% and 1.415% at 2 x 22.43/5.61 um. Each step in L adds gate capacitance on VGN, and the start-up bench at ss_cold read 38.6, 38.8 and 39.0 us on the schematic for the three units, so the unit stops at 2 x 20.5/5.13 um. A self-cascode wider than 8x the unit's W/L holds M2's drain better but costs drift. On the adopted resistor, 12x read 0.66% on the supply bench (ss_cold, -40 C) and 1.471% and 1.548% on the gm bench (tt, ff_hot), and 16x read 0.48% and 1.508% (tt), against 0.99%, 1.339% and 1.423% at 8x.
+A deeper inversion level does not help in this kit. In scratch runs on the previous resistor, with R set again for 1.00 uA each time, unit W/L of 32 and 48 (more 18.69/2.34 um fingers, self-cascodes kept at 8x) read 2.832% and 2.752% at tt against 2.729% at W/L 16. Both the loop and the replica terms shrink, the curve bends further, and the leakage on the wider self-cascodes rises to +2.3% and +3.4% at 125 C. W/L 8 read 2.842%, with a flatter curve (+0.74% at -40 C, -2.84% at 125 C). With R1's heads at 57% of R1 (0.69 by 0.4 um segments), W/L 8 read 1.399% against 1.566% at W/L 16, so the core moves toward stronger inversion and the resistor carries the correction. At W/L 8, a longer unit also lowers the drift. On 0.69 by 0.53 um segments the gm bench read, at tt and ff_hot, 1.403% and 1.480% at 2 x 18.69/4.68 um, 1.361% and 1.447% at 2 x 20.5/5.13 um, and 1.319% and 1.415% at 2 x 22.43/5.61 um. Each step in L adds gate capacitance on VGN, and the start-up bench at ss_cold read 38.6, 38.8 and 39.0 us on the schematic for the three units, so the unit stops at 2 x 20.5/5.13 um.
+
+The self-cascode was first kept at four 16/1 um fingers, 8x the unit's W/L. With R1 at 168 segments of 1.41 by 0.6 um, that core read 1.339%, 1.222% and 1.423% at tt, ss_cold and ff_hot, but M1's lower device left saturation at every crossing of ``make crossings`` (see Design failures), and the supply change at -40 C rose to 0.99%. A wider self-cascode raises that device's V_DS and holds M2's drain better, but costs drift: on the same resistor, 12x read 0.66% on the supply bench (ss_cold, -40 C) and 1.471% and 1.548% on the gm bench (tt, ff_hot), and 16x read 0.48% and 1.508% (tt). The 16x cascode was adopted with R1's segments at 0.51 um, the shortest that Magic accepts, whose heads take 56% of R1. That core read 1.413%, 1.332% and 1.473% on the schematic, 0.48% on the supply bench, and a positive margin of 11 to 15 mV on M1's lower device at the four hot crossings where it had been worst.
 
 Adopted core
 ~~~~~~~~~~~~
@@ -154,24 +156,24 @@ Adopted core
      - 2 x 18.69/2.34 (W/L 16)
      - 2 x 20.5/5.13 (W/L 8)
    * - Self-cascode of each unit and of xncp
-     - 8 x 16/1 (W/L 128)
-     - 4 x 16/1 (W/L 64)
+     - 8 x 16/1 (W/L 128, 8x)
+     - 8 x 16/1 (W/L 128, 16x)
    * - xncp (cascode bias)
      - 32/2, single device
      - copy of the M1 composite
    * - R1 (res_high_po)
      - 104 x 1.41/1.5, heads 35% of R1
-     - 168 x 1.41/0.6, heads 53% of R1
+     - 174 x 1.41/0.51, heads 56% of R1
    * - R2 (res_generic_po)
      - 8 x 1/8.15, 5.1% of R
-     - 8 x 7.5/5.9, 0.46% of R
+     - 8 x 3.5/6.92, 1.1% of R
    * - R at 27 C
      - 68.3 kOhm
-     - 70.2 kOhm
+     - 69.6 kOhm
 
-M1 now runs in moderate inversion, at gm/I_D about 0.87 of 1/(n U_T). The short R1 segments give the zero-TC heads 53% of R1, and R2 drops to 0.46% of R, which brings the composite TC from about 360 to 244 ppm/K (``make sizing``). The segment is 0.6 um long because Magic reads a res_high_po body 0.16 um shorter than drawn and flags one under 0.35 um (P+poly.1a), and R1 is 1.41 um wide because the sizing tool chose that kit width for the heads' mismatch (see Mismatch and the sizing tool). R2 is wide, so that each segment is long enough for its ends to clear R1's heads in the drawn rows while R2 stays at 0.46% of R. xncp is now the M1 unit with its self-cascode, drawn from its own subcircuit copies in ``cells/savir_cascode_bias.spice``, so VCP's diode keeps the core current at any M1 size. On the extracted core, the gm bench reads 1.335% at tt, 1.220% at ss_cold and 1.420% at ff_hot, against 2.725%, 2.695% and 2.735% before.
+M1 now runs in moderate inversion, at gm/I_D about 0.87 of 1/(n U_T). The short R1 segments give the zero-TC heads 56% of R1 and R2 keeps 1.1% of R, which brings the composite TC from about 360 to 234 ppm/K (``make sizing``). The segment is 0.51 um long because Magic reads a res_high_po body 0.16 um shorter than drawn and flags one under 0.35 um (P+poly.1a), and R1 is 1.41 um wide because the sizing tool chose that kit width for the heads' mismatch (see Mismatch and the sizing tool). Each drawn row needs an even segment count (88 and 86), so R2 takes what is left of R for 1.00 uA at tt. R2 is wide, so that each segment is long enough for its ends to clear R1's heads in the drawn rows. xncp is now the M1 unit with its self-cascode, drawn from its own subcircuit copies in ``cells/savir_cascode_bias.spice``, so VCP's diode keeps the core current at any M1 size. On the extracted core, the gm bench reads @GM@, against 2.725%, 2.695% and 2.735% before.
 
-``make decide`` reruns the segment-length choice in a scratch worktree with ``scripts/decide_core.py``, which rewrites R1 as a flat string of 1.41 um segments and R2 as eight 7.5 um wide segments at 0.5% of R, and keeps R at 70.2 kOhm. Its second run gives the R1 heads the TC of the kit's commented head card (tc1 = -4.3e-4/K, tc2 = +12e-6/K^2 about 30 C), which the models that sign-off loads leave out.
+``make decide`` reruns the segment-length choice in a scratch worktree with ``scripts/decide_core.py``, which rewrites R1 as a flat string of 1.41 um segments and R2 as eight 3.5 um wide segments at 1.1% of R, and keeps R at 69.6 kOhm. Its second run gives the R1 heads the TC of the kit's commented head card (tc1 = -4.3e-4/K, tc2 = +12e-6/K^2 about 30 C), which the models that sign-off loads leave out.
 
 .. list-table:: gm.drift_pct (%) from ``make decide``, schematic
    :header-rows: 1
@@ -230,15 +232,15 @@ The iq and stability rows are upper limits, which a core that never runs would m
 Drawn core
 ----------
 
-``make layout`` runs ``layout/draw.py``, which draws savir_core (``layout/core.py``) and savir_startup (``layout/startup.py``) with the klayout.db primitives of ``layout/devices.py`` into ``build/gds``. ``signoff run signoff/savir_drawn.toml`` runs DRC in KLayout and Magic, LVS in Netgen and the extraction on both cells. The drawn sizes are 233.9 by 192.8 um (45,079 um^2) for the core and 29.2 by 40.9 um (1,194 um^2) for the start-up.
+``make layout`` runs ``layout/draw.py``, which draws savir_core (``layout/core.py``) and savir_startup (``layout/startup.py``) with the klayout.db primitives of ``layout/devices.py`` into ``build/gds``. ``signoff run signoff/savir_drawn.toml`` runs DRC in KLayout and Magic, LVS in Netgen and the extraction on both cells. The drawn sizes are 225.9 by 194.2 um (43,880 um^2) for the core and 29.2 by 40.9 um (1,194 um^2) for the start-up.
 
 .. image:: plots/savir_core_layout.png
    :width: 100%
 
 The core has three parts in one substrate ring.
 
-- The M1/M2 array is three rows of three units at a 12.52 um pitch, M1 in the centre. Each unit is its main device (two 20.5 um fingers, L = 5.13 um, shared drain) under its self-cascode (four 16 um fingers, L = 1 um, drains on the two inner strips). Each row ends in dummy fingers tied to VSS, and substrate tap columns between the units keep every n-diffusion within 15 um of a tap. The VGN and VGN2 clamps sit at the end of the bottom row.
-- Two resistor rows each hold 84 R1 segments and 4 R2 segments, one R2 at every 22nd place, with plain poly dummies at both ends. R1 runs as a serpentine from ns at the left end of the lower row, continues from the left end of the upper row, and R2 returns from the right end of the upper row and then of the lower row to VSS. The two crossings between the rows go through local metal2 tracks in the channel between them. R2 is longer than R1 with its heads, so that the metal1 joins of R2 pass beyond R1's heads. One P+ implant, nitride cut and resistor marker covers each run of R1 segments between two R2 segments.
+- The M1/M2 array is three rows of three units at a 12.52 um pitch, M1 in the centre. Each unit is its main device (two 20.5 um fingers, L = 5.13 um, shared drain) under its self-cascode (eight 16 um fingers, L = 1 um, drains on the four inner strips). Each row ends in dummy fingers tied to VSS, and substrate tap columns between the units keep every n-diffusion within 15 um of a tap. The VGN and VGN2 clamps sit at the end of the bottom row.
+- Two resistor rows hold 88 and 86 R1 segments and 4 R2 segments each, R2 spread at equal places among them, with plain poly dummies at both ends. R1 runs as a serpentine from ns at the left end of the lower row, continues from the left end of the upper row, and R2 returns from the right end of the upper row and then of the lower row to VSS. The two crossings between the rows go through local metal2 tracks in the channel between them. R2 is longer than R1 with its heads, so that the metal1 joins of R2 pass beyond R1's heads. One P+ implant, nitride cut and resistor marker covers each run of R1 segments between two R2 segments.
 - The PMOS row in its n-well ring, beside the bottom row of the array and above the resistor row, holds M3 and M4 as an ABBA group of 13.34 um fingers (L = 20 um) between dummies, then the two cascodes (two 8 um fingers each) and the VBP pull-up.
 
 Every net leaves on a metal2 track to a metal1 spine on the left, and the ports are labelled on the spines and on the rings. The PMOS row's two channels sit at the height of the bottom array row's main devices and cascodes, where the array has no metal2, so its tracks cross the array to the spines. The resistor rows set the width of the cell and the array its height. The PMOS row first stood in its own ring above the array, and moving it beside the array took the cell from 268 by 209 um to 268 by 179 um. With the present sizes, the area beside the upper two array rows is empty, about 40% of the cell, because the floorplan was kept for this resize.
@@ -372,24 +374,31 @@ The gm drift sets the M1/M2 unit (see gm drift, term by term), which moved from 
      - 0.218%
      - 0.892%
      - 0.888% (0.809 to 0.985%)
-   * - R1 at 0.69 by 0.53 um
+   * - R1 at 0.69 by 0.53 um, 8x cascodes
      - 0.259%
      - 0.488%
      - 0.597%
      - 0.482%
      - 0.945%
      - not sampled
-   * - Adopted
+   * - R1 at 1.41 by 0.6 um, 8x cascodes
      - 0.259%
      - 0.488%
      - 0.597%
      - 0.246%
      - 0.850%
      - 0.888% (0.809 to 0.985%)
+   * - Adopted (R1 at 1.41 by 0.51 um, 16x cascodes)
+     - 0.265%
+     - 0.485%
+     - 0.597%
+     - 0.249%
+     - 0.850%
+     - 0.855% (0.779 to 0.949%)
 
-The adopted row's prediction is ``make sizing`` and its sample ``make montecarlo`` (200 samples on the sign-off netlist with the extracted core). The sampled figure equals the previous one to the printed digits, because the mirrors' draws, which hold most of the variance, fall on the same devices. The tool chose R1 at 1.41 um (168 segments of 1.41 by 0.6 um, 142 um^2 of body), which was adopted. It also proposed scales of 0.870 for the PMOS mirror and 0.874 for the output mirrors, to spend the margin under 0.900% on area. Those were not adopted, since the sources and the output mirrors sit in savir_bank, which keeps its copies as they are in this change, so the prediction stays at 0.850%.
+Each prediction is ``make sizing`` and each sample ``make montecarlo`` (200 samples on the sign-off netlist with the extracted core). The 8x core's sampled figure equals the previous one to the printed digits, because the mirrors' draws, which hold most of the variance, fall on the same devices. The adopted core's 0.855% lies 0.6% above its prediction of 0.850%, well inside its interval. On the adopted cells, the tool chooses R1 at 1.41 um (174 segments of 1.41 by 0.51 um, 125 um^2 of body), which is what is drawn. It also proposes scales of 0.866 for the PMOS mirror and 0.877 for the output mirrors, to spend the margin under 0.900% on area. Those were not adopted, since the sources and the output mirrors sit in savir_bank, which keeps its copies as they are in this change, so the prediction stays at 0.850%.
 
-The device area (gate W L and resistor bodies, ``make sizing``) went from 3325 to 4066 um^2 in savir_core and from 2892 to 3015 um^2 in savir_bank (the replica). The drawn core went from 47,984 um^2 (268 by 179 um) to 45,079 um^2 (233.9 by 192.8 um), ``signoff run signoff/savir_drawn.toml``.
+The device area (gate W L and resistor bodies, ``make sizing``) went from 3325 to 4464 um^2 in savir_core and from 2892 to 3015 um^2 in savir_bank (the replica). The drawn core went from 47,984 um^2 (268 by 179 um) to 43,880 um^2 (225.9 by 194.2 um), ``signoff run signoff/savir_drawn.toml``.
 
 Supply rejection and noise
 --------------------------
@@ -401,7 +410,7 @@ The supply rejection at 10 Hz (-30 to -35 dB) agrees with the supply bench. Both
 Crossing runs
 -------------
 
-``make crossings`` runs every block's shortest benches (function, headroom, supply, startup, powerdown, sense, sink, sink_floor and stability) at 14 crossings that the sign-off corners leave out, with ``scripts/crossings.py`` and the configuration ``crossings/savir_crossings.toml``, on the schematic netlists. The crossings are ss and ff at both temperature ends and both supply ends with the resistors high and low against the transistors, and sf and fs cold at 1.62 V and hot at 1.98 V, with typical and with adverse resistors. Each figure is judged against its row, the sense-sink figures against the start-up budget (sink below 0.5 of the core current, sense node down within 5 us), and the saturation margins against zero. The script writes the whole table into ``crossings/table.rst``. The last run, on the core resized for the gm drift, met 182 of the 196 judged figures. The 14 misses are all the saturation margin of M1's lower device (see below). The worst case of each figure is below.
+``make crossings`` runs every block's shortest benches (function, headroom, supply, startup, powerdown, sense, sink, sink_floor and stability) at 14 crossings that the sign-off corners leave out, with ``scripts/crossings.py`` and the configuration ``crossings/savir_crossings.toml``, on the schematic netlists. The crossings are ss and ff at both temperature ends and both supply ends with the resistors high and low against the transistors, and sf and fs cold at 1.62 V and hot at 1.98 V, with typical and with adverse resistors. Each figure is judged against its row, the sense-sink figures against the start-up budget (sink below 0.5 of the core current, sense node down within 5 us), and the saturation margins against zero. The script writes the whole table into ``crossings/table.rst``. The last run, on the core resized for the gm drift with 16x self-cascodes, met all 196 judged figures. The worst case of each figure is below.
 
 .. list-table:: worst case over the 14 crossings, ``make crossings``
    :header-rows: 1
@@ -415,23 +424,23 @@ Crossing runs
      - ff, -40 C, 1.98 V, R high
      - function, at most 2%
    * - supply.change_pct
-     - 1.00%
-     - ss, -40 C, 1.62 V, R low
+     - 0.48%
+     - ss, -40 C, 1.62 V, R high
      - supply, at most 2%
    * - startup.settle_us
-     - 38.9 us
+     - 39.4 us
      - ss, -40 C, 1.62 V, R high
      - startup_settle, at most 50 us
    * - powerdown.settle_us
-     - 25.3 us
+     - 26.0 us
      - ss, -40 C, 1.62 V, R high
      - powerdown_settle, at most 50 us
    * - powerdown.hold_supply_na
-     - 9.1 nA
+     - 13.1 nA
      - sf, 125 C, 1.98 V
      - powerdown_off_supply, at most 500 nA
    * - sense.sink_ratio
-     - 0.393
+     - 0.392
      - ff, -40 C, 1.98 V, R high
      - start-up budget, at most 0.5
    * - sense.discharge_us
@@ -447,25 +456,23 @@ Crossing runs
      - ss, 125 C, 1.62 V, R low
      - 0.35 V compliance target
    * - stability.loop_gain_db
-     - -8.89 dB
+     - -9.01 dB
      - ss, -40 C, 1.62 V, R low
      - stability, at most -3 dB
    * - margin of M1 and M2
-     - -14.8 mV (M1), missed at all 14 crossings
-     - fs, 125 C, 1.62 V, R low
+     - 10.1 mV (M1)
+     - fs, -40 C, 1.62 V, R low
      - above 0 V
    * - margin of every other mirror and cascode
-     - 74 mV (xcb.xncpc.xf1, the VCP copy's cascode)
+     - 57.6 mV (xcb.xncpc.xf1, the VCP copy's cascode)
      - sf, -40 C, 1.62 V, R low
      - above 0 V
    * - VCP
-     - 0.143 V
+     - 0.140 V
      - sf, -40 C, 1.62 V, R low
      - recorded, no row
 
-The lower device of each M1 and M2 self-cascode runs at a V_DS of about U_T ln 9, which the 8x cascode sets. In weak inversion that cleared its V_DSsat by a few millivolts (1.7 mV at worst before the resize). In moderate inversion V_DSsat is larger, and M1's lower finger now reads -2.5 to -14.8 mV, worst when hot. The lower device of a self-cascode works in its linear region without harm, because the upper device holds its drain, and every other figure at the same crossings is met. The check was kept as it is, and the misses are open. A 16x cascode would add about U_T ln(17/9) of V_DS (22 mV at 125 C), but in the scratch runs above it read 1.508% of drift at tt, so it was not adopted. The supply change at -40 C rose from 0.58% to 1.00% at its worst crossing for the same reason, and it stays under the 2% row.
-
-VCP falls below the 0.15 V of the headroom budget at one crossing (sf, -40 C, 1.62 V, resistors low, 0.143 V; the same with ss reads 0.168 V). No row holds VCP, and every PMOS cascode keeps a positive margin there, so it is recorded and not mended. It reads 4 mV above the previous build's 0.139 V there. The start-up copy in savir_startup sits in triode by design once the core runs, so its margin is recorded and not judged.
+The lower devices of the M1 and M2 self-cascodes run at a V_DS of about U_T ln 17, which the 16x cascode sets, so their margin of ten millivolts or more is listed apart from the others. With the 8x cascode it was negative at every crossing (see Design failures). VCP falls below the 0.15 V of the headroom budget at one crossing (sf, -40 C, 1.62 V, resistors low, 0.140 V; the same with ss reads 0.165 V). No row holds VCP, and every PMOS cascode keeps a positive margin there, so it is recorded and not mended. The start-up copy in savir_startup sits in triode by design once the core runs, so its margin is recorded and not judged.
 
 Verilog-A model
 ---------------
@@ -580,6 +587,9 @@ The planted fault ``sink0_width_slip`` enters the bottom device of the ISNK0 sin
 Design failures
 ---------------
 
+Self-cascode too narrow for moderate inversion
+   With M1 at W/L 8 and its self-cascode at 8x, the lower device of M1 read -2.5 to -14.8 mV of V_DS - V_DSsat at all 14 crossings of ``make crossings``, worst hot, where it had kept 1.7 mV in weak inversion. The 8x cascode sets that device's V_DS near U_T ln 9, and moderate inversion raises its V_DSsat. The supply change at -40 C also rose from 0.58% to 0.99%. The self-cascodes are now 16x (eight 16/1 um fingers), and R1's segments were shortened to 0.51 um to win back the drift that the wider cascode costs.
+
 Resistor segments shorter than Magic reads
    The first drawn R1 of 0.69 by 0.4 um segments failed Magic's P+poly.1a at 98 places, although KLayout passed it. Magic reads a res_high_po body 0.16 um shorter than drawn and wants 0.35 um. Every segment is now at least 0.51 um long, and the sizing tool skips shorter R1 options.
 
@@ -587,7 +597,7 @@ An odd segment count in the serpentine
    With 97 R1 segments the serpentine ended on the lower side of the last segment, while the link to R2 was drawn on its upper side, so Netgen found an extra net where R1 meets R2. The layout now draws an even count in each row and starts each row's serpentine on the side that leaves its free ends where the links are.
 
 Narrow resistor heads
-   R1 at 0.69 um gave its 90 heads 0.482% of sigma and raised the prediction to 0.945%, above the 0.900% design point. R1 moved to the sizing tool's 1.41 um option, which keeps the head share and TC and brings the resistors to 0.246%, and it is drawn in two rows to fit the floorplan.
+   R1 at 0.69 um gave its 90 heads 0.482% of sigma and raised the prediction to 0.945%, above the 0.900% design point. R1 moved to the sizing tool's 1.41 um option, which keeps the head share and TC and brings the resistors to 0.25%, and it is drawn in two rows to fit the floorplan.
 
 A margin listing that named a removed device
    Once xncp became the M1 composite, the function and headroom benches stopped with "no such device" on xcb.xncp. They now list the copy's cascode finger, xcb.xncpc.xf1.

@@ -41,8 +41,8 @@ UNITS = {"function.vcp": "V", "sink_floor.floor_v": "V", "sense.sink_na": "nA", 
 # pulls the sense node to VDD, so it sits in triode by design.
 TRIODE_BY_DESIGN = {"xstart.xpca", "xstart.xpcca"}
 
-# The bottom devices of the M1 and M2 self-cascodes run at a V_DS of about U_T ln 9 by
-# construction, so their few millivolts of margin are kept apart from the headroom of the rest.
+# The bottom devices of the M1 and M2 self-cascodes run at a V_DS of about U_T ln 17 by
+# construction, so their margin of about ten millivolts is kept apart from the headroom of the rest.
 SELF_CASCODE = {"xcore.xm1.xf1", "xcore.xm2a.xf1"}
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")

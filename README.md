@@ -1,6 +1,6 @@
 # SAVIR
 
-SAVIR is a constant-gm bias reference IP on SKY130 (sky130A, 1.62 to 1.98 V core supply, -40 to 125 C, no trim). A beta-multiplier with M1 and M2 in moderate inversion sets one current, I = V_R/R, with V_R proportional to U_T ln K (K = 8). A device matched to M1 then has gm = ln K/(m R), so the replica's gm holds while the current runs roughly proportional to absolute temperature. R is a composite of short `res_high_po` segments (R1, 168 segments of 1.41 by 0.6 um) and a `res_generic_po` section (R2). Both parts have positive TCs in the kit's models, so the weighting aims at the least gm drift rather than at TC_R = 0. The zero-TC contact heads carry about 53% of R1, R2 keeps about 0.5% of R, and the rest of the resistor's TC is balanced by the inversion level of M1, M2 and the replica (`scripts/drift_terms.py` and `make decide`, schematic). An output bank copies the core current into four cascoded 1.00 uA sinks and two cascoded 1.00 uA sources. One source feeds an NMOS diode replica of M1, on which gm is measured.
+SAVIR is a constant-gm bias reference IP on SKY130 (sky130A, 1.62 to 1.98 V core supply, -40 to 125 C, no trim). A beta-multiplier with M1 and M2 in moderate inversion sets one current, I = V_R/R, with V_R proportional to U_T ln K (K = 8). A device matched to M1 then has gm = ln K/(m R), so the replica's gm holds while the current runs roughly proportional to absolute temperature. R is a composite of short `res_high_po` segments (R1, 174 segments of 1.41 by 0.51 um) and a `res_generic_po` section (R2). Both parts have positive TCs in the kit's models, so the weighting aims at the least gm drift rather than at TC_R = 0. The zero-TC contact heads carry about 56% of R1, R2 keeps about 1.1% of R, and the rest of the resistor's TC is balanced by the inversion level of M1, M2 and the replica (`scripts/drift_terms.py` and `make decide`, schematic). An output bank copies the core current into four cascoded 1.00 uA sinks and two cascoded 1.00 uA sources. One source feeds an NMOS diode replica of M1, on which gm is measured.
 
 The circuits are hand-written ngspice subcircuits in `cells/`, one block a file, on `nfet_01v8`, `pfet_01v8`, `res_high_po` and `res_generic_po`. Every MOS has its junction areas. The core and the start-up are drawn (`layout/`), so sign-off simulates their extraction, and their schematics list every device finger by finger as drawn. The other blocks keep a group of estimated wire loads. The benches are plain ngspice decks in `benches/`.
 
@@ -47,8 +47,8 @@ Every figure below is taken before trim from `signoff run signoff/savir.toml`, t
 | gm_drift_stretch | at most 3% | 1.42% | gm, ff_hot | extracted core | met (stretch) |
 | gm_drift_goal (project's own) | at most 1.5% | 1.42% | gm, ff_hot | extracted core | met (stretch) |
 | supply | at most 2% | 0.99% | supply, ss_cold at -40 C | extracted core | met |
-| mismatch | sigma/mean at most 2% | 0.888% | mismatch, tt, 200 samples | extracted core | met |
-| mismatch_stretch | at most 1% | 0.888% (95% interval 0.809 to 0.985%) | mismatch, tt, 200 samples | extracted core | met (stretch) |
+| mismatch | sigma/mean at most 2% | 0.855% | mismatch, tt, 200 samples | extracted core | met |
+| mismatch_stretch | at most 1% | 0.855% (95% interval 0.779 to 0.949%) | mismatch, tt, 200 samples | extracted core | met (stretch) |
 | startup_settle | at most 50 us | 39.1 us | startup, ss_cold | extracted core | met |
 | startup_alive | at least 0.5 uA | 0.710 uA | startup, ss_cold | extracted core | met |
 | powerdown_settle | at most 50 us | 25.6 us | powerdown, ss_cold | extracted core | met |
@@ -58,7 +58,7 @@ Every figure below is taken before trim from `signoff run signoff/savir.toml`, t
 | stability | loop gain at most -3 dB | -8.98 dB | stability, ss_cold | extracted core | met |
 | model | error at most 2% | 0.621% | model, ff_hot (0.528% at tt, 0.605% at ss_cold) | model against extracted core | met |
 
-The sizing tool predicts sigma/mean 0.850% for ISNK0 at tt on the schematic (`make sizing`), beside the 0.888% of the 200 samples above. The 200 fixed seeds fall on the devices in the order of the extracted netlist, so a layout change that renumbers the devices draws another sample: the previous core read 0.806% before the PMOS row moved beside the array. The gm drift rows moved from 2.7% to 1.2 to 1.4% when M1, M2 and the replica went to W/L 8 at L = 5.13 um and R1's heads to 53% of R1. The design notes take the drift apart term by term. The first build's README reported the stretch mismatch row as met from 30 samples (0.79%). That run was too short to judge it, and 200 samples of the same circuit read 1.13%. The row is met now because the mirror and the M1/M2 array were resized with the sizing tool.
+The sizing tool predicts sigma/mean 0.850% for ISNK0 at tt on the schematic (`make sizing`), beside the 0.855% of the 200 samples above. The 200 fixed seeds fall on the devices in the order of the extracted netlist, so a layout change that renumbers the devices draws another sample: the previous core read 0.806% before the PMOS row moved beside the array. The gm drift rows moved from 2.7% to 1.2 to 1.4% when M1, M2 and the replica went to W/L 8 at L = 5.13 um and R1's heads to 53% of R1. The design notes take the drift apart term by term. The first build's README reported the stretch mismatch row as met from 30 samples (0.79%). That run was too short to judge it, and 200 samples of the same circuit read 1.13%. The row is met now because the mirror and the M1/M2 array were resized with the sizing tool.
 
 The powerdown bench also holds the powered-down state to two rows of the project's own: at the end of a 20 us PD hold every output carries at most 0.32 nA (limit 10 nA) and the supply 8.2 nA (limit 500 nA), both at ff_hot. The stability bench's loop gain at tt, -9.08 dB, is checked against its known answer 1/(1 + ln 8) = -9.8 dB in `tests/test_benches.py`.
 
@@ -66,7 +66,7 @@ The powerdown bench also holds the powered-down state to two rows of the project
 
 | Row (project's own) | Limit | Result | Corner |
 |---|---|---|---|
-| core_area | at most 60,000 um^2 | 45,079 um^2 (233.9 by 192.8 um) | drawn savir_core |
+| core_area | at most 60,000 um^2 | 43,880 um^2 (225.9 by 194.2 um) | drawn savir_core |
 | startup_area | at most 1,200 um^2 | 1,194 um^2 (29.2 by 40.9 um) | drawn savir_startup |
 | startup_kick | at least 1 uA | 6.05 uA | kick, ss_cold, extracted start-up |
 | startup_residual | at most 1 nA | 0.011 nA | kick, ff_hot, extracted start-up |
