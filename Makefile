@@ -52,14 +52,15 @@ drawn: layout
 # rerun the recorded core decisions (R1 segment length, with and without a head TC), outside CI
 decide: deps
 	rm -rf build/decide && git worktree add --force --detach build/decide HEAD
-	$(PYTHON) scripts/decide_core.py build/decide --widths 1.41 --segments 1.5,2,3 --shares 0.05
-	$(PYTHON) scripts/decide_core.py build/decide --widths 1.41 --segments 1.5,2,3 --shares 0.05 --head-tc
+	$(PYTHON) scripts/decide_core.py build/decide --widths 1.41 --segments 0.51,1,1.5 --shares 0.011
+	$(PYTHON) scripts/decide_core.py build/decide --widths 1.41 --segments 0.51,1,1.5 --shares 0.011 --head-tc
 	git worktree remove --force build/decide
 
 # predict sigma/mean of ISNK0 device by device and propose the least-area split at 1%
+# M1/M2 keep the size that the gm drift sets
 sizing: deps
 	signoff sim $(CONFIG) function --corner tt --schematic -j 2 --out $(SIZING)/function
-	$(PYTHON) -m sizing predict --out $(SIZING) --reference $(SIZING)/function/spec/function/tt/function.dat
+	$(PYTHON) -m sizing predict --out $(SIZING) --reference $(SIZING)/function/spec/function/tt/function.dat --hold M1/M2
 
 # sample the mismatch bench 200 times at typical and print sigma/mean beside the prediction
 montecarlo: sizing

@@ -34,8 +34,8 @@ cw10 isrc1 vss 15f
 
 * source loads
 vm4 isrc0 l4 0
-xl4a l4 l4 vss vss sky130_fd_pr__nfet_01v8 w=18.69 l=2.34 ad=2.71 as=5.42 pd=18.98 ps=37.96
-xl4b l4 l4 vss vss sky130_fd_pr__nfet_01v8 w=18.69 l=2.34 ad=2.71 as=5.42 pd=18.98 ps=37.96
+xl4a l4 l4 vss vss sky130_fd_pr__nfet_01v8 w=20.5 l=5.13 ad=2.97 as=5.95 pd=20.79 ps=41.58
+xl4b l4 l4 vss vss sky130_fd_pr__nfet_01v8 w=20.5 l=5.13 ad=2.97 as=5.95 pd=20.79 ps=41.58
 vm5 isrc1 vgm 0
 
 * Tian probe: series source from VGN to VGN2, shunt source into VGN

@@ -47,9 +47,9 @@ xpsc1a ISRC1 cp ps1 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=1.16 as=2.32 pd=8.29 
 xpsc1b ISRC1 cp ps1 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=1.16 as=2.32 pd=8.29 ps=16.58
 
 * replica of M1
-* Two 18.69 um fingers on a shared drain, exactly as M1 is drawn.
-xrepa VGM VGM VSS VSS sky130_fd_pr__nfet_01v8 w=18.69 l=2.34 ad=2.71 as=5.42 pd=18.98 ps=37.96
-xrepb VGM VGM VSS VSS sky130_fd_pr__nfet_01v8 w=18.69 l=2.34 ad=2.71 as=5.42 pd=18.98 ps=37.96
+* Two 20.5 um fingers on a shared drain, exactly as M1 is drawn.
+xrepa VGM VGM VSS VSS sky130_fd_pr__nfet_01v8 w=20.5 l=5.13 ad=2.97 as=5.95 pd=20.79 ps=41.58
+xrepb VGM VGM VSS VSS sky130_fd_pr__nfet_01v8 w=20.5 l=5.13 ad=2.97 as=5.95 pd=20.79 ps=41.58
 
 * VBP filter to VDD
 * About 2 MOhm into the 7.7 pF of the copies' own gates, a corner near 10 kHz. The copies' gates are

@@ -3,7 +3,7 @@ SAVIR constant-gm bias reference
 
 SAVIR is a bias reference IP for SKY130 (sky130A) that delivers four 1.00 uA current sinks and two 1.00 uA current sources from a 1.62 to 1.98 V core supply over -40 to 125 C. Its current is set so that a transistor matched to the core's M1 keeps a nearly constant transconductance over temperature. Use it to bias amplifiers, PLLs, clock buffers and sensor front ends whose speed or gain depends on gm rather than on an absolute current. SAVIR has no trim, and every figure in this datasheet is taken before trim.
 
-Inside, a weak-inversion beta-multiplier (M1, and M2 of eight units of M1, under a cascoded PMOS mirror) sets I = V_R/R, with V_R = (n/m) U_T ln 8 on a composite resistor of ``res_high_po`` and ``res_generic_po`` segments. A device matched to M1 then has gm = I/(n U_T) = ln 8/(m R). A cascoded output bank copies the core current to the six outputs. One source is meant to feed the replica of M1 at VGM, so that the gm that SAVIR holds can be measured or mirrored.
+Inside, a beta-multiplier in moderate inversion (M1, and M2 of eight units of M1, under a cascoded PMOS mirror) sets I = V_R/R, with V_R = (n/m) U_T ln 8 on a composite resistor of ``res_high_po`` and ``res_generic_po`` segments. A device matched to M1 then has gm = I/(n U_T) = ln 8/(m R). A cascoded output bank copies the core current to the six outputs. One source is meant to feed the replica of M1 at VGM, so that the gm that SAVIR holds can be measured or mirrored.
 
 Pins
 ----
@@ -56,7 +56,7 @@ Operating conditions
      - 1.2
      - V
 
-Load each sink with a weak-inversion PMOS mirror input (``pfet_01v8``, W/L of 30 or more, diode-connected to VDD), the input that the characterisation uses. Load each source with an NMOS diode of the replica's size (``nfet_01v8``, two 18.69 um fingers at L = 2.34 um) or a circuit of similar impedance. Keep ISRC1 strapped to VGM, even if VGM is not used, so that the source stays in its operating region. Drive PD through a real CMOS output. The source compliance has not been swept, so the figures below hold for a source pin near 0.5 V, where the NMOS diode load puts it.
+Load each sink with a weak-inversion PMOS mirror input (``pfet_01v8``, W/L of 30 or more, diode-connected to VDD), the input that the characterisation uses. Load each source with an NMOS diode of the replica's size (``nfet_01v8``, two 20.5 um fingers at L = 5.13 um) or a circuit of similar impedance. Keep ISRC1 strapped to VGM, even if VGM is not used, so that the source stays in its operating region. Drive PD through a real CMOS output. The source compliance has not been swept, so the figures below hold for a source pin near 0.5 V, where the NMOS diode load puts it.
 
 Operation
 ---------
@@ -84,68 +84,68 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
      - Run
    * - Output current, each output
      - tt, 1.8 V, 27 C
-     - 1.0001
-     - 1.0002
-     - 1.0002
+     - 0.99996
+     - 1.0000
+     - 1.0000
      - uA
      - extracted
-     - ``make test``, function bench
+     - ``signoff run signoff/savir.toml``, function bench
    * - Output current, each output
      - over the three corners
      - 0.710
      - 1.000
-     - 1.489
+     - 1.496
      - uA
      - extracted
-     - ``make test``, function bench
+     - ``signoff run signoff/savir.toml``, function bench
    * - Output copy error against the mean of the six
      - over the corners
      -
-     - 0.004
-     - 0.33
+     - 0.006
+     - 0.31
      - %
      - extracted
-     - ``make test``, function bench
+     - ``signoff run signoff/savir.toml``, function bench
    * - Replica gm at 27 C
      - at each corner's process and supply
-     - 20.9
-     - 23.6
-     - 27.4
+     - 20.4
+     - 23.0
+     - 26.5
      - uS
      - extracted
-     - ``make test``, gm bench
+     - ``signoff run signoff/savir.toml``, gm bench
    * - Replica gm drift, -40 to 125 C, against 27 C
      - at each corner's process and supply
-     - 2.710
-     - 2.739
-     - 2.751
+     - 1.220
+     - 1.335
+     - 1.420
      - %
      - extracted
-     - ``make test``, gm bench
+     - ``signoff run signoff/savir.toml``, gm bench
    * - Model against transistors, largest I_out difference
      - -40 to 125 C, ISNK0
-     - 0.503
-     - 0.503
-     - 0.580
+     - 0.528
+     - 0.528
+     - 0.621
      - %
      - model, extracted
-     - ``make test``, model bench
+     - ``signoff run signoff/savir.toml``, model bench
    * - Output current change, 1.62 to 1.98 V
      - at -40 C and 125 C, each output
-     - 0.35
-     - 0.57
-     - 0.58
+     - 0.46
+     - 0.97
+     - 0.99
      - %
      - extracted
-     - ``make test``, supply bench
+     - ``signoff run signoff/savir.toml``, supply bench
    * - Output current mismatch, sigma/mean of ISNK0
      - tt, 200 samples
      -
-     - 0.888
+     - 0.855
      -
      - %
      - extracted
-     - ``make test``, mismatch bench
+     - ``signoff run signoff/savir.toml``, mismatch bench
    * - Sink current spread, pin at 0.5 to 1.2 V
      - ss_cold
      -
@@ -153,7 +153,7 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
      - 0.045
      - %
      - extracted
-     - ``make test``, sink bench
+     - ``signoff run signoff/savir.toml``, sink bench
    * - Sink compliance floor, where a sink leaves a 2% band
      - 14 crossings of process, supply, temperature and resistors
      - 0.125
@@ -164,20 +164,20 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
      - ``make crossings``, sink_floor bench
    * - Supply current, outputs excluded
      - over the corners
-     - 3.73
-     - 5.28
-     - 7.81
+     - 3.67
+     - 5.14
+     - 7.61
      - uA
      - extracted
-     - ``make test`` (tt), ``signoff sim signoff/savir.toml iq --corner ss_cold`` and ``ff_hot``
+     - ``signoff run signoff/savir.toml`` (tt), ``signoff sim signoff/savir.toml iq --corner ss_cold`` and ``ff_hot``
    * - Supply current, PD high
      - end of a 20 us hold
-     - 0.14
-     - 0.19
-     - 12.4
+     - 0.079
+     - 0.105
+     - 8.15
      - nA
      - extracted
-     - ``make test``, powerdown bench
+     - ``signoff run signoff/savir.toml``, powerdown bench
    * - Output current, PD high
      - end of a 20 us hold, each output
      -
@@ -185,31 +185,31 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
      - 0.32
      - nA
      - extracted
-     - ``make test``, powerdown bench
+     - ``signoff run signoff/savir.toml``, powerdown bench
    * - Settling after a 10 us supply ramp, to 1%
      - from the ramp start
-     - 29.4
-     - 33.1
-     - 39.3
+     - 29.5
+     - 32.9
+     - 39.1
      - us
      - extracted
-     - ``make test``, startup bench
+     - ``signoff run signoff/savir.toml``, startup bench
    * - Settling after a PD release, to 1%
      - from the release edge, worst over PD pulses of 1 ns to 20 us
-     - 16.8
-     - 20.6
-     - 26.4
+     - 16.5
+     - 19.9
+     - 25.6
      - us
      - extracted
-     - ``make test``, powerdown bench
+     - ``signoff run signoff/savir.toml``, powerdown bench
    * - Core loop gain, peak magnitude
      - 1 Hz to 1 GHz
-     - -9.39
-     - -9.29
-     - -9.19
+     - -9.12
+     - -9.08
+     - -8.98
      - dB
      - extracted
-     - ``make test``, stability bench
+     - ``signoff run signoff/savir.toml``, stability bench
    * - Supply rejection of ISNK0, 20 log10 of (dI/I)/(dVDD/VDD)
      - 10 Hz, quiet load
      - -35.3
@@ -339,14 +339,14 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
      - extracted
      - ``make curves``, noise bench
 
-The output current runs roughly proportional to absolute temperature and follows the resistor corner, so it is 0.71 uA at ss_cold and 1.48 uA at ff_hot. It is the gm of a matched device, not the current, that SAVIR holds. The mismatch figure comes from 200 fixed-seed Monte Carlo samples at tt (95% confidence interval 0.809 to 0.985%). The sizing tool predicts 0.892% for the same output (``make sizing``).
+The output current runs roughly proportional to absolute temperature and follows the resistor corner, so it is 0.71 uA at ss_cold and 1.49 uA at ff_hot. It is the gm of a matched device, not the current, that SAVIR holds. The mismatch figure comes from 200 fixed-seed Monte Carlo samples at tt (95% confidence interval 0.779 to 0.949%). The sizing tool predicts 0.850% for the same output (``make sizing``).
 
 SAVIR passes its PMOS bias lines to the outputs through on-chip low-pass filters to VDD (a corner near 10 kHz for the copies of the core's mirror gate), so into the loads named above a supply ripple reaches the outputs at least 13 dB below its own relative size at every frequency up to 1 MHz, and 25 dB below it at 1 MHz. ISNK0 stays at -13 dB or better up to 100 MHz, while ISRC0 crosses 0 dB between 11 and 28 MHz. The filters are bypassed for about 40 to 55 us after a PD release or a supply ramp, so they do not slow the start. Above about 10 MHz a source's own drain junction to its n-well carries the ripple straight to the pin, so ISRC0 and ISRC1 reach +10 to +16 dB at 100 MHz, which no bias filter can remove. Filter VDD where a consumer needs clean bias there. The sinks' figures hold only while the load's own supply is quiet. A load on the rippling VDD drives the sink pin through the output capacitance above, and the rejection is then the load's. The filter resistors add their thermal noise below the filters' corners, which raises the noise density at 1 kHz, while the rms noise over the band falls. The rejection and the capacitance depend on savir_bank, savir_cascode_bias and savir_pd, which are simulated from their schematic with estimated wire loads.
 
 Typical curves
 --------------
 
-The curves are drawn by ``doc/plots.py`` from the runs of ``make plots``, with savir_core and savir_startup simulated from their extraction and the other blocks from their schematic.
+The curves are drawn by ``doc/plots.py`` from the runs of ``make plots``, with savir_core and savir_startup simulated from their extraction and the other blocks from their schematic. The plots below were drawn on the core before its resize for gm drift and were not drawn again, so run ``make plots`` before you rely on them. The tables above hold the present core's figures.
 
 .. image:: plots/iout_temperature.png
    :width: 80%
@@ -395,14 +395,14 @@ Behavioural model
    R     = R1 (T) + R2 (T),  each with its own tc1 and tc2
    gm    = I_out/(n U_T)
 
-The parameters of each corner come from block simulations (the resistor string, the core against supply, the replica and the M1/M2 pair at forced equal currents) and never from the output current that the model is compared with. ``make model`` makes them at tt, and ``signoff run signoff/savir.toml`` at every corner. The model carries the junction leakage that M4 carries and R does not (I_leak, 11.9 nA at 125 C, doubling every 9.2 K), so it follows the gm upturn above 115 C. Without that term it would fall up to 2.0% below the transistors at 125 C. With it, the model's output current lies within 0.58% of the transistors over -40 to 125 C at every corner, and its gm within 0.07% (model bench of ``make test``, against the extracted core). Its largest remaining error is the bank's copy ratio, which the model takes as exact.
+The parameters of each corner come from block simulations (the resistor string, the core against supply, the replica and the M1/M2 pair at forced equal currents) and never from the output current that the model is compared with. ``make model`` makes them at tt, and ``signoff run signoff/savir.toml`` at every corner. The model carries the junction leakage that M4 carries and R does not (I_leak, 9.1 nA at 125 C, doubling every 9.1 K), so it follows the gm upturn above 110 to 115 C. Without that term it would fall up to 1.6% below the transistors at 125 C. With it, the model's output current lies within 0.62% of the transistors over -40 to 125 C at every corner, and its gm within 0.1% (model bench of ``signoff run signoff/savir.toml``, against the extracted core). Its largest remaining error is the bank's copy ratio, which the model takes as exact.
 
 The model leaves out the start-up, the power-down dynamics, the quiescent current, noise, mismatch, the supply rejection above DC and the copy errors between outputs. Use the transistor netlists for those. Records longer than the sign-off sweeps, such as fine grids of temperature and supply, should come from the model.
 
 Resistor head TC
 ----------------
 
-The contact heads of ``res_high_po`` carry no temperature coefficient in the kit's models that characterise SAVIR, while the kit's own commented head card gives them tc1 = -4.3e-4/K and tc2 = +12e-6/K^2 about 30 C. The heads hold about 35% of R1. With that head TC, the gm drift over -40 to 125 C is about 4.7% at every corner instead of 2.7 to 2.8% (``make decide``, schematic), which still meets the 8% limit of the specification.
+The contact heads of ``res_high_po`` carry no temperature coefficient in the kit's models that characterise SAVIR, while the kit's own commented head card gives them tc1 = -4.3e-4/K and tc2 = +12e-6/K^2 about 30 C. The heads hold about 53% of R1. With that head TC, the gm drift over -40 to 125 C is about 4.6 to 4.7% at every corner instead of 1.2 to 1.4% (``make decide``, schematic), which still meets the 8% limit of the specification.
 
 Layout
 ------

@@ -1,6 +1,6 @@
 # SAVIR
 
-SAVIR is a constant-gm bias reference IP on SKY130 (sky130A, 1.62 to 1.98 V core supply, -40 to 125 C, no trim). A weak-inversion beta-multiplier sets one current, I = V_R/R, with V_R proportional to U_T ln K (K = 8). A device matched to M1 then has gm = ln K/(m R), so the replica's gm holds while the current runs roughly proportional to absolute temperature. R is a composite of short `res_high_po` segments (R1, 104 segments of 1.41 by 1.5 um) and a `res_generic_po` section (R2). Both parts have positive TCs in the kit's models, so the weighting aims at the least gm drift rather than at TC_R = 0: the zero-TC contact heads carry about 35% of R1 and R2 keeps about 5% of R (`make decide`, schematic). An output bank copies the core current into four cascoded 1.00 uA sinks and two cascoded 1.00 uA sources. One source feeds an NMOS diode replica of M1, on which gm is measured.
+SAVIR is a constant-gm bias reference IP on SKY130 (sky130A, 1.62 to 1.98 V core supply, -40 to 125 C, no trim). A beta-multiplier with M1 and M2 in moderate inversion sets one current, I = V_R/R, with V_R proportional to U_T ln K (K = 8). A device matched to M1 then has gm = ln K/(m R), so the replica's gm holds while the current runs roughly proportional to absolute temperature. R is a composite of short `res_high_po` segments (R1, 174 segments of 1.41 by 0.51 um) and a `res_generic_po` section (R2). Both parts have positive TCs in the kit's models, so the weighting aims at the least gm drift rather than at TC_R = 0. The zero-TC contact heads carry about 56% of R1, R2 keeps about 1.1% of R, and the rest of the resistor's TC is balanced by the inversion level of M1, M2 and the replica (`scripts/drift_terms.py` and `make decide`, schematic). An output bank copies the core current into four cascoded 1.00 uA sinks and two cascoded 1.00 uA sources. One source feeds an NMOS diode replica of M1, on which gm is measured.
 
 The circuits are hand-written ngspice subcircuits in `cells/`, one block a file, on `nfet_01v8`, `pfet_01v8`, `res_high_po` and `res_generic_po`. Every MOS has its junction areas. The core and the start-up are drawn (`layout/`), so sign-off simulates their extraction, and their schematics list every device finger by finger as drawn. The other blocks keep a group of estimated wire loads. The benches are plain ngspice decks in `benches/`.
 
@@ -18,7 +18,7 @@ The circuits are hand-written ngspice subcircuits in `cells/`, one block a file,
 
 | Cell | Contents | Ports |
 |---|---|---|
-| savir_core | M1 and M2 (8 units of M1) in weak inversion with self-cascodes on their gates, M3/M4 PMOS mirror with wide-swing PMOS cascodes, R1 + R2, power-down switches | VDD VSS PDI PDB VBP VCP VGN VGN2 |
+| savir_core | M1 and M2 (8 units of M1) in moderate inversion with self-cascodes on their gates, M3/M4 PMOS mirror with wide-swing PMOS cascodes, R1 + R2, power-down switches | VDD VSS PDI PDB VBP VCP VGN VGN2 |
 | savir_startup | 2:1 PMOS copy of the core current cascoded from VCP, sense sink switched from PDB, PMOS injector into VGN | VDD VSS PDI PDB VBP VCP VGN |
 | savir_cascode_bias | VCP from a PMOS diode pulled by an M1 copy on VGN, VCN from a cascoded M4 copy into a long NMOS diode | VDD VSS PDI PDB VBP VGN VCP VCN |
 | savir_bank | PMOS copy into a cascoded NMOS reference, four cascoded sinks, two cascoded sources, replica of M1 | VDD VSS PDI PDB VBP VCP VCN ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 VGM |
@@ -41,23 +41,24 @@ Every figure below is taken before trim from `make test`, which runs `signoff ru
 
 | Row | Specification | Result | Bench, corner | Netlist | Status |
 |---|---|---|---|---|---|
-| iout | 0.95 to 1.05 uA | 1.0001 to 1.0002 uA | function, tt | extracted core | met |
-| function | copy error at most 2% | 0.33% | function, ss_cold | extracted core | met |
-| gm_drift | at most 8% | 2.75% | gm, ff_hot (2.71% at ss_cold) | extracted core | met |
-| gm_drift_stretch | at most 3% | 2.75% | gm, ff_hot | extracted core | met (stretch) |
-| supply | at most 2% | 0.58% | supply, ss_cold at -40 C | extracted core | met |
-| mismatch | sigma/mean at most 2% | 0.888% | mismatch, tt, 200 samples | extracted core | met |
-| mismatch_stretch | at most 1% | 0.888% (95% interval 0.809 to 0.985%) | mismatch, tt, 200 samples | extracted core | met (stretch) |
-| startup_settle | at most 50 us | 39.3 us | startup, ss_cold | extracted core | met |
+| iout | 0.95 to 1.05 uA | 0.99996 to 1.0000 uA | function, tt | extracted core | met |
+| function | copy error at most 2% | 0.31% | function, ss_cold | extracted core | met |
+| gm_drift | at most 8% | 1.42% | gm, ff_hot (1.33% at tt, 1.22% at ss_cold) | extracted core | met |
+| gm_drift_stretch | at most 3% | 1.42% | gm, ff_hot | extracted core | met (stretch) |
+| gm_drift_goal (project's own) | at most 1.5% | 1.42% | gm, ff_hot | extracted core | met (stretch) |
+| supply | at most 2% | 0.99% | supply, ss_cold at -40 C | extracted core | met |
+| mismatch | sigma/mean at most 2% | 0.855% | mismatch, tt, 200 samples | extracted core | met |
+| mismatch_stretch | at most 1% | 0.855% (95% interval 0.779 to 0.949%) | mismatch, tt, 200 samples | extracted core | met (stretch) |
+| startup_settle | at most 50 us | 39.1 us | startup, ss_cold | extracted core | met |
 | startup_alive | at least 0.5 uA | 0.710 uA | startup, ss_cold | extracted core | met |
-| powerdown_settle | at most 50 us | 26.4 us | powerdown, ss_cold | extracted core | met |
+| powerdown_settle | at most 50 us | 25.6 us | powerdown, ss_cold | extracted core | met |
 | powerdown_alive | at least 0.5 uA | 0.710 uA | powerdown, ss_cold | extracted core | met |
 | sink | spread at most 2% | 0.045% | sink, ss_cold | extracted core | met |
-| iq | at most 8 uA | 5.28 uA | iq, tt | extracted core | met |
-| stability | loop gain at most -3 dB | -9.19 dB | stability, ss_cold | extracted core | met |
-| model | error at most 2% | 0.580% | model, ff_hot (0.503% at tt, 0.573% at ss_cold) | model against extracted core | met |
+| iq | at most 8 uA | 5.14 uA | iq, tt | extracted core | met |
+| stability | loop gain at most -3 dB | -8.98 dB | stability, ss_cold | extracted core | met |
+| model | error at most 2% | 0.621% | model, ff_hot (0.528% at tt, 0.605% at ss_cold) | model against extracted core | met |
 
-The sizing tool predicts sigma/mean 0.892% for ISNK0 at tt on the schematic (`make sizing`), beside the 0.888% of the 200 samples above. The 200 fixed seeds fall on the devices in the order of the extracted netlist, so a layout change that renumbers the devices draws another sample: the same circuit read 0.806% before the PMOS row moved beside the array. The first build's README reported the stretch mismatch row as met from 30 samples (0.79%). That run was too short to judge it, and 200 samples of the same circuit read 1.13%. The row is met now because the mirror and the M1/M2 array were resized with the sizing tool.
+The sizing tool predicts sigma/mean 0.850% for ISNK0 at tt on the schematic (`make sizing`), beside the 0.855% of the 200 samples above. The 200 fixed seeds fall on the devices in the order of the extracted netlist, so a layout change that renumbers the devices draws another sample: the previous core read 0.806% before the PMOS row moved beside the array. The gm drift rows moved from 2.7% to 1.2 to 1.4% when M1, M2 and the replica went to W/L 8 at L = 5.13 um and R1's heads to 53% of R1. The design notes take the drift apart term by term. The first build's README reported the stretch mismatch row as met from 30 samples (0.79%). That run was too short to judge it, and 200 samples of the same circuit read 1.13%. The row is met now because the mirror and the M1/M2 array were resized with the sizing tool.
 
 The powerdown bench also holds the powered-down state to two rows of the project's own: at the end of a 20 us PD hold every output carries at most 0.32 nA (limit 10 nA) and the supply 12.4 nA (limit 500 nA), both at ff_hot. The psrr bench holds the supply rejection of ISNK0 and ISRC0 into quiet loads to stretch rows of the project's own at every corner: at most -10 dB at 100 kHz (worst -14.3 dB, ISRC0 at ss_cold), -20 dB at 1 MHz (worst -24.7 dB, ISNK0 at ss_cold) and 0 dB at 10 MHz (worst -1.1 dB, ISRC0 at ss_cold). The stability bench's loop gain at tt, -9.29 dB, is checked against its known answer 1/(1 + ln 8) = -9.8 dB in `tests/test_benches.py`.
 
@@ -65,7 +66,7 @@ The powerdown bench also holds the powered-down state to two rows of the project
 
 | Row (project's own) | Limit | Result | Corner |
 |---|---|---|---|
-| core_area | at most 60,000 um^2 | 47,984 um^2 (268 by 179 um) | drawn savir_core |
+| core_area | at most 60,000 um^2 | 43,880 um^2 (225.9 by 194.2 um) | drawn savir_core |
 | startup_area | at most 1,200 um^2 | 1,194 um^2 (29.2 by 40.9 um) | drawn savir_startup |
 | startup_kick | at least 1 uA | 6.05 uA | kick, ss_cold, extracted start-up |
 | startup_residual | at most 1 nA | 0.011 nA | kick, ff_hot, extracted start-up |
@@ -86,7 +87,7 @@ While you design, `signoff sim signoff/savir.toml BENCH --corner CORNER` prints 
 
 ### Layout
 
-`make layout` runs `layout/draw.py`, which draws savir_core and savir_startup with klayout.db into `build/gds/` (no GDS is committed). `make picture` writes `doc/plots/savir_core_layout.png`. The core holds a common-centroid 3 by 3 array of M1/M2 units with M1 in the centre and dummies at the row ends, an ABBA M3/M4 group with its cascodes and dummies, and one row of R1 and R2 segments with R2 spread among R1 and dummy ends, in a substrate ring and an n-well ring. The design notes describe it and compare its extraction with the schematic.
+`make layout` runs `layout/draw.py`, which draws savir_core and savir_startup with klayout.db into `build/gds/` (no GDS is committed). `make picture` writes `doc/plots/savir_core_layout.png`. The core holds a common-centroid 3 by 3 array of M1/M2 units with M1 in the centre and dummies at the row ends, an ABBA M3/M4 group with its cascodes and dummies, and two rows of R1 and R2 segments with R2 spread among R1 and dummy ends, in a substrate ring and an n-well ring. The design notes describe it and compare its extraction with the schematic.
 
 ### Mismatch sizing
 
@@ -95,7 +96,7 @@ make sizing
 make montecarlo
 ```
 
-`make sizing` predicts sigma(ISNK0)/ISNK0 at typical (tt, 1.8 V, 27 C) and proposes the least-area split for 1% with a 10% guard. Every transistor finger's delvto and every resistor body and head is stepped on its own in an ngspice operating point of the schematic netlists, and each sensitivity is weighted with that device's sigma from the kit's own mismatch expression, read from `libs.tech/combined`. The variances are summed in four groups (M1/M2, the PMOS mirror, the output mirrors and the resistor segments). A golden-section search then scales the gate area of each transistor group at a fixed W/L, and R1 is tried at every kit width with its total and head share held. The operating point is checked against the function bench at typical, and a common threshold shift of every device of one type must cancel.
+`make sizing` predicts sigma(ISNK0)/ISNK0 at typical (tt, 1.8 V, 27 C) and proposes the least-area split for 1% with a 10% guard. Every transistor finger's delvto and every resistor body and head is stepped on its own in an ngspice operating point of the schematic netlists, and each sensitivity is weighted with that device's sigma from the kit's own mismatch expression, read from `libs.tech/combined`. The variances are summed in four groups (M1/M2, the PMOS mirror, the output mirrors and the resistor segments). A golden-section search then scales the gate area of each transistor group at a fixed W/L, and R1 is tried at every kit width with its total and head share held, no shorter than the 0.51 um that Magic accepts. M1/M2 keep the size that the gm drift sets (`--hold M1/M2`), so the search splits the rest. The operating point is checked against the function bench at typical, and a common threshold shift of every device of one type must cancel.
 
 The report goes to `build/sizing/report.txt`, the sensitivities of every device to `build/sizing/sensitivities.csv`, and resized copies of the cells that the split touches to `build/sizing/proposal/cells/`. The cells themselves are never changed by the tool. `make montecarlo` runs the 200-sample mismatch bench at typical on two cores and prints sigma/mean with its 95% chi-square interval beside the prediction.
 
@@ -109,7 +110,7 @@ make model
 
 ### Outside CI
 
-`make crossings` runs every block's benches at 14 crossings of process, temperature, supply and resistor corner that the sign-off corners leave out, judges each figure against its row, and writes `crossings/table.rst`. `make decide` reruns the R1 segment-length choice on the gm bench, with and without the contact-head TC of the kit's commented card.
+`make crossings` runs every block's benches at 14 crossings of process, temperature, supply and resistor corner that the sign-off corners leave out, judges each figure against its row, and writes `crossings/table.rst`. `make decide` reruns the R1 segment-length choice on the gm bench, with and without the contact-head TC of the kit's commented card. `python3 scripts/drift_terms.py` takes the replica gm drift apart into its resistor, loop, leakage, slope-factor and inversion terms at -40, 27 and 125 C, on the schematic at tt, ss_cold and ff_hot.
 
 `make rc` runs the function and gm benches at tt, ss_cold and ff_hot on an RC extraction of savir_core and savir_startup (`rc/savir_rc.toml`, `parasitics = "rc"`) and on the sign-off extraction, and `scripts/rc_compare.py` prints the currents and the gm drift of both side by side. The design notes give the last run.
 
