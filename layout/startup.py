@@ -77,9 +77,9 @@ def draw_startup(layout):
     strips = copy.pins["sd"]
 
     # injector and sense-node clamp under the copy, strips VGN, VDD, sn
-    pair = dv.place(top, dv.mos_row(layout, "p", 0.42, [1, 0.5],
+    pair = dv.place(top, dv.mos_row(layout, "p", 0.42, [0.5, 0.5],
                                     bars=[("top", [0]), ("bottom", [1])], strip=0.45, well=False,
-                                    name="savir_startup_pair"), 19.42, -1.6)
+                                    name="savir_startup_pair"), 19.92, -1.6)
     vgn, vdd_pair, sn_pair = pair.pins["sd"]
     inject_gate, clamp_gate = pair.pins["bar"]
 
