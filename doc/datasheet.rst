@@ -61,14 +61,14 @@ Load each sink with a weak-inversion PMOS mirror input (``pfet_01v8``, W/L of 30
 Operation
 ---------
 
-When PD falls, the sense sink in the start-up re-arms its injector, which lifts the core out of its zero-current state. Once the core current wins against the sense sink, the injector turns off with no gate drive, so it adds less than 1 nA to the core at 125 C (0.011 nA at ff_hot, kick bench of ``signoff run signoff/savir_drawn.toml``, extracted start-up). The outputs settle to within 1% of their final value in at most 40 us from the start of a 10 us supply ramp, and in at most 27 us from the PD release edge, at every corner (startup and powerdown benches of ``make test``, extracted core).
+When PD falls, the sense sink in the start-up re-arms its injector, which lifts the core out of its zero-current state. Once the core current wins against the sense sink, the injector turns off with no gate drive, so it adds less than 1 nA to the core at 125 C (0.012 nA at ff_hot, kick bench of ``signoff run signoff/savir_drawn.toml``, extracted start-up). The outputs settle to within 1% of their final value in at most 38 us from the start of a 10 us supply ramp, and in at most 24 us from the PD release edge, at every corner (startup and powerdown benches of ``signoff run signoff/savir.toml``, extracted core).
 
-While PD is high, VGN and VGN2 are pulled to VSS, VBP and VCP to VDD and VCN to VSS, so every output carries at most 0.32 nA and the supply at most 12.4 nA at ff_hot (powerdown bench of ``make test``, extracted core). A PD pulse as short as 1 ns is followed by a clean restart (the same bench's pulses of 1 ns to 1 us).
+While PD is high, VGN and VGN2 are pulled to VSS, VBP and VCP to VDD and VCN to VSS, so every output carries at most 0.32 nA and the supply at most 11.9 nA at ff_hot (powerdown bench of ``signoff run signoff/savir.toml``, extracted core). A PD pulse as short as 1 ns is followed by a clean restart (the same bench's pulses of 1 ns to 1 us).
 
 Electrical characteristics
 --------------------------
 
-Every figure is taken before trim. The corners are tt (tt devices, typical resistors, 1.8 V, 27 C), ss_cold (ss devices, resistors and capacitors high, 1.62 V, -40 C) and ff_hot (ff devices, resistors and capacitors low, 1.98 V, 125 C). Min, typ and max are the least, the tt value and the greatest over these three corners unless the condition says otherwise. Where a bench gives several values at one corner (six outputs, two temperature ends), min is the least of all of them and typ and max are the worst at tt and over the corners. The source of a figure is "extracted" where savir_core and savir_startup are simulated from their Magic extraction and the other blocks from their schematic, which is how ``signoff run signoff/savir.toml`` simulates every figure. Run names give the command.
+Every figure is taken before trim. The corners are tt (tt devices, typical resistors, 1.8 V, 27 C), ss_cold (ss devices, resistors and capacitors high, 1.62 V, -40 C) and ff_hot (ff devices, resistors and capacitors low, 1.98 V, 125 C). Min, typ and max are the least, the tt value and the greatest over these three corners unless the condition says otherwise. Where a bench gives several values at one corner (six outputs, two temperature ends), min is the least of all of them and typ and max are the worst at tt and over the corners. The source of a figure is "extracted" where savir_core and savir_startup are simulated from their Magic extraction and the other blocks from their schematic, which is how ``signoff run signoff/savir.toml`` simulates every figure. That extraction holds the drawn devices and their capacitance only, with no wire resistance and no SA and SB (the stress distances of each diffusion). An RC extraction of the same cells (``make rc``) reads 3.4 to 4.1% less output current at every corner (0.963 uA at tt), mostly from the wiring of the resistor string, and 0.07 to 0.10% less gm drift. Run names give the command.
 
 .. list-table::
    :header-rows: 1
@@ -84,25 +84,25 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
      - Run
    * - Output current, each output
      - tt, 1.8 V, 27 C
-     - 0.99996
+     - 0.99999
      - 1.0000
-     - 1.0000
+     - 1.0001
      - uA
      - extracted
      - ``signoff run signoff/savir.toml``, function bench
    * - Output current, each output
      - over the three corners
-     - 0.710
+     - 0.715
      - 1.000
-     - 1.496
+     - 1.491
      - uA
      - extracted
      - ``signoff run signoff/savir.toml``, function bench
    * - Output copy error against the mean of the six
      - over the corners
      -
-     - 0.006
-     - 0.31
+     - 0.005
+     - 0.32
      - %
      - extracted
      - ``signoff run signoff/savir.toml``, function bench
@@ -110,31 +110,31 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
      - at each corner's process and supply
      - 20.4
      - 23.0
-     - 26.5
+     - 26.4
      - uS
      - extracted
      - ``signoff run signoff/savir.toml``, gm bench
    * - Replica gm drift, -40 to 125 C, against 27 C
      - at each corner's process and supply
-     - 1.220
-     - 1.335
-     - 1.420
+     - 1.341
+     - 1.422
+     - 1.481
      - %
      - extracted
      - ``signoff run signoff/savir.toml``, gm bench
    * - Model against transistors, largest I_out difference
      - -40 to 125 C, ISNK0
-     - 0.528
-     - 0.528
-     - 0.621
+     - 0.530
+     - 0.530
+     - 0.609
      - %
      - model, extracted
      - ``signoff run signoff/savir.toml``, model bench
    * - Output current change, 1.62 to 1.98 V
      - at -40 C and 125 C, each output
-     - 0.46
-     - 0.97
-     - 0.99
+     - 0.18
+     - 0.47
+     - 0.48
      - %
      - extracted
      - ``signoff run signoff/savir.toml``, supply bench
@@ -164,17 +164,17 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
      - ``make crossings``, sink_floor bench
    * - Supply current, outputs excluded
      - over the corners
-     - 3.67
-     - 5.14
-     - 7.61
+     - 3.73
+     - 5.19
+     - 7.63
      - uA
      - extracted
-     - ``signoff run signoff/savir.toml`` (tt), ``signoff sim signoff/savir.toml iq --corner ss_cold`` and ``ff_hot``
+     - ``signoff run signoff/savir.toml`` (tt), ``signoff sim signoff/savir.toml iq --corner ss_cold,ff_hot``
    * - Supply current, PD high
      - end of a 20 us hold
-     - 0.079
-     - 0.105
-     - 8.15
+     - 0.153
+     - 0.193
+     - 11.9
      - nA
      - extracted
      - ``signoff run signoff/savir.toml``, powerdown bench
@@ -188,60 +188,60 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
      - ``signoff run signoff/savir.toml``, powerdown bench
    * - Settling after a 10 us supply ramp, to 1%
      - from the ramp start
-     - 29.5
-     - 32.9
-     - 39.1
+     - 28.3
+     - 31.5
+     - 37.1
      - us
      - extracted
      - ``signoff run signoff/savir.toml``, startup bench
    * - Settling after a PD release, to 1%
      - from the release edge, worst over PD pulses of 1 ns to 20 us
-     - 16.5
-     - 19.9
-     - 25.6
+     - 15.6
+     - 18.7
+     - 24.0
      - us
      - extracted
      - ``signoff run signoff/savir.toml``, powerdown bench
    * - Core loop gain, peak magnitude
      - 1 Hz to 1 GHz
-     - -9.12
+     - -9.28
+     - -9.19
      - -9.08
-     - -8.98
      - dB
      - extracted
      - ``signoff run signoff/savir.toml``, stability bench
    * - Supply rejection of ISNK0, 20 log10 of (dI/I)/(dVDD/VDD)
      - 10 Hz, quiet load
-     - -35.3
-     - -32.9
-     - -30.2
+     - -41.4
+     - -36.6
+     - -31.8
      - dB
      - extracted
-     - ``make test``, psrr bench
+     - ``signoff run signoff/savir.toml``, psrr bench
    * - Supply rejection of ISNK0
      - 100 kHz
-     - -21.1
-     - -18.5
-     - -14.8
+     - -21.6
+     - -19.0
+     - -15.7
      - dB
      - extracted
-     - ``make test``, psrr bench
+     - ``signoff run signoff/savir.toml``, psrr bench
    * - Supply rejection of ISNK0
      - 1 MHz
      - -30.7
-     - -27.4
-     - -24.7
+     - -27.1
+     - -24.1
      - dB
      - extracted
-     - ``make test``, psrr bench
+     - ``signoff run signoff/savir.toml``, psrr bench
    * - Supply rejection of ISNK0
      - 10 MHz
      - -25.7
-     - -22.8
-     - -21.0
+     - -22.9
+     - -21.1
      - dB
      - extracted
-     - ``make test``, psrr bench
+     - ``signoff run signoff/savir.toml``, psrr bench
    * - Supply rejection of ISNK0
      - 100 MHz
      - -15.0
@@ -249,47 +249,47 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
      - -13.2
      - dB
      - extracted
-     - ``make test``, psrr bench
+     - ``signoff run signoff/savir.toml``, psrr bench
    * - Supply rejection of ISRC0, 20 log10 of (dI/I)/(dVDD/VDD)
      - 10 Hz, quiet load
-     - -35.4
-     - -33.0
-     - -30.3
+     - -41.4
+     - -36.7
+     - -31.9
      - dB
      - extracted
-     - ``make test``, psrr bench
+     - ``signoff run signoff/savir.toml``, psrr bench
    * - Supply rejection of ISRC0
      - 100 kHz
-     - -20.5
-     - -17.8
-     - -14.3
+     - -21.0
+     - -18.3
+     - -15.2
      - dB
      - extracted
-     - ``make test``, psrr bench
+     - ``signoff run signoff/savir.toml``, psrr bench
    * - Supply rejection of ISRC0
      - 1 MHz
      - -31.3
-     - -28.1
-     - -25.3
+     - -27.3
+     - -23.7
      - dB
      - extracted
-     - ``make test``, psrr bench
+     - ``signoff run signoff/savir.toml``, psrr bench
    * - Supply rejection of ISRC0
      - 10 MHz
-     - -8.0
-     - -4.3
-     - -1.1
+     - -7.9
+     - -4.1
+     - -1.0
      - dB
      - extracted
-     - ``make test``, psrr bench
+     - ``signoff run signoff/savir.toml``, psrr bench
    * - Supply rejection of ISRC0
      - 100 MHz
-     - +10.1
-     - +13.3
-     - +15.8
+     - +10.5
+     - +13.7
+     - +16.2
      - dB
      - extracted
-     - ``make test``, psrr bench
+     - ``signoff run signoff/savir.toml``, psrr bench
    * - Output capacitance, ISNK0 to ISNK3, each
      - at 10 MHz, without the load
      - 30.4
@@ -297,7 +297,7 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
      - 34.2
      - fF
      - extracted
-     - ``make test``, psrr bench
+     - ``signoff run signoff/savir.toml``, psrr bench
    * - Output capacitance, ISRC0 and ISRC1, each
      - at 10 MHz, without the load
      - 24.5
@@ -305,7 +305,7 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
      - 25.5
      - fF
      - extracted
-     - ``make test``, psrr bench
+     - ``signoff run signoff/savir.toml``, psrr bench
    * - Output current noise density, ISNK0
      - 1 kHz
      - 2.64
@@ -341,7 +341,7 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
 
 The output current runs roughly proportional to absolute temperature and follows the resistor corner, so it is 0.71 uA at ss_cold and 1.49 uA at ff_hot. It is the gm of a matched device, not the current, that SAVIR holds. The mismatch figure comes from 200 fixed-seed Monte Carlo samples at tt (95% confidence interval 0.779 to 0.949%). The sizing tool predicts 0.850% for the same output (``make sizing``).
 
-SAVIR passes its PMOS bias lines to the outputs through on-chip low-pass filters to VDD (a corner near 10 kHz for the copies of the core's mirror gate), so into the loads named above a supply ripple reaches the outputs at least 13 dB below its own relative size at every frequency up to 1 MHz, and 25 dB below it at 1 MHz. ISNK0 stays at -13 dB or better up to 100 MHz, while ISRC0 crosses 0 dB between 11 and 28 MHz. The filters are bypassed for about 40 to 55 us after a PD release or a supply ramp, so they do not slow the start. Above about 10 MHz a source's own drain junction to its n-well carries the ripple straight to the pin, so ISRC0 and ISRC1 reach +10 to +16 dB at 100 MHz, which no bias filter can remove. Filter VDD where a consumer needs clean bias there. The sinks' figures hold only while the load's own supply is quiet. A load on the rippling VDD drives the sink pin through the output capacitance above, and the rejection is then the load's. The filter resistors add their thermal noise below the filters' corners, which raises the noise density at 1 kHz, while the rms noise over the band falls. The rejection and the capacitance depend on savir_bank, savir_cascode_bias and savir_pd, which are simulated from their schematic with estimated wire loads.
+SAVIR passes its PMOS bias lines to the outputs through on-chip low-pass filters to VDD (a corner near 10 kHz for the copies of the core's mirror gate), so into the loads named above a supply ripple reaches the outputs at least 15 dB below its own relative size at 100 kHz and 23 dB below it at 1 MHz, at every corner (psrr bench of ``signoff run signoff/savir.toml``, extracted core). ISNK0 stays at -13 dB or better up to 100 MHz, while ISRC0 reads -1.0 to -7.9 dB at 10 MHz and crosses 0 dB above it. The filters are bypassed for about 40 to 55 us after a PD release or a supply ramp, so they do not slow the start. Above about 10 MHz a source's own drain junction to its n-well carries the ripple straight to the pin, so ISRC0 and ISRC1 reach +10.5 to +16.2 dB at 100 MHz, which no bias filter can remove. Filter VDD where a consumer needs clean bias there. The sinks' figures hold only while the load's own supply is quiet. A load on the rippling VDD drives the sink pin through the output capacitance above, and the rejection is then the load's. The filter resistors add their thermal noise below the filters' corners, which raises the noise density at 1 kHz, while the rms noise over the band falls. The rejection and the capacitance depend on savir_bank, savir_cascode_bias and savir_pd, which are simulated from their schematic with estimated wire loads.
 
 Typical curves
 --------------
@@ -395,21 +395,21 @@ Behavioural model
    R     = R1 (T) + R2 (T),  each with its own tc1 and tc2
    gm    = I_out/(n U_T)
 
-The parameters of each corner come from block simulations (the resistor string, the core against supply, the replica and the M1/M2 pair at forced equal currents) and never from the output current that the model is compared with. ``make model`` makes them at tt, and ``signoff run signoff/savir.toml`` at every corner. The model carries the junction leakage that M4 carries and R does not (I_leak, 9.1 nA at 125 C, doubling every 9.1 K), so it follows the gm upturn above 110 to 115 C. Without that term it would fall up to 1.6% below the transistors at 125 C. With it, the model's output current lies within 0.62% of the transistors over -40 to 125 C at every corner, and its gm within 0.1% (model bench of ``signoff run signoff/savir.toml``, against the extracted core). Its largest remaining error is the bank's copy ratio, which the model takes as exact.
+The parameters of each corner come from block simulations (the resistor string, the core against supply, the replica and the M1/M2 pair at forced equal currents) and never from the output current that the model is compared with. ``make model`` makes them at tt, and ``signoff run signoff/savir.toml`` at every corner. The model carries the junction leakage that M4 carries and R does not (I_leak, 12.3 nA at 125 C, doubling every 9.2 K), so it follows the gm upturn above 110 C. Without that term it would fall up to 2.0% below the transistors at 125 C. With it, the model's output current lies within 0.61% of the transistors over -40 to 125 C at every corner, and its gm within 0.06% (model bench of ``signoff run signoff/savir.toml``, against the extracted core). Its largest remaining error is the bank's copy ratio, which the model takes as exact.
 
 The model leaves out the start-up, the power-down dynamics, the quiescent current, noise, mismatch, the supply rejection above DC and the copy errors between outputs. Use the transistor netlists for those. Records longer than the sign-off sweeps, such as fine grids of temperature and supply, should come from the model.
 
 Resistor head TC
 ----------------
 
-The contact heads of ``res_high_po`` carry no temperature coefficient in the kit's models that characterise SAVIR, while the kit's own commented head card gives them tc1 = -4.3e-4/K and tc2 = +12e-6/K^2 about 30 C. The heads hold about 53% of R1. With that head TC, the gm drift over -40 to 125 C is about 4.6 to 4.7% at every corner instead of 1.2 to 1.4% (``make decide``, schematic), which still meets the 8% limit of the specification.
+The contact heads of ``res_high_po`` carry no temperature coefficient in the kit's models that characterise SAVIR, while the kit's own commented head card gives them tc1 = -4.3e-4/K and tc2 = +12e-6/K^2 about 30 C. The heads hold about 56% of R1. With that head TC, the gm drift over -40 to 125 C is about 4.6 to 4.7% at every corner instead of 1.3 to 1.5% (``make decide``, schematic), which still meets the 8% limit of the specification.
 
 Layout
 ------
 
-savir_core and savir_startup are drawn. savir_core is 268 by 179 um and savir_startup 29.2 by 40.9 um, wells and guard rings included. Both pass the kit's DRC in KLayout and in Magic and match their schematic in Netgen (``signoff run signoff/savir_drawn.toml``). The other blocks are not drawn yet.
+savir_core and savir_startup are drawn. savir_core is 225.9 by 194.2 um and savir_startup 29.2 by 40.9 um, wells and guard rings included. Both pass the kit's DRC in KLayout and in Magic and match their schematic in Netgen (``signoff run signoff/savir_drawn.toml``). The other blocks are not drawn yet.
 
 .. image:: plots/savir_core_layout.png
    :width: 100%
 
-The M1/M2 array is a 3 by 3 common-centroid group of equal units with M1 in the centre, the PMOS mirror an ABBA group with dummies beside it, and R1 and R2 one row of segments with R2 spread among R1 and dummy poly at both ends.
+The M1/M2 array is a 3 by 3 common-centroid group of equal units with M1 in the centre, the PMOS mirror an ABBA group with dummies beside it, and R1 and R2 two rows of segments with R2 spread among R1 and dummy poly at both ends.

@@ -171,7 +171,7 @@ Adopted core
      - 68.3 kOhm
      - 69.6 kOhm
 
-M1 now runs in moderate inversion, at gm/I_D about 0.87 of 1/(n U_T). The short R1 segments give the zero-TC heads 56% of R1 and R2 keeps 1.1% of R, which brings the composite TC from about 360 to 234 ppm/K (``make sizing``). The segment is 0.51 um long because Magic reads a res_high_po body 0.16 um shorter than drawn and flags one under 0.35 um (P+poly.1a), and R1 is 1.41 um wide because the sizing tool chose that kit width for the heads' mismatch (see Mismatch and the sizing tool). Each drawn row needs an even segment count (88 and 86), so R2 takes what is left of R for 1.00 uA at tt. R2 is wide, so that each segment is long enough for its ends to clear R1's heads in the drawn rows. xncp is now the M1 unit with its self-cascode, drawn from its own subcircuit copies in ``cells/savir_cascode_bias.spice``, so VCP's diode keeps the core current at any M1 size. On the extracted core, the gm bench reads @GM@, against 2.725%, 2.695% and 2.735% before.
+M1 now runs in moderate inversion, at gm/I_D about 0.87 of 1/(n U_T). The short R1 segments give the zero-TC heads 56% of R1 and R2 keeps 1.1% of R, which brings the composite TC from about 360 to 234 ppm/K (``make sizing``). The segment is 0.51 um long because Magic reads a res_high_po body 0.16 um shorter than drawn and flags one under 0.35 um (P+poly.1a), and R1 is 1.41 um wide because the sizing tool chose that kit width for the heads' mismatch (see Mismatch and the sizing tool). Each drawn row needs an even segment count (88 and 86), so R2 takes what is left of R for 1.00 uA at tt. R2 is wide, so that each segment is long enough for its ends to clear R1's heads in the drawn rows. xncp is now the M1 unit with its self-cascode, drawn from its own subcircuit copies in ``cells/savir_cascode_bias.spice``, so VCP's diode keeps the core current at any M1 size. On the extracted core, the gm bench reads 1.422%, 1.341% and 1.481% at tt, ss_cold and ff_hot (``signoff run signoff/savir.toml``), against 2.725%, 2.695% and 2.735% before.
 
 ``make decide`` reruns the segment-length choice in a scratch worktree with ``scripts/decide_core.py``, which rewrites R1 as a flat string of 1.41 um segments and R2 as eight 3.5 um wide segments at 1.1% of R, and keeps R at 69.6 kOhm. Its second run gives the R1 heads the TC of the kit's commented head card (tc1 = -4.3e-4/K, tc2 = +12e-6/K^2 about 30 C), which the models that sign-off loads leave out.
 
@@ -222,7 +222,7 @@ Replica gm above 105 C
 
 The first build's replica gm fell to about -2.5% near 105 C and rose again by about 1.1% to 125 C at every corner. An operating point at 27, 105 and 125 C at tt, in a scratch deck made from the schematic headroom run, printed the drain, source and junction currents of each M2 unit, cascode and mirror finger. With the first build's single-finger cascodes, M4 carried 1.8% more than the eight M2 units at 125 C. The difference is the reverse current of n+ junctions to the grounded substrate, on VBP (the cascodes' drains) and on the cascode node n2. That current flows through M4, and M3 copies it into M1, but it never passes through R. It doubles about every 10 K, so it lifts I and gm only near the top of the range. The injector and the PD switches carried less than 10 pA at 125 C.
 
-The M2 cascodes are folded with their drains on the shared inner strips. On the adopted core the leakage on VBP and n2 together is 9.1 nA at 125 C (11.8 nA before, ``scripts/drift_terms.py``), and it lifts gm by 0.9 to 1.2% there. The gm curve turns at 115 C (110 C at ss_cold) and rises 0.15% at tt, 0.22% at ss_cold and 0.08% at ff_hot to 125 C (gm bench, extracted core). The remaining leakage is set by the junction area that the drawn devices need, so it is not treated as a defect. The model must carry it, or state how far it departs above 105 C.
+The M2 cascodes are folded with their drains on the shared inner strips. On the adopted core, with its 16x self-cascodes, the leakage on VBP and n2 together is 12.3 nA at 125 C (11.8 nA on the core before the resize, ``scripts/drift_terms.py``), and it lifts gm by 1.2 to 1.6% there. The replica gm of the whole circuit turns at 110 C and rises 0.33% at tt, 0.44% at ss_cold and 0.22% at ff_hot to 125 C (the circuit sweep of the model bench, ``signoff run signoff/savir.toml``, extracted core). The remaining leakage is set by the junction area that the drawn devices need, so it is not treated as a defect. The model must carry it, or state how far it departs above 105 C.
 
 Dead-core cases
 ~~~~~~~~~~~~~~~
@@ -299,9 +299,9 @@ The extraction adds only capacitance, so the currents agree within 0.02%, the dr
 RC extraction
 ~~~~~~~~~~~~~
 
-The sign-off extraction holds capacitance only, with no wire resistance and no SA and SB. ``make rc`` extracts savir_core and savir_startup again with ``parasitics = "rc"`` from ``rc/savir_rc.toml``, which is kept outside ``signoff/`` so that CI never runs it. It runs the function and gm benches at tt, ss_cold and ff_hot on that extraction and on the sign-off one, two runs at a time, and ``scripts/rc_compare.py`` prints the table below from the run folders in ``build/rc/``. Neither extraction carries SA and SB, and the other blocks are simulated from their schematic in both. The whole target takes about 6 minutes.
+The sign-off extraction holds capacitance only, with no wire resistance and no SA and SB. ``make rc`` extracts savir_core and savir_startup again with ``parasitics = "rc"`` from ``rc/savir_rc.toml``, which is kept outside ``signoff/`` so that CI never runs it. It runs the function and gm benches at tt, ss_cold and ff_hot on that extraction and on the sign-off one, two runs at a time, and ``scripts/rc_compare.py`` prints the table below from the run folders in ``build/rc/``. Neither extraction carries SA and SB, and the other blocks are simulated from their schematic in both. The whole target took 5 minutes 21 seconds on the last run.
 
-.. list-table:: capacitance-only against RC extraction, ``make rc``
+.. list-table:: capacitance-only against RC extraction, ``make rc``, adopted core
    :header-rows: 1
 
    * - Corner
@@ -311,25 +311,27 @@ The sign-off extraction holds capacitance only, with no wire resistance and no S
      - gm.drift_pct, C
      - gm.drift_pct, RC
    * - tt
-     - 1.0001 to 1.0002
-     - 0.9659 to 0.9660
-     - -3.42%
-     - 2.725
-     - 2.607
+     - 1.0000 to 1.0001
+     - 0.9629 to 0.9632
+     - -3.70%
+     - 1.422
+     - 1.332
    * - ss_cold
-     - 0.7098 to 0.7131
-     - 0.6875 to 0.6909
-     - -3.12%
-     - 2.695
-     - 2.587
+     - 0.7146 to 0.7181
+     - 0.6904 to 0.6939
+     - -3.37%
+     - 1.341
+     - 1.269
    * - ff_hot
-     - 1.4832 to 1.4890
-     - 1.4281 to 1.4334
-     - -3.72%
-     - 2.735
-     - 2.594
+     - 1.4856 to 1.4914
+     - 1.4255 to 1.4308
+     - -4.06%
+     - 1.481
+     - 1.381
 
-Wire resistance is not negligible in the resistor string. A nodal solution of the RC netlist's string at tt, with the kit's segment resistances at nominal and the wires as extracted, gives 70.38 kOhm from the M2 sources to VSS, against 68.02 kOhm with the wires shorted (3.5% more). The 103 joints between R1 segments add 11.6 to 13.2 Ohm each in the local interconnect, contacts and metal1 that join the segments. The seven joints at the R2 segments add 143 Ohm each in the poly heads and contacts of R2, which the kit's res_generic_po model leaves out because it models the body alone. The ns and nr wiring adds about 0.14 kOhm. In a scratch copy of the RC netlist at tt, shorting the string's wire resistors gave 1.0015 uA and shorting the VSS resistors alone 0.9666 uA, against 0.9659 uA, so the string accounts for almost all of the change. The iout row at tt still holds on the RC extraction (0.966 uA against at least 0.95 uA), with 1.6% of margin instead of 5%. The gm drift falls by 0.11 to 0.14%, because Magic's wire resistors carry no TC and dilute the positive TC of the segments. Real interconnect and contacts have TCs of their own, so that part of the change is a property of the extraction and not a measured one. The layout and the resistor sizes were not changed here (see "Wire resistance in the resistor string" under Design failures).
+On the core before the resize for the gm drift (R1 of 104 segments of 1.41 by 1.5 um), the same target read 0.9659 to 0.9660 uA against 1.0001 to 1.0002 uA at tt (-3.42%), -3.12% at ss_cold and -3.72% at ff_hot, and a gm drift of 2.607, 2.587 and 2.594% against 2.725, 2.695 and 2.735%.
+
+Wire resistance is not negligible in the resistor string. On the core before the resize, a nodal solution of the RC netlist's string at tt, with the kit's segment resistances at nominal and the wires as extracted, gives 70.38 kOhm from the M2 sources to VSS, against 68.02 kOhm with the wires shorted (3.5% more). The 103 joints between R1 segments add 11.6 to 13.2 Ohm each in the local interconnect, contacts and metal1 that join the segments. The seven joints at the R2 segments add 143 Ohm each in the poly heads and contacts of R2, which the kit's res_generic_po model leaves out because it models the body alone. The ns and nr wiring adds about 0.14 kOhm. In a scratch copy of the RC netlist at tt, shorting the string's wire resistors gave 1.0015 uA and shorting the VSS resistors alone 0.9666 uA, against 0.9659 uA, so the string accounts for almost all of the change. The adopted string has 174 shorter R1 segments and so more joints for the same R, and its RC extraction reads 0.3 to 0.4% more loss. The nodal solution was not repeated on it. The iout row at tt still holds on the RC extraction (0.963 uA against at least 0.95 uA), with 1.3% of margin instead of 5%. The gm drift falls by 0.07 to 0.10% (0.11 to 0.14% before), because Magic's wire resistors carry no TC and dilute the positive TC of the segments. Real interconnect and contacts have TCs of their own, so that part of the change is a property of the extraction and not a measured one. The layout and the resistor sizes were not changed here (see "Wire resistance in the resistor string" under Design failures).
 
 Mismatch and the sizing tool
 ----------------------------
@@ -433,7 +435,7 @@ The gm drift sets the M1/M2 unit (see gm drift, term by term), which moved from 
 
 Each prediction is ``make sizing`` and each sample ``make montecarlo`` (200 samples on the sign-off netlist with the extracted core). The 8x core's sampled figure equals the previous one to the printed digits, because the mirrors' draws, which hold most of the variance, fall on the same devices. The adopted core's 0.855% lies 0.6% above its prediction of 0.850%, well inside its interval. On the adopted cells, the tool chooses R1 at 1.41 um (174 segments of 1.41 by 0.51 um, 125 um^2 of body), which is what is drawn. It also proposes scales of 0.866 for the PMOS mirror and 0.877 for the output mirrors, to spend the margin under 0.900% on area. Those were not adopted, since the sources and the output mirrors sit in savir_bank, which keeps its copies as they are in this change, so the prediction stays at 0.850%.
 
-The device area (gate W L and resistor bodies, ``make sizing``) went from 3325 to 4464 um^2 in savir_core and from 2892 to 3015 um^2 in savir_bank (the replica). The drawn core went from 47,984 um^2 (268 by 179 um) to 43,880 um^2 (225.9 by 194.2 um), ``signoff run signoff/savir_drawn.toml``.
+The device area (gate W L and resistor bodies, ``make sizing``) went from 3325 to 4464 um^2 in savir_core and from 2892 to 3015 um^2 in savir_bank with the replica, and to 5504 um^2 with the bank's filters (2100 um^2 of resistor body and the cn and timer capacitors). The drawn core went from 47,984 um^2 (268 by 179 um) to 43,880 um^2 (225.9 by 194.2 um), ``signoff run signoff/savir_drawn.toml``.
 
 Supply rejection and noise
 --------------------------
@@ -470,7 +472,7 @@ The filter resistor rows must be drawn over an n-well tied to VDD, and the bp an
 
 The psrr bench (``benches/psrr.sp``) puts the sink loads on their own quiet supply, as the iq bench does, so that a rippling load no longer drives the sink pins. The rejection is 20 log10(|dI/I| / |dVDD/VDD|) of ISNK0 and ISRC0 in their reference loads from 10 Hz to 100 MHz, so 0 dB means that an output moves by the same fraction as the supply. The deck then drives each output pin alone with a test current at 10 MHz, with the supply quiet, and takes the pin's own admittance as the test current less the current that its load's ammeter reads. The bench's post step prints the capacitance of each pin from that admittance. ``signoff/savir.toml`` holds stretch rows of the project's own on the rejection of both outputs at every corner (at most -10 dB at 100 kHz, -20 dB at 1 MHz and 0 dB at 10 MHz). The 100 MHz figure is printed without a row, because above about 10 MHz the output's own drain junction to its well sets a floor that no bias filter removes.
 
-The table gives the rejection before the filter (the same netlist with the bank's copies on VBP, VCP and VCN directly, quiet loads, the estimated wire loads, ``signoff sim signoff/savir.toml psrr --corner tt,ss_cold,ff_hot``, extracted core) and after it (``signoff run signoff/savir.toml``, extracted core).
+The table gives the rejection before the filter and after it, both on the adopted core and bank, extracted core. Before is a scratch copy of the netlist in which each filter resistor row is a short, so the bank's copies sit on VBP, VCP and VCN directly (``signoff sim signoff/savir.toml psrr --corner tt,ss_cold,ff_hot`` on that copy). After is ``signoff run signoff/savir.toml``.
 
 .. list-table:: supply rejection in dB, before and after the filter
    :header-rows: 1
@@ -483,42 +485,44 @@ The table gives the rejection before the filter (the same netlist with the bank'
      - 100 MHz
    * - tt
      - ISNK0
-     - -1.7 / -18.5
-     - -8.1 / -27.4
-     - -10.7 / -22.8
-     - -3.6 / -13.8
+     - -2.2 / -19.0
+     - -7.8 / -27.1
+     - -17.5 / -22.9
+     - -17.3 / -13.8
    * - tt
      - ISRC0
-     - -1.5 / -17.8
-     - +0.1 / -28.1
-     - +10.8 / -4.3
-     - +26.0 / +13.3
+     - -2.0 / -18.3
+     - -0.1 / -27.3
+     - +11.1 / -4.1
+     - +25.4 / +13.7
    * - ss_cold
      - ISNK0
-     - +0.6 / -14.8
-     - -6.8 / -24.7
-     - -6.1 / -21.0
-     - -2.4 / -13.2
+     - +0.1 / -15.7
+     - -6.2 / -24.1
+     - -17.2 / -21.1
+     - -21.4 / -13.2
    * - ss_cold
      - ISRC0
-     - +0.8 / -14.3
-     - +2.5 / -25.3
-     - +12.3 / -1.1
-     - +26.3 / +15.8
+     - +0.3 / -15.2
+     - +2.2 / -23.7
+     - +12.4 / -1.0
+     - +25.3 / +16.2
    * - ff_hot
      - ISNK0
-     - -4.4 / -21.1
-     - -9.9 / -30.7
-     - -17.6 / -25.7
-     - -7.4 / -15.0
+     - -4.8 / -21.6
+     - -9.8 / -30.7
+     - -18.6 / -25.7
+     - -13.7 / -15.0
    * - ff_hot
      - ISRC0
-     - -4.2 / -20.5
-     - -2.5 / -31.3
-     - +8.1 / -8.0
-     - +24.5 / +10.1
+     - -4.7 / -21.0
+     - -2.8 / -31.3
+     - +8.4 / -7.9
+     - +24.4 / +10.5
 
-The pin capacitances are those of the IP alone, without the reference loads. They include the estimated wire loads of the bank and of the routing in savir_top (20 fF on each output). Both netlists carry the wire loads and the replica-sized ISRC0 load, and the sources' cascodes are folded only in the second.
+The filter gains 15 to 20 dB at 100 kHz and 17 to 29 dB at 1 MHz. At 100 MHz ISRC0 gains 12 to 14 dB, while ISNK0 reads 3.5 and 8.2 dB worse with the filter at tt and ss_cold and 1.3 dB better at ff_hot; the cause of that ISNK0 change was not traced, and it stays at -13 dB or better.
+
+The pin capacitances are those of the IP alone, without the reference loads. They include the estimated wire loads of the bank and of the routing in savir_top (20 fF on each output). Both netlists carry the wire loads, the folded source cascodes and the replica-sized ISRC0 load, so the filter moves the pin capacitance by less than 0.5 fF.
 
 .. list-table:: output pin capacitance in fF at 10 MHz, before and after the filter
    :header-rows: 1
@@ -527,14 +531,14 @@ The pin capacitances are those of the IP alone, without the reference loads. The
      - ISNK0 to ISNK3, each
      - ISRC0 and ISRC1, each
    * - tt
-     - 32.5 / 32.1
-     - 27.1 / 25.0
+     - 32.1 / 32.1
+     - 24.7 / 25.0
    * - ss_cold
-     - 34.7 / 34.2
-     - 27.7 / 25.5
+     - 34.2 / 34.2
+     - 25.2 / 25.5
    * - ff_hot
-     - 30.7 / 30.4
-     - 26.4 / 24.5
+     - 30.4 / 30.4
+     - 24.3 / 24.5
 
 The old psrr bench tied the sink loads to the rippling VDD, so its ISNK0 figure measured the load (+21.5 dB at 100 MHz at tt in the earlier ``make curves`` runs, against -3.6 dB into a quiet load). The datasheet's earlier rejection rows came from that bench.
 
@@ -571,12 +575,12 @@ Every net between blocks that is not drawn yet carries an estimated wire load, a
      - 5 fF
      -
 
-ISRC0's reference load is now a copy of the replica, two 18.69/2.34 um fingers on a shared drain with their junction areas, in ``benches/include/dut.sp`` (which the model bench includes) and in ``benches/stability.sp``. With the wire loads and that load alone, ISRC0's rejection at 1 MHz moved from -0.5 to +0.1 dB at tt and the settle times rose by 0.04 to 0.1 us (``signoff sim``, extracted core).
+ISRC0's reference load is now a copy of the replica, two fingers on a shared drain with their junction areas, in ``benches/include/dut.sp`` (which the model bench includes) and in ``benches/stability.sp``. It follows the replica's size, 2 x 20.5/5.13 um since the resize for the gm drift. With the wire loads and that load alone (then 2 x 18.69/2.34 um, on the core before the resize), ISRC0's rejection at 1 MHz moved from -0.5 to +0.1 dB at tt and the settle times rose by 0.04 to 0.1 us (``signoff sim``, extracted core).
 
 Settling with the filter
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The bypass keeps the filter out of the settling after a supply ramp or a PD release, but the filter rows' own capacitance still loads VBP and VCP, and bp trails VBP while the bypass does not conduct. The table compares the settle times of the startup and powerdown benches (worst output, and for powerdown the worst release) on the netlist before the filter and the wire loads, with the wire loads alone, and with the filter (``signoff sim signoff/savir.toml BENCH --corner tt,ss_cold,ff_hot`` on each netlist, then ``signoff run signoff/savir.toml``), all on the extracted core.
+The bypass keeps the filter out of the settling after a supply ramp or a PD release, but the filter rows' own capacitance still loads VBP and VCP, and bp trails VBP while the bypass does not conduct. The table gives the settle times of the startup and powerdown benches (worst output, and for powerdown the worst release), all on the extracted core, at each step of this change: the netlist as committed before it, with the wire loads alone and with the filter (both on the core before its resize for the gm drift), with the resize as well (16x self-cascodes), and with the start-up injector at L = 0.5 um, which is adopted. Each column is ``signoff sim signoff/savir.toml BENCH --corner tt,ss_cold,ff_hot`` on its netlist, and the last one ``signoff run signoff/savir.toml``.
 
 .. list-table:: settle time in us, worst output (and worst release for powerdown)
    :header-rows: 1
@@ -586,38 +590,54 @@ The bypass keeps the filter out of the settling after a supply ramp or a PD rele
      - As committed before
      - With the wire loads
      - With the filter
+     - With the resize
+     - Injector at L = 0.5 um
    * - startup
      - tt
      - 32.75
      - 32.79
      - 33.08
+     - 33.59
+     - 31.47
    * - startup
      - ss_cold
      - 38.92
      - 38.95
      - 39.28
+     - 40.00
+     - 37.09
    * - startup
      - ff_hot
      - 29.14
      - 29.18
      - 29.36
+     - 29.88
+     - 28.28
    * - powerdown
      - tt
      - 20.21
      - 20.29
      - 20.58
+     - 20.89
+     - 18.73
    * - powerdown
      - ss_cold
      - 26.05
      - 26.15
      - 26.44
+     - 26.93
+     - 23.97
    * - powerdown
      - ff_hot
      - 16.58
      - 16.65
      - 16.83
+     - 17.09
+     - 15.55
 
-The filter costs 0.2 to 0.3 us, and the wire loads another 0.04 to 0.1 us, so the settling does not yet keep its earlier figures (see Design failures). Every settle row still holds with more than 10 us to spare.
+The filter cost 0.2 to 0.3 us and the wire loads another 0.04 to 0.1 us, and the resize for the gm drift added 0.3 to 0.7 us, because the 16x self-cascodes double the cascodes' gate on VGN. At ss_cold the outputs then settled 1.1 us later than before this change from a ramp and 0.9 us later from a release.
+
+A waveform of the startup bench at ss_cold (a scratch copy of its run deck that also saves the internal nodes) shows where the time goes. The supply ramp ends at 10 us, the sense node falls at 12.5 us, and the injector then takes VGN from 0.07 to 0.6 V by about 17 us. The core current overshoots, VCP is pulled to about 20 mV, and VBP slews down from 1.54 V at the current of M2 until about 25 us. VCN and the sinks' reference follow by 30 us, and the loop's slow tail sets the rest. In scratch copies of the netlist (startup and powerdown benches at ss_cold), a bypass held closed, a short in place of the VCN filter and the removal of every wire load inside the cells each moved the settle time by less than 0.05 us. On the schematic, an injector of twice the width read 37.7 and 24.4 us, and one at L = 0.5 um 36.9 and 23.6 us, against 39.8 and 26.5 us. The injector is the start-up's PMOS from VDD into VGN, and halving its length doubles the current that charges VGN's gate. Its width is shared with the sense-node clamp beside it in the drawn row, so the shorter length also keeps the start-up's 29.18 by 40.92 um. The kick bench (``signoff run signoff/savir_drawn.toml``, extracted start-up) reads 11.1 uA of kick at ss_cold (6.05 uA before) and 0.012 nA of residual at ff_hot (0.011 nA before). Every settle time is now shorter than before this change, by 1.8 us from a ramp and 2.1 us from a release at ss_cold.
 
 Noise
 ~~~~~
@@ -629,7 +649,7 @@ A poly resistor's thermal noise reaches the copies' gates below the filter's cor
 Crossing runs
 -------------
 
-``make crossings`` runs every block's shortest benches (function, headroom, supply, startup, powerdown, sense, sink, sink_floor and stability) at 14 crossings that the sign-off corners leave out, with ``scripts/crossings.py`` and the configuration ``crossings/savir_crossings.toml``, on the schematic netlists. The crossings are ss and ff at both temperature ends and both supply ends with the resistors high and low against the transistors, and sf and fs cold at 1.62 V and hot at 1.98 V, with typical and with adverse resistors. Each figure is judged against its row, the sense-sink figures against the start-up budget (sink below 0.5 of the core current, sense node down within 5 us), and the saturation margins against zero. The script writes the whole table into ``crossings/table.rst``. The last run, on the core resized for the gm drift with 16x self-cascodes, met all 196 judged figures. The worst case of each figure is below.
+``make crossings`` runs every block's shortest benches (function, headroom, supply, startup, powerdown, sense, sink, sink_floor and stability) at 14 crossings that the sign-off corners leave out, with ``scripts/crossings.py`` and the configuration ``crossings/savir_crossings.toml``, on the schematic netlists. The crossings are ss and ff at both temperature ends and both supply ends with the resistors high and low against the transistors, and sf and fs cold at 1.62 V and hot at 1.98 V, with typical and with adverse resistors. Each figure is judged against its row, the sense-sink figures against the start-up budget (sink below 0.5 of the core current, sense node down within 5 us), and the saturation margins against zero. The script writes the whole table into ``crossings/table.rst``. The last run, on the core resized for the gm drift with 16x self-cascodes, the filtered bank and the start-up injector at L = 0.5 um, met all 196 judged figures. The worst case of each figure is below.
 
 .. list-table:: worst case over the 14 crossings, ``make crossings``
    :header-rows: 1
@@ -639,7 +659,7 @@ Crossing runs
      - Crossing
      - Judged against
    * - function.copy_error_pct
-     - 0.56%
+     - 0.58%
      - ff, -40 C, 1.98 V, R high
      - function, at most 2%
    * - supply.change_pct
@@ -647,15 +667,15 @@ Crossing runs
      - ss, -40 C, 1.62 V, R high
      - supply, at most 2%
    * - startup.settle_us
-     - 39.4 us
+     - 36.9 us
      - ss, -40 C, 1.62 V, R high
      - startup_settle, at most 50 us
    * - powerdown.settle_us
-     - 26.0 us
+     - 23.6 us
      - ss, -40 C, 1.62 V, R high
      - powerdown_settle, at most 50 us
    * - powerdown.hold_supply_na
-     - 13.1 nA
+     - 12.9 nA
      - sf, 125 C, 1.98 V
      - powerdown_off_supply, at most 500 nA
    * - sense.sink_ratio
@@ -663,8 +683,8 @@ Crossing runs
      - ff, -40 C, 1.98 V, R high
      - start-up budget, at most 0.5
    * - sense.discharge_us
-     - 0.0022 us
-     - ss, -40 C, 1.62 V, R high
+     - 0.0025 us
+     - sf, -40 C, 1.62 V, R low
      - start-up budget, at most 5 us
    * - sink.spread_pct
      - 0.053%
@@ -743,35 +763,35 @@ The replica and pair blocks are forced at the model's own current, which depends
      - ss_cold
      - ff_hot
    * - n0, n_tc1 (1/K), n_tc2 (1/K^2)
-     - 1.6842, -4.658e-4, 2.827e-6
-     - 1.6744, -4.509e-4, 2.748e-6
-     - 1.6973, -4.819e-4, 2.918e-6
+     - 1.6842, -4.676e-4, 2.857e-6
+     - 1.6745, -4.526e-4, 2.779e-6
+     - 1.6971, -4.838e-4, 2.945e-6
    * - m0, m_tc1, m_tc2
-     - 1.2893, -1.614e-4, 9.987e-7
-     - 1.2904, -1.583e-4, 1.013e-6
-     - 1.2885, -1.644e-4, 9.829e-7
+     - 1.3011, -1.164e-4, 9.251e-7
+     - 1.3008, -1.145e-4, 9.386e-7
+     - 1.3022, -1.175e-4, 9.077e-7
    * - r1 (kOhm at 30 C), r1_tc1, r1_tc2
-     - 69.951, 2.412e-4, 5.724e-7
-     - 78.556, 2.426e-4, 5.758e-7
-     - 60.913, 2.379e-4, 5.647e-7
+     - 68.837, 2.269e-4, 5.385e-7
+     - 77.281, 2.283e-4, 5.418e-7
+     - 59.985, 2.236e-4, 5.308e-7
    * - r2 (kOhm at 27 C), r2_tc1, r2_tc2
-     - 0.3056, 8.916e-4, 8.443e-7
-     - 0.3536, 8.916e-4, 8.443e-7
-     - 0.2662, 8.916e-4, 8.443e-7
+     - 0.7748, 8.916e-4, 8.443e-7
+     - 0.8995, 8.916e-4, 8.443e-7
+     - 0.6724, 8.916e-4, 8.443e-7
    * - ileak (nA at 125 C), ileak_double (K)
-     - 9.09, 9.15
-     - 9.08, 9.14
-     - 9.11, 9.13
+     - 12.33, 9.17
+     - 12.32, 9.18
+     - 12.33, 9.19
    * - ksup (1/V), ksup_tc (1/V/K)
-     - 1.978e-2, -7.75e-5
-     - 2.014e-2, -8.03e-5
-     - 1.954e-2, -7.50e-5
+     - 8.594e-3, -4.254e-5
+     - 8.797e-3, -4.427e-5
+     - 8.446e-3, -4.104e-5
    * - vgm0 (V), vgm_tc1, vgm_tc2
-     - 0.5101, -1.371e-3, 8.47e-7
-     - 0.5196, -1.374e-3, 8.18e-7
-     - 0.5017, -1.358e-3, 8.81e-7
+     - 0.5101, -1.373e-3, 8.790e-7
+     - 0.5196, -1.376e-3, 8.530e-7
+     - 0.5016, -1.361e-3, 9.087e-7
 
-K is 8 at every corner. The n of the replica is 1.65 to 1.76 over temperature, above the card's weak-inversion 1.42, because the replica runs in moderate inversion and its gm/I is about 0.87 of the weak-inversion value at 27 C (``scripts/drift_terms.py``). m takes up the same effect in V_R, so n/m stays near 1.31. The resistor fits are exact to the printed digits, since R1's zero-TC heads only add a constant to a quadratic body. On the previous core, the pair's V_R agreed with v(xcore.ns) of the closed core loop within 0.007% at tt.
+K is 8 at every corner. The n of the replica is 1.65 to 1.76 over temperature, above the card's weak-inversion 1.42, because the replica runs in moderate inversion and its gm/I is about 0.87 of the weak-inversion value at 27 C (``scripts/drift_terms.py``). m takes up the same effect in V_R, so n/m stays near 1.29. The resistor fits are exact to the printed digits, since R1's zero-TC heads only add a constant to a quadratic body. On the previous core, the pair's V_R agreed with v(xcore.ns) of the closed core loop within 0.007% at tt.
 
 .. list-table:: model against the whole circuit, -40 to 125 C, ``signoff run signoff/savir.toml``
    :header-rows: 1
@@ -782,22 +802,22 @@ K is 8 at every corner. The n of the replica is 1.65 to 1.76 over temperature, a
      - gm error (largest)
      - iout_error_pct without the leakage term
    * - tt
-     - 0.528 (+0.53% at -25 C)
-     - -0.51%, -0.35%
-     - 0.046%
-     - 1.39 (at 125 C)
+     - 0.530 (+0.53% at -25 C)
+     - -0.50%, -0.33%
+     - 0.036%
+     - 1.74 (at 125 C)
    * - ss_cold
-     - 0.605 (-0.61% at 100 C)
-     - -0.60%, -0.44%
-     - 0.067%
-     - 1.61 (at 125 C)
+     - 0.608 (-0.61% at 100 C)
+     - -0.60%, -0.43%
+     - 0.049%
+     - 2.01 (at 125 C)
    * - ff_hot
-     - 0.621 (+0.62% at -20 C)
-     - -0.41%, -0.25%
-     - 0.091%
-     - 1.15 (at 125 C)
+     - 0.609 (+0.61% at -20 C)
+     - -0.41%, -0.24%
+     - 0.054%
+     - 1.46 (at 125 C)
 
-The remaining I_out error is the output bank's copy ratio, which the model takes as exact. On the previous core, in a scratch copy of the bench's circuit deck at tt, the source ISRC0, which copies M4 in the same fingers, stayed within 0.17% of the model over temperature, while ISNK0, copied through the shorter reference copy xpr and the NMOS reference diode, ran 0.45% below the model at -40 C and 0.48% above it near 95 C. The bank is unchanged apart from the replica, and the error keeps that shape. The model carries the leakage term because the numbers need it. Without the term, the model falls 1.15 to 1.61% below the circuit at 125 C, which is inside the 2% row now that the leakage is 9.1 nA, but it was 2.01% at ss_cold on the previous core. With it, the replica gm of the model turns at the same temperature as the circuit's (115 C at tt and ff_hot, 110 C at ss_cold) and rises to 125 C by 0.18, 0.27 and 0.11% against the circuit's 0.15, 0.22 and 0.08%. The model's gm stays within 0.1% of the circuit over the whole range, and its I_out is 0.25 to 0.60% low from 105 to 125 C. The bench prints these as ``iout_error_above_105c_pct``, ``gm_error_pct`` and ``iout_error_without_leakage_pct``.
+The remaining I_out error is the output bank's copy ratio, which the model takes as exact. On the previous core, in a scratch copy of the bench's circuit deck at tt, the source ISRC0, which copies M4 in the same fingers, stayed within 0.17% of the model over temperature, while ISNK0, copied through the shorter reference copy xpr and the NMOS reference diode, ran 0.45% below the model at -40 C and 0.48% above it near 95 C. The bank is unchanged apart from the replica, and the error keeps that shape. The model carries the leakage term because the numbers need it. Without the term, the model falls 1.46 to 2.01% below the circuit at 125 C, past the 2% row at ss_cold, because the 16x self-cascodes carry 12.3 nA of leakage at 125 C. With it, the replica gm of the model turns at the same temperature as the circuit's (110 C at every corner) and rises to 125 C by 0.39, 0.51 and 0.26% at tt, ss_cold and ff_hot against the circuit's 0.33, 0.44 and 0.22%. The model's gm stays within 0.06% of the circuit over the whole range, and its I_out is 0.24 to 0.60% low from 105 to 125 C. The bench prints these as ``iout_error_above_105c_pct``, ``gm_error_pct`` and ``iout_error_without_leakage_pct``.
 
 The model row judges I_out only, and n cancels in n/m, so it can't see a slip in the model's gm. The project's own row ``model_gm`` in ``signoff/savir.toml`` holds ``gm_error_pct`` to at most 0.25% at every corner. The model stands in for the transistors when you simulate a system that takes its gm from SAVIR, and a gm error of 0.25% at one end of the range and -0.25% at the other misstates the drift by 0.5%, a third of the 1.5% gm drift goal. Two slips in scratch copies of ``model/bench.py``, run with ``signoff sim signoff/savir.toml model --corner ss_cold`` on the extracted core, show why the row is needed:
 
@@ -896,7 +916,7 @@ A model gm that nothing held
    The model bench printed ``gm_error_pct`` but no row judged it, and no test reached the fit. With n doubled in the fit, gm_error_pct read 50% while the model row and every test passed, because n cancels in n/m, and a sign slip in the supply fit read 0.902% at ss_cold, inside the 2% model row. The fit is now split into functions of the block tables with known-answer tests, and the row ``model_gm`` holds the gm error to 0.25%.
 
 Wire resistance in the resistor string
-   The capacitance-only extraction hid 2.35 kOhm of wiring in series with R (3.5%), in the joints between R1 segments and in the poly heads and contacts of R2. The RC extraction of ``make rc`` reads 3.1 to 3.7% less current at every corner. The sizes of R1 and R2 are still set on the capacitance-only extraction, so the RC figures stand as recorded and the string is not yet shortened to make up for the joints.
+   The capacitance-only extraction hid 2.35 kOhm of wiring in series with R (3.5%) on the core before the resize, in the joints between R1 segments and in the poly heads and contacts of R2. The RC extraction of ``make rc`` reads 3.4 to 4.1% less current at every corner on the adopted core. Not fixed: the sizes of R1 and R2 are still set on the capacitance-only extraction that sign-off runs, so the RC figures stand as recorded, and the string is not shortened to make up for the joints until the core is drawn again with its resistor folded.
 
 Parameter named ln
    A scratch deck with ``.param ln=10`` failed with undefined model parameters, because ``ln`` is an ngspice function. Parameters in decks avoid function names.
@@ -914,7 +934,7 @@ Timer left half reset by a short PD pulse
    A 10 ns PD pulse took the timer only from 1.6 to 0.5 V through a 1 um reset switch. The bypass closed and then opened again 11 us later, while the core was still recovering, and that release settled in 29.0 us instead of 14.0 us at ss_cold (powerdown bench). A 4 um reset switch empties the timer within the pulse.
 
 Settling slower than before the filter
-   Not fixed. At ss_cold VTn + abs(VTp) exceeds the 1.62 V supply, so between about 0.75 and 1.2 V neither device of the bypass conducts and bp trails VBP while it falls. The bank's gate charge then reaches VBP late, which costs about 0.17 us in the first powerdown release at ss_cold (a scratch rerun with the bypass replaced by a 1 kOhm resistor), and the filter rows' own capacitance loads VBP and VCP. The startup and powerdown settle times read 0.2 to 0.4 us above their earlier figures at every corner (see Settling with the filter). A timer copy on VBP cost a further 0.15 us and was moved to nr. Added MOS capacitors of 0.42 pF on bp and cp cost a further 0.4 us at ss_cold (startup bench) and were removed, so the copies' own gates are the filter's capacitance to VDD. A bypass that conducts over the whole range at 1.62 V is still needed.
+   At ss_cold VTn + abs(VTp) exceeds the 1.62 V supply, so between about 0.75 and 1.2 V neither device of the bypass conducts and bp trails VBP while it falls. The bank's gate charge then reaches VBP late, which costs about 0.17 us in the first powerdown release at ss_cold (a scratch rerun with the bypass replaced by a 1 kOhm resistor), and the filter rows' own capacitance loads VBP and VCP. The startup and powerdown settle times read 0.2 to 0.4 us above their earlier figures at every corner (see Settling with the filter). A timer copy on VBP cost a further 0.15 us and was moved to nr. Added MOS capacitors of 0.42 pF on bp and cp cost a further 0.4 us at ss_cold (startup bench) and were removed, so the copies' own gates are the filter's capacitance to VDD. The 16x self-cascodes of the resize then added another 0.5 to 0.7 us. The start-up injector was shortened from L = 1 to 0.5 um, which charges VGN twice as fast and takes the settle times 1.8 to 2.1 us below their earlier figures at ss_cold (see Settling with the filter). The bypass still does not conduct between about 0.75 and 1.2 V at ss_cold.
 
 Timer that never ran out at ff_hot
    A timer discharged from VDD into a PMOS capacitor ran out 48 us after a release at ss_cold and not within the 80 us windows of the powerdown bench at ff_hot. The PMOS capacitor is in depletion near VDD, and its threshold, and so its capacitance over the timer's swing, moves with the corner. The timer now charges an NMOS capacitor from VSS.

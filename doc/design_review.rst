@@ -1,7 +1,7 @@
 SAVIR design review
 ===================
 
-The plan was reviewed before design by working concrete cases through it at the worst corners. A second review of the plan and the specification added two cases (11 and 12). The first build was then reviewed as netlists and waveforms and run beyond its own benches (cases B1 to B6), and the revised plan was worked by hand against the kit's model files (cases C1 to C3). The tables keep each case that held, how the design answers it, and the test or run that covers it. Benches are run with ``signoff sim signoff/savir.toml BENCH --corner CORNER`` on the schematic, and the whole set with ``make test``.
+The plan was reviewed before design by working concrete cases through it at the worst corners. A second review of the plan and the specification added two cases (11 and 12). The first build was then reviewed as netlists and waveforms and run beyond its own benches (cases B1 to B6), and the revised plan was worked by hand against the kit's model files (cases C1 to C3). The drawn build was reviewed last (cases D1 to D12), with the plan for its repairs (cases E2 to E4). The tables keep each case that held, how the design answers it, and the test or run that covers it. Benches are run with ``signoff sim signoff/savir.toml BENCH --corner CORNER`` on the schematic, and the whole set with ``make test``.
 
 .. list-table::
    :header-rows: 1
@@ -144,8 +144,10 @@ Revised plan
      - The gm sweep was run once with the kit's commented head TC for each segment length, and the result was weighed in the choice of 1.5 um segments.
      - ``make decide`` (second run, ``--head-tc``); design notes
 
-Drawn build: supply rejection and wire loads
---------------------------------------------
+Drawn build
+-----------
+
+The drawn build, with savir_core and savir_startup extracted, was reviewed again as GDS, netlists and runs (cases D1 to D12), and the plan for its repairs was worked by hand against the kit's models (cases E2 to E4). D1 to D4 concern the drawing of the core and stay open, with their fix, until the core is drawn again as a matched layout. The figures of the fixes come from ``signoff run signoff/savir.toml`` (extracted core) unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -156,28 +158,78 @@ Drawn build: supply rejection and wire loads
      - Severity
      - Fix
      - Covered by
+   * - D1
+     - M3 and M4 share one diffusion of four fingers, M3 at its two ends and M4 inside it, so the two devices see different stress (SA and SB). The pfet card's stress terms give them about 1.9 mV apart, and a run with the drawn SA and SB moves ISNK at tt to 1.051 uA, past the iout row. Neither the schematic nor Magic's netlist carries SA and SB, so no run sees it.
+     - breaks iout on silicon, unseen
+     - Open. Every matched finger on its own diffusion of the same shape, or with diffusion dummies that give each the same SA and SB; the schematic lists each finger's SA and SB as drawn, and a check of the GDS fails when a matched finger's SA or SB differs from its partner's.
+     - none yet; to come with the matched layout of the core
+   * - D2
+     - Metal-2 tracks cross the gates of three of the eight M2 units and the cascodes of some, while M1 and the other units have none, and the switching PDB couples about 1.2 fF onto VGN2.
+     - risk to mismatch and to the 1:8 ratio
+     - Open. No unrelated metal over a matched device.
+     - none yet; to come with the matched layout of the core
+   * - D3
+     - Much of the core's box holds no shape. After the resize for the gm drift, the area beside the upper two array rows is still empty, about 40% of the cell (43,880 um^2).
+     - area
+     - Open. Fold the resistor beside the PMOS row and tighten core_area to the folded figure.
+     - core_area row of ``signoff/savir_drawn.toml``, to be tightened with the matched layout
+   * - D4
+     - The resistor rows' end dummies are plain poly without implant or marker and float, the marker and implant break at each R2 slot, and R2 has no dummies.
+     - risk to the R1 to R2 weighting that holds the drift
+     - Open. P+ dummies tied to VSS under one continuous marker and implant at the segments' pitch, and generic-poly neighbours for R2.
+     - none yet; to come with the matched layout of the core
+   * - D5
+     - The figures called extracted come from a capacitance-only extraction without SA, SB or wire resistance, while the README called them figures of the drawn layout.
+     - a claim beyond its run
+     - The README and the datasheet state what the extraction holds. ``make rc`` (outside CI) runs the function and gm benches on an RC extraction beside the sign-off one: 3.4 to 4.1% less current (0.963 uA at tt), mostly from the joints of the resistor string, and 0.07 to 0.10% less gm drift.
+     - README and datasheet wording; ``make rc``; design notes (RC extraction)
    * - D6
-     - VBP stops following VDD from about 2 kHz, so into quiet loads ISRC0 read -2.1 dB at 100 kHz, -0.5 dB at 1 MHz and +10.6 dB at 10 MHz at tt.
+     - VBP stops following VDD from about 2 kHz, so into quiet loads ISRC0 read -2.0 dB at 100 kHz, -0.1 dB at 1 MHz and +11.1 dB at 10 MHz at tt (the adopted circuit with the filter rows shorted).
      - a risk for the PLL and clock-buffer consumers
-     - savir_bank filters its copies of VBP and VCP to VDD and of VCN to VSS through high-poly resistors, with a timed bypass and power-down pull-ups. ISRC0 now reads -17.8, -28.1 and -4.3 dB there.
+     - savir_bank filters its copies of VBP and VCP to VDD and of VCN to VSS through high-poly resistors, with a timed bypass and power-down pull-ups. ISRC0 now reads -18.3, -27.3 and -4.1 dB there, and both outputs meet the project's own stretch rows at every corner (worst -15.2 dB at 100 kHz, -23.7 dB at 1 MHz and -1.0 dB at 10 MHz, ISRC0 at ss_cold).
      - psrr rows of the project's own (stretch) at every corner; startup and powerdown rows
    * - D7
      - The psrr bench tied the sink loads to the rippling VDD, so its ISNK0 figure measured the load.
      - a datasheet figure that measured the bench
-     - The sink loads sit on their own quiet supply, and the bench prints each output pin's capacitance from a test current at 10 MHz.
-     - psrr bench in ``signoff/savir.toml``; ``tests/test_measure.py``
+     - The sink loads sit on their own quiet supply, and the bench prints each output pin's capacitance from a test current at 10 MHz (30 to 34 fF on a sink, 24 to 26 fF on a source).
+     - psrr bench in ``signoff/savir.toml``; ``tests/test_measure.py`` (pin capacitance known answer)
    * - D8
      - No wire load sat on VBP, VGN, the bank's VCP or the six outputs outside the drawn core.
      - figures without their loads
      - Estimated wire loads on VBP, VCP, VGN, VCN and the outputs in savir_top, savir_bank and savir_cascode_bias, and in the stability bench's wiring, each with its basis.
-     - every bench through savir_top; design notes
+     - every bench through savir_top; design notes (Estimated wire loads)
    * - D9
-     - ISRC0's reference load was one 32/2 um NMOS, not the replica's two 18.69/2.34 um fingers.
+     - ISRC0's reference load was one 32/2 um NMOS, not a copy of the replica.
      - minor
-     - The load is a copy of the replica's fingers with their junction areas.
+     - The load is a copy of the replica's two fingers with their junction areas, 2 x 20.5/5.13 um since the resize.
      - function, psrr and stability benches; the model bench through ``benches/include/dut.sp``
+   * - D10
+     - Nothing guarded the model's gm: with n doubled in the fit, the model's gm error read 50% while the model row and every test passed, because n cancels in n/m. A sign slip in the supply fit also passed.
+     - a model figure that can't fail
+     - The fit is split into functions with known-answer tests on synthetic block tables, in which a factor of 2 or a sign slip in n, m, the resistor TCs, the leakage or the supply term fails. The project's own row model_gm holds the model's gm error to at most 0.25% at every corner (0.036 to 0.054%).
+     - ``tests/test_model.py``; model_gm row
+   * - D11
+     - The lowest end current with one dead output among five live ones, the resistor group's sigma, a parameter file with an unknown, a repeated or a non-finite entry, and a nan in a table could each be broken with every test passing.
+     - a test that can't fail
+     - A case for each, in both orders where a pick is made.
+     - ``tests/test_measure.py`` (lowest end current with one dead output, both orders; nan and inf in a table); ``tests/test_sizing.py`` (resistor group sigma against its hand formula); ``tests/test_model.py`` (bad parameter files)
+   * - D12
+     - Replica gm drifted monotonically, +1.2% at -40 C to -2.7% near 115 C, as much as a plain PTAT cell's on the same load, with M1 and the replica at an inversion coefficient of about 0.3.
+     - the product's distinguishing figure equals a peer's
+     - The drift was taken apart term by term (resistor TC, loop, leakage, slope factor, replica inversion). In this kit a deeper inversion level drifted more, so the core moved the other way: M1, M2 and the replica at W/L 8 and L = 5.13 um, 16x self-cascodes, and R1 in 174 segments of 1.41 by 0.51 um whose zero-TC heads carry 56% of R1. The drift is now 1.42, 1.34 and 1.48% at tt, ss_cold and ff_hot, and the project's own stretch row at 1.5% is met.
+     - gm bench at every corner with the gm_drift_goal row; ``scripts/drift_terms.py``; design notes (gm drift, term by term)
+   * - E2
+     - An inversion coefficient of 0.1 needs about three times the unit W/L, and at the same area the self-cascodes and the junction area on VBP and n2 grow about three times, so the leakage term would exceed the whole 1.5% goal at 125 C.
+     - the drift fix undoes itself
+     - Leakage is a term of its own in the drift table. Scratch runs at W/L 32 and 48 drifted more, with 2.3 and 3.4% of leakage lift at 125 C, so the core stops where the terms balance, at W/L 8. The 16x self-cascodes keep their drains on shared inner strips and carry 12.3 nA at 125 C, which lifts gm by 1.2 to 1.6% there.
+     - the drift table in the design notes; gm at every corner
+   * - E3
+     - xncp in the cascode bias was a single device, not a copy of M1, so a resized M1 would starve the VCP branch and leave the PMOS mirror about 0.1 V of V_SD at the worst corner.
+     - blocks the product at ss_cold
+     - xncp is an exact copy of the M1 composite (two 20.5/5.13 um fingers under a 16x self-cascode), so it scales with it. The worst margin of any mirror or cascode outside M1 and M2 over the 14 crossings is 57.6 mV, on that copy's cascode.
+     - function and headroom benches at ss_cold; ``make crossings``
    * - E4
      - A 1 MOhm filter on the bank's 7.7 pF of gate settles in about 56 us from VDD, past the 50 us rows.
      - breaks startup_settle and powerdown_settle
-     - A transmission gate bypasses the bp and cp resistors until a timer, charged from a copy of the sinks' reference, runs out 39 to 54 us after a release. The settle times still read 0.2 to 0.4 us above their earlier figures, because the bypass does not conduct between about 0.75 and 1.2 V at ss_cold.
+     - A transmission gate bypasses the bp and cp resistors until a timer, charged from a copy of the sinks' reference, runs out 39 to 54 us after a release, with an opening step of at most 0.037% of the outputs. The bypass still does not conduct between about 0.75 and 1.2 V at ss_cold, and with the resized core the settling was 1.1 us slower than before at ss_cold. The start-up injector at L = 0.5 um now charges VGN twice as fast, and the settle times read 37.1 us from a ramp and 24.0 us from a release at ss_cold, against 38.9 and 26.1 us before the filter.
      - startup and powerdown rows at every corner; design notes (Settling with the filter)

@@ -37,30 +37,31 @@ Load each sink with a weak-inversion PMOS mirror input (pfet_01v8, W/L of 30 or 
 
 ## Results
 
-Every figure below is taken before trim from `make test`, which runs `signoff run signoff/savir.toml` with the kit's `libs.tech/combined` models. In that run savir_core and savir_startup are simulated from the Magic extraction of their drawn layout, and savir_pd, savir_cascode_bias and savir_bank from their schematic. The extraction holds capacitance only, with no wire resistance and no SA/SB. An RC extraction (`make rc`, outside CI) reads 3.1 to 3.7% less current at every corner, because the joints of the resistor string add 3.5% to R. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, resistors and capacitors low). Each figure is the worst over the corners and outputs that its row names.
+Every figure below is taken before trim from `make test`, which runs `signoff run signoff/savir.toml` with the kit's `libs.tech/combined` models. In that run savir_core and savir_startup are simulated from the Magic extraction of their drawn layout, and savir_pd, savir_cascode_bias and savir_bank from their schematic. The extraction holds capacitance only, with no wire resistance and no SA/SB. An RC extraction (`make rc`, outside CI) reads 3.4 to 4.1% less current at every corner, mostly because the joints of the resistor string add to R (0.963 uA at tt), and 0.07 to 0.10% less gm drift. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, resistors and capacitors low). Each figure is the worst over the corners and outputs that its row names.
 
 | Row | Specification | Result | Bench, corner | Netlist | Status |
 |---|---|---|---|---|---|
-| iout | 0.95 to 1.05 uA | 0.99996 to 1.0000 uA | function, tt | extracted core | met |
-| function | copy error at most 2% | 0.31% | function, ss_cold | extracted core | met |
-| gm_drift | at most 8% | 1.42% | gm, ff_hot (1.33% at tt, 1.22% at ss_cold) | extracted core | met |
-| gm_drift_stretch | at most 3% | 1.42% | gm, ff_hot | extracted core | met (stretch) |
-| gm_drift_goal (project's own) | at most 1.5% | 1.42% | gm, ff_hot | extracted core | met (stretch) |
-| supply | at most 2% | 0.99% | supply, ss_cold at -40 C | extracted core | met |
+| iout | 0.95 to 1.05 uA | 0.99999 to 1.0001 uA | function, tt | extracted core | met |
+| function | copy error at most 2% | 0.32% | function, ss_cold | extracted core | met |
+| gm_drift | at most 8% | 1.48% | gm, ff_hot (1.42% at tt, 1.34% at ss_cold) | extracted core | met |
+| gm_drift_stretch | at most 3% | 1.48% | gm, ff_hot | extracted core | met (stretch) |
+| gm_drift_goal (project's own) | at most 1.5% | 1.48% | gm, ff_hot | extracted core | met (stretch) |
+| supply | at most 2% | 0.48% | supply, ss_cold at -40 C | extracted core | met |
 | mismatch | sigma/mean at most 2% | 0.855% | mismatch, tt, 200 samples | extracted core | met |
 | mismatch_stretch | at most 1% | 0.855% (95% interval 0.779 to 0.949%) | mismatch, tt, 200 samples | extracted core | met (stretch) |
-| startup_settle | at most 50 us | 39.1 us | startup, ss_cold | extracted core | met |
-| startup_alive | at least 0.5 uA | 0.710 uA | startup, ss_cold | extracted core | met |
-| powerdown_settle | at most 50 us | 25.6 us | powerdown, ss_cold | extracted core | met |
-| powerdown_alive | at least 0.5 uA | 0.710 uA | powerdown, ss_cold | extracted core | met |
+| startup_settle | at most 50 us | 37.1 us | startup, ss_cold | extracted core | met |
+| startup_alive | at least 0.5 uA | 0.715 uA | startup, ss_cold | extracted core | met |
+| powerdown_settle | at most 50 us | 24.0 us | powerdown, ss_cold | extracted core | met |
+| powerdown_alive | at least 0.5 uA | 0.715 uA | powerdown, ss_cold | extracted core | met |
 | sink | spread at most 2% | 0.045% | sink, ss_cold | extracted core | met |
-| iq | at most 8 uA | 5.14 uA | iq, tt | extracted core | met |
-| stability | loop gain at most -3 dB | -8.98 dB | stability, ss_cold | extracted core | met |
-| model | error at most 2% | 0.621% | model, ff_hot (0.528% at tt, 0.605% at ss_cold) | model against extracted core | met |
+| iq | at most 8 uA | 5.19 uA | iq, tt | extracted core | met |
+| stability | loop gain at most -3 dB | -9.08 dB | stability, ss_cold | extracted core | met |
+| model | error at most 2% | 0.609% | model, ff_hot (0.530% at tt, 0.608% at ss_cold) | model against extracted core | met |
+| model_gm (project's own) | gm error at most 0.25% | 0.054% | model, ff_hot (0.036% at tt, 0.049% at ss_cold) | model against extracted core | met |
 
-The sizing tool predicts sigma/mean 0.850% for ISNK0 at tt on the schematic (`make sizing`), beside the 0.855% of the 200 samples above. The 200 fixed seeds fall on the devices in the order of the extracted netlist, so a layout change that renumbers the devices draws another sample: the previous core read 0.806% before the PMOS row moved beside the array. The gm drift rows moved from 2.7% to 1.2 to 1.4% when M1, M2 and the replica went to W/L 8 at L = 5.13 um and R1's heads to 53% of R1. The design notes take the drift apart term by term. The first build's README reported the stretch mismatch row as met from 30 samples (0.79%). That run was too short to judge it, and 200 samples of the same circuit read 1.13%. The row is met now because the mirror and the M1/M2 array were resized with the sizing tool.
+The sizing tool predicts sigma/mean 0.850% for ISNK0 at tt on the schematic (`make sizing`), beside the 0.855% of the 200 samples above. The 200 fixed seeds fall on the devices in the order of the extracted netlist, so a layout change that renumbers the devices draws another sample: the previous core read 0.806% before the PMOS row moved beside the array. The gm drift rows moved from 2.7% to 1.3 to 1.5% when M1, M2 and the replica went to W/L 8 at L = 5.13 um, their self-cascodes to 16x, and R1's heads to 56% of R1. The design notes take the drift apart term by term. The first build's README reported the stretch mismatch row as met from 30 samples (0.79%). That run was too short to judge it, and 200 samples of the same circuit read 1.13%. The row is met now because the mirror and the M1/M2 array were resized with the sizing tool.
 
-The powerdown bench also holds the powered-down state to two rows of the project's own: at the end of a 20 us PD hold every output carries at most 0.32 nA (limit 10 nA) and the supply 12.4 nA (limit 500 nA), both at ff_hot. The psrr bench holds the supply rejection of ISNK0 and ISRC0 into quiet loads to stretch rows of the project's own at every corner: at most -10 dB at 100 kHz (worst -14.3 dB, ISRC0 at ss_cold), -20 dB at 1 MHz (worst -24.7 dB, ISNK0 at ss_cold) and 0 dB at 10 MHz (worst -1.1 dB, ISRC0 at ss_cold). The stability bench's loop gain at tt, -9.29 dB, is checked against its known answer 1/(1 + ln 8) = -9.8 dB in `tests/test_benches.py`.
+The powerdown bench also holds the powered-down state to two rows of the project's own: at the end of a 20 us PD hold every output carries at most 0.32 nA (limit 10 nA) and the supply 11.9 nA (limit 500 nA), both at ff_hot. The psrr bench holds the supply rejection of ISNK0 and ISRC0 into quiet loads to stretch rows of the project's own at every corner: at most -10 dB at 100 kHz (worst -15.2 dB, ISRC0 at ss_cold), -20 dB at 1 MHz (worst -23.7 dB, ISRC0 at ss_cold) and 0 dB at 10 MHz (worst -0.98 dB, ISRC0 at ss_cold). The stability bench's loop gain at tt, -9.19 dB, is checked against its known answer 1/(1 + ln 8) = -9.8 dB in `tests/test_benches.py`.
 
 `signoff run signoff/savir_drawn.toml` checks the drawn cells. Both pass DRC in KLayout and in Magic, and both match their schematic in Netgen.
 
@@ -68,9 +69,8 @@ The powerdown bench also holds the powered-down state to two rows of the project
 |---|---|---|---|
 | core_area | at most 60,000 um^2 | 43,880 um^2 (225.9 by 194.2 um) | drawn savir_core |
 | startup_area | at most 1,200 um^2 | 1,194 um^2 (29.2 by 40.9 um) | drawn savir_startup |
-| startup_kick | at least 1 uA | 6.05 uA | kick, ss_cold, extracted start-up |
-| startup_residual | at most 1 nA | 0.011 nA | kick, ff_hot, extracted start-up |
-| model_gm | at most 0.25% | 0.062% | model, ff_hot (0.032% at tt, 0.043% at ss_cold), model against extracted core |
+| startup_kick | at least 1 uA | 11.1 uA | kick, ss_cold, extracted start-up |
+| startup_residual | at most 1 nA | 0.012 nA | kick, ff_hot, extracted start-up |
 
 ## Running
 
