@@ -127,18 +127,29 @@ $(PLOTS)/mismatch/made: $(RUN_INPUTS)
 	signoff sim $(CONFIG) mismatch --corner tt --samples 200 -j 2 --out $(PLOTS)/mismatch
 	touch $@
 
+# the psrr bench on a copy of the tracked files with the bank's filter rows shorted, for the
+# design notes' comparison; the copy lives in build/ and is drawn and simulated there
+UNFILTERED := build/unfiltered
+$(PLOTS)/psrr_unfiltered/made: $(RUN_INPUTS) curves/bank_without_filter.patch
+	rm -rf $(UNFILTERED) && mkdir -p $(UNFILTERED)
+	git ls-files -z | xargs -0 tar -cf - | tar -xf - -C $(UNFILTERED)
+	cd $(UNFILTERED) && patch -p1 --quiet < curves/bank_without_filter.patch && $(PYTHON_EXE) layout/draw.py
+	cd $(UNFILTERED) && signoff sim $(CONFIG) psrr --corner $(PLOT_CORNERS) -j 2 --out $(abspath $(PLOTS))/psrr_unfiltered
+	touch $@
+
 $(SIZING)/prediction.csv: $(wildcard cells/*.spice sizing/*.py)
 	$(MAKE) sizing
 
 # keep to two ngspice jobs even under make -j
 .NOTPARALLEL: plots
 
-plots: deps $(PLOT_BENCHES:%=$(PLOTS)/%/made) $(PLOT_CURVES:%=$(PLOTS)/%/made) $(PLOTS)/mismatch/made $(SIZING)/prediction.csv
+plots: deps $(PLOT_BENCHES:%=$(PLOTS)/%/made) $(PLOT_CURVES:%=$(PLOTS)/%/made) $(PLOTS)/mismatch/made $(PLOTS)/psrr_unfiltered/made $(SIZING)/prediction.csv
 	$(PYTHON) doc/plots.py --out doc/plots \
 	  --gm $(PLOTS)/gm/spec/gm --supply $(PLOTS)/supply/spec/supply \
 	  --startup $(PLOTS)/startup/spec/startup --powerdown $(PLOTS)/powerdown/spec/powerdown \
 	  --mismatch $(PLOTS)/mismatch/spec/mismatch --prediction $(SIZING)/prediction.csv \
-	  --psrr $(PLOTS)/psrr/spec/psrr --noise $(PLOTS)/noise/spec/noise --model $(PLOTS)/model/spec/model
+	  --psrr $(PLOTS)/psrr/spec/psrr --noise $(PLOTS)/noise/spec/noise --model $(PLOTS)/model/spec/model \
+	  --unfiltered $(PLOTS)/psrr_unfiltered/spec/psrr
 
 
 clean:

@@ -308,33 +308,33 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
      - ``signoff run signoff/savir.toml``, psrr bench
    * - Output current noise density, ISNK0
      - 1 kHz
-     - 2.64
-     - 3.12
-     - 3.80
+     - 2.55
+     - 3.01
+     - 3.67
      - pA/sqrt(Hz)
      - extracted
      - ``make curves``, noise bench
    * - Output current noise, ISNK0
      - rms, 10 Hz to 100 MHz
-     - 5.44
-     - 7.02
-     - 9.14
+     - 5.46
+     - 7.01
+     - 9.15
      - nA
      - extracted
      - ``make curves``, noise bench
    * - Output current noise density, ISRC0
      - 1 kHz
-     - 2.23
-     - 2.62
-     - 3.18
+     - 2.12
+     - 2.48
+     - 3.03
      - pA/sqrt(Hz)
      - extracted
      - ``make curves``, noise bench
    * - Output current noise, ISRC0
      - rms, 10 Hz to 100 MHz
-     - 3.70
-     - 4.54
-     - 5.71
+     - 3.82
+     - 4.66
+     - 5.89
      - nA
      - extracted
      - ``make curves``, noise bench
@@ -346,7 +346,7 @@ SAVIR passes its PMOS bias lines to the outputs through on-chip low-pass filters
 Typical curves
 --------------
 
-The curves are drawn by ``doc/plots.py`` from the runs of ``make plots``, with savir_core and savir_startup simulated from their extraction and the other blocks from their schematic. The plots below were drawn on the core before its resize for gm drift and were not drawn again, so run ``make plots`` before you rely on them. The tables above hold the present core's figures.
+The curves are drawn by ``doc/plots.py`` from the runs of ``make plots``, with savir_core and savir_startup simulated from their extraction and the other blocks from their schematic. The plots below were drawn by the last run of ``make plots``, on the same netlists as the tables above.
 
 .. image:: plots/iout_temperature.png
    :width: 80%
@@ -402,7 +402,7 @@ The model leaves out the start-up, the power-down dynamics, the quiescent curren
 Resistor head TC
 ----------------
 
-The contact heads of ``res_high_po`` carry no temperature coefficient in the kit's models that characterise SAVIR, while the kit's own commented head card gives them tc1 = -4.3e-4/K and tc2 = +12e-6/K^2 about 30 C. The heads hold about 56% of R1. With that head TC, the gm drift over -40 to 125 C is about 4.6 to 4.7% at every corner instead of 1.3 to 1.5% (``make decide``, schematic), which still meets the 8% limit of the specification.
+The contact heads of ``res_high_po`` carry no temperature coefficient in the kit's models that characterise SAVIR, while the kit's own commented head card gives them tc1 = -4.3e-4/K and tc2 = +12e-6/K^2 about 30 C. The heads hold about 56% of R1. With that head TC, the gm drift over -40 to 125 C is about 4.5 to 4.6% at every corner instead of 1.3 to 1.5% (``make decide``, schematic), which still meets the 8% limit of the specification.
 
 Layout
 ------

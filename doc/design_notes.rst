@@ -187,35 +187,35 @@ M1 now runs in moderate inversion, at gm/I_D about 0.87 of 1/(n U_T). The short 
      - tt, head TC
      - ss_cold, head TC
      - ff_hot, head TC
-   * - 0.6 um
-     - 0.531
-     - 168
-     - 1.339
-     - 1.222
-     - 1.423
-     - 4.644
-     - 4.722
-     - 4.628
+   * - 0.51 um
+     - 0.559
+     - 174
+     - 1.424
+     - 1.344
+     - 1.484
+     - 4.521
+     - 4.559
+     - 4.624
    * - 1 um
      - 0.435
-     - 137
-     - 1.856
-     - 1.733
-     - 1.963
-     - 4.397
-     - 4.195
-     - 4.577
+     - 135
+     - 2.035
+     - 1.946
+     - 2.119
+     - 4.386
+     - 4.182
+     - 4.586
    * - 1.5 um
      - 0.355
-     - 112
-     - 2.273
-     - 2.129
-     - 2.385
-     - 4.357
-     - 4.155
-     - 4.538
+     - 110
+     - 2.439
+     - 2.335
+     - 2.526
+     - 4.356
+     - 4.151
+     - 4.559
 
-With the commented head TC, the heads' curvature dominates, and the shortest segment reads 0.1 to 0.5% more drift than 1.5 um segments. If the heads have that TC on silicon, the gm drift is about 4.6 to 4.7% at every corner instead of 1.2 to 1.4%, which still meets the 8% row but misses both the 3% stretch row and the 1.5% goal. The previous core read 4.6 to 4.8% under the same TC.
+The last run of ``make decide`` was made on the adopted core (16x self-cascodes). Without a head TC, the shortest segment is the least drift at every corner, by 0.6% against 1 um segments. With the commented head TC, the heads' curvature dominates, and the shortest segment reads 0.07 to 0.4% more drift than 1.5 um segments. If the heads have that TC on silicon, the gm drift is about 4.5 to 4.6% at every corner instead of 1.3 to 1.5%, which still meets the 8% row but misses both the 3% stretch row and the 1.5% goal. The core before the resize read 4.6 to 4.8% under the same TC.
 
 Replica gm above 105 C
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -472,7 +472,7 @@ The filter resistor rows must be drawn over an n-well tied to VDD, and the bp an
 
 The psrr bench (``benches/psrr.sp``) puts the sink loads on their own quiet supply, as the iq bench does, so that a rippling load no longer drives the sink pins. The rejection is 20 log10(|dI/I| / |dVDD/VDD|) of ISNK0 and ISRC0 in their reference loads from 10 Hz to 100 MHz, so 0 dB means that an output moves by the same fraction as the supply. The deck then drives each output pin alone with a test current at 10 MHz, with the supply quiet, and takes the pin's own admittance as the test current less the current that its load's ammeter reads. The bench's post step prints the capacitance of each pin from that admittance. ``signoff/savir.toml`` holds stretch rows of the project's own on the rejection of both outputs at every corner (at most -10 dB at 100 kHz, -20 dB at 1 MHz and 0 dB at 10 MHz). The 100 MHz figure is printed without a row, because above about 10 MHz the output's own drain junction to its well sets a floor that no bias filter removes.
 
-The table gives the rejection before the filter and after it, both on the adopted core and bank, extracted core. Before is a scratch copy of the netlist in which each filter resistor row is a short, so the bank's copies sit on VBP, VCP and VCN directly (``signoff sim signoff/savir.toml psrr --corner tt,ss_cold,ff_hot`` on that copy). After is ``signoff run signoff/savir.toml``.
+The table gives the rejection before the filter and after it, both on the adopted core and bank, extracted core. Before is a copy of the tracked files with ``curves/bank_without_filter.patch`` applied, which turns each filter resistor row into a short, so the bank's copies sit on VBP, VCP and VCN directly (``make plots`` runs the psrr bench on it in ``build/unfiltered/``). After is ``signoff run signoff/savir.toml``, which ``make plots`` repeats to the same figures.
 
 .. list-table:: supply rejection in dB, before and after the filter
    :header-rows: 1
@@ -519,6 +519,11 @@ The table gives the rejection before the filter and after it, both on the adopte
      - -2.8 / -31.3
      - +8.4 / -7.9
      - +24.4 / +10.5
+
+.. image:: plots/psrr_filter.png
+   :width: 100%
+
+The same runs as curves (``make plots``, psrr_filter.png): the bank with its filter rows shorted (dotted) and with the filters (solid), extracted core.
 
 The filter gains 15 to 20 dB at 100 kHz and 17 to 29 dB at 1 MHz. At 100 MHz ISRC0 gains 12 to 14 dB, while ISNK0 reads 3.5 and 8.2 dB worse with the filter at tt and ss_cold and 1.3 dB better at ff_hot; the cause of that ISNK0 change was not traced, and it stays at -13 dB or better.
 
@@ -644,7 +649,7 @@ Noise
 
 ``make curves`` runs the noise bench of ``curves/savir_curves.toml`` at tt, ss_cold and ff_hot on the extracted core. Before the noise bench was trusted, a scratch deck with the sign-off model includes ran ``.noise`` on one device of each kind at tt, each short-circuit current turned into a voltage by a current-controlled source. An R1 segment (623.4 Ohm) gave 5.157 pA/sqrt(Hz) and an R2 segment (416.1 Ohm) 6.311 pA/sqrt(Hz), both flat and equal to sqrt(4kT/R) to four digits, and an nfet_01v8 and a pfet_01v8 showed both flicker and thermal noise. The noise bench reads each output's current from the 0 V ammeter in series with its reference load, so the outputs see the same load as in the function bench, and the rms that its post step integrates agrees with ngspice's own total to 0.03% at tt. ngspice refuses ``.noise`` under ``option klu``, so the deck names the sparse solver.
 
-A poly resistor's thermal noise reaches the copies' gates below the filter's corner. A scratch ``.noise`` deck at tt with the sign-off model includes shorted one filter row (five segments, 502.3 kOhm from its operating point) into an ammeter and read 0.1817 pA/sqrt(Hz), flat from 1 to 3 kHz and equal to sqrt(4kT/R) to four digits, so the noise bench sees the filter resistors. With the filter, the noise density at 1 kHz rose from 2.31 to 3.12 pA/sqrt(Hz) on ISNK0 and from 1.58 to 2.62 pA/sqrt(Hz) on ISRC0 at tt, because the filter resistor's own noise reaches the copies' gates below its corner. The rms over 10 Hz to 100 MHz fell from 7.83 to 7.02 nA and from 4.77 to 4.54 nA, because the filter removes VBP's noise above its corner (``make curves``, noise bench, extracted core).
+A poly resistor's thermal noise reaches the copies' gates below the filter's corner. A scratch ``.noise`` deck at tt with the sign-off model includes shorted one filter row (five segments, 502.3 kOhm from its operating point) into an ammeter and read 0.1817 pA/sqrt(Hz), flat from 1 to 3 kHz and equal to sqrt(4kT/R) to four digits, so the noise bench sees the filter resistors. On the adopted core, the noise density at 1 kHz at tt reads 2.16 pA/sqrt(Hz) on ISNK0 and 1.35 pA/sqrt(Hz) on ISRC0 with the filter rows shorted (a scratch copy of the netlist, ``signoff sim curves/savir_curves.toml noise --corner tt``), and 3.01 and 2.48 pA/sqrt(Hz) with the filter (``make curves``, noise bench, extracted core), because the filter resistor's own noise reaches the copies' gates below its corner. The rms over 10 Hz to 100 MHz reads 7.02 against 7.01 nA on ISNK0 and 4.71 against 4.66 nA on ISRC0, because the filter removes VBP's noise above its corner while adding its own below it. On the core before the resize the filter had taken the rms from 7.83 to 7.02 nA and from 4.77 to 4.54 nA.
 
 Crossing runs
 -------------

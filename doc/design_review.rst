@@ -141,7 +141,7 @@ Revised plan
    * - C3
      - The res_high_po contact heads carry no TC in the models that sign-off loads.
      - a silicon risk, no row fails
-     - The gm sweep was run once with the kit's commented head TC for each segment length, and the result was weighed in the choice of 1.5 um segments.
+     - The gm sweep is run again with the kit's commented head TC for each segment length. The first build weighed it in its choice of 1.5 um segments. The resize for the gm drift chose 0.51 um segments, the least drift without the head TC, and with it they read 4.5 to 4.6% at every corner, inside the 8% row.
      - ``make decide`` (second run, ``--head-tc``); design notes
 
 Drawn build

@@ -372,6 +372,32 @@ def psrr(options):
     return save(fig, options.out, "psrr.png")
 
 
+def psrr_filter(options):
+    """Rejection with the bank's filters against the same netlist with the filter rows shorted."""
+    columns = ["freq_hz", "isnk0_db", "isrc0_db"]
+    sets = {}
+    for name, tag in (("unfiltered", "filter rows shorted"), ("psrr", "with the filters")):
+        runs = corner_runs(require(options, name), options.corners, "psrr.csv")
+        curves = {corner: read_csv(path, columns) for corner, path in runs.items()}
+        for corner, curve in curves.items():
+            covers(runs[corner], curve["freq_hz"], PSRR_SPAN)
+        sets[tag] = (runs, curves)
+
+    fig, axes = figure(2)
+    for axis, output, title in zip(axes, ("isnk0_db", "isrc0_db"), ("ISNK0", "ISRC0")):
+        for tag, style in (("filter rows shorted", ":"), ("with the filters", "-")):
+            runs, curves = sets[tag]
+            for corner, curve in curves.items():
+                axis.semilogx(curve["freq_hz"], curve[output], color=COLOURS.get(corner), linestyle=style,
+                              label=f"{label(corner, runs[corner])}, {tag}")
+        axis.set_xlim(*PSRR_SPAN)
+        axis.set_title(title)
+        axis.set_xlabel("frequency (Hz)")
+    axes[0].set_ylabel("supply rejection (dB)")
+    axes[0].legend(fontsize="x-small")
+    return save(fig, options.out, "psrr_filter.png")
+
+
 def noise(options):
     runs = corner_runs(require(options, "noise"), options.corners, "noise.csv")
     columns = ["freq_hz", "isnk0_a_per_rthz", "isrc0_a_per_rthz"]
@@ -405,7 +431,8 @@ def positive(path, curve, columns):
 
 
 PLOTS = {name: globals()[name] for name in
-         ("iout_temperature", "gm_temperature", "iout_supply", "release", "mismatch_histogram", "psrr", "noise")}
+         ("iout_temperature", "gm_temperature", "iout_supply", "release", "mismatch_histogram", "psrr",
+          "psrr_filter", "noise")}
 
 INPUTS = {
     "model": "bench folder of the model runs (spec/model), one folder a corner with model_sweep.csv",
@@ -417,6 +444,7 @@ INPUTS = {
     "prediction": "prediction.csv that make sizing writes",
     "psrr": "bench folder of the psrr runs (spec/psrr), one folder a corner with psrr.csv",
     "noise": "bench folder of the noise runs (spec/noise), one folder a corner with noise.csv",
+    "unfiltered": "bench folder of the psrr runs with the bank's filter rows shorted (spec/psrr of build/plots/psrr_unfiltered from make plots)",
 }
 
 

@@ -74,7 +74,8 @@ def options(runs, out, *names, **changes):
             "--prediction", str(runs / "prediction.csv"),
             "--model", os.path.join(CASES, "model", "spec", "model"),
             "--psrr", os.path.join(CASES, "curves", "spec", "psrr"),
-            "--noise", os.path.join(CASES, "curves", "spec", "noise")]
+            "--noise", os.path.join(CASES, "curves", "spec", "noise"),
+            "--unfiltered", os.path.join(CASES, "curves", "spec", "psrr")]
     for name, value in changes.items():
         argv[argv.index(f"--{name}") + 1] = value
     return argv + list(names)
@@ -184,6 +185,13 @@ def test_psrr_short_of_the_span_fails(runs, tmp_path, capsys):
     short.write_text("\n".join(short.read_text().splitlines()[:-1]) + "\n")
     message = failure(options(runs, tmp_path / "out", "psrr", psrr=str(curves)), capsys)
     assert f"{short} covers 10 to 1e+07 Hz, not 10 to 1e+08 Hz" in message
+
+
+def test_filter_comparison_without_the_unfiltered_runs_fails(runs, tmp_path, capsys):
+    argv = options(runs, tmp_path / "out", "psrr_filter")
+    del argv[argv.index("--unfiltered"):argv.index("--unfiltered") + 2]
+    assert "no --unfiltered given" in failure(argv, capsys)
+    assert not (tmp_path / "out" / "psrr_filter.png").exists()
 
 
 def test_plot_without_its_input_fails(runs, tmp_path, capsys):

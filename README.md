@@ -118,7 +118,7 @@ make model
 
 ### Datasheet plots
 
-`make plots` runs the gm, supply, startup and powerdown benches at tt, ss_cold and ff_hot and the 200-sample mismatch bench at tt into `build/plots/`, then `doc/plots.py` draws the datasheet figures from those run folders into `doc/plots/`. Each legend names the corner and the netlist that its run simulated. A missing or garbled input stops that plot with the name of the file, and no PNG is written for it.
+`make plots` runs the gm, supply, startup, powerdown, model, psrr and noise benches at tt, ss_cold and ff_hot and the 200-sample mismatch bench at tt into `build/plots/`, then `doc/plots.py` draws the datasheet figures from those run folders into `doc/plots/`. Each legend names the corner and the netlist that its run simulated. A missing or garbled input stops that plot with the name of the file, and no PNG is written for it.
 
 | PNG | Runs |
 |---|---|
@@ -128,6 +128,7 @@ make model
 | mismatch_histogram.png | mismatch, 200 samples at tt, with `build/sizing/prediction.csv` from `make sizing` |
 | iout_temperature.png | model bench, three corners |
 | psrr.png, noise.png | psrr bench of `signoff/savir.toml` and noise bench of `curves/savir_curves.toml`, three corners |
+| psrr_filter.png | psrr bench, three corners, beside the same bench on a copy of the tracked files in `build/unfiltered/` with `curves/bank_without_filter.patch` applied (the bank's filter rows shorted); shown in the design notes |
 
 `python3 doc/plots.py --help` lists the input of each plot. The datasheet (`doc/datasheet.rst`) shows the plots with the electrical characteristics.
 
