@@ -948,4 +948,4 @@ Opening spike on the sources
    With the bypass switched by fast inverters, opening it moved ISRC0 by 0.14% at ss_cold, and by up to 0.59% at ff_hot when the PMOS switch opened first. The charge of the switches reached the sources' gates and cascodes within tens of nanoseconds. The NMOS switch now opens first, driven straight from the slowly charging timer, and the PMOS switch follows through a long-channel inverter, which keeps the step at or under 0.037%.
 
 Sizing check tripped by the solver's tolerance
-   After the filter went in, ``make sizing`` stopped with the R1 pieces 1.18% apart from R2 on d(ln I)/d(ln R), against its 1% check. A 0.1% step of one R1 head moves ISNK0 by about 3e-6, and at reltol=1e-6 a fresh operating point of the filtered bank stopped up to 8e-8 short of the converged current, which a scratch deck showed by tightening the tolerances alone. The sizing decks now run at reltol=1e-9 and vntol=1e-12, and the spread reads 0.401% with the prediction unchanged at 0.892%.
+   After the filter went in, ``make sizing`` stopped with the R1 pieces 1.18% apart from R2 on d(ln I)/d(ln R), against its 1% check. A 0.1% step of one R1 head moves ISNK0 by about 3e-6, and at reltol=1e-6 a fresh operating point of the filtered bank stopped up to 8e-8 short of the converged current, which a scratch deck showed by tightening the tolerances alone. The sizing decks now run at reltol=1e-9 and vntol=1e-12, and the spread read 0.401% with the prediction unchanged at 0.892% on the core before the resize. On the adopted core it reads 0.574%, with the prediction at 0.850%.
