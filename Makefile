@@ -9,7 +9,7 @@ SIZING := build/sizing
 CURVES := curves/savir_curves.toml
 CURVE_RUNS := $(foreach bench,psrr noise,$(foreach corner,tt ss_cold ff_hot,curve/$(bench)/$(corner)))
 
-.PHONY: deps layout picture function model test pytest signoff drawn pending decide sizing montecarlo crossings curves rc plots clean
+.PHONY: deps layout picture function model test pytest signoff drawn pending decide sizing montecarlo crossings curves rc compare plots clean
 
 # install the Python packages that benches and tests import
 deps:
@@ -99,6 +99,22 @@ rc: deps layout
 	signoff sim $(CONFIG) function --corner $(RC_CORNERS) -j 2 --out $(RC_OUT)/c/function || true
 	signoff sim $(CONFIG) gm --corner $(RC_CORNERS) -j 2 --out $(RC_OUT)/c/gm || true
 	$(PYTHON) scripts/rc_compare.py $(RC_OUT)
+
+# every row's figures on the drawn blocks' extraction beside the schematic, at every corner, outside CI
+# signoff sim exits non-zero where a row is missed at a corner that it is not set for, so its
+# status is not used; netlist_compare.py fails unless every row has its figures on both netlists.
+COMPARE := build/compare
+COMPARE_BENCHES := function gm supply startup powerdown sink iq stability model psrr
+compare: deps layout
+	signoff sim $(CONFIG) $(COMPARE_BENCHES) --corner tt,ss_cold,ff_hot -j 2 --out $(COMPARE)/drawn || true
+	signoff sim $(CONFIG) mismatch --corner tt --samples 200 -j 2 --out $(COMPARE)/drawn_mismatch || true
+	signoff sim $(CONFIG) $(COMPARE_BENCHES) --corner tt,ss_cold,ff_hot -j 2 --schematic --out $(COMPARE)/schematic || true
+	signoff sim $(CONFIG) mismatch --corner tt --samples 200 -j 2 --schematic --out $(COMPARE)/schematic_mismatch || true
+	cat $(COMPARE)/drawn/spec/values.csv > $(COMPARE)/drawn.csv
+	tail -n +2 $(COMPARE)/drawn_mismatch/spec/values.csv >> $(COMPARE)/drawn.csv
+	cat $(COMPARE)/schematic/spec/values.csv > $(COMPARE)/schematic.csv
+	tail -n +2 $(COMPARE)/schematic_mismatch/spec/values.csv >> $(COMPARE)/schematic.csv
+	$(PYTHON) scripts/netlist_compare.py $(COMPARE)/drawn.csv $(COMPARE)/schematic.csv
 
 # datasheet plots from their own runs in build/plots
 PLOTS := build/plots

@@ -114,6 +114,8 @@ make model
 
 `make rc` runs the function and gm benches at tt, ss_cold and ff_hot on an RC extraction of savir_core and savir_startup (`rc/savir_rc.toml`, `parasitics = "rc"`) and on the sign-off extraction, and `scripts/rc_compare.py` prints the currents and the gm drift of both side by side. The design notes give the last run.
 
+`make compare` runs every bench at tt, ss_cold and ff_hot (and the mismatch bench at tt with 200 samples) on the drawn blocks' extraction and again on the schematic, and `scripts/netlist_compare.py` prints each row's figures on both netlists side by side. It fails unless every row of `signoff/savir.toml` has its figures on both. It takes about 16 minutes on two cores.
+
 `make curves` runs the supply rejection bench (`benches/psrr.sp`, from `signoff/savir.toml`) and the output noise bench (`benches/noise.sp`, from `curves/savir_curves.toml`) at tt, ss_cold and ff_hot, on the extracted core, two runs at a time, and lists the CSV files it wrote under `build/curves/BENCH/CORNER/`. The rejection is 20 log10(|dI/I| / |dVDD/VDD|) of ISNK0 and ISRC0 in their reference loads from 10 Hz to 100 MHz, with the sink loads on their own quiet supply, so 0 dB means that an output moves by the same fraction as the supply. The noise is the current density of the same two outputs from `.noise`, with the spot value at 1 kHz and the rms over 10 Hz to 100 MHz.
 
 ### Datasheet plots
