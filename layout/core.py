@@ -29,18 +29,25 @@ UNIT_NETS = {"M1": dict(source="VSS", middle="n1", drain="VGN", gate="VGN"),
              "M2": dict(source="ns", middle="n2", drain="VBP", gate="VGN2")}
 UNIT_GAP = 1.39
 
-# spines outside the rings, innermost first
-SPINES = ["n2", "ns", "VGN2", "VGN", "VBP", "VCP", "PDB", "PDI"]
+# spines between the array and the right-hand column, a group for each side, with the nets that
+# both sides use bridged below every channel
+ARRAY_SPINES = ["n2", "VGN2", "PDI", "ns", "VGN", "VBP"]
+COLUMN_SPINES = ["ns", "VGN", "VBP", "VCP", "PDB"]
+BRIDGES = ["ns", "VGN", "VBP"]
 PORTS = ["VGN2", "VGN", "VBP", "VCP", "PDB", "PDI"]
+BOTTOM = 0.6 + PITCH * len(BRIDGES) + 0.6
 
-# PMOS row's lower channel above the bottom array row's main devices, so that its upper
-# channel lands over their cascodes
-MIRROR_OFFSET = 9.0
+# PMOS mirror: M3 M4 over M4 M3, each finger on its own diffusion
+MIRROR_ROWS = [["xm3.xf1", "xm4.xf1"], ["xm4.xf2", "xm3.xf2"]]
+FINGER_GAP = 0.8
+STRIP_SHIFT = 0.25
+ROW_TAP = 0.29 + 2 * 0.3
 
-# resistor rows: R2 segments spread among the R1 segments
-RESISTOR_ROWS = 2
+# resistor stack: R1 rows in pairs that face a channel, an even count in each row
+R1_ROWS = [22, 22, 22, 22, 22, 22, 22, 20]
 R1_PITCH = R1["w"] + 0.6
-R2_GAP = 2.0
+R2_PITCH = R2["w"] + 0.6
+ROW_GAP = 1.2
 
 
 def diffusion_length(lengths):
@@ -54,6 +61,8 @@ class Channel:
         self.nets = nets
         self.bottom = bottom
         self.top = bottom + 2 * MARGIN + PITCH * len(nets)
+        self.ends = {}
+        self.spines = {}
 
     def y(self, net):
         return self.bottom + MARGIN + PITCH * (self.nets.index(net) + 0.5)
@@ -66,6 +75,7 @@ class Core:
         self.taps = {}
         self.channels = []
         self.bodies = []
+        self.m2_names = iter("abcdefgh")
 
         # devices, drawn once
         self.main = dv.mos(layout, "n", UNIT["w"], UNIT["l"], fingers=UNIT["fingers"], gate="bottom")
@@ -86,32 +96,50 @@ class Core:
         self.taps.setdefault((self.channels.index(channel), net), []).append(x)
         self.via(x, channel.y(net))
 
-    def drop(self, pin, channel, net):
-        """Run a device pin's met1 strip to its net's track."""
+    def drop(self, pin, channel, net, shift=0.0):
+        """Run a device pin's met1 strip to its net's track, moved sideways by shift."""
         y = channel.y(net)
         x = pin.center().x
         half = pin.width() / 2 if pin.width() < 0.5 else 0.15
-        if y > pin.center().y:
+        upward = y > pin.center().y
+        if shift:
+            # a short leg along the pin's end nearest the channel carries the drop clear of a gate bar
+            x += shift
+            leg_y = pin.top - 0.6 if upward else pin.bottom
+            dv.rect(self.cell, "met1", min(pin.left, x - half), leg_y, max(pin.right, x + half), leg_y + 0.6)
+            pin = db.DBox(x - half, leg_y, x + half, leg_y + 0.6)
+        if upward:
             dv.rect(self.cell, "met1", x - half, pin.bottom, x + half, y + LANDING / 2)
         else:
             dv.rect(self.cell, "met1", x - half, y - LANDING / 2, x + half, pin.top)
         self.tap(channel, net, x)
 
-    def trunks(self, spine_x, ring_x):
-        """Draw every track from its taps to its spine or ring; return the spine vias."""
+    def jog(self, bar, x, channel, net):
+        """Lead a gate bar's met1 sideways to x and drop it there to its net's track."""
+        dv.rect(self.cell, "met1", bar.left, bar.bottom, x + 0.15, bar.top)
+        self.drop(db.DBox(x - 0.15, bar.bottom, x + 0.15, bar.top), channel, net)
+
+    def riser(self, x, low, high, net):
+        """Join a net's tracks in two channels with a met1 riser at x."""
+        self.tap(low, net, x)
+        self.tap(high, net, x)
+        dv.rect(self.cell, "met1", x - 0.15, low.y(net) - LANDING / 2, x + 0.15, high.y(net) + LANDING / 2)
+
+    def trunks(self):
+        """Draw every track from its taps to its spine or ring; return the spine landings."""
         ends = {}
         for (index, net), xs in self.taps.items():
             channel = self.channels[index]
             y = channel.y(net)
             left, right = min(xs), max(xs)
-            if net in spine_x:
-                left = spine_x[net]
-                ends.setdefault(net, []).append(y)
-            elif net in ring_x:
-                left = ring_x[net]
+            end = channel.ends.get(net, channel.spines.get(net))
+            if end is not None:
+                left, right = min(left, end), max(right, end)
+                if end not in xs:
+                    self.via(end, y)
+                if net in channel.spines:
+                    ends.setdefault((net, end), []).append(y)
             dv.rect(self.cell, "met2", left - LANDING / 2, y - TRACK / 2, right + LANDING / 2, y + TRACK / 2)
-            if left != min(xs):
-                self.via(left, y)
         return ends
 
     # NMOS array
@@ -158,6 +186,9 @@ class Core:
             x = start + pitch * column
             main = dv.place(self.cell, self.main, x + (footprint - main_length) / 2, main_y)
             cascode = dv.place(self.cell, self.cascode, x + (footprint - cascode_length) / 2, cascode_y)
+            suffix = "1" if kind == "M1" else "2" + next(self.m2_names)
+            dv.name_gates(self.cell, main, [f"xm{suffix}.xf{i + 1}" for i in range(UNIT["fingers"])])
+            dv.name_gates(self.cell, cascode, [f"xmc{suffix}.xf{i + 1}" for i in range(CASCODE["fingers"])])
             for pin in main.pins["s"]:
                 self.drop(pin, middle, nets["source"])
             for pin in main.pins["d"]:
@@ -178,47 +209,22 @@ class Core:
                 self.drop(clamp.pin("d"), middle, net)
                 self.drop(clamp.pin("g"), lower, "PDI")
             right += 1.5 + 2.5 * 2
+        for channel in (lower, middle, upper):
+            channel.side = "array"
         return upper.top, right
 
     # resistor string
-    def resistor_row(self, x0, y0, high, generic, r1_count, r2_count):
-        """R1 and R2 segments in one row, R2 spread among R1, plain poly dummies at the ends."""
-        generic_shift = (R1["l"] - R2["l"]) / 2
-        slots = r1_count + r2_count
-        every = slots // r2_count
+    def resistor_row(self, x0, y0, segment, dummy, count, pitch):
+        """count segments at pitch between two dummies; returns the segments and the dummies."""
+        ends = [dv.place(self.cell, dummy, x0, y0)]
+        pieces = [dv.place(self.cell, segment, x0 + pitch * (i + 1), y0) for i in range(count)]
+        ends.append(dv.place(self.cell, dummy, x0 + pitch * (count + 1), y0))
 
-        # dummy poly at both ends
-        x = x0
-        dv.rect(self.cell, "poly", x, y0 - 2.08, x + R1["w"], y0 + R1["l"] + 2.08)
-        x += R1["w"] + 1.5
-        first, second = [], []
-        for slot in range(slots):
-            if slot % every == every // 2:
-                x += R2_GAP
-                second.append(dv.place(self.cell, generic, x, y0 + generic_shift))
-                x += R2["w"] + R2_GAP
-            else:
-                first.append(dv.place(self.cell, high, x, y0))
-                x += R1_PITCH
-        x += 1.5 - (R1_PITCH - R1["w"])
-
-        # one implant, nitride cut and marker over each run of R1 segments
-        runs, run = [], []
-        for slot in range(slots):
-            if slot % every == every // 2:
-                runs.append(run)
-                run = []
-            else:
-                run.append(len(run) + sum(len(r) for r in runs))
-        runs.append(run)
-        for run in filter(None, runs):
-            x1, x2 = first[run[0]].box.left + 0.2, first[run[-1]].box.right - 0.2
-            y1, y2 = y0 - 2.08, y0 + R1["l"] + 2.08
-            dv.rect(self.cell, "psdm", x1 - 0.11, y1 - 0.11, x2 + 0.11, y2 + 0.11)
-            dv.rect(self.cell, "npc", x1 - 0.095, y1 - 0.095, x2 + 0.095, y2 + 0.095)
-            dv.rect(self.cell, "rpm", x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)
-        dv.rect(self.cell, "poly", x, y0 - 2.08, x + R1["w"], y0 + R1["l"] + 2.08)
-        return first, second, x + R1["w"]
+        # each dummy's heads shorted together
+        for placed in ends:
+            a, b = placed.pin("a"), placed.pin("b")
+            dv.rect(self.cell, "met1", a.left, a.bottom, a.right, b.top)
+        return pieces, ends
 
     def serpentine(self, pieces, first_side):
         """Join each piece to the next, alternately on first_side and the other side."""
@@ -227,95 +233,141 @@ class Core:
             side = first_side if index % 2 == 0 else other
             self.join(pieces[index].pin(side), pieces[index + 1].pin(side))
 
-    def resistor(self, x0, y0):
-        """R1 and R2 in two rows: ns, R1 left to right in both rows, R2 right to left, VSS."""
-        high = dv.res_high_po(self.layout, R1["w"], R1["l"])
-        generic = dv.res_generic_po(self.layout, R2["w"], R2["l"])
-        # each row's serpentine needs an even count, so an odd half moves one segment down
-        upper_count = R1["count"] // RESISTOR_ROWS
-        upper_count -= upper_count % 2
-        lower_count = R1["count"] - upper_count
-        r2_count = R2["count"] // RESISTOR_ROWS
-        half_height = (R1["l"] + R2["l"]) / 2
-
-        # lower row, every free end on its upper side
-        lower_r1, lower_r2, lower_right = self.resistor_row(x0, y0, high, generic, lower_count, r2_count)
-        self.serpentine(lower_r1, "a")
-        lower_r2.reverse()
-        self.serpentine(lower_r2, "a")
-        channel = Channel(["VSS", "ns", "r1m", "r2m"], y0 + half_height + 1.2)
-        self.drop(lower_r1[0].pin("b"), channel, "ns")
-        self.drop(lower_r1[-1].pin("b"), channel, "r1m")
-        self.drop(lower_r2[0].pin("b"), channel, "r2m")
-        self.drop(lower_r2[-1].pin("b"), channel, "VSS")
-
-        # upper row, every free end on its lower side
-        y1 = channel.top + 1.2 + half_height - R1["l"]
-        upper_r1, upper_r2, upper_right = self.resistor_row(x0, y1, high, generic, upper_count, r2_count)
-        self.serpentine(upper_r1, "b")
-        upper_r2.reverse()
-        self.serpentine(upper_r2, "b")
-        self.drop(upper_r1[0].pin("a"), channel, "r1m")
-        self.drop(upper_r2[-1].pin("a"), channel, "r2m")
-
-        # R1's end to R2's start below the upper row
-        end, start = upper_r1[-1].pin("a"), upper_r2[0].pin("a")
-        y = start.center().y
-        dv.rect(self.cell, "met1", end.center().x - 0.2, y - 0.2, end.center().x + 0.2, end.center().y)
-        dv.rect(self.cell, "met1", start.center().x, y - 0.2, end.center().x + 0.2, y + 0.2)
-        return y1 + half_height + 1.2, max(lower_right, upper_right)
-
     def join(self, left, right):
         y = left.center().y
         x1, x2 = sorted([left.center().x, right.center().x])
         dv.rect(self.cell, "met1", x1, y - 0.2, x2, y + 0.2)
 
+    def resistor(self, x0, y0):
+        """R1 in pairs of rows, then R2 in one row above them; returns the top and right edge."""
+        high = dv.res_high_po(self.layout, R1["w"], R1["l"])
+        generic = dv.res_generic_po(self.layout, R2["w"], R2["l"])
+        head = 2.08
+        riser_x = x0 - 1.0
+        rows = R1_ROWS
+        if sum(rows) != R1["count"] or any(count % 2 for count in rows) or len(rows) % 2:
+            raise ValueError("R1 rows must hold R1's count in an even number of rows of even counts")
+
+        # pairs of rows facing their channel, each run from its left end to the right and back
+        y = y0
+        right = x0
+        previous = None
+        node = "ns"
+        first_row = y0 - 0.2
+        for pair in range(len(rows) // 2):
+            lower_count, upper_count = rows[2 * pair], rows[2 * pair + 1]
+            lower_y = y + head
+            channel = Channel(["VSS", node, f"rm{pair}", f"rl{pair}"], lower_y + R1["l"] + head + 0.2)
+            channel.side = "column"
+            upper_y = channel.top + 0.2 + head
+            lower, lower_ends = self.resistor_row(x0, lower_y, high, high, lower_count, R1_PITCH)
+            upper, upper_ends = self.resistor_row(x0, upper_y, high, high, upper_count, R1_PITCH)
+            self.serpentine(lower, "a")
+            self.serpentine(upper, "b")
+            for placed in lower_ends:
+                self.drop(placed.pin("b"), channel, "VSS")
+            for placed in upper_ends:
+                self.drop(placed.pin("a"), channel, "VSS")
+            self.drop(lower[0].pin("b"), channel, node)
+            self.drop(lower[-1].pin("b"), channel, f"rm{pair}")
+            self.drop(upper[-1].pin("a"), channel, f"rm{pair}")
+            self.drop(upper[0].pin("a"), channel, f"rl{pair}")
+            if previous is not None:
+                self.riser(riser_x, previous, channel, node)
+            previous, node = channel, f"rl{pair}"
+            right = max(right, lower_ends[1].box.right, upper_ends[1].box.right)
+            y = upper_y + R1["l"] + head + ROW_GAP
+
+        # one implant, nitride cut and marker over every R1 row
+        top_row = y - ROW_GAP
+        dv.rect(self.cell, "psdm", x0 - 0.11, first_row + 0.09, right + 0.11, top_row + 0.11)
+        dv.rect(self.cell, "npc", x0 - 0.095, first_row + 0.105, right + 0.095, top_row + 0.095)
+        dv.rect(self.cell, "rpm", x0 - 0.2, first_row, right + 0.2, top_row + 0.2)
+
+        # R2 above, with generic-poly dummies, from R1's end to VSS
+        channel = Channel([node, "VSS"], y + 0.6)
+        channel.side = "column"
+        r2_head = 0.53
+        r2_y = channel.top + 0.2 + r2_head
+        second, second_ends = self.resistor_row(x0, r2_y, generic, generic, R2["count"], R2_PITCH)
+        self.serpentine(second, "b")
+        for placed in second_ends:
+            self.drop(placed.pin("a"), channel, "VSS")
+        self.drop(second[0].pin("a"), channel, node)
+        self.drop(second[-1].pin("a"), channel, "VSS")
+        self.riser(riser_x, previous, channel, node)
+        right = max(right, second_ends[1].box.right)
+        return r2_y + R2["l"] + r2_head, right
+
     # PMOS mirror
-    def mirror_row(self, x0, bottom):
-        lower = Channel(["VBP", "VGN", "p4", "p3", "VDD"], bottom)
-        row_y = lower.top + 0.6
-        upper = Channel(["VDD", "VBP", "VCP", "PDB"], row_y + MIRROR["w"] + 0.9)
+    def mirror(self, x0, bottom):
+        """M3 M4 over M4 M3, cascodes at the row ends, the VBP pull-up; returns the top and right edge."""
+        finger = dict(kind="p", w=MIRROR["w"], l=MIRROR["l"], fingers=1, well=False)
+        lower_finger = dv.mos(self.layout, gate="bottom", name="mirror_finger_low", **finger)
+        upper_finger = dv.mos(self.layout, gate="top", name="mirror_finger_high", **finger)
+        cascode = dict(kind="p", w=MIRROR_CASCODE["w"], l=MIRROR_CASCODE["l"],
+                       fingers=MIRROR_CASCODE["fingers"], well=False)
+        lower_cascode = dv.mos(self.layout, gate="top", name="mirror_cascode_low", **cascode)
+        upper_cascode = dv.mos(self.layout, gate="bottom", name="mirror_cascode_high", **cascode)
+        switch = dv.mos(self.layout, "p", BIAS_SWITCH["w"], BIAS_SWITCH["l"], fingers=1, gate="bottom", well=False)
 
-        dummy = dv.mos(self.layout, "p", MIRROR["w"], MIRROR["l"], fingers=1, gate="top", well=False)
-        mirror = dv.mos_row(self.layout, "p", MIRROR["w"], [MIRROR["l"]] * 4, bars=[("top", [0, 1, 2, 3])],
-                            well=False, name="mirror_abba")
-        cascode = dv.mos(self.layout, "p", MIRROR_CASCODE["w"], MIRROR_CASCODE["l"],
-                         fingers=MIRROR_CASCODE["fingers"], gate="top", well=False)
-        switch = dv.mos(self.layout, "p", BIAS_SWITCH["w"], BIAS_SWITCH["l"], fingers=1, gate="top", well=False)
+        lower = Channel(["VDD", "VBP", "VCP", "VGN", "p3", "p4"], bottom)
+        lower_y = lower.top + 0.9
+        upper_y = lower_y + MIRROR["w"] + ROW_TAP
+        upper = Channel(["p3", "p4", "PDB", "VCP", "VBP", "VDD"], upper_y + MIRROR["w"] + 0.9)
+        finger_length = diffusion_length([MIRROR["l"]])
+        cascode_length = diffusion_length([MIRROR_CASCODE["l"]] * MIRROR_CASCODE["fingers"])
+        cascode_x = x0 + 2 * finger_length + FINGER_GAP + 1.0
 
-        # M3 M4 M4 M3 between dummies
-        x = x0
-        left = dv.place(self.cell, dummy, x, row_y)
-        x += diffusion_length([MIRROR["l"]]) + 1.0
-        pair = dv.place(self.cell, mirror, x, row_y)
-        x += diffusion_length([MIRROR["l"]] * 4) + 1.0
-        right = dv.place(self.cell, dummy, x, row_y)
-        x += diffusion_length([MIRROR["l"]]) + 1.5
-        for placed in (left, right):
-            for pin in placed.pins["sd"]:
-                self.drop(pin, lower, "VDD")
-            self.drop(placed.pin("g"), upper, "VDD")
-        for pin, net in zip(pair.pins["sd"], ["p3", "VDD", "p4", "VDD", "p3"]):
-            self.drop(pin, lower, net)
-        self.drop(pair.pin("bar"), upper, "VBP")
+        # one row of fingers facing each channel
+        rows = [(lower_finger, lower_y, lower), (upper_finger, upper_y, upper)]
+        for (device, y, channel), names in zip(rows, MIRROR_ROWS):
+            for index, name in enumerate(names):
+                placed = dv.place(self.cell, device, x0 + index * (finger_length + FINGER_GAP), y)
+                dv.name_gates(self.cell, placed, [name])
+                self.drop(placed.pin("s"), channel, "VDD", shift=-STRIP_SHIFT)
+                self.drop(placed.pin("d"), channel, "p3" if name.startswith("xm3") else "p4", shift=STRIP_SHIFT)
+                self.drop(placed.pin("g"), channel, "VBP")
 
-        # cascodes, drains in the middle
-        for source, drain in (("p3", "VGN"), ("p4", "VBP")):
-            placed = dv.place(self.cell, cascode, x, row_y)
+        # cascodes, drains in the middle, gate bars on the far side and led round to the channel
+        placements = [(lower_cascode, lower_y, lower, "xmc3", "p3", "VGN"),
+                      (upper_cascode, upper_y + MIRROR["w"] - MIRROR_CASCODE["w"], upper, "xmc4", "p4", "VBP")]
+        for device, y, channel, name, source, drain in placements:
+            placed = dv.place(self.cell, device, cascode_x, y)
+            dv.name_gates(self.cell, placed, [f"{name}.xf{i + 1}" for i in range(MIRROR_CASCODE["fingers"])])
             for pin in placed.pins["s"]:
-                self.drop(pin, lower, source)
+                self.drop(pin, channel, source)
             for pin in placed.pins["d"]:
-                self.drop(pin, lower, drain)
-            self.drop(placed.pin("g"), upper, "VCP")
-            x += diffusion_length([MIRROR_CASCODE["l"]] * MIRROR_CASCODE["fingers"]) + 1.0
+                self.drop(pin, channel, drain)
+            self.jog(placed.pin("g"), placed.pins["s"][-1].right + 0.45, channel, "VCP")
 
-        # VBP pull-up for power-down
-        placed = dv.place(self.cell, switch, x + 0.5, row_y + MIRROR["w"] - BIAS_SWITCH["w"])
-        self.drop(placed.pin("s"), lower, "VDD")
-        self.drop(placed.pin("d"), lower, "VBP")
-        self.drop(placed.pin("g"), upper, "PDB")
-        x += 0.5 + diffusion_length([BIAS_SWITCH["l"]])
-        return upper.top, x
+        # VBP pull-up for power-down, its gate bar below it and led round its drain to the channel
+        x = cascode_x + cascode_length + 1.0
+        placed = dv.place(self.cell, switch, x, upper_y + MIRROR["w"] - BIAS_SWITCH["w"])
+        self.drop(placed.pin("s"), upper, "VDD")
+        self.drop(placed.pin("d"), upper, "VBP")
+        jog_x = placed.pin("d").right + 0.45
+        self.jog(placed.pin("g"), jog_x, upper, "PDB")
+        x = jog_x + 1.0
+
+        # p3 and p4 from one channel to the other beside the rows
+        for net in ("p3", "p4"):
+            self.riser(x, lower, upper, net)
+            x += 0.8
+        lower.side = upper.side = "mirror"
+        self.row_tap_y = lower_y + MIRROR["w"] + 0.3
+        self.row_tap_right = x - 3 * 0.8
+        return upper.top, x - 0.8 + 0.15
+
+    def well_tap(self, x1, x2, y, ring_left):
+        """n-tap from x1 to x2 at y, its metal joined to the ring's left side."""
+        length = x2 - x1
+        placed = dv.place(self.cell, dv.tap(self.layout, "n", length, name="mirror_row_tap"), x2, y, rotation=90)
+
+        metal = placed.pin("tap")
+        dv.rect(self.cell, "met1", ring_left.left, metal.bottom, metal.left + 0.1, metal.top)
+        middle = metal.center().y
+        dv.rect(self.cell, "li", ring_left.left, middle - 0.085, metal.left + 0.4, middle + 0.085)
 
 
 def ring(core, kind, x1, y1, x2, y2):
@@ -326,44 +378,61 @@ def ring(core, kind, x1, y1, x2, y2):
 def draw_core(layout):
     core = Core(layout)
     cell = core.cell
-    x0 = 0.0
 
-    # resistor rows, then the NMOS array above them, in one substrate ring
-    top, resistor_right = core.resistor(x0 + 1.0, 6.0)
+    # NMOS array on the left
+    top = BOTTOM
     array_right = 0.0
     for number, kinds in enumerate(ARRAY):
-        top, row_right = core.unit_row(kinds, top, x0 + 1.0, switches=(number == 0))
+        top, row_right = core.unit_row(kinds, top, 1.0, switches=(number == 0))
         array_right = max(array_right, row_right)
-    p_top = top + 0.8
+    array_top = top
 
-    # PMOS row in its n-well ring beside the array, its two channels over the bottom row's
-    # device bodies, where the array has no metal2, so that its tracks can cross to the spines
-    main_y, cascode_y = core.bodies[0]
-    n_left = array_right + 4.0
-    n_bottom = main_y + MIRROR_OFFSET - 0.5
-    top, right = core.mirror_row(n_left + 1.5, n_bottom + 0.5)
+    # spines, then the resistor stack and the PMOS mirror in its n-well ring on the right
+    array_spine_x = {net: array_right + 1.5 + SPINE_PITCH * index for index, net in enumerate(ARRAY_SPINES)}
+    column_left = array_spine_x[ARRAY_SPINES[-1]] + 1.0
+    column_spine_x = {net: column_left + SPINE_PITCH * index for index, net in enumerate(COLUMN_SPINES)}
+    resistor_left = column_spine_x[COLUMN_SPINES[-1]] + 3.0
+    top, resistor_right = core.resistor(resistor_left, BOTTOM)
+    n_left = resistor_left - 1.5
+    n_bottom = top + 2.0
+    top, right = core.mirror(n_left + 1.5, n_bottom + 0.5)
     n_top = top + 0.5
     n_right = right + 1.5
     well = ring(core, "n", n_left, n_bottom, n_right, n_top)
+    core.well_tap(n_left, core.row_tap_right, core.row_tap_y, well.pin("ring", 0))
     dv.rect(cell, "nwell", n_left - RING - 0.18, n_bottom - RING - 0.18, n_right + RING + 0.18, n_top + RING + 0.18)
-    p_right = max(resistor_right, n_right + RING + 3.0) + 1.5
-    substrate = ring(core, "p", x0, 0.0, p_right, p_top)
+    p_right = max(resistor_right + 1.5, n_right + RING + 3.0)
+    p_top = max(array_top + 0.8, n_top + RING + 3.0)
+    ring(core, "p", 0.0, 0.0, p_right, p_top)
 
-    # spines and tracks
-    ring_x = {"VSS": x0 - RING / 2, "VDD": n_left - RING / 2}
-    spine_x = {net: x0 - RING - 2.0 - SPINE_PITCH * index for index, net in enumerate(SPINES)}
-    ends = core.trunks(spine_x, ring_x)
-    for net, ys in ends.items():
-        x = spine_x[net]
-        low, high = min(ys) - LANDING / 2, max(ys) + LANDING / 2
-        if net in PORTS:
-            low = min(low, -RING - 1.0)
+    # tracks to their spines and rings
+    for channel in core.channels:
+        if channel.side == "array":
+            channel.ends["VSS"] = -RING / 2
+        elif channel.side == "mirror":
+            channel.ends["VDD"] = n_left - RING / 2
+        else:
+            channel.ends["VSS"] = p_right + RING / 2
+    for channel in core.channels:
+        channel.spines = array_spine_x if channel.side == "array" else column_spine_x
+    ends = core.trunks()
+
+    # spines, each down to the bottom strip, where the shared nets are bridged
+    bridge_y = {net: 0.6 + PITCH * (index + 0.5) for index, net in enumerate(BRIDGES)}
+    for (net, x), ys in ends.items():
+        low = min(ys + [bridge_y.get(net, BOTTOM)]) - LANDING / 2
+        high = max(ys) + LANDING / 2
         dv.rect(cell, "met1", x - SPINE / 2, low, x + SPINE / 2, high)
+    for net, y in bridge_y.items():
+        x1, x2 = array_spine_x[net], column_spine_x[net]
+        core.via(x1, y)
+        core.via(x2, y)
+        dv.rect(cell, "met2", x1 - LANDING / 2, y - TRACK / 2, x2 + LANDING / 2, y + TRACK / 2)
 
     # port labels
     for net in PORTS:
-        x = spine_x[net]
-        dv.label(cell, net, "met1", db.DBox(x - SPINE / 2, -RING - 1.0, x + SPINE / 2, -RING - 0.2))
-    dv.label(cell, "VSS", "met1", db.DBox(x0 - RING + 0.02, 1.0, x0 - 0.02, 2.0))
+        x = array_spine_x.get(net, column_spine_x.get(net))
+        dv.label(cell, net, "met1", db.DBox(x - SPINE / 2, BOTTOM, x + SPINE / 2, BOTTOM + 0.8))
+    dv.label(cell, "VSS", "met1", db.DBox(-RING + 0.02, 1.0, -0.02, 2.0))
     dv.label(cell, "VDD", "met1", db.DBox(n_left - RING + 0.02, n_bottom + 1.0, n_left - 0.02, n_bottom + 2.0))
     return cell

@@ -10,7 +10,8 @@
 #   mos_row(layout, kind, w, lengths, contacted=None, bars=(), strip=0.29, well=True, name=None)
 #       One diffusion with a gate for each entry of lengths. contacted flags each of the
 #       len(lengths) + 1 strips, each strip wide. bars is a list of (side, gate indices),
-#       each a poly bar with its own contacts. Pins: sd (None where not contacted), bar.
+#       each a poly bar with its own contacts. Pins: sd (None where not contacted), bar,
+#       gate (poly over diffusion, one box a gate).
 #   tap(layout, kind, length, width=0.29, name=None)
 #       Straight tap with contacts up to met1, vertical. kind "p" ties the substrate,
 #       kind "n" an n-well (drawn). Pins: tap.
@@ -32,6 +33,9 @@
 #       Path through (x, y) points with square ends.
 #   label(cell, text, layer, box)
 #       Port text and pin shape on met1 or met2 over box.
+#   name_gates(cell, placed, names)
+#       Schematic instance names as text on the gate.name layer at each gate of a placed
+#       transistor, in gate order, for the SA/SB check (layout/stress.py).
 
 import klayout.db as db
 
@@ -56,6 +60,7 @@ LAYERS = {
     "met1.pin": (68, 16),
     "met2.label": (69, 5),
     "met2.pin": (69, 16),
+    "gate.name": (250, 0),
 }
 
 HIGH_PO_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
@@ -273,6 +278,7 @@ def mos_row(layout, kind, w, lengths, contacted=None, bars=(), strip=0.29, well=
         sd.append(to_dbox(db.Box(*strip_contacts(cell, x1, 0, x2, width))) if contacted[i] else None)
     device.pins["sd"] = sd
     device.pins["bar"] = [to_dbox(db.Box(*b)) for b in bar_boxes]
+    device.pins["gate"] = [to_dbox(db.Box(x1, 0, x2, width)) for x1, x2 in gate_x]
 
     # n-well
     if kind == "p" and well:
@@ -481,3 +487,13 @@ def label(cell, text, layer, box):
     cell.shapes(layer_index(layout, f"{layer}.pin")).insert(box)
     cell.shapes(layer_index(layout, f"{layer}.label")).insert(db.DText(text, box.center().x,
                                                                       box.center().y))
+
+
+def name_gates(cell, placed, names):
+    gates = placed.pins["gate"]
+    if len(names) != len(gates):
+        raise ValueError(f"{len(names)} names for {len(gates)} gates")
+    layer = layer_index(cell.layout(), "gate.name")
+    for name, gate in zip(names, gates):
+        centre = gate.center()
+        cell.shapes(layer).insert(db.DText(name, centre.x, centre.y))

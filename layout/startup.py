@@ -74,6 +74,7 @@ def draw_startup(layout):
     copy = dv.place(top, dv.mos_row(layout, "p", 16, [12, 1, 1, 12],
                                     bars=[("top", [0, 3]), ("bottom", [1, 2])], well=False,
                                     name="savir_startup_copy"), 0, 0)
+    dv.name_gates(top, copy, ["xpca", "xpcca", "xpccb", "xpcb"])
     strips = copy.pins["sd"]
 
     # injector and sense-node clamp under the copy, strips VGN, VDD, sn
