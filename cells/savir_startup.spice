@@ -5,10 +5,10 @@
 * copy of the core current
 * Twice M3, cascoded from VCP so that it carries nothing while VCP is high after a short PD pulse.
 * Each is two 16 um fingers, as drawn, on a shared pc strip.
-xpca  pc VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=12 ad=2.32 as=4.64 pd=16.29 ps=32.58
-xpcb  pc VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=12 ad=2.32 as=4.64 pd=16.29 ps=32.58
-xpcca sn VCP pc  VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=2.32 as=2.32 pd=16.29 ps=16.29
-xpccb sn VCP pc  VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=2.32 as=2.32 pd=16.29 ps=16.29
+xpca  pc VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=12 ad=2.32 as=4.64 pd=16.29 ps=32.58 sa=0.29 sb=15.16
+xpcb  pc VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=12 ad=2.32 as=4.64 pd=16.29 ps=32.58 sa=15.16 sb=0.29
+xpcca sn VCP pc  VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=2.32 as=2.32 pd=16.29 ps=16.29 sa=12.58 sb=13.87
+xpccb sn VCP pc  VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=2.32 as=2.32 pd=16.29 ps=16.29 sa=13.87 sb=12.58
 
 * sense sink
 * The 24 long devices hold the sink to 0.39 of the core current at ff, -40 C, 1.98 V and resistors high.
