@@ -848,6 +848,71 @@ The fit is tested without ngspice. ``fit_resistors``, ``fit_supply`` and ``fit_p
 
 The planted fault ``sink0_width_slip`` enters the bottom device of the ISNK0 sink at w = 14.86 instead of 13.86 um. No block of the model sees the sinks, so only the circuit moves, and the model row reads 7.09 to 7.36% against its limit of 2%.
 
+Matched core and start-up
+-------------------------
+
+The core was drawn again so that every matched finger has the same diffusion geometry as its partners, no unrelated metal crosses a matched device, and the resistor sits under one marker beside the devices. The cell is 130.1 by 171.7 um (22,341 um^2), and the start-up keeps its 1,193.9 um^2 layout, with only the names of its copy's gates added.
+
+Floorplan
+~~~~~~~~~
+
+- The M1/M2 array on the left is unchanged: three rows of three units, M1 in the centre, dummy fingers at the row ends and substrate tap columns between the units.
+- The spines stand between the array and a right-hand column, in two groups: the array's tracks end on the left group (n2, VGN2, PDI, ns, VGN, VBP) and the column's on the right group (ns, VGN, VBP, VCP, PDB). The three nets that both sides use are bridged on metal2 in a strip below every channel, so that no track of one side can meet a track of the other. Every track runs in a channel between device rows, so that no metal crosses a gate (0 of the 98 named gates has metal1 or metal2 over it).
+- R1 is eight rows of 22 and 20 segments at a 2.01 um pitch, paired so that each pair faces one channel, under one P+ implant, nitride cut and resistor marker over the whole stack. Each row ends in a P+ poly dummy of the segment's shape with its two heads shorted to VSS. The pairs are joined by metal1 risers beside the stack. R2 is one row of its eight segments above R1, between two generic-poly dummies of its shape tied to VSS.
+- The PMOS mirror sits in its n-well ring at the top of the column as M3 M4 over M4 M3, each 13.34 by 20 um finger on its own diffusion, with an n-tap between the two rows that keeps every finger within latch-up reach of the well contact. Each row faces its own channel, and p3 and p4 join the two channels through risers at the right end. The cascodes and the VBP pull-up sit at the row ends, with their gate bars on the far side and led round to the channel, because a bar on the channel side would cross the drain strip's drop.
+
+About 9% of the box holds no shape within 5 um (8.3% of 10 um tiles are empty), against 43% (43.5%) of the earlier 43,880 um^2 cell. Only the top of the right-hand column, above the mirror, is left free, because the array sets the height.
+
+SA and SB of the matched fingers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The layout script writes each matched gate's schematic instance name as text on layer 250/0, which the kit's Magic technology file does not read. ``layout/stress.py`` measures each named gate's distance to both ends of its diffusion in the GDS, checks every group of ``layout/matching.toml`` and compares the figures with the ``sa`` and ``sb`` on the schematic's fingers. It also counts the extracted transistors of each matched size, so that a finger drawn without a name is refused. The ``stress`` bench of ``signoff/savir_drawn.toml`` runs it, and its two rows hold the largest difference within a group and the largest difference from the schematic at 5 nm. Both read 0 um. The planted fault ``mirror_finger_at_end`` draws the lower mirror row as one p3, VDD, p4 diffusion, which DRC and LVS pass, and the group row reads 20.29 um with it.
+
+.. list-table:: drawn SA and SB (um)
+   :header-rows: 1
+
+   * - Group
+     - Fingers
+     - SA and SB
+   * - M1/M2 units
+     - 18
+     - 0.29 and 5.71 (a unit's two fingers are mirror images)
+   * - self-cascodes, by finger position
+     - 72
+     - 0.29 and 9.32, 1.58 and 8.03, 2.87 and 6.74, 4.16 and 5.45
+   * - M3/M4
+     - 4
+     - 0.29 and 0.29
+   * - PMOS cascodes
+     - 4
+     - 0.29 and 1.58
+   * - start-up copy
+     - 2
+     - 0.29 and 15.16
+   * - start-up copy cascode
+     - 2
+     - 12.58 and 13.87
+
+The stress terms of the kit's cards are symmetric in SA and SB, so a finger matches its mirror image. The kit's subcircuits take ``sa`` and ``sb`` in um: on a 13.34/20 um pfet diode at 1 uA and tt, SA 0.29 and SB 61.16 um against 20.58 and 40.87 um (the end and inner fingers of the earlier 81 um diffusion) move V_SG by 1.94 mV, and the same values given in metres act as near-zero distances. On a 20.5/5.13 um nfet diode at 0.125 uA, SA 0.29 and SB 5.71 um against 20 and 20 um move V_GS by 3.7 mV, so the NMOS units are matched by drawing them alike.
+
+Neither Magic's netlist nor the sign-off benches carry SA and SB, so the figures below come from scratch copies of the extraction with each matched finger's SA and SB added, simulated through the ``extracted`` key of a scratch configuration.
+
+.. list-table:: M3/M4 copy error with SA and SB, function bench at tt
+   :header-rows: 1
+
+   * - Netlist
+     - function.iout_ua
+   * - sign-off extraction, no SA/SB (both layouts)
+     - 0.99999 to 1.0001
+   * - earlier layout, its SA/SB added
+     - 1.0494 to 1.0497
+   * - this layout, its SA/SB added
+     - 0.9832 to 0.9834
+   * - this layout, its SA/SB added, and the M4 copies of savir_bank and savir_cascode_bias given M4's SA and SB
+     - 1.0001 to 1.0030
+
+A two-finger mirror deck at tt, 1 uA, with the output drain held at the diode's voltage, reads I4/I3 = 0.9779 with the earlier SA and SB and 1.0000 with these. With M3 and M4 alike, what remains is M4's own stress against the copies in the other blocks, whose schematics carry no SA or SB yet: the outputs read 1.7% low until every PMOS copy of M4 is drawn like M4's fingers, on its own diffusion with 0.29 um strips, and lists ``sa=0.29 sb=0.29``. The same holds for ``--schematic`` runs, which now see the core's SA and SB.
+
 Design failures
 ---------------
 
