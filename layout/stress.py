@@ -67,7 +67,10 @@ def read_gds(path):
     if not os.path.isfile(path):
         raise StressError(f"{path} is missing")
     layout = db.Layout()
-    layout.read(path)
+    try:
+        layout.read(path)
+    except RuntimeError as problem:
+        raise StressError(f"{path} can't be read: {problem}")
     tops = layout.top_cells()
     if len(tops) != 1:
         raise StressError(f"{path} has {len(tops)} top cells")

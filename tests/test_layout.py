@@ -134,6 +134,13 @@ def test_a_missing_gds_fails(tmp_path):
         stress.read_gds(str(tmp_path / "none.gds"))
 
 
+def test_a_garbled_gds_fails(tmp_path):
+    path = tmp_path / "case.gds"
+    path.write_bytes(b"not a stream file")
+    with pytest.raises(StressError, match="can't be read"):
+        stress.read_gds(str(path))
+
+
 def test_a_name_off_every_gate_fails(tmp_path):
     path = draw(tmp_path / "case.gds", [(0, 0, 10, 2)], [(1, -0.2, 2, 2.2)], [("xa", 4, 1)])
     with pytest.raises(StressError, match="0 gates"):
