@@ -61,6 +61,7 @@ class Channel:
         self.nets = nets
         self.bottom = bottom
         self.top = bottom + 2 * MARGIN + PITCH * len(nets)
+        self.side = None
         self.ends = {}
         self.spines = {}
 
@@ -74,7 +75,6 @@ class Core:
         self.cell = layout.create_cell("savir_core")
         self.taps = {}
         self.channels = []
-        self.bodies = []
         self.m2_names = iter("abcdefgh")
 
         # devices, drawn once
@@ -148,7 +148,6 @@ class Core:
         main_y = lower.top + 0.9
         middle = Channel(["VSS", "ns", "n1", "n2", "VGN", "VGN2", "VBP"], main_y + UNIT["w"] + 0.3)
         cascode_y = middle.top + 0.3
-        self.bodies.append((main_y, cascode_y))
         upper = Channel(["VGN", "VGN2", "VSS"], cascode_y + CASCODE["w"] + 0.9)
 
         # dummies at both ends
