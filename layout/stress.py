@@ -222,51 +222,69 @@ def finger_names(group):
     return list(units)
 
 
+def judge(label, members, measured, schematics, named):
+    """Spread and schematic error of one group of (cell, finger) members, in um."""
+    if len(members) < 2:
+        raise StressError(f"group {label} has one finger")
+    missing = [f"{cell}:{finger}" for cell, finger in members if finger not in measured[cell]]
+    if missing:
+        raise StressError(f"group {label} has no gate named {', '.join(missing)}")
+    pairs = [measured[cell][finger].pair for cell, finger in members]
+    spread = max(max(abs(a[i] - b[i]) for a in pairs for b in pairs) for i in (0, 1))
+    error = 0.0
+    for (cell, finger), drawn in zip(members, pairs):
+        listed = schematic_pair(schematics[cell], cell, finger)
+        named[cell][finger] = model_size(schematics[cell], cell, finger)
+        error = max(error, abs(drawn[0] - listed[0]), abs(drawn[1] - listed[1]))
+    low = min(pair[0] for pair in pairs)
+    high = max(pair[1] for pair in pairs)
+    print(f"stress: {label}: {len(members)} fingers, SA/SB {low:.3f} to {high:.3f} um,"
+          f" spread {spread:.3f} um, schematic off by {error:.3f} um")
+    return spread, error
+
+
 def check(config_path, root=".", netlist=None):
     """Largest SA/SB spread within a group and largest schematic error, over every cell, in um.
 
-    With netlist, every transistor of a matched size in the cell's extraction must be one of the
-    named fingers, so that no matched finger goes unchecked."""
+    A [[group]] at the top level matches fingers of several cells, named cell:finger. With
+    netlist, every transistor of a matched size in a cell's extraction must be one of the named
+    fingers, so that no matched finger goes unchecked."""
     with open(config_path, "rb") as handle:
         config = tomllib.load(handle)
     cells = config.get("cell", [])
     if not cells:
         raise StressError(f"{config_path} lists no cell")
-    spread = 0.0
-    error = 0.0
+    measured, schematics, named = {}, {}, {}
+    results = []
+
+    # groups within each cell
     for cell in cells:
         name = cell["name"]
         groups = cell.get("group", [])
         if not groups:
             raise StressError(f"{name}: no matched group")
-        fingers = read_gds(os.path.join(root, cell["gds"]))
-        subcircuits = read_spice(os.path.join(root, cell["schematic"]))
-        print(f"stress: {name}, {len(fingers)} named gates")
-        named = {}
+        measured[name] = read_gds(os.path.join(root, cell["gds"]))
+        schematics[name] = read_spice(os.path.join(root, cell["schematic"]))
+        named[name] = {}
+        print(f"stress: {name}, {len(measured[name])} named gates")
         for group in groups:
-            names = finger_names(group)
-            if len(names) < 2:
-                raise StressError(f"{name}: group {group['name']} has one finger")
-            missing = [finger for finger in names if finger not in fingers]
-            if missing:
-                raise StressError(f"{name}: group {group['name']} has no gate named {', '.join(missing)}")
-            pairs = [fingers[finger].pair for finger in names]
-            group_spread = max(max(abs(a[i] - b[i]) for a in pairs for b in pairs) for i in (0, 1))
-            group_error = 0.0
-            for finger in names:
-                drawn = fingers[finger].pair
-                listed = schematic_pair(subcircuits, name, finger)
-                named[finger] = model_size(subcircuits, name, finger)
-                group_error = max(group_error, abs(drawn[0] - listed[0]), abs(drawn[1] - listed[1]))
-            low = min(pair[0] for pair in pairs)
-            high = max(pair[1] for pair in pairs)
-            print(f"stress: {name} {group['name']}: {len(names)} fingers, SA/SB {low:.3f} to {high:.3f} um,"
-                  f" spread {group_spread:.3f} um, schematic off by {group_error:.3f} um")
-            spread = max(spread, group_spread)
-            error = max(error, group_error)
-        if netlist is not None:
-            compare_sizes(name, named, extracted_sizes(netlist, name))
-    return spread, error
+            members = [(name, finger) for finger in finger_names(group)]
+            results.append(judge(f"{name} {group['name']}", members, measured, schematics, named))
+
+    # groups across cells
+    for group in config.get("group", []):
+        members = []
+        for member in group.get("members", []):
+            cell, _, finger = member.partition(":")
+            if cell not in measured or not finger:
+                raise StressError(f"group {group.get('name')}: {member} is not a listed cell's finger")
+            members.append((cell, finger))
+        results.append(judge(group.get("name", "unnamed"), members, measured, schematics, named))
+
+    if netlist is not None:
+        for name in measured:
+            compare_sizes(name, named[name], extracted_sizes(netlist, name))
+    return max(result[0] for result in results), max(result[1] for result in results)
 
 
 def model_size(subcircuits, cell, path):

@@ -127,7 +127,43 @@ def test_a_finger_inside_a_subcircuit(tmp_path):
     assert stress.check(str(config)) == pytest.approx((0.0, 0.0))
 
 
+def two_cells(tmp_path, members):
+    """Cells left (gates xa, xb of two_gates) and right (one centred gate xc), each alike within
+    itself, and a group across them."""
+    left = two_gates(tmp_path / "left.gds")
+    right = draw(tmp_path / "right.gds", [(0, 0, 9, 2)], [(4, -0.2, 5, 2.2)], [("xc", 4.5, 1)])
+    (tmp_path / "left.spice").write_text(".subckt left d g s b\n" + "\n".join(PAIR) + "\n.ends left\n")
+    (tmp_path / "right.spice").write_text(".subckt right d g s b\n"
+                                          "xc d g s b sky130_fd_pr__pfet_01v8 w=2 l=1 sa=4 sb=4\n.ends right\n")
+    text = []
+    for name, path, units in (("left", left, ["xb", "xb"]), ("right", right, ["xc", "xc"])):
+        text += ["[[cell]]", f'name = "{name}"', f'gds = "{path}"', f'schematic = "{tmp_path / (name + ".spice")}"',
+                 "[[cell.group]]", 'name = "own"', "units = [" + ", ".join(f'"{u}"' for u in units) + "]"]
+    text += ["[[group]]", 'name = "across"', "members = [" + ", ".join(f'"{m}"' for m in members) + "]"]
+    config = tmp_path / "cells.toml"
+    config.write_text("\n".join(text) + "\n")
+    return str(config)
+
+
+def test_a_group_across_two_cells(tmp_path):
+    # xb (5, 4) against xc (4, 4): 1 um on the long side
+    config = two_cells(tmp_path, ["left:xb", "right:xc"])
+    assert stress.check(config) == pytest.approx((1.0, 0.0))
+
+
+def test_a_group_across_cells_that_differ(tmp_path):
+    # (1, 8) against (4, 4): 3 um and 4 um apart
+    config = two_cells(tmp_path, ["left:xa", "right:xc"])
+    assert stress.check(config)[0] == pytest.approx(4.0)
+
+
 # refusals
+
+def test_a_member_of_an_unlisted_cell_fails(tmp_path):
+    config = two_cells(tmp_path, ["left:xa", "bank:xc"])
+    with pytest.raises(StressError, match="not a listed cell"):
+        stress.check(config)
+
 
 def test_a_missing_gds_fails(tmp_path):
     with pytest.raises(StressError, match="missing"):
@@ -167,7 +203,7 @@ def test_a_group_finger_missing_from_the_gds_fails(tmp_path):
     lines = PAIR + ["xc d g s b sky130_fd_pr__pfet_01v8 w=2 l=1 sa=1 sb=8"]
     config = write_config(tmp_path / "case.toml", path, write_schematic(tmp_path / "case.spice", lines),
                           [("three", ["xa", "xb", "xc"])])
-    with pytest.raises(StressError, match="no gate named xc"):
+    with pytest.raises(StressError, match="no gate named case:xc"):
         stress.check(config)
 
 
