@@ -866,7 +866,7 @@ About 9% of the box holds no shape within 5 um (8.3% of 10 um tiles are empty), 
 SA and SB of the matched fingers
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The layout script writes each matched gate's schematic instance name as text on layer 250/0, which the kit's Magic technology file does not read. ``layout/stress.py`` measures each named gate's distance to both ends of its diffusion in the GDS, checks every group of ``layout/matching.toml`` and compares the figures with the ``sa`` and ``sb`` on the schematic's fingers. It also counts the extracted transistors of each matched size, so that a finger drawn without a name is refused. The ``stress`` bench of ``signoff/savir_drawn.toml`` runs it, and its two rows hold the largest difference within a group and the largest difference from the schematic at 5 nm. Both read 0 um. The planted fault ``mirror_finger_at_end`` draws the lower mirror row as one p3, VDD, p4 diffusion, which DRC and LVS pass, and the group row reads 20.29 um with it.
+The layout script writes each matched gate's schematic instance name as text on layer 250/0, which the kit's Magic technology file does not read. ``layout/stress.py`` measures each named gate's distance to both ends of its diffusion in the GDS, checks every group of ``layout/matching.toml`` and compares the figures with the ``sa`` and ``sb`` on the schematic's fingers. It also counts the extracted transistors of each matched size, so that a finger drawn without a name is refused. The ``stress`` bench of ``signoff/savir_drawn.toml`` runs it, and its two rows hold the largest difference within a group and the largest difference from the schematic at 5 nm. Both read 0 um. A top-level group in the same file matches fingers of several cells, named ``cell:finger``, which is how M4's copies in the other blocks can be held to M4 once they are drawn. The planted fault ``mirror_finger_at_end`` draws the lower mirror row as one p3, VDD, p4 diffusion, which DRC and LVS pass, and the group row reads 20.29 um with it.
 
 .. list-table:: drawn SA and SB (um)
    :header-rows: 1
