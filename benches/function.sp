@@ -44,8 +44,6 @@ wrdata function.dat isnk0 isnk1 isnk2 isnk3 isrc0 isrc1
 
 * print saturation margins of the mirrors and cascodes that are simulated from their schematic
 echo "saturation margin V_DS - V_DSsat at the end of the run (V):"
-let margin = @m.xdut.xcb.xncpc.xf1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcb.xncpc.xf1.msky130_fd_pr__nfet_01v8[vdsat]
-echo "  xcb.xncpc.xf1 $&margin"
 let margin = @m.xdut.xbank.xnr.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbank.xnr.msky130_fd_pr__nfet_01v8[vdsat]
 echo "  xbank.xnr $&margin"
 let margin = @m.xdut.xbank.xnrc.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbank.xnrc.msky130_fd_pr__nfet_01v8[vdsat]
@@ -58,10 +56,6 @@ let margin = @m.xdut.xbank.xns3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbank.xn
 echo "  xbank.xns3 $&margin"
 let margin = @m.xdut.xbank.xnsc3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbank.xnsc3.msky130_fd_pr__nfet_01v8[vdsat]
 echo "  xbank.xnsc3 $&margin"
-let margin = @m.xdut.xcb.xpcna.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcb.xpcna.msky130_fd_pr__pfet_01v8[vdsat]
-echo "  xcb.xpcna $&margin"
-let margin = @m.xdut.xcb.xpcnc.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcb.xpcnc.msky130_fd_pr__pfet_01v8[vdsat]
-echo "  xcb.xpcnc $&margin"
 let margin = @m.xdut.xbank.xpr.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xpr.msky130_fd_pr__pfet_01v8[vdsat]
 echo "  xbank.xpr $&margin"
 let margin = @m.xdut.xbank.xprc.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xprc.msky130_fd_pr__pfet_01v8[vdsat]
@@ -75,7 +69,7 @@ echo "  xbank.xps1a $&margin"
 let margin = @m.xdut.xbank.xpsc1a.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xpsc1a.msky130_fd_pr__pfet_01v8[vdsat]
 echo "  xbank.xpsc1a $&margin"
 
-* print V_DS of the core and start-up devices, by node, since their extraction renames devices
+* print V_DS of the drawn blocks' devices, by node, since their extraction renames devices
 echo "drain-source voltage at the end of the run (V):"
 let level = v(xdut.xcore.n1)[length(time) - 1]
 echo "  xcore.xm1 $&level"
@@ -97,5 +91,13 @@ let level = v(vdd)[length(time) - 1] - v(xdut.xstart.pc)[length(time) - 1]
 echo "  xstart.xpc $&level"
 let level = v(xdut.xstart.pc)[length(time) - 1] - v(xdut.xstart.sn)[length(time) - 1]
 echo "  xstart.xpcc $&level"
+let level = v(xdut.xcb.ncp)[length(time) - 1]
+echo "  xcb.xncp $&level"
+let level = v(xdut.vcp)[length(time) - 1] - v(xdut.xcb.ncp)[length(time) - 1]
+echo "  xcb.xncpc $&level"
+let level = v(vdd)[length(time) - 1] - v(xdut.xcb.pcn)[length(time) - 1]
+echo "  xcb.xpcn $&level"
+let level = v(xdut.xcb.pcn)[length(time) - 1] - v(xdut.vcn)[length(time) - 1]
+echo "  xcb.xpcnc $&level"
 .endc
 .end
