@@ -9,10 +9,11 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from core import draw_core  # noqa: E402
 from startup import draw_startup  # noqa: E402
 from cascode_bias import draw_cascode_bias  # noqa: E402
+from pd import draw_pd  # noqa: E402
 
 OUTPUT = os.path.join("build", "gds")
 CELLS = [("savir_core", draw_core), ("savir_startup", draw_startup),
-         ("savir_cascode_bias", draw_cascode_bias)]
+         ("savir_cascode_bias", draw_cascode_bias), ("savir_pd", draw_pd)]
 
 
 def main():
