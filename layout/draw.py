@@ -10,6 +10,7 @@ from core import draw_core  # noqa: E402
 from startup import draw_startup  # noqa: E402
 from cascode_bias import draw_cascode_bias  # noqa: E402
 from pd import draw_pd  # noqa: E402
+import top  # noqa: E402
 
 OUTPUT = os.path.join("build", "gds")
 CELLS = [("savir_core", draw_core), ("savir_startup", draw_startup),
@@ -29,6 +30,9 @@ def main():
         cell.write(path)
         box = cell.dbbox()
         print(f"draw.py: wrote {path}, {box.width():.2f} x {box.height():.2f} um")
+
+    # the macro reads its leaves back from their GDS files
+    top.main()
 
 
 if __name__ == "__main__":

@@ -1,0 +1,361 @@
+# SAVIR macro and its LEF abstract
+
+import os
+
+import klayout.db as db
+
+GDS = os.path.join("build", "gds")
+LEF = os.path.join("build", "lef")
+
+# leaves left to right; the PD buffer has no matched device, so escapes may cross it
+LEAVES = ["savir_core", "savir_startup", "savir_cascode_bias", "savir_pd", "savir_bank"]
+OPEN = {"savir_pd"}
+NETS = {"VGN2": "VGN"}
+PINS = ["VDD", "VSS", "PD", "ISNK0", "ISNK1", "ISNK2", "ISNK3", "ISRC0", "ISRC1", "VGM"]
+
+LAYER = {"diff": (65, 20), "poly": (66, 20), "polyres": (66, 13), "rpm": (86, 20), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+         "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20)}
+LABEL = {"met1": 68, "met2": 69}
+
+# wiring, um
+WIDTH = 0.4
+LANE = 1.0
+GAP = 8.0
+CLEAR = 0.3
+BESIDE = 0.1
+LARGE = 20.0
+CLOSE = 1100
+SAMPLE = 1.0
+DIRECTIONS = [("down", 0), ("left", 40), ("right", 40), ("up", 80)]
+
+
+def dbox(x1, y1, x2, y2):
+    return db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+
+class Macro:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell("savir_top")
+        self.placed = {}
+
+    def layer(self, name):
+        return self.layout.layer(*LAYER[name])
+
+    def add(self, name, box):
+        self.cell.shapes(self.layer(name)).insert(box)
+
+    def region(self, cell, name, trans):
+        return db.Region(cell.begin_shapes_rec(self.layer(name))).transformed(trans)
+
+    # leaves
+    def place(self, name, x):
+        source = db.Layout()
+        source.read(os.path.join(GDS, f"{name}.gds"))
+        leaf = self.layout.create_cell(name)
+        leaf.copy_tree(source.top_cell())
+        box = leaf.dbbox()
+        trans = db.DCplxTrans(1.0, 0, False, x - box.left, -box.bottom)
+        self.cell.insert(db.DCellInstArray(leaf.cell_index(), trans))
+        self.placed[name] = (leaf, trans)
+        return trans * box
+
+    def ports(self, name):
+        """Port name, layer and pin box of every label in a leaf, in macro coordinates."""
+        leaf, trans = self.placed[name]
+        found = []
+        for layer, number in LABEL.items():
+            pins = db.Region(leaf.begin_shapes_rec(self.layout.layer(number, 16)))
+            for shape in leaf.shapes(self.layout.layer(number, 5)).each():
+                if not shape.is_text():
+                    continue
+                point = db.Point(shape.text.x, shape.text.y)
+                pin = [p.bbox() for p in pins.each() if p.inside(point) or p.bbox().contains(point)]
+                if not pin:
+                    raise ValueError(f"{name}: label {shape.text_string} is on no pin shape")
+                found.append((shape.text_string, layer, trans * pin[0].to_dtype(self.layout.dbu)))
+        return found
+
+
+class Escapes:
+    """Straight wires from each port out to its leaf's edge, clear of devices and of each other."""
+
+    def __init__(self, macro):
+        self.macro = macro
+        self.used = {name: db.Region() for name in ("met1", "met2", "met3", "met4")}
+        self.found = []
+
+    def run(self, name, box):
+        macro = self.macro
+        leaf, trans = macro.placed[name]
+        itrans = trans.to_itrans(macro.layout.dbu)
+        blocked = db.Region()
+        if name not in OPEN:
+            # keep off every large device and resistor and the gaps within their arrays, and
+            # cross small switches if need be
+            diff = macro.region(leaf, "diff", itrans).merged()
+            poly = macro.region(leaf, "poly", itrans).merged()
+            large = diff.with_area(int(LARGE / macro.layout.dbu ** 2), None, False)
+            resistors = poly.interacting(macro.region(leaf, "polyres", itrans)) + macro.region(leaf, "rpm", itrans)
+            blocked = (large + poly.interacting(large) + resistors).sized(CLOSE).sized(-CLOSE)
+        metal = {layer: macro.region(leaf, layer, itrans) for layer in ("met1", "met2")}
+        for port, layer, pin in macro.ports(name):
+            own = metal[layer].merged().interacting(db.Region(self.ibox(pin)))
+            # a port's own gate bar or tap lies under its metal, so it blocks nothing
+            near = blocked - own.sized(400)
+            self.found.append((NETS.get(port, port), name, *self.best(box, layer, pin, own, metal, near)))
+
+    def ibox(self, box):
+        return box.to_itype(self.macro.layout.dbu)
+
+    def candidates(self, pin, own):
+        """The pin's centre, then points along its metal's centre lines, on the 5 nm grid."""
+        points = [pin.center()]
+        for piece in own.decompose_trapezoids_to_region().each():
+            rect = piece.bbox().to_dtype(self.macro.layout.dbu)
+            steps = int(max(rect.width(), rect.height()) / SAMPLE)
+            for i in range(steps + 1):
+                t = (i + 0.5) / (steps + 1)
+                if rect.width() > rect.height():
+                    points.append(db.DPoint(rect.left + t * rect.width(), rect.center().y))
+                else:
+                    points.append(db.DPoint(rect.center().x, rect.bottom + t * rect.height()))
+        for point in points:
+            yield db.DPoint(round(point.x * 200) / 200, round(point.y * 200) / 200)
+
+    def best(self, box, layer, pin, own, metal, blocked):
+        choice = None
+        for point in self.candidates(pin, own):
+            for direction, penalty in DIRECTIONS:
+                wire = self.wire(box, point, direction)
+                cost = wire.width() + wire.height() + penalty
+                if choice is not None and cost >= choice[0]:
+                    continue
+                if self.clear(point, layer, wire, direction, own, metal, blocked):
+                    choice = (cost, point, direction, wire)
+        if choice is None:
+            raise ValueError(f"no escape for the pin at {pin}")
+        cost, point, direction, wire = choice
+        self.claim(point, layer, wire, direction, own)
+        return direction, point, wire
+
+    @staticmethod
+    def wire(box, point, direction):
+        half = WIDTH / 2
+        x, y = point.x, point.y
+        if direction == "down":
+            return dbox(x - half, box.bottom, x + half, y + half)
+        if direction == "up":
+            return dbox(x - half, y - half, x + half, box.top)
+        if direction == "left":
+            return dbox(box.left, y - half, x + half, y + half)
+        return dbox(x - half, y - half, box.right, y + half)
+
+    def pads(self, point, layer, own):
+        pads = {"met2": db.DBox(point.x - 0.15, point.y - 0.19, point.x + 0.15, point.y + 0.19),
+                "met3": db.DBox(point.x - 0.25, point.y - 0.25, point.x + 0.25, point.y + 0.25)}
+        if layer != "met1":
+            return pads
+
+        # A pad that juts out of a narrow strip leaves notches under the spacing rule, so the
+        # strip itself encloses the via wherever it is wide enough.
+        via = db.DBox(point.x - 0.075, point.y - 0.075, point.x + 0.075, point.y + 0.075)
+        for x, y in ((0.055, 0.085), (0.085, 0.055)):
+            if (db.Region(self.ibox(via.enlarged(x, y))) - own).is_empty():
+                return pads
+        pads["met1"] = via.enlarged(0.085, 0.085)
+        return pads
+
+    def clear(self, point, layer, wire, direction, own, metal, blocked):
+        level = "met4" if direction in ("up", "down") else "met3"
+        if blocked.interacting(db.Region(self.ibox(wire.enlarged(BESIDE, BESIDE)))).count():
+            return False
+        for name, pad in self.pads(point, layer, own).items():
+            others = metal.get(name, db.Region())
+            if name == layer:
+                others = others - own
+            if others.interacting(db.Region(self.ibox(pad.enlarged(0.14, 0.14)))).count():
+                return False
+            if name in self.used and self.used[name].interacting(
+                    db.Region(self.ibox(pad.enlarged(CLEAR, CLEAR)))).count():
+                return False
+        return not self.used[level].interacting(db.Region(self.ibox(wire.enlarged(CLEAR, CLEAR)))).count()
+
+    def claim(self, point, layer, wire, direction, own):
+        macro = self.macro
+        for name, pad in self.pads(point, layer, own).items():
+            macro.add(name, pad)
+            if name in self.used:
+                self.used[name].insert(self.ibox(pad))
+        centre = db.DBox(point.x - 0.075, point.y - 0.075, point.x + 0.075, point.y + 0.075)
+        if layer == "met1":
+            macro.add("via", centre)
+        macro.add("via2", centre.enlarged(0.025, 0.025))
+        level = "met4" if direction in ("up", "down") else "met3"
+        if level == "met4":
+            macro.add("via3", centre.enlarged(0.025, 0.025))
+        macro.add(level, wire)
+        self.used[level].insert(self.ibox(wire))
+
+
+def via3(macro, x, y):
+    macro.add("via3", db.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+    macro.add("met3", db.DBox(x - 0.25, y - 0.25, x + 0.25, y + 0.25))
+
+
+def draw_top():
+    macro = Macro()
+
+    # leaves in a row, bottoms aligned, a gap of lanes between them
+    boxes = {}
+    x = 0.0
+    for name in LEAVES:
+        if not os.path.exists(os.path.join(GDS, f"{name}.gds")):
+            print(f"top.py: {name} is not drawn yet, left out")
+            continue
+        boxes[name] = macro.place(name, x)
+        x = boxes[name].right + GAP
+
+    # escapes from every port to its leaf's edge
+    escapes = Escapes(macro)
+    for name, box in boxes.items():
+        escapes.run(name, box)
+    for leaf, _ in macro.placed.values():
+        for number in (67, 68, 69):
+            for datatype in (5, 16):
+                leaf.shapes(macro.layout.layer(number, datatype)).clear()
+    nets = sorted({net for net, *_ in escapes.found} | set(PINS),
+                  key=lambda net: (net not in PINS, PINS.index(net) if net in PINS else net))
+
+    # trunks under the row and over it
+    below = {net: -2 * LANE - LANE * index for index, net in enumerate(nets)}
+    floor = min(below.values()) - 2 * LANE
+    roof = max(box.top for box in boxes.values()) + 2 * LANE
+    above = {net: roof + LANE * index for index, net in enumerate(nets)}
+    taps = {("below", net): [] for net in nets}
+
+    # lanes: the left margin and the gaps between leaves
+    order = list(boxes)
+    free = {name: (boxes[name].left - GAP + LANE / 2, boxes[name].left - LANE / 2) for name in order}
+    margin_lanes = []
+
+    def lane(name, side):
+        index = order.index(name) + (1 if side == "right" else 0)
+        if index == len(order):
+            right = boxes[order[-1]].right
+            free.setdefault("end", (right + LANE / 2, right + GAP - LANE / 2))
+            key = "end"
+        else:
+            key = order[index]
+        low, high = free[key]
+        if low > high:
+            raise ValueError(f"top.py: no lane left beside {name}")
+        if side == "right":
+            free[key] = (low + LANE, high)
+            return low
+        free[key] = (low, high - LANE)
+        return high
+
+    half = WIDTH / 2
+    for net, name, direction, point, wire in escapes.found:
+        box = boxes[name]
+        if direction == "down":
+            macro.add("met4", dbox(point.x - half, box.bottom, point.x + half, below[net] - half))
+            taps[("below", net)].append(point.x)
+        elif direction == "up":
+            macro.add("met4", dbox(point.x - half, box.top, point.x + half, above[net] + half))
+            taps.setdefault(("above", net), []).append(point.x)
+        else:
+            x = lane(name, direction)
+            edge = box.left if direction == "left" else box.right
+            macro.add("met3", dbox(edge, point.y - half, x, point.y + half))
+            via3(macro, x, point.y)
+            macro.add("met4", dbox(x - half, point.y + half, x + half, below[net] - half))
+            taps[("below", net)].append(x)
+
+    # joins from the trunks over the row to those under it, and the pins at the bottom edge
+    left = boxes[order[0]].left - GAP
+    for net in nets:
+        if ("above", net) in taps:
+            left -= LANE
+            macro.add("met4", dbox(left - half, above[net] + half, left + half, below[net] - half))
+            taps[("above", net)].append(left)
+            taps[("below", net)].append(left)
+            margin_lanes.append(left)
+    pins = {}
+    for net in PINS:
+        left -= LANE
+        pins[net] = dbox(left - half, floor, left + half, floor + 1.0)
+        macro.add("met4", dbox(left - half, floor, left + half, below[net] + half))
+        taps[("below", net)].append(left)
+
+    # trunks
+    for (side, net), xs in taps.items():
+        if not xs:
+            continue
+        y = below[net] if side == "below" else above[net]
+        for x in xs:
+            via3(macro, x, y)
+        macro.add("met3", dbox(min(xs) - 0.25, y - half, max(xs) + 0.25, y + half))
+
+    # pin labels on met4 at the bottom edge
+    for net, box in pins.items():
+        macro.cell.shapes(macro.layout.layer(71, 16)).insert(box)
+        macro.cell.shapes(macro.layout.layer(71, 5)).insert(db.DText(net, box.center().x, box.center().y))
+
+    # flatten, lower left corner at the origin
+    macro.cell.flatten(-1, True)
+    box = macro.cell.bbox()
+    shift = db.Trans(-box.left, -box.bottom)
+    for index in macro.layout.layer_indexes():
+        macro.cell.shapes(index).transform(shift)
+    pins = {net: pin.moved(-box.left * macro.layout.dbu, -box.bottom * macro.layout.dbu) for net, pin in pins.items()}
+    return macro, pins
+
+
+def write_lef(macro, pins, path):
+    """Size, pins on met4 and obstructions over the rest of every metal level."""
+    box = macro.cell.dbbox()
+    lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+             "MACRO savir_top", "  CLASS BLOCK ;", "  ORIGIN 0 0 ;", "  FOREIGN savir_top 0 0 ;",
+             f"  SIZE {box.width():.3f} BY {box.height():.3f} ;"]
+
+    def rect(b):
+        return f"RECT {b.left:.3f} {b.bottom:.3f} {b.right:.3f} {b.top:.3f} ;"
+
+    for net, pin in pins.items():
+        use = {"VDD": "POWER", "VSS": "GROUND"}.get(net, "SIGNAL")
+        direction = "INPUT" if net == "PD" else "INOUT"
+        lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT",
+                  "      LAYER met4 ;", f"        {rect(pin)}", "    END", f"  END {net}"]
+    lines += ["  OBS"]
+    for layer in ("li1", "met1", "met2", "met3"):
+        lines += [f"    LAYER {layer} ;", f"      {rect(box)}"]
+
+    # met4 obstruction everywhere but a spacing round each pin
+    free = db.Region(db.DBox(box).to_itype(macro.layout.dbu))
+    for pin in pins.values():
+        free -= db.Region(pin.enlarged(0.3, 0.3).to_itype(macro.layout.dbu))
+    lines += ["    LAYER met4 ;"]
+    for piece in free.decompose_trapezoids_to_region().each():
+        lines += [f"      {rect(piece.bbox().to_dtype(macro.layout.dbu))}"]
+    lines += ["  END", "END savir_top", "", "END LIBRARY", ""]
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines))
+
+
+def main():
+    macro, pins = draw_top()
+    path = os.path.join(GDS, "savir_top.gds")
+    macro.cell.write(path)
+    box = macro.cell.dbbox()
+    print(f"top.py: wrote {path}, {box.width():.2f} x {box.height():.2f} um")
+    lef = os.path.join(LEF, "savir_top.lef")
+    write_lef(macro, pins, lef)
+    print(f"top.py: wrote {lef}")
+
+
+if __name__ == "__main__":
+    main()
