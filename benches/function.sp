@@ -27,6 +27,8 @@ let level = v(xdut.vcn)[length(time) - 1]
 echo "  xdut.vcn $&level"
 let level = v(isnk0)[length(time) - 1]
 echo "  isnk0 $&level"
+let sink0 = level
+let sink3 = v(isnk3)[length(time) - 1]
 let level = v(isrc0)[length(time) - 1]
 echo "  isrc0 $&level"
 let level = v(vgm)[length(time) - 1]
@@ -46,36 +48,8 @@ wrdata function.dat isnk0 isnk1 isnk2 isnk3 isrc0 isrc1
 echo "saturation margin V_DS - V_DSsat at the end of the run (V):"
 let margin = @m.xdut.xcb.xncpc.xf1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcb.xncpc.xf1.msky130_fd_pr__nfet_01v8[vdsat]
 echo "  xcb.xncpc.xf1 $&margin"
-let margin = @m.xdut.xbank.xnr.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbank.xnr.msky130_fd_pr__nfet_01v8[vdsat]
-echo "  xbank.xnr $&margin"
-let margin = @m.xdut.xbank.xnrc.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbank.xnrc.msky130_fd_pr__nfet_01v8[vdsat]
-echo "  xbank.xnrc $&margin"
-let margin = @m.xdut.xbank.xns0.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbank.xns0.msky130_fd_pr__nfet_01v8[vdsat]
-echo "  xbank.xns0 $&margin"
-let margin = @m.xdut.xbank.xnsc0.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbank.xnsc0.msky130_fd_pr__nfet_01v8[vdsat]
-echo "  xbank.xnsc0 $&margin"
-let margin = @m.xdut.xbank.xns3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbank.xns3.msky130_fd_pr__nfet_01v8[vdsat]
-echo "  xbank.xns3 $&margin"
-let margin = @m.xdut.xbank.xnsc3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbank.xnsc3.msky130_fd_pr__nfet_01v8[vdsat]
-echo "  xbank.xnsc3 $&margin"
-let margin = @m.xdut.xcb.xpcna.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcb.xpcna.msky130_fd_pr__pfet_01v8[vdsat]
-echo "  xcb.xpcna $&margin"
-let margin = @m.xdut.xcb.xpcnc.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcb.xpcnc.msky130_fd_pr__pfet_01v8[vdsat]
-echo "  xcb.xpcnc $&margin"
-let margin = @m.xdut.xbank.xpr.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xpr.msky130_fd_pr__pfet_01v8[vdsat]
-echo "  xbank.xpr $&margin"
-let margin = @m.xdut.xbank.xprc.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xprc.msky130_fd_pr__pfet_01v8[vdsat]
-echo "  xbank.xprc $&margin"
-let margin = @m.xdut.xbank.xps0a.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xps0a.msky130_fd_pr__pfet_01v8[vdsat]
-echo "  xbank.xps0a $&margin"
-let margin = @m.xdut.xbank.xpsc0a.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xpsc0a.msky130_fd_pr__pfet_01v8[vdsat]
-echo "  xbank.xpsc0a $&margin"
-let margin = @m.xdut.xbank.xps1a.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xps1a.msky130_fd_pr__pfet_01v8[vdsat]
-echo "  xbank.xps1a $&margin"
-let margin = @m.xdut.xbank.xpsc1a.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xpsc1a.msky130_fd_pr__pfet_01v8[vdsat]
-echo "  xbank.xpsc1a $&margin"
 
-* print V_DS of the core and start-up devices, by node, since their extraction renames devices
+* print V_DS of the drawn cells' devices, by node, since their extraction renames devices
 echo "drain-source voltage at the end of the run (V):"
 let level = v(xdut.xcore.n1)[length(time) - 1]
 echo "  xcore.xm1 $&level"
@@ -97,5 +71,29 @@ let level = v(vdd)[length(time) - 1] - v(xdut.xstart.pc)[length(time) - 1]
 echo "  xstart.xpc $&level"
 let level = v(xdut.xstart.pc)[length(time) - 1] - v(xdut.xstart.sn)[length(time) - 1]
 echo "  xstart.xpcc $&level"
+let level = v(xdut.xbank.nr1)[length(time) - 1]
+echo "  xbank.xnr $&level"
+let level = v(xdut.xbank.nr)[length(time) - 1] - v(xdut.xbank.nr1)[length(time) - 1]
+echo "  xbank.xnrc $&level"
+let level = v(xdut.xbank.s0)[length(time) - 1]
+echo "  xbank.xns0 $&level"
+let level = sink0 - v(xdut.xbank.s0)[length(time) - 1]
+echo "  xbank.xnsc0 $&level"
+let level = v(xdut.xbank.s3)[length(time) - 1]
+echo "  xbank.xns3 $&level"
+let level = sink3 - v(xdut.xbank.s3)[length(time) - 1]
+echo "  xbank.xnsc3 $&level"
+let level = v(vdd)[length(time) - 1] - v(xdut.xbank.pr)[length(time) - 1]
+echo "  xbank.xpra $&level"
+let level = v(xdut.xbank.pr)[length(time) - 1] - v(xdut.xbank.nr)[length(time) - 1]
+echo "  xbank.xprc $&level"
+let level = v(vdd)[length(time) - 1] - v(xdut.xbank.ps0)[length(time) - 1]
+echo "  xbank.xps0a $&level"
+let level = v(xdut.xbank.ps0)[length(time) - 1] - v(l4)[length(time) - 1]
+echo "  xbank.xpsc0a $&level"
+let level = v(vdd)[length(time) - 1] - v(xdut.xbank.ps1)[length(time) - 1]
+echo "  xbank.xps1a $&level"
+let level = v(xdut.xbank.ps1)[length(time) - 1] - v(vgm)[length(time) - 1]
+echo "  xbank.xpsc1a $&level"
 .endc
 .end

@@ -52,8 +52,8 @@ let margin = @m.xdut.xcb.xpcna.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcb.xpcna
 echo "  xcb.xpcna $&margin"
 let margin = @m.xdut.xcb.xpcnc.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcb.xpcnc.msky130_fd_pr__pfet_01v8[vdsat]
 echo "  xcb.xpcnc $&margin"
-let margin = @m.xdut.xbank.xpr.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xpr.msky130_fd_pr__pfet_01v8[vdsat]
-echo "  xbank.xpr $&margin"
+let margin = @m.xdut.xbank.xpra.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xpra.msky130_fd_pr__pfet_01v8[vdsat]
+echo "  xbank.xpra $&margin"
 let margin = @m.xdut.xbank.xprc.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xprc.msky130_fd_pr__pfet_01v8[vdsat]
 echo "  xbank.xprc $&margin"
 let margin = @m.xdut.xbank.xps0a.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xps0a.msky130_fd_pr__pfet_01v8[vdsat]

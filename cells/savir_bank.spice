@@ -12,44 +12,44 @@ xs5 s4 b  sub sky130_fd_pr__res_high_po w=0.35 l=100
 .subckt savir_bank VDD VSS PDI PDB VBP VCP VCN ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 VGM
 
 * PMOS copy into the reference diode
-* xpr takes the output mirrors' L, set with them for the least area at the mismatch target. Its
-* W/L is 2.1% over M4's to cancel the Vt shift between the two lengths, which keeps the sinks
-* within 0.5% of the sources at the sign-off corners.
-xpr  pr  bp  VDD VDD sky130_fd_pr__pfet_01v8 w=23.59 l=17.32 ad=6.84 as=6.84 pd=47.76 ps=47.76
-xprc nr  cp  pr  VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xnrc nr  cn  nr1 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xnr  nr1 nr  VSS VSS sky130_fd_pr__nfet_01v8 w=13.86 l=17.32 ad=4.02 as=4.02 pd=28.3 ps=28.3
+* xpr is two fingers exactly like M4's, so nr carries the core current 1:1. Every matched finger
+* sits on its own diffusion, and sa and sb (um) give its gate-to-diffusion-edge distances as drawn.
+xpra pr  bp  VDD VDD sky130_fd_pr__pfet_01v8 w=13.34 l=20 ad=3.87 as=3.87 pd=27.26 ps=27.26 sa=0.29 sb=0.29
+xprb pr  bp  VDD VDD sky130_fd_pr__pfet_01v8 w=13.34 l=20 ad=3.87 as=3.87 pd=27.26 ps=27.26 sa=0.29 sb=0.29
+xprc nr  cp  pr  VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 sa=0.29 sb=0.29
+xnrc nr  cn  nr1 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 sa=0.29 sb=0.29
+xnr  nr1 nr  VSS VSS sky130_fd_pr__nfet_01v8 w=13.86 l=17.32 ad=4.02 as=4.02 pd=28.3 ps=28.3 sa=0.29 sb=0.29
 
 * cascoded sinks
 * The bottom devices are 240 um^2 each, sized with xpr for the least area at the mismatch target.
 * Wide cascodes drop their V_GS off the fixed VCN, so the bottom devices keep over 130 mV
 * of saturation margin while the output still complies down to 0.35 V at ss_cold.
-xns0  s0    nr  VSS VSS sky130_fd_pr__nfet_01v8 w=13.86 l=17.32 ad=4.02 as=4.02 pd=28.3 ps=28.3
-xnsc0 ISNK0 cn  s0  VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xns1  s1    nr  VSS VSS sky130_fd_pr__nfet_01v8 w=13.86 l=17.32 ad=4.02 as=4.02 pd=28.3 ps=28.3
-xnsc1 ISNK1 cn  s1  VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xns2  s2    nr  VSS VSS sky130_fd_pr__nfet_01v8 w=13.86 l=17.32 ad=4.02 as=4.02 pd=28.3 ps=28.3
-xnsc2 ISNK2 cn  s2  VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xns3  s3    nr  VSS VSS sky130_fd_pr__nfet_01v8 w=13.86 l=17.32 ad=4.02 as=4.02 pd=28.3 ps=28.3
-xnsc3 ISNK3 cn  s3  VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xns0  s0    nr  VSS VSS sky130_fd_pr__nfet_01v8 w=13.86 l=17.32 ad=4.02 as=4.02 pd=28.3 ps=28.3 sa=0.29 sb=0.29
+xnsc0 ISNK0 cn  s0  VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 sa=0.29 sb=0.29
+xns1  s1    nr  VSS VSS sky130_fd_pr__nfet_01v8 w=13.86 l=17.32 ad=4.02 as=4.02 pd=28.3 ps=28.3 sa=0.29 sb=0.29
+xnsc1 ISNK1 cn  s1  VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 sa=0.29 sb=0.29
+xns2  s2    nr  VSS VSS sky130_fd_pr__nfet_01v8 w=13.86 l=17.32 ad=4.02 as=4.02 pd=28.3 ps=28.3 sa=0.29 sb=0.29
+xnsc2 ISNK2 cn  s2  VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 sa=0.29 sb=0.29
+xns3  s3    nr  VSS VSS sky130_fd_pr__nfet_01v8 w=13.86 l=17.32 ad=4.02 as=4.02 pd=28.3 ps=28.3 sa=0.29 sb=0.29
+xnsc3 ISNK3 cn  s3  VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 sa=0.29 sb=0.29
 
 * cascoded sources
 * Each source is two 13.34 um fingers like M4, so that both sit in the same model bin.
 * The cascodes are folded on a shared drain, which halves the drain junction to the n-well. That
 * junction carries VDD ripple straight into the output and sets its rejection above 10 MHz.
-xps0a ps0   bp  VDD VDD sky130_fd_pr__pfet_01v8 w=13.34 l=20 ad=1.93 as=1.93 pd=13.63 ps=13.63
-xps0b ps0   bp  VDD VDD sky130_fd_pr__pfet_01v8 w=13.34 l=20 ad=1.93 as=1.93 pd=13.63 ps=13.63
-xpsc0a ISRC0 cp ps0 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=1.16 as=2.32 pd=8.29 ps=16.58
-xpsc0b ISRC0 cp ps0 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=1.16 as=2.32 pd=8.29 ps=16.58
-xps1a ps1   bp  VDD VDD sky130_fd_pr__pfet_01v8 w=13.34 l=20 ad=1.93 as=1.93 pd=13.63 ps=13.63
-xps1b ps1   bp  VDD VDD sky130_fd_pr__pfet_01v8 w=13.34 l=20 ad=1.93 as=1.93 pd=13.63 ps=13.63
-xpsc1a ISRC1 cp ps1 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=1.16 as=2.32 pd=8.29 ps=16.58
-xpsc1b ISRC1 cp ps1 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=1.16 as=2.32 pd=8.29 ps=16.58
+xps0a ps0   bp  VDD VDD sky130_fd_pr__pfet_01v8 w=13.34 l=20 ad=3.87 as=3.87 pd=27.26 ps=27.26 sa=0.29 sb=0.29
+xps0b ps0   bp  VDD VDD sky130_fd_pr__pfet_01v8 w=13.34 l=20 ad=3.87 as=3.87 pd=27.26 ps=27.26 sa=0.29 sb=0.29
+xpsc0a ISRC0 cp ps0 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=1.16 as=2.32 pd=8.29 ps=16.58 sa=0.29 sb=1.58
+xpsc0b ISRC0 cp ps0 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=1.16 as=2.32 pd=8.29 ps=16.58 sa=0.29 sb=1.58
+xps1a ps1   bp  VDD VDD sky130_fd_pr__pfet_01v8 w=13.34 l=20 ad=3.87 as=3.87 pd=27.26 ps=27.26 sa=0.29 sb=0.29
+xps1b ps1   bp  VDD VDD sky130_fd_pr__pfet_01v8 w=13.34 l=20 ad=3.87 as=3.87 pd=27.26 ps=27.26 sa=0.29 sb=0.29
+xpsc1a ISRC1 cp ps1 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=1.16 as=2.32 pd=8.29 ps=16.58 sa=0.29 sb=1.58
+xpsc1b ISRC1 cp ps1 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=1.16 as=2.32 pd=8.29 ps=16.58 sa=0.29 sb=1.58
 
 * replica of M1
 * Two 20.5 um fingers on a shared drain, exactly as M1 is drawn.
-xrepa VGM VGM VSS VSS sky130_fd_pr__nfet_01v8 w=20.5 l=5.13 ad=2.97 as=5.95 pd=20.79 ps=41.58
-xrepb VGM VGM VSS VSS sky130_fd_pr__nfet_01v8 w=20.5 l=5.13 ad=2.97 as=5.95 pd=20.79 ps=41.58
+xrepa VGM VGM VSS VSS sky130_fd_pr__nfet_01v8 w=20.5 l=5.13 ad=2.97 as=5.95 pd=20.79 ps=41.58 sa=0.29 sb=5.71
+xrepb VGM VGM VSS VSS sky130_fd_pr__nfet_01v8 w=20.5 l=5.13 ad=2.97 as=5.95 pd=20.79 ps=41.58 sa=5.71 sb=0.29
 
 * VBP filter to VDD
 * About 2 MOhm into the 7.7 pF of the copies' own gates, a corner near 10 kHz. The copies' gates are
@@ -114,24 +114,4 @@ xspb bp PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 p
 xspc cp PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xspn cn PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* estimated wire loads
-* Metal over the substrate is taken at 0.1 fF/um, all to VSS.
-* nr and VCN keep the first build's figures, about 500 um and 200 um of gate straps.
-cw1 nr VSS 50f
-cw2 cn VSS 20f
-* The filtered VBP crosses the five PMOS copies, about 200 um.
-cw3 bp VDD 20f
-* The filtered VCP crosses the three PMOS cascodes, about 150 um.
-cw4 cp VDD 15f
-* VBP, VCP and VCN reach their filters and the timer, about 50 um each.
-cw11 VBP VSS 5f
-cw12 VCP VSS 5f
-cw13 VCN VSS 5f
-* Each output leaves its cascode's drain for the block's edge, about 50 um.
-cw5 ISNK0 VSS 5f
-cw6 ISNK1 VSS 5f
-cw7 ISNK2 VSS 5f
-cw8 ISNK3 VSS 5f
-cw9 ISRC0 VSS 5f
-cw10 ISRC1 VSS 5f
 .ends savir_bank

@@ -8,9 +8,10 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from core import draw_core  # noqa: E402
 from startup import draw_startup  # noqa: E402
+from bank import draw_bank  # noqa: E402
 
 OUTPUT = os.path.join("build", "gds")
-CELLS = [("savir_core", draw_core), ("savir_startup", draw_startup)]
+CELLS = [("savir_core", draw_core), ("savir_startup", draw_startup), ("savir_bank", draw_bank)]
 
 
 def main():

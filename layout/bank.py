@@ -1,0 +1,407 @@
+# SAVIR output bank layout
+
+import klayout.db as db
+
+import devices as dv
+
+# device sizes, as in cells/savir_bank.spice
+COPY = dict(w=13.34, l=20.0)
+COPY_CASCODE = dict(w=16.0, l=1.0)
+SOURCE_CASCODE = dict(w=8.0, l=1.0, fingers=2)
+SINK = dict(w=13.86, l=17.32)
+SINK_CASCODE = dict(w=16.0, l=1.0)
+REPLICA = dict(w=20.5, l=5.13, fingers=2)
+FILTER = dict(w=0.35, l=100.0)
+FILTER_SEGMENTS = {"VBP": 20, "VCP": 30, "VCN": 10}
+
+# small devices: name, kind, w, l, gate net, source net, drain net
+SMALL_NMOS = [
+    ("xcn", "n", 10.0, 10.0, "cn", "VSS", "VSS"),
+    ("xtcap", "n", 16.0, 16.0, "tm", "VSS", "VSS"),
+    ("xtn", "n", 0.5, 20.0, "nr", "VSS", "td"),
+    ("xtr", "n", 4.0, 0.15, "PDI", "VSS", "tm"),
+    ("xti1n", "n", 0.42, 4.0, "tm", "VSS", "byn"),
+    ("xti2n", "n", 0.5, 10.0, "byn", "VSS", "byb"),
+    ("xsnr", "n", 0.42, 1.0, "PDI", "VSS", "nr"),
+    ("xspn", "n", 0.42, 4.0, "PDI", "VSS", "cn"),
+    ("xsbn", "n", 0.42, 0.15, "byn", "bp", "VBP"),
+    ("xscn", "n", 0.42, 0.15, "byn", "cp", "VCP"),
+]
+SMALL_PMOS = [
+    ("xsbp", "p", 0.42, 0.15, "byb", "bp", "VBP"),
+    ("xscp", "p", 0.42, 0.15, "byb", "cp", "VCP"),
+    ("xspb", "p", 0.42, 4.0, "PDB", "VDD", "bp"),
+    ("xspc", "p", 0.42, 4.0, "PDB", "VDD", "cp"),
+    ("xtd", "p", 0.5, 5.0, "td", "VDD", "td"),
+    ("xtm", "p", 0.5, 5.0, "td", "VDD", "tm"),
+    ("xti1p", "p", 0.42, 1.0, "tm", "VDD", "byn"),
+    ("xti2p", "p", 0.5, 10.0, "byn", "VDD", "byb"),
+]
+
+# copies of M4 in common-centroid order, and the sinks with their reference in the middle
+COPY_ORDER = ["ps0", "pr", "ps1", "ps1", "pr", "ps0"]
+SINK_ORDER = [("s0", "ISNK0"), ("s1", "ISNK1"), ("nr1", "nr"), ("s2", "ISNK2"), ("s3", "ISNK3")]
+
+# wiring
+TRACK = 0.3
+PITCH = 0.8
+LANDING = 0.32
+MARGIN = 0.6
+SPINE = 0.4
+SPINE_PITCH = 1.2
+SPINES = ["VDD", "VSS", "nr", "cn", "VBP", "VCP", "bp", "cp"]
+RING = 0.29
+RING_GAP = 0.6
+DEVICE_GAP = 1.0
+UNIT_GAP = 1.39
+RESISTOR_PITCH = FILTER["w"] + 0.6
+WELL_GAP = 3.0
+TAP_GAP = 0.45
+TAP_REACH = 10.0
+
+
+def strip_length(lengths):
+    return 0.29 * (len(lengths) + 1) + sum(lengths)
+
+
+class Channel:
+    """Horizontal met2 tracks, one for each net, lowest first."""
+
+    def __init__(self, nets, bottom):
+        self.nets = nets
+        self.bottom = bottom
+        self.top = bottom + 2 * MARGIN + PITCH * len(nets)
+
+    def y(self, net):
+        return self.bottom + MARGIN + PITCH * (self.nets.index(net) + 0.5)
+
+
+class Bank:
+    def __init__(self, layout):
+        self.layout = layout
+        self.cell = layout.create_cell("savir_bank")
+        self.taps = {}
+        self.channels = []
+        self.spine_x = {}
+        self.segment = None
+        self.column_taps = {}
+
+    # wiring
+    def via(self, x, y):
+        half = LANDING / 2
+        dv.via_stack(self.cell, db.DBox(x - half, y - half, x + half, y + half), "met1", "met2")
+
+    def tap(self, channel, net, x):
+        if channel not in self.channels:
+            self.channels.append(channel)
+        self.taps.setdefault((self.channels.index(channel), net), []).append(x)
+        self.via(x, channel.y(net))
+
+    def drop(self, pin, channel, net):
+        """Run a pin's met1 straight up or down to its net's track."""
+        y = channel.y(net)
+        x = pin.center().x
+        half = pin.width() / 2 if pin.width() < 0.5 else 0.15
+        if y > pin.center().y:
+            dv.rect(self.cell, "met1", x - half, pin.bottom, x + half, y + LANDING / 2)
+        else:
+            dv.rect(self.cell, "met1", x - half, y - LANDING / 2, x + half, pin.top)
+        self.tap(channel, net, x)
+
+    def trunks(self):
+        """Draw every track across its taps and out to its spine; return each spine's ends."""
+        ends = {}
+        for (index, net), xs in self.taps.items():
+            y = self.channels[index].y(net)
+            xs = list(xs)
+            if net in self.spine_x:
+                xs.append(self.spine_x[net])
+                self.via(self.spine_x[net], y)
+                ends.setdefault(net, []).append(y)
+            left, right = min(xs), max(xs)
+            dv.rect(self.cell, "met2", left - LANDING / 2, y - TRACK / 2, right + LANDING / 2, y + TRACK / 2)
+        return ends
+
+    def riser(self, lower, upper, net, x):
+        """Join a net's tracks in two channels with a met1 riser at x."""
+        dv.rect(self.cell, "met1", x - TRACK / 2, lower.y(net), x + TRACK / 2, upper.y(net))
+        self.tap(lower, net, x)
+        self.tap(upper, net, x)
+
+    def column_tap(self, kind, x, y, length):
+        """Tap strip beside a device, so that no diffusion is out of latch-up reach; returns the next x."""
+        key = (kind, length)
+        if key not in self.column_taps:
+            self.column_taps[key] = dv.tap(self.layout, kind, length, name=f"savir_bank_{kind}tap_{len(self.column_taps)}")
+        dv.place(self.cell, self.column_taps[key], x + TAP_GAP, y)
+        return x + 2 * TAP_GAP + RING
+
+    def track_box(self, channel, net):
+        xs = self.taps[(self.channels.index(channel), net)]
+        y = channel.y(net)
+        if net in self.spine_x:
+            xs = xs + [self.spine_x[net]]
+        return db.DBox(min(xs) - LANDING / 2, y - TRACK / 2, max(xs) + LANDING / 2, y + TRACK / 2)
+
+    def ring(self, kind, x1, y1, x2, y2, name):
+        device = dv.guard_ring(self.layout, kind, x2 - x1, y2 - y1, ring=RING, name=name)
+        return dv.place(self.cell, device, x1, y1)
+
+    # NMOS row: replica, reference diode and sinks, each with its cascode
+    def sink_band(self, x0, bottom):
+        lower = Channel(["VSS", "VGM", "nr", "cn"], bottom)
+        row_y = lower.top + 0.9
+        upper = Channel(["VSS", "VGM", "nr", "ISNK0", "ISNK1", "ISNK2", "ISNK3"],
+                        row_y + REPLICA["w"] + 0.6)
+
+        replica = dv.mos(self.layout, "n", REPLICA["w"], REPLICA["l"], fingers=REPLICA["fingers"],
+                         gate="bottom", well=False, name="savir_bank_replica")
+        dummy = dv.mos(self.layout, "n", REPLICA["w"], REPLICA["l"], fingers=1, gate="bottom",
+                       well=False, name="savir_bank_replica_dummy")
+        sink = dv.mos(self.layout, "n", SINK["w"], SINK["l"], gate="bottom", well=False,
+                      name="savir_bank_sink")
+        cascode = dv.mos(self.layout, "n", SINK_CASCODE["w"], SINK_CASCODE["l"], gate="bottom",
+                         well=False, name="savir_bank_sink_cascode")
+
+        # replica between dummies, spaced as the core's M1 unit
+        self.riser(lower, upper, "VGM", x0 + 0.4)
+        x = x0 + 1.6
+        for kind in ("dummy", "replica", "dummy"):
+            if kind == "dummy":
+                placed = dv.place(self.cell, dummy, x, row_y)
+                for pin in placed.pins["sd"]:
+                    self.drop(pin, upper, "VSS")
+                self.drop(placed.pin("g"), lower, "VSS")
+                x += strip_length([REPLICA["l"]]) + UNIT_GAP
+            else:
+                placed = dv.place(self.cell, replica, x, row_y)
+                for pin in placed.pins["s"]:
+                    self.drop(pin, upper, "VSS")
+                for pin in placed.pins["d"]:
+                    self.drop(pin, upper, "VGM")
+                self.drop(placed.pin("g"), lower, "VGM")
+                x += strip_length([REPLICA["l"]] * REPLICA["fingers"]) + UNIT_GAP
+        x = self.column_tap("p", x - UNIT_GAP, row_y, REPLICA["w"])
+
+        # each sink with its cascode beside it, joined over the gap
+        for middle, drain in SINK_ORDER:
+            main = dv.place(self.cell, sink, x, row_y)
+            x += strip_length([SINK["l"]]) + DEVICE_GAP
+            top = dv.place(self.cell, cascode, x, row_y)
+            x = self.column_tap("p", x + strip_length([SINK_CASCODE["l"]]), row_y, SINK_CASCODE["w"])
+            self.drop(main.pin("s"), upper, "VSS")
+            self.drop(main.pin("g"), lower, "nr")
+            self.drop(top.pin("d"), upper, drain)
+            self.drop(top.pin("g"), lower, "cn")
+            source, link = top.pin("s"), main.pin("d")
+            y = link.top - 1.0
+            dv.rect(self.cell, "met1", link.left, y - 0.4, source.right, y)
+        return lower, upper, x - TAP_GAP
+
+    # NMOS and PMOS small devices: capacitors, timer, bypass and power-down switches
+    def switch_band(self, x0, bottom):
+        lower = Channel(["cn", "tm", "nr", "PDI", "byn", "byb", "td", "PDB"], bottom)
+        row_y = lower.top + 0.9
+        upper = Channel(["VSS", "td", "tm", "byn", "byb", "nr", "cn", "VBP", "bp", "VCP", "cp", "VDD"],
+                        row_y + 16.0 + 0.6)
+        local = ["td", "tm", "byn", "byb"]
+        for index, net in enumerate(local):
+            self.riser(lower, upper, net, x0 + 0.4 + PITCH * index)
+        x = x0 + 0.4 + PITCH * len(local) + 0.6
+        last_tap = x0
+        for name, kind, w, l, gate, source, drain in SMALL_NMOS:
+            device = dv.mos(self.layout, kind, w, l, gate="bottom", well=False, name=f"savir_bank_{name}")
+            placed = dv.place(self.cell, device, x, row_y)
+            self.drop(placed.pin("g"), lower, gate)
+            self.drop(placed.pin("s"), upper, source)
+            self.drop(placed.pin("d"), upper, drain)
+            x += strip_length([l])
+            if x - last_tap > TAP_REACH:
+                x = self.column_tap("p", x, row_y, 16.0)
+                last_tap = x
+                edge = x - TAP_GAP + 0.1
+            else:
+                edge = x
+                x += 1.5
+        n_right = edge
+        x = n_right + WELL_GAP + 2 * RING + 2 * RING_GAP + 1.0
+        p_left = x
+        last_tap = x
+        for name, kind, w, l, gate, source, drain in SMALL_PMOS:
+            device = dv.mos(self.layout, kind, w, l, gate="bottom", well=False, name=f"savir_bank_{name}")
+            placed = dv.place(self.cell, device, x, row_y)
+            self.drop(placed.pin("g"), lower, gate)
+            self.drop(placed.pin("s"), upper, source)
+            self.drop(placed.pin("d"), upper, drain)
+            x += strip_length([l])
+            if x - last_tap > TAP_REACH:
+                x = self.column_tap("n", x, row_y, 16.0)
+                last_tap = x
+                edge = x - TAP_GAP + 0.1
+            else:
+                edge = x
+                x += 1.5
+        return lower, upper, n_right, p_left, edge
+
+    # PMOS row: the six copies of M4 and the three cascodes
+    def copy_band(self, x0, bottom):
+        lower = Channel(["VDD", "pr", "ps0", "ps1", "nr", "ISRC0", "ISRC1"], bottom)
+        row_y = lower.top + 0.9
+        upper_bottom = row_y + COPY_CASCODE["w"] + 0.35 + 0.33 + 0.6
+        copy = dv.mos(self.layout, "p", COPY["w"], COPY["l"], gate="top", well=False,
+                      name="savir_bank_copy")
+        reference_cascode = dv.mos(self.layout, "p", COPY_CASCODE["w"], COPY_CASCODE["l"], gate="top",
+                                   well=False, name="savir_bank_copy_cascode")
+        source_cascode = dv.mos(self.layout, "p", SOURCE_CASCODE["w"], SOURCE_CASCODE["l"],
+                                fingers=SOURCE_CASCODE["fingers"], gate="top", well=False,
+                                name="savir_bank_source_cascode")
+        gates = []
+        x = x0
+        for drain in COPY_ORDER:
+            placed = dv.place(self.cell, copy, x, row_y)
+            self.drop(placed.pin("s"), lower, "VDD")
+            self.drop(placed.pin("d"), lower, drain)
+            gates.append(("bp", placed.pin("g")))
+            x = self.column_tap("n", x + strip_length([COPY["l"]]), row_y, COPY["w"])
+
+        placed = dv.place(self.cell, reference_cascode, x, row_y)
+        self.drop(placed.pin("s"), lower, "pr")
+        self.drop(placed.pin("d"), lower, "nr")
+        gates.append(("cp", placed.pin("g")))
+        x += strip_length([COPY_CASCODE["l"]]) + DEVICE_GAP
+        for source, drain in (("ps0", "ISRC0"), ("ps1", "ISRC1")):
+            placed = dv.place(self.cell, source_cascode, x, row_y)
+            for pin in placed.pins["s"]:
+                self.drop(pin, lower, source)
+            for pin in placed.pins["d"]:
+                self.drop(pin, lower, drain)
+            gates.append(("cp", placed.pin("g")))
+            x += strip_length([SOURCE_CASCODE["l"]] * SOURCE_CASCODE["fingers"]) + DEVICE_GAP
+        return lower, upper_bottom, gates, x - DEVICE_GAP
+
+    # filter resistors
+    def resistor_row(self, x0, y0, groups, join_first):
+        """Segments at one pitch between two VSS dummies; returns each group's ends and the row's right edge."""
+        if self.segment is None:
+            self.segment = dv.res_high_po(self.layout, FILTER["w"], FILTER["l"], name="savir_bank_filter")
+        segment = self.segment
+        x = x0
+        dummies = []
+        ends = {}
+        placed_dummy = dv.place(self.cell, segment, x, y0)
+        dummies.append(placed_dummy)
+        x += RESISTOR_PITCH
+        for net, count in groups:
+            pieces = []
+            for _ in range(count):
+                pieces.append(dv.place(self.cell, segment, x, y0))
+                x += RESISTOR_PITCH
+            for index in range(count - 1):
+                side = join_first if index % 2 == 0 else ("a" if join_first == "b" else "b")
+                left, right = pieces[index].pin(side), pieces[index + 1].pin(side)
+                y = left.center().y
+                dv.rect(self.cell, "met1", left.left, y - 0.2, right.right, y + 0.2)
+            free = "a" if join_first == "b" else "b"
+            ends[net] = (pieces[0].pin(free), pieces[-1].pin(free))
+        dummies.append(dv.place(self.cell, segment, x, y0))
+        right = x + FILTER["w"]
+
+        # one implant, nitride cut and marker over the whole row
+        y1, y2 = y0 - 2.08, y0 + FILTER["l"] + 2.08
+        dv.rect(self.cell, "psdm", x0 - 0.11, y1 - 0.11, right + 0.11, y2 + 0.11)
+        dv.rect(self.cell, "npc", x0 - 0.095, y1 - 0.095, right + 0.095, y2 + 0.095)
+        dv.rect(self.cell, "rpm", x0 - 0.46, y1 - 0.2, right + 0.46, y2 + 0.2)
+
+        # dummies shorted end to end
+        for placed in dummies:
+            a, b = placed.pin("a"), placed.pin("b")
+            dv.rect(self.cell, "met1", a.left, a.bottom, a.right, b.top)
+        return ends, dummies, right
+
+
+def draw_bank(layout):
+    bank = Bank(layout)
+    cell = bank.cell
+
+    # columns: resistor rows, spines, devices
+    vcn_width = RESISTOR_PITCH * (FILTER_SEGMENTS["VCN"] + 1) + FILTER["w"]
+    well_width = RESISTOR_PITCH * (FILTER_SEGMENTS["VBP"] + FILTER_SEGMENTS["VCP"] + 1) + FILTER["w"]
+    vcn_x = 1.0
+    well_x = vcn_x + vcn_width + WELL_GAP + 1.5
+    tap_x = well_x + well_width + 1.2
+    spine_left = tap_x + 3.0
+    bank.spine_x = {net: spine_left + SPINE_PITCH * index for index, net in enumerate(SPINES)}
+    x0 = spine_left + SPINE_PITCH * len(SPINES) + 1.5
+
+    # NMOS sink band in its substrate ring
+    ring1_bottom = 0.0
+    lower1, upper1, right1 = bank.sink_band(x0 + RING + RING_GAP, ring1_bottom + RING + RING_GAP)
+    ring1_top = upper1.top + RING_GAP
+
+    # small devices: NMOS in a substrate ring, PMOS in a well ring
+    band2 = ring1_top + RING + 1.5 + RING + RING_GAP
+    lower2, upper2, n_right, p_left, p_right = bank.switch_band(x0 + RING + RING_GAP, band2)
+    ring2_top = upper2.top + RING_GAP
+
+    # PMOS copies in a well ring, their gate channel shared with the resistor ends
+    band3 = ring2_top + RING + 1.5 + RING + RING_GAP
+    lower3, upper3_bottom, gates, right3 = bank.copy_band(x0 + RING + RING_GAP, band3)
+    upper3 = Channel(["bp", "cp", "VBP", "VCP"], upper3_bottom)
+    for net, pin in gates:
+        bank.drop(pin, upper3, net)
+    right = max(right1, p_right, right3)
+
+    # resistor rows, filtered lines ending at the top, VCN at the bottom
+    resistor_y = upper3.bottom - 0.6 - 2.08 - FILTER["l"]
+    bottom = Channel(["VSS", "VCN", "cn"], resistor_y - 2.08 - 0.6 - (2 * MARGIN + 3 * PITCH))
+    well_ends, well_dummies, well_right = bank.resistor_row(well_x, resistor_y, [("VBP", 20), ("VCP", 30)], "a")
+    vcn_ends, vcn_dummies, vcn_right = bank.resistor_row(vcn_x, resistor_y, [("VCN", 10)], "b")
+    for net, filtered in (("VBP", "bp"), ("VCP", "cp")):
+        start, end = well_ends[net]
+        bank.drop(start, upper3, net)
+        bank.drop(end, upper3, filtered)
+    start, end = vcn_ends["VCN"]
+    bank.drop(start, bottom, "VCN")
+    bank.drop(end, bottom, "cn")
+    for placed in well_dummies + vcn_dummies:
+        bank.drop(placed.pin("a"), bottom, "VSS")
+
+    # well under the filtered lines' resistors, tied to VDD
+    dv.rect(cell, "nwell", well_x - 1.5, resistor_y - 2.08 - 1.0, tap_x + 0.29 + 0.4,
+            resistor_y + FILTER["l"] + 2.08 + 1.0)
+    well_tap = dv.place(cell, dv.tap(layout, "n", FILTER["l"], name="savir_bank_filter_tap"), tap_x, resistor_y)
+    tap_pin = well_tap.pin("tap")
+    dv.rect(cell, "met1", tap_pin.left, tap_pin.center().y - 0.3, bank.spine_x["VDD"], tap_pin.center().y + 0.3)
+
+    # rings
+    ring_right = right + RING_GAP
+    ring1 = bank.ring("p", x0, ring1_bottom + RING, ring_right, ring1_top, "savir_bank_ring_sinks")
+    ring2n = bank.ring("p", x0, band2 - RING_GAP, n_right + RING_GAP, ring2_top, "savir_bank_ring_switches")
+    ring2p = bank.ring("n", p_left - RING_GAP, band2 - RING_GAP, ring_right, ring2_top, "savir_bank_ring_pswitches")
+    ring3 = bank.ring("n", x0, band3 - RING_GAP, ring_right, upper3.top + RING_GAP, "savir_bank_ring_copies")
+    dv.rect(cell, "nwell", ring2p.box.left, ring2p.box.top - 1.0, ring2p.box.right, ring3.box.bottom + 1.0)
+    for placed, channel, net in ((ring1, upper1, "VSS"), (ring2n, upper2, "VSS"), (ring2p, upper2, "VDD"),
+                                 (ring3, lower3, "VDD")):
+        bank.tap(channel, net, placed.pin("ring", 0).center().x)
+
+    # spines
+    ends = bank.trunks()
+    for net, ys in ends.items():
+        x = bank.spine_x[net]
+        low, high = min(ys) - LANDING / 2, max(ys) + LANDING / 2
+        if net == "VDD":
+            low = min(low, tap_pin.center().y - 0.3)
+            high = max(high, tap_pin.center().y + 0.3)
+        dv.rect(cell, "met1", x - SPINE / 2, low, x + SPINE / 2, high)
+
+    # ports
+    for net in ("VDD", "VSS", "VBP", "VCP"):
+        x = bank.spine_x[net]
+        y = min(ends[net])
+        dv.label(cell, net, "met1", db.DBox(x - SPINE / 2, y - 0.5, x + SPINE / 2, y + 0.5))
+    for channel, net in ((upper1, "ISNK0"), (upper1, "ISNK1"), (upper1, "ISNK2"), (upper1, "ISNK3"),
+                         (upper1, "VGM"), (lower3, "ISRC0"), (lower3, "ISRC1"), (lower2, "PDI"),
+                         (lower2, "PDB"), (bottom, "VCN")):
+        box = bank.track_box(channel, net)
+        dv.label(cell, net, "met2", db.DBox(box.right - 1.0, box.bottom, box.right, box.top))
+    return cell
