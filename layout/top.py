@@ -7,13 +7,15 @@ import klayout.db as db
 GDS = os.path.join("build", "gds")
 LEF = os.path.join("build", "lef")
 
-# leaves left to right; the PD buffer has no matched device, so escapes may cross it
-LEAVES = ["savir_core", "savir_startup", "savir_cascode_bias", "savir_pd", "savir_bank"]
+# columns left to right, each a list of tiers from the bottom, each tier a row of leaves
+COLUMNS = [[["savir_core"]], [["savir_bank"], ["savir_startup", "savir_cascode_bias", "savir_pd"]]]
+
+# the PD buffer has no matched device, so escapes may cross it
 OPEN = {"savir_pd"}
 NETS = {"VGN2": "VGN"}
 PINS = ["VDD", "VSS", "PD", "ISNK0", "ISNK1", "ISNK2", "ISNK3", "ISRC0", "ISRC1", "VGM"]
 
-LAYER = {"diff": (65, 20), "poly": (66, 20), "polyres": (66, 13), "rpm": (86, 20), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+LAYER = {"diff": (65, 20), "poly": (66, 20), "polyres": (66, 13), "rpm": (86, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
          "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20)}
 LABEL = {"met1": 68, "met2": 69}
 
@@ -26,7 +28,8 @@ BESIDE = 0.1
 LARGE = 20.0
 CLOSE = 1100
 SAMPLE = 1.0
-DIRECTIONS = [("down", 0), ("left", 40), ("right", 40), ("up", 80)]
+# extra cost of an escape, by its direction: toward the leaf's own trunks, sideways, away
+PENALTY = (0, 40, 80)
 
 
 def dbox(x1, y1, x2, y2):
@@ -50,13 +53,13 @@ class Macro:
         return db.Region(cell.begin_shapes_rec(self.layer(name))).transformed(trans)
 
     # leaves
-    def place(self, name, x):
+    def place(self, name, x, y):
         source = db.Layout()
         source.read(os.path.join(GDS, f"{name}.gds"))
         leaf = self.layout.create_cell(name)
         leaf.copy_tree(source.top_cell())
         box = leaf.dbbox()
-        trans = db.DCplxTrans(1.0, 0, False, x - box.left, -box.bottom)
+        trans = db.DCplxTrans(1.0, 0, False, x - box.left, y - box.bottom)
         self.cell.insert(db.DCellInstArray(leaf.cell_index(), trans))
         self.placed[name] = (leaf, trans)
         return trans * box
@@ -86,7 +89,7 @@ class Escapes:
         self.used = {name: db.Region() for name in ("met1", "met2", "met3", "met4")}
         self.found = []
 
-    def run(self, name, box):
+    def run(self, name, box, directions):
         macro = self.macro
         leaf, trans = macro.placed[name]
         itrans = trans.to_itrans(macro.layout.dbu)
@@ -100,11 +103,18 @@ class Escapes:
             resistors = poly.interacting(macro.region(leaf, "polyres", itrans)) + macro.region(leaf, "rpm", itrans)
             blocked = (large + poly.interacting(large) + resistors).sized(CLOSE).sized(-CLOSE)
         metal = {layer: macro.region(leaf, layer, itrans) for layer in ("met1", "met2")}
+        cuts = macro.region(leaf, "mcon", itrans) + macro.region(leaf, "via", itrans)
         for port, layer, pin in macro.ports(name):
             own = metal[layer].merged().interacting(db.Region(self.ibox(pin)))
+
+            # a port that reaches no device, such as the start-up's PDI, is left unwired
+            if cuts.interacting(own).is_empty():
+                print(f"top.py: {name} port {port} reaches no device, left unwired")
+                continue
             # a port's own gate bar or tap lies under its metal, so it blocks nothing
             near = blocked - own.sized(400)
-            self.found.append((NETS.get(port, port), name, *self.best(box, layer, pin, own, metal, near)))
+            self.found.append((NETS.get(port, port), name,
+                               *self.best(box, layer, pin, own, metal, near, directions)))
 
     def ibox(self, box):
         return box.to_itype(self.macro.layout.dbu)
@@ -124,10 +134,10 @@ class Escapes:
         for point in points:
             yield db.DPoint(round(point.x * 200) / 200, round(point.y * 200) / 200)
 
-    def best(self, box, layer, pin, own, metal, blocked):
+    def best(self, box, layer, pin, own, metal, blocked, directions):
         choice = None
         for point in self.candidates(pin, own):
-            for direction, penalty in DIRECTIONS:
+            for direction, penalty in directions.items():
                 wire = self.wire(box, point, direction)
                 cost = wire.width() + wire.height() + penalty
                 if choice is not None and cost >= choice[0]:
@@ -207,20 +217,46 @@ def via3(macro, x, y):
 def draw_top():
     macro = Macro()
 
-    # leaves in a row, bottoms aligned, a gap of lanes between them
-    boxes = {}
+    # leaves that are drawn, and the height of the tallest column
+    sizes = {}
+    for column in COLUMNS:
+        for tier in column:
+            for name in tier:
+                path = os.path.join(GDS, f"{name}.gds")
+                if os.path.exists(path):
+                    layout = db.Layout()
+                    layout.read(path)
+                    sizes[name] = layout.top_cell().dbbox()
+                else:
+                    print(f"top.py: {name} is not drawn yet, left out")
+    columns = [[[name for name in tier if name in sizes] for tier in column] for column in COLUMNS]
+    columns = [[tier for tier in column if tier] for column in columns]
+    height = max(sum(max(sizes[name].height() for name in tier) for tier in column)
+                 + GAP * (len(column) - 1) for column in columns)
+
+    # the bottom tier on the floor, a tier above against the roof, lanes between
+    boxes, channel, directions = {}, {}, {}
     x = 0.0
-    for name in LEAVES:
-        if not os.path.exists(os.path.join(GDS, f"{name}.gds")):
-            print(f"top.py: {name} is not drawn yet, left out")
-            continue
-        boxes[name] = macro.place(name, x)
-        x = boxes[name].right + GAP
+    for column in columns:
+        right = x
+        for level, tier in enumerate(column):
+            position = x
+            for name in tier:
+                y = 0.0 if level == 0 else height - sizes[name].height()
+                boxes[name] = macro.place(name, position, y)
+                position = boxes[name].right + GAP
+                right = max(right, boxes[name].right)
+                channel[name] = "below" if level == 0 else "above"
+                toward, away = ("down", "up") if level == 0 else ("up", "down")
+                directions[name] = {toward: PENALTY[0], "left": PENALTY[1], "right": PENALTY[1]}
+                if len(column) == 1:
+                    directions[name][away] = PENALTY[2]
+        x = right + GAP
 
     # escapes from every port to its leaf's edge
     escapes = Escapes(macro)
     for name, box in boxes.items():
-        escapes.run(name, box)
+        escapes.run(name, box, directions[name])
     for leaf, _ in macro.placed.values():
         for number in (67, 68, 69):
             for datatype in (5, 16):
@@ -228,34 +264,30 @@ def draw_top():
     nets = sorted({net for net, *_ in escapes.found} | set(PINS),
                   key=lambda net: (net not in PINS, PINS.index(net) if net in PINS else net))
 
-    # trunks under the row and over it
+    # trunks under the leaves and over them
     below = {net: -2 * LANE - LANE * index for index, net in enumerate(nets)}
     floor = min(below.values()) - 2 * LANE
     roof = max(box.top for box in boxes.values()) + 2 * LANE
     above = {net: roof + LANE * index for index, net in enumerate(nets)}
+    trunk = {"below": below, "above": above}
     taps = {("below", net): [] for net in nets}
+    lanes = []
 
-    # lanes: the left margin and the gaps between leaves
-    order = list(boxes)
-    free = {name: (boxes[name].left - GAP + LANE / 2, boxes[name].left - LANE / 2) for name in order}
-    margin_lanes = []
-
-    def lane(name, side):
-        index = order.index(name) + (1 if side == "right" else 0)
-        if index == len(order):
-            right = boxes[order[-1]].right
-            free.setdefault("end", (right + LANE / 2, right + GAP - LANE / 2))
-            key = "end"
-        else:
-            key = order[index]
-        low, high = free[key]
-        if low > high:
-            raise ValueError(f"top.py: no lane left beside {name}")
-        if side == "right":
-            free[key] = (low + LANE, high)
-            return low
-        free[key] = (low, high - LANE)
-        return high
+    def lane(name, side, y, end):
+        """First free x beside a leaf for a vertical from y to end, clear of leaves and lanes."""
+        box = boxes[name]
+        step = LANE if side == "right" else -LANE
+        x = box.right + LANE if side == "right" else box.left - LANE
+        low, high = min(y, end), max(y, end)
+        while True:
+            span = db.DBox(min(x, box.right), low, max(x, box.left), high).enlarged(WIDTH, 0)
+            if any(other.overlaps(span) for other_name, other in boxes.items() if other_name != name):
+                raise ValueError(f"top.py: no lane left beside {name}")
+            if all(abs(x - used) >= LANE or high < used_low or low > used_high
+                   for used, used_low, used_high in lanes):
+                lanes.append((x, low, high))
+                return x
+            x += step
 
     half = WIDTH / 2
     for net, name, direction, point, wire in escapes.found:
@@ -267,22 +299,24 @@ def draw_top():
             macro.add("met4", dbox(point.x - half, box.top, point.x + half, above[net] + half))
             taps.setdefault(("above", net), []).append(point.x)
         else:
-            x = lane(name, direction)
+            side = channel[name]
+            end = trunk[side][net]
+            x = lane(name, direction, point.y, end)
             edge = box.left if direction == "left" else box.right
             macro.add("met3", dbox(edge, point.y - half, x, point.y + half))
             via3(macro, x, point.y)
-            macro.add("met4", dbox(x - half, point.y + half, x + half, below[net] - half))
-            taps[("below", net)].append(x)
+            macro.add("met4", dbox(x - half, min(point.y, end) - half, x + half, max(point.y, end) + half))
+            taps.setdefault((side, net), []).append(x)
 
-    # joins from the trunks over the row to those under it, and the pins at the bottom edge
-    left = boxes[order[0]].left - GAP
+    # joins from the trunks over the leaves to those under them, and the pins at the bottom edge
+    left = min(box.left for box in boxes.values()) - GAP
+    left = min([left] + [used - LANE for used, _, _ in lanes])
     for net in nets:
         if ("above", net) in taps:
             left -= LANE
             macro.add("met4", dbox(left - half, above[net] + half, left + half, below[net] - half))
             taps[("above", net)].append(left)
             taps[("below", net)].append(left)
-            margin_lanes.append(left)
     pins = {}
     for net in PINS:
         left -= LANE
