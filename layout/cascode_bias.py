@@ -22,7 +22,7 @@ LANDING = 0.32
 SPINE = 0.26
 SPINE_PITCH = 0.45
 RING = 0.29
-EDGE = 0.6
+EDGE = 0.45
 
 # spines between the two rings, NMOS side first
 SPINES = ["PDI", "VGN", "VCN", "VCP", "pcn", "VBP", "PDB"]
@@ -100,11 +100,11 @@ def draw_cascode_bias(layout):
     vcn_diode = dv.mos(layout, "n", VCN_DIODE["w"], VCN_DIODE["l"], gate="top")
     vcn_switch = dv.mos(layout, "n", VCN_SWITCH["w"], VCN_SWITCH["l"], gate="bottom")
 
-    # NMOS column: xncp under xncpc, xsvcn beside xncp, xncn on top
+    # NMOS column: xncp under xncpc, xsvcn beside xncpc, xncn on top
     left = 0.0
-    lower = Channel(["PDI", "VGN"], 0.0)
+    lower = Channel(["VGN"], 0.0)
     main_y = lower.top + 0.9
-    middle = Channel(["VSS", "ncp", "VCP", "VCN"], main_y + UNIT["w"] + 0.3)
+    middle = Channel(["VSS", "ncp", "VCP", "PDI"], main_y + UNIT["w"] + 0.3)
     cascode_y = middle.top + 0.3
     upper = Channel(["VGN", "VCN", "VSS"], cascode_y + CASCODE["w"] + 0.9)
 
@@ -122,20 +122,20 @@ def draw_cascode_bias(layout):
     drop(unit.pin("g"), lower, "VGN")
     drop(composite.pin("g"), upper, "VGN")
 
-    switch = dv.place(cell, vcn_switch, unit.box.right + 0.6, main_y)
-    drop(switch.pin("s"), middle, "VSS")
-    drop(switch.pin("d"), middle, "VCN")
-    drop(switch.pin("g"), lower, "PDI")
+    switch = dv.place(cell, vcn_switch, composite.box.right + 0.6, cascode_y)
+    drop(switch.pin("s"), upper, "VSS")
+    drop(switch.pin("d"), upper, "VCN")
+    drop(switch.pin("g"), middle, "PDI")
 
     vcn = dv.place(cell, vcn_diode, x, upper.top + 0.5)
     diode(cell, vcn)
     drop(vcn.pin("s"), upper, "VSS")
     drop(vcn.pin("d"), upper, "VCN")
-    n_right = switch.box.right + EDGE
+    n_right = max(unit.box.right, switch.box.right) + EDGE
     n_top = vcn.box.top + 0.9
 
     # PMOS column: xpcna beside xpcnc, xpcnb above, xpcp and xsvcp on top
-    p_left = n_right + 2 * RING + 1.2 + SPINE_PITCH * len(SPINES)
+    p_left = n_right + 2 * RING + 0.7 + SPINE_PITCH * len(SPINES)
     bottom = Channel(["VDD", "pcn", "VCN"], 0.0)
     row_y = bottom.top + 0.6
     x = p_left + EDGE
@@ -174,7 +174,7 @@ def draw_cascode_bias(layout):
     dv.rect(cell, "nwell", p_left, 0.0, p_right, p_top)
 
     # spines between the rings, ports at the bottom edge
-    spine_x = {net: n_right + RING + 0.6 + SPINE_PITCH * (index + 0.5) for index, net in enumerate(SPINES)}
+    spine_x = {net: n_right + RING + 0.35 + SPINE_PITCH * (index + 0.5) for index, net in enumerate(SPINES)}
     ends = dict(spine_x, VSS=n_right + RING / 2, VDD=p_right + RING / 2)
     rows = router.tracks(ends)
     floor = -RING
