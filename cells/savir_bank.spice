@@ -62,8 +62,11 @@ xrb3 rb2 rb3 VDD savir_bank_filter_row
 xrb4 rb3 bp  VDD savir_bank_filter_row
 
 * VCP filter to VDD
-* About 3 MOhm into the three cascode gates. The source cascodes' nodes follow cp, so their
-* junctions to the n-well carry no ripple.
+* About 3 MOhm into the three cascode gates and a 20 by 10 um PMOS capacitor to VDD. The drawn
+* cp wiring couples about 30 fF to VSS and to the unfiltered lines, which the cascode gates alone
+* (0.45 pF) would follow enough to lift ISRC0's rejection at 10 MHz above 0 dB at ss_cold.
+xcpa VDD cp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=1.45 as=2.9 pd=10.29 ps=20.58
+xcpb VDD cp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=1.45 as=2.9 pd=10.29 ps=20.58
 xrc1 VCP rc1 VDD savir_bank_filter_row
 xrc2 rc1 rc2 VDD savir_bank_filter_row
 xrc3 rc2 rc3 VDD savir_bank_filter_row

@@ -37,6 +37,11 @@ SMALL_PMOS = [
     ("xti1p", "p", 0.42, 1.0, "tm", "VDD", "byn"),
     ("xti2p", "p", 0.5, 10.0, "byn", "VDD", "byb"),
 ]
+CP_CAPACITOR = dict(w=10.0, l=10.0, fingers=2)
+
+# long narrow devices stand on end, with the source at the bottom, to save width
+TURN_LENGTH = 4.0
+TURN_MAX = 12.0
 
 # copies of M4 in common-centroid order, and the sinks with their reference in the middle
 COPY_ORDER = ["ps0", "pr", "ps1", "ps1", "pr", "ps0"]
@@ -48,8 +53,8 @@ PITCH = 0.8
 LANDING = 0.32
 MARGIN = 0.6
 SPINE = 0.4
-SPINE_PITCH = 1.2
-SPINES = ["VDD", "VSS", "nr", "cn", "VBP", "VCP", "bp", "cp"]
+SPINE_PITCH = 0.8
+SPINES = ["cp", "bp", "VDD", "VBP", "VCP", "VSS", "nr", "cn"]
 RING = 0.29
 RING_GAP = 0.6
 DEVICE_GAP = 1.0
@@ -144,8 +149,18 @@ class Bank:
         return db.DBox(min(xs) - LANDING / 2, y - TRACK / 2, max(xs) + LANDING / 2, y + TRACK / 2)
 
     def ring(self, kind, x1, y1, x2, y2, name):
-        device = dv.guard_ring(self.layout, kind, x2 - x1, y2 - y1, ring=RING, name=name)
-        return dv.place(self.cell, device, x1, y1)
+        """Guard ring round the box, grown by a few nm where its corner cuts would crowd."""
+        for step in range(40):
+            grow = 0.005 * step
+            device = dv.guard_ring(self.layout, kind, x2 - x1 + grow, y2 - y1 + grow, ring=RING, name=name)
+            crowded = False
+            for layer, space in (("mcon", dv.MCON_SPACE), ("licon", dv.CONTACT_SPACE)):
+                cuts = db.Region(device.cell.shapes(dv.layer_index(self.layout, layer)))
+                crowded = crowded or not cuts.space_check(space).is_empty()
+            if not crowded:
+                return dv.place(self.cell, device, x1, y1)
+            self.layout.delete_cell(device.cell.cell_index())
+        raise ValueError(f"no ring size near {x2 - x1:.2f} x {y2 - y1:.2f} keeps its corner cuts apart")
 
     # NMOS row: replica, reference diode and sinks, each with its cascode
     def sink_band(self, x0, bottom):
@@ -199,53 +214,64 @@ class Bank:
         return lower, upper, x - TAP_GAP
 
     # NMOS and PMOS small devices: capacitors, timer, bypass and power-down switches
+    def small_device(self, entry, x, row_y, lower, upper):
+        """Place one small device with its left edge at x; returns its right edge."""
+        name, kind, w, l, gate, source, drain = entry
+        device = dv.mos(self.layout, kind, w, l, gate="bottom", well=False, name=f"savir_bank_{name}")
+        if TURN_LENGTH <= l <= TURN_MAX:
+            box = db.DCplxTrans(1.0, 90, False, 0, 0) * device.box
+            placed = dv.place(self.cell, device, x - box.left, row_y, rotation=90)
+            self.drop(placed.pin("s"), lower, source)
+            right = x + box.width()
+        else:
+            placed = dv.place(self.cell, device, x, row_y)
+            self.drop(placed.pin("s"), upper, source)
+            right = x + strip_length([l])
+        self.drop(placed.pin("g"), lower, gate)
+        self.drop(placed.pin("d"), upper, drain)
+        return right
+
+    def small_row(self, entries, kind, x, row_y, lower, upper):
+        """Small devices left to right with taps in reach; returns the row's right edge."""
+        last_tap = x
+        for entry in entries:
+            x = self.small_device(entry, x, row_y, lower, upper)
+            if x - last_tap > TAP_REACH:
+                x = self.column_tap(kind, x, row_y, 16.0)
+                last_tap = x
+                edge = x - TAP_GAP + 0.1
+            else:
+                edge = x
+                x += 1.5
+        return edge
+
     def switch_band(self, x0, bottom):
-        lower = Channel(["cn", "tm", "nr", "PDI", "byn", "byb", "td", "PDB"], bottom)
+        # The bypass controls swing rail to rail, so their tracks are kept away from nr and cn.
+        lower = Channel(["byb", "byn", "td", "tm", "PDB", "PDI", "VDD", "VSS", "cn", "nr"], bottom)
         row_y = lower.top + 0.9
-        upper = Channel(["VSS", "td", "tm", "byn", "byb", "nr", "cn", "VBP", "bp", "VCP", "cp", "VDD"],
+        upper = Channel(["nr", "cn", "VSS", "VBP", "VCP", "VDD", "bp", "cp", "td", "tm", "byn", "byb"],
                         row_y + 16.0 + 0.6)
         local = ["td", "tm", "byn", "byb"]
         for index, net in enumerate(local):
             self.riser(lower, upper, net, x0 + 0.4 + PITCH * index)
-        x = x0 + 0.4 + PITCH * len(local) + 0.6
-        last_tap = x0
-        for name, kind, w, l, gate, source, drain in SMALL_NMOS:
-            device = dv.mos(self.layout, kind, w, l, gate="bottom", well=False, name=f"savir_bank_{name}")
-            placed = dv.place(self.cell, device, x, row_y)
-            self.drop(placed.pin("g"), lower, gate)
-            self.drop(placed.pin("s"), upper, source)
-            self.drop(placed.pin("d"), upper, drain)
-            x += strip_length([l])
-            if x - last_tap > TAP_REACH:
-                x = self.column_tap("p", x, row_y, 16.0)
-                last_tap = x
-                edge = x - TAP_GAP + 0.1
-            else:
-                edge = x
-                x += 1.5
-        n_right = edge
+        n_right = self.small_row(SMALL_NMOS, "p", x0 + 0.4 + PITCH * len(local) + 0.6, row_y, lower, upper)
+
+        # cp's capacitor to VDD first in the well, gate up to cp and plates down to VDD
         x = n_right + WELL_GAP + 2 * RING + 2 * RING_GAP + 1.0
         p_left = x
-        last_tap = x
-        for name, kind, w, l, gate, source, drain in SMALL_PMOS:
-            device = dv.mos(self.layout, kind, w, l, gate="bottom", well=False, name=f"savir_bank_{name}")
-            placed = dv.place(self.cell, device, x, row_y)
-            self.drop(placed.pin("g"), lower, gate)
-            self.drop(placed.pin("s"), upper, source)
-            self.drop(placed.pin("d"), upper, drain)
-            x += strip_length([l])
-            if x - last_tap > TAP_REACH:
-                x = self.column_tap("n", x, row_y, 16.0)
-                last_tap = x
-                edge = x - TAP_GAP + 0.1
-            else:
-                edge = x
-                x += 1.5
-        return lower, upper, n_right, p_left, edge
+        capacitor = dv.mos(self.layout, "p", CP_CAPACITOR["w"], CP_CAPACITOR["l"],
+                           fingers=CP_CAPACITOR["fingers"], gate="top", well=False, name="savir_bank_cp_capacitor")
+        placed = dv.place(self.cell, capacitor, x, row_y)
+        for pin in placed.pins["sd"]:
+            self.drop(pin, lower, "VDD")
+        self.drop(placed.pin("g"), upper, "cp")
+        x = self.column_tap("n", x + strip_length([CP_CAPACITOR["l"]] * CP_CAPACITOR["fingers"]), row_y, 16.0)
+        p_right = self.small_row(SMALL_PMOS, "n", x, row_y, lower, upper)
+        return lower, upper, n_right, p_left, p_right
 
     # PMOS row: the six copies of M4 and the three cascodes
     def copy_band(self, x0, bottom):
-        lower = Channel(["VDD", "pr", "ps0", "ps1", "nr", "ISRC0", "ISRC1"], bottom)
+        lower = Channel(["VDD", "ISRC1", "ISRC0", "ps1", "ps0", "pr", "nr"], bottom)
         row_y = lower.top + 0.9
         upper_bottom = row_y + COPY_CASCODE["w"] + 0.35 + 0.33 + 0.6
         copy = dv.mos(self.layout, "p", COPY["w"], COPY["l"], gate="top", well=False,
@@ -256,7 +282,15 @@ class Bank:
                                 fingers=SOURCE_CASCODE["fingers"], gate="top", well=False,
                                 name="savir_bank_source_cascode")
         gates = []
+
+        # reference cascode nearest the spines, so that nr spends no length over the well
         x = x0
+        placed = dv.place(self.cell, reference_cascode, x, row_y)
+        self.drop(placed.pin("s"), lower, "pr")
+        self.drop(placed.pin("d"), lower, "nr")
+        gates.append(("cp", placed.pin("g")))
+        x = self.column_tap("n", x + strip_length([COPY_CASCODE["l"]]), row_y, COPY["w"])
+
         for drain in COPY_ORDER:
             placed = dv.place(self.cell, copy, x, row_y)
             self.drop(placed.pin("s"), lower, "VDD")
@@ -264,11 +298,6 @@ class Bank:
             gates.append(("bp", placed.pin("g")))
             x = self.column_tap("n", x + strip_length([COPY["l"]]), row_y, COPY["w"])
 
-        placed = dv.place(self.cell, reference_cascode, x, row_y)
-        self.drop(placed.pin("s"), lower, "pr")
-        self.drop(placed.pin("d"), lower, "nr")
-        gates.append(("cp", placed.pin("g")))
-        x += strip_length([COPY_CASCODE["l"]]) + DEVICE_GAP
         for source, drain in (("ps0", "ISRC0"), ("ps1", "ISRC1")):
             placed = dv.place(self.cell, source_cascode, x, row_y)
             for pin in placed.pins["s"]:
@@ -303,6 +332,8 @@ class Bank:
                 dv.rect(self.cell, "met1", left.left, y - 0.2, right.right, y + 0.2)
             free = "a" if join_first == "b" else "b"
             ends[net] = (pieces[0].pin(free), pieces[-1].pin(free))
+            if net == "VCP":
+                ends[net] = ends[net][::-1]
         dummies.append(dv.place(self.cell, segment, x, y0))
         right = x + FILTER["w"]
 
@@ -323,15 +354,15 @@ def draw_bank(layout):
     bank = Bank(layout)
     cell = bank.cell
 
-    # columns: resistor rows, spines, devices
+    # columns: well tap, filtered lines' resistors, VCN's resistors, spines, devices
     vcn_width = RESISTOR_PITCH * (FILTER_SEGMENTS["VCN"] + 1) + FILTER["w"]
     well_width = RESISTOR_PITCH * (FILTER_SEGMENTS["VBP"] + FILTER_SEGMENTS["VCP"] + 1) + FILTER["w"]
-    vcn_x = 1.0
-    well_x = vcn_x + vcn_width + WELL_GAP + 1.5
-    tap_x = well_x + well_width + 1.2
-    spine_left = tap_x + 3.0
+    tap_x = 1.0
+    well_x = tap_x + RING + 1.2
+    vcn_x = well_x + well_width + 1.5 + WELL_GAP
+    spine_left = vcn_x + vcn_width + 1.5
     bank.spine_x = {net: spine_left + SPINE_PITCH * index for index, net in enumerate(SPINES)}
-    x0 = spine_left + SPINE_PITCH * len(SPINES) + 1.5
+    x0 = spine_left + SPINE_PITCH * len(SPINES) + 1.2
 
     # NMOS sink band in its substrate ring
     ring1_bottom = 0.0
@@ -346,32 +377,31 @@ def draw_bank(layout):
     # PMOS copies in a well ring, their gate channel shared with the resistor ends
     band3 = ring2_top + RING + 1.5 + RING + RING_GAP
     lower3, upper3_bottom, gates, right3 = bank.copy_band(x0 + RING + RING_GAP, band3)
-    upper3 = Channel(["bp", "cp", "VBP", "VCP"], upper3_bottom)
+    # bp and cp must follow VDD, so VDD runs beside them and nr and cn stay away
+    upper3 = Channel(["VSS", "VCN", "cn", "VBP", "VCP", "VDD", "bp", "cp"], upper3_bottom)
     for net, pin in gates:
         bank.drop(pin, upper3, net)
     right = max(right1, p_right, right3)
 
-    # resistor rows, filtered lines ending at the top, VCN at the bottom
+    # resistor rows, every line ending at the top
     resistor_y = upper3.bottom - 0.6 - 2.08 - FILTER["l"]
-    bottom = Channel(["VSS", "VCN", "cn"], resistor_y - 2.08 - 0.6 - (2 * MARGIN + 3 * PITCH))
     well_ends, well_dummies, well_right = bank.resistor_row(well_x, resistor_y, [("VBP", 20), ("VCP", 30)], "a")
-    vcn_ends, vcn_dummies, vcn_right = bank.resistor_row(vcn_x, resistor_y, [("VCN", 10)], "b")
+    vcn_ends, vcn_dummies, vcn_right = bank.resistor_row(vcn_x, resistor_y, [("VCN", 10)], "a")
     for net, filtered in (("VBP", "bp"), ("VCP", "cp")):
         start, end = well_ends[net]
         bank.drop(start, upper3, net)
         bank.drop(end, upper3, filtered)
     start, end = vcn_ends["VCN"]
-    bank.drop(start, bottom, "VCN")
-    bank.drop(end, bottom, "cn")
+    bank.drop(start, upper3, "VCN")
+    bank.drop(end, upper3, "cn")
     for placed in well_dummies + vcn_dummies:
-        bank.drop(placed.pin("a"), bottom, "VSS")
+        bank.drop(placed.pin("b"), upper3, "VSS")
 
     # well under the filtered lines' resistors, tied to VDD
-    dv.rect(cell, "nwell", well_x - 1.5, resistor_y - 2.08 - 1.0, tap_x + 0.29 + 0.4,
+    dv.rect(cell, "nwell", tap_x - 0.4, resistor_y - 2.08 - 1.0, well_x + well_width + 1.5,
             resistor_y + FILTER["l"] + 2.08 + 1.0)
     well_tap = dv.place(cell, dv.tap(layout, "n", FILTER["l"], name="savir_bank_filter_tap"), tap_x, resistor_y)
-    tap_pin = well_tap.pin("tap")
-    dv.rect(cell, "met1", tap_pin.left, tap_pin.center().y - 0.3, bank.spine_x["VDD"], tap_pin.center().y + 0.3)
+    bank.drop(well_tap.pin("tap"), upper3, "VDD")
 
     # rings
     ring_right = right + RING_GAP
@@ -383,15 +413,13 @@ def draw_bank(layout):
     for placed, channel, net in ((ring1, upper1, "VSS"), (ring2n, upper2, "VSS"), (ring2p, upper2, "VDD"),
                                  (ring3, lower3, "VDD")):
         bank.tap(channel, net, placed.pin("ring", 0).center().x)
+    bank.tap(upper3, "VDD", ring3.pin("ring", 1).center().x)
 
     # spines
     ends = bank.trunks()
     for net, ys in ends.items():
         x = bank.spine_x[net]
         low, high = min(ys) - LANDING / 2, max(ys) + LANDING / 2
-        if net == "VDD":
-            low = min(low, tap_pin.center().y - 0.3)
-            high = max(high, tap_pin.center().y + 0.3)
         dv.rect(cell, "met1", x - SPINE / 2, low, x + SPINE / 2, high)
 
     # ports
@@ -401,7 +429,7 @@ def draw_bank(layout):
         dv.label(cell, net, "met1", db.DBox(x - SPINE / 2, y - 0.5, x + SPINE / 2, y + 0.5))
     for channel, net in ((upper1, "ISNK0"), (upper1, "ISNK1"), (upper1, "ISNK2"), (upper1, "ISNK3"),
                          (upper1, "VGM"), (lower3, "ISRC0"), (lower3, "ISRC1"), (lower2, "PDI"),
-                         (lower2, "PDB"), (bottom, "VCN")):
+                         (lower2, "PDB"), (upper3, "VCN")):
         box = bank.track_box(channel, net)
         dv.label(cell, net, "met2", db.DBox(box.right - 1.0, box.bottom, box.right, box.top))
     return cell
