@@ -21,7 +21,7 @@ xnrc nr  cn  nr1 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 p
 xnr  nr1 nr  VSS VSS sky130_fd_pr__nfet_01v8 w=13.86 l=17.32 ad=4.02 as=4.02 pd=28.3 ps=28.3 sa=0.29 sb=0.29
 
 * cascoded sinks
-* The bottom devices are 240 um^2 each, sized with xpr for the least area at the mismatch target.
+* The bottom devices are 240 um^2 each, sized for the least area at the mismatch target.
 * Wide cascodes drop their V_GS off the fixed VCN, so the bottom devices keep over 130 mV
 * of saturation margin while the output still complies down to 0.35 V at ss_cold.
 xns0  s0    nr  VSS VSS sky130_fd_pr__nfet_01v8 w=13.86 l=17.32 ad=4.02 as=4.02 pd=28.3 ps=28.3 sa=0.29 sb=0.29
@@ -52,10 +52,11 @@ xrepa VGM VGM VSS VSS sky130_fd_pr__nfet_01v8 w=20.5 l=5.13 ad=2.97 as=5.95 pd=2
 xrepb VGM VGM VSS VSS sky130_fd_pr__nfet_01v8 w=20.5 l=5.13 ad=2.97 as=5.95 pd=20.79 ps=41.58 sa=5.71 sb=0.29
 
 * VBP filter to VDD
-* About 2 MOhm into the 7.7 pF of the copies' own gates, a corner near 10 kHz. The copies' gates are
-* the whole capacitor to VDD, because any added gate also loads VBP while the bypass is closed and
-* slows the core's settling. Draw the rows over an n-well tied to VDD: their poly-to-substrate
-* capacitance to VSS would otherwise set a floor near -40 dB on the filtered line above 1 MHz.
+* About 2 MOhm into the copies' own gates (1,600 um^2 of PMOS), a corner near 10 kHz. The
+* copies' gates are the whole capacitor to VDD, because any added gate also loads VBP while the
+* bypass is closed and slows the core's settling. Draw the rows over an n-well tied to VDD: their
+* poly-to-substrate capacitance to VSS would otherwise set a floor near -40 dB on the filtered
+* line above 1 MHz.
 xrb1 VBP rb1 VDD savir_bank_filter_row
 xrb2 rb1 rb2 VDD savir_bank_filter_row
 xrb3 rb2 rb3 VDD savir_bank_filter_row
