@@ -21,7 +21,7 @@ xnrc nr  cn  nr1 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 p
 xnr  nr1 nr  VSS VSS sky130_fd_pr__nfet_01v8 w=13.86 l=17.32 ad=4.02 as=4.02 pd=28.3 ps=28.3 sa=0.29 sb=0.29
 
 * cascoded sinks
-* The bottom devices are 240 um^2 each, sized with xpr for the least area at the mismatch target.
+* The bottom devices are 240 um^2 each, sized for the least area at the mismatch target.
 * Wide cascodes drop their V_GS off the fixed VCN, so the bottom devices keep over 130 mV
 * of saturation margin while the output still complies down to 0.35 V at ss_cold.
 xns0  s0    nr  VSS VSS sky130_fd_pr__nfet_01v8 w=13.86 l=17.32 ad=4.02 as=4.02 pd=28.3 ps=28.3 sa=0.29 sb=0.29
@@ -52,18 +52,22 @@ xrepa VGM VGM VSS VSS sky130_fd_pr__nfet_01v8 w=20.5 l=5.13 ad=2.97 as=5.95 pd=2
 xrepb VGM VGM VSS VSS sky130_fd_pr__nfet_01v8 w=20.5 l=5.13 ad=2.97 as=5.95 pd=20.79 ps=41.58 sa=5.71 sb=0.29
 
 * VBP filter to VDD
-* About 2 MOhm into the 7.7 pF of the copies' own gates, a corner near 10 kHz. The copies' gates are
-* the whole capacitor to VDD, because any added gate also loads VBP while the bypass is closed and
-* slows the core's settling. Draw the rows over an n-well tied to VDD: their poly-to-substrate
-* capacitance to VSS would otherwise set a floor near -40 dB on the filtered line above 1 MHz.
+* About 2 MOhm into the copies' own gates (1,600 um^2 of PMOS), a corner near 10 kHz. The
+* copies' gates are the whole capacitor to VDD, because any added gate also loads VBP while the
+* bypass is closed and slows the core's settling. Draw the rows over an n-well tied to VDD: their
+* poly-to-substrate capacitance to VSS would otherwise set a floor near -40 dB on the filtered
+* line above 1 MHz.
 xrb1 VBP rb1 VDD savir_bank_filter_row
 xrb2 rb1 rb2 VDD savir_bank_filter_row
 xrb3 rb2 rb3 VDD savir_bank_filter_row
 xrb4 rb3 bp  VDD savir_bank_filter_row
 
 * VCP filter to VDD
-* About 3 MOhm into the three cascode gates. The source cascodes' nodes follow cp, so their
-* junctions to the n-well carry no ripple.
+* About 3 MOhm into the three cascode gates and a 20 by 10 um PMOS capacitor to VDD. The drawn
+* cp wiring couples about 30 fF to VSS and to the unfiltered lines, which the cascode gates alone
+* (0.45 pF) would follow enough to lift ISRC0's rejection at 10 MHz above 0 dB at ss_cold.
+xcpa VDD cp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=1.45 as=2.9 pd=10.29 ps=20.58
+xcpb VDD cp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=1.45 as=2.9 pd=10.29 ps=20.58
 xrc1 VCP rc1 VDD savir_bank_filter_row
 xrc2 rc1 rc2 VDD savir_bank_filter_row
 xrc3 rc2 rc3 VDD savir_bank_filter_row
