@@ -227,7 +227,7 @@ The M2 cascodes are folded with their drains on the shared inner strips. On the 
 Dead-core cases
 ~~~~~~~~~~~~~~~
 
-The iq and stability rows are upper limits, which a core that never runs would meet (with the IP held powered down, the iq bench read about 0.05 nA). Both benches now write the six output currents, and ``benches/post.py`` prints no figure unless every output carries at least half of 1.00 uA. Two planted faults show it. ``pd_input_on_vdd`` ties the PD buffer's input to VDD, so the IP stays powered down, and the iq row fails. ``pdi_from_pd`` drives the second PD inverter from PD, so PDI is high and the VGN clamps hold the core at zero, and the stability row fails.
+The iq and stability rows are upper limits, which a core that never runs would meet (with the IP held powered down, the iq bench read about 0.05 nA). Both benches now write the six output currents, and ``benches/post.py`` prints no figure unless every output carries at least half of 1.00 uA. Two planted faults show it. ``pd_input_on_vdd`` ties the PD buffer's input to VDD, so the IP stays powered down, and the iq row fails. ``pdi_from_pd`` swaps the PDB and PDI labels of the drawn PD buffer, so the pin called PDI is driven from PD through one inverter, PDI is high and the VGN clamps hold the core at zero, and the stability row fails. It patches ``layout/pd.py``, because a patch of the buffer's schematic no longer reaches the benches once the buffer is simulated from its extraction.
 
 Drawn core
 ----------
@@ -332,6 +332,48 @@ The sign-off extraction holds capacitance only, with no wire resistance and no S
 On the core before the resize for the gm drift (R1 of 104 segments of 1.41 by 1.5 um), the same target read 0.9659 to 0.9660 uA against 1.0001 to 1.0002 uA at tt (-3.42%), -3.12% at ss_cold and -3.72% at ff_hot, and a gm drift of 2.607, 2.587 and 2.594% against 2.725, 2.695 and 2.735%.
 
 Wire resistance is not negligible in the resistor string. On the core before the resize, a nodal solution of the RC netlist's string at tt, with the kit's segment resistances at nominal and the wires as extracted, gives 70.38 kOhm from the M2 sources to VSS, against 68.02 kOhm with the wires shorted (3.5% more). The 103 joints between R1 segments add 11.6 to 13.2 Ohm each in the local interconnect, contacts and metal1 that join the segments. The seven joints at the R2 segments add 143 Ohm each in the poly heads and contacts of R2, which the kit's res_generic_po model leaves out because it models the body alone. The ns and nr wiring adds about 0.14 kOhm. In a scratch copy of the RC netlist at tt, shorting the string's wire resistors gave 1.0015 uA and shorting the VSS resistors alone 0.9666 uA, against 0.9659 uA, so the string accounts for almost all of the change. The adopted string has 174 shorter R1 segments and so more joints for the same R, and its RC extraction reads 0.3 to 0.4% more loss. The nodal solution was not repeated on it. The iout row at tt still holds on the RC extraction (0.963 uA against at least 0.95 uA), with 1.3% of margin instead of 5%. The gm drift falls by 0.07 to 0.10% (0.11 to 0.14% before), because Magic's wire resistors carry no TC and dilute the positive TC of the segments. Real interconnect and contacts have TCs of their own, so that part of the change is a property of the extraction and not a measured one. The layout and the resistor sizes were not changed here (see "Wire resistance in the resistor string" under Design failures).
+
+Drawn cascode bias, PD buffer and macro
+---------------------------------------
+
+``make layout`` also draws savir_cascode_bias (``layout/cascode_bias.py``) and savir_pd (``layout/pd.py``), and then ``layout/top.py`` builds the macro savir_top from the leaves' GDS files and writes its LEF abstract to ``build/lef/savir_top.lef``. ``signoff run signoff/savir_drawn.toml`` checks DRC, LVS and extraction of all six cells and the LEF of the macro.
+
+.. list-table:: drawn cells
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um^2)
+     - Box with no shape
+   * - savir_cascode_bias
+     - 43.8 by 53.5
+     - 2,346
+     - 15.4%
+   * - savir_pd
+     - 3.7 by 7.9
+     - 29.4
+     - 14.2%
+
+The empty share is the part of the box that no shape on any drawing layer covers, labels and pins left out.
+
+Cascode bias
+~~~~~~~~~~~~
+
+The NMOS devices sit in a substrate ring tied to VSS, the PMOS devices in an n-well ring tied to VDD, and the spines of the seven nets that join the two run between the rings. xncp and xncpc are the core's M1 unit and self-cascode as the core draws them (two 20.5/5.13 um fingers on a shared drain under eight 16/1 um fingers), in the same orientation. xpcna and xpcnb are single 13.34/20 um fingers, each alone on its diffusion with 0.29 um strips, so both have SA = SB = 0.29 um. They match M4 only if M4's fingers are drawn the same way, so check this when the core's mirror changes. No metal2 track crosses a matched device, because every track stays in the channels between device rows.
+
+The schematic lists every finger as drawn, with sa and sb in um. The kit's models set ``scale=1u``, so sa and sb scale like w and l. You can check it on one device: a 13.34/20 um pfet_01v8 at sa = 0.29, sb = 61.16 and at sa = 20.58, sb = 40.87 (the end and inner fingers of the first core's mirror) differs by 1.9 mV in V_T at tt, which is the review's figure. Magic's netlist carries no sa and sb, so the extracted runs do not see them.
+
+PD buffer
+~~~~~~~~~
+
+The two inverters stand side by side, NMOS below PMOS with their gate bars facing, between a substrate tap for VSS and an n-well tap for VDD. The strips are 0.45 um wide so that the drain metal can pass the gate bars. One implant covers both stages on each side, because the gap between the stages is under the implant spacing rule.
+
+Macro
+~~~~~
+
+``layout/top.py`` reads each leaf's box and port labels from its GDS, so a leaf can change size without an edit to the script. The core stands on the left. The bank stands on its right, and the start-up, the cascode bias and the PD buffer stand in a row above the bank against the top of the core. Each port leaves its leaf on one straight wire, met4 upward or downward and met3 sideways, which keeps clear of every device larger than 20 um^2 of diffusion and of every resistor, with gaps under 2.2 um inside their arrays closed. The PD buffer holds no matched device, so its wires may cross it. Every net then runs on a met3 trunk under the macro, and the upper row reaches trunks over it, which join those under it at the left edge. The ten pins are met4 stubs at the bottom edge. With the leaves of this build the macro measures 486.6 by 230.5 um (112,153 um^2). A port that reaches no device (the start-up's PDI) is left unwired, and the script stops with an error if a port has no clear way out.
+
+The LEF abstract gives the size, each pin on met4 and obstructions over the whole macro on li1 to met3 and on met4 except around the pins. LVS of the macro reads ``cells/savir_top_drawn.spice``, which is ``cells/savir_top.spice`` without its estimated wire loads, because LVS refuses ideal elements. ``tests/test_top.py`` keeps the two netlists alike. The benches keep the estimated loads of the routing between blocks, since ``signoff/savir.toml`` lists leaf cells only.
 
 Mismatch and the sizing tool
 ----------------------------
