@@ -15,8 +15,9 @@ OPEN = {"savir_pd"}
 NETS = {"VGN2": "VGN"}
 PINS = ["VDD", "VSS", "PD", "ISNK0", "ISNK1", "ISNK2", "ISNK3", "ISRC0", "ISRC1", "VGM"]
 
-LAYER = {"diff": (65, 20), "poly": (66, 20), "polyres": (66, 13), "rpm": (86, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
-         "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20)}
+LAYER = {"diff": (65, 20), "poly": (66, 20), "polyres": (66, 13), "rpm": (86, 20), "mcon": (67, 44),
+         "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+         "via3": (70, 44), "met4": (71, 20)}
 LABEL = {"met1": 68, "met2": 69}
 
 # wiring, um
@@ -25,9 +26,12 @@ LANE = 1.0
 GAP = 8.0
 CLEAR = 0.3
 BESIDE = 0.1
+SAMPLE = 1.0
+
+# devices above LARGE um^2 of diffusion are kept clear, and gaps under 2 CLOSE nm between them
 LARGE = 20.0
 CLOSE = 1100
-SAMPLE = 1.0
+
 # extra cost of an escape, by its direction: toward the leaf's own trunks, sideways, away
 PENALTY = (0, 40, 80)
 
@@ -113,8 +117,10 @@ class Escapes:
                 continue
             # a port's own gate bar or tap lies under its metal, so it blocks nothing
             near = blocked - own.sized(400)
-            self.found.append((NETS.get(port, port), name,
-                               *self.best(box, layer, pin, own, metal, near, directions)))
+            choice = self.best(box, layer, pin, own, metal, near, directions)
+            if choice is None:
+                raise ValueError(f"top.py: port {port} of {name} has no clear way out")
+            self.found.append((NETS.get(port, port), name, *choice))
 
     def ibox(self, box):
         return box.to_itype(self.macro.layout.dbu)
@@ -145,7 +151,7 @@ class Escapes:
                 if self.clear(point, layer, wire, direction, own, metal, blocked):
                     choice = (cost, point, direction, wire)
         if choice is None:
-            raise ValueError(f"no escape for the pin at {pin}")
+            return None
         cost, point, direction, wire = choice
         self.claim(point, layer, wire, direction, own)
         return direction, point, wire
