@@ -77,6 +77,15 @@ class Router:
         return rows
 
 
+def name_gates(cell, placed, length, names):
+    """Instance names as text on each gate (250/0), where the core's SA/SB check looks for them."""
+    layer = cell.layout().layer(250, 0)
+    box = placed.pins["sd"][0]
+    for index, name in enumerate(names):
+        x = placed.box.left + 0.125 + 0.29 * (index + 1) + length * (index + 0.5)
+        cell.shapes(layer).insert(db.DText(name, x, box.center().y))
+
+
 def diode(cell, placed):
     """Tie a single-finger device's top gate bar to its drain strip on the right."""
     bar, drain = placed.pin("g"), placed.pin("d")
@@ -121,6 +130,8 @@ def draw_cascode_bias(layout):
         drop(pin, middle, "VCP")
     drop(unit.pin("g"), lower, "VGN")
     drop(composite.pin("g"), upper, "VGN")
+    name_gates(cell, unit, UNIT["l"], [f"xncp.xf{i + 1}" for i in range(UNIT["fingers"])])
+    name_gates(cell, composite, CASCODE["l"], [f"xncpc.xf{i + 1}" for i in range(CASCODE["fingers"])])
 
     switch = dv.place(cell, vcn_switch, composite.box.right + 0.6, cascode_y)
     drop(switch.pin("s"), upper, "VSS")
@@ -147,6 +158,8 @@ def draw_cascode_bias(layout):
     for placed, channel in ((copy_a, bottom), (copy_b, between)):
         drop(placed.pin("s"), channel, "VDD")
         drop(placed.pin("d"), channel, "pcn")
+    name_gates(cell, copy_a, MIRROR["l"], ["xpcna"])
+    name_gates(cell, copy_b, MIRROR["l"], ["xpcnb"])
     drop(copy_a.pin("g"), between, "VBP")
     drop(copy_b.pin("g"), top, "VBP")
     drop(vcn_copy.pin("s"), bottom, "pcn")
