@@ -333,6 +333,87 @@ On the core before the resize for the gm drift (R1 of 104 segments of 1.41 by 1.
 
 Wire resistance is not negligible in the resistor string. On the core before the resize, a nodal solution of the RC netlist's string at tt, with the kit's segment resistances at nominal and the wires as extracted, gives 70.38 kOhm from the M2 sources to VSS, against 68.02 kOhm with the wires shorted (3.5% more). The 103 joints between R1 segments add 11.6 to 13.2 Ohm each in the local interconnect, contacts and metal1 that join the segments. The seven joints at the R2 segments add 143 Ohm each in the poly heads and contacts of R2, which the kit's res_generic_po model leaves out because it models the body alone. The ns and nr wiring adds about 0.14 kOhm. In a scratch copy of the RC netlist at tt, shorting the string's wire resistors gave 1.0015 uA and shorting the VSS resistors alone 0.9666 uA, against 0.9659 uA, so the string accounts for almost all of the change. The adopted string has 174 shorter R1 segments and so more joints for the same R, and its RC extraction reads 0.3 to 0.4% more loss. The nodal solution was not repeated on it. The iout row at tt still holds on the RC extraction (0.963 uA against at least 0.95 uA), with 1.3% of margin instead of 5%. The gm drift falls by 0.07 to 0.10% (0.11 to 0.14% before), because Magic's wire resistors carry no TC and dilute the positive TC of the segments. Real interconnect and contacts have TCs of their own, so that part of the change is a property of the extraction and not a measured one. The layout and the resistor sizes were not changed here (see "Wire resistance in the resistor string" under Design failures).
 
+savir_bank
+----------
+
+``layout/bank.py`` draws the output bank as one leaf cell of 217.2 by 114.4 um (24,852 um^2), and ``signoff run signoff/savir_drawn.toml`` checks it with the core and the start-up. The benches simulate it from its capacitance-only extraction, which carries no SA, SB or wire resistance.
+
+The filter resistors stand in two rows of 100 um segments at a 0.95 um pitch on the left. The VBP and VCP lines share one row over an n-well tied to VDD, with bp and cp on neighbouring segments in the middle so that the filtered ends face each other and not an unfiltered line. The VCN row sits over the substrate. Each row lies under one marker and implant, between P+ poly dummies whose two heads are tied to VSS. Every line leaves from the top of its row. A column of metal1 spines follows, then three bands of devices, each between a lower and an upper metal2 channel:
+
+- The sink band holds the replica between two dummy fingers, spaced like the core's M1 unit, and the reference diode and the four sinks, each with its cascode beside it.
+- The switch band holds the VCN and timer capacitors, the timer, the bypass gates and the power-down switches, NMOS in a substrate ring and PMOS in a well ring. Long narrow devices stand on end.
+- The copy band holds the six copies of M4 in the order ps0, pr, ps1, ps1, pr, ps0, with the reference cascode next to the spines and the two source cascodes at the far end.
+
+Every matched finger sits on a diffusion of its own, and no metal lies over any gate of the cell. The schematic lists these fingers with sa and sb in um, which the kit's subcircuits scale like w and l.
+
+.. list-table:: matched fingers of savir_bank, read from the GDS
+   :header-rows: 1
+
+   * - Group
+     - Fingers
+     - W/L (um)
+     - SA, SB (um)
+   * - copies of M4 (xpra, xprb, xps0a to xps1b)
+     - 6
+     - 13.34/20
+     - 0.29, 0.29
+   * - reference diode and sinks (xnr, xns0 to xns3)
+     - 5
+     - 13.86/17.32
+     - 0.29, 0.29
+   * - their cascodes (xnrc, xnsc0 to xnsc3)
+     - 5
+     - 16/1
+     - 0.29, 0.29
+   * - replica (xrepa, xrepb), shared drain
+     - 2
+     - 20.5/5.13
+     - 0.29, 5.71 and 5.71, 0.29
+   * - source cascodes (xpsc0a to xpsc1b), shared drains
+     - 4
+     - 8/1
+     - 0.29, 1.58 and 1.58, 0.29
+
+The filtered lines are the sensitive nodes. nr sits on about 7 pF of sink gate, and every femtofarad that couples it to a node carrying supply ripple reaches the sinks. cp sees only 0.45 pF of cascode gate, so a few tens of femtofarads of wiring to VSS or to an unfiltered line are enough to spoil the sources' rejection. The tracks are therefore ordered so that nr and cn lie next to each other and to VSS, bp and cp next to VDD, and the rail-to-rail bypass controls byn and byb lie at the far side of their channels. cp also has its own 20 by 10 um PMOS capacitor to VDD. The extraction gives 2.6 fF between nr and VDD, and 12 fF between cp and VSS against about 2 pF of cp to VDD.
+
+.. list-table:: savir_bank extracted, ``signoff sim signoff/savir.toml BENCH --corner CORNER`` (savir_pd and savir_cascode_bias on their schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - function.iout_ua
+     - 0.99998 to 1.00003
+     - 0.71781 to 0.71804
+     - 1.48580 to 1.48598
+   * - function.copy_error_pct, largest
+     - 0.0032
+     - 0.0216
+     - 0.0085
+   * - sinks against sources, mean of each (%)
+     - -0.005
+     - -0.032
+     - +0.013
+   * - startup.settle_us
+     - 32.26
+     - 38.02
+     - 28.91
+   * - powerdown.settle_us, largest
+     - 19.54
+     - 24.88
+     - 16.10
+   * - psrr ISNK0 at 100 kHz, 1 MHz, 10 MHz (dB)
+     - -18.2, -25.0, -22.7
+     - -16.5, -22.6, -21.5
+     - -20.1, -28.1, -24.9
+   * - psrr ISRC0 at 100 kHz, 1 MHz, 10 MHz (dB)
+     - -17.2, -25.8, -4.6
+     - -15.3, -23.0, -1.5
+     - -19.3, -28.8, -8.4
+
+At ss_cold the sink spread reads 0.045% and the output capacitance 33.1 fF on ISNK0 and 22.0 fF on ISRC0. The mismatch bench reads sigma/mean of 0.834% over 200 samples at tt.
+
 Mismatch and the sizing tool
 ----------------------------
 
