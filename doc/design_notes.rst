@@ -336,9 +336,9 @@ Wire resistance is not negligible in the resistor string. On the core before the
 savir_bank
 ----------
 
-``layout/bank.py`` draws the output bank as one leaf cell of 217.2 by 114.4 um (24,852 um^2), and ``signoff run signoff/savir_drawn.toml`` checks it with the core and the start-up. The benches simulate it from its capacitance-only extraction, which carries no SA, SB or wire resistance.
+``layout/bank.py`` draws the output bank as one leaf cell of 195.5 by 114.4 um (22,369 um^2), and ``signoff run signoff/savir_drawn.toml`` checks it with the core and the start-up. The benches simulate it from its capacitance-only extraction, which carries no SA, SB or wire resistance.
 
-The filter resistors stand in two rows of 100 um segments at a 0.95 um pitch on the left. The VBP and VCP lines share one row over an n-well tied to VDD, with bp and cp on neighbouring segments in the middle so that the filtered ends face each other and not an unfiltered line. The VCN row sits over the substrate. Each row lies under one marker and implant, between P+ poly dummies whose two heads are tied to VSS. Every line leaves from the top of its row. A column of metal1 spines follows, then three bands of devices, each between a lower and an upper metal2 channel:
+The filter resistors stand in two rows of 100 um segments at a 0.6 um pitch on the left. The VBP and VCP lines share one row over an n-well tied to VDD, with bp and cp on neighbouring segments in the middle so that the filtered ends face each other and not an unfiltered line. The VCN row sits over the substrate. Each row lies under one marker and implant, between P+ poly dummies whose two heads are tied to VSS. Every line leaves from the top of its row. A column of metal1 spines follows, then three bands of devices, each between a lower and an upper metal2 channel:
 
 - The sink band holds the replica between two dummy fingers, spaced like the core's M1 unit, and the reference diode and the four sinks, each with its cascode beside it.
 - The switch band holds the VCN and timer capacitors, the timer, the bypass gates and the power-down switches, NMOS in a substrate ring and PMOS in a well ring. Long narrow devices stand on end.
@@ -397,20 +397,20 @@ The filtered lines are the sensitive nodes. nr sits on about 7 pF of sink gate, 
      - +0.013
    * - startup.settle_us
      - 32.26
-     - 38.02
+     - 38.01
      - 28.91
    * - powerdown.settle_us, largest
-     - 19.54
-     - 24.88
-     - 16.10
+     - 19.53
+     - 24.87
+     - 16.09
    * - psrr ISNK0 at 100 kHz, 1 MHz, 10 MHz (dB)
-     - -18.2, -25.0, -22.7
-     - -16.5, -22.6, -21.5
-     - -20.1, -28.1, -24.9
+     - -18.3, -25.1, -22.6
+     - -16.7, -22.6, -21.3
+     - -20.2, -28.2, -24.8
    * - psrr ISRC0 at 100 kHz, 1 MHz, 10 MHz (dB)
-     - -17.2, -25.8, -4.6
-     - -15.3, -23.0, -1.5
-     - -19.3, -28.8, -8.4
+     - -17.3, -26.0, -4.6
+     - -15.4, -23.1, -1.5
+     - -19.5, -29.1, -8.3
 
 At ss_cold the sink spread reads 0.045% and the output capacitance 33.1 fF on ISNK0 and 22.0 fF on ISRC0. The mismatch bench reads sigma/mean of 0.834% over 200 samples at tt.
 
