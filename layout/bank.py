@@ -43,9 +43,9 @@ CP_CAPACITOR = dict(w=10.0, l=10.0, fingers=2)
 TURN_LENGTH = 4.0
 TURN_MAX = 12.0
 
-# copies of M4 in common-centroid order, and the sinks with their reference in the middle
+# copies of M4 in common-centroid order, and the sinks' cascode drains with the reference in the middle
 COPY_ORDER = ["ps0", "pr", "ps1", "ps1", "pr", "ps0"]
-SINK_ORDER = [("s0", "ISNK0"), ("s1", "ISNK1"), ("nr1", "nr"), ("s2", "ISNK2"), ("s3", "ISNK3")]
+SINK_ORDER = ["ISNK0", "ISNK1", "nr", "ISNK2", "ISNK3"]
 
 # wiring
 TRACK = 0.3
@@ -137,7 +137,8 @@ class Bank:
         """Tap strip beside a device, so that no diffusion is out of latch-up reach; returns the next x."""
         key = (kind, length)
         if key not in self.column_taps:
-            self.column_taps[key] = dv.tap(self.layout, kind, length, name=f"savir_bank_{kind}tap_{len(self.column_taps)}")
+            name = f"savir_bank_{kind}tap_{len(self.column_taps)}"
+            self.column_taps[key] = dv.tap(self.layout, kind, length, name=name)
         dv.place(self.cell, self.column_taps[key], x + TAP_GAP, y)
         return x + 2 * TAP_GAP + RING
 
@@ -199,7 +200,7 @@ class Bank:
         x = self.column_tap("p", x - UNIT_GAP, row_y, REPLICA["w"])
 
         # each sink with its cascode beside it, joined over the gap
-        for middle, drain in SINK_ORDER:
+        for drain in SINK_ORDER:
             main = dv.place(self.cell, sink, x, row_y)
             x += strip_length([SINK["l"]]) + DEVICE_GAP
             top = dv.place(self.cell, cascode, x, row_y)
@@ -309,31 +310,30 @@ class Bank:
         return lower, upper_bottom, gates, x - DEVICE_GAP
 
     # filter resistors
-    def resistor_row(self, x0, y0, groups, join_first):
-        """Segments at one pitch between two VSS dummies; returns each group's ends and the row's right edge."""
+    def resistor_row(self, x0, y0, groups):
+        """Segments at one pitch between two VSS dummies, each group a serpentine with both ends on top.
+
+        groups lists (first net, last net, segment count); returns each end's pin by net and the dummies.
+        """
         if self.segment is None:
             self.segment = dv.res_high_po(self.layout, FILTER["w"], FILTER["l"], name="savir_bank_filter")
         segment = self.segment
         x = x0
         dummies = []
         ends = {}
-        placed_dummy = dv.place(self.cell, segment, x, y0)
-        dummies.append(placed_dummy)
+        dummies.append(dv.place(self.cell, segment, x, y0))
         x += RESISTOR_PITCH
-        for net, count in groups:
+        for first, last, count in groups:
             pieces = []
             for _ in range(count):
                 pieces.append(dv.place(self.cell, segment, x, y0))
                 x += RESISTOR_PITCH
             for index in range(count - 1):
-                side = join_first if index % 2 == 0 else ("a" if join_first == "b" else "b")
+                side = "a" if index % 2 == 0 else "b"
                 left, right = pieces[index].pin(side), pieces[index + 1].pin(side)
                 y = left.center().y
                 dv.rect(self.cell, "met1", left.left, y - 0.2, right.right, y + 0.2)
-            free = "a" if join_first == "b" else "b"
-            ends[net] = (pieces[0].pin(free), pieces[-1].pin(free))
-            if net == "VCP":
-                ends[net] = ends[net][::-1]
+            ends[first], ends[last] = pieces[0].pin("b"), pieces[-1].pin("b")
         dummies.append(dv.place(self.cell, segment, x, y0))
         right = x + FILTER["w"]
 
@@ -347,7 +347,7 @@ class Bank:
         for placed in dummies:
             a, b = placed.pin("a"), placed.pin("b")
             dv.rect(self.cell, "met1", a.left, a.bottom, a.right, b.top)
-        return ends, dummies, right
+        return ends, dummies
 
 
 def draw_bank(layout):
@@ -385,15 +385,12 @@ def draw_bank(layout):
 
     # resistor rows, every line ending at the top
     resistor_y = upper3.bottom - 0.6 - 2.08 - FILTER["l"]
-    well_ends, well_dummies, well_right = bank.resistor_row(well_x, resistor_y, [("VBP", 20), ("VCP", 30)], "a")
-    vcn_ends, vcn_dummies, vcn_right = bank.resistor_row(vcn_x, resistor_y, [("VCN", 10)], "a")
-    for net, filtered in (("VBP", "bp"), ("VCP", "cp")):
-        start, end = well_ends[net]
-        bank.drop(start, upper3, net)
-        bank.drop(end, upper3, filtered)
-    start, end = vcn_ends["VCN"]
-    bank.drop(start, upper3, "VCN")
-    bank.drop(end, upper3, "cn")
+    # bp and cp take the middle of their row, side by side
+    groups = [("VBP", "bp", FILTER_SEGMENTS["VBP"]), ("cp", "VCP", FILTER_SEGMENTS["VCP"])]
+    well_ends, well_dummies = bank.resistor_row(well_x, resistor_y, groups)
+    vcn_ends, vcn_dummies = bank.resistor_row(vcn_x, resistor_y, [("VCN", "cn", FILTER_SEGMENTS["VCN"])])
+    for net, pin in list(well_ends.items()) + list(vcn_ends.items()):
+        bank.drop(pin, upper3, net)
     for placed in well_dummies + vcn_dummies:
         bank.drop(placed.pin("b"), upper3, "VSS")
 
