@@ -412,7 +412,7 @@ The filtered lines are the sensitive nodes. nr sits on about 7 pF of sink gate, 
      - -15.4, -23.1, -1.5
      - -19.5, -29.1, -8.3
 
-At ss_cold the sink spread reads 0.045% and the output capacitance 33.1 fF on ISNK0 and 22.0 fF on ISRC0. The mismatch bench reads sigma/mean of 0.861% over 200 samples at tt (``signoff sim signoff/savir.toml mismatch --corner tt --samples 200``), and 0.834% on the same cell with the resistors at a 0.95 um pitch. The two differ by about the spread that 200 samples leave on a sigma, near 5%. ``make sizing`` predicts 0.825% once xpra and xprb are counted with the output mirrors.
+At ss_cold the sink spread reads 0.045% and the output capacitance 33.1 fF on ISNK0 and 22.0 fF on ISRC0. The mismatch bench reads sigma/mean of 0.861% over 200 samples at tt (``signoff sim signoff/savir.toml mismatch --corner tt --samples 200``), and 0.834% on the same cell with the resistors at a 0.95 um pitch. The two differ by about the spread that 200 samples leave on a sigma, near 5%. ``make sizing`` counts xpra and xprb with the rest of the IP, outside its total, because its output-mirror pattern in ``sizing/predict.py`` takes xpr only. It then predicts 0.771% with 0.295% left out, and a scratch copy with the pattern widened to xpr[a-z]? predicts 0.825%.
 
 Mismatch and the sizing tool
 ----------------------------
