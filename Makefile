@@ -143,14 +143,15 @@ $(PLOTS)/mismatch/made: $(RUN_INPUTS)
 	signoff sim $(CONFIG) mismatch --corner tt --samples 200 -j 2 --out $(PLOTS)/mismatch
 	touch $@
 
-# the psrr bench on a copy of the tracked files with the bank's filter rows shorted, for the
-# design notes' comparison; the copy lives in build/ and is drawn and simulated there
-UNFILTERED := build/unfiltered
-$(PLOTS)/psrr_unfiltered/made: $(RUN_INPUTS) curves/bank_without_filter.patch
-	rm -rf $(UNFILTERED) && mkdir -p $(UNFILTERED)
-	git ls-files -z | xargs -0 tar -cf - | tar -xf - -C $(UNFILTERED)
-	cd $(UNFILTERED) && patch -p1 --quiet < curves/bank_without_filter.patch && $(PYTHON_EXE) layout/draw.py
-	cd $(UNFILTERED) && signoff sim $(CONFIG) psrr --corner $(PLOT_CORNERS) -j 2 --out $(abspath $(PLOTS))/psrr_unfiltered
+# the psrr bench on copies of the tracked files with the bank simulated from its schematic, with
+# and without its filter rows, for the design notes' comparison; the copies live in build/
+PATCH_filtered := curves/bank_schematic.patch
+PATCH_unfiltered := curves/bank_without_filter.patch
+$(PLOTS)/psrr_filtered/made $(PLOTS)/psrr_unfiltered/made: $(PLOTS)/psrr_%/made: $(RUN_INPUTS) curves/bank_schematic.patch curves/bank_without_filter.patch
+	rm -rf build/$* && mkdir -p build/$*
+	git ls-files -z | xargs -0 tar -cf - | tar -xf - -C build/$*
+	cd build/$* && patch -p1 --quiet < $(PATCH_$*) && $(PYTHON_EXE) layout/draw.py
+	cd build/$* && signoff sim $(CONFIG) psrr --corner $(PLOT_CORNERS) -j 2 --out $(abspath $(PLOTS))/psrr_$*
 	touch $@
 
 $(SIZING)/prediction.csv: $(wildcard cells/*.spice sizing/*.py)
@@ -159,13 +160,13 @@ $(SIZING)/prediction.csv: $(wildcard cells/*.spice sizing/*.py)
 # keep to two ngspice jobs even under make -j
 .NOTPARALLEL: plots
 
-plots: deps $(PLOT_BENCHES:%=$(PLOTS)/%/made) $(PLOT_CURVES:%=$(PLOTS)/%/made) $(PLOTS)/mismatch/made $(PLOTS)/psrr_unfiltered/made $(SIZING)/prediction.csv
+plots: deps $(PLOT_BENCHES:%=$(PLOTS)/%/made) $(PLOT_CURVES:%=$(PLOTS)/%/made) $(PLOTS)/mismatch/made $(PLOTS)/psrr_filtered/made $(PLOTS)/psrr_unfiltered/made $(SIZING)/prediction.csv
 	$(PYTHON) doc/plots.py --out doc/plots \
 	  --gm $(PLOTS)/gm/spec/gm --supply $(PLOTS)/supply/spec/supply \
 	  --startup $(PLOTS)/startup/spec/startup --powerdown $(PLOTS)/powerdown/spec/powerdown \
 	  --mismatch $(PLOTS)/mismatch/spec/mismatch --prediction $(SIZING)/prediction.csv \
 	  --psrr $(PLOTS)/psrr/spec/psrr --noise $(PLOTS)/noise/spec/noise --model $(PLOTS)/model/spec/model \
-	  --unfiltered $(PLOTS)/psrr_unfiltered/spec/psrr
+	  --filtered $(PLOTS)/psrr_filtered/spec/psrr --unfiltered $(PLOTS)/psrr_unfiltered/spec/psrr
 
 
 clean:

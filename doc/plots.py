@@ -376,7 +376,7 @@ def psrr_filter(options):
     """Rejection with the bank's filters against the same netlist with the filter rows shorted."""
     columns = ["freq_hz", "isnk0_db", "isrc0_db"]
     sets = {}
-    for name, tag in (("unfiltered", "filter rows shorted"), ("psrr", "with the filters")):
+    for name, tag in (("unfiltered", "filter rows shorted"), ("filtered", "with the filters")):
         runs = corner_runs(require(options, name), options.corners, "psrr.csv")
         curves = {corner: read_csv(path, columns) for corner, path in runs.items()}
         for corner, curve in curves.items():
@@ -444,7 +444,8 @@ INPUTS = {
     "prediction": "prediction.csv that make sizing writes",
     "psrr": "bench folder of the psrr runs (spec/psrr), one folder a corner with psrr.csv",
     "noise": "bench folder of the noise runs (spec/noise), one folder a corner with noise.csv",
-    "unfiltered": "bench folder of the psrr runs with the bank's filter rows shorted (spec/psrr of build/plots/psrr_unfiltered from make plots)",
+    "filtered": "bench folder of the psrr runs with the bank from its schematic (spec/psrr of build/plots/psrr_filtered)",
+    "unfiltered": "bench folder of the psrr runs with the bank from its schematic, filter rows shorted (build/plots/psrr_unfiltered)",
 }
 
 

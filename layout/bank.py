@@ -191,6 +191,7 @@ class Bank:
                 x += strip_length([REPLICA["l"]]) + UNIT_GAP
             else:
                 placed = dv.place(self.cell, replica, x, row_y)
+                dv.name_gates(self.cell, placed, ["xrepa", "xrepb"])
                 for pin in placed.pins["s"]:
                     self.drop(pin, upper, "VSS")
                 for pin in placed.pins["d"]:
@@ -204,6 +205,9 @@ class Bank:
             main = dv.place(self.cell, sink, x, row_y)
             x += strip_length([SINK["l"]]) + DEVICE_GAP
             top = dv.place(self.cell, cascode, x, row_y)
+            names = ("xnr", "xnrc") if drain == "nr" else (f"xns{drain[-1]}", f"xnsc{drain[-1]}")
+            dv.name_gates(self.cell, main, [names[0]])
+            dv.name_gates(self.cell, top, [names[1]])
             x = self.column_tap("p", x + strip_length([SINK_CASCODE["l"]]), row_y, SINK_CASCODE["w"])
             self.drop(main.pin("s"), upper, "VSS")
             self.drop(main.pin("g"), lower, "nr")
@@ -292,8 +296,10 @@ class Bank:
         gates.append(("cp", placed.pin("g")))
         x = self.column_tap("n", x + strip_length([COPY_CASCODE["l"]]), row_y, COPY["w"])
 
+        copy_names = {"ps0": ["xps0a", "xps0b"], "pr": ["xpra", "xprb"], "ps1": ["xps1a", "xps1b"]}
         for drain in COPY_ORDER:
             placed = dv.place(self.cell, copy, x, row_y)
+            dv.name_gates(self.cell, placed, [copy_names[drain].pop(0)])
             self.drop(placed.pin("s"), lower, "VDD")
             self.drop(placed.pin("d"), lower, drain)
             gates.append(("bp", placed.pin("g")))

@@ -20,11 +20,12 @@ LOADS = "testbench loads"
 
 # main devices and cascodes of each transistor group, by flattened path
 # A drawn device is a subcircuit of fingers (xdut.xcore.xm2a.xf1), each finger its own device.
+# The bank's reference copy is drawn as M4's fingers, so it belongs to the PMOS mirror.
 FINGER = r"(\.xf\d+)?"
 PATTERNS = {
     M1_M2: (r"xdut\.xcore\.xm(1|2[a-z])" + FINGER, r"xdut\.xcore\.xmc(1|2[a-z])" + FINGER),
-    MIRROR: (r"xdut\.xcore\.xm[34]" + FINGER, r"xdut\.xcore\.xmc[34]" + FINGER),
-    OUTPUTS: (r"xdut\.xbank\.x(pr|nr|ns\d+)", r"xdut\.xbank\.x(prc|nrc|nsc\d+)"),
+    MIRROR: (r"xdut\.xcore\.xm[34]" + FINGER + r"|xdut\.xbank\.xpr[ab]", r"xdut\.xcore\.xmc[34]" + FINGER),
+    OUTPUTS: (r"xdut\.xbank\.x(nr|ns\d+)", r"xdut\.xbank\.x(prc|nrc|nsc\d+)"),
 }
 RESISTOR_PATH = r"xdut\.xcore\..*"
 

@@ -75,6 +75,7 @@ def options(runs, out, *names, **changes):
             "--model", os.path.join(CASES, "model", "spec", "model"),
             "--psrr", os.path.join(CASES, "curves", "spec", "psrr"),
             "--noise", os.path.join(CASES, "curves", "spec", "noise"),
+            "--filtered", os.path.join(CASES, "curves", "spec", "psrr"),
             "--unfiltered", os.path.join(CASES, "curves", "spec", "psrr")]
     for name, value in changes.items():
         argv[argv.index(f"--{name}") + 1] = value

@@ -384,7 +384,7 @@ def test_project_netlists_flatten():
     assert len(groups[(predict.RESISTORS, "main", kit.GENERIC_PO)]) == 8
     assert len(groups[(predict.M1_M2, "main", NFET)]) == 18
     assert len(groups[(predict.M1_M2, "cascode", NFET)]) == 72
-    assert len(groups[(predict.MIRROR, "main", PFET)]) == 4
+    assert len(groups[(predict.MIRROR, "main", PFET)]) == 6  # M3, M4 and the bank's reference copy
 
 
 def test_netlist_with_a_multiplier_is_refused(tmp_path):
