@@ -19,9 +19,10 @@ deps:
 layout:
 	$(PYTHON_EXE) layout/draw.py
 
-# draw the core's picture for the documents into doc/plots
-picture: layout
-	$(PYTHON_EXE) layout/picture.py savir_core 1400
+# draw the core's and the macro's pictures for the documents into doc/plots
+picture: deps layout
+	$(PYTHON) layout/picture.py savir_core 1400
+	$(PYTHON) layout/picture.py savir_top 1400
 
 # run the function bench at typical and print its figures and operating point
 function: deps layout

@@ -100,10 +100,12 @@ def draw_startup(layout):
     dv.rect(top, "met1", ring_left.right - 0.1, 4, strips[0].left + 0.1, 12)
     dv.rect(top, "met1", strips[4].right - 0.1, 4, ring_right.left + 0.1, 12)
 
-    # pc between the cascode fingers
+    # pc between the cascode fingers, above the diffusion so that no gate lies under it
+    pc_y = copy.box.top - 0.5
     for strip in (strips[1], strips[3]):
-        via_at(top, strip.center().x, 8)
-    dv.wire(top, "met2", [(strips[1].center().x, 8), (strips[3].center().x, 8)])
+        via_at(top, strip.center().x, strip.top - 0.25)
+        dv.wire(top, "met2", [(strip.center().x, strip.top - 0.25), (strip.center().x, pc_y)])
+    dv.wire(top, "met2", [(strips[1].center().x, pc_y), (strips[3].center().x, pc_y)])
 
     # injector gate to the sense node, clamp source down to the ring
     dv.rect(top, "met1", sn_pair.left, sn_pair.bottom, sn_pair.right, inject_gate.top)
@@ -114,11 +116,13 @@ def draw_startup(layout):
     # sense node from the copy through the pair to the sink
     sn_x = sn_pair.center().x
     sn_sink = sink.pin("sn")
-    via_at(top, strips[2].center().x, 2)
-    via_at(top, sn_x, inject_gate.center().y)
+    # under the copy's diffusion, so that it crosses none of the copy's gates
+    sn_y = inject_gate.center().y
+    via_at(top, strips[2].center().x, strips[2].bottom + 0.25)
+    via_at(top, sn_x, sn_y)
     via_at(top, sn_x, sn_sink.center().y)
-    dv.wire(top, "met2", [(strips[2].center().x, 2), (sn_x, 2), (sn_x, sn_sink.center().y)],
-            width=0.2)
+    dv.wire(top, "met2", [(strips[2].center().x, strips[2].bottom + 0.25), (strips[2].center().x, sn_y),
+                          (sn_x, sn_y), (sn_x, sn_sink.center().y)], width=0.2)
 
     # PDB from the clamp gate to xks
     pdb_x = clamp_gate.center().x

@@ -12,6 +12,7 @@ import klayout.db as db
 DIFF = (65, 20)
 POLY = (66, 20)
 GATE_NAME = (250, 0)
+METALS = [(68, 20), (69, 20), (70, 20), (71, 20)]
 
 # drawn on a 5 nm grid, so equal shapes agree to well under this
 TOLERANCE = 0.001
@@ -22,11 +23,12 @@ class StressError(Exception):
 
 
 class Finger:
-    def __init__(self, name, gate, sa, sb):
+    def __init__(self, name, gate, sa, sb, metal=0.0):
         self.name = name
         self.gate = gate
         self.sa = sa
         self.sb = sb
+        self.metal = metal
 
     @property
     def pair(self):
@@ -78,10 +80,14 @@ def read_gds(path):
     diff = region(layout, cell, DIFF)
     poly = region(layout, cell, POLY)
     gates = diff & poly
+    metal = db.Region()
+    for layer in METALS:
+        metal += region(layout, cell, layer)
     scale = layout.dbu
     fingers = {}
     for name, point in gate_texts(layout, cell).items():
         fingers[name] = measure(name, point, gates, diff, scale)
+        fingers[name].metal = (metal & db.Region(fingers[name].gate)).area() * scale * scale
     return fingers
 
 
@@ -284,7 +290,15 @@ def check(config_path, root=".", netlist=None):
     if netlist is not None:
         for name in measured:
             compare_sizes(name, named[name], extracted_sizes(netlist, name))
-    return max(result[0] for result in results), max(result[1] for result in results)
+
+    # metal over any named gate, matched or not
+    metal = 0.0
+    for name, fingers in measured.items():
+        for finger in fingers.values():
+            if finger.metal > 0:
+                print(f"stress: {name} {finger.name}: {finger.metal:.3f} um^2 of metal over the gate")
+            metal = max(metal, finger.metal)
+    return max(result[0] for result in results), max(result[1] for result in results), metal
 
 
 def model_size(subcircuits, cell, path):
@@ -313,15 +327,16 @@ def main():
     args = parser.parse_args()
     try:
         netlist = read_spice(args.netlist) if args.netlist else None
-        spread, error = check(args.config, netlist=netlist)
+        spread, error, metal = check(args.config, netlist=netlist)
     except (StressError, OSError, KeyError, tomllib.TOMLDecodeError) as problem:
         print(f"stress: {problem}", file=sys.stderr)
         return 1
-    if not (math.isfinite(spread) and math.isfinite(error)):
+    if not (math.isfinite(spread) and math.isfinite(error) and math.isfinite(metal)):
         print("stress: a figure is not finite", file=sys.stderr)
         return 1
     print(f"sasb_spread_um = {spread:.4f}")
     print(f"sasb_schematic_um = {error:.4f}")
+    print(f"gate_metal_um2 = {metal:.4f}")
     return 0
 
 

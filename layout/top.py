@@ -91,6 +91,8 @@ class Escapes:
     def __init__(self, macro):
         self.macro = macro
         self.used = {name: db.Region() for name in ("met1", "met2", "met3", "met4")}
+        self.own_above = db.Region()
+        self.leaf_vias = db.Region()
         self.found = []
 
     def run(self, name, box, directions):
@@ -117,6 +119,13 @@ class Escapes:
                 continue
             # a port's own gate bar or tap lies under its metal, so it blocks nothing
             near = blocked - own.sized(400)
+
+            # metal2 joined to the port's metal1 by a via is the same net, so a pad may land on it
+            self.own_above = db.Region()
+            self.leaf_vias = macro.region(leaf, "via", itrans)
+            if layer == "met1":
+                vias = self.leaf_vias.interacting(own)
+                self.own_above = metal["met2"].merged().interacting(vias)
             choice = self.best(box, layer, pin, own, metal, near, directions)
             if choice is None:
                 raise ValueError(f"top.py: port {port} of {name} has no clear way out")
@@ -187,10 +196,15 @@ class Escapes:
         level = "met4" if direction in ("up", "down") else "met3"
         if blocked.interacting(db.Region(self.ibox(wire.enlarged(BESIDE, BESIDE)))).count():
             return False
+        cut = db.DBox(point.x - 0.075, point.y - 0.075, point.x + 0.075, point.y + 0.075)
+        if layer == "met1" and self.leaf_vias.interacting(db.Region(self.ibox(cut.enlarged(0.17, 0.17)))).count():
+            return False
         for name, pad in self.pads(point, layer, own).items():
             others = metal.get(name, db.Region())
             if name == layer:
                 others = others - own
+            elif name == "met2":
+                others = others - self.own_above
             if others.interacting(db.Region(self.ibox(pad.enlarged(0.14, 0.14)))).count():
                 return False
             if name in self.used and self.used[name].interacting(

@@ -95,7 +95,7 @@ def test_a_finger_and_its_mirror_image_match(tmp_path):
              "xb d g s b sky130_fd_pr__pfet_01v8 w=2 l=1 sa=8 sb=1"]
     config = write_config(tmp_path / "case.toml", path, write_schematic(tmp_path / "case.spice", lines),
                           [("pair", ["xa", "xb"])])
-    assert stress.check(config) == pytest.approx((0.0, 0.0))
+    assert stress.check(config) == pytest.approx((0.0, 0.0, 0.0))
 
 
 def test_an_end_finger_against_an_inner_one(tmp_path):
@@ -103,7 +103,7 @@ def test_an_end_finger_against_an_inner_one(tmp_path):
     config = write_config(tmp_path / "case.toml", path, write_schematic(tmp_path / "case.spice", PAIR),
                           [("pair", ["xa", "xb"])])
     # sorted pairs (1, 8) and (4, 5): 3 um on the short side, 3 um on the long side
-    assert stress.check(config) == pytest.approx((3.0, 0.0))
+    assert stress.check(config) == pytest.approx((3.0, 0.0, 0.0))
 
 
 def test_the_schematic_off_by_half_a_micron(tmp_path):
@@ -111,7 +111,7 @@ def test_the_schematic_off_by_half_a_micron(tmp_path):
     lines = [PAIR[0], "xb d g s b sky130_fd_pr__pfet_01v8 w=2 l=1 sa=5.5 sb=4"]
     config = write_config(tmp_path / "case.toml", path, write_schematic(tmp_path / "case.spice", lines),
                           [("pair", ["xa", "xb"])])
-    assert stress.check(config) == pytest.approx((3.0, 0.5))
+    assert stress.check(config) == pytest.approx((3.0, 0.5, 0.0))
 
 
 def test_a_finger_inside_a_subcircuit(tmp_path):
@@ -124,7 +124,7 @@ def test_a_finger_inside_a_subcircuit(tmp_path):
     config = tmp_path / "case.toml"
     config.write_text(f'[[cell]]\nname = "case"\ngds = "{path}"\nschematic = "{schematic}"\n'
                       '[[cell.group]]\nname = "units"\nunits = ["xm", "xn"]\nfingers = ["xf1"]\n')
-    assert stress.check(str(config)) == pytest.approx((0.0, 0.0))
+    assert stress.check(str(config)) == pytest.approx((0.0, 0.0, 0.0))
 
 
 def two_cells(tmp_path, members):
@@ -148,7 +148,7 @@ def two_cells(tmp_path, members):
 def test_a_group_across_two_cells(tmp_path):
     # xb (5, 4) against xc (4, 4): 1 um on the long side
     config = two_cells(tmp_path, ["left:xb", "right:xc"])
-    assert stress.check(config) == pytest.approx((1.0, 0.0))
+    assert stress.check(config) == pytest.approx((1.0, 0.0, 0.0))
 
 
 def test_a_group_across_cells_that_differ(tmp_path):
@@ -254,7 +254,7 @@ def test_a_shorted_dummy_of_the_matched_size_is_left_out(tmp_path):
     config = write_config(tmp_path / "case.toml", path, write_schematic(tmp_path / "case.spice", PAIR),
                           [("pair", ["xa", "xb"])])
     netlist = extraction(tmp_path, ["X2 b b b b sky130_fd_pr__pfet_01v8 w=2 l=1"])
-    assert stress.check(config, netlist=netlist) == pytest.approx((3.0, 0.0))
+    assert stress.check(config, netlist=netlist) == pytest.approx((3.0, 0.0, 0.0))
 
 
 def test_an_unnamed_finger_of_the_matched_size_fails(tmp_path):
@@ -300,3 +300,30 @@ def test_the_command_fails_without_its_gds(tmp_path):
     result = run(config)
     assert result.returncode != 0
     assert "sasb_spread_um" not in result.stdout
+
+
+# metal over a gate
+
+def test_metal_over_a_gate_is_measured(tmp_path):
+    gds = two_gates(tmp_path / "case.gds")
+    layout = db.Layout()
+    layout.read(gds)
+    cell = layout.top_cells()[0]
+    # a 0.3 um metal2 track across gate xb, 2 um of gate width under it
+    cell.shapes(layout.layer(69, 20)).insert(db.DBox(4.0, 0.5, 7.0, 0.8))
+    layout.write(gds)
+    fingers = stress.read_gds(gds)
+    assert fingers["xa"].metal == pytest.approx(0.0)
+    assert fingers["xb"].metal == pytest.approx(0.3)
+
+
+def test_metal_beside_a_gate_reads_zero(tmp_path):
+    gds = two_gates(tmp_path / "case.gds")
+    layout = db.Layout()
+    layout.read(gds)
+    cell = layout.top_cells()[0]
+    cell.shapes(layout.layer(68, 20)).insert(db.DBox(2.2, 0.0, 4.8, 2.0))
+    layout.write(gds)
+    fingers = stress.read_gds(gds)
+    assert fingers["xa"].metal == pytest.approx(0.0)
+    assert fingers["xb"].metal == pytest.approx(0.0)

@@ -2,7 +2,7 @@
 
 SAVIR is a constant-gm bias reference IP on SKY130 (sky130A, 1.62 to 1.98 V core supply, -40 to 125 C, no trim). A beta-multiplier with M1 and M2 in moderate inversion sets one current, I = V_R/R, with V_R proportional to U_T ln K (K = 8). A device matched to M1 then has gm = ln K/(m R), so the replica's gm holds while the current runs roughly proportional to absolute temperature. R is a composite of short `res_high_po` segments (R1, 174 segments of 1.41 by 0.51 um) and a `res_generic_po` section (R2). Both parts have positive TCs in the kit's models, so the weighting aims at the least gm drift rather than at TC_R = 0. The zero-TC contact heads carry about 56% of R1, R2 keeps about 1.1% of R, and the rest of the resistor's TC is balanced by the inversion level of M1, M2 and the replica (`scripts/drift_terms.py` and `make decide`, schematic). An output bank copies the core current into four cascoded 1.00 uA sinks and two cascoded 1.00 uA sources. One source feeds an NMOS diode replica of M1, on which gm is measured.
 
-The circuits are hand-written ngspice subcircuits in `cells/`, one block a file, on `nfet_01v8`, `pfet_01v8`, `res_high_po` and `res_generic_po`. Every MOS has its junction areas. The core and the start-up are drawn (`layout/`), so sign-off simulates their extraction, and their schematics list every device finger by finger as drawn. The other blocks keep a group of estimated wire loads. The benches are plain ngspice decks in `benches/`.
+The circuits are hand-written ngspice subcircuits in `cells/`, one block a file, on `nfet_01v8`, `pfet_01v8`, `res_high_po` and `res_generic_po`. Every MOS has its junction areas. Every block is drawn (`layout/`), so sign-off simulates the extraction of each, and the schematics list every device finger by finger as drawn, with the SA and SB of each matched finger. `layout/top.py` assembles the five leaf cells into the macro savir_top and writes its LEF abstract. The routing between blocks keeps an estimated wire load in `cells/savir_top.spice`, because sign-off simulates the leaves. The benches are plain ngspice decks in `benches/`.
 
 ## Block diagram
 
@@ -21,7 +21,7 @@ The circuits are hand-written ngspice subcircuits in `cells/`, one block a file,
 | savir_core | M1 and M2 (8 units of M1) in moderate inversion with self-cascodes on their gates, M3/M4 PMOS mirror with wide-swing PMOS cascodes, R1 + R2, power-down switches | VDD VSS PDI PDB VBP VCP VGN VGN2 |
 | savir_startup | 2:1 PMOS copy of the core current cascoded from VCP, sense sink switched from PDB, PMOS injector into VGN | VDD VSS PDI PDB VBP VCP VGN |
 | savir_cascode_bias | VCP from a PMOS diode pulled by an M1 copy on VGN, VCN from a cascoded M4 copy into a long NMOS diode | VDD VSS PDI PDB VBP VGN VCP VCN |
-| savir_bank | PMOS copy into a cascoded NMOS reference, four cascoded sinks, two cascoded sources, replica of M1 | VDD VSS PDI PDB VBP VCP VCN ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 VGM |
+| savir_bank | PMOS copy into a cascoded NMOS reference, four cascoded sinks, two cascoded sources, replica of M1, filters on its bias lines with a timed bypass | VDD VSS PDI PDB VBP VCP VCN ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 VGM |
 | savir_pd | two inverters giving PDB and PDI | VDD VSS PD PDI PDB |
 | savir_top | wiring only, joins VGN2 to VGN | VDD VSS PD ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 VGM |
 
