@@ -196,9 +196,12 @@ class Escapes:
         level = "met4" if direction in ("up", "down") else "met3"
         if blocked.interacting(db.Region(self.ibox(wire.enlarged(BESIDE, BESIDE)))).count():
             return False
+        # a via may sit exactly on a leaf's via of the same net, but not beside one
         cut = db.DBox(point.x - 0.075, point.y - 0.075, point.x + 0.075, point.y + 0.075)
-        if layer == "met1" and self.leaf_vias.interacting(db.Region(self.ibox(cut.enlarged(0.17, 0.17)))).count():
-            return False
+        if layer == "met1":
+            near = self.leaf_vias.interacting(db.Region(self.ibox(cut.enlarged(0.17, 0.17))))
+            if not (near - db.Region(self.ibox(cut))).is_empty():
+                return False
         for name, pad in self.pads(point, layer, own).items():
             others = metal.get(name, db.Region())
             if name == layer:
