@@ -20,17 +20,50 @@ xstart vdd vss pdi pdb vbp vcp vgn savir_startup
 xcb    vdd vss pdi pdb vbp vgn vcp vcn savir_cascode_bias
 xbank  vdd vss pdi pdb vbp vcp vcn isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 vgm savir_bank
 
-* estimated wire loads of the routing, as in savir_top
-cw1 vbp vss 35f
-cw2 vcp vss 35f
-cw3 vgn vss 15f
-cw4 vcn vss 10f
-cw5 isnk0 vss 15f
-cw6 isnk1 vss 15f
-cw7 isnk2 vss 15f
-cw8 isnk3 vss 15f
-cw9 isrc0 vss 15f
-cw10 isrc1 vss 15f
+* wire loads of the routing, as in savir_top, with VGN's on the core side of the probe
+cw1 vdd vss 85.2f
+cw2 pdb pdi 69.8f
+cw3 pdi vbp 47.0f
+cw4 pd vss 46.3f
+cw5 vbp vcn 44.6f
+cw6 vcn vcp 42.2f
+cw7 vcp vgn 41.9f
+cw8 isnk0 isnk1 37.4f
+cw9 isrc0 isrc1 36.0f
+cw10 isnk1 isnk2 33.6f
+cw11 isnk2 isnk3 31.9f
+cw12 isnk3 isrc0 31.2f
+cw13 vgn vss 28.1f
+cw14 pdb vss 28.0f
+cw15 isnk0 vss 26.1f
+cw16 pdi vss 23.3f
+cw17 vcp vss 21.1f
+cw18 vcn vss 17.4f
+cw19 pd pdb 17.4f
+cw20 isrc1 vgm 17.0f
+cw21 pdb vgm 15.3f
+cw22 vbp vss 12.1f
+cw23 vbp vcp 11.9f
+cw24 isrc1 vss 8.3f
+cw25 isnk1 vss 7.8f
+cw26 isrc0 vss 7.5f
+cw27 isnk2 vss 6.5f
+cw28 vgm vss 6.4f
+cw29 vbp vdd 6.2f
+cw30 isnk3 vss 6.0f
+cw31 isrc1 pdb 5.6f
+cw32 pdb vcp 4.7f
+cw33 isrc1 pdi 4.6f
+cw34 pdb vgn 3.9f
+cw35 pdi vdd 3.8f
+cw36 vcn vdd 3.6f
+cw37 pdi vgn 2.4f
+cw38 vdd vgn 2.2f
+cw39 vbp vgn 2.1f
+cw40 pdi vcn 1.9f
+cw41 isnk0 pd 1.9f
+cw42 pdb vdd 1.7f
+cw43 vcp vdd 1.3f
 
 * source loads
 vm4 isrc0 l4 0

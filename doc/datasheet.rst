@@ -8,30 +8,58 @@ Inside, a beta-multiplier in moderate inversion (M1, and M2 of eight units of M1
 Pins
 ----
 
+SAVIR is one macro, savir_top, of 369.1 by 212.2 um. Every pin is a met4 stub of 0.4 by 1.0 um at the lower edge, at 1 um pitch from the lower left corner, and the LEF abstract (``build/lef/savir_top.lef`` from ``make layout``) gives each pin's rectangle. The x position below is the stub's centre from the macro's left edge.
+
 .. list-table::
    :header-rows: 1
 
    * - Pin
      - Direction
+     - Edge, layer, position
      - Description
    * - VDD
      - supply
+     - lower edge, met4, x = 9.25 um
      - core supply, 1.62 to 1.98 V
    * - VSS
      - supply
+     - lower edge, met4, x = 8.25 um
      - ground, also the substrate tie
    * - PD
      - input
+     - lower edge, met4, x = 7.25 um
      - power-down, active high, 1.8 V CMOS. High turns every output off and holds the core at zero.
-   * - ISNK0 to ISNK3
+   * - ISNK0
      - output
-     - 1.00 uA current sinks into SAVIR
-   * - ISRC0, ISRC1
+     - lower edge, met4, x = 6.25 um
+     - 1.00 uA current sink into SAVIR
+   * - ISNK1
      - output
-     - 1.00 uA current sources out of SAVIR
+     - lower edge, met4, x = 5.25 um
+     - 1.00 uA current sink into SAVIR
+   * - ISNK2
+     - output
+     - lower edge, met4, x = 4.25 um
+     - 1.00 uA current sink into SAVIR
+   * - ISNK3
+     - output
+     - lower edge, met4, x = 3.25 um
+     - 1.00 uA current sink into SAVIR
+   * - ISRC0
+     - output
+     - lower edge, met4, x = 2.25 um
+     - 1.00 uA current source out of SAVIR
+   * - ISRC1
+     - output
+     - lower edge, met4, x = 1.25 um
+     - 1.00 uA current source out of SAVIR
    * - VGM
      - analog
+     - lower edge, met4, x = 0.25 um
      - drain and gate of the replica of M1. Strap ISRC1 to VGM.
+
+.. image:: plots/savir_top_layout.png
+   :width: 100%
 
 Operating conditions
 --------------------
@@ -61,14 +89,14 @@ Load each sink with a weak-inversion PMOS mirror input (``pfet_01v8``, W/L of 30
 Operation
 ---------
 
-When PD falls, the sense sink in the start-up re-arms its injector, which lifts the core out of its zero-current state. Once the core current wins against the sense sink, the injector turns off with no gate drive, so it adds less than 1 nA to the core at 125 C (0.012 nA at ff_hot, kick bench of ``signoff run signoff/savir_drawn.toml``, extracted start-up). The outputs settle to within 1% of their final value in at most 38 us from the start of a 10 us supply ramp, and in at most 24 us from the PD release edge, at every corner (startup and powerdown benches of ``signoff run signoff/savir.toml``, extracted core).
+When PD falls, the sense sink in the start-up re-arms its injector, which lifts the core out of its zero-current state. Once the core current wins against the sense sink, the injector turns off with no gate drive, so it adds less than 1 nA to the core at 125 C (0.012 nA at ff_hot, kick bench of ``signoff run signoff/savir_drawn.toml``, extracted start-up). The outputs settle to within 1% of their final value in at most 38 us from the start of a 10 us supply ramp, and in at most 25 us from the PD release edge, at every corner (startup and powerdown benches of ``signoff run signoff/savir.toml``, extracted core).
 
 While PD is high, VGN and VGN2 are pulled to VSS, VBP and VCP to VDD and VCN to VSS, so every output carries at most 0.32 nA and the supply at most 11.9 nA at ff_hot (powerdown bench of ``signoff run signoff/savir.toml``, extracted core). A PD pulse as short as 1 ns is followed by a clean restart (the same bench's pulses of 1 ns to 1 us).
 
 Electrical characteristics
 --------------------------
 
-Every figure is taken before trim. The corners are tt (tt devices, typical resistors, 1.8 V, 27 C), ss_cold (ss devices, resistors and capacitors high, 1.62 V, -40 C) and ff_hot (ff devices, resistors and capacitors low, 1.98 V, 125 C). Min, typ and max are the least, the tt value and the greatest over these three corners unless the condition says otherwise. Where a bench gives several values at one corner (six outputs, two temperature ends), min is the least of all of them and typ and max are the worst at tt and over the corners. The source of a figure is "extracted" where savir_core and savir_startup are simulated from their Magic extraction and the other blocks from their schematic, which is how ``signoff run signoff/savir.toml`` simulates every figure. That extraction holds the drawn devices and their capacitance only, with no wire resistance and no SA and SB (the stress distances of each diffusion). An RC extraction of the same cells (``make rc``) reads 3.4 to 4.1% less output current at every corner (0.963 uA at tt), mostly from the wiring of the resistor string, and 0.07 to 0.10% less gm drift. Run names give the command.
+Every figure is taken before trim. The corners are tt (tt devices, typical resistors, 1.8 V, 27 C), ss_cold (ss devices, resistors and capacitors high, 1.62 V, -40 C) and ff_hot (ff devices, resistors and capacitors low, 1.98 V, 125 C). Min, typ and max are the least, the tt value and the greatest over these three corners unless the condition says otherwise. Where a bench gives several values at one corner (six outputs, two temperature ends), min is the least of all of them and typ and max are the worst at tt and over the corners. The source of a figure is "extracted" where every block is simulated from the Magic extraction of its drawn layout, with estimated loads on the routing between blocks, which is how ``signoff run signoff/savir.toml`` simulates every figure. That extraction holds the drawn devices and their capacitance only, with no wire resistance and no SA and SB (the distances of each finger to its diffusion's ends, which set its stress). Every matched finger is drawn with the same SA and SB as its partners, so the stress shifts them alike. An RC extraction of the core and the start-up as drawn before their matched layout (``make rc``) read 3.4 to 4.1% less output current at every corner (0.963 uA at tt), mostly from the wiring of the resistor string, and 0.07 to 0.10% less gm drift. Run names give the command.
 
 .. list-table::
    :header-rows: 1
@@ -84,25 +112,25 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
      - Run
    * - Output current, each output
      - tt, 1.8 V, 27 C
-     - 0.99999
+     - 0.99998
      - 1.0000
-     - 1.0001
+     - 1.0000
      - uA
      - extracted
      - ``signoff run signoff/savir.toml``, function bench
    * - Output current, each output
      - over the three corners
-     - 0.715
+     - 0.718
      - 1.000
-     - 1.491
+     - 1.486
      - uA
      - extracted
      - ``signoff run signoff/savir.toml``, function bench
    * - Output copy error against the mean of the six
      - over the corners
      -
-     - 0.005
-     - 0.32
+     - 0.003
+     - 0.022
      - %
      - extracted
      - ``signoff run signoff/savir.toml``, function bench
@@ -116,17 +144,17 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
      - ``signoff run signoff/savir.toml``, gm bench
    * - Replica gm drift, -40 to 125 C, against 27 C
      - at each corner's process and supply
-     - 1.341
-     - 1.422
-     - 1.481
+     - 1.344
+     - 1.424
+     - 1.483
      - %
      - extracted
      - ``signoff run signoff/savir.toml``, gm bench
    * - Model against transistors, largest I_out difference
      - -40 to 125 C, ISNK0
-     - 0.530
-     - 0.530
-     - 0.609
+     - 0.220
+     - 0.220
+     - 0.240
      - %
      - model, extracted
      - ``signoff run signoff/savir.toml``, model bench
@@ -141,7 +169,7 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
    * - Output current mismatch, sigma/mean of ISNK0
      - tt, 200 samples
      -
-     - 0.855
+     - 0.875
      -
      - %
      - extracted
@@ -188,17 +216,17 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
      - ``signoff run signoff/savir.toml``, powerdown bench
    * - Settling after a 10 us supply ramp, to 1%
      - from the ramp start
-     - 28.3
-     - 31.5
-     - 37.1
+     - 28.9
+     - 32.3
+     - 38.0
      - us
      - extracted
      - ``signoff run signoff/savir.toml``, startup bench
    * - Settling after a PD release, to 1%
      - from the release edge, worst over PD pulses of 1 ns to 20 us
-     - 15.6
-     - 18.7
-     - 24.0
+     - 16.1
+     - 19.6
+     - 24.9
      - us
      - extracted
      - ``signoff run signoff/savir.toml``, powerdown bench
@@ -213,40 +241,40 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
    * - Supply rejection of ISNK0, 20 log10 of (dI/I)/(dVDD/VDD)
      - 10 Hz, quiet load
      - -41.4
-     - -36.6
-     - -31.8
+     - -36.7
+     - -31.9
      - dB
      - extracted
      - ``signoff run signoff/savir.toml``, psrr bench
    * - Supply rejection of ISNK0
      - 100 kHz
-     - -21.6
-     - -19.0
-     - -15.7
+     - -20.4
+     - -18.5
+     - -16.9
      - dB
      - extracted
      - ``signoff run signoff/savir.toml``, psrr bench
    * - Supply rejection of ISNK0
      - 1 MHz
-     - -30.7
-     - -27.1
-     - -24.1
+     - -28.1
+     - -25.0
+     - -22.6
      - dB
      - extracted
      - ``signoff run signoff/savir.toml``, psrr bench
    * - Supply rejection of ISNK0
      - 10 MHz
-     - -25.7
-     - -22.9
-     - -21.1
+     - -24.8
+     - -22.6
+     - -21.3
      - dB
      - extracted
      - ``signoff run signoff/savir.toml``, psrr bench
    * - Supply rejection of ISNK0
      - 100 MHz
-     - -15.0
-     - -13.8
-     - -13.2
+     - -11.0
+     - -10.2
+     - -10.2
      - dB
      - extracted
      - ``signoff run signoff/savir.toml``, psrr bench
@@ -260,49 +288,49 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
      - ``signoff run signoff/savir.toml``, psrr bench
    * - Supply rejection of ISRC0
      - 100 kHz
-     - -21.0
-     - -18.3
-     - -15.2
+     - -19.7
+     - -17.5
+     - -15.6
      - dB
      - extracted
      - ``signoff run signoff/savir.toml``, psrr bench
    * - Supply rejection of ISRC0
      - 1 MHz
-     - -31.3
-     - -27.3
-     - -23.7
+     - -29.0
+     - -25.9
+     - -23.0
      - dB
      - extracted
      - ``signoff run signoff/savir.toml``, psrr bench
    * - Supply rejection of ISRC0
      - 10 MHz
-     - -7.9
-     - -4.1
-     - -1.0
+     - -8.3
+     - -4.6
+     - -1.5
      - dB
      - extracted
      - ``signoff run signoff/savir.toml``, psrr bench
    * - Supply rejection of ISRC0
      - 100 MHz
-     - +10.5
-     - +13.7
-     - +16.2
+     - +14.9
+     - +18.2
+     - +20.6
      - dB
      - extracted
      - ``signoff run signoff/savir.toml``, psrr bench
    * - Output capacitance, ISNK0 to ISNK3, each
      - at 10 MHz, without the load
-     - 30.4
-     - 32.1
-     - 34.2
+     - 29.2
+     - 31.0
+     - 33.1
      - fF
      - extracted
      - ``signoff run signoff/savir.toml``, psrr bench
    * - Output capacitance, ISRC0 and ISRC1, each
      - at 10 MHz, without the load
-     - 24.5
-     - 25.0
-     - 25.5
+     - 20.9
+     - 21.5
+     - 22.0
      - fF
      - extracted
      - ``signoff run signoff/savir.toml``, psrr bench
@@ -339,9 +367,9 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
      - extracted
      - ``make curves``, noise bench
 
-The output current runs roughly proportional to absolute temperature and follows the resistor corner, so it is 0.71 uA at ss_cold and 1.49 uA at ff_hot. It is the gm of a matched device, not the current, that SAVIR holds. The mismatch figure comes from 200 fixed-seed Monte Carlo samples at tt (95% confidence interval 0.779 to 0.949%). The sizing tool predicts 0.850% for the same output (``make sizing``).
+The output current runs roughly proportional to absolute temperature and follows the resistor corner, so it is 0.72 uA at ss_cold and 1.49 uA at ff_hot. It is the gm of a matched device, not the current, that SAVIR holds. The mismatch figure comes from 200 fixed-seed Monte Carlo samples at tt (95% confidence interval 0.797 to 0.971%). The sizing tool predicts 0.830% for the same output (``make sizing``).
 
-SAVIR passes its PMOS bias lines to the outputs through on-chip low-pass filters to VDD (a corner near 10 kHz for the copies of the core's mirror gate), so into the loads named above a supply ripple reaches the outputs at least 15 dB below its own relative size at 100 kHz and 23 dB below it at 1 MHz, at every corner (psrr bench of ``signoff run signoff/savir.toml``, extracted core). ISNK0 stays at -13 dB or better up to 100 MHz, while ISRC0 reads -1.0 to -7.9 dB at 10 MHz and crosses 0 dB above it. The filters are bypassed for about 40 to 55 us after a PD release or a supply ramp, so they do not slow the start. Above about 10 MHz a source's own drain junction to its n-well carries the ripple straight to the pin, so ISRC0 and ISRC1 reach +10.5 to +16.2 dB at 100 MHz, which no bias filter can remove. Filter VDD where a consumer needs clean bias there. The sinks' figures hold only while the load's own supply is quiet. A load on the rippling VDD drives the sink pin through the output capacitance above, and the rejection is then the load's. The filter resistors add their thermal noise below the filters' corners, which raises the noise density at 1 kHz, while the rms noise over the band falls. The rejection and the capacitance depend on savir_bank, savir_cascode_bias and savir_pd, which are simulated from their schematic with estimated wire loads.
+SAVIR passes its PMOS bias lines to the outputs through on-chip low-pass filters to VDD (a corner near 10 kHz for the copies of the core's mirror gate), so into the loads named above a supply ripple reaches the outputs at least 15 dB below its own relative size at 100 kHz and 22 dB below it at 1 MHz, at every corner (psrr bench of ``signoff run signoff/savir.toml``, extracted core). ISNK0 stays at -10 dB or better up to 100 MHz, while ISRC0 reads -1.5 to -8.3 dB at 10 MHz and crosses 0 dB above it. The filters are bypassed for about 40 to 55 us after a PD release or a supply ramp, so they do not slow the start. Above about 10 MHz a source's own drain junction to its n-well carries the ripple straight to the pin, so ISRC0 and ISRC1 reach +14.9 to +20.6 dB at 100 MHz, which no bias filter can remove. Filter VDD where a consumer needs clean bias there. The sinks' figures hold only while the load's own supply is quiet. A load on the rippling VDD drives the sink pin through the output capacitance above, and the rejection is then the load's. The filter resistors add their thermal noise below the filters' corners, which raises the noise density at 1 kHz, while the rms noise over the band falls. The rejection and the capacitance come from the drawn blocks' extraction, with estimated loads on the routing between blocks, which sets part of each output's capacitance.
 
 Typical curves
 --------------
@@ -395,7 +423,7 @@ Behavioural model
    R     = R1 (T) + R2 (T),  each with its own tc1 and tc2
    gm    = I_out/(n U_T)
 
-The parameters of each corner come from block simulations (the resistor string, the core against supply, the replica and the M1/M2 pair at forced equal currents) and never from the output current that the model is compared with. ``make model`` makes them at tt, and ``signoff run signoff/savir.toml`` at every corner. The model carries the junction leakage that M4 carries and R does not (I_leak, 12.3 nA at 125 C, doubling every 9.2 K), so it follows the gm upturn above 110 C. Without that term it would fall up to 2.0% below the transistors at 125 C. With it, the model's output current lies within 0.61% of the transistors over -40 to 125 C at every corner, and its gm within 0.06% (model bench of ``signoff run signoff/savir.toml``, against the extracted core). Its largest remaining error is the bank's copy ratio, which the model takes as exact.
+The parameters of each corner come from block simulations (the resistor string, the core against supply, the replica and the M1/M2 pair at forced equal currents) and never from the output current that the model is compared with. ``make model`` makes them at tt, and ``signoff run signoff/savir.toml`` at every corner. The model carries the junction leakage that M4 carries and R does not (I_leak, about 12 nA at 125 C, doubling every 9.2 K), so it follows the gm upturn above 110 C. Without that term it would fall up to 1.4% below the transistors at 125 C. With it, the model's output current lies within 0.24% of the transistors over -40 to 125 C at every corner, and its gm within 0.06% (model bench of ``signoff run signoff/savir.toml``, against the extracted blocks). Its largest remaining error is the bank's copy ratio, which the model takes as exact.
 
 The model leaves out the start-up, the power-down dynamics, the quiescent current, noise, mismatch, the supply rejection above DC and the copy errors between outputs. Use the transistor netlists for those. Records longer than the sign-off sweeps, such as fine grids of temperature and supply, should come from the model.
 
@@ -407,9 +435,34 @@ The contact heads of ``res_high_po`` carry no temperature coefficient in the kit
 Layout
 ------
 
-savir_core and savir_startup are drawn. savir_core is 225.9 by 194.2 um and savir_startup 29.2 by 40.9 um, wells and guard rings included. Both pass the kit's DRC in KLayout and in Magic and match their schematic in Netgen (``signoff run signoff/savir_drawn.toml``). The other blocks are not drawn yet.
+Every block of SAVIR is drawn, and the macro savir_top places the five leaf cells and routes them. Every cell passes the kit's DRC in KLayout and in Magic and matches its schematic in Netgen, and the macro's LEF abstract passes its check (``signoff run signoff/savir_drawn.toml``). The LEF covers met1 to met3 over the whole macro with obstructions and met4 everywhere except around the pins, so route over SAVIR on met5 only.
+
+.. list-table:: drawn cells, wells and guard rings included
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um^2)
+   * - savir_top, the macro
+     - 369.1 by 212.2
+     - 78,325
+   * - savir_core
+     - 130.1 by 171.7
+     - 22,341
+   * - savir_bank
+     - 195.5 by 114.4
+     - 22,369
+   * - savir_cascode_bias
+     - 43.8 by 53.5
+     - 2,346
+   * - savir_startup
+     - 29.2 by 40.9
+     - 1,194
+   * - savir_pd
+     - 3.7 by 7.9
+     - 29.4
 
 .. image:: plots/savir_core_layout.png
    :width: 100%
 
-The M1/M2 array is a 3 by 3 common-centroid group of equal units with M1 in the centre, the PMOS mirror an ABBA group with dummies beside it, and R1 and R2 two rows of segments with R2 spread among R1 and dummy poly at both ends.
+The core above holds the M1/M2 array, a 3 by 3 common-centroid group of equal units with M1 in the centre, the PMOS mirror with every finger of M3 and M4 on its own diffusion, and R1 and R2 in rows at one pitch under one marker, with dummies tied to VSS. Every finger that must match another, in the core and in the other blocks, has the same distances to its diffusion's ends as its partners, and no metal crosses it.

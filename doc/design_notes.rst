@@ -229,21 +229,47 @@ Dead-core cases
 
 The iq and stability rows are upper limits, which a core that never runs would meet (with the IP held powered down, the iq bench read about 0.05 nA). Both benches now write the six output currents, and ``benches/post.py`` prints no figure unless every output carries at least half of 1.00 uA. Two planted faults show it. ``pd_input_on_vdd`` ties the PD buffer's input to VDD, so the IP stays powered down, and the iq row fails. ``pdi_from_pd`` swaps the PDB and PDI labels of the drawn PD buffer, so the pin called PDI is driven from PD through one inverter, PDI is high and the VGN clamps hold the core at zero, and the stability row fails. It patches ``layout/pd.py``, because a patch of the buffer's schematic no longer reaches the benches once the buffer is simulated from its extraction.
 
-Drawn core
-----------
+Drawn cells
+-----------
 
-``make layout`` runs ``layout/draw.py``, which draws savir_core (``layout/core.py``) and savir_startup (``layout/startup.py``) with the klayout.db primitives of ``layout/devices.py`` into ``build/gds``. ``signoff run signoff/savir_drawn.toml`` runs DRC in KLayout and Magic, LVS in Netgen and the extraction on both cells. The drawn sizes are 225.9 by 194.2 um (43,880 um^2) for the core and 29.2 by 40.9 um (1,194 um^2) for the start-up.
+``make layout`` runs ``layout/draw.py``, which draws the five leaf cells with the klayout.db primitives of ``layout/devices.py`` into ``build/gds``, and then ``layout/top.py``, which assembles them into the macro savir_top. ``signoff run signoff/savir_drawn.toml`` runs DRC in KLayout and Magic, LVS in Netgen and the extraction on every cell, the LEF check on the macro, and the SA/SB and metal checks of ``layout/stress.py``.
 
-.. image:: plots/savir_core_layout.png
+.. list-table:: drawn cells, ``signoff run signoff/savir_drawn.toml``
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um^2)
+     - Row
+   * - savir_core
+     - 130.1 by 171.7
+     - 22,341
+     - at most 22,500
+   * - savir_startup
+     - 29.2 by 40.9
+     - 1,194
+     - at most 1,200
+   * - savir_bank
+     - 195.5 by 114.4
+     - 22,369
+     - at most 22,500
+   * - savir_cascode_bias
+     - 43.8 by 53.5
+     - 2,346
+     - at most 2,500
+   * - savir_pd
+     - 3.7 by 7.9
+     - 29.4
+     - at most 100
+   * - savir_top
+     - 369.1 by 212.2
+     - 78,325
+     - at most 78,500
+
+.. image:: plots/savir_top_layout.png
    :width: 100%
 
-The core has three parts in one substrate ring.
-
-- The M1/M2 array is three rows of three units at a 12.52 um pitch, M1 in the centre. Each unit is its main device (two 20.5 um fingers, L = 5.13 um, shared drain) under its self-cascode (eight 16 um fingers, L = 1 um, drains on the four inner strips). Each row ends in dummy fingers tied to VSS, and substrate tap columns between the units keep every n-diffusion within 15 um of a tap. The VGN and VGN2 clamps sit at the end of the bottom row.
-- Two resistor rows hold 88 and 86 R1 segments and 4 R2 segments each, R2 spread at equal places among them, with plain poly dummies at both ends. R1 runs as a serpentine from ns at the left end of the lower row, continues from the left end of the upper row, and R2 returns from the right end of the upper row and then of the lower row to VSS. The two crossings between the rows go through local metal2 tracks in the channel between them. R2 is longer than R1 with its heads, so that the metal1 joins of R2 pass beyond R1's heads. One P+ implant, nitride cut and resistor marker covers each run of R1 segments between two R2 segments.
-- The PMOS row in its n-well ring, beside the bottom row of the array and above the resistor row, holds M3 and M4 as an ABBA group of 13.34 um fingers (L = 20 um) between dummies, then the two cascodes (two 8 um fingers each) and the VBP pull-up.
-
-Every net leaves on a metal2 track to a metal1 spine on the left, and the ports are labelled on the spines and on the rings. The PMOS row's two channels sit at the height of the bottom array row's main devices and cascodes, where the array has no metal2, so its tracks cross the array to the spines. The resistor rows set the width of the cell and the array its height. The PMOS row first stood in its own ring above the array, and moving it beside the array took the cell from 268 by 209 um to 268 by 179 um. With the present sizes, the area beside the upper two array rows is empty, about 40% of the cell, because the floorplan was kept for this resize.
+The sections on the matched core and start-up, on savir_bank and on the cascode bias, the PD buffer and the macro below describe each cell. The core was first drawn at 268 by 179 um with an ABBA mirror on one diffusion, and then at 225.9 by 194.2 um (43,880 um^2) for the resize for the gm drift, with the same floorplan.
 
 Extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -452,7 +478,7 @@ The two inverters stand side by side, NMOS below PMOS with their gate bars facin
 Macro
 ~~~~~
 
-``layout/top.py`` reads each leaf's box and port labels from its GDS, so a leaf can change size without an edit to the script. The core stands on the left. The bank stands on its right, and the start-up, the cascode bias and the PD buffer stand in a row above the bank against the top of the core. Each port leaves its leaf on one straight wire, met4 upward or downward and met3 sideways, which keeps clear of every device larger than 20 um^2 of diffusion and of every resistor, with gaps under 2.2 um inside their arrays closed. The PD buffer holds no matched device, so its wires may cross it. Every net then runs on a met3 trunk under the macro, and the upper row reaches trunks over it, which join those under it at the left edge. The ten pins are met4 stubs at the bottom edge. With the leaves of this build the macro measures 486.6 by 230.5 um (112,153 um^2). A port that reaches no device (the start-up's PDI) is left unwired, and the script stops with an error if a port has no clear way out.
+``layout/top.py`` reads each leaf's box and port labels from its GDS, so a leaf can change size without an edit to the script. The core stands on the left. The bank stands on its right, and the start-up, the cascode bias and the PD buffer stand in a row above the bank against the top of the core. Each port leaves its leaf on one straight wire, met4 upward or downward and met3 sideways, which keeps clear of every device larger than 20 um^2 of diffusion and of every resistor, with gaps under 2.2 um inside their arrays closed. The PD buffer holds no matched device, so its wires may cross it. Every net then runs on a met3 trunk under the macro, and the upper row reaches trunks over it, which join those under it at the left edge. The ten pins are met4 stubs at the bottom edge. With the leaves of this build the macro measures 369.1 by 212.2 um (78,325 um^2). A port that reaches no device (the start-up's PDI) is left unwired, and the script stops with an error if a port has no clear way out.
 
 The LEF abstract gives the size, each pin on met4 and obstructions over the whole macro on li1 to met3 and on met4 except around the pins. LVS of the macro reads ``cells/savir_top_drawn.spice``, which is ``cells/savir_top.spice`` without its estimated wire loads, because LVS refuses ideal elements. ``tests/test_top.py`` keeps the two netlists alike. The benches keep the estimated loads of the routing between blocks, since ``signoff/savir.toml`` lists leaf cells only.
 
@@ -558,6 +584,8 @@ The gm drift sets the M1/M2 unit (see gm drift, term by term), which moved from 
 
 Each prediction is ``make sizing`` and each sample ``make montecarlo`` (200 samples on the sign-off netlist with the extracted core). The 8x core's sampled figure equals the previous one to the printed digits, because the mirrors' draws, which hold most of the variance, fall on the same devices. The adopted core's 0.855% lies 0.6% above its prediction of 0.850%, well inside its interval. On the adopted cells, the tool chooses R1 at 1.41 um (174 segments of 1.41 by 0.51 um, 125 um^2 of body), which is what is drawn. It also proposes scales of 0.866 for the PMOS mirror and 0.877 for the output mirrors, to spend the margin under 0.900% on area. Those were not adopted, since the sources and the output mirrors sit in savir_bank, which keeps its copies as they are in this change, so the prediction stays at 0.850%.
 
+When savir_bank was drawn, its reference copy xpr became two fingers of M4 (13.34/20 um), drawn like M4's, so the sizing tool now counts it with the PMOS mirror. ``make sizing`` predicts 0.830% (mirror 0.566%, output mirrors 0.489%, M1/M2 0.262%, resistors 0.248%), and the 200 samples of ``signoff run signoff/savir.toml`` with every block extracted read 0.875% (0.797 to 0.971%), 5% above the prediction, which lies inside the samples' 95% interval.
+
 The device area (gate W L and resistor bodies, ``make sizing``) went from 3325 to 4464 um^2 in savir_core and from 2892 to 3015 um^2 in savir_bank with the replica, and to 5504 um^2 with the bank's filters (2100 um^2 of resistor body and the cn and timer capacitors). The drawn core went from 47,984 um^2 (268 by 179 um) to 43,880 um^2 (225.9 by 194.2 um), ``signoff run signoff/savir_drawn.toml``.
 
 Supply rejection and noise
@@ -593,7 +621,7 @@ A transmission gate of minimum devices shorts the bp and cp resistors while PD i
 
 The filter resistor rows must be drawn over an n-well tied to VDD, and the bp and cp tracks over the PMOS n-well, which the schematic models by tying the resistors' substrate terminal and those wire loads to VDD. With the substrate terminal on VSS, the rows' own poly capacitance (about 70 fF on bp) set a floor near -40 dB on bp above 30 kHz, and ISRC0 read only -9.2 dB at 100 kHz at ss_cold.
 
-The psrr bench (``benches/psrr.sp``) puts the sink loads on their own quiet supply, as the iq bench does, so that a rippling load no longer drives the sink pins. The rejection is 20 log10(|dI/I| / |dVDD/VDD|) of ISNK0 and ISRC0 in their reference loads from 10 Hz to 100 MHz, so 0 dB means that an output moves by the same fraction as the supply. The deck then drives each output pin alone with a test current at 10 MHz, with the supply quiet, and takes the pin's own admittance as the test current less the current that its load's ammeter reads. The bench's post step prints the capacitance of each pin from that admittance. ``signoff/savir.toml`` holds stretch rows of the project's own on the rejection of both outputs at every corner (at most -10 dB at 100 kHz, -20 dB at 1 MHz and 0 dB at 10 MHz). The 100 MHz figure is printed without a row, because above about 10 MHz the output's own drain junction to its well sets a floor that no bias filter removes.
+The psrr bench (``benches/psrr.sp``) puts the sink loads on their own quiet supply, as the iq bench does, so that a rippling load no longer drives the sink pins. The rejection is 20 log10(abs(dI/I) / abs(dVDD/VDD)) of ISNK0 and ISRC0 in their reference loads from 10 Hz to 100 MHz, so 0 dB means that an output moves by the same fraction as the supply. The deck then drives each output pin alone with a test current at 10 MHz, with the supply quiet, and takes the pin's own admittance as the test current less the current that its load's ammeter reads. The bench's post step prints the capacitance of each pin from that admittance. ``signoff/savir.toml`` holds stretch rows of the project's own on the rejection of both outputs at every corner (at most -10 dB at 100 kHz, -20 dB at 1 MHz and 0 dB at 10 MHz). The 100 MHz figure is printed without a row, because above about 10 MHz the output's own drain junction to its well sets a floor that no bias filter removes.
 
 The table gives the rejection before the filter and after it, both on the adopted core and bank, extracted core. Before is a copy of the tracked files with ``curves/bank_without_filter.patch`` applied, which turns each filter resistor row into a short, so the bank's copies sit on VBP, VCP and VCN directly (``make plots`` runs the psrr bench on it in ``build/unfiltered/``). After is ``signoff run signoff/savir.toml``, which ``make plots`` repeats to the same figures.
 
@@ -673,35 +701,7 @@ The old psrr bench tied the sink loads to the rippling VDD, so its ISNK0 figure 
 Estimated wire loads
 ~~~~~~~~~~~~~~~~~~~~
 
-Every net between blocks that is not drawn yet carries an estimated wire load, at 0.1 fF/um of metal over the substrate, with its basis beside the capacitor in the netlist. The routing between blocks sits in savir_top (and in the stability bench, which wires the leaf cells itself). The tracks inside a block sit in that block.
-
-.. list-table:: estimated wire loads
-   :header-rows: 1
-
-   * - Net
-     - savir_top
-     - savir_bank
-     - savir_cascode_bias
-   * - VBP
-     - 35 fF
-     - 5 fF, and 20 fF on bp to VDD
-     - 5 fF
-   * - VCP
-     - 35 fF
-     - 5 fF, and 15 fF on cp to VDD
-     - 30 fF
-   * - VGN
-     - 15 fF
-     -
-     - 5 fF
-   * - VCN
-     - 10 fF
-     - 5 fF, and 20 fF on cn
-     - 30 fF
-   * - each output
-     - 15 fF
-     - 5 fF
-     -
+Every block is drawn now, so the tracks inside a block come from its extraction, and each block's schematic has dropped the estimated wire loads that it carried before. The routing between blocks keeps its estimated loads in ``cells/savir_top.spice`` (35 fF on VBP and VCP, 15 fF on VGN, 10 fF on VCN and 15 fF on each output), at 0.1 fF/um of metal over the substrate, and so does the stability bench, which wires the leaf cells itself. These loads are larger than the macro's own routing needs for most nets. LVS of the macro reads ``cells/savir_top_drawn.spice``, the same wiring without the loads.
 
 ISRC0's reference load is now a copy of the replica, two fingers on a shared drain with their junction areas, in ``benches/include/dut.sp`` (which the model bench includes) and in ``benches/stability.sp``. It follows the replica's size, 2 x 20.5/5.13 um since the resize for the gm drift. With the wire loads and that load alone (then 2 x 18.69/2.34 um, on the core before the resize), ISRC0's rejection at 1 MHz moved from -0.5 to +0.1 dB at tt and the settle times rose by 0.04 to 0.1 us (``signoff sim``, extracted core).
 
@@ -930,22 +930,22 @@ K is 8 at every corner. The n of the replica is 1.65 to 1.76 over temperature, a
      - gm error (largest)
      - iout_error_pct without the leakage term
    * - tt
-     - 0.530 (+0.53% at -25 C)
-     - -0.50%, -0.33%
-     - 0.036%
-     - 1.74 (at 125 C)
+     - 0.220 (+0.22% at -5 C)
+     - -0.11%, +0.15%
+     - 0.039%
+     - 1.26 (at 125 C)
    * - ss_cold
-     - 0.608 (-0.61% at 100 C)
-     - -0.60%, -0.43%
-     - 0.049%
-     - 2.01 (at 125 C)
+     - 0.240 (+0.24% at -5 C)
+     - -0.10%, +0.18%
+     - 0.057%
+     - 1.42 (at 125 C)
    * - ff_hot
-     - 0.609 (+0.61% at -20 C)
-     - -0.41%, -0.24%
+     - 0.231 (+0.23% at -5 C)
+     - -0.11%, +0.14%
      - 0.054%
-     - 1.46 (at 125 C)
+     - 1.08 (at 125 C)
 
-The remaining I_out error is the output bank's copy ratio, which the model takes as exact. On the previous core, in a scratch copy of the bench's circuit deck at tt, the source ISRC0, which copies M4 in the same fingers, stayed within 0.17% of the model over temperature, while ISNK0, copied through the shorter reference copy xpr and the NMOS reference diode, ran 0.45% below the model at -40 C and 0.48% above it near 95 C. The bank is unchanged apart from the replica, and the error keeps that shape. The model carries the leakage term because the numbers need it. Without the term, the model falls 1.46 to 2.01% below the circuit at 125 C, past the 2% row at ss_cold, because the 16x self-cascodes carry 12.3 nA of leakage at 125 C. With it, the replica gm of the model turns at the same temperature as the circuit's (110 C at every corner) and rises to 125 C by 0.39, 0.51 and 0.26% at tt, ss_cold and ff_hot against the circuit's 0.33, 0.44 and 0.22%. The model's gm stays within 0.06% of the circuit over the whole range, and its I_out is 0.24 to 0.60% low from 105 to 125 C. The bench prints these as ``iout_error_above_105c_pct``, ``gm_error_pct`` and ``iout_error_without_leakage_pct``.
+The remaining I_out error is the output bank's copy ratio, which the model takes as exact. Since the bank's reference copy became two fingers of M4, drawn like M4's, the error fell from 0.53 to 0.61% to 0.22 to 0.24% at the three corners (``signoff run signoff/savir.toml``, every block extracted), and the paragraph below describes the earlier bank. On the previous core, in a scratch copy of the bench's circuit deck at tt, the source ISRC0, which copies M4 in the same fingers, stayed within 0.17% of the model over temperature, while ISNK0, copied through the shorter reference copy xpr and the NMOS reference diode, ran 0.45% below the model at -40 C and 0.48% above it near 95 C. The bank is unchanged apart from the replica, and the error keeps that shape. The model carries the leakage term because the numbers need it. Without the term, the model falls 1.08 to 1.42% below the drawn circuit at 125 C (1.46 to 2.01% before the bank was drawn, past the 2% row at ss_cold), because the 16x self-cascodes carry 12.3 nA of leakage at 125 C. With it, the replica gm of the model turns at the same temperature as the circuit's (110 C at every corner) and rises to 125 C by 0.39, 0.51 and 0.26% at tt, ss_cold and ff_hot against the circuit's 0.33, 0.44 and 0.22%. The model's gm stays within 0.06% of the circuit over the whole range, and its I_out within 0.18% from 105 to 125 C. The bench prints these as ``iout_error_above_105c_pct``, ``gm_error_pct`` and ``iout_error_without_leakage_pct``.
 
 The model row judges I_out only, and n cancels in n/m, so it can't see a slip in the model's gm. The project's own row ``model_gm`` in ``signoff/savir.toml`` holds ``gm_error_pct`` to at most 0.25% at every corner. The model stands in for the transistors when you simulate a system that takes its gm from SAVIR, and a gm error of 0.25% at one end of the range and -0.25% at the other misstates the drift by 0.5%, a third of the 1.5% gm drift goal. Two slips in scratch copies of ``model/bench.py``, run with ``signoff sim signoff/savir.toml model --corner ss_cold`` on the extracted core, show why the row is needed:
 
@@ -989,7 +989,7 @@ About 9% of the box holds no shape within 5 um (8.3% of 10 um tiles are empty), 
 SA and SB of the matched fingers
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The layout script writes each matched gate's schematic instance name as text on layer 250/0, which the kit's Magic technology file does not read. ``layout/stress.py`` measures each named gate's distance to both ends of its diffusion in the GDS, checks every group of ``layout/matching.toml`` and compares the figures with the ``sa`` and ``sb`` on the schematic's fingers. It also counts the extracted transistors of each matched size, so that a finger drawn without a name is refused. The ``stress`` bench of ``signoff/savir_drawn.toml`` runs it, and its two rows hold the largest difference within a group and the largest difference from the schematic at 5 nm. Both read 0 um. A top-level group in the same file matches fingers of several cells, named ``cell:finger``, which is how M4's copies in the other blocks can be held to M4 once they are drawn. The planted fault ``mirror_finger_at_end`` draws the lower mirror row as one p3, VDD, p4 diffusion, which DRC and LVS pass, and the group row reads 20.29 um with it.
+The layout script writes each matched gate's schematic instance name as text on layer 250/0, which the kit's Magic technology file does not read. ``layout/stress.py`` measures each named gate's distance to both ends of its diffusion in the GDS, checks every group of ``layout/matching.toml`` and compares the figures with the ``sa`` and ``sb`` on the schematic's fingers. It also counts the extracted transistors of each matched size, so that a finger drawn without a name is refused. The ``stress`` bench of ``signoff/savir_drawn.toml`` runs it, and its two rows hold the largest difference within a group and the largest difference from the schematic at 5 nm. Both read 0 um. A top-level group in the same file matches fingers of several cells, named ``cell:finger``: M3, M4 and their six copies in savir_bank and savir_cascode_bias, M1's unit with the replica and the cascode bias's copy, and M1's self-cascode with that copy's, finger position by finger position. The same script reports the area of metal 1 to 4 over every named gate, and the gate_metal row holds it at 0.05 um^2. It reads 0.011 um^2, where the via landings on the start-up copy's strips overhang the edges of its gates, and a track across a gate would cover at least 0.3 um^2. The planted fault ``mirror_finger_at_end`` draws the lower mirror row as one p3, VDD, p4 diffusion, which DRC and LVS pass, and the group row reads 20.29 um with it.
 
 .. list-table:: drawn SA and SB (um)
    :header-rows: 1
@@ -1034,7 +1034,7 @@ Neither Magic's netlist nor the sign-off benches carry SA and SB, so the figures
    * - this layout, its SA/SB added, and the M4 copies of savir_bank and savir_cascode_bias given M4's SA and SB
      - 1.0001 to 1.0030
 
-A two-finger mirror deck at tt, 1 uA, with the output drain held at the diode's voltage, reads I4/I3 = 0.9779 with the earlier SA and SB and 1.0000 with these. With M3 and M4 alike, what remains is M4's own stress against the copies in the other blocks, whose schematics carry no SA or SB yet: the outputs read 1.7% low until every PMOS copy of M4 is drawn like M4's fingers, on its own diffusion with 0.29 um strips, and lists ``sa=0.29 sb=0.29``. The same holds for ``--schematic`` runs, which now see the core's SA and SB.
+A two-finger mirror deck at tt, 1 uA, with the output drain held at the diode's voltage, reads I4/I3 = 0.9779 with the earlier SA and SB and 1.0000 with these. With M3 and M4 alike, what remains is M4's own stress against the copies in the other blocks, which read 1.7% low while only the core listed SA and SB. savir_bank and savir_cascode_bias now draw every copy of M4 like M4's fingers, on its own diffusion with 0.29 um strips, and list ``sa=0.29 sb=0.29``, so ``signoff sim signoff/savir.toml function --corner tt --schematic``, which sees every block's sa and sb, reads 1.0001 to 1.0010 uA.
 
 Design failures
 ---------------

@@ -147,7 +147,7 @@ Revised plan
 Drawn build
 -----------
 
-The drawn build, with savir_core and savir_startup extracted, was reviewed again as GDS, netlists and runs (cases D1 to D12), and the plan for its repairs was worked by hand against the kit's models (cases E2 to E4). D1 to D4 concern the drawing of the core and stay open, with their fix, until the core is drawn again as a matched layout. The figures of the fixes come from ``signoff run signoff/savir.toml`` (extracted core) unless the row names another run.
+The drawn build, with savir_core and savir_startup extracted, was reviewed again as GDS, netlists and runs (cases D1 to D12), and the plan for its repairs was worked by hand against the kit's models (cases E2 to E4). D1 to D4 concerned the drawing of the core, and they were closed when every block was drawn again as a matched layout. The figures of the fixes come from ``signoff run signoff/savir.toml`` (extracted core) unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -159,25 +159,25 @@ The drawn build, with savir_core and savir_startup extracted, was reviewed again
      - Fix
      - Covered by
    * - D1
-     - M3 and M4 share one diffusion of four fingers, M3 at its two ends and M4 inside it, so the two devices see different stress (SA and SB). The pfet card's stress terms give them about 1.9 mV apart, and a run with the drawn SA and SB moves ISNK at tt to 1.051 uA, past the iout row. Neither the schematic nor Magic's netlist carries SA and SB, so no run sees it.
+     - M3 and M4 shared one diffusion of four fingers, M3 at its two ends and M4 inside it, so the two devices saw different stress (SA and SB). The pfet card's stress terms give them about 1.9 mV apart, and a run with the drawn SA and SB moves ISNK at tt to 1.051 uA, past the iout row. Neither the schematic nor Magic's netlist carried SA and SB, so no run saw it.
      - breaks iout on silicon, unseen
-     - Open. Every matched finger on its own diffusion of the same shape, or with diffusion dummies that give each the same SA and SB; the schematic lists each finger's SA and SB as drawn, and a check of the GDS fails when a matched finger's SA or SB differs from its partner's.
-     - none yet; to come with the matched layout of the core
+     - Closed. Every finger of M3 and M4 and of the six copies of M4 in the bank and the cascode bias sits on its own 13.34 by 20.58 um diffusion, with SA = SB = 0.29 um, and M1's unit, its copies, M2's units, the sinks and their reference are drawn alike. The schematics list each matched finger's sa and sb as drawn. A mirror deck at tt reads I4/I3 = 0.978 with the old SA and SB and 1.000 with the new. The function bench at tt on scratch copies of the extraction with every matched finger's SA and SB added reads 1.0494 to 1.0497 uA on the old layout and 1.0001 to 1.0030 uA on the new one, and ``signoff sim signoff/savir.toml function --corner tt --schematic`` reads 1.0001 to 1.0010 uA with every block's sa and sb.
+     - matched_sasb and schematic_sasb rows of ``signoff/savir_drawn.toml`` (``layout/stress.py`` on every matched group, within and across cells); planted fault ``mirror_finger_at_end``, which moves an M3 finger back to a diffusion end (both rows read 20.29 um); ``tests/test_layout.py``
    * - D2
-     - Metal-2 tracks cross the gates of three of the eight M2 units and the cascodes of some, while M1 and the other units have none, and the switching PDB couples about 1.2 fF onto VGN2.
+     - Metal-2 tracks crossed the gates of three of the eight M2 units and the cascodes of some, while M1 and the other units had none, and the switching PDB coupled about 1.2 fF onto VGN2.
      - risk to mismatch and to the 1:8 ratio
-     - Open. No unrelated metal over a matched device.
-     - none yet; to come with the matched layout of the core
+     - Closed. The core's spines stand between the array and a column on its right, and no metal crosses a matched device in any leaf cell. The 1.24 fF from PDB to VGN2 is gone from the extraction. The macro's wires keep off every device above 20 um^2 of diffusion and every resistor.
+     - gate_metal row of ``signoff/savir_drawn.toml``: at most 0.011 um^2 of metal over any named gate, the via landings on the start-up copy's strips
    * - D3
-     - Much of the core's box holds no shape. After the resize for the gm drift, the area beside the upper two array rows is still empty, about 40% of the cell (43,880 um^2).
+     - Much of the core's box held no shape: after the resize for the gm drift, the area beside the upper two array rows was empty, about 40% of the cell (43,880 um^2).
      - area
-     - Open. Fold the resistor beside the PMOS row and tighten core_area to the folded figure.
-     - core_area row of ``signoff/savir_drawn.toml``, to be tightened with the matched layout
+     - Closed. The resistor is folded into eight R1 rows and one R2 row beside the array and the mirror. The core is 130.1 by 171.7 um (22,341 um^2), and about 9% of its box lies more than 5 um from any shape (43% before, by the same measure).
+     - core_area row of ``signoff/savir_drawn.toml``, tightened from 60,000 to 22,500 um^2
    * - D4
-     - The resistor rows' end dummies are plain poly without implant or marker and float, the marker and implant break at each R2 slot, and R2 has no dummies.
+     - The resistor rows' end dummies were plain poly without implant or marker and floated, the marker and implant broke at each R2 slot, and R2 had no dummies.
      - risk to the R1 to R2 weighting that holds the drift
-     - Open. P+ dummies tied to VSS under one continuous marker and implant at the segments' pitch, and generic-poly neighbours for R2.
-     - none yet; to come with the matched layout of the core
+     - Closed. R1's 174 segments stand in eight rows at one 2.01 um pitch under one continuous P+ implant, nitride cut and resistor marker, each row ended by a P+ poly dummy of the segment's shape with both heads tied to VSS. R2's eight segments stand in one row between two generic-poly dummies tied to VSS.
+     - LVS of savir_core (the 18 dummies extract as resistors shorted to VSS); the gm bench at every corner
    * - D5
      - The figures called extracted come from a capacitance-only extraction without SA, SB or wire resistance, while the README called them figures of the drawn layout.
      - a claim beyond its run

@@ -37,40 +37,47 @@ Load each sink with a weak-inversion PMOS mirror input (pfet_01v8, W/L of 30 or 
 
 ## Results
 
-Every figure below is taken before trim from `make test`, which runs `signoff run signoff/savir.toml` with the kit's `libs.tech/combined` models. In that run savir_core and savir_startup are simulated from the Magic extraction of their drawn layout, and savir_pd, savir_cascode_bias and savir_bank from their schematic. The extraction holds capacitance only, with no wire resistance and no SA/SB. An RC extraction (`make rc`, outside CI) reads 3.4 to 4.1% less current at every corner, mostly because the joints of the resistor string add to R (0.963 uA at tt), and 0.07 to 0.10% less gm drift. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, resistors and capacitors low). Each figure is the worst over the corners and outputs that its row names.
+Every figure below is taken before trim from `make test`, which runs `signoff run signoff/savir.toml` with the kit's `libs.tech/combined` models. In that run all five leaf cells (savir_core, savir_startup, savir_cascode_bias, savir_bank and savir_pd) are simulated from the Magic extraction of their drawn layout, and `cells/savir_top.spice` joins them with estimated loads on the routing between blocks. The extraction holds the drawn devices and their capacitance only, with no wire resistance and no SA and SB. The matched layout gives every finger the same SA and SB as its partners, which the `stress` rows of `signoff/savir_drawn.toml` check on the GDS, and the schematics list them. An RC extraction of savir_core and savir_startup (`make rc`, outside CI, on the core before it was drawn again) read 3.4 to 4.1% less current at every corner, mostly because the joints of the resistor string add to R (0.963 uA at tt), and 0.07 to 0.10% less gm drift. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, resistors and capacitors low). Each figure is the worst over the corners and outputs that its row names.
 
 | Row | Specification | Result | Bench, corner | Netlist | Status |
 |---|---|---|---|---|---|
-| iout | 0.95 to 1.05 uA | 0.99999 to 1.0001 uA | function, tt | extracted core | met |
-| function | copy error at most 2% | 0.32% | function, ss_cold | extracted core | met |
-| gm_drift | at most 8% | 1.48% | gm, ff_hot (1.42% at tt, 1.34% at ss_cold) | extracted core | met |
-| gm_drift_stretch | at most 3% | 1.48% | gm, ff_hot | extracted core | met (stretch) |
-| gm_drift_goal (project's own) | at most 1.5% | 1.48% | gm, ff_hot | extracted core | met (stretch) |
-| supply | at most 2% | 0.48% | supply, ss_cold at -40 C | extracted core | met |
-| mismatch | sigma/mean at most 2% | 0.855% | mismatch, tt, 200 samples | extracted core | met |
-| mismatch_stretch | at most 1% | 0.855% (95% interval 0.779 to 0.949%) | mismatch, tt, 200 samples | extracted core | met (stretch) |
-| startup_settle | at most 50 us | 37.1 us | startup, ss_cold | extracted core | met |
-| startup_alive | at least 0.5 uA | 0.715 uA | startup, ss_cold | extracted core | met |
-| powerdown_settle | at most 50 us | 24.0 us | powerdown, ss_cold | extracted core | met |
-| powerdown_alive | at least 0.5 uA | 0.715 uA | powerdown, ss_cold | extracted core | met |
-| sink | spread at most 2% | 0.045% | sink, ss_cold | extracted core | met |
-| iq | at most 8 uA | 5.19 uA | iq, tt | extracted core | met |
-| stability | loop gain at most -3 dB | -9.08 dB | stability, ss_cold | extracted core | met |
-| model | error at most 2% | 0.609% | model, ff_hot (0.530% at tt, 0.608% at ss_cold) | model against extracted core | met |
-| model_gm (project's own) | gm error at most 0.25% | 0.054% | model, ff_hot (0.036% at tt, 0.049% at ss_cold) | model against extracted core | met |
+| iout | 0.95 to 1.05 uA | 0.99998 to 1.00003 uA | function, tt | extracted | met |
+| function | copy error at most 2% | 0.022% | function, ss_cold | extracted | met |
+| gm_drift | at most 8% | 1.48% | gm, ff_hot (1.42% at tt, 1.34% at ss_cold) | extracted | met |
+| gm_drift_stretch | at most 3% | 1.48% | gm, ff_hot | extracted | met (stretch) |
+| gm_drift_goal (project's own) | at most 1.5% | 1.48% | gm, ff_hot | extracted | met (stretch) |
+| supply | at most 2% | 0.48% | supply, ss_cold at -40 C | extracted | met |
+| mismatch | sigma/mean at most 2% | 0.875% | mismatch, tt, 200 samples | extracted | met |
+| mismatch_stretch | at most 1% | 0.875% (95% interval 0.797 to 0.971%) | mismatch, tt, 200 samples | extracted | met (stretch) |
+| startup_settle | at most 50 us | 38.0 us | startup, ss_cold | extracted | met |
+| startup_alive | at least 0.5 uA | 0.718 uA | startup, ss_cold | extracted | met |
+| powerdown_settle | at most 50 us | 24.9 us | powerdown, ss_cold | extracted | met |
+| powerdown_alive | at least 0.5 uA | 0.718 uA | powerdown, ss_cold | extracted | met |
+| sink | spread at most 2% | 0.045% | sink, ss_cold | extracted | met |
+| iq | at most 8 uA | 5.19 uA | iq, tt | extracted | met |
+| stability | loop gain at most -3 dB | -9.08 dB | stability, ss_cold | extracted | met |
+| model | error at most 2% | 0.240% | model, ss_cold (0.220% at tt, 0.231% at ff_hot) | model against extracted | met |
+| model_gm (project's own) | gm error at most 0.25% | 0.057% | model, ss_cold (0.039% at tt, 0.054% at ff_hot) | model against extracted | met |
 
-The sizing tool predicts sigma/mean 0.850% for ISNK0 at tt on the schematic (`make sizing`), beside the 0.855% of the 200 samples above. The 200 fixed seeds fall on the devices in the order of the extracted netlist, so a layout change that renumbers the devices draws another sample: the previous core read 0.806% before the PMOS row moved beside the array. The gm drift rows moved from 2.7% to 1.3 to 1.5% when M1, M2 and the replica went to W/L 8 at L = 5.13 um, their self-cascodes to 16x, and R1's heads to 56% of R1. The design notes take the drift apart term by term. The first build's README reported the stretch mismatch row as met from 30 samples (0.79%). That run was too short to judge it, and 200 samples of the same circuit read 1.13%. The row is met now because the mirror and the M1/M2 array were resized with the sizing tool.
+The sizing tool predicts sigma/mean 0.830% for ISNK0 at tt on the schematic (`make sizing`), beside the 0.875% of the 200 samples above. The 200 fixed seeds fall on the devices in the order of the extracted netlists, so a layout change that renumbers the devices draws another sample: the core before it was drawn again read 0.855%, and an earlier core 0.806% and then 0.888% for a move of its PMOS row alone. The gm drift rows moved from 2.7% to 1.3 to 1.5% when M1, M2 and the replica went to W/L 8 at L = 5.13 um, their self-cascodes to 16x, and R1's heads to 56% of R1. The design notes take the drift apart term by term. The first build's README reported the stretch mismatch row as met from 30 samples (0.79%). That run was too short to judge it, and 200 samples of the same circuit read 1.13%. The row is met now because the mirror and the M1/M2 array were resized with the sizing tool.
 
-The powerdown bench also holds the powered-down state to two rows of the project's own: at the end of a 20 us PD hold every output carries at most 0.32 nA (limit 10 nA) and the supply 11.9 nA (limit 500 nA), both at ff_hot. The psrr bench holds the supply rejection of ISNK0 and ISRC0 into quiet loads to stretch rows of the project's own at every corner: at most -10 dB at 100 kHz (worst -15.2 dB, ISRC0 at ss_cold), -20 dB at 1 MHz (worst -23.7 dB, ISRC0 at ss_cold) and 0 dB at 10 MHz (worst -0.98 dB, ISRC0 at ss_cold). The stability bench's loop gain at tt, -9.19 dB, is checked against its known answer 1/(1 + ln 8) = -9.8 dB in `tests/test_benches.py`.
+The powerdown bench also holds the powered-down state to two rows of the project's own: at the end of a 20 us PD hold every output carries at most 0.32 nA (limit 10 nA) and the supply 11.9 nA (limit 500 nA), both at ff_hot. The psrr bench holds the supply rejection of ISNK0 and ISRC0 into quiet loads to stretch rows of the project's own at every corner: at most -10 dB at 100 kHz (worst -15.6 dB, ISRC0 at ss_cold), -20 dB at 1 MHz (worst -22.6 dB, ISNK0 at ss_cold) and 0 dB at 10 MHz (worst -1.5 dB, ISRC0 at ss_cold). The stability bench's loop gain at tt, -9.19 dB, is checked against its known answer 1/(1 + ln 8) = -9.8 dB in `tests/test_benches.py`.
 
-`signoff run signoff/savir_drawn.toml` checks the drawn cells. Both pass DRC in KLayout and in Magic, and both match their schematic in Netgen.
+`signoff run signoff/savir_drawn.toml` checks the drawn cells. The five leaf cells and the macro savir_top pass DRC in KLayout and in Magic and match their schematic in Netgen, and the macro's LEF abstract passes its check.
 
 | Row (project's own) | Limit | Result | Corner |
 |---|---|---|---|
-| core_area | at most 60,000 um^2 | 43,880 um^2 (225.9 by 194.2 um) | drawn savir_core |
+| core_area | at most 22,500 um^2 | 22,341 um^2 (130.1 by 171.7 um) | drawn savir_core |
 | startup_area | at most 1,200 um^2 | 1,194 um^2 (29.2 by 40.9 um) | drawn savir_startup |
+| cascode_bias_area | at most 2,500 um^2 | 2,346 um^2 (43.8 by 53.5 um) | drawn savir_cascode_bias |
+| pd_area | at most 100 um^2 | 29.4 um^2 (3.7 by 7.9 um) | drawn savir_pd |
+| bank_area | at most 22,500 um^2 | 22,369 um^2 (195.5 by 114.4 um) | drawn savir_bank |
+| top_area | at most 78,500 um^2 | 78,325 um^2 (369.1 by 212.2 um) | drawn savir_top |
 | startup_kick | at least 1 uA | 11.1 uA | kick, ss_cold, extracted start-up |
 | startup_residual | at most 1 nA | 0.012 nA | kick, ff_hot, extracted start-up |
+| matched_sasb | at most 0.005 um | 0 um | stress, SA and SB of every matched group read from the GDS |
+| schematic_sasb | at most 0.005 um | 0 um | stress, each matched finger's SA and SB in the schematic against the GDS |
+| gate_metal | at most 0.05 um^2 | 0.011 um^2 | stress, metal 1 to 4 over any named gate (via landings at the start-up copy's strips) |
 
 ## Running
 
@@ -87,7 +94,9 @@ While you design, `signoff sim signoff/savir.toml BENCH --corner CORNER` prints 
 
 ### Layout
 
-`make layout` runs `layout/draw.py`, which draws savir_core and savir_startup with klayout.db into `build/gds/` (no GDS is committed). `make picture` writes `doc/plots/savir_core_layout.png`. The core holds a common-centroid 3 by 3 array of M1/M2 units with M1 in the centre and dummies at the row ends, an ABBA M3/M4 group with its cascodes and dummies, and two rows of R1 and R2 segments with R2 spread among R1 and dummy ends, in a substrate ring and an n-well ring. The design notes describe it and compare its extraction with the schematic.
+`make layout` runs `layout/draw.py`, which draws the five leaf cells with klayout.db into `build/gds/` (no GDS is committed), then `layout/top.py`, which places them into the macro savir_top, routes them, labels the ten pins on met4 at its lower edge and writes its LEF abstract to `build/lef/savir_top.lef`. `make picture` writes `doc/plots/savir_core_layout.png` and `doc/plots/savir_top_layout.png`, the macro with its pins named.
+
+Every matched finger sits on a diffusion of its own, or between dummies, so that it has the same SA and SB (its distances to the diffusion's ends) as its partners: M3 and M4 and the six copies of M4 in the bank and the cascode bias at 0.29 um on both sides, M1's unit and its copies in the bank (the replica) and the cascode bias, M2's units, the sinks and their reference. The layout writes each matched gate's schematic name on layer 250/0, and `layout/stress.py` reads the SA and SB of each from the GDS, compares every group in `layout/matching.toml` and the schematic's sa and sb, and measures metal over every named gate. The resistor stands in rows at one pitch under one marker and implant, with P+ poly dummies tied to VSS at both ends of each R1 row and generic-poly dummies beside R2. The design notes describe each cell.
 
 ### Mismatch sizing
 
@@ -163,14 +172,15 @@ Planted faults in `tests/faults/` must each turn a passing item into a failing o
 | pd_input_on_vss | PD buffer input wired to VSS, so PD has no effect | powerdown_off_outputs |
 | sense_sink_on_vgn | sense-sink switch gated from VGN instead of PDB, in the schematic and the drawn start-up | powerdown_alive |
 | pd_input_on_vdd | PD buffer input wired to VDD, so the core never runs | iq |
-| pdi_from_pd | second PD inverter driven from PD, so the VGN clamps hold the core at zero | stability |
-| sink0_width_slip | ISNK0 bottom device at w = 14.86 instead of 13.86 um, which no block of the model sees | model |
+| pdi_from_pd | PDB and PDI labels of the drawn PD buffer swapped, so PDI follows PD and the VGN clamps hold the core at zero | stability |
+| sink0_width_slip | ISNK0 bottom device at w = 14.86 instead of 13.86 um in the schematic and the drawn bank, which no block of the model sees | model |
 | array_two_m1 | the layout script lists M1 twice in the centre row of the array | LVS of savir_core (`signoff/savir_drawn.toml`) |
+| mirror_finger_at_end | the lower mirror row drawn as one diffusion, so an M3 finger sits at a diffusion end, which DRC and LVS pass | matched_sasb (`signoff/savir_drawn.toml`) |
 
 ## Documents
 
 - `doc/design_review.rst`: the cases found in the reviews of the plan and of the first build, their fixes and the runs that cover them.
-- `doc/design_notes.rst`: the core decisions with their runs, the drawn core and its extraction, the mismatch sizing, the crossing runs, the Verilog-A model, and every design failure with its cause and fix.
+- `doc/design_notes.rst`: the core decisions with their runs, the drawn cells and the macro, the drawn figures against the schematic, the mismatch sizing, the crossing runs, the Verilog-A model, and every design failure with its cause and fix.
 - `doc/datasheet.rst`: the user guide and electrical characteristics of the IP, with its plots.
 - `signoff/pending`: everything that is not met or not built yet, empty now.
 
