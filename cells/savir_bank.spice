@@ -22,7 +22,7 @@ xnr  nr1 nr  VSS VSS sky130_fd_pr__nfet_01v8 w=13.86 l=17.32 ad=4.02 as=4.02 pd=
 
 * cascoded sinks
 * The bottom devices are 240 um^2 each, sized for the least area at the mismatch target.
-* Wide cascodes drop their V_GS off the fixed VCN, so the bottom devices keep over 130 mV
+* Wide cascodes drop their V_GS off the fixed VCN, so the bottom devices keep over 120 mV
 * of saturation margin while the output still complies down to 0.35 V at ss_cold.
 xns0  s0    nr  VSS VSS sky130_fd_pr__nfet_01v8 w=13.86 l=17.32 ad=4.02 as=4.02 pd=28.3 ps=28.3 sa=0.29 sb=0.29
 xnsc0 ISNK0 cn  s0  VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 sa=0.29 sb=0.29

@@ -89,7 +89,7 @@ Load each sink with a weak-inversion PMOS mirror input (``pfet_01v8``, W/L of 30
 Operation
 ---------
 
-When PD falls, the sense sink in the start-up re-arms its injector, which lifts the core out of its zero-current state. Once the core current wins against the sense sink, the injector turns off with no gate drive, so it adds less than 1 nA to the core at 125 C (0.012 nA at ff_hot, kick bench of ``signoff run signoff/savir_drawn.toml``, extracted start-up). The outputs settle to within 1% of their final value in at most 38 us from the start of a 10 us supply ramp, and in at most 25 us from the PD release edge, at every corner (startup and powerdown benches of ``signoff run signoff/savir.toml``, extracted core).
+When PD falls, the sense sink in the start-up re-arms its injector, which lifts the core out of its zero-current state. Once the core current wins against the sense sink, the injector turns off with no gate drive, so it adds less than 1 nA to the core at 125 C (0.012 nA at ff_hot, kick bench of ``signoff run signoff/savir_drawn.toml``, extracted start-up). The outputs settle to within 1% of their final value in at most 38 us from the start of a 10 us supply ramp, and in at most 26 us from the PD release edge, at every corner (startup and powerdown benches of ``signoff run signoff/savir.toml``, extracted core).
 
 While PD is high, VGN and VGN2 are pulled to VSS, VBP and VCP to VDD and VCN to VSS, so every output carries at most 0.32 nA and the supply at most 11.9 nA at ff_hot (powerdown bench of ``signoff run signoff/savir.toml``, extracted core). A PD pulse as short as 1 ns is followed by a clean restart (the same bench's pulses of 1 ns to 1 us).
 
@@ -216,17 +216,17 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
      - ``signoff run signoff/savir.toml``, powerdown bench
    * - Settling after a 10 us supply ramp, to 1%
      - from the ramp start
-     - 28.9
-     - 32.3
-     - 38.0
+     - 29.1
+     - 32.5
+     - 38.3
      - us
      - extracted
      - ``signoff run signoff/savir.toml``, startup bench
    * - Settling after a PD release, to 1%
      - from the release edge, worst over PD pulses of 1 ns to 20 us
-     - 16.1
-     - 19.6
-     - 24.9
+     - 16.3
+     - 19.8
+     - 25.2
      - us
      - extracted
      - ``signoff run signoff/savir.toml``, powerdown bench
@@ -248,33 +248,33 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
      - ``signoff run signoff/savir.toml``, psrr bench
    * - Supply rejection of ISNK0
      - 100 kHz
-     - -20.4
-     - -18.5
-     - -16.9
+     - -19.8
+     - -18.0
+     - -16.4
      - dB
      - extracted
      - ``signoff run signoff/savir.toml``, psrr bench
    * - Supply rejection of ISNK0
      - 1 MHz
-     - -28.1
-     - -25.0
-     - -22.6
+     - -27.4
+     - -24.2
+     - -21.7
      - dB
      - extracted
      - ``signoff run signoff/savir.toml``, psrr bench
    * - Supply rejection of ISNK0
      - 10 MHz
-     - -24.8
-     - -22.6
-     - -21.3
+     - -24.1
+     - -21.4
+     - -19.4
      - dB
      - extracted
      - ``signoff run signoff/savir.toml``, psrr bench
    * - Supply rejection of ISNK0
      - 100 MHz
-     - -11.0
-     - -10.2
-     - -10.2
+     - -12.0
+     - -11.4
+     - -11.4
      - dB
      - extracted
      - ``signoff run signoff/savir.toml``, psrr bench
@@ -288,49 +288,49 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
      - ``signoff run signoff/savir.toml``, psrr bench
    * - Supply rejection of ISRC0
      - 100 kHz
-     - -19.7
-     - -17.5
-     - -15.6
+     - -19.0
+     - -16.9
+     - -15.0
      - dB
      - extracted
      - ``signoff run signoff/savir.toml``, psrr bench
    * - Supply rejection of ISRC0
      - 1 MHz
-     - -29.0
-     - -25.9
-     - -23.0
+     - -29.5
+     - -26.4
+     - -23.4
      - dB
      - extracted
      - ``signoff run signoff/savir.toml``, psrr bench
    * - Supply rejection of ISRC0
      - 10 MHz
-     - -8.3
-     - -4.6
-     - -1.5
+     - -7.2
+     - -3.6
+     - -0.6
      - dB
      - extracted
      - ``signoff run signoff/savir.toml``, psrr bench
    * - Supply rejection of ISRC0
      - 100 MHz
-     - +14.9
-     - +18.2
-     - +20.6
+     - +15.7
+     - +18.9
+     - +21.2
      - dB
      - extracted
      - ``signoff run signoff/savir.toml``, psrr bench
    * - Output capacitance, ISNK0 to ISNK3, each
      - at 10 MHz, without the load
-     - 29.2
-     - 31.0
-     - 33.1
+     - 78.0
+     - 90.7
+     - 92.1
      - fF
      - extracted
      - ``signoff run signoff/savir.toml``, psrr bench
    * - Output capacitance, ISRC0 and ISRC1, each
      - at 10 MHz, without the load
-     - 20.9
-     - 21.5
-     - 22.0
+     - 59.1
+     - 78.2
+     - 78.4
      - fF
      - extracted
      - ``signoff run signoff/savir.toml``, psrr bench
@@ -369,7 +369,7 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
 
 The output current runs roughly proportional to absolute temperature and follows the resistor corner, so it is 0.72 uA at ss_cold and 1.49 uA at ff_hot. It is the gm of a matched device, not the current, that SAVIR holds. The mismatch figure comes from 200 fixed-seed Monte Carlo samples at tt (95% confidence interval 0.797 to 0.971%). The sizing tool predicts 0.830% for the same output (``make sizing``).
 
-SAVIR passes its PMOS bias lines to the outputs through on-chip low-pass filters to VDD (a corner near 10 kHz for the copies of the core's mirror gate), so into the loads named above a supply ripple reaches the outputs at least 15 dB below its own relative size at 100 kHz and 22 dB below it at 1 MHz, at every corner (psrr bench of ``signoff run signoff/savir.toml``, extracted core). ISNK0 stays at -10 dB or better up to 100 MHz, while ISRC0 reads -1.5 to -8.3 dB at 10 MHz and crosses 0 dB above it. The filters are bypassed for about 40 to 55 us after a PD release or a supply ramp, so they do not slow the start. Above about 10 MHz a source's own drain junction to its n-well carries the ripple straight to the pin, so ISRC0 and ISRC1 reach +14.9 to +20.6 dB at 100 MHz, which no bias filter can remove. Filter VDD where a consumer needs clean bias there. The sinks' figures hold only while the load's own supply is quiet. A load on the rippling VDD drives the sink pin through the output capacitance above, and the rejection is then the load's. The filter resistors add their thermal noise below the filters' corners, which raises the noise density at 1 kHz, while the rms noise over the band falls. The rejection and the capacitance come from the drawn blocks' extraction, with estimated loads on the routing between blocks, which sets part of each output's capacitance.
+SAVIR passes its PMOS bias lines to the outputs through on-chip low-pass filters to VDD (a corner near 10 kHz for the copies of the core's mirror gate), so into the loads named above a supply ripple reaches the outputs at least 15 dB below its own relative size at 100 kHz and 21 dB below it at 1 MHz, at every corner (psrr bench of ``signoff run signoff/savir.toml``, extracted core). ISNK0 stays at -11 dB or better up to 100 MHz, while ISRC0 reads -0.6 to -7.2 dB at 10 MHz and crosses 0 dB above it. The filters are bypassed for about 40 to 55 us after a PD release or a supply ramp, so they do not slow the start. Above about 10 MHz a source's own drain junction to its n-well carries the ripple straight to the pin, so ISRC0 and ISRC1 reach +15.7 to +21.2 dB at 100 MHz, which no bias filter can remove. Filter VDD where a consumer needs clean bias there. The sinks' figures hold only while the load's own supply is quiet. A load on the rippling VDD drives the sink pin through the output capacitance above, and the rejection is then the load's. The filter resistors add their thermal noise below the filters' corners, which raises the noise density at 1 kHz, while the rms noise over the band falls. The rejection and the capacitance come from the drawn blocks' extraction, with the routing between blocks as the macro's extraction gives it. Most of an output's capacitance is its trunk in the macro, and about half of that couples to the neighbouring output's trunk.
 
 Typical curves
 --------------

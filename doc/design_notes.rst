@@ -698,10 +698,48 @@ The pin capacitances are those of the IP alone, without the reference loads. The
 
 The old psrr bench tied the sink loads to the rippling VDD, so its ISNK0 figure measured the load (+21.5 dB at 100 MHz at tt in the earlier ``make curves`` runs, against -3.6 dB into a quiet load). The datasheet's earlier rejection rows came from that bench.
 
-Estimated wire loads
-~~~~~~~~~~~~~~~~~~~~
+Routing loads
+~~~~~~~~~~~~~
 
-Every block is drawn now, so the tracks inside a block come from its extraction, and each block's schematic has dropped the estimated wire loads that it carried before. The routing between blocks keeps its estimated loads in ``cells/savir_top.spice`` (35 fF on VBP and VCP, 15 fF on VGN, 10 fF on VCN and 15 fF on each output), at 0.1 fF/um of metal over the substrate, and so does the stability bench, which wires the leaf cells itself. These loads are larger than the macro's own routing needs for most nets. LVS of the macro reads ``cells/savir_top_drawn.spice``, the same wiring without the loads.
+Every block is drawn now, so the tracks inside a block come from its extraction, and each block's schematic has dropped the estimated wire loads that it carried before. Sign-off lists the leaf cells only, so the routing between blocks is a group of capacitors in ``cells/savir_top.spice`` (and in the stability bench, which wires the leaves itself). They were first estimated at 0.1 fF/um of metal over the substrate, 10 to 35 fF a net. The drawn macro's own extraction (``signoff run signoff/savir_drawn.toml``) holds much more, and most of it between neighbouring trunks rather than to VSS. ``scripts/routing_loads.py`` takes the capacitance between every pair of the macro's nets in that extraction, less what the leaves hold themselves, and prints it as netlist lines, which ``cells/savir_top.spice`` now carries for every pair of 1 fF or more.
+
+.. list-table:: routing capacitance of each net, ``python3 scripts/routing_loads.py``
+   :header-rows: 1
+
+   * - Net
+     - First estimate (fF)
+     - Drawn macro (fF)
+     - Largest part
+   * - VBP
+     - 35
+     - 126
+     - 47 fF to PDI, 45 fF to VCN
+   * - VCP
+     - 35
+     - 126
+     - 42 fF to VCN, 42 fF to VGN
+   * - VGN
+     - 15
+     - 83
+     - 42 fF to VCP, 28 fF to VSS
+   * - VCN
+     - 10
+     - 112
+     - 45 fF to VBP, 42 fF to VCP
+   * - PDI, PDB
+     - none
+     - 154, 148
+     - 70 fF between them
+   * - ISNK0 to ISNK3, ISRC0, ISRC1
+     - 15 each
+     - 67 to 81 each
+     - 31 to 37 fF to the neighbouring output's trunk
+   * - VGM
+     - none
+     - 41
+     - 17 fF to ISRC1
+
+With these loads, at ss_cold on the extracted blocks, the startup bench read 38.31 us against 38.04 us, the powerdown bench 25.21 against 24.88 us, ISNK0's rejection at 1 MHz -21.7 against -22.6 dB and ISRC0's at 10 MHz -0.62 against -1.51 dB (``signoff sim signoff/savir.toml BENCH --corner ss_cold``). The 47 fF from PDI to VBP is a switching line beside a bias node, as the review of the first drawn core found inside it. PDI moves only at a PD edge, while the core is held or being released, so it does not disturb the settled outputs.
 
 ISRC0's reference load is now a copy of the replica, two fingers on a shared drain with their junction areas, in ``benches/include/dut.sp`` (which the model bench includes) and in ``benches/stability.sp``. It follows the replica's size, 2 x 20.5/5.13 um since the resize for the gm drift. With the wire loads and that load alone (then 2 x 18.69/2.34 um, on the core before the resize), ISRC0's rejection at 1 MHz moved from -0.5 to +0.1 dB at tt and the settle times rose by 0.04 to 0.1 us (``signoff sim``, extracted core).
 
@@ -777,7 +815,7 @@ A poly resistor's thermal noise reaches the copies' gates below the filter's cor
 Crossing runs
 -------------
 
-``make crossings`` runs every block's shortest benches (function, headroom, supply, startup, powerdown, sense, sink, sink_floor and stability) at 14 crossings that the sign-off corners leave out, with ``scripts/crossings.py`` and the configuration ``crossings/savir_crossings.toml``, on the schematic netlists. The crossings are ss and ff at both temperature ends and both supply ends with the resistors high and low against the transistors, and sf and fs cold at 1.62 V and hot at 1.98 V, with typical and with adverse resistors. Each figure is judged against its row, the sense-sink figures against the start-up budget (sink below 0.5 of the core current, sense node down within 5 us), and the saturation margins against zero. The script writes the whole table into ``crossings/table.rst``. The last run, on the core resized for the gm drift with 16x self-cascodes, the filtered bank and the start-up injector at L = 0.5 um, met all 196 judged figures. The worst case of each figure is below.
+``make crossings`` runs every block's shortest benches (function, headroom, supply, startup, powerdown, sense, sink, sink_floor and stability) at 14 crossings that the sign-off corners leave out, with ``scripts/crossings.py`` and the configuration ``crossings/savir_crossings.toml``, on the schematic netlists. The crossings are ss and ff at both temperature ends and both supply ends with the resistors high and low against the transistors, and sf and fs cold at 1.62 V and hot at 1.98 V, with typical and with adverse resistors. Each figure is judged against its row, the sense-sink figures against the start-up budget (sink below 0.5 of the core current, sense node down within 5 us), and the saturation margins against zero. The script writes the whole table into ``crossings/table.rst``. The last run, on the schematics of the drawn macro (every block finger by finger with its SA and SB) and the routing loads of ``cells/savir_top.spice``, met all 196 judged figures. The worst case of each figure is below.
 
 .. list-table:: worst case over the 14 crossings, ``make crossings``
    :header-rows: 1
@@ -787,23 +825,23 @@ Crossing runs
      - Crossing
      - Judged against
    * - function.copy_error_pct
-     - 0.58%
-     - ff, -40 C, 1.98 V, R high
+     - 0.099%
+     - sf, -40 C, 1.98 V, R high
      - function, at most 2%
    * - supply.change_pct
      - 0.48%
      - ss, -40 C, 1.62 V, R high
      - supply, at most 2%
    * - startup.settle_us
-     - 36.9 us
+     - 37.7 us
      - ss, -40 C, 1.62 V, R high
      - startup_settle, at most 50 us
    * - powerdown.settle_us
-     - 23.6 us
+     - 24.5 us
      - ss, -40 C, 1.62 V, R high
      - powerdown_settle, at most 50 us
    * - powerdown.hold_supply_na
-     - 12.9 nA
+     - 12.7 nA
      - sf, 125 C, 1.98 V
      - powerdown_off_supply, at most 500 nA
    * - sense.sink_ratio
@@ -811,11 +849,11 @@ Crossing runs
      - ff, -40 C, 1.98 V, R high
      - start-up budget, at most 0.5
    * - sense.discharge_us
-     - 0.0025 us
+     - 0.0050 us
      - sf, -40 C, 1.62 V, R low
      - start-up budget, at most 5 us
    * - sink.spread_pct
-     - 0.053%
+     - 0.064%
      - ff, -40 C, 1.98 V, R high
      - sink, at most 2%
    * - sink_floor.floor_v
@@ -827,11 +865,11 @@ Crossing runs
      - ss, -40 C, 1.62 V, R low
      - stability, at most -3 dB
    * - margin of M1 and M2
-     - 10.1 mV (M1)
+     - 10.2 mV (M1)
      - fs, -40 C, 1.62 V, R low
      - above 0 V
    * - margin of every other mirror and cascode
-     - 57.6 mV (xcb.xncpc.xf1, the VCP copy's cascode)
+     - 57.7 mV (xcb.xncpc.xf1, the VCP copy's cascode)
      - sf, -40 C, 1.62 V, R low
      - above 0 V
    * - VCP

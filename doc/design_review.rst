@@ -186,18 +186,18 @@ The drawn build, with savir_core and savir_startup extracted, was reviewed again
    * - D6
      - VBP stops following VDD from about 2 kHz, so into quiet loads ISRC0 read -2.0 dB at 100 kHz, -0.1 dB at 1 MHz and +11.1 dB at 10 MHz at tt (the adopted circuit with the filter rows shorted).
      - a risk for the PLL and clock-buffer consumers
-     - savir_bank filters its copies of VBP and VCP to VDD and of VCN to VSS through high-poly resistors, with a timed bypass and power-down pull-ups. ISRC0 now reads -18.3, -27.3 and -4.1 dB there, and both outputs meet the project's own stretch rows at every corner (worst -15.2 dB at 100 kHz, -23.7 dB at 1 MHz and -1.0 dB at 10 MHz, ISRC0 at ss_cold).
+     - savir_bank filters its copies of VBP and VCP to VDD and of VCN to VSS through high-poly resistors, with a timed bypass and power-down pull-ups. With every block drawn, ISRC0 now reads -16.9, -26.4 and -3.6 dB there, and both outputs meet the project's own stretch rows at every corner (worst -15.0 dB at 100 kHz, ISRC0, -21.7 dB at 1 MHz, ISNK0, and -0.62 dB at 10 MHz, ISRC0, all at ss_cold).
      - psrr rows of the project's own (stretch) at every corner; startup and powerdown rows
    * - D7
      - The psrr bench tied the sink loads to the rippling VDD, so its ISNK0 figure measured the load.
      - a datasheet figure that measured the bench
-     - The sink loads sit on their own quiet supply, and the bench prints each output pin's capacitance from a test current at 10 MHz (30 to 34 fF on a sink, 24 to 26 fF on a source).
+     - The sink loads sit on their own quiet supply, and the bench prints each output pin's capacitance from a test current at 10 MHz (78 to 92 fF on a sink and 59 to 78 fF on a source with the drawn macro's routing, of which about half couples to the neighbouring output).
      - psrr bench in ``signoff/savir.toml``; ``tests/test_measure.py`` (pin capacitance known answer)
    * - D8
      - No wire load sat on VBP, VGN, the bank's VCP or the six outputs outside the drawn core.
      - figures without their loads
-     - Estimated wire loads on VBP, VCP, VGN, VCN and the outputs in savir_top, savir_bank and savir_cascode_bias, and in the stability bench's wiring, each with its basis.
-     - every bench through savir_top; design notes (Estimated wire loads)
+     - Estimated wire loads on VBP, VCP, VGN, VCN and the outputs, each with its basis. Once every block was drawn, the blocks' own loads gave way to their extraction, and the routing between blocks in savir_top and the stability bench to the capacitance between each pair of nets in the drawn macro's extraction (``scripts/routing_loads.py``).
+     - every bench through savir_top; design notes (Routing loads)
    * - D9
      - ISRC0's reference load was one 32/2 um NMOS, not a copy of the replica.
      - minor
@@ -231,5 +231,5 @@ The drawn build, with savir_core and savir_startup extracted, was reviewed again
    * - E4
      - A 1 MOhm filter on the bank's 7.7 pF of gate settles in about 56 us from VDD, past the 50 us rows.
      - breaks startup_settle and powerdown_settle
-     - A transmission gate bypasses the bp and cp resistors until a timer, charged from a copy of the sinks' reference, runs out 39 to 54 us after a release, with an opening step of at most 0.037% of the outputs. The bypass still does not conduct between about 0.75 and 1.2 V at ss_cold, and with the resized core the settling was 1.1 us slower than before at ss_cold. The start-up injector at L = 0.5 um now charges VGN twice as fast, and the settle times read 37.1 us from a ramp and 24.0 us from a release at ss_cold, against 38.9 and 26.1 us before the filter.
+     - A transmission gate bypasses the bp and cp resistors until a timer, charged from a copy of the sinks' reference, runs out 39 to 54 us after a release, with an opening step of at most 0.037% of the outputs. The bypass still does not conduct between about 0.75 and 1.2 V at ss_cold, and with the resized core the settling was 1.1 us slower than before at ss_cold. The start-up injector at L = 0.5 um now charges VGN twice as fast, and the settle times read 38.3 us from a ramp and 25.2 us from a release at ss_cold on the drawn macro, against 38.9 and 26.1 us before the filter.
      - startup and powerdown rows at every corner; design notes (Settling with the filter)

@@ -2,7 +2,7 @@
 
 SAVIR is a constant-gm bias reference IP on SKY130 (sky130A, 1.62 to 1.98 V core supply, -40 to 125 C, no trim). A beta-multiplier with M1 and M2 in moderate inversion sets one current, I = V_R/R, with V_R proportional to U_T ln K (K = 8). A device matched to M1 then has gm = ln K/(m R), so the replica's gm holds while the current runs roughly proportional to absolute temperature. R is a composite of short `res_high_po` segments (R1, 174 segments of 1.41 by 0.51 um) and a `res_generic_po` section (R2). Both parts have positive TCs in the kit's models, so the weighting aims at the least gm drift rather than at TC_R = 0. The zero-TC contact heads carry about 56% of R1, R2 keeps about 1.1% of R, and the rest of the resistor's TC is balanced by the inversion level of M1, M2 and the replica (`scripts/drift_terms.py` and `make decide`, schematic). An output bank copies the core current into four cascoded 1.00 uA sinks and two cascoded 1.00 uA sources. One source feeds an NMOS diode replica of M1, on which gm is measured.
 
-The circuits are hand-written ngspice subcircuits in `cells/`, one block a file, on `nfet_01v8`, `pfet_01v8`, `res_high_po` and `res_generic_po`. Every MOS has its junction areas. Every block is drawn (`layout/`), so sign-off simulates the extraction of each, and the schematics list every device finger by finger as drawn, with the SA and SB of each matched finger. `layout/top.py` assembles the five leaf cells into the macro savir_top and writes its LEF abstract. The routing between blocks keeps an estimated wire load in `cells/savir_top.spice`, because sign-off simulates the leaves. The benches are plain ngspice decks in `benches/`.
+The circuits are hand-written ngspice subcircuits in `cells/`, one block a file, on `nfet_01v8`, `pfet_01v8`, `res_high_po` and `res_generic_po`. Every MOS has its junction areas. Every block is drawn (`layout/`), so sign-off simulates the extraction of each, and the schematics list every device finger by finger as drawn, with the SA and SB of each matched finger. `layout/top.py` assembles the five leaf cells into the macro savir_top and writes its LEF abstract. Sign-off simulates the leaves, so `cells/savir_top.spice` carries the routing between blocks as the capacitance between each pair of nets that `scripts/routing_loads.py` takes from the macro's extraction. The benches are plain ngspice decks in `benches/`.
 
 ## Block diagram
 
@@ -49,9 +49,9 @@ Every figure below is taken before trim from `make test`, which runs `signoff ru
 | supply | at most 2% | 0.48% | supply, ss_cold at -40 C | extracted | met |
 | mismatch | sigma/mean at most 2% | 0.875% | mismatch, tt, 200 samples | extracted | met |
 | mismatch_stretch | at most 1% | 0.875% (95% interval 0.797 to 0.971%) | mismatch, tt, 200 samples | extracted | met (stretch) |
-| startup_settle | at most 50 us | 38.0 us | startup, ss_cold | extracted | met |
+| startup_settle | at most 50 us | 38.3 us | startup, ss_cold | extracted | met |
 | startup_alive | at least 0.5 uA | 0.718 uA | startup, ss_cold | extracted | met |
-| powerdown_settle | at most 50 us | 24.9 us | powerdown, ss_cold | extracted | met |
+| powerdown_settle | at most 50 us | 25.2 us | powerdown, ss_cold | extracted | met |
 | powerdown_alive | at least 0.5 uA | 0.718 uA | powerdown, ss_cold | extracted | met |
 | sink | spread at most 2% | 0.045% | sink, ss_cold | extracted | met |
 | iq | at most 8 uA | 5.19 uA | iq, tt | extracted | met |
@@ -61,7 +61,7 @@ Every figure below is taken before trim from `make test`, which runs `signoff ru
 
 The sizing tool predicts sigma/mean 0.830% for ISNK0 at tt on the schematic (`make sizing`), beside the 0.875% of the 200 samples above. The 200 fixed seeds fall on the devices in the order of the extracted netlists, so a layout change that renumbers the devices draws another sample: the core before it was drawn again read 0.855%, and an earlier core 0.806% and then 0.888% for a move of its PMOS row alone. The gm drift rows moved from 2.7% to 1.3 to 1.5% when M1, M2 and the replica went to W/L 8 at L = 5.13 um, their self-cascodes to 16x, and R1's heads to 56% of R1. The design notes take the drift apart term by term. The first build's README reported the stretch mismatch row as met from 30 samples (0.79%). That run was too short to judge it, and 200 samples of the same circuit read 1.13%. The row is met now because the mirror and the M1/M2 array were resized with the sizing tool.
 
-The powerdown bench also holds the powered-down state to two rows of the project's own: at the end of a 20 us PD hold every output carries at most 0.32 nA (limit 10 nA) and the supply 11.9 nA (limit 500 nA), both at ff_hot. The psrr bench holds the supply rejection of ISNK0 and ISRC0 into quiet loads to stretch rows of the project's own at every corner: at most -10 dB at 100 kHz (worst -15.6 dB, ISRC0 at ss_cold), -20 dB at 1 MHz (worst -22.6 dB, ISNK0 at ss_cold) and 0 dB at 10 MHz (worst -1.5 dB, ISRC0 at ss_cold). The stability bench's loop gain at tt, -9.19 dB, is checked against its known answer 1/(1 + ln 8) = -9.8 dB in `tests/test_benches.py`.
+The powerdown bench also holds the powered-down state to two rows of the project's own: at the end of a 20 us PD hold every output carries at most 0.32 nA (limit 10 nA) and the supply 11.9 nA (limit 500 nA), both at ff_hot. The psrr bench holds the supply rejection of ISNK0 and ISRC0 into quiet loads to stretch rows of the project's own at every corner: at most -10 dB at 100 kHz (worst -15.0 dB, ISRC0 at ss_cold), -20 dB at 1 MHz (worst -21.7 dB, ISNK0 at ss_cold) and 0 dB at 10 MHz (worst -0.62 dB, ISRC0 at ss_cold). The stability bench's loop gain at tt, -9.19 dB, is checked against its known answer 1/(1 + ln 8) = -9.8 dB in `tests/test_benches.py`.
 
 `signoff run signoff/savir_drawn.toml` checks the drawn cells. The five leaf cells and the macro savir_top pass DRC in KLayout and in Magic and match their schematic in Netgen, and the macro's LEF abstract passes its check.
 
@@ -122,6 +122,8 @@ make model
 `make crossings` runs every block's benches at 14 crossings of process, temperature, supply and resistor corner that the sign-off corners leave out, judges each figure against its row, and writes `crossings/table.rst`. `make decide` reruns the R1 segment-length choice on the gm bench, with and without the contact-head TC of the kit's commented card. `python3 scripts/drift_terms.py` takes the replica gm drift apart into its resistor, loop, leakage, slope-factor and inversion terms at -40, 27 and 125 C, on the schematic at tt, ss_cold and ff_hot.
 
 `make rc` runs the function and gm benches at tt, ss_cold and ff_hot on an RC extraction of savir_core and savir_startup (`rc/savir_rc.toml`, `parasitics = "rc"`) and on the sign-off extraction, and `scripts/rc_compare.py` prints the currents and the gm drift of both side by side. The design notes give the last run.
+
+`python3 scripts/routing_loads.py`, after `signoff run signoff/savir_drawn.toml`, prints the capacitance of the macro's routing between each pair of nets, from the extraction of savir_top less its leaves' own, as the netlist lines that `cells/savir_top.spice` carries. Run it again and copy its lines when the macro's routing changes.
 
 `make compare` runs every bench at tt, ss_cold and ff_hot (and the mismatch bench at tt with 200 samples) on the drawn blocks' extraction and again on the schematic, and `scripts/netlist_compare.py` prints each row's figures on both netlists side by side. It fails unless every row of `signoff/savir.toml` has its figures on both. It takes about 16 minutes on two cores.
 
