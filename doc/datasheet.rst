@@ -336,33 +336,33 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
      - ``signoff run signoff/savir.toml``, psrr bench
    * - Output current noise density, ISNK0
      - 1 kHz
-     - 2.55
-     - 3.01
+     - 2.58
+     - 3.02
      - 3.67
      - pA/sqrt(Hz)
      - extracted
      - ``make curves``, noise bench
    * - Output current noise, ISNK0
      - rms, 10 Hz to 100 MHz
-     - 5.46
-     - 7.01
-     - 9.15
+     - 4.74
+     - 6.08
+     - 8.01
      - nA
      - extracted
      - ``make curves``, noise bench
    * - Output current noise density, ISRC0
      - 1 kHz
-     - 2.12
-     - 2.48
-     - 3.03
+     - 2.15
+     - 2.51
+     - 3.05
      - pA/sqrt(Hz)
      - extracted
      - ``make curves``, noise bench
    * - Output current noise, ISRC0
      - rms, 10 Hz to 100 MHz
-     - 3.82
-     - 4.66
-     - 5.89
+     - 3.92
+     - 4.74
+     - 5.92
      - nA
      - extracted
      - ``make curves``, noise bench

@@ -271,56 +271,86 @@ Drawn cells
 
 The sections on the matched core and start-up, on savir_bank and on the cascode bias, the PD buffer and the macro below describe each cell. The core was first drawn at 268 by 179 um with an ABBA mirror on one diffusion, and then at 225.9 by 194.2 um (43,880 um^2) for the resize for the gm drift, with the same floorplan.
 
-Extracted against schematic
-~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Drawn against schematic
+~~~~~~~~~~~~~~~~~~~~~~~
 
-With the layout keys in ``signoff/savir.toml``, every bench simulates the Magic extraction of both drawn cells with their capacitance, and the schematic of the other blocks. ``signoff sim signoff/savir.toml BENCH --corner CORNER`` gives the extracted figures, and the same command with ``--schematic`` the schematic ones.
+``make compare`` runs every bench at tt, ss_cold and ff_hot, and the mismatch bench at tt with 200 samples, once on the drawn blocks' extraction and once on their schematics, both with the macro's routing loads, and ``scripts/netlist_compare.py`` prints every row's figures side by side (``build/compare/``, about 20 minutes on two cores). The extraction holds the drawn devices and their capacitance, without SA, SB or wire resistance. The schematics list every finger with its SA and SB and hold no wiring capacitance inside a block. The table gives the largest difference of each row over the three corners, drawn less schematic.
 
-.. list-table:: extracted against schematic
+.. list-table:: drawn against schematic, ``make compare``
    :header-rows: 1
 
-   * - Figure
-     - Corner
-     - Extracted
+   * - Row
+     - Drawn
      - Schematic
-   * - function.iout_ua (ISNK0 to ISRC1)
-     - tt
-     - 0.99996 to 1.0000
-     - 0.99996 to 1.0000
-   * - function.iout_ua
-     - ss_cold
-     - 0.7097 to 0.7130
-     - 0.7097 to 0.7130
-   * - function.iout_ua
-     - ff_hot
-     - 1.4901 to 1.4961
-     - 1.4900 to 1.4959
-   * - gm.drift_pct
-     - tt
-     - 1.335
-     - 1.339
-   * - gm.drift_pct
-     - ss_cold
-     - 1.220
-     - 1.223
-   * - gm.drift_pct
-     - ff_hot
-     - 1.420
-     - 1.424
-   * - stability.loop_gain_db
-     - tt
-     - -9.077
-     - -9.077
-   * - stability.loop_gain_db
-     - ss_cold
-     - -8.980
-     - -8.980
-   * - stability.loop_gain_db
-     - ff_hot
-     - -9.120
-     - -9.119
+     - Largest difference
+   * - iout (every corner)
+     - 0.99998 to 1.00003 uA at tt
+     - 1.0001 to 1.0010 uA at tt
+     - -0.12% (ss_cold)
+   * - function, copy error
+     - 0.022% (ss_cold)
+     - 0.075% (ss_cold)
+     - -0.058% (tt)
+   * - gm_drift
+     - 1.483% (ff_hot)
+     - 1.483% (ff_hot)
+     - -0.0012% (ss_cold)
+   * - supply
+     - 0.481% (ss_cold)
+     - 0.479% (ss_cold)
+     - +0.002%
+   * - mismatch, 200 samples at tt
+     - 0.875%
+     - 0.771%
+     - +0.104%
+   * - startup_settle
+     - 38.31 us (ss_cold)
+     - 37.69 us (ss_cold)
+     - +0.62 us
+   * - powerdown_settle
+     - 25.21 us (ss_cold)
+     - 24.46 us (ss_cold)
+     - +0.75 us
+   * - sink spread
+     - 0.045% (ss_cold)
+     - 0.052% (ss_cold)
+     - -0.007%
+   * - iq
+     - 7.619 uA (ff_hot)
+     - 7.619 uA (ff_hot)
+     - +0.001 uA
+   * - stability
+     - -9.079 dB (ss_cold)
+     - -9.080 dB (ss_cold)
+     - +0.0003 dB
+   * - model, I_out error
+     - 0.240% (ss_cold)
+     - 0.266% (ff_hot)
+     - -0.041% (tt)
+   * - model_gm
+     - 0.057% (ss_cold)
+     - 0.057% (ss_cold)
+     - +0.0003%
+   * - powerdown_off_outputs, off supply
+     - 0.321 nA, 11.88 nA (ff_hot)
+     - 0.291 nA, 11.68 nA (ff_hot)
+     - +0.031 nA, +0.20 nA
+   * - psrr at 100 kHz, ISNK0 and ISRC0
+     - -15.0 dB (ISRC0, ss_cold)
+     - -18.3 dB (ISRC0, ss_cold)
+     - +3.3 to +4.4 dB
+   * - psrr at 1 MHz
+     - -21.7 dB (ISNK0, ss_cold)
+     - -23.4 dB (ISNK0, ss_cold)
+     - +1.7 to +3.0 dB
+   * - psrr at 10 MHz
+     - -0.62 dB (ISRC0, ss_cold)
+     - -1.82 dB (ISRC0, ss_cold)
+     - +0.6 to +1.7 dB
 
-The extraction adds only capacitance, so the currents agree within 0.02%, the drift within 0.005% of drift and the loop gain within 0.002 dB. The extraction reads 0.003 to 0.004% less drift at every corner, as it did before the resize, which is far inside the rows and was not traced further. Both netlists describe every drawn finger, which was not true of the first extraction (see Design failures).
+The DC figures agree within about 0.1%: the currents and the copy error differ by the SA and SB that only the schematics carry and by the extraction's parasitics, and the two were not separated. The gm drift, the supply change and the loop gain agree to the printed digits. The 200 fixed seeds fall on the devices in the order of each netlist, so the two mismatch figures are two samples of the same circuit, each within the other's 95% interval of about -9% and +11%. The extraction's capacitance slows the settling by 0.4 to 0.75 us and costs 3 to 4 dB of rejection at 100 kHz and 1 to 3 dB at 1 MHz. In scratch copies of the extracted bank, zeroing its wiring capacitors one group at a time showed that the coupling of nr and of the filtered cp to lines that carry the ripple sets most of this, which is why cp carries its own MOS capacitor to VDD (see savir_bank). The off-state leakage at ff_hot is 2 to 10% higher on the drawn blocks, which was not traced further.
+
+Before every block was drawn, with only the core and the start-up extracted and estimated wire loads elsewhere, the same comparison agreed within 0.02% on the currents, within 0.005% on the drift and within 0.002 dB on the loop gain.
 
 RC extraction
 ~~~~~~~~~~~~~
@@ -623,7 +653,7 @@ The filter resistor rows must be drawn over an n-well tied to VDD, and the bp an
 
 The psrr bench (``benches/psrr.sp``) puts the sink loads on their own quiet supply, as the iq bench does, so that a rippling load no longer drives the sink pins. The rejection is 20 log10(abs(dI/I) / abs(dVDD/VDD)) of ISNK0 and ISRC0 in their reference loads from 10 Hz to 100 MHz, so 0 dB means that an output moves by the same fraction as the supply. The deck then drives each output pin alone with a test current at 10 MHz, with the supply quiet, and takes the pin's own admittance as the test current less the current that its load's ammeter reads. The bench's post step prints the capacitance of each pin from that admittance. ``signoff/savir.toml`` holds stretch rows of the project's own on the rejection of both outputs at every corner (at most -10 dB at 100 kHz, -20 dB at 1 MHz and 0 dB at 10 MHz). The 100 MHz figure is printed without a row, because above about 10 MHz the output's own drain junction to its well sets a floor that no bias filter removes.
 
-The table gives the rejection before the filter and after it, both on the adopted core and bank, extracted core. Before is a copy of the tracked files with ``curves/bank_without_filter.patch`` applied, which turns each filter resistor row into a short, so the bank's copies sit on VBP, VCP and VCN directly (``make plots`` runs the psrr bench on it in ``build/unfiltered/``). After is ``signoff run signoff/savir.toml``, which ``make plots`` repeats to the same figures.
+The table gives the rejection before the filter and after it, both on the adopted core and bank, extracted core. Since savir_bank is drawn, a netlist without its filters can only be its schematic, so both columns simulate the bank from its schematic, with every other block extracted and the macro's routing loads. Before is a copy of the tracked files with ``curves/bank_without_filter.patch`` applied, which turns each filter resistor row into a short, so the bank's copies sit on VBP, VCP and VCN directly. After is a copy with ``curves/bank_schematic.patch`` alone, which only sets the bank to its schematic. ``make plots`` runs the psrr bench on both copies in ``build/`` (``build/plots/psrr_unfiltered`` and ``build/plots/psrr_filtered``). The drawn bank's own figures are in the datasheet and in the README.
 
 .. list-table:: supply rejection in dB, before and after the filter
    :header-rows: 1
@@ -636,47 +666,47 @@ The table gives the rejection before the filter and after it, both on the adopte
      - 100 MHz
    * - tt
      - ISNK0
-     - -2.2 / -19.0
-     - -7.8 / -27.1
-     - -17.5 / -22.9
-     - -17.3 / -13.8
+     - -2.0 / -20.8
+     - -8.9 / -26.1
+     - -5.6 / -23.2
+     - +3.9 / -15.5
    * - tt
      - ISRC0
-     - -2.0 / -18.3
-     - -0.1 / -27.3
-     - +11.1 / -4.1
-     - +25.4 / +13.7
+     - -1.8 / -19.0
+     - 0.0 / -29.2
+     - +11.6 / -4.6
+     - +27.0 / +15.1
    * - ss_cold
      - ISNK0
-     - +0.1 / -15.7
-     - -6.2 / -24.1
-     - -17.2 / -21.1
-     - -21.4 / -13.2
+     - +0.1 / -19.8
+     - -8.0 / -23.0
+     - -2.0 / -21.3
+     - +5.9 / -15.4
    * - ss_cold
      - ISRC0
-     - +0.3 / -15.2
-     - +2.2 / -23.7
-     - +12.4 / -1.0
-     - +25.3 / +16.2
+     - +0.4 / -17.2
+     - +2.3 / -26.0
+     - +14.0 / -2.0
+     - +28.3 / +17.5
    * - ff_hot
      - ISNK0
-     - -4.8 / -21.6
-     - -9.8 / -30.7
-     - -18.6 / -25.7
-     - -13.7 / -15.0
+     - -4.5 / -22.3
+     - -10.4 / -30.3
+     - -10.0 / -26.0
+     - +1.4 / -16.2
    * - ff_hot
      - ISRC0
-     - -4.7 / -21.0
-     - -2.8 / -31.3
-     - +8.4 / -7.9
-     - +24.4 / +10.5
+     - -4.4 / -21.2
+     - -2.6 / -33.5
+     - +8.5 / -7.9
+     - +25.0 / +12.0
 
 .. image:: plots/psrr_filter.png
    :width: 100%
 
-The same runs as curves (``make plots``, psrr_filter.png): the bank with its filter rows shorted (dotted) and with the filters (solid), extracted core.
+The same runs as curves (``make plots``, psrr_filter.png): the bank's schematic with its filter rows shorted (dotted) and with the filters (solid).
 
-The filter gains 15 to 20 dB at 100 kHz and 17 to 29 dB at 1 MHz. At 100 MHz ISRC0 gains 12 to 14 dB, while ISNK0 reads 3.5 and 8.2 dB worse with the filter at tt and ss_cold and 1.3 dB better at ff_hot; the cause of that ISNK0 change was not traced, and it stays at -13 dB or better.
+The filter gains 18 to 20 dB at 100 kHz and 15 to 31 dB at 1 MHz, and 12 to 21 dB at 100 MHz, where the drawn routing loads the outputs. The earlier comparison, on the core before the resize with the bank's schematic and first wire loads, read ISNK0 3.5 and 8.2 dB worse with the filter at 100 MHz at tt and ss_cold, which these runs no longer show.
 
 The pin capacitances are those of the IP alone, without the reference loads. They include the estimated wire loads of the bank and of the routing in savir_top (20 fF on each output). Both netlists carry the wire loads, the folded source cascodes and the replica-sized ISRC0 load, so the filter moves the pin capacitance by less than 0.5 fF.
 
@@ -810,7 +840,7 @@ Noise
 
 ``make curves`` runs the noise bench of ``curves/savir_curves.toml`` at tt, ss_cold and ff_hot on the extracted core. Before the noise bench was trusted, a scratch deck with the sign-off model includes ran ``.noise`` on one device of each kind at tt, each short-circuit current turned into a voltage by a current-controlled source. An R1 segment (623.4 Ohm) gave 5.157 pA/sqrt(Hz) and an R2 segment (416.1 Ohm) 6.311 pA/sqrt(Hz), both flat and equal to sqrt(4kT/R) to four digits, and an nfet_01v8 and a pfet_01v8 showed both flicker and thermal noise. The noise bench reads each output's current from the 0 V ammeter in series with its reference load, so the outputs see the same load as in the function bench, and the rms that its post step integrates agrees with ngspice's own total to 0.03% at tt. ngspice refuses ``.noise`` under ``option klu``, so the deck names the sparse solver.
 
-A poly resistor's thermal noise reaches the copies' gates below the filter's corner. A scratch ``.noise`` deck at tt with the sign-off model includes shorted one filter row (five segments, 502.3 kOhm from its operating point) into an ammeter and read 0.1817 pA/sqrt(Hz), flat from 1 to 3 kHz and equal to sqrt(4kT/R) to four digits, so the noise bench sees the filter resistors. On the adopted core, the noise density at 1 kHz at tt reads 2.16 pA/sqrt(Hz) on ISNK0 and 1.35 pA/sqrt(Hz) on ISRC0 with the filter rows shorted (a scratch copy of the netlist, ``signoff sim curves/savir_curves.toml noise --corner tt``), and 3.01 and 2.48 pA/sqrt(Hz) with the filter (``make curves``, noise bench, extracted core), because the filter resistor's own noise reaches the copies' gates below its corner. The rms over 10 Hz to 100 MHz reads 7.02 against 7.01 nA on ISNK0 and 4.71 against 4.66 nA on ISRC0, because the filter removes VBP's noise above its corner while adding its own below it. On the core before the resize the filter had taken the rms from 7.83 to 7.02 nA and from 4.77 to 4.54 nA.
+A poly resistor's thermal noise reaches the copies' gates below the filter's corner. A scratch ``.noise`` deck at tt with the sign-off model includes shorted one filter row (five segments, 502.3 kOhm from its operating point) into an ammeter and read 0.1817 pA/sqrt(Hz), flat from 1 to 3 kHz and equal to sqrt(4kT/R) to four digits, so the noise bench sees the filter resistors. Before the bank was drawn, on the core resized for the gm drift, the noise density at 1 kHz at tt read 2.16 pA/sqrt(Hz) on ISNK0 and 1.35 pA/sqrt(Hz) on ISRC0 with the filter rows shorted (a scratch copy of the netlist, ``signoff sim curves/savir_curves.toml noise --corner tt``), and 3.01 and 2.48 pA/sqrt(Hz) with the filter (``make curves``, noise bench, extracted core), because the filter resistor's own noise reaches the copies' gates below its corner. The rms over 10 Hz to 100 MHz read 7.02 against 7.01 nA on ISNK0 and 4.71 against 4.66 nA on ISRC0, because the filter removes VBP's noise above its corner while adding its own below it. With every block drawn, ``make curves`` reads 3.02 and 2.51 pA/sqrt(Hz) at 1 kHz and 6.08 and 4.74 nA rms at tt. On the core before the resize the filter had taken the rms from 7.83 to 7.02 nA and from 4.77 to 4.54 nA.
 
 Crossing runs
 -------------

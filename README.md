@@ -125,7 +125,7 @@ make model
 
 `python3 scripts/routing_loads.py`, after `signoff run signoff/savir_drawn.toml`, prints the capacitance of the macro's routing between each pair of nets, from the extraction of savir_top less its leaves' own, as the netlist lines that `cells/savir_top.spice` carries. Run it again and copy its lines when the macro's routing changes.
 
-`make compare` runs every bench at tt, ss_cold and ff_hot (and the mismatch bench at tt with 200 samples) on the drawn blocks' extraction and again on the schematic, and `scripts/netlist_compare.py` prints each row's figures on both netlists side by side. It fails unless every row of `signoff/savir.toml` has its figures on both. It takes about 16 minutes on two cores.
+`make compare` runs every bench at tt, ss_cold and ff_hot (and the mismatch bench at tt with 200 samples) on the drawn blocks' extraction and again on the schematic, and `scripts/netlist_compare.py` prints each row's figures on both netlists side by side. It fails unless every row of `signoff/savir.toml` has its figures on both. It takes about 20 minutes on two cores. The design notes give the last run.
 
 `make curves` runs the supply rejection bench (`benches/psrr.sp`, from `signoff/savir.toml`) and the output noise bench (`benches/noise.sp`, from `curves/savir_curves.toml`) at tt, ss_cold and ff_hot, on the extracted core, two runs at a time, and lists the CSV files it wrote under `build/curves/BENCH/CORNER/`. The rejection is 20 log10(|dI/I| / |dVDD/VDD|) of ISNK0 and ISRC0 in their reference loads from 10 Hz to 100 MHz, with the sink loads on their own quiet supply, so 0 dB means that an output moves by the same fraction as the supply. The noise is the current density of the same two outputs from `.noise`, with the spot value at 1 kHz and the rms over 10 Hz to 100 MHz.
 
