@@ -15,61 +15,73 @@ rpd pdsrc pd 1k
 
 * leaf cells, wired as in savir_top but for the probe
 xpd    vdd vss pd pdi pdb savir_pd
-xcore  vdd vss pdi pdb vbp vcp vgn vgn2 savir_core
+xcore  vdd vss pdi pdb vbp vcp vgn vgn2 trim0 trim1 trim2 trim3 trim4 savir_core
 xstart vdd vss pdi pdb vbp vcp vgn savir_startup
 xcb    vdd vss pdi pdb vbp vgn vcp vcn savir_cascode_bias
 xbank  vdd vss pdi pdb vbp vcp vcn isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 vgm savir_bank
 
 * wire loads of the routing, as in savir_top, with VGN's on the core side of the probe
-cw1 vdd vss 85.2f
-cw2 pdb pdi 69.8f
-cw3 pdi vbp 47.0f
-cw4 pd vss 46.3f
-cw5 vbp vcn 44.6f
-cw6 vcn vcp 42.2f
-cw7 vcp vgn 41.9f
-cw8 isnk0 isnk1 37.4f
-cw9 isrc0 isrc1 36.0f
-cw10 isnk1 isnk2 33.6f
-cw11 isnk2 isnk3 31.9f
-cw12 isnk3 isrc0 31.2f
-cw13 vgn vss 28.1f
-cw14 pdb vss 28.0f
+cw1 vdd vss 82.6f
+cw2 pdb pdi 71.5f
+cw3 pd vss 50.3f
+cw4 pdi vbp 48.1f
+cw5 vbp vcn 46.1f
+cw6 vcn vcp 43.4f
+cw7 vcp vgn 43.2f
+cw8 isnk0 isnk1 37.8f
+cw9 isrc0 isrc1 36.4f
+cw10 pdb vss 35.1f
+cw11 isnk1 isnk2 34.1f
+cw12 isnk2 isnk3 32.3f
+cw13 isnk3 isrc0 31.6f
+cw14 vgn vss 29.5f
 cw15 isnk0 vss 26.1f
-cw16 pdi vss 23.3f
-cw17 vcp vss 21.1f
-cw18 vcn vss 17.4f
-cw19 pd pdb 17.4f
-cw20 isrc1 vgm 17.0f
-cw21 pdb vgm 15.3f
-cw22 vbp vss 12.1f
-cw23 vbp vcp 11.9f
-cw24 isrc1 vss 8.3f
-cw25 isnk1 vss 7.8f
-cw26 isrc0 vss 7.5f
+cw16 pdi vss 24.1f
+cw17 vcp vss 22.5f
+cw18 vcn vss 19.5f
+cw19 isrc1 vgm 17.4f
+cw20 pd pdb 15.5f
+cw21 vbp vss 12.9f
+cw22 vbp vcp 12.6f
+cw23 isrc1 vss 10.8f
+cw24 isnk1 vss 7.8f
+cw25 isrc0 vss 7.5f
+cw26 vgm vss 7.2f
 cw27 isnk2 vss 6.5f
-cw28 vgm vss 6.4f
-cw29 vbp vdd 6.2f
-cw30 isnk3 vss 6.0f
-cw31 isrc1 pdb 5.6f
-cw32 pdb vcp 4.7f
-cw33 isrc1 pdi 4.6f
-cw34 pdb vgn 3.9f
-cw35 pdi vdd 3.8f
-cw36 vcn vdd 3.6f
-cw37 pdi vgn 2.4f
-cw38 vdd vgn 2.2f
-cw39 vbp vgn 2.1f
-cw40 pdi vcn 1.9f
-cw41 isnk0 pd 1.9f
-cw42 pdb vdd 1.7f
-cw43 vcp vdd 1.3f
+cw28 vbp vdd 6.2f
+cw29 isnk3 vss 6.0f
+cw30 pdb vgn 5.9f
+cw31 pdb vcp 5.6f
+cw32 isrc1 pdi 4.6f
+cw33 pdi vdd 3.8f
+cw34 pdi vgn 2.9f
+cw35 vdd vgn 2.6f
+cw36 vbp vgn 2.5f
+cw37 pdi vcn 2.4f
+cw38 vcn vdd 2.3f
+cw39 isnk0 pd 2.3f
+cw40 isrc1 pdb 1.8f
+cw41 pdb vdd 1.7f
+cw42 vcp vdd 1.3f
 
 * source loads
 vm4 isrc0 l4 0
 xl4a l4 l4 vss vss sky130_fd_pr__nfet_01v8 w=20.5 l=5.13 ad=2.97 as=5.95 pd=20.79 ps=41.58
 xl4b l4 l4 vss vss sky130_fd_pr__nfet_01v8 w=20.5 l=5.13 ad=2.97 as=5.95 pd=20.79 ps=41.58
 vm5 isrc1 vgm 0
+
+* TRIM pins low through their drivers, code 00000 unless a run sets trimN
+.param trim0=0 trim1=0 trim2=0 trim3=0 trim4=0
+vtrim0 trimsrc0 0 {trim0*vdd}
+vtrim1 trimsrc1 0 {trim1*vdd}
+vtrim2 trimsrc2 0 {trim2*vdd}
+vtrim3 trimsrc3 0 {trim3*vdd}
+vtrim4 trimsrc4 0 {trim4*vdd}
+rtrim0 trimsrc0 trim0 1k
+rtrim1 trimsrc1 trim1 1k
+rtrim2 trimsrc2 trim2 1k
+rtrim3 trimsrc3 trim3 1k
+rtrim4 trimsrc4 trim4 1k
 
 * Tian probe: series source from VGN to VGN2, shunt source into VGN
 vprobe vgn vgn2 dc 0 ac {vrun}

@@ -11,8 +11,10 @@ MIRROR = dict(w=13.34, l=20.0)
 MIRROR_CASCODE = dict(w=8.0, l=1.0, fingers=2)
 SWITCH = dict(w=0.42, l=1.0)
 BIAS_SWITCH = dict(w=1.0, l=0.5)
-R1 = dict(w=1.41, l=0.51, count=174)
-R2 = dict(w=3.5, l=6.92, count=8)
+R1 = dict(w=1.41, l=0.51, count=134)
+R2 = dict(w=3.5, l=6.695, count=8)
+TRIM_SWITCH = dict(w=15.0, l=0.15, fingers=8)
+TRIM_INVERTER = dict(n=1.0, p=2.0, l=0.5)
 
 # wiring
 TRACK = 0.3
@@ -44,7 +46,26 @@ STRIP_SHIFT = 0.25
 ROW_TAP = 0.29 + 2 * 0.3
 
 # resistor stack: R1 rows in pairs that face a channel, an even count in each row
-R1_ROWS = [22, 22, 22, 22, 22, 22, 22, 20]
+R1_ROWS = [22, 22, 22, 22, 22, 24]
+
+# trim ladder below R1, two pairs of rows, each row a run of elements from its channel side: a
+# count of single segments ("s", n) or of parallel pairs ("p", n), with the net tapped after it
+LADDER = [
+    (("t6", [("s", 20, "t5"), ("s", 2, None)], "lm0"),
+     ("lm0", [("s", 18, "t4"), ("s", 4, None)], "lt0")),
+    (("lt0", [("s", 16, "t3"), ("s", 6, None)], "lm1"),
+     ("lm1", [("s", 4, "t2"), ("s", 4, None), ("p", 2, "t1"), ("s", 1, None), ("p", 3, None)], "VSS")),
+]
+LADDER_CHANNELS = [["VSS", "t6", "t5", "lm0", "t4", "lt0"], ["VSS", "lt0", "t3", "lm1", "t2", "t1"]]
+LADDER_WIDTH = 22
+
+# trim switches from the top of the ladder down, the nets of their strips and gate
+TRIM_SWITCHES = [("xs4a", "t6", "t5", "g4"), ("xs4b", "t5", "t4", "g4"), ("xs3", "t4", "t3", "g3"),
+                 ("xs2", "t3", "t2", "g2"), ("xs1", "t2", "t1", "g1"), ("xs0", "t1", "VSS", "g0")]
+TRIM_BUFFERS = [("TRIM0", "g0"), ("TRIM1", "g1"), ("TRIM2", "g2"), ("TRIM3", "g3"), ("TRIM4", "g4b"),
+                ("g4b", "g4")]
+TRIM_STRIP = 0.45
+STAGE_PITCH = 1.7
 R1_PITCH = R1["w"] + 0.6
 R2_PITCH = R2["w"] + 0.6
 ROW_GAP = 1.2
@@ -225,6 +246,40 @@ class Core:
             dv.rect(self.cell, "met1", a.left, a.bottom, a.right, b.top)
         return pieces, ends
 
+    def run(self, pieces, elements, channel, side, start, end):
+        """Join pieces, in order, as elements from the channel side; tap the named nodes."""
+        other = "a" if side == "b" else "b"
+        groups, taps = [], {0: start}
+        index = 0
+        for kind, count, net in elements:
+            for _ in range(count):
+                size = 2 if kind == "p" else 1
+                groups.append(pieces[index:index + size])
+                index += size
+            if net is not None:
+                taps[len(groups)] = net
+        if index != len(pieces):
+            raise ValueError(f"{index} pieces in the elements of a row of {len(pieces)}")
+        taps[len(groups)] = end
+        if len(groups) % 2:
+            raise ValueError("a row must hold an even count of elements")
+
+        # each node's bar over the pieces that meet there, alternately on each side
+        for node in range(len(groups) + 1):
+            near = node % 2 == 0
+            pin_side = side if near else other
+            members = (groups[node - 1] if node > 0 else []) + (groups[node] if node < len(groups) else [])
+            pins = [piece.pin(pin_side) for piece in members]
+            if len(pins) > 1:
+                xs = sorted(pin.center().x for pin in pins)
+                y = pins[0].center().y
+                dv.rect(self.cell, "met1", xs[0], y - 0.2, xs[-1], y + 0.2)
+            if node in taps:
+                if not near:
+                    raise ValueError(f"{taps[node]} is tapped on the far side of its row")
+                self.drop(pins[-1] if node == len(groups) else pins[len(pins) - len(groups[node])],
+                          channel, taps[node])
+
     def serpentine(self, pieces, first_side):
         """Join each piece to the next, alternately on first_side and the other side."""
         other = "b" if first_side == "a" else "a"
@@ -237,8 +292,9 @@ class Core:
         x1, x2 = sorted([left.center().x, right.center().x])
         dv.rect(self.cell, "met1", x1, y - 0.2, x2, y + 0.2)
 
-    def resistor(self, x0, y0):
-        """R1 in pairs of rows, then R2 in one row above them; returns the top and right edge."""
+    def resistor(self, x0, y0, below):
+        """Trim ladder and R1 in pairs of rows, then R2 in one row above them; returns the top and
+        right edge. below is the switch channel under the ladder."""
         high = dv.res_high_po(self.layout, R1["w"], R1["l"])
         generic = dv.res_generic_po(self.layout, R2["w"], R2["l"])
         head = 2.08
@@ -247,12 +303,43 @@ class Core:
         if sum(rows) != R1["count"] or any(count % 2 for count in rows) or len(rows) % 2:
             raise ValueError("R1 rows must hold R1's count in an even number of rows of even counts")
 
-        # pairs of rows facing their channel, each run from its left end to the right and back
+        # ladder pairs, the upper row right-aligned with the lower, each tap led to the switches
         y = y0
         right = x0
+        first_row = y0 - 0.2
+        ladder = []
+        tap_x = x0 + R1_PITCH * (LADDER_WIDTH + 1) + R1["w"] + 1.0
+        risen = {}
+        for (lower_run, upper_run), nets in zip(LADDER, LADDER_CHANNELS):
+            lower_y = y + head
+            channel = Channel(nets, lower_y + R1["l"] + head + 0.2)
+            channel.side = "column"
+            upper_y = channel.top + 0.2 + head
+            counts = [sum(count * (2 if kind == "p" else 1) for kind, count, _ in run[1])
+                      for run in (lower_run, upper_run)]
+            lower, lower_ends = self.resistor_row(x0, lower_y, high, high, counts[0], R1_PITCH)
+            shift = R1_PITCH * (counts[0] - counts[1])
+            upper, upper_ends = self.resistor_row(x0 + shift, upper_y, high, high, counts[1], R1_PITCH)
+            self.run(lower, lower_run[1], channel, "b", lower_run[0], lower_run[2])
+            self.run(upper[::-1], upper_run[1], channel, "a", upper_run[0], upper_run[2])
+            for placed in lower_ends:
+                self.drop(placed.pin("b"), channel, "VSS")
+            for placed in upper_ends:
+                self.drop(placed.pin("a"), channel, "VSS")
+            for net in nets:
+                if net.startswith("t") and net != "t6":
+                    x = risen.setdefault(net, tap_x + 0.8 * len(risen))
+                    self.riser(x, below, channel, net)
+            if ladder:
+                self.riser(riser_x, ladder[-1], channel, lower_run[0])
+            ladder.append(channel)
+            right = max(right, lower_ends[1].box.right, upper_ends[1].box.right)
+            y = upper_y + R1["l"] + head + ROW_GAP
+        self.vdd_x = tap_x + 0.8 * len(risen)
+
+        # pairs of rows facing their channel, each run from its left end to the right and back
         previous = None
         node = "ns"
-        first_row = y0 - 0.2
         for pair in range(len(rows) // 2):
             lower_count, upper_count = rows[2 * pair], rows[2 * pair + 1]
             lower_y = y + head
@@ -283,8 +370,8 @@ class Core:
         dv.rect(self.cell, "npc", x0 - 0.095, first_row + 0.105, right + 0.095, top_row + 0.095)
         dv.rect(self.cell, "rpm", x0 - 0.2, first_row, right + 0.2, top_row + 0.2)
 
-        # R2 above, with generic-poly dummies, from R1's end to VSS
-        channel = Channel([node, "VSS"], y + 0.6)
+        # R2 above, with generic-poly dummies, from R1's end to the ladder
+        channel = Channel([node, "VSS", "t6"], y + 0.6)
         channel.side = "column"
         r2_head = 0.53
         r2_y = channel.top + 0.2 + r2_head
@@ -293,10 +380,85 @@ class Core:
         for placed in second_ends:
             self.drop(placed.pin("a"), channel, "VSS")
         self.drop(second[0].pin("a"), channel, node)
-        self.drop(second[-1].pin("a"), channel, "VSS")
+        self.drop(second[-1].pin("a"), channel, "t6")
         self.riser(riser_x, previous, channel, node)
+        self.riser(riser_x - 0.8, below, channel, "t6")
+        self.tap(ladder[0], "t6", riser_x - 0.8)
         right = max(right, second_ends[1].box.right)
         return r2_y + R2["l"] + r2_head, right
+
+    # trim switches and bit buffers
+    def trim_band(self, x0, y0):
+        """Switches over their gate channel, buffers beside them; returns the top and the channel above."""
+        gates = Channel(["VSS", "g0", "g1", "g2", "g3", "g4"], y0)
+        switch_y = gates.top + 0.9
+        above = Channel(["VSS", "VDD", "t1", "t2", "t3", "t4", "t5", "t6"],
+                        switch_y + TRIM_SWITCH["w"] + 0.3)
+        gates.side = above.side = "column"
+        switch = dv.mos_row(self.layout, "n", TRIM_SWITCH["w"], [TRIM_SWITCH["l"]] * TRIM_SWITCH["fingers"],
+                            bars=[("bottom", list(range(TRIM_SWITCH["fingers"])))], strip=TRIM_STRIP,
+                            name="trim_switch")
+        column_tap = dv.tap(self.layout, "p", TRIM_SWITCH["w"], name="trim_tap")
+
+        # switches, a substrate tap on each side
+        x = x0
+        for name, drain, source, gate in TRIM_SWITCHES:
+            self.drop(dv.place(self.cell, column_tap, x, switch_y).pin("tap"), above, "VSS")
+            x += 0.29 + 0.6
+            placed = dv.place(self.cell, switch, x, switch_y)
+            for index, pin in enumerate(placed.pins["sd"]):
+                self.drop(pin, above, source if index % 2 == 0 else drain)
+            self.drop(placed.pin("bar"), gates, gate)
+            x = placed.box.right + 0.6
+        self.drop(dv.place(self.cell, column_tap, x, switch_y).pin("tap"), above, "VSS")
+
+        # bit buffers, NMOS under PMOS with the gate bars facing, as in savir_pd
+        nmos = dv.mos_row(self.layout, "n", TRIM_INVERTER["n"], [TRIM_INVERTER["l"]], bars=[("top", [0])],
+                          strip=TRIM_STRIP, name="trim_inverter_n")
+        pmos = dv.mos_row(self.layout, "p", TRIM_INVERTER["p"], [TRIM_INVERTER["l"]], bars=[("bottom", [0])],
+                          strip=TRIM_STRIP, well=False, name="trim_inverter_p")
+        stage_y = switch_y + 1.0
+        body = dv.place(self.cell, dv.tap(self.layout, "p", 1.0, name="trim_buffer_tap"), x + 1.0, stage_y)
+        self.drop(body.pin("tap"), gates, "VSS")
+        first = x + 1.0 + 0.29 + 0.9
+        stages = []
+        for index, (source_net, output) in enumerate(TRIM_BUFFERS):
+            x = first + STAGE_PITCH * index
+            lower = dv.place(self.cell, nmos, x, stage_y)
+            upper = dv.place(self.cell, pmos, x, stage_y + 3.0)
+            stages.append((lower, upper))
+            n_bar, p_bar = lower.pin("bar"), upper.pin("bar")
+            dv.rect(self.cell, "met1", n_bar.left, n_bar.bottom, n_bar.right, p_bar.top)
+            n_drain, p_drain = lower.pin("sd", 1), upper.pin("sd", 1)
+            dv.rect(self.cell, "met1", n_drain.left, n_drain.bottom, n_drain.right, p_drain.top)
+            self.drop(lower.pin("sd", 0), gates, "VSS")
+            if output.startswith("g") and output != "g4b":
+                self.drop(n_drain, gates, output)
+            if source_net.startswith("TRIM"):
+                dv.label(self.cell, source_net, "met1",
+                         db.DBox(n_bar.left, stage_y + 1.86, n_bar.right, stage_y + 2.16))
+
+        # one implant across the stages, the first stage of TRIM4 into the second's gate
+        for layer, index in (("nsdm", 0), ("psdm", 1)):
+            for left, right in zip(stages, stages[1:]):
+                a, b = left[index].box, right[index].box
+                dv.rect(self.cell, layer, a.right - 0.2, max(a.bottom, b.bottom), b.left + 0.2, min(a.top, b.top))
+        drain = stages[4][0].pin("sd", 1)
+        gate = stages[5][0].pin("bar")
+        dv.rect(self.cell, "met1", drain.left, stage_y + 1.86, gate.right, stage_y + 2.16)
+
+        # n-well and its rail, the PMOS sources on the rail
+        right = stages[-1][0].box.right
+        top = max(upper.box.top for _, upper in stages) + 0.4
+        rail = dv.place(self.cell, dv.tap(self.layout, "n", right - first + 0.125, name="trim_buffer_rail"),
+                        right, top, rotation=90)
+        for _, upper in stages:
+            source = upper.pin("sd", 0)
+            dv.rect(self.cell, "met1", source.left, source.bottom, source.right, rail.pin("tap").top)
+        dv.rect(self.cell, "nwell", first - 0.305, stage_y + 3.0 - 0.18, right + 0.18, top + 0.29 + 0.29)
+        self.drop(rail.pin("tap"), above, "VDD")
+        self.trim_right = right + 0.18
+        return above.top + 0.3, above
 
     # PMOS mirror
     def mirror(self, x0, bottom):
@@ -391,7 +553,9 @@ def draw_core(layout):
     column_left = array_spine_x[ARRAY_SPINES[-1]] + 1.0
     column_spine_x = {net: column_left + SPINE_PITCH * index for index, net in enumerate(COLUMN_SPINES)}
     resistor_left = column_spine_x[COLUMN_SPINES[-1]] + 3.0
-    top, resistor_right = core.resistor(resistor_left, BOTTOM)
+    ladder_bottom, switch_channel = core.trim_band(resistor_left, BOTTOM)
+    top, resistor_right = core.resistor(resistor_left, ladder_bottom, switch_channel)
+    resistor_right = max(resistor_right, core.trim_right)
     n_left = resistor_left - 1.5
     n_bottom = top + 2.0
     top, right = core.mirror(n_left + 1.5, n_bottom + 0.5)
@@ -401,6 +565,12 @@ def draw_core(layout):
     core.well_tap(n_left, core.row_tap_right, core.row_tap_y, well.pin("ring", 0))
     dv.rect(cell, "nwell", n_left - RING - 0.18, n_bottom - RING - 0.18, n_right + RING + 0.18, n_top + RING + 0.18)
     p_right = max(resistor_right + 1.5, n_right + RING + 3.0)
+
+    # buffer supply from the n-well ring down the right of the resistor stack
+    vdd_x = max(core.vdd_x, n_right + RING + 0.6)
+    core.tap(switch_channel, "VDD", vdd_x)
+    dv.rect(cell, "met1", vdd_x - 0.15, switch_channel.y("VDD"), vdd_x + 0.15, n_bottom)
+    dv.rect(cell, "met1", n_right, n_bottom - RING, vdd_x + 0.15, n_bottom)
     p_top = max(array_top + 0.8, n_top + RING + 3.0)
     ring(core, "p", 0.0, 0.0, p_right, p_top)
 

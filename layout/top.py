@@ -13,7 +13,8 @@ COLUMNS = [[["savir_core"]], [["savir_bank"], ["savir_startup", "savir_cascode_b
 # the PD buffer has no matched device, so escapes may cross it
 OPEN = {"savir_pd"}
 NETS = {"VGN2": "VGN"}
-PINS = ["VDD", "VSS", "PD", "ISNK0", "ISNK1", "ISNK2", "ISNK3", "ISRC0", "ISRC1", "VGM"]
+PINS = ["VDD", "VSS", "PD", "ISNK0", "ISNK1", "ISNK2", "ISNK3", "ISRC0", "ISRC1", "VGM",
+        "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4"]
 
 LAYER = {"diff": (65, 20), "poly": (66, 20), "polyres": (66, 13), "rpm": (86, 20), "mcon": (67, 44),
          "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
@@ -383,7 +384,7 @@ def write_lef(macro, pins, path):
 
     for net, pin in pins.items():
         use = {"VDD": "POWER", "VSS": "GROUND"}.get(net, "SIGNAL")
-        direction = "INPUT" if net == "PD" else "INOUT"
+        direction = "INPUT" if net == "PD" or net.startswith("TRIM") else "INOUT"
         lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT",
                   "      LAYER met4 ;", f"        {rect(pin)}", "    END", f"  END {net}"]
     lines += ["  OBS"]

@@ -105,6 +105,14 @@ def read_rows(folder, name, columns, count):
     return table
 
 
+def trim_tie(vdd):
+    """TRIM pins low through their drivers, as in benches/include/dut.sp."""
+    lines = [".param trim0=0 trim1=0 trim2=0 trim3=0 trim4=0"]
+    lines += [f"vtrim{bit} trimsrc{bit} 0 {{trim{bit}*{vdd:g}}}" for bit in range(5)]
+    lines += [f"rtrim{bit} trimsrc{bit} trim{bit} 1k" for bit in range(5)]
+    return "\n".join(lines) + "\n"
+
+
 def deck_head(title, corner):
     return (f"SAVIR model bench, {title}\n"
             f".include {corner['header']}\n"
@@ -132,9 +140,11 @@ def resistor_block(corner, folder):
     """R1 and R2 of the core's string, each with its own voltage, ns and VSS at 0 V."""
     columns = ["temp", "r1", "r2"]
     text = deck_head("resistor string", corner) + f"""
-* core unpowered, R1 from nr to ns and R2 from nr to VSS
-xcore 0 0 0 0 0 0 0 0 savir_core
-vns xcore.ns 0 0
+* core held in power-down with its trim buffers supplied, R1 from nr to ns, and R2 with the
+* ladder at code 00000 from nr to VSS
+xcore vdd 0 vdd 0 vdd vdd 0 0 trim0 trim1 trim2 trim3 trim4 savir_core
+vdd vdd 0 {VDD_REF}
+{trim_tie(VDD_REF)}vns xcore.ns 0 0
 vnr xcore.nr 0 {R_TEST_VOLTAGE}
 
 .control
@@ -160,8 +170,8 @@ def core_block(corner, folder):
     columns = ["temp", "vdd", "vns", "vbp"]
     count = len(BLOCK_TEMPS) * len(SUPPLIES)
     text = deck_head("core against supply", corner) + f"""
-xcore  vdd 0 0 vdd vbp vcp vgn vgn savir_core
-xstart vdd 0 0 vdd vbp vcp vgn savir_startup
+xcore  vdd 0 0 vdd vbp vcp vgn vgn trim0 trim1 trim2 trim3 trim4 savir_core
+{trim_tie(VDD_REF)}xstart vdd 0 0 vdd vbp vcp vgn savir_startup
 xcb    vdd 0 0 vdd vbp vgn vcp vcn savir_cascode_bias
 vdd vdd 0 {VDD_REF}
 
@@ -229,8 +239,8 @@ def pair_block(corner, folder, currents, vbp, name):
     columns = ["temp", "vr", "ins"]
     text = deck_head("M1/M2 pair at equal currents", corner) + f"""
 * M1 takes the forced current at VGN, and the source on ns sets M2's current into VBP
-xcore vdd 0 0 vdd vbp vdd vgn vgn savir_core
-vdd vdd 0 {VDD_REF}
+xcore vdd 0 0 vdd vbp vdd vgn vgn trim0 trim1 trim2 trim3 trim4 savir_core
+{trim_tie(VDD_REF)}vdd vdd 0 {VDD_REF}
 ivgn 0 vgn dc 1u
 vbp vbp 0 0.5
 iref 0 nref dc 1u
