@@ -22,27 +22,27 @@ xbank  vdd vss pdi pdb vbp vcp vcn isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 vgm savir
 
 * wire loads of the routing, as in savir_top, with VGN's on the core side of the probe
 cw1 vdd vss 82.6f
-cw2 pdb pdi 71.5f
-cw3 pd vss 50.3f
-cw4 pdi vbp 48.1f
-cw5 vbp vcn 46.1f
-cw6 vcn vcp 43.4f
-cw7 vcp vgn 43.2f
+cw2 pdb pdi 70.0f
+cw3 pdi vbp 47.2f
+cw4 vbp vcn 44.4f
+cw5 vcn vcp 42.4f
+cw6 pd vss 41.4f
+cw7 vcp vgn 41.3f
 cw8 isnk0 isnk1 37.8f
 cw9 isrc0 isrc1 36.4f
-cw10 pdb vss 35.1f
-cw11 isnk1 isnk2 34.1f
+cw10 isnk1 isnk2 34.1f
+cw11 pd pdb 33.2f
 cw12 isnk2 isnk3 32.3f
 cw13 isnk3 isrc0 31.6f
-cw14 vgn vss 29.5f
+cw14 vgn vss 28.0f
 cw15 isnk0 vss 26.1f
-cw16 pdi vss 24.1f
-cw17 vcp vss 22.5f
-cw18 vcn vss 19.5f
-cw19 isrc1 vgm 17.4f
-cw20 pd pdb 15.5f
-cw21 vbp vss 12.9f
-cw22 vbp vcp 12.6f
+cw16 pdb vss 24.9f
+cw17 pdi vss 23.0f
+cw18 vcp vss 21.7f
+cw19 vcn vss 19.3f
+cw20 isrc1 vgm 17.4f
+cw21 vbp vcp 12.2f
+cw22 vbp vss 11.8f
 cw23 isrc1 vss 10.8f
 cw24 isnk1 vss 7.8f
 cw25 isrc0 vss 7.5f
@@ -50,18 +50,18 @@ cw26 vgm vss 7.2f
 cw27 isnk2 vss 6.5f
 cw28 vbp vdd 6.2f
 cw29 isnk3 vss 6.0f
-cw30 pdb vgn 5.9f
-cw31 pdb vcp 5.6f
-cw32 isrc1 pdi 4.6f
+cw30 pdb vgn 4.9f
+cw31 isrc1 pdi 4.6f
+cw32 pdb vcp 4.6f
 cw33 pdi vdd 3.8f
 cw34 pdi vgn 2.9f
 cw35 vdd vgn 2.6f
 cw36 vbp vgn 2.5f
-cw37 pdi vcn 2.4f
-cw38 vcn vdd 2.3f
-cw39 isnk0 pd 2.3f
-cw40 isrc1 pdb 1.8f
-cw41 pdb vdd 1.7f
+cw37 vcn vdd 2.3f
+cw38 isnk0 pd 2.3f
+cw39 isrc1 pdb 1.8f
+cw40 pdb vdd 1.7f
+cw41 pdi vcn 1.3f
 cw42 vcp vdd 1.3f
 
 * source loads

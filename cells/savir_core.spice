@@ -121,14 +121,14 @@ xs7 s3 b  vss sky130_fd_pr__res_high_po w=1.41 l=0.51
 * trim switch, eight 15 um fingers at minimum length
 * Eight fingers on one diffusion hold the on-resistance of six switches in series under 0.1% of R.
 .subckt savir_core_trim_switch d g s b
-xf1 d g s b sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=3.38 as=6.75 pd=15.45 ps=30.9
-xf2 d g s b sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=3.38 as=3.38 pd=15.45 ps=15.45
-xf3 d g s b sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=3.38 as=3.38 pd=15.45 ps=15.45
-xf4 d g s b sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=3.38 as=3.38 pd=15.45 ps=15.45
-xf5 d g s b sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=3.38 as=3.38 pd=15.45 ps=15.45
-xf6 d g s b sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=3.38 as=3.38 pd=15.45 ps=15.45
-xf7 d g s b sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=3.38 as=3.38 pd=15.45 ps=15.45
-xf8 d g s b sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=3.38 as=6.75 pd=15.45 ps=30.9
+xf1 d g s b sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=3.38 as=6.75 pd=15.45 ps=30.9 sa=0.45 sb=4.65
+xf2 d g s b sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=3.38 as=3.38 pd=15.45 ps=15.45 sa=1.05 sb=4.05
+xf3 d g s b sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=3.38 as=3.38 pd=15.45 ps=15.45 sa=1.65 sb=3.45
+xf4 d g s b sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=3.38 as=3.38 pd=15.45 ps=15.45 sa=2.25 sb=2.85
+xf5 d g s b sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=3.38 as=3.38 pd=15.45 ps=15.45 sa=2.85 sb=2.25
+xf6 d g s b sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=3.38 as=3.38 pd=15.45 ps=15.45 sa=3.45 sb=1.65
+xf7 d g s b sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=3.38 as=3.38 pd=15.45 ps=15.45 sa=4.05 sb=1.05
+xf8 d g s b sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=3.38 as=6.75 pd=15.45 ps=30.9 sa=4.65 sb=0.45
 .ends savir_core_trim_switch
 
 * trim bit inverter, sized as savir_pd's

@@ -12,27 +12,27 @@ xbank  VDD VSS PDI PDB VBP VCP VCN ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 VGM savir
 * scripts/routing_loads.py prints it after `signoff run signoff/savir_drawn.toml`, every pair of
 * nets at 1 fF or more. Run it again and copy its lines here when the macro's routing changes.
 cw1 VDD VSS 82.6f
-cw2 PDB PDI 71.5f
-cw3 PD VSS 50.3f
-cw4 PDI VBP 48.1f
-cw5 VBP VCN 46.1f
-cw6 VCN VCP 43.4f
-cw7 VCP VGN 43.2f
+cw2 PDB PDI 70.0f
+cw3 PDI VBP 47.2f
+cw4 VBP VCN 44.4f
+cw5 VCN VCP 42.4f
+cw6 PD VSS 41.4f
+cw7 VCP VGN 41.3f
 cw8 ISNK0 ISNK1 37.8f
 cw9 ISRC0 ISRC1 36.4f
-cw10 PDB VSS 35.1f
-cw11 ISNK1 ISNK2 34.1f
+cw10 ISNK1 ISNK2 34.1f
+cw11 PD PDB 33.2f
 cw12 ISNK2 ISNK3 32.3f
 cw13 ISNK3 ISRC0 31.6f
-cw14 VGN VSS 29.5f
+cw14 VGN VSS 28.0f
 cw15 ISNK0 VSS 26.1f
-cw16 PDI VSS 24.1f
-cw17 VCP VSS 22.5f
-cw18 VCN VSS 19.5f
-cw19 ISRC1 VGM 17.4f
-cw20 PD PDB 15.5f
-cw21 VBP VSS 12.9f
-cw22 VBP VCP 12.6f
+cw16 PDB VSS 24.9f
+cw17 PDI VSS 23.0f
+cw18 VCP VSS 21.7f
+cw19 VCN VSS 19.3f
+cw20 ISRC1 VGM 17.4f
+cw21 VBP VCP 12.2f
+cw22 VBP VSS 11.8f
 cw23 ISRC1 VSS 10.8f
 cw24 ISNK1 VSS 7.8f
 cw25 ISRC0 VSS 7.5f
@@ -40,17 +40,17 @@ cw26 VGM VSS 7.2f
 cw27 ISNK2 VSS 6.5f
 cw28 VBP VDD 6.2f
 cw29 ISNK3 VSS 6.0f
-cw30 PDB VGN 5.9f
-cw31 PDB VCP 5.6f
-cw32 ISRC1 PDI 4.6f
+cw30 PDB VGN 4.9f
+cw31 ISRC1 PDI 4.6f
+cw32 PDB VCP 4.6f
 cw33 PDI VDD 3.8f
 cw34 PDI VGN 2.9f
 cw35 VDD VGN 2.6f
 cw36 VBP VGN 2.5f
-cw37 PDI VCN 2.4f
-cw38 VCN VDD 2.3f
-cw39 ISNK0 PD 2.3f
-cw40 ISRC1 PDB 1.8f
-cw41 PDB VDD 1.7f
+cw37 VCN VDD 2.3f
+cw38 ISNK0 PD 2.3f
+cw39 ISRC1 PDB 1.8f
+cw40 PDB VDD 1.7f
+cw41 PDI VCN 1.3f
 cw42 VCP VDD 1.3f
 .ends savir_top

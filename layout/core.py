@@ -406,6 +406,7 @@ class Core:
             self.drop(dv.place(self.cell, column_tap, x, switch_y).pin("tap"), above, "VSS")
             x += 0.29 + 0.6
             placed = dv.place(self.cell, switch, x, switch_y)
+            dv.name_gates(self.cell, placed, [f"{name}.xf{i + 1}" for i in range(TRIM_SWITCH["fingers"])])
             for index, pin in enumerate(placed.pins["sd"]):
                 self.drop(pin, above, source if index % 2 == 0 else drain)
             self.drop(placed.pin("bar"), gates, gate)

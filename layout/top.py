@@ -292,7 +292,9 @@ def draw_top():
     below = {net: -2 * LANE - LANE * index for index, net in enumerate(nets)}
     floor = min(below.values()) - 2 * LANE
     roof = max(box.top for box in boxes.values()) + 2 * LANE
-    above = {net: roof + LANE * index for index, net in enumerate(nets)}
+    over = {net for net, name, direction, *_ in escapes.found
+            if direction == "up" or (direction in ("left", "right") and channel[name] == "above")}
+    above = {net: roof + LANE * index for index, net in enumerate(net for net in nets if net in over)}
     trunk = {"below": below, "above": above}
     taps = {("below", net): [] for net in nets}
     lanes = []
