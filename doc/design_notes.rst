@@ -1074,6 +1074,56 @@ Neither Magic's netlist nor the sign-off benches carry SA and SB, so the figures
 
 A two-finger mirror deck at tt, 1 uA, with the output drain held at the diode's voltage, reads I4/I3 = 0.9779 with the earlier SA and SB and 1.0000 with these. With M3 and M4 alike, what remains is M4's own stress against the copies in the other blocks, which read 1.7% low while only the core listed SA and SB. savir_bank and savir_cascode_bias now draw every copy of M4 like M4's fingers, on its own diffusion with 0.29 um strips, and list ``sa=0.29 sb=0.29``, so ``signoff sim signoff/savir.toml function --corner tt --schematic``, which sees every block's sa and sb, reads 1.0001 to 1.0010 uA.
 
+Trim ladder
+-----------
+
+R is trimmed by a five-bit ladder of R1's own 1.41 by 0.51 um res_high_po segments at the VSS end of the string, after R2, so that the head share and the TC balance are the same at every code. TRIM is read as two's complement, c = -16 TRIM4 + 8 TRIM3 + 4 TRIM2 + 2 TRIM1 + TRIM0, and a larger c gives a larger R. One segment is 395 Ohm at tt (0.57% of R), so a step of 2.5 segments is 1.41 to 1.44% of R.
+
+====== ========================================== ===================
+Bit    Segment                                    In the string
+====== ========================================== ===================
+TRIM4  two halves of 20 segments, a switch each    while TRIM4 is low
+TRIM3  20 segments                                while TRIM3 is high
+TRIM2  10 segments                                while TRIM2 is high
+TRIM1  4 segments and two parallel pairs (5)      while TRIM1 is high
+TRIM0  1 segment and three parallel pairs (2.5)   while TRIM0 is high
+====== ========================================== ===================
+
+At code 00000 the string holds the 134 fixed segments, the 40 of TRIM4 and R2, which is the untrimmed 174 segments. The four switches that are on at that code add 25 Ohm at tt (0.036% of R), so R2's eight segments were shortened from 6.92 to 6.695 um to take it back. On the schematic (scratch deck of the string alone, 1 uA, tt) R reads 69,565.2 Ohm at code 00000 against 69,565.6 Ohm untrimmed, 53,763 Ohm (-22.7%) at 10000 and 84,365 Ohm (+21.3%) at 01111, and every step is 1.412 to 1.439% of R, the largest at the TRIM4 and TRIM3 boundaries, with no step reversed.
+
+Each segment is shorted by an NMOS switch of eight 15/0.15 um fingers, whose gate is driven to VDD or VSS by an inverter of savir_pd's size (two in series for TRIM4). The table gives the switches' share of R against an ideal ladder of the same segments (scratch deck, string alone at the corner's core current).
+
+============================= ========== ========== ==========
+Process, temperature, supply  00000      10000      01111
+============================= ========== ========== ==========
+tt, 27 C, 1.8 V               +0.036%    +0.070%    0
+ss, -40 C, 1.62 V, R high     +0.032%    +0.061%    0
+ff, 125 C, 1.98 V, R low      +0.043%    +0.095%    -0.030%
+ss, 125 C, 1.62 V, R high     +0.038%    +0.093%    -0.040%
+============================= ========== ========== ==========
+
+At 01111 every switch is off, and the negative share is the leakage of the off switches at 125 C, which shunts their segments. At code 00000 only TRIM4's two switches are off, and their leakage takes 0.006 to 0.009% of R at 125 C. TRIM4 is split into two halves so that each of its switches sees half of its 40 segments, like TRIM3's, which halves the leakage's effect on R against one switch of the same size across all 40.
+
+The ladder is drawn as two pairs of rows of 22 and 19 segments at R1's pitch, below R1 and under the same P+ implant, nitride cut and marker, with a P+ dummy tied to VSS at each row end. Each row's elements are joined alternately on each side, a parallel pair as one element, so that every tap lands on the channel side. The switches stand in one row below the ladder, each between substrate taps, with their strips led up to the ladder's nets and their gate bars down to the buffers' outputs. The buffers sit beside them in their own n-well, which takes VDD from the mirror's n-well ring down the right of the resistor stack. The fingers of the six switches are matched by position in ``layout/matching.toml`` and read 0 um of SA and SB spread. The core is 130.1 by 180.3 um (23,449 um^2), and 0.4% of its 10 um tiles are empty (8.3% before), because the switch row filled the space above the mirror. TRIM0 to TRIM4 leave the macro on met4 at its lower edge beside the other pins.
+
+Every binding row is judged at code 00000. The table gives ``signoff sim signoff/savir.toml BENCH --corner CORNER`` with every block extracted, on this build and on the build before the ladder.
+
+========================= ============ ========================= =========================
+Bench                     Corner       Code 00000                Before the ladder
+========================= ============ ========================= =========================
+function, iout            tt           0.99998 to 1.00003 uA     0.99998 to 1.00003 uA
+gm, drift                 ff_hot       1.4899%                   1.4834%
+supply, change            ss_cold      0.4866%                   0.4812%
+startup, settle           ss_cold      38.31 us                  38.31 us
+powerdown, settle         ss_cold      25.22 us                  25.21 us
+stability, loop gain      ss_cold      -9.079 dB                 -9.079 dB
+mismatch, 200 samples     tt           0.844%                    not run again
+========================= ============ ========================= =========================
+
+The gm drift at ff_hot rises from 1.4834% to 1.4899%. At code 00000 four switches carry 0.04% of R, and a switch's on-resistance rises about 0.3%/K (scratch deck, one 10/0.15 um nfet_01v8 at 1.62 and 1.98 V).
+
+At the ends of the code range (``--at trim4=1`` for 10000, ``--at trim0=1 --at trim1=1 --at trim2=1 --at trim3=1`` for 01111), the extracted gm drift at ff_hot reads 1.6291% and 1.405%, the supply change at ss_cold 0.4908% and 0.4839%, and the function bench's outputs at tt 1.3114 to 1.3115 uA and 0.81708 to 0.81711 uA. The drift at 10000 is over the 1.5% goal. At that code the current is 31% higher, R2 takes a larger share of R and six switches carry 0.095% of R, and which of these sets the rise was not separated.
+
 Design failures
 ---------------
 
