@@ -9,7 +9,7 @@ SIZING := build/sizing
 CURVES := curves/savir_curves.toml
 CURVE_RUNS := $(foreach bench,psrr noise,$(foreach corner,tt ss_cold ff_hot,curve/$(bench)/$(corner)))
 
-.PHONY: deps layout picture function model test pytest signoff drawn pending decide sizing montecarlo crossings curves rc compare plots clean
+.PHONY: deps layout picture function model test pytest signoff drawn pending decide sizing montecarlo trim crossings curves rc compare plots clean
 
 # install the Python packages that benches and tests import
 deps:
@@ -68,6 +68,14 @@ montecarlo: sizing
 	signoff sim $(CONFIG) mismatch --corner tt --samples 200 -j 2 --out $(SIZING)/montecarlo || \
 	  echo "montecarlo: signoff sim exited non-zero, as it does for a missed row; every sample is read below"
 	$(PYTHON) -m sizing montecarlo $(SIZING)/montecarlo/spec/mismatch --samples 200 --prediction $(SIZING)/prediction.csv
+
+# search the trim code of 200 mismatch samples at typical and report the share of outputs within 2%
+# A sample whose run failed gives no figures, and share.py then fails, so the status of signoff sim is not used.
+TRIM_OUT := build/trim
+trim: deps layout
+	signoff sim trim/montecarlo.toml trim_search --corner tt --samples 200 -j 2 --out $(TRIM_OUT) || \
+	  echo "trim: signoff sim exited non-zero; every sample is read below"
+	$(PYTHON) trim/share.py $(TRIM_OUT)/spec/trim_search --samples 200
 
 # run every block's benches at the crossings that the sign-off corners leave out, outside CI
 crossings: deps

@@ -1,0 +1,1 @@
+* cells file that holds no block
