@@ -33,6 +33,7 @@ SEARCH_TEMP = 27
 # must agree within SETTLED, or the run was not long enough
 RELEASE = 2e-6
 STOP = 120e-6
+STEP = 1e-6
 WINDOW = 10e-6
 SETTLED = 2e-4
 
@@ -57,8 +58,9 @@ REPEAT_TOLERANCE = 1e-4
 COMMAND_TIMEOUT = 600
 
 # ngspice output lines that void a run
-FAILURE = re.compile(r"^\s*error|aborted|timestep too small|unrecognized parameter|unknown parameter|"
-                     r"no such (vector|device|parameter)|singular matrix|cannot open|could not find", re.I)
+FAILURE = re.compile(r"^\s*error|aborted|interrupted|timestep too small|unrecognized parameter|unknown parameter|"
+                     r"too (many|few) parameters|no such (vector|device|parameter)|singular matrix|cannot open|"
+                     r"could not find|no circuit|any circuits loaded|zero length|invalid", re.I)
 
 
 class BenchError(Exception):
@@ -351,7 +353,7 @@ class Bench:
         self.set_state(code, 1)
         path = fresh(os.path.join(self.folder, "trim_tran.dat"))
         lets = [f"let {name} = i(vm{number})" for number, name in enumerate(OUTPUTS)]
-        self.session.command([f"option temp={SEARCH_TEMP}", f"tran 100n {STOP:g}"] + lets +
+        self.session.command([f"option temp={SEARCH_TEMP}", f"tran {STEP:g} {STOP:g}"] + lets +
                              ["set wr_vecnames", "set wr_singlescale",
                               f"wrdata {os.path.basename(path)} {' '.join(OUTPUTS)}", "destroy all"])
         result = settled_outputs(path)
@@ -443,8 +445,13 @@ def trim(bench, search_only):
     # drift and supply at the chosen code and the shown codes
     codes = {"trimmed": chosen}
     codes.update(SHOWN)
-    drift, supply, gm_27 = {}, {}, {}
+    drift, supply, gm_27, done = {}, {}, {}, {}
     for label, code in codes.items():
+        if code in done:
+            for values in (drift, supply, gm_27):
+                values[label] = values[done[code]]
+            continue
+        done[code] = label
         table = bench.gm(code)
         drift[label] = drift_pct(table["temp"], table["gm"], 27.0)
         gm_27[label] = float(table["gm"][np.isclose(table["temp"], 27.0)][0])

@@ -262,3 +262,31 @@ def test_bench_fails_outside_signoff(tmp_path):
                             capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert "run under signoff" in result.stderr
+
+
+# share of trimmed outputs over samples
+
+def run_share(folder, samples):
+    print(f"running trim/share.py on {folder}")
+    return subprocess.run([sys.executable, os.path.join(ROOT, "trim", "share.py"), os.path.join(CASES, folder),
+                           "--samples", str(samples)], cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+def test_share_counts_outputs_within_2_percent():
+    # 11 of 12 outputs lie within 2%, -2.0% included and -2.1% not
+    result = run_share("trim_share", 2)
+    assert result.returncode == 0, result.stderr
+    assert "11 of 12 outputs within 2%" in result.stdout
+    assert "within_pct = 91.67" in result.stdout
+
+
+def test_share_fails_on_a_failed_sample():
+    result = run_share("trim_share_failed", 2)
+    assert result.returncode != 0
+    assert "the run failed" in result.stderr
+
+
+def test_share_fails_on_a_missing_sample():
+    result = run_share("trim_share", 3)
+    assert result.returncode != 0
+    assert "lacks 1 of 3 samples" in result.stderr
