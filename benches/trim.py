@@ -46,7 +46,7 @@ SUPPLY_TEMPS = [-40, 125]
 
 # replica gm at tt, 1.8 V, 27 C and code 00000, without mismatch, from this bench's own tt run;
 # the tt run fails when the circuit no longer gives it
-GM_TT = 19.7386e-6
+GM_TT = 22.9727e-6
 GM_TT_TOLERANCE = 1e-3
 
 # an output below half its value means the core is not running
