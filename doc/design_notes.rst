@@ -1124,6 +1124,29 @@ The gm drift at ff_hot rises from 1.4834% to 1.4899%. At code 00000 four switche
 
 At the ends of the code range (``--at trim4=1`` for 10000, ``--at trim0=1 --at trim1=1 --at trim2=1 --at trim3=1`` for 01111), the extracted gm drift at ff_hot reads 1.6291% and 1.405%, the supply change at ss_cold 0.4908% and 0.4839%, and the function bench's outputs at tt 1.3114 to 1.3115 uA and 0.81708 to 0.81711 uA. The drift at 10000 is over the 1.5% goal. At that code the current is 31% higher, R2 takes a larger share of R and six switches carry 0.095% of R, and which of these sets the rise was not separated.
 
+Trim search
+-----------
+
+``signoff sim signoff/savir.toml trim --corner CORNER`` runs ``benches/trim.py``, a command bench that finds the code at which the mean of the six outputs lies closest to 1.00 uA. You set the code at test, at room temperature, so the search runs at 27 C with the corner's process, resistors and supply. Each step is a 120 us transient with PD released at 2 us, and the outputs are read over its last 10 us, which must agree with the 10 us before within 0.02%. A bare operating point is never used for the current, because with PD high at the start it lands on the core's zero-current state (1.7 pA on ISNK0 in a scratch deck).
+
+The bench reads the two end codes, bisects between them and then reads the chosen code's two neighbours, seven or eight transients in all. The end codes give the direction, so the search works whichever way the current moves with the code. If 1.00 uA lies outside the currents of the range, the bench takes the end code, prints ``at_end = 1`` and names the range. If a neighbour is closer than the bisection's code, the ladder is not monotonic there, and the bench prints ``monotonic = 0`` and takes the closer code. It then sweeps replica gm from -40 to 125 C (the gm bench's grid and method) and the supply from 1.62 to 1.98 V at -40 and 125 C (the supply bench's method) at the chosen code and at 00000, 11111, 10000 and 01111. Every operating point of those sweeps must show every output above 0.5 uA.
+
+One ngspice process in pipe mode runs every step, and each code is set with ``alterparam trimN`` and ``reset``, so the whole search sees one mismatch sample. The chosen code's transient is run again last and must repeat within 0.01%. ``gm_error_pct`` compares the trimmed replica gm at 27 C with ``GM_TT`` in the script, the value at tt and code 00000 (22.9727 uS). The tt run without mismatch fails when the circuit no longer gives that value, so you must update ``GM_TT`` after any change that moves gm.
+
+======= =========== ========= ================= ======== ================
+Corner  Code        Untrimmed Trimmed outputs   gm error gm drift, supply
+======= =========== ========= ================= ======== ================
+tt      00000 (0)   -0.00003% -0.002 to +0.003% +0.0002% 1.4267%, 0.4708%
+ss_cold 11000 (-8)  -11.598%  +0.299 to +0.312% +0.236%  1.3916%, 0.4880%
+ff_hot  01011 (+11) +15.709%  -0.636 to -0.632% -0.550%  1.4265%, 0.4577%
+======= =========== ========= ================= ======== ================
+
+The drift and supply columns are at the chosen code. Over the five codes of each corner the drift spans 1.2942 to 1.6291% and the supply change 0.4575 to 0.4908%. These figures come from the extraction of every block.
+
+``make trim`` runs the search alone (``--search-only``, through ``trim/montecarlo.toml``) over 200 mismatch samples at tt, and ``trim/share.py`` counts the outputs within 2% of 1.00 uA. All 1200 outputs lie within 2% (100%), from -1.804 to +1.740%. The untrimmed error spans -1.778 to +1.897% over the same samples, and the search chose c = -1 26 times, 0 146 times and +1 28 times. The run is at tt only, so it shows what mismatch leaves after trim, not the process spread.
+
+The planted fault ``tests/faults/trim_bits_swapped.patch`` swaps the gates of the TRIM0 and TRIM3 switches in the schematic and in ``layout/core.py``. The faulted copy passes DRC and LVS, and code 00000 is unchanged. The search then lands on c = -13 at ss_cold, where the outputs read -2.955 to -2.942%, and on c = +5 at ff_hot (-1.909%). Both runs print ``monotonic = 0``.
+
 Design failures
 ---------------
 
@@ -1225,3 +1248,9 @@ Opening spike on the sources
 
 Sizing check tripped by the solver's tolerance
    After the filter went in, ``make sizing`` stopped with the R1 pieces 1.18% apart from R2 on d(ln I)/d(ln R), against its 1% check. A 0.1% step of one R1 head moves ISNK0 by about 3e-6, and at reltol=1e-6 a fresh operating point of the filtered bank stopped up to 8e-8 short of the converged current, which a scratch deck showed by tightening the tolerances alone. The sizing decks now run at reltol=1e-9 and vntol=1e-12, and the spread read 0.401% with the prediction unchanged at 0.892% on the core before the resize. On the adopted core it reads 0.574%, with the prediction at 0.850%.
+
+Trim deck that failed to load
+   The first run of the trim search on a copy of the project read a savir_top with ten ports instead of fifteen, because the relative ``.include`` of ``benches/include/dut.sp`` is also tried against ngspice's source path, and from a copy two folders below the worktree it found the worktree's own old file. In pipe mode the load error did not stop ngspice, and the bench first failed on "no circuit loaded". The bench now voids the run on ngspice's load errors. Copies that run the bench must sit where that relative path leads nowhere.
+
+Loop vectors in the wrong plot
+   The first gm sweep of the trim search stopped with "RHS k + 1 invalid". After a transient the current plot is the transient's, so the loop counter went there and was lost when the first operating point opened a new plot. The sweep now starts with ``setplot const``.
