@@ -195,7 +195,8 @@ class Session:
             self.process.stdin.write("".join(line + "\n" for line in lines) + f"echo {marker}\n")
             self.process.stdin.flush()
         except (BrokenPipeError, OSError):
-            raise BenchError(f"ngspice has quit; see {self.log_path}") from None
+            raise BenchError(f"ngspice quit before '{lines[0]}'{self._cause(self._rest())}; "
+                             f"see {self.log_path}") from None
         output = []
         while True:
             try:
@@ -205,9 +206,7 @@ class Session:
                 raise BenchError(f"ngspice ran past {timeout} s on '{lines[0]}'; see {self.log_path}") from None
             if line is None:
                 self.log.flush()
-                failures = [line.strip() for line in output if FAILURE.search(line)]
-                cause = f", reporting '{failures[0]}'" if failures else ""
-                raise BenchError(f"ngspice quit during '{lines[0]}'{cause}; see {self.log_path}")
+                raise BenchError(f"ngspice quit during '{lines[0]}'{self._cause(output)}; see {self.log_path}")
             self.log.write(line)
             if line.strip() == marker:
                 break
@@ -217,6 +216,26 @@ class Session:
         if failures:
             raise BenchError(f"ngspice reported '{failures[0]}' during '{lines[0]}'; see {self.log_path}")
         return output
+
+    def _rest(self):
+        """What ngspice wrote before it quit, up to the end of its output."""
+        output = []
+        while True:
+            try:
+                line = self.lines.get(timeout=30)
+            except queue.Empty:
+                break
+            if line is None:
+                break
+            self.log.write(line)
+            output.append(line)
+        self.log.flush()
+        return output
+
+    @staticmethod
+    def _cause(output):
+        failures = [line.strip() for line in output if FAILURE.search(line)]
+        return f", reporting '{failures[0]}'" if failures else ""
 
     def close(self):
         if self.process.poll() is None:
