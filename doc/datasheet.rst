@@ -336,33 +336,33 @@ Every figure is taken before trim. The corners are tt (tt devices, typical resis
      - ``signoff run signoff/savir.toml``, psrr bench
    * - Output current noise density, ISNK0
      - 1 kHz
-     - 2.58
-     - 3.02
-     - 3.67
+     - 2.54
+     - 2.99
+     - 3.64
      - pA/sqrt(Hz)
      - extracted
      - ``make curves``, noise bench
    * - Output current noise, ISNK0
      - rms, 10 Hz to 100 MHz
-     - 4.74
-     - 6.08
-     - 8.01
+     - 4.61
+     - 5.92
+     - 7.82
      - nA
      - extracted
      - ``make curves``, noise bench
    * - Output current noise density, ISRC0
      - 1 kHz
-     - 2.15
-     - 2.51
-     - 3.05
+     - 2.12
+     - 2.48
+     - 3.02
      - pA/sqrt(Hz)
      - extracted
      - ``make curves``, noise bench
    * - Output current noise, ISRC0
      - rms, 10 Hz to 100 MHz
-     - 3.92
-     - 4.74
-     - 5.92
+     - 3.73
+     - 4.56
+     - 5.81
      - nA
      - extracted
      - ``make curves``, noise bench

@@ -840,7 +840,7 @@ Noise
 
 ``make curves`` runs the noise bench of ``curves/savir_curves.toml`` at tt, ss_cold and ff_hot on the extracted core. Before the noise bench was trusted, a scratch deck with the sign-off model includes ran ``.noise`` on one device of each kind at tt, each short-circuit current turned into a voltage by a current-controlled source. An R1 segment (623.4 Ohm) gave 5.157 pA/sqrt(Hz) and an R2 segment (416.1 Ohm) 6.311 pA/sqrt(Hz), both flat and equal to sqrt(4kT/R) to four digits, and an nfet_01v8 and a pfet_01v8 showed both flicker and thermal noise. The noise bench reads each output's current from the 0 V ammeter in series with its reference load, so the outputs see the same load as in the function bench, and the rms that its post step integrates agrees with ngspice's own total to 0.03% at tt. ngspice refuses ``.noise`` under ``option klu``, so the deck names the sparse solver.
 
-A poly resistor's thermal noise reaches the copies' gates below the filter's corner. A scratch ``.noise`` deck at tt with the sign-off model includes shorted one filter row (five segments, 502.3 kOhm from its operating point) into an ammeter and read 0.1817 pA/sqrt(Hz), flat from 1 to 3 kHz and equal to sqrt(4kT/R) to four digits, so the noise bench sees the filter resistors. Before the bank was drawn, on the core resized for the gm drift, the noise density at 1 kHz at tt read 2.16 pA/sqrt(Hz) on ISNK0 and 1.35 pA/sqrt(Hz) on ISRC0 with the filter rows shorted (a scratch copy of the netlist, ``signoff sim curves/savir_curves.toml noise --corner tt``), and 3.01 and 2.48 pA/sqrt(Hz) with the filter (``make curves``, noise bench, extracted core), because the filter resistor's own noise reaches the copies' gates below its corner. The rms over 10 Hz to 100 MHz read 7.02 against 7.01 nA on ISNK0 and 4.71 against 4.66 nA on ISRC0, because the filter removes VBP's noise above its corner while adding its own below it. With every block drawn, ``make curves`` reads 3.02 and 2.51 pA/sqrt(Hz) at 1 kHz and 6.08 and 4.74 nA rms at tt. On the core before the resize the filter had taken the rms from 7.83 to 7.02 nA and from 4.77 to 4.54 nA.
+A poly resistor's thermal noise reaches the copies' gates below the filter's corner. A scratch ``.noise`` deck at tt with the sign-off model includes shorted one filter row (five segments, 502.3 kOhm from its operating point) into an ammeter and read 0.1817 pA/sqrt(Hz), flat from 1 to 3 kHz and equal to sqrt(4kT/R) to four digits, so the noise bench sees the filter resistors. Before the bank was drawn, on the core resized for the gm drift, the noise density at 1 kHz at tt read 2.16 pA/sqrt(Hz) on ISNK0 and 1.35 pA/sqrt(Hz) on ISRC0 with the filter rows shorted (a scratch copy of the netlist, ``signoff sim curves/savir_curves.toml noise --corner tt``), and 3.01 and 2.48 pA/sqrt(Hz) with the filter (``make curves``, noise bench, extracted core), because the filter resistor's own noise reaches the copies' gates below its corner. The rms over 10 Hz to 100 MHz read 7.02 against 7.01 nA on ISNK0 and 4.71 against 4.66 nA on ISRC0, because the filter removes VBP's noise above its corner while adding its own below it. With every block drawn and extracted, and the trim ladder at code 00000, ``make curves`` reads 2.99 and 2.48 pA/sqrt(Hz) at 1 kHz and 5.92 and 4.56 nA rms at tt. On the core before the resize the filter had taken the rms from 7.83 to 7.02 nA and from 4.77 to 4.54 nA.
 
 Crossing runs
 -------------
