@@ -1,14 +1,14 @@
 SAVIR constant-gm bias reference
 ================================
 
-SAVIR is a bias reference IP for SKY130 (sky130A) that delivers four 1.00 uA current sinks and two 1.00 uA current sources from a 1.62 to 1.98 V core supply over -40 to 125 C. Its current is set so that a transistor matched to the core's M1 keeps a nearly constant transconductance over temperature. Use it to bias amplifiers, PLLs, clock buffers and sensor front ends whose speed or gain depends on gm rather than on an absolute current. SAVIR has no trim, and every figure in this datasheet is taken before trim.
+SAVIR is a bias reference IP for SKY130 (sky130A) that delivers four 1.00 uA current sinks and two 1.00 uA current sources from a 1.62 to 1.98 V core supply over -40 to 125 C. Its current is set so that a transistor matched to the core's M1 keeps a nearly constant transconductance over temperature. Use it to bias amplifiers, PLLs, clock buffers and sensor front ends whose speed or gain depends on gm rather than on an absolute current. A pin-set trim code moves every output in steps of about 1.4% to bring it within 2% of 1.00 uA at 27 C (see Trim). Every figure in this datasheet is taken before trim, at code 00000, except in the Trim section.
 
 Inside, a beta-multiplier in moderate inversion (M1, and M2 of eight units of M1, under a cascoded PMOS mirror) sets I = V_R/R, with V_R = (n/m) U_T ln 8 on a composite resistor of ``res_high_po`` and ``res_generic_po`` segments. A device matched to M1 then has gm = I/(n U_T) = ln 8/(m R). A cascoded output bank copies the core current to the six outputs. One source is meant to feed the replica of M1 at VGM, so that the gm that SAVIR holds can be measured or mirrored.
 
 Pins
 ----
 
-SAVIR is one macro, savir_top, of 369.1 by 212.2 um. Every pin is a met4 stub of 0.4 by 1.0 um at the lower edge, at 1 um pitch from the lower left corner, and the LEF abstract (``build/lef/savir_top.lef`` from ``make layout``) gives each pin's rectangle. The x position below is the stub's centre from the macro's left edge.
+SAVIR is one macro, savir_top, of 374.1 by 214.5 um. Every pin is a met4 stub of 0.4 by 1.0 um at the lower edge, at 1 um pitch from the lower left corner, and the LEF abstract (``build/lef/savir_top.lef`` from ``make layout``) gives each pin's rectangle. The x position below is the stub's centre from the macro's left edge.
 
 .. list-table::
    :header-rows: 1
@@ -19,44 +19,64 @@ SAVIR is one macro, savir_top, of 369.1 by 212.2 um. Every pin is a met4 stub of
      - Description
    * - VDD
      - supply
-     - lower edge, met4, x = 9.25 um
+     - lower edge, met4, x = 14.25 um
      - core supply, 1.62 to 1.98 V
    * - VSS
      - supply
-     - lower edge, met4, x = 8.25 um
+     - lower edge, met4, x = 13.25 um
      - ground, also the substrate tie
    * - PD
      - input
-     - lower edge, met4, x = 7.25 um
+     - lower edge, met4, x = 12.25 um
      - power-down, active high, 1.8 V CMOS. High turns every output off and holds the core at zero.
    * - ISNK0
      - output
-     - lower edge, met4, x = 6.25 um
+     - lower edge, met4, x = 11.25 um
      - 1.00 uA current sink into SAVIR
    * - ISNK1
      - output
-     - lower edge, met4, x = 5.25 um
+     - lower edge, met4, x = 10.25 um
      - 1.00 uA current sink into SAVIR
    * - ISNK2
      - output
-     - lower edge, met4, x = 4.25 um
+     - lower edge, met4, x = 9.25 um
      - 1.00 uA current sink into SAVIR
    * - ISNK3
      - output
-     - lower edge, met4, x = 3.25 um
+     - lower edge, met4, x = 8.25 um
      - 1.00 uA current sink into SAVIR
    * - ISRC0
      - output
-     - lower edge, met4, x = 2.25 um
+     - lower edge, met4, x = 7.25 um
      - 1.00 uA current source out of SAVIR
    * - ISRC1
      - output
-     - lower edge, met4, x = 1.25 um
+     - lower edge, met4, x = 6.25 um
      - 1.00 uA current source out of SAVIR
    * - VGM
      - analog
-     - lower edge, met4, x = 0.25 um
+     - lower edge, met4, x = 5.25 um
      - drain and gate of the replica of M1. Strap ISRC1 to VGM.
+   * - TRIM0
+     - input
+     - lower edge, met4, x = 4.25 um
+     - trim code, least significant bit, static 1.8 V CMOS (see Trim)
+   * - TRIM1
+     - input
+     - lower edge, met4, x = 3.25 um
+     - trim code, static 1.8 V CMOS
+   * - TRIM2
+     - input
+     - lower edge, met4, x = 2.25 um
+     - trim code, static 1.8 V CMOS
+   * - TRIM3
+     - input
+     - lower edge, met4, x = 1.25 um
+     - trim code, static 1.8 V CMOS
+   * - TRIM4
+     - input
+     - lower edge, met4, x = 0.25 um
+     - trim code, sign bit, static 1.8 V CMOS. Tie every TRIM pin low for the untrimmed design.
 
 .. image:: plots/savir_top_layout.png
    :width: 100%
@@ -96,7 +116,7 @@ While PD is high, VGN and VGN2 are pulled to VSS, VBP and VCP to VDD and VCN to 
 Electrical characteristics
 --------------------------
 
-Every figure is taken before trim. The corners are tt (tt devices, typical resistors, 1.8 V, 27 C), ss_cold (ss devices, resistors and capacitors high, 1.62 V, -40 C) and ff_hot (ff devices, resistors and capacitors low, 1.98 V, 125 C). Min, typ and max are the least, the tt value and the greatest over these three corners unless the condition says otherwise. Where a bench gives several values at one corner (six outputs, two temperature ends), min is the least of all of them and typ and max are the worst at tt and over the corners. The source of a figure is "extracted" where every block is simulated from the Magic extraction of its drawn layout, with estimated loads on the routing between blocks, which is how ``signoff run signoff/savir.toml`` simulates every figure. That extraction holds the drawn devices and their capacitance only, with no wire resistance and no SA and SB (the distances of each finger to its diffusion's ends, which set its stress). Every matched finger is drawn with the same SA and SB as its partners, so the stress shifts them alike. An RC extraction of the core and the start-up as drawn before their matched layout (``make rc``) read 3.4 to 4.1% less output current at every corner (0.963 uA at tt), mostly from the wiring of the resistor string, and 0.07 to 0.10% less gm drift. Run names give the command.
+Every figure is taken before trim, with every TRIM pin low (code 00000). The corners are tt (tt devices, typical resistors, 1.8 V, 27 C), ss_cold (ss devices, resistors and capacitors high, 1.62 V, -40 C) and ff_hot (ff devices, resistors and capacitors low, 1.98 V, 125 C). Min, typ and max are the least, the tt value and the greatest over these three corners unless the condition says otherwise. Where a bench gives several values at one corner (six outputs, two temperature ends), min is the least of all of them and typ and max are the worst at tt and over the corners. The source of a figure is "extracted" where every block is simulated from the Magic extraction of its drawn layout, with estimated loads on the routing between blocks, which is how ``signoff run signoff/savir.toml`` simulates every figure. That extraction holds the drawn devices and their capacitance only, with no wire resistance and no SA and SB (the distances of each finger to its diffusion's ends, which set its stress). Every matched finger is drawn with the same SA and SB as its partners, so the stress shifts them alike. An RC extraction of the core and the start-up as drawn before their matched layout (``make rc``) read 3.4 to 4.1% less output current at every corner (0.963 uA at tt), mostly from the wiring of the resistor string, and 0.07 to 0.10% less gm drift. Run names give the command.
 
 .. list-table::
    :header-rows: 1
@@ -371,6 +391,58 @@ The output current runs roughly proportional to absolute temperature and follows
 
 SAVIR passes its PMOS bias lines to the outputs through on-chip low-pass filters to VDD (a corner near 10 kHz for the copies of the core's mirror gate), so into the loads named above a supply ripple reaches the outputs at least 15 dB below its own relative size at 100 kHz and 21 dB below it at 1 MHz, at every corner (psrr bench of ``signoff run signoff/savir.toml``, extracted core). ISNK0 stays at -11 dB or better up to 100 MHz, while ISRC0 reads -0.6 to -7.2 dB at 10 MHz and crosses 0 dB above it. The filters are bypassed for about 40 to 55 us after a PD release or a supply ramp, so they do not slow the start. Above about 10 MHz a source's own drain junction to its n-well carries the ripple straight to the pin, so ISRC0 and ISRC1 reach +15.7 to +21.2 dB at 100 MHz, which no bias filter can remove. Filter VDD where a consumer needs clean bias there. The sinks' figures hold only while the load's own supply is quiet. A load on the rippling VDD drives the sink pin through the output capacitance above, and the rejection is then the load's. The filter resistors add their thermal noise below the filters' corners, which raises the noise density at 1 kHz, while the rms noise over the band falls. The rejection and the capacitance come from the drawn blocks' extraction, with the routing between blocks as the macro's extraction gives it. Most of an output's capacitance is its trunk in the macro, and about half of that couples to the neighbouring output's trunk.
 
+Trim
+----
+
+Untrimmed, the output current at 27 C follows the resistor corner (about -12% at ss_cold and +16% at ff_hot) and the mismatch, so replica gm at 27 C spans about 20.4 to 26.4 uS over the three corners. The five TRIM pins set a code that moves R, and with it every output and replica gm, in steps of about 1.4%. The code is read as two's complement, c = -16 TRIM4 + 8 TRIM3 + 4 TRIM2 + 2 TRIM1 + TRIM0, and a larger c gives a larger R and a smaller current. Code 00000 (c = 0, every pin low, as blank fuses give it) is the untrimmed design, which every other section of this datasheet describes. The range runs from 10000 (c = -16, R about 23% lower) to 01111 (c = +15, R about 21% higher).
+
+@CODETABLE@
+
+To trim a part:
+
+1. Tie the TRIM pins to the code of the fuses or register bits, with every pin static and driven to VDD or VSS by a CMOS output, and hold SAVIR powered up with PD low.
+2. At 27 C and the part's supply, measure one output (a sink into a current meter held at 0.5 to 1.2 V, or a source into the replica-sized load) with code 00000.
+3. Each step of c moves the current by about -1.4%, so start from c = round((I/1.00 uA - 1)/0.014), measure, and step c by one toward 1.00 uA until the current crosses it. Keep the code nearest to 1.00 uA.
+4. Blow the fuses or store the code. The code holds over temperature and supply, because every trim step is made of the same resistor segments as R.
+
+The table gives the trimmed figures of ``signoff run signoff/savir.toml`` (trim bench, every block extracted), in which the bench searches the code at 27 C with each corner's process, resistors and supply. These are figures after trim.
+
+.. list-table:: after trim, trim bench
+   :header-rows: 1
+
+   * - Corner
+     - Code (c)
+     - Untrimmed error
+     - Trimmed outputs against 1.00 uA
+     - Replica gm against tt at 00000
+     - gm drift, -40 to 125 C, at the code
+     - Supply change at the code
+   * - tt
+     - 00000 (0)
+     - -0.00003%
+     - -0.002 to +0.003%
+     - +0.0002%
+     - 1.427%
+     - 0.471%
+   * - ss_cold
+     - 11000 (-8)
+     - -11.60%
+     - +0.299 to +0.312%
+     - +0.24%
+     - 1.392%
+     - 0.488%
+   * - ff_hot
+     - 01011 (+11)
+     - +15.71%
+     - -0.636 to -0.632%
+     - -0.55%
+     - 1.427%
+     - 0.458%
+
+Over 200 mismatch samples at tt (``make trim``, trim bench, every block extracted), the search chose c = -1, 0 and +1, and every one of the 1,200 outputs lay within 2% of 1.00 uA after trim, from -1.80 to +1.74%. That run holds the process at tt, so it shows what mismatch leaves after trim. The gm drift at the trimmed code stays within the 8% of the untrimmed specification at every corner, and over the five codes that the bench reports at each corner (00000, the chosen code, 11111, 10000 and 01111) it spans 1.29 to 1.63%, highest at 10000 at ff_hot.
+
+@MODELTRIM@
+
 Typical curves
 --------------
 
@@ -444,11 +516,11 @@ Every block of SAVIR is drawn, and the macro savir_top places the five leaf cell
      - Size (um)
      - Area (um^2)
    * - savir_top, the macro
-     - 369.1 by 212.2
-     - 78,325
-   * - savir_core
-     - 130.1 by 171.7
-     - 22,341
+     - 374.1 by 214.5
+     - 80,237
+   * - savir_core, with the trim ladder
+     - 130.1 by 180.3
+     - 23,449
    * - savir_bank
      - 195.5 by 114.4
      - 22,369

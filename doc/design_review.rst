@@ -1,7 +1,7 @@
 SAVIR design review
 ===================
 
-The plan was reviewed before design by working concrete cases through it at the worst corners. A second review of the plan and the specification added two cases (11 and 12). The first build was then reviewed as netlists and waveforms and run beyond its own benches (cases B1 to B6), and the revised plan was worked by hand against the kit's model files (cases C1 to C3). The drawn build was reviewed last (cases D1 to D12), with the plan for its repairs (cases E2 to E4). The tables keep each case that held, how the design answers it, and the test or run that covers it. Benches are run with ``signoff sim signoff/savir.toml BENCH --corner CORNER`` on the schematic, and the whole set with ``make test``.
+The plan was reviewed before design by working concrete cases through it at the worst corners. A second review of the plan and the specification added two cases (11 and 12). The first build was then reviewed as netlists and waveforms and run beyond its own benches (cases B1 to B6), and the revised plan was worked by hand against the kit's model files (cases C1 to C3). The drawn build was reviewed last (cases D1 to D12), with the plan for its repairs and for the trim ladder (cases E1 to E5). The tables keep each case that held, how the design answers it, and the test or run that covers it. Benches are run with ``signoff sim signoff/savir.toml BENCH --corner CORNER`` on the schematic, and the whole set with ``make test``.
 
 .. list-table::
    :header-rows: 1
@@ -147,7 +147,7 @@ Revised plan
 Drawn build
 -----------
 
-The drawn build, with savir_core and savir_startup extracted, was reviewed again as GDS, netlists and runs (cases D1 to D12), and the plan for its repairs was worked by hand against the kit's models (cases E2 to E4). D1 to D4 concerned the drawing of the core, and they were closed when every block was drawn again as a matched layout. The figures of the fixes come from ``signoff run signoff/savir.toml`` (extracted core) unless the row names another run.
+The drawn build, with savir_core and savir_startup extracted, was reviewed again as GDS, netlists and runs (cases D1 to D12), and the plan for its repairs and for the trim ladder was worked by hand against the kit's models (cases E1 to E5). D1 to D4 concerned the drawing of the core, and they were closed when every block was drawn again as a matched layout. The figures of the fixes come from ``signoff run signoff/savir.toml`` (extracted core) unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -233,3 +233,13 @@ The drawn build, with savir_core and savir_startup extracted, was reviewed again
      - breaks startup_settle and powerdown_settle
      - A transmission gate bypasses the bp and cp resistors until a timer, charged from a copy of the sinks' reference, runs out 39 to 54 us after a release, with an opening step of at most 0.037% of the outputs. The bypass still does not conduct between about 0.75 and 1.2 V at ss_cold, and with the resized core the settling was 1.1 us slower than before at ss_cold. The start-up injector at L = 0.5 um now charges VGN twice as fast, and the settle times read 38.3 us from a ramp and 25.2 us from a release at ss_cold on the drawn macro, against 38.9 and 26.1 us before the filter.
      - startup and powerdown rows at every corner; design notes (Settling with the filter)
+   * - E1
+     - A trim switch of about 0.2% of R, with up to four on at a mid code, brings a triode resistance that rises about 0.4%/K and falls 27% over the supply range, which would move gm by a further 0.3% at 125 C and the supply figure by 0.2%.
+     - breaks the TC balance at other codes; eats the supply margin
+     - Each trim segment is shorted by an NMOS switch of eight 15/0.15 um fingers at the VSS end of R, where its gate drive is full, so the switches together carry at most 0.095% of R (at 10000, ff, 125 C; 0.036% at code 00000 at tt). TRIM4's 40 segments are split into two halves with a switch each, so the off switches' leakage at 125 C takes 0.006 to 0.009% of R at code 00000 and 0.03 to 0.04% at 01111. The trim bench prints the gm drift and the supply change at 00000, at the chosen code, at 11111, 10000 and 01111: 1.29 to 1.63% and 0.458 to 0.491% over the three corners.
+     - trim bench at every corner (``signoff run signoff/savir.toml``), with the trim_gm_drift row and its 1.5% stretch row; design notes (Trim ladder)
+   * - E5
+     - The spread needs R to move -14.4 to +20.2%. Steps of 1.3% about the middle fall short at the top, the segment quantises the step, and blank fuses (00000) at one end of the range would fail the untrimmed row.
+     - misses the trim goal; breaks iout at the blank code
+     - The code is two's complement, so 00000 is the untrimmed design (R within 0.001% of the untrimmed string on the schematic, and I_out unchanged on the extraction). An R1 segment is 395 Ohm (0.57% of R), so a step is 2.5 segments in series-parallel, 1.41 to 1.44% of R, and the range runs from -22.7% (10000) to +21.3% (01111). The trim search brings every output within 0.64% of 1.00 uA at the three corners, and over 200 mismatch samples at tt every one of the 1,200 outputs lies within 2%.
+     - trim_iout row at every corner; ``make trim`` (200 samples at tt); planted fault ``trim_bits_swapped``

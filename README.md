@@ -1,6 +1,6 @@
 # SAVIR
 
-SAVIR is a constant-gm bias reference IP on SKY130 (sky130A, 1.62 to 1.98 V core supply, -40 to 125 C, no trim). A beta-multiplier with M1 and M2 in moderate inversion sets one current, I = V_R/R, with V_R proportional to U_T ln K (K = 8). A device matched to M1 then has gm = ln K/(m R), so the replica's gm holds while the current runs roughly proportional to absolute temperature. R is a composite of short `res_high_po` segments (R1, 174 segments of 1.41 by 0.51 um) and a `res_generic_po` section (R2). Both parts have positive TCs in the kit's models, so the weighting aims at the least gm drift rather than at TC_R = 0. The zero-TC contact heads carry about 56% of R1, R2 keeps about 1.1% of R, and the rest of the resistor's TC is balanced by the inversion level of M1, M2 and the replica (`scripts/drift_terms.py` and `make decide`, schematic). An output bank copies the core current into four cascoded 1.00 uA sinks and two cascoded 1.00 uA sources. One source feeds an NMOS diode replica of M1, on which gm is measured.
+SAVIR is a constant-gm bias reference IP on SKY130 (sky130A, 1.62 to 1.98 V core supply, -40 to 125 C, with a pin-set trim ladder). A beta-multiplier with M1 and M2 in moderate inversion sets one current, I = V_R/R, with V_R proportional to U_T ln K (K = 8). A device matched to M1 then has gm = ln K/(m R), so the replica's gm holds while the current runs roughly proportional to absolute temperature. R is a composite of short `res_high_po` segments (R1, 174 segments of 1.41 by 0.51 um) and a `res_generic_po` section (R2). Both parts have positive TCs in the kit's models, so the weighting aims at the least gm drift rather than at TC_R = 0. The zero-TC contact heads carry about 56% of R1, R2 keeps about 1.1% of R, and the rest of the resistor's TC is balanced by the inversion level of M1, M2 and the replica (`scripts/drift_terms.py` and `make decide`, schematic). An output bank copies the core current into four cascoded 1.00 uA sinks and two cascoded 1.00 uA sources. One source feeds an NMOS diode replica of M1, on which gm is measured.
 
 The circuits are hand-written ngspice subcircuits in `cells/`, one block a file, on `nfet_01v8`, `pfet_01v8`, `res_high_po` and `res_generic_po`. Every MOS has its junction areas. Every block is drawn (`layout/`), so sign-off simulates the extraction of each, and the schematics list every device finger by finger as drawn, with the SA and SB of each matched finger. `layout/top.py` assembles the five leaf cells into the macro savir_top and writes its LEF abstract. Sign-off simulates the leaves, so `cells/savir_top.spice` carries the routing between blocks as the capacitance between each pair of nets that `scripts/routing_loads.py` takes from the macro's extraction. The benches are plain ngspice decks in `benches/`.
 
@@ -18,12 +18,12 @@ The circuits are hand-written ngspice subcircuits in `cells/`, one block a file,
 
 | Cell | Contents | Ports |
 |---|---|---|
-| savir_core | M1 and M2 (8 units of M1) in moderate inversion with self-cascodes on their gates, M3/M4 PMOS mirror with wide-swing PMOS cascodes, R1 + R2, power-down switches | VDD VSS PDI PDB VBP VCP VGN VGN2 |
+| savir_core | M1 and M2 (8 units of M1) in moderate inversion with self-cascodes on their gates, M3/M4 PMOS mirror with wide-swing PMOS cascodes, R1 + R2 and the trim ladder with its switches and bit buffers, power-down switches | VDD VSS PDI PDB VBP VCP VGN VGN2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 |
 | savir_startup | 2:1 PMOS copy of the core current cascoded from VCP, sense sink switched from PDB, PMOS injector into VGN | VDD VSS PDI PDB VBP VCP VGN |
 | savir_cascode_bias | VCP from a PMOS diode pulled by an M1 copy on VGN, VCN from a cascoded M4 copy into a long NMOS diode | VDD VSS PDI PDB VBP VGN VCP VCN |
 | savir_bank | PMOS copy into a cascoded NMOS reference, four cascoded sinks, two cascoded sources, replica of M1, filters on its bias lines with a timed bypass | VDD VSS PDI PDB VBP VCP VCN ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 VGM |
 | savir_pd | two inverters giving PDB and PDI | VDD VSS PD PDI PDB |
-| savir_top | wiring only, joins VGN2 to VGN | VDD VSS PD ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 VGM |
+| savir_top | wiring only, joins VGN2 to VGN | VDD VSS PD ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 VGM TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 |
 
 | Pin | Direction | Meaning |
 |---|---|---|
@@ -32,6 +32,7 @@ The circuits are hand-written ngspice subcircuits in `cells/`, one block a file,
 | ISNK0..3 | output | 1.00 uA sinks into the IP, compliant from 0.35 V to 1.2 V |
 | ISRC0, ISRC1 | output | 1.00 uA sources out of the IP |
 | VGM | analog | drain and gate of the replica of M1; strap ISRC1 to it |
+| TRIM0..4 | input | 1.8 V CMOS, static; the trim code, two's complement with TRIM4 the sign bit; all low (00000) is the untrimmed design |
 
 Load each sink with a weak-inversion PMOS mirror input (pfet_01v8, W/L of 30 or more, diode-connected to VDD) and each source with an NMOS diode. M2 shares the grounded substrate with M1 and the replica.
 
@@ -67,12 +68,12 @@ The powerdown bench also holds the powered-down state to two rows of the project
 
 | Row (project's own) | Limit | Result | Corner |
 |---|---|---|---|
-| core_area | at most 22,500 um^2 | 22,341 um^2 (130.1 by 171.7 um) | drawn savir_core |
+| core_area | at most 23,500 um^2 | 23,449 um^2 (130.1 by 180.3 um) | drawn savir_core, with the trim ladder |
 | startup_area | at most 1,200 um^2 | 1,194 um^2 (29.2 by 40.9 um) | drawn savir_startup |
 | cascode_bias_area | at most 2,500 um^2 | 2,346 um^2 (43.8 by 53.5 um) | drawn savir_cascode_bias |
 | pd_area | at most 100 um^2 | 29.4 um^2 (3.7 by 7.9 um) | drawn savir_pd |
 | bank_area | at most 22,500 um^2 | 22,369 um^2 (195.5 by 114.4 um) | drawn savir_bank |
-| top_area | at most 78,500 um^2 | 78,325 um^2 (369.1 by 212.2 um) | drawn savir_top |
+| top_area | at most 80,500 um^2 | 80,237 um^2 (374.1 by 214.5 um) | drawn savir_top |
 | startup_kick | at least 1 uA | 11.1 uA | kick, ss_cold, extracted start-up |
 | startup_residual | at most 1 nA | 0.012 nA | kick, ff_hot, extracted start-up |
 | matched_sasb | at most 0.005 um | 0 um | stress, SA and SB of every matched group read from the GDS |
@@ -178,6 +179,7 @@ Planted faults in `tests/faults/` must each turn a passing item into a failing o
 | sink0_width_slip | ISNK0 bottom device at w = 14.86 instead of 13.86 um in the schematic and the drawn bank, which no block of the model sees | model |
 | array_two_m1 | the layout script lists M1 twice in the centre row of the array | LVS of savir_core (`signoff/savir_drawn.toml`) |
 | mirror_finger_at_end | the lower mirror row drawn as one diffusion, so an M3 finger sits at a diffusion end, which DRC and LVS pass | matched_sasb (`signoff/savir_drawn.toml`) |
+| trim_bits_swapped | the gates of the TRIM0 and TRIM3 switches swapped, in the schematic and the drawn core, which LVS and code 00000 pass | trim_iout |
 
 ## Documents
 
