@@ -32,6 +32,14 @@ TNOM_NM = 27.0
 R1_TNOM = 30.0
 R2_TNOM = 27.0
 
+# trim codes TRIM4..TRIM0, two's complement, 00000 untrimmed
+TRIM_BITS = 5
+CODES = list(range(2 ** TRIM_BITS))
+EXTREME_CODES = [0b10000, 0b01111]
+
+# largest departure of any code's R from the sum of its bits' weights, % of R
+TRIM_ADD_LIMIT = 0.05
+
 # voltage across each resistor part in the resistor block, about its share of V_R
 R_TEST_VOLTAGE = 0.06
 
@@ -66,6 +74,18 @@ class BenchError(Exception):
 
 def report(text):
     print(f"model bench: {text}", flush=True)
+
+
+def code_bits(code):
+    return [(code >> bit) & 1 for bit in range(TRIM_BITS)]
+
+
+def signed_code(code):
+    return code - 2 ** TRIM_BITS if code >> (TRIM_BITS - 1) else code
+
+
+def code_name(code):
+    return format(code, f"0{TRIM_BITS}b")
 
 
 def thermal_voltage(temp_c):
@@ -126,33 +146,63 @@ def loop_vectors(columns, count):
     return "".join(f"let {column}_all = vector({count})\n" for column in columns)
 
 
+def trim_drivers():
+    """TRIM pins t0 to t4 of a block deck, each through 1 kOhm from its source vtrimN, code 00000."""
+    text = ".param " + " ".join(f"trim{bit}=0" for bit in range(TRIM_BITS)) + "\n"
+    for bit in range(TRIM_BITS):
+        text += f"vtrim{bit} t{bit}src 0 {{trim{bit}*vdd}}\nrtrim{bit} t{bit}src t{bit} 1k\n"
+    return text
+
+
+def trim_pins():
+    return " ".join(f"t{bit}" for bit in range(TRIM_BITS))
+
+
 # blocks
 
 def resistor_block(corner, folder):
-    """R1 and R2 of the core's string, each with its own voltage, ns and VSS at 0 V."""
-    columns = ["temp", "r1", "r2"]
+    """R1 and the rest of R at every trim code, each with its own voltage, ns and VSS at 0 V.
+
+    The core is powered down so that the bit buffers drive the ladder's switches.
+    """
+    columns = ["temp", "vdd", "code", "r1", "rest"]
+    rows = [(temp, VDD_REF) for temp in BLOCK_TEMPS] + [(TNOM_NM, vdd) for vdd in SUPPLIES if vdd != VDD_REF]
+    count = len(rows) * len(CODES)
+    bit_vectors = "".join(vector_lines(f"bit{bit}", [code_bits(code)[bit] for code in CODES])
+                          for bit in range(TRIM_BITS))
+    alters = "".join(f"    let level = bit{bit}[$c] * supply\n    alter vtrim{bit} dc=$&level\n"
+                     for bit in range(TRIM_BITS))
     text = deck_head("resistor string", corner) + f"""
-* core unpowered, R1 from nr to ns and R2 from nr to VSS
-xcore 0 0 0 0 0 0 0 0 savir_core
+* core powered down, R1 from nr to ns and the rest of R from nr to VSS
+xcore vdd 0 vdd 0 vdd vdd 0 0 {trim_pins()} savir_core
+vdd vdd 0 {VDD_REF}
 vns xcore.ns 0 0
 vnr xcore.nr 0 {R_TEST_VOLTAGE}
-
+{trim_drivers()}
 .control
 set num_threads=1
-{vector_lines('temps', BLOCK_TEMPS)}{loop_vectors(columns, len(BLOCK_TEMPS))}let k = 0
-foreach t {' '.join(str(t) for t in BLOCK_TEMPS)}
+{vector_lines('temps', [row[0] for row in rows])}{vector_lines('supplies', [row[1] for row in rows])}{bit_vectors}{loop_vectors(columns, count)}let k = 0
+let row = 0
+foreach t {' '.join(f'{row[0]:g}' for row in rows)}
   option temp=$t
-  op
-  let temp_all[k] = $t
-  let r1_all[k] = {R_TEST_VOLTAGE} / i(vns)
-  let r2_all[k] = {R_TEST_VOLTAGE} / (-i(vnr) - i(vns))
-  let k = k + 1
+  let supply = supplies[row]
+  alter vdd dc=$&supply
+  foreach c {' '.join(str(code) for code in CODES)}
+{alters}    op
+    let temp_all[k] = $t
+    let vdd_all[k] = supply
+    let code_all[k] = $c
+    let r1_all[k] = {R_TEST_VOLTAGE} / i(vns)
+    let rest_all[k] = {R_TEST_VOLTAGE} / (-i(vnr) - i(vns))
+    let k = k + 1
+  end
+  let row = row + 1
 end
 {write_lines('resistor', columns)}.endc
 .end
 """
     simulate(folder, "resistor", text)
-    return read_rows(folder, "resistor", columns, len(BLOCK_TEMPS))
+    return read_rows(folder, "resistor", columns, count)
 
 
 def core_block(corner, folder):
@@ -160,11 +210,11 @@ def core_block(corner, folder):
     columns = ["temp", "vdd", "vns", "vbp"]
     count = len(BLOCK_TEMPS) * len(SUPPLIES)
     text = deck_head("core against supply", corner) + f"""
-xcore  vdd 0 0 vdd vbp vcp vgn vgn savir_core
+xcore  vdd 0 0 vdd vbp vcp vgn vgn {trim_pins()} savir_core
 xstart vdd 0 0 vdd vbp vcp vgn savir_startup
 xcb    vdd 0 0 vdd vbp vgn vcp vcn savir_cascode_bias
 vdd vdd 0 {VDD_REF}
-
+{trim_drivers()}
 .control
 set num_threads=1
 {loop_vectors(columns, count)}let k = 0
@@ -229,9 +279,9 @@ def pair_block(corner, folder, currents, vbp, name):
     columns = ["temp", "vr", "ins"]
     text = deck_head("M1/M2 pair at equal currents", corner) + f"""
 * M1 takes the forced current at VGN, and the source on ns sets M2's current into VBP
-xcore vdd 0 0 vdd vbp vdd vgn vgn savir_core
+xcore vdd 0 0 vdd vbp vdd vgn vgn {trim_pins()} savir_core
 vdd vdd 0 {VDD_REF}
-ivgn 0 vgn dc 1u
+{trim_drivers()}ivgn 0 vgn dc 1u
 vbp vbp 0 0.5
 iref 0 nref dc 1u
 rref nref 0 1
@@ -288,15 +338,28 @@ def second_order(value, tc1, tc2, dt):
     return value * (1 + tc1 * dt + tc2 * dt * dt)
 
 
-def model_current(values, temp_c, vdd):
+def trim_fraction(values, code, temp_c):
+    dt = np.asarray(temp_c, dtype=float) - values["r1_tnom"]
+    return sum(second_order(values[f"rtrim{bit}"], values[f"rtrim{bit}_tc1"], values[f"rtrim{bit}_tc2"], dt) * level
+               for bit, level in enumerate(code_bits(code)))
+
+
+def model_resistance(values, temp_c, code=0):
+    """R of model/savir.va: R1 scaled by the trim code, plus R2."""
+    temp_c = np.asarray(temp_c, dtype=float)
+    r1 = second_order(values["r1"], values["r1_tc1"], values["r1_tc2"], temp_c - values["r1_tnom"])
+    r2 = second_order(values["r2"], values["r2_tc1"], values["r2_tc2"], temp_c - values["r2_tnom"])
+    return r1 * (1 + trim_fraction(values, code, temp_c)) + r2
+
+
+def model_current(values, temp_c, vdd, code=0):
     """The equations of model/savir.va, for the currents at which the blocks are forced."""
     temp_c = np.asarray(temp_c, dtype=float)
     ut = thermal_voltage(temp_c)
     dt = temp_c - values["tnom_nm"]
     n = second_order(values["n0"], values["n_tc1"], values["n_tc2"], dt)
     m = second_order(values["m0"], values["m_tc1"], values["m_tc2"], dt)
-    resistance = (second_order(values["r1"], values["r1_tc1"], values["r1_tc2"], temp_c - values["r1_tnom"])
-                  + second_order(values["r2"], values["r2_tc1"], values["r2_tc2"], temp_c - values["r2_tnom"]))
+    resistance = model_resistance(values, temp_c, code)
     leak = values["ileak"] * 2 ** ((temp_c - values["ileak_temp"]) / values["ileak_double"])
     core = (n / m) * ut * math.log(values["k"]) / resistance + leak
     vr = (n / m) * ut * np.log(values["k"] * core / (core - leak))
@@ -311,18 +374,87 @@ def check_temperatures(name, table, expected):
                          f"not {', '.join(f'{t:g}' for t in expected)} C")
 
 
+def resistor_rows(resistor, code, vdd):
+    """Rows of the resistor block at one code and supply, which must be the block temperatures in order."""
+    chosen = np.isclose(resistor["code"], code) & np.isclose(resistor["vdd"], vdd)
+    rows = {key: np.asarray(column)[chosen] for key, column in resistor.items()}
+    check_temperatures(f"resistor at code {code_name(code)}, {vdd:g} V", rows, BLOCK_TEMPS)
+    return rows
+
+
 def fit_resistors(resistor):
-    """r1 and r2 with their TCs from the resistor block."""
-    check_temperatures("resistor", resistor, BLOCK_TEMPS)
+    """r1 and r2 with their TCs from the resistor block at code 00000."""
+    untrimmed = resistor_rows(resistor, 0, VDD_REF)
     temps = np.array(BLOCK_TEMPS, dtype=float)
-    values = {}
-    values["r1"], values["r1_tc1"], values["r1_tc2"], residual1 = quadratic(temps, resistor["r1"], R1_TNOM)
-    values["r2"], values["r2_tc1"], values["r2_tc2"], residual2 = quadratic(temps, resistor["r2"], R2_TNOM)
+    values = {"r1_tnom": R1_TNOM, "r2_tnom": R2_TNOM}
+    values["r1"], values["r1_tc1"], values["r1_tc2"], residual1 = quadratic(temps, untrimmed["r1"], R1_TNOM)
+    values["r2"], values["r2_tc1"], values["r2_tc2"], residual2 = quadratic(temps, untrimmed["rest"], R2_TNOM)
     report(f"R1 {values['r1'] / 1e3:.4f} kOhm at 30 C, tc1 {values['r1_tc1']:.4e}/K, tc2 {values['r1_tc2']:.4e}/K^2, "
            f"fit within {residual1 * 100:.4f}%")
     report(f"R2 {values['r2'] / 1e3:.4f} kOhm at 27 C, tc1 {values['r2_tc1']:.4e}/K, tc2 {values['r2_tc2']:.4e}/K^2, "
            f"fit within {residual2 * 100:.4f}%")
     return values
+
+
+def fit_trim(resistor, values):
+    """rtrim0 to rtrim4 and their TCs from the single-bit codes, then every code checked against their sum.
+
+    values holds the fitted r1 and r2. Returns the weights and the figures of the check.
+    """
+    untrimmed = resistor_rows(resistor, 0, VDD_REF)
+    temps = np.array(BLOCK_TEMPS, dtype=float)
+    base = untrimmed["r1"] + untrimmed["rest"]
+
+    # weight of each bit against R1 at code 00000, quadratic in temperature like R1
+    weights, singles, spread = {}, [], 0.0
+    for bit in range(TRIM_BITS):
+        single = resistor_rows(resistor, 1 << bit, VDD_REF)
+        weight = (single["r1"] + single["rest"] - base) / untrimmed["r1"]
+        name = f"rtrim{bit}"
+        weights[name], weights[f"{name}_tc1"], weights[f"{name}_tc2"], _ = quadratic(temps, weight, R1_TNOM)
+        fitted = second_order(weights[name], weights[f"{name}_tc1"], weights[f"{name}_tc2"], temps - R1_TNOM)
+        spread = max(spread, float(np.max(np.abs(weight - fitted) * untrimmed["r1"] / base)))
+        singles.append(weight)
+
+    # every code against the sum of its bits, at every block temperature
+    trial = dict(values, **weights)
+    worst, worst_code, worst_temp = 0.0, 0, temps[0]
+    for code in CODES:
+        rows = resistor_rows(resistor, code, VDD_REF)
+        error = np.abs(model_resistance(trial, temps, code) / (rows["r1"] + rows["rest"]) - 1)
+        if np.max(error) > worst:
+            worst, worst_code, worst_temp = float(np.max(error)), code, temps[np.argmax(error)]
+    if worst * 100 > TRIM_ADD_LIMIT:
+        raise BenchError(f"resistor: the codes do not add; R at code {code_name(worst_code)}, {worst_temp:g} C is "
+                         f"{worst * 100:.4f}% off the sum of its bits' weights (at most {TRIM_ADD_LIMIT:g}%)")
+
+    # supply dependence at 27 C, which the model leaves out
+    supply = 0.0
+    nominal = np.isclose(resistor["vdd"], VDD_REF) & np.isclose(resistor["temp"], TNOM_NM)
+    for vdd in SUPPLIES:
+        chosen = np.isclose(resistor["vdd"], vdd) & np.isclose(resistor["temp"], TNOM_NM)
+        if sorted(resistor["code"][chosen]) != CODES:
+            raise BenchError(f"resistor: the table lacks codes at {vdd:g} V, 27 C")
+        order = np.argsort(resistor["code"][chosen])
+        total = (resistor["r1"][chosen] + resistor["rest"][chosen])[order]
+        reference = (resistor["r1"][nominal] + resistor["rest"][nominal])[np.argsort(resistor["code"][nominal])]
+        supply = max(supply, float(np.max(np.abs(total / reference - 1))))
+
+    # mean step over the five bits, as a share of R at 27 C
+    middle = BLOCK_TEMPS.index(27)
+    share = float(untrimmed["r1"][middle] / base[middle])
+    step = share * sum(singles[bit][middle] / signed_code(1 << bit) for bit in range(TRIM_BITS)) / TRIM_BITS
+    report("trim weights against R1 at 30 C: " + ", ".join(f"TRIM{bit} {weights[f'rtrim{bit}'] * 100:+.4f}%"
+                                                          for bit in range(TRIM_BITS))
+           + f"; mean step {step * 100:.4f}% of R at 27 C")
+    report("trim weight TCs against R1's: " + ", ".join(f"TRIM{bit} {weights[f'rtrim{bit}_tc1']:.3e}/K "
+                                                       f"{weights[f'rtrim{bit}_tc2']:.3e}/K^2"
+                                                       for bit in range(TRIM_BITS)))
+    report(f"trim fit: every code within {worst * 100:.4f}% of R (worst {code_name(worst_code)} at {worst_temp:g} C), "
+           f"single bits within {spread * 100:.4f}% of R, supply moves R by {supply * 100:.4f}% at most")
+    figures = {"trim_fit_error_pct": worst * 100, "trim_bit_error_pct": spread * 100,
+               "trim_supply_pct": supply * 100, "trim_step_pct": step * 100}
+    return weights, figures
 
 
 def fit_supply(core):
@@ -377,8 +509,8 @@ def fit_pair(currents, resistance, replica, pair):
     return values, summary
 
 
-def fit_parameters(resistor, core, run_blocks):
-    """Every model parameter from the block tables.
+def fit_parameters(resistor, core, run_blocks, figures=None):
+    """Every model parameter from the block tables, and the trim fit's figures into figures.
 
     run_blocks(currents, vbp, number) returns the replica and pair tables at the forced
     currents. Those are the model's own currents, so they depend on the fit, and the passes
@@ -389,9 +521,14 @@ def fit_parameters(resistor, core, run_blocks):
     values = {"k": K, "tnom_nm": TNOM_NM, "r1_tnom": R1_TNOM, "r2_tnom": R2_TNOM, "vdd_ref": VDD_REF,
               "ileak_temp": ILEAK_TEMP}
 
-    # fit the resistor parts and the supply term
+    # fit the resistor parts, the trim weights and the supply term
     values.update(fit_resistors(resistor))
-    resistance = resistor["r1"] + resistor["r2"]
+    weights, trim_figures = fit_trim(resistor, values)
+    values.update(weights)
+    if figures is not None:
+        figures.update(trim_figures)
+    untrimmed = resistor_rows(resistor, 0, VDD_REF)
+    resistance = untrimmed["r1"] + untrimmed["rest"]
     supply, vbp = fit_supply(core)
     values.update(supply)
 
@@ -424,18 +561,20 @@ def compile_model(folder):
     return target
 
 
-def model_sweep(folder, values, vdd, temps, osdi, name="model"):
+def model_sweep(folder, values, vdd, temps, osdi, name="model", code=0):
     columns = ["temp", "iout", "gm"]
     card = params.model_card(values, "savir_corner")
-    text = f"""SAVIR model bench, Verilog-A model
+    levels = "".join(f"vtrim{bit} t{bit} 0 {level * vdd:g}\n" for bit, level in enumerate(code_bits(code)))
+    text = f"""SAVIR model bench, Verilog-A model, code {code_name(code)}
 {card}
-nsavir vdd 0 pd isnk0 vgm vgm savir_corner
+nsavir vdd 0 pd isnk0 sink sink sink src vgm vgm {trim_pins()} savir_corner
 vdd vdd 0 {vdd}
 vpd pd 0 0
 vsnk sink isnk0 0
 vsink sink 0 {SINK_VOLTAGE}
+vsrc src 0 {SINK_VOLTAGE}
 iinj 0 vgm dc 0 ac 1
-
+{levels}
 .control
 pre_osdi {osdi}
 set num_threads=1
@@ -456,11 +595,15 @@ end
     return read_rows(folder, name, columns, len(temps))
 
 
-def circuit_sweep(corner, folder):
-    """savir_top in the reference loads, supply and PD as in the gm bench."""
+def circuit_sweep(corner, folder, code=0, name="circuit"):
+    """savir_top in the reference loads, supply and PD as in the gm bench, at one trim code."""
     columns = ["temp", "iout", "gm"]
     include = os.path.join(ROOT, "benches", "include")
-    text = deck_head("whole circuit", corner) + f"""
+    # set the code on dut.sp's trim sources, then parse the deck again
+    setting = "".join(f"alterparam trim{bit}=1\n" for bit, level in enumerate(code_bits(code)) if level)
+    if setting:
+        setting += "reset\n"
+    text = deck_head(f"whole circuit, code {code_name(code)}", corner) + f"""
 .include {include}/dut.sp
 .include {include}/sink_loads.sp
 
@@ -474,7 +617,7 @@ iinj 0 vgm dc 0 ac 1
 
 .control
 set num_threads=1
-{loop_vectors(columns, len(SWEEP_TEMPS))}let k = 0
+{setting}{loop_vectors(columns, len(SWEEP_TEMPS))}let k = 0
 foreach t {' '.join(str(t) for t in SWEEP_TEMPS)}
   option temp=$t
   op
@@ -484,14 +627,14 @@ foreach t {' '.join(str(t) for t in SWEEP_TEMPS)}
   let temp_all[k] = $t
   let k = k + 1
 end
-{write_lines('circuit', columns)}.endc
+{write_lines(name, columns)}.endc
 .end
 """
-    simulate(folder, "circuit", text)
-    table = read_rows(folder, "circuit", columns, len(SWEEP_TEMPS))
+    simulate(folder, name, text)
+    table = read_rows(folder, name, columns, len(SWEEP_TEMPS))
     if np.any(table["iout"] < RUNNING_IOUT):
         low = np.argmin(table["iout"])
-        raise BenchError(f"circuit: the core is not running at {table['temp'][low]:g} C "
+        raise BenchError(f"{name}: the core is not running at {table['temp'][low]:g} C "
                          f"(ISNK0 {table['iout'][low] * 1e6:.3g} uA)")
     return table
 
@@ -530,7 +673,8 @@ def signoff_flow():
         return (replica_block(corner, folder, currents, f"replica{number}"),
                 pair_block(corner, folder, currents, vbp, f"pair{number}"))
 
-    values = fit_parameters(resistor, core, run_blocks)
+    figures = {}
+    values = fit_parameters(resistor, core, run_blocks, figures)
     parameter_file = os.path.join(folder, "savir.params")
     params.write(parameter_file, values, f"SAVIR model parameters, corner {corner['name']}")
     report(f"wrote {parameter_file}")
@@ -566,13 +710,38 @@ def signoff_flow():
     print(f"gm_error_pct = {np.max(gm_error):.6g}")
     print(f"iout_error_without_leakage_pct = {np.max(without_error):.6g}")
     print(f"iout_error_without_leakage_above_105c_pct = {np.max(without_error[upper]):.6g}")
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+
+    # the same comparison at the extreme codes, with the trim each gives at 27 C
+    middle = SWEEP_TEMPS.index(27)
+    rows = []
+    for code in EXTREME_CODES:
+        name = code_name(code)
+        trimmed_model = model_sweep(folder, values, corner["vdd"], SWEEP_TEMPS, osdi, f"model_{name}", code)
+        trimmed_circuit = circuit_sweep(corner, folder, code, f"circuit_{name}")
+        report(f"ran the model and the whole circuit at code {name}")
+        if np.any(trimmed_model["iout"] <= 0) or np.any(trimmed_model["gm"] <= 0):
+            raise BenchError(f"a model figure of the sweep at code {name} is not above zero")
+        code_iout_error = np.abs(trimmed_model["iout"] / trimmed_circuit["iout"] - 1) * 100
+        code_gm_error = np.abs(trimmed_model["gm"] / trimmed_circuit["gm"] - 1) * 100
+        print(f"iout_error_code{name}_pct = {np.max(code_iout_error):.6g}")
+        print(f"gm_error_code{name}_pct = {np.max(code_gm_error):.6g}")
+        print(f"trim_code{name}_circuit_pct = {(trimmed_circuit['iout'][middle] / circuit['iout'][middle] - 1) * 100:.6g}")
+        print(f"trim_code{name}_model_pct = {(trimmed_model['iout'][middle] / model['iout'][middle] - 1) * 100:.6g}")
+        rows += [(temp, signed_code(code), iout_model * 1e6, iout_circuit * 1e6, gm_model * 1e6, gm_circuit * 1e6)
+                 for temp, iout_model, iout_circuit, gm_model, gm_circuit
+                 in zip(SWEEP_TEMPS, trimmed_model["iout"], trimmed_circuit["iout"], trimmed_model["gm"],
+                        trimmed_circuit["gm"])]
+    write_csv(os.path.join(folder, "model_trim_sweep.csv"),
+              ["temp_c", "code", "iout_model_ua", "iout_circuit_ua", "gm_model_us", "gm_circuit_us"], rows)
 
 
-def parameter_flow(parameter_file, folder, vdd):
+def parameter_flow(parameter_file, folder, vdd, code):
     values = params.read(parameter_file)
     os.makedirs(folder, exist_ok=True)
     osdi = compile_model(folder)
-    model = model_sweep(folder, values, vdd, SWEEP_TEMPS, osdi)
+    model = model_sweep(folder, values, vdd, SWEEP_TEMPS, osdi, code=code)
     write_csv(os.path.join(folder, "model_sweep.csv"), ["temp_c", "iout_model_ua", "gm_model_us"],
               zip(SWEEP_TEMPS, model["iout"] * 1e6, model["gm"] * 1e6))
     report(f"wrote {os.path.join(folder, 'model_sweep.csv')}")
@@ -583,12 +752,15 @@ def main():
     parser.add_argument("--params", help="run only the model, from this parameter file")
     parser.add_argument("--out", help="folder for --params")
     parser.add_argument("--vdd", type=float, default=VDD_REF, help="supply for --params (V)")
+    parser.add_argument("--code", default="00000", help="trim code TRIM4..TRIM0 for --params")
     arguments = parser.parse_args()
     try:
         if arguments.params:
             if not arguments.out:
                 parser.error("--params needs --out")
-            parameter_flow(arguments.params, arguments.out, arguments.vdd)
+            if len(arguments.code) != TRIM_BITS or set(arguments.code) - {"0", "1"}:
+                parser.error(f"--code takes {TRIM_BITS} binary digits, TRIM4 first")
+            parameter_flow(arguments.params, arguments.out, arguments.vdd, int(arguments.code, 2))
         else:
             signoff_flow()
     except (BenchError, params.ParameterError) as error:

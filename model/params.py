@@ -7,6 +7,8 @@ import re
 NAMES = [
     "k", "tnom_nm", "n0", "n_tc1", "n_tc2", "m0", "m_tc1", "m_tc2",
     "r1", "r1_tc1", "r1_tc2", "r1_tnom", "r2", "r2_tc1", "r2_tc2", "r2_tnom",
+    "rtrim0", "rtrim0_tc1", "rtrim0_tc2", "rtrim1", "rtrim1_tc1", "rtrim1_tc2", "rtrim2", "rtrim2_tc1", "rtrim2_tc2",
+    "rtrim3", "rtrim3_tc1", "rtrim3_tc2", "rtrim4", "rtrim4_tc1", "rtrim4_tc2",
     "ileak", "ileak_temp", "ileak_double",
     "vdd_ref", "ksup", "ksup_tc",
     "vgm0", "vgm_tc1", "vgm_tc2",
@@ -68,6 +70,9 @@ def read(path):
         raise ParameterError(f"{path}: {', '.join(negative)} must not be negative")
     if values["r1"] + values["r2"] <= 0:
         raise ParameterError(f"{path}: r1 + r2 must be above zero")
+    lowest = 1 + sum(min(values[f"rtrim{bit}"], 0.0) for bit in range(5))
+    if lowest <= 0:
+        raise ParameterError(f"{path}: the trim weights take R1 to zero or below at some code")
     return values
 
 

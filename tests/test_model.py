@@ -25,11 +25,11 @@ def run_bench(arguments, environment=None):
                           capture_output=True, text=True, timeout=300, env=environment)
 
 
-def run_model(tmp_path, values, vdd=1.8):
+def run_model(tmp_path, values, vdd=1.8, code="00000"):
     tmp_path.mkdir(parents=True, exist_ok=True)
     parameter_file = tmp_path / "case.params"
     params.write(parameter_file, values, "SAVIR model parameters, test case")
-    result = run_bench(["--params", str(parameter_file), "--out", str(tmp_path), "--vdd", str(vdd)])
+    result = run_bench(["--params", str(parameter_file), "--out", str(tmp_path), "--vdd", str(vdd), "--code", code])
     assert result.returncode == 0, result.stdout + result.stderr
     with open(tmp_path / "model_sweep.csv") as handle:
         rows = list(csv.DictReader(handle))
@@ -97,13 +97,51 @@ def test_leakage_term_known_answer(tmp_path, ideal):
         assert sweep[temp_c][0] == pytest.approx(current, rel=2e-4)
 
 
-def test_bench_equations_follow_the_verilog_a(tmp_path):
+@pytest.mark.parametrize("code", ["00000", "10011"])
+def test_bench_equations_follow_the_verilog_a(tmp_path, code):
     # the bench forces its blocks at the model's own current, from its own copy of the equations
     values = params.read(os.path.join(CASES, "model_tt.params"))
-    sweep = run_model(tmp_path, values, vdd=1.62)
+    sweep = run_model(tmp_path, values, vdd=1.62, code=code)
     temps = sorted(sweep)
-    expected = bench.model_current(values, np.array(temps), 1.62)
+    expected = bench.model_current(values, np.array(temps), 1.62, int(code, 2))
     assert [sweep[t][0] for t in temps] == pytest.approx(list(expected), rel=1e-4)
+
+
+# weights of a ladder whose bits all differ, so that a swapped bit or sign shows
+TRIM_WEIGHTS = {"rtrim0": 0.011, "rtrim1": 0.023, "rtrim2": 0.047, "rtrim3": 0.089, "rtrim4": -0.19}
+
+
+@pytest.mark.parametrize("code, signed", [("00001", 1), ("00010", 2), ("00100", 4), ("01000", 8), ("10000", -16),
+                                          ("01111", 15), ("11111", -1)])
+def test_trim_code_known_answer(tmp_path, ideal, code, signed):
+    # R1 alone, so that I is the ideal current over 1 + the sum of the set bits' weights
+    print(f"model at code {code} (c = {signed})")
+    ideal.update(TRIM_WEIGHTS)
+    sweep = run_model(tmp_path, ideal, code=code)
+    fraction = sum(TRIM_WEIGHTS[f"rtrim{bit}"] for bit in range(5) if code[4 - bit] == "1")
+    assert bench.signed_code(int(code, 2)) == signed
+    for temp_c in [-40.0, 27.0, 125.0]:
+        assert sweep[temp_c][0] == pytest.approx(ideal_current(temp_c) / (1 + fraction), rel=5e-4)
+
+
+@pytest.mark.parametrize("code", ["10000", "01111", "11111"])
+def test_trim_weight_tcs_follow_the_bench_equations(tmp_path, ideal, code):
+    # TCs far above the ladder's, each bit its own and about R1's 30 C, so that a slip of one bit's TC shows
+    ideal.update(TRIM_WEIGHTS, r1_tnom=30.0)
+    for bit in range(5):
+        ideal.update({f"rtrim{bit}_tc1": (bit + 1) * 4e-4 * (-1) ** bit, f"rtrim{bit}_tc2": (5 - bit) * 3e-6})
+    sweep = run_model(tmp_path, ideal, code=code)
+    temps = sorted(sweep)
+    expected = bench.model_current(ideal, np.array(temps), 1.8, int(code, 2))
+    assert [sweep[t][0] for t in temps] == pytest.approx(list(expected), rel=1e-4)
+
+
+def test_trim_code_at_the_low_supply(tmp_path, ideal):
+    # a set bit driven at 1.62 V reads as a full 1, so the pins' threshold follows the supply
+    ideal.update(TRIM_WEIGHTS)
+    low = run_model(tmp_path / "low", ideal, vdd=1.62, code="00000")
+    high = run_model(tmp_path / "high", ideal, vdd=1.62, code="00100")
+    assert low[27.0][0] / high[27.0][0] == pytest.approx(1 + TRIM_WEIGHTS["rtrim2"], rel=1e-4)
 
 
 # parameter fit on synthetic block tables
@@ -123,11 +161,31 @@ def slope_factors(truth, temps):
             bench.second_order(truth["m0"], truth["m_tc1"], truth["m_tc2"], dt))
 
 
-def resistor_table(truth):
-    temps = block_temps()
-    return {"temp": temps,
-            "r1": bench.second_order(truth["r1"], truth["r1_tc1"], truth["r1_tc2"], temps - truth["r1_tnom"]),
-            "r2": bench.second_order(truth["r2"], truth["r2_tc1"], truth["r2_tc2"], temps - truth["r2_tnom"])}
+def resistor_table(truth, supply_slope=0.0, slip=None):
+    """R1 and the rest of R at every code, the ladder in the rest, as the resistor block writes them.
+
+    supply_slope moves R by that fraction per volt; slip = (code, fraction) moves one code's R alone.
+    """
+    rows = [(float(temp), bench.VDD_REF) for temp in bench.BLOCK_TEMPS]
+    rows += [(bench.TNOM_NM, vdd) for vdd in bench.SUPPLIES if vdd != bench.VDD_REF]
+    table = {"temp": [], "vdd": [], "code": [], "r1": [], "rest": []}
+    for temp, vdd in rows:
+        r1 = bench.second_order(truth["r1"], truth["r1_tc1"], truth["r1_tc2"], temp - truth["r1_tnom"])
+        r2 = bench.second_order(truth["r2"], truth["r2_tc1"], truth["r2_tc2"], temp - truth["r2_tnom"])
+        scale = 1 + supply_slope * (vdd - bench.VDD_REF)
+        for code in bench.CODES:
+            rest = r2 + r1 * bench.trim_fraction(truth, code, temp)
+            if slip and slip[0] == code:
+                rest += slip[1] * (r1 + rest)
+            for key, value in [("temp", temp), ("vdd", vdd), ("code", code), ("r1", r1 * scale),
+                               ("rest", rest * scale)]:
+                table[key].append(value)
+    return {key: np.array(column, dtype=float) for key, column in table.items()}
+
+
+def untrimmed_resistance(truth):
+    rows = bench.resistor_rows(resistor_table(truth), 0, bench.VDD_REF)
+    return rows["r1"] + rows["rest"]
 
 
 def core_level(temps):
@@ -160,10 +218,9 @@ def pair_table(truth, currents):
     """M2 at the forced current less the leakage, which M4 carries and R does not."""
     temps = block_temps()
     n, m = slope_factors(truth, temps)
-    resistor = resistor_table(truth)
     leak = truth["ileak"] * 2 ** ((temps - truth["ileak_temp"]) / truth["ileak_double"])
     vr = (n / m) * bench.thermal_voltage(temps) * np.log(truth["k"] * currents / (currents - leak))
-    return {"temp": temps, "vr": vr, "ins": currents - vr / (resistor["r1"] + resistor["r2"]) - leak}
+    return {"temp": temps, "vr": vr, "ins": currents - vr / untrimmed_resistance(truth) - leak}
 
 
 def synthetic_blocks(truth, calls):
@@ -206,8 +263,7 @@ def test_fit_supply_of_a_falling_core(truth):
 def test_fit_pair_known_answer(truth):
     print("replica and pair fit at a known current")
     currents = bench.model_current(truth, block_temps(), truth["vdd_ref"])
-    resistor = resistor_table(truth)
-    values, _ = bench.fit_pair(currents, resistor["r1"] + resistor["r2"],
+    values, _ = bench.fit_pair(currents, untrimmed_resistance(truth),
                                replica_table(truth, currents), pair_table(truth, currents))
     assert_recovered(values, truth, ["n0", "n_tc1", "n_tc2", "m0", "m_tc1", "m_tc2", "ileak", "ileak_double",
                                      "vgm0", "vgm_tc1", "vgm_tc2"])
@@ -216,9 +272,8 @@ def test_fit_pair_known_answer(truth):
 def test_fit_pair_gm_is_the_replica_gm(truth):
     # give back the replica's gm from the model's gm = I/(n U_T) at the forced current
     currents = bench.model_current(truth, block_temps(), truth["vdd_ref"])
-    resistor = resistor_table(truth)
     replica = replica_table(truth, currents)
-    values, _ = bench.fit_pair(currents, resistor["r1"] + resistor["r2"], replica, pair_table(truth, currents))
+    values, _ = bench.fit_pair(currents, untrimmed_resistance(truth), replica, pair_table(truth, currents))
     n, _ = slope_factors(dict(values, tnom_nm=bench.TNOM_NM), block_temps())
     assert currents / (n * bench.thermal_voltage(block_temps())) == pytest.approx(list(replica["gm"]), rel=1e-6)
 
@@ -243,26 +298,86 @@ def test_fit_parameters_give_the_model_current(truth):
 def test_fit_refuses_a_leakage_that_falls_with_temperature(truth):
     truth["ileak_double"] = -60.0
     currents = bench.model_current(dict(truth, ileak=0.0), block_temps(), truth["vdd_ref"])
-    resistor = resistor_table(truth)
     with pytest.raises(bench.BenchError, match="falls with temperature"):
-        bench.fit_pair(currents, resistor["r1"] + resistor["r2"], replica_table(truth, currents),
+        bench.fit_pair(currents, untrimmed_resistance(truth), replica_table(truth, currents),
                        pair_table(truth, currents))
 
 
 def test_fit_refuses_a_pair_without_leakage(truth):
     truth["ileak"] = 0.0
     currents = bench.model_current(truth, block_temps(), truth["vdd_ref"])
-    resistor = resistor_table(truth)
     with pytest.raises(bench.BenchError, match="no positive leakage"):
-        bench.fit_pair(currents, resistor["r1"] + resistor["r2"], replica_table(truth, currents),
+        bench.fit_pair(currents, untrimmed_resistance(truth), replica_table(truth, currents),
                        pair_table(truth, currents))
 
 
 def test_fit_refuses_a_table_at_other_temperatures(truth):
     resistor = resistor_table(truth)
     resistor["temp"] = resistor["temp"] + 1
-    with pytest.raises(bench.BenchError, match="resistor: the table holds"):
+    with pytest.raises(bench.BenchError, match="resistor at code 00000, 1.8 V: the table holds"):
         bench.fit_resistors(resistor)
+
+
+def test_fit_trim_known_answer(truth):
+    print("trim fit on a ladder of known weights")
+    values = bench.fit_resistors(resistor_table(truth))
+    weights, figures = bench.fit_trim(resistor_table(truth), values)
+    assert_recovered(weights, truth, [name for name in params.NAMES if name.startswith("rtrim")])
+    assert figures["trim_fit_error_pct"] < 1e-9
+    assert figures["trim_bit_error_pct"] < 1e-9
+    assert figures["trim_supply_pct"] < 1e-9
+
+
+def test_fit_trim_step_known_answer(truth):
+    # equal steps of 1.4% of R1 at 30 C give at 27 C that step, moved by the ladder's TC, times R1's share of R
+    truth.update({f"rtrim{bit}": 0.014 * bench.signed_code(1 << bit) for bit in range(5)})
+    values = bench.fit_resistors(resistor_table(truth))
+    _, figures = bench.fit_trim(resistor_table(truth), values)
+    r1 = bench.second_order(truth["r1"], truth["r1_tc1"], truth["r1_tc2"], 27 - truth["r1_tnom"])
+    share = r1 / bench.model_resistance(truth, 27.0)
+    ladder = [1 + truth[f"rtrim{bit}_tc1"] * (27 - 30) + truth[f"rtrim{bit}_tc2"] * 9 for bit in range(5)]
+    assert figures["trim_step_pct"] == pytest.approx(1.4 * np.mean(ladder) * share, rel=1e-9)
+
+
+@pytest.mark.parametrize("slip", [{"rtrim4": 0.2249}, {"rtrim2": 2 * 0.0561}, {"rtrim0": 0.0287, "rtrim1": 0.0139}])
+def test_fit_trim_of_a_slipped_ladder(truth, slip):
+    # a ladder with one bit's sign or weight changed, or two bits swapped, is fitted as it is
+    print(f"trim fit on a ladder slipped by {slip}")
+    truth.update(slip)
+    values = bench.fit_resistors(resistor_table(truth))
+    weights, _ = bench.fit_trim(resistor_table(truth), values)
+    assert_recovered(weights, truth, [f"rtrim{bit}" for bit in range(5)])
+
+
+@pytest.mark.parametrize("slip", [{"rtrim4": 0.2249}, {"rtrim2": 2 * 0.0561}, {"rtrim0": 0.0287, "rtrim1": 0.0139}])
+def test_model_resistance_catches_a_slipped_weight(truth, slip):
+    # the same slip in the model's weights moves R at some code by far more than the fit's tolerance
+    slipped = dict(truth, **slip)
+    temps = block_temps()
+    worst = max(np.max(np.abs(bench.model_resistance(slipped, temps, code) / bench.model_resistance(truth, temps, code)
+                              - 1)) for code in bench.CODES)
+    assert worst > 0.01
+
+
+def test_fit_trim_refuses_codes_that_do_not_add(truth):
+    values = bench.fit_resistors(resistor_table(truth))
+    with pytest.raises(bench.BenchError, match="codes do not add; R at code 01011"):
+        bench.fit_trim(resistor_table(truth, slip=(0b01011, 0.002)), values)
+
+
+def test_fit_trim_reports_the_supply(truth):
+    values = bench.fit_resistors(resistor_table(truth))
+    _, figures = bench.fit_trim(resistor_table(truth, supply_slope=0.001), values)
+    assert figures["trim_supply_pct"] == pytest.approx(0.1 * 0.18, rel=1e-6)
+
+
+def test_fit_trim_refuses_a_missing_code(truth):
+    resistor = resistor_table(truth)
+    keep = ~(np.isclose(resistor["code"], 0b00100) & np.isclose(resistor["temp"], 65))
+    resistor = {key: column[keep] for key, column in resistor.items()}
+    values = bench.fit_resistors(resistor_table(truth))
+    with pytest.raises(bench.BenchError, match="resistor at code 00100, 1.8 V: the table holds"):
+        bench.fit_trim(resistor, values)
 
 
 def test_fit_refuses_a_missing_supply(truth):
