@@ -163,7 +163,8 @@ def trim_pins():
 def resistor_block(corner, folder):
     """R1 and the rest of R at every trim code, each with its own voltage, ns and VSS at 0 V.
 
-    The core is powered down so that the bit buffers drive the ladder's switches.
+    The core is powered for the bit buffers that drive the ladder's switches, with every
+    other device off.
     """
     columns = ["temp", "vdd", "code", "r1", "rest"]
     rows = [(temp, VDD_REF) for temp in BLOCK_TEMPS] + [(TNOM_NM, vdd) for vdd in SUPPLIES if vdd != VDD_REF]
@@ -173,8 +174,9 @@ def resistor_block(corner, folder):
     alters = "".join(f"    let level = bit{bit}[$c] * supply\n    alter vtrim{bit} dc=$&level\n"
                      for bit in range(TRIM_BITS))
     text = deck_head("resistor string", corner) + f"""
-* core powered down, R1 from nr to ns and the rest of R from nr to VSS
-xcore vdd 0 vdd 0 vdd vdd 0 0 {trim_pins()} savir_core
+* R1 from nr to ns and the rest of R from nr to VSS
+* VBP is held at 0 V and not at VDD, so that no subthreshold current of the M2 cascodes reaches ns.
+xcore vdd 0 vdd vdd 0 vdd 0 0 {trim_pins()} savir_core
 vdd vdd 0 {VDD_REF}
 vns xcore.ns 0 0
 vnr xcore.nr 0 {R_TEST_VOLTAGE}
@@ -357,9 +359,12 @@ def model_current(values, temp_c, vdd, code=0):
     temp_c = np.asarray(temp_c, dtype=float)
     ut = thermal_voltage(temp_c)
     dt = temp_c - values["tnom_nm"]
-    n = second_order(values["n0"], values["n_tc1"], values["n_tc2"], dt)
-    m = second_order(values["m0"], values["m_tc1"], values["m_tc2"], dt)
     resistance = model_resistance(values, temp_c, code)
+    level = np.log(model_resistance(values, temp_c) / resistance)
+    n_level = values["n_level"] + values["n_level_t"] * dt
+    m_level = values["m_level"] + values["m_level_t"] * dt
+    n = second_order(values["n0"], values["n_tc1"], values["n_tc2"], dt) * (1 + n_level * level)
+    m = second_order(values["m0"], values["m_tc1"], values["m_tc2"], dt) * (1 + m_level * level)
     leak = values["ileak"] * 2 ** ((temp_c - values["ileak_temp"]) / values["ileak_double"])
     core = (n / m) * ut * math.log(values["k"]) / resistance + leak
     vr = (n / m) * ut * np.log(values["k"] * core / (core - leak))
@@ -509,17 +514,65 @@ def fit_pair(currents, resistance, replica, pair):
     return values, summary
 
 
+def fit_level(values, currents, settled, replica, pair, run_blocks, vbp):
+    """n_level and m_level with their change per K from the replica and pair blocks at the currents of the
+    extreme codes.
+
+    currents, replica and pair are the last pass's, at which n and m were fitted, and settled
+    is the model's own untrimmed current. Each code's current is taken as settled
+    R(00000)/R(code), as the model takes it. The ratios are taken against the last pass's
+    own tables, because the quadratic fits of n and m are only good to about 0.2%.
+    """
+    temps = np.array(BLOCK_TEMPS, dtype=float)
+    ut = thermal_voltage(temps)
+    leak = values["ileak"] * 2 ** ((temps - ILEAK_TEMP) / values["ileak_double"])
+    shift = np.log(currents / settled)
+    n_pass = currents / (replica["gm"] * ut)
+    loop_pass = np.log(K * currents / (currents - leak))
+    levels, n_ratios, m_ratios = [], [], []
+    for code in EXTREME_CODES:
+        level = np.log(model_resistance(values, temps) / model_resistance(values, temps, code))
+        forced = settled * np.exp(level)
+        trimmed_replica, trimmed_pair = run_blocks(forced, vbp, code_name(code))
+        check_temperatures("replica", trimmed_replica, BLOCK_TEMPS)
+        check_temperatures("pair", trimmed_pair, BLOCK_TEMPS)
+        n_ratio = forced / (trimmed_replica["gm"] * ut) / n_pass
+        loop = np.log(K * forced / (forced - leak))
+        levels.append(level)
+        n_ratios.append(n_ratio)
+        # m follows from V_R = (n/m) U_T ln(K I/(I - I_leak))
+        m_ratios.append(n_ratio * (loop / loop_pass) / (trimmed_pair["vr"] / pair["vr"]))
+
+    # a slope through zero for each factor, linear in temperature, over both codes
+    # The last pass ran ln(currents/settled) above the model's own current.
+    levels = np.concatenate(levels)
+    dt = np.tile(temps - TNOM_NM, len(EXTREME_CODES))
+    result, residuals = {}, {}
+    for name, ratios in [("n_level", n_ratios), ("m_level", m_ratios)]:
+        ratios = np.concatenate(ratios)
+        offsets = levels - np.tile(shift, len(EXTREME_CODES)) * ratios
+        design = np.column_stack([offsets, offsets * dt])
+        (slope, change), *_ = np.linalg.lstsq(design, ratios - 1, rcond=None)
+        result[name], result[f"{name}_t"] = float(slope), float(change)
+        residuals[name] = float(np.max(np.abs(ratios - 1 - design @ np.array([slope, change]))))
+    report(f"current level: n_level {result['n_level']:.4f} {result['n_level_t']:+.3e}/K "
+           f"(fit within {residuals['n_level'] * 100:.4f}%), m_level {result['m_level']:.4f} "
+           f"{result['m_level_t']:+.3e}/K (fit within {residuals['m_level'] * 100:.4f}%) "
+           f"over ln(I/I_0) of {levels.min():.3f} to {levels.max():.3f}")
+    return result
+
+
 def fit_parameters(resistor, core, run_blocks, figures=None):
     """Every model parameter from the block tables, and the trim fit's figures into figures.
 
-    run_blocks(currents, vbp, number) returns the replica and pair tables at the forced
+    run_blocks(currents, vbp, label) returns the replica and pair tables at the forced
     currents. Those are the model's own currents, so they depend on the fit, and the passes
     repeat until they settle.
     """
     temps = np.array(BLOCK_TEMPS, dtype=float)
     ut = thermal_voltage(temps)
     values = {"k": K, "tnom_nm": TNOM_NM, "r1_tnom": R1_TNOM, "r2_tnom": R2_TNOM, "vdd_ref": VDD_REF,
-              "ileak_temp": ILEAK_TEMP}
+              "ileak_temp": ILEAK_TEMP, "n_level": 0.0, "n_level_t": 0.0, "m_level": 0.0, "m_level_t": 0.0}
 
     # fit the resistor parts, the trim weights and the supply term
     values.update(fit_resistors(resistor))
@@ -542,6 +595,8 @@ def fit_parameters(resistor, core, run_blocks, figures=None):
         change = float(np.max(np.abs(settled / currents - 1)))
         report(f"pass {number}: {summary}, current moved {change * 100:.4f}%")
         if change < SETTLED:
+            # then the blocks again at the extreme codes' currents
+            values.update(fit_level(values, currents, settled, replica, pair, run_blocks, vbp))
             return values
         currents = settled
     raise BenchError(f"the block currents did not settle within {SETTLED * 100:g}% in {PASSES} passes")
@@ -669,9 +724,9 @@ def signoff_flow():
     core = core_block(corner, folder)
 
     # run the replica and pair blocks at the currents that the fit asks for
-    def run_blocks(currents, vbp, number):
-        return (replica_block(corner, folder, currents, f"replica{number}"),
-                pair_block(corner, folder, currents, vbp, f"pair{number}"))
+    def run_blocks(currents, vbp, label):
+        return (replica_block(corner, folder, currents, f"replica{label}"),
+                pair_block(corner, folder, currents, vbp, f"pair{label}"))
 
     figures = {}
     values = fit_parameters(resistor, core, run_blocks, figures)

@@ -5,7 +5,7 @@ import re
 
 # parameters of model/savir.va that the model bench sets at each corner
 NAMES = [
-    "k", "tnom_nm", "n0", "n_tc1", "n_tc2", "m0", "m_tc1", "m_tc2",
+    "k", "tnom_nm", "n0", "n_tc1", "n_tc2", "m0", "m_tc1", "m_tc2", "n_level", "n_level_t", "m_level", "m_level_t",
     "r1", "r1_tc1", "r1_tc2", "r1_tnom", "r2", "r2_tc1", "r2_tc2", "r2_tnom",
     "rtrim0", "rtrim0_tc1", "rtrim0_tc2", "rtrim1", "rtrim1_tc1", "rtrim1_tc2", "rtrim2", "rtrim2_tc1", "rtrim2_tc2",
     "rtrim3", "rtrim3_tc1", "rtrim3_tc2", "rtrim4", "rtrim4_tc1", "rtrim4_tc2",

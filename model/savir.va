@@ -24,6 +24,12 @@ module savir(VDD, VSS, PD, ISNK0, ISNK1, ISNK2, ISNK3, ISRC0, ISRC1, VGM, TRIM0,
     parameter real m_tc1 = 0;
     parameter real m_tc2 = 0;
 
+    // change of n and m per unit of ln(I/I_0), I_0 the untrimmed current, and its change per K
+    parameter real n_level = 0;
+    parameter real n_level_t = 0;
+    parameter real m_level = 0;
+    parameter real m_level_t = 0;
+
     // R1, res_high_po
     parameter real r1 = 64.7e3 from [0:inf);
     parameter real r1_tc1 = 0;
@@ -74,16 +80,12 @@ module savir(VDD, VSS, PD, ISNK0, ISNK1, ISNK2, ISNK3, ISRC0, ISRC1, VGM, TRIM0,
     parameter real vpd_width = 0.02 from (0:inf);
     parameter real vtrim_width = 0.02 from (0:inf);
 
-    real temp_c, ut, dt, dt1, n, m, half, b0, b1, b2, b3, b4, w0, w1, w2, w3, w4, trim, rr1, rr2, rr, leak, vr0, icore, vr, supply, iout, gm, vgm, on;
+    real temp_c, ut, dt, dt1, n, m, level, half, b0, b1, b2, b3, b4, w0, w1, w2, w3, w4, trim, rr1, rr2, rr0, rr, leak, vr0, icore, vr, supply, iout, gm, vgm, on;
 
     analog begin
         temp_c = $temperature - `P_CELSIUS0;
         ut = $vt;
         dt = temp_c - tnom_nm;
-
-        // slope factors
-        n = n0 * (1 + n_tc1 * dt + n_tc2 * dt * dt);
-        m = m0 * (1 + m_tc1 * dt + m_tc2 * dt * dt);
 
         // trim bits, above half the supply is 1
         half = 0.5 * V(VDD, VSS);
@@ -105,7 +107,13 @@ module savir(VDD, VSS, PD, ISNK0, ISNK1, ISNK2, ISNK3, ISRC0, ISRC1, VGM, TRIM0,
         // composite resistor, the ladder built of R1's segments
         rr1 = r1 * (1 + r1_tc1 * dt1 + r1_tc2 * dt1 * dt1);
         rr2 = r2 * (1 + r2_tc1 * (temp_c - r2_tnom) + r2_tc2 * (temp_c - r2_tnom) * (temp_c - r2_tnom));
+        rr0 = rr1 + rr2;
         rr = rr1 * (1 + trim) + rr2;
+
+        // slope factors at the trimmed current level, I/I_0 taken as R(00000)/R
+        level = ln(rr0 / rr);
+        n = n0 * (1 + n_tc1 * dt + n_tc2 * dt * dt) * (1 + (n_level + n_level_t * dt) * level);
+        m = m0 * (1 + m_tc1 * dt + m_tc2 * dt * dt) * (1 + (m_level + m_level_t * dt) * level);
 
         // leakage on VBP and the M2 cascode node, which M4 carries and R does not
         leak = ileak * pow(2, (temp_c - ileak_temp) / ileak_double);

@@ -155,10 +155,16 @@ def block_temps():
     return np.array(bench.BLOCK_TEMPS, dtype=float)
 
 
-def slope_factors(truth, temps):
+def slope_factors(truth, temps, currents=None):
+    """n and m at the untrimmed current, or at currents through n_level and m_level."""
     dt = temps - truth["tnom_nm"]
-    return (bench.second_order(truth["n0"], truth["n_tc1"], truth["n_tc2"], dt),
-            bench.second_order(truth["m0"], truth["m_tc1"], truth["m_tc2"], dt))
+    level = 0.0
+    if currents is not None:
+        level = np.log(currents / bench.model_current(truth, temps, truth["vdd_ref"]))
+    n_level = truth["n_level"] + truth["n_level_t"] * dt
+    m_level = truth["m_level"] + truth["m_level_t"] * dt
+    return (bench.second_order(truth["n0"], truth["n_tc1"], truth["n_tc2"], dt) * (1 + n_level * level),
+            bench.second_order(truth["m0"], truth["m_tc1"], truth["m_tc2"], dt) * (1 + m_level * level))
 
 
 def resistor_table(truth, supply_slope=0.0, slip=None):
@@ -209,7 +215,7 @@ def core_table(truth):
 
 def replica_table(truth, currents):
     temps = block_temps()
-    n, _ = slope_factors(truth, temps)
+    n, _ = slope_factors(truth, temps, currents)
     return {"temp": temps, "gm": currents / (n * bench.thermal_voltage(temps)),
             "vgm": bench.second_order(truth["vgm0"], truth["vgm_tc1"], truth["vgm_tc2"], temps - truth["tnom_nm"])}
 
@@ -217,7 +223,7 @@ def replica_table(truth, currents):
 def pair_table(truth, currents):
     """M2 at the forced current less the leakage, which M4 carries and R does not."""
     temps = block_temps()
-    n, m = slope_factors(truth, temps)
+    n, m = slope_factors(truth, temps, currents)
     leak = truth["ileak"] * 2 ** ((temps - truth["ileak_temp"]) / truth["ileak_double"])
     vr = (n / m) * bench.thermal_voltage(temps) * np.log(truth["k"] * currents / (currents - leak))
     return {"temp": temps, "vr": vr, "ins": currents - vr / untrimmed_resistance(truth) - leak}
@@ -226,18 +232,18 @@ def pair_table(truth, currents):
 def synthetic_blocks(truth, calls):
     expected_vbp = core_level(block_temps())[1]
 
-    def run_blocks(currents, vbp, number):
-        print(f"synthetic replica and pair blocks, pass {number}")
+    def run_blocks(currents, vbp, label):
+        print(f"synthetic replica and pair blocks, {label}")
         assert vbp == pytest.approx(list(expected_vbp), rel=1e-12)
-        calls.append(np.array(currents))
+        calls.append((label, np.array(currents)))
         return replica_table(truth, currents), pair_table(truth, currents)
     return run_blocks
 
 
-def assert_recovered(values, truth, names):
+def assert_recovered(values, truth, names, rel=1e-6):
     # hold each value to 1e-6, far inside a slip of sign or a factor of 2
     for name in names:
-        assert values[name] == pytest.approx(truth[name], rel=1e-6, abs=1e-15), name
+        assert values[name] == pytest.approx(truth[name], rel=rel, abs=1e-15), name
 
 
 def test_fit_resistors_known_answer(truth):
@@ -274,7 +280,7 @@ def test_fit_pair_gm_is_the_replica_gm(truth):
     currents = bench.model_current(truth, block_temps(), truth["vdd_ref"])
     replica = replica_table(truth, currents)
     values, _ = bench.fit_pair(currents, untrimmed_resistance(truth), replica, pair_table(truth, currents))
-    n, _ = slope_factors(dict(values, tnom_nm=bench.TNOM_NM), block_temps())
+    n, _ = slope_factors(dict(values, tnom_nm=bench.TNOM_NM, n_level=0.0, n_level_t=0.0, m_level=0.0, m_level_t=0.0), block_temps())
     assert currents / (n * bench.thermal_voltage(block_temps())) == pytest.approx(list(replica["gm"]), rel=1e-6)
 
 
@@ -282,17 +288,38 @@ def test_fit_parameters_recover_every_parameter(truth):
     print("whole fit on synthetic blocks, repeated until the current settles")
     calls = []
     values = bench.fit_parameters(resistor_table(truth), core_table(truth), synthetic_blocks(truth, calls))
-    assert_recovered(values, truth, params.NAMES)
-    assert 2 <= len(calls) <= bench.PASSES
-    assert calls[-1] == pytest.approx(list(bench.model_current(truth, block_temps(), truth["vdd_ref"])), rel=1e-4)
+    # The passes stop within 1e-4 of the current, and n_level carries a share of that into n, m and their TCs.
+    assert_recovered(values, truth, params.NAMES, rel=1e-4)
+    passes = [currents for label, currents in calls if isinstance(label, int)]
+    assert 2 <= len(passes) <= bench.PASSES
+    untrimmed = bench.model_current(truth, block_temps(), truth["vdd_ref"])
+    assert passes[-1] == pytest.approx(list(untrimmed), rel=1e-4)
+
+    # then once at each extreme code, at the untrimmed current times R(00000)/R(code)
+    assert [label for label, _ in calls[len(passes):]] == ["10000", "01111"]
+    for code, (_, currents) in zip([0b10000, 0b01111], calls[len(passes):]):
+        ratio = bench.model_resistance(truth, block_temps()) / bench.model_resistance(truth, block_temps(), code)
+        assert currents == pytest.approx(list(untrimmed * ratio), rel=1e-4)
+
+
+@pytest.mark.parametrize("offset", [1.0, 1.002])
+def test_fit_level_known_answer(truth, offset):
+    # the last pass may run off the model's own current by the offset
+    print(f"current-level fit, last pass at {offset} of the untrimmed current")
+    settled = bench.model_current(truth, block_temps(), truth["vdd_ref"])
+    currents = settled * offset
+    result = bench.fit_level(truth, currents, settled, replica_table(truth, currents), pair_table(truth, currents),
+                             synthetic_blocks(truth, []), core_level(block_temps())[1])
+    assert_recovered(result, truth, ["n_level", "n_level_t", "m_level", "m_level_t"])
 
 
 def test_fit_parameters_give_the_model_current(truth):
-    # compare the fitted model with the truth at every supply
+    # compare the fitted model with the truth at every supply and at the extreme codes
     values = bench.fit_parameters(resistor_table(truth), core_table(truth), synthetic_blocks(truth, []))
     for vdd in bench.SUPPLIES:
-        expected = bench.model_current(truth, block_temps(), vdd)
-        assert bench.model_current(values, block_temps(), vdd) == pytest.approx(list(expected), rel=1e-7)
+        for code in [0] + bench.EXTREME_CODES:
+            expected = bench.model_current(truth, block_temps(), vdd, code)
+            assert bench.model_current(values, block_temps(), vdd, code) == pytest.approx(list(expected), rel=1e-5)
 
 
 def test_fit_refuses_a_leakage_that_falls_with_temperature(truth):
