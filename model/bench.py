@@ -37,6 +37,12 @@ TRIM_BITS = 5
 CODES = list(range(2 ** TRIM_BITS))
 EXTREME_CODES = [0b10000, 0b01111]
 
+# the resistor block fits on the single-bit codes, checks every code at ADD_TEMPS and
+# moves the supply at 27 C
+FIT_CODES = [0] + [1 << bit for bit in range(TRIM_BITS)]
+ADD_TEMPS = [-40, 27, 125]
+SUPPLY_CODES = sorted(set(FIT_CODES + EXTREME_CODES))
+
 # largest departure of any code's R from the sum of its bits' weights, % of R
 TRIM_ADD_LIMIT = 0.05
 
@@ -160,19 +166,39 @@ def trim_pins():
 
 # blocks
 
+def resistor_plan():
+    """(temperature, supply, codes) of each group of the resistor block."""
+    plan = [(temp, VDD_REF, CODES if temp in ADD_TEMPS else FIT_CODES) for temp in BLOCK_TEMPS]
+    plan += [(TNOM_NM, vdd, SUPPLY_CODES) for vdd in SUPPLIES if vdd != VDD_REF]
+    return plan
+
+
 def resistor_block(corner, folder):
-    """R1 and the rest of R at every trim code, each with its own voltage, ns and VSS at 0 V.
+    """R1 and the rest of R at the trim codes of resistor_plan(), each with its own voltage, ns and VSS at 0 V.
 
     The core is powered for the bit buffers that drive the ladder's switches, with every
     other device off.
     """
     columns = ["temp", "vdd", "code", "r1", "rest"]
-    rows = [(temp, VDD_REF) for temp in BLOCK_TEMPS] + [(TNOM_NM, vdd) for vdd in SUPPLIES if vdd != VDD_REF]
-    count = len(rows) * len(CODES)
+    plan = resistor_plan()
+    count = sum(len(codes) for _, _, codes in plan)
     bit_vectors = "".join(vector_lines(f"bit{bit}", [code_bits(code)[bit] for code in CODES])
                           for bit in range(TRIM_BITS))
     alters = "".join(f"    let level = bit{bit}[$c] * supply\n    alter vtrim{bit} dc=$&level\n"
                      for bit in range(TRIM_BITS))
+    groups = "".join(f"""option temp={temp:g}
+let supply = {vdd:g}
+alter vdd dc=$&supply
+foreach c {' '.join(str(code) for code in codes)}
+{alters}    op
+    let temp_all[k] = {temp:g}
+    let vdd_all[k] = supply
+    let code_all[k] = $c
+    let r1_all[k] = {R_TEST_VOLTAGE} / i(vns)
+    let rest_all[k] = {R_TEST_VOLTAGE} / (-i(vnr) - i(vns))
+    let k = k + 1
+end
+""" for temp, vdd, codes in plan)
     text = deck_head("resistor string", corner) + f"""
 * R1 from nr to ns and the rest of R from nr to VSS
 * VBP is held at 0 V and not at VDD, so that no subthreshold current of the M2 cascodes reaches ns.
@@ -183,24 +209,8 @@ vnr xcore.nr 0 {R_TEST_VOLTAGE}
 {trim_drivers()}
 .control
 set num_threads=1
-{vector_lines('temps', [row[0] for row in rows])}{vector_lines('supplies', [row[1] for row in rows])}{bit_vectors}{loop_vectors(columns, count)}let k = 0
-let row = 0
-foreach t {' '.join(f'{row[0]:g}' for row in rows)}
-  option temp=$t
-  let supply = supplies[row]
-  alter vdd dc=$&supply
-  foreach c {' '.join(str(code) for code in CODES)}
-{alters}    op
-    let temp_all[k] = $t
-    let vdd_all[k] = supply
-    let code_all[k] = $c
-    let r1_all[k] = {R_TEST_VOLTAGE} / i(vns)
-    let rest_all[k] = {R_TEST_VOLTAGE} / (-i(vnr) - i(vns))
-    let k = k + 1
-  end
-  let row = row + 1
-end
-{write_lines('resistor', columns)}.endc
+{bit_vectors}{loop_vectors(columns, count)}let k = 0
+{groups}{write_lines('resistor', columns)}.endc
 .end
 """
     simulate(folder, "resistor", text)
@@ -401,6 +411,16 @@ def fit_resistors(resistor):
     return values
 
 
+def resistor_total(resistor, code, vdd, temp):
+    """R of the one row of the resistor block at that code, supply and temperature."""
+    chosen = (np.isclose(resistor["code"], code) & np.isclose(resistor["vdd"], vdd)
+              & np.isclose(resistor["temp"], temp))
+    if np.count_nonzero(chosen) != 1:
+        raise BenchError(f"resistor: the table holds {np.count_nonzero(chosen)} rows at code {code_name(code)}, "
+                         f"{vdd:g} V, {temp:g} C, not one")
+    return float((resistor["r1"] + resistor["rest"])[chosen][0])
+
+
 def fit_trim(resistor, values):
     """rtrim0 to rtrim4 and their TCs from the single-bit codes, then every code checked against their sum.
 
@@ -421,29 +441,30 @@ def fit_trim(resistor, values):
         spread = max(spread, float(np.max(np.abs(weight - fitted) * untrimmed["r1"] / base)))
         singles.append(weight)
 
-    # every code against the sum of its bits, at every block temperature
+    # every code against the sum of its bits, at every row of the block's supply
+    nominal = np.isclose(resistor["vdd"], VDD_REF)
+    for temp in ADD_TEMPS:
+        held = set(resistor["code"][nominal & np.isclose(resistor["temp"], temp)].astype(int))
+        if held != set(CODES):
+            raise BenchError(f"resistor: the table lacks codes {', '.join(code_name(code) for code in sorted(set(CODES) - held))} "
+                             f"at {temp:g} C")
     trial = dict(values, **weights)
     worst, worst_code, worst_temp = 0.0, 0, temps[0]
-    for code in CODES:
-        rows = resistor_rows(resistor, code, VDD_REF)
-        error = np.abs(model_resistance(trial, temps, code) / (rows["r1"] + rows["rest"]) - 1)
-        if np.max(error) > worst:
-            worst, worst_code, worst_temp = float(np.max(error)), code, temps[np.argmax(error)]
+    for temp, code, r1, rest in zip(resistor["temp"][nominal], resistor["code"][nominal], resistor["r1"][nominal],
+                                    resistor["rest"][nominal]):
+        error = abs(float(model_resistance(trial, temp, int(code))) / (r1 + rest) - 1)
+        if error > worst:
+            worst, worst_code, worst_temp = error, int(code), temp
     if worst * 100 > TRIM_ADD_LIMIT:
         raise BenchError(f"resistor: the codes do not add; R at code {code_name(worst_code)}, {worst_temp:g} C is "
                          f"{worst * 100:.4f}% off the sum of its bits' weights (at most {TRIM_ADD_LIMIT:g}%)")
 
     # supply dependence at 27 C, which the model leaves out
     supply = 0.0
-    nominal = np.isclose(resistor["vdd"], VDD_REF) & np.isclose(resistor["temp"], TNOM_NM)
     for vdd in SUPPLIES:
-        chosen = np.isclose(resistor["vdd"], vdd) & np.isclose(resistor["temp"], TNOM_NM)
-        if sorted(resistor["code"][chosen]) != CODES:
-            raise BenchError(f"resistor: the table lacks codes at {vdd:g} V, 27 C")
-        order = np.argsort(resistor["code"][chosen])
-        total = (resistor["r1"][chosen] + resistor["rest"][chosen])[order]
-        reference = (resistor["r1"][nominal] + resistor["rest"][nominal])[np.argsort(resistor["code"][nominal])]
-        supply = max(supply, float(np.max(np.abs(total / reference - 1))))
+        for code in SUPPLY_CODES:
+            moved = resistor_total(resistor, code, vdd, TNOM_NM)
+            supply = max(supply, abs(moved / resistor_total(resistor, code, VDD_REF, TNOM_NM) - 1))
 
     # mean step over the five bits, as a share of R at 27 C
     middle = BLOCK_TEMPS.index(27)

@@ -168,18 +168,16 @@ def slope_factors(truth, temps, currents=None):
 
 
 def resistor_table(truth, supply_slope=0.0, slip=None):
-    """R1 and the rest of R at every code, the ladder in the rest, as the resistor block writes them.
+    """R1 and the rest of R at the resistor block's codes, the ladder in the rest, as the block writes them.
 
     supply_slope moves R by that fraction per volt; slip = (code, fraction) moves one code's R alone.
     """
-    rows = [(float(temp), bench.VDD_REF) for temp in bench.BLOCK_TEMPS]
-    rows += [(bench.TNOM_NM, vdd) for vdd in bench.SUPPLIES if vdd != bench.VDD_REF]
     table = {"temp": [], "vdd": [], "code": [], "r1": [], "rest": []}
-    for temp, vdd in rows:
+    for temp, vdd, codes in bench.resistor_plan():
         r1 = bench.second_order(truth["r1"], truth["r1_tc1"], truth["r1_tc2"], temp - truth["r1_tnom"])
         r2 = bench.second_order(truth["r2"], truth["r2_tc1"], truth["r2_tc2"], temp - truth["r2_tnom"])
         scale = 1 + supply_slope * (vdd - bench.VDD_REF)
-        for code in bench.CODES:
+        for code in codes:
             rest = r2 + r1 * bench.trim_fraction(truth, code, temp)
             if slip and slip[0] == code:
                 rest += slip[1] * (r1 + rest)
@@ -398,13 +396,27 @@ def test_fit_trim_reports_the_supply(truth):
     assert figures["trim_supply_pct"] == pytest.approx(0.1 * 0.18, rel=1e-6)
 
 
-def test_fit_trim_refuses_a_missing_code(truth):
+@pytest.mark.parametrize("code, temp, message", [
+    (0b00100, 65, "resistor at code 00100, 1.8 V: the table holds"),
+    (0b10110, 125, "resistor: the table lacks codes 10110 at 125 C"),
+])
+def test_fit_trim_refuses_a_missing_code(truth, code, temp, message):
     resistor = resistor_table(truth)
-    keep = ~(np.isclose(resistor["code"], 0b00100) & np.isclose(resistor["temp"], 65))
+    keep = ~(np.isclose(resistor["code"], code) & np.isclose(resistor["temp"], temp))
     resistor = {key: column[keep] for key, column in resistor.items()}
     values = bench.fit_resistors(resistor_table(truth))
-    with pytest.raises(bench.BenchError, match="resistor at code 00100, 1.8 V: the table holds"):
+    with pytest.raises(bench.BenchError, match=message):
         bench.fit_trim(resistor, values)
+
+
+def test_resistor_plan_covers_the_fit():
+    # every single-bit code at every block temperature, every code at the check's temperatures
+    plan = bench.resistor_plan()
+    nominal = {temp: set(codes) for temp, vdd, codes in plan if vdd == bench.VDD_REF}
+    assert sorted(nominal) == bench.BLOCK_TEMPS
+    assert all({0, 1, 2, 4, 8, 16} <= codes for codes in nominal.values())
+    assert all(nominal[temp] == set(range(32)) for temp in [-40, 27, 125])
+    assert sorted(vdd for _, vdd, _ in plan if vdd != bench.VDD_REF) == [1.62, 1.98]
 
 
 def test_fit_refuses_a_missing_supply(truth):
