@@ -882,21 +882,29 @@ The lower devices of the M1 and M2 self-cascodes run at a V_DS of about U_T ln 1
 Verilog-A model
 ---------------
 
-``model/savir.va`` is a behavioural model of SAVIR for system simulation, compiled with OpenVAF and loaded in ngspice as an OSDI device (``pre_osdi savir.osdi``, instance name starting with N). It has the pins VDD, VSS, PD, ISNK0, ISRC0 and VGM, and it gives the output current and the replica gm against temperature and supply. The model codes the grounded-bulk loop:
+``model/savir.va`` is a behavioural model of SAVIR for system simulation, compiled with OpenVAF and loaded in ngspice as an OSDI device (``pre_osdi savir.osdi``, instance name starting with N). Its pins are those of savir_top in the same order (VDD VSS PD ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 VGM TRIM0 TRIM1 TRIM2 TRIM3 TRIM4), so that it can stand in for the transistors, and it gives the output current and the replica gm against temperature, supply and trim code. Each TRIM pin reads as 1 above half the supply, and the five bits form the two's-complement code of the trim ladder. The model codes the grounded-bulk loop:
 
 .. code-block:: text
 
-   n      = n0 (1 + n_tc1 dT + n_tc2 dT^2)             dT = T - 27 C
-   m      = m0 (1 + m_tc1 dT + m_tc2 dT^2)
-   R      = r1 (1 + r1_tc1 (T - 30) + r1_tc2 (T - 30)^2)
-          + r2 (1 + r2_tc1 (T - 27) + r2_tc2 (T - 27)^2)
+   b_i    = TRIMi above VDD/2                            i = 0 to 4
+   w_i    = rtrimi (1 + rtrimi_tc1 (T - 30) + rtrimi_tc2 (T - 30)^2)
+   R1     = r1 (1 + r1_tc1 (T - 30) + r1_tc2 (T - 30)^2)
+   R2     = r2 (1 + r2_tc1 (T - 27) + r2_tc2 (T - 27)^2)
+   R      = R1 (1 + w_0 b_0 + w_1 b_1 + w_2 b_2 + w_3 b_3 + w_4 b_4) + R2
+   x      = ln((R1 + R2)/R)
+   n      = n0 (1 + n_tc1 dT + n_tc2 dT^2) (1 + (n_level + n_level_t dT) x)     dT = T - 27 C
+   m      = m0 (1 + m_tc1 dT + m_tc2 dT^2) (1 + (m_level + m_level_t dT) x)
    I_leak = ileak 2^((T - 125 C)/ileak_double)
    I_0    = (n/m) U_T ln K / R + I_leak
    V_R    = (n/m) U_T ln(K I_0/(I_0 - I_leak))
    I_out  = (V_R/R + I_leak) (1 + (ksup + ksup_tc dT) (VDD - 1.8 V))
    gm     = I_out/(n U_T)
 
-M4 carries I_leak and R does not, and M2 runs at I less I_leak, so the leakage appears twice. The replica is a diode on VGM that carries I_out at vgm0 (with its own TCs) and has the slope gm there. The sink and the source carry I_out above a soft knee of 50 mV and stop while PD is above half the supply. The model file lists what it leaves out.
+Here R1 is the fixed part of R1 between ns and nr (134 segments), and R2 is everything between nr and VSS at code 00000: R2 itself and the ladder, with TRIM4's 40 segments in the string and the switches of the other four bits on. Every trim segment is one of R1's segments, so each bit moves R by a fixed share of R1, and w_i is that share. Its TCs against R1's carry what the bit's switch adds. rtrim4 is negative, because TRIM4 takes its 40 segments out of the string.
+
+x is the trim's ln(I/I_0), taken from R so that the model needs no second loop. At code 00000 it is zero and the model is the untrimmed one. Across the trim range the circuit's current moves more than 1/R, because M1, M2 and the replica move in inversion level with the current and n rises with it. gm = ln K/(m R) does not hold n, so the replica gm still follows 1/R closely, as a constant-gm loop should. n_level and m_level carry that, with a linear change in temperature.
+
+M4 carries I_leak and R does not, and M2 runs at I less I_leak, so the leakage appears twice. The replica is a diode on VGM that carries I_out at vgm0 (with its own TCs) and has the slope gm there. The four sinks and the two sources carry I_out above a soft knee of 50 mV and stop while PD is above half the supply. The model file lists what it leaves out.
 
 ``signoff sim signoff/savir.toml model --corner CORNER`` runs ``model/bench.py``, which takes every parameter from block simulations of the sign-off netlist at the corner and never from the output current that it is compared with. The blocks run at 1.8 V and at -40, -10, 27, 65, 105, 115 and 125 C.
 
@@ -907,8 +915,8 @@ M4 carries I_leak and R does not, and M2 runs at I less I_leak, so the leakage a
      - Set-up
      - Parameters
    * - resistor string
-     - extracted core unpowered, xcore.nr held at 60 mV, xcore.ns and VSS at 0 V, so that no junction of ns leaks
-     - r1 and r2 with their tc1 and tc2, fitted about 30 C and 27 C
+     - extracted core with VDD at 1.8 V for the bit buffers, M1 to M4 and their cascodes off and VBP at 0 V, xcore.nr held at 60 mV, xcore.ns and VSS at 0 V, so that no junction of ns leaks. The TRIM pins are driven through 1 kOhm. Codes 00000 and the five single-bit codes run at every block temperature, every code at -40, 27 and 125 C, and the single-bit and extreme codes at 1.62 and 1.98 V at 27 C
+     - r1 and r2 with their tc1 and tc2 at code 00000, fitted about 30 C and 27 C. rtrim0 to rtrim4 and their TCs from the single-bit codes, fitted about 30 C. A code that is more than 0.05% of R off the sum of its bits stops the bench
    * - core against supply
      - core, start-up and cascode bias at 1.62, 1.80 and 1.98 V
      - ksup and ksup_tc from v(xcore.ns), and VBP for the pair block
@@ -918,10 +926,13 @@ M4 carries I_leak and R does not, and M2 runs at I less I_leak, so the leakage a
    * - M1/M2 pair
      - extracted core with the PMOS cascodes off, the current forced into VGN, VBP held at its level from the core block, and a behavioural source on xcore.ns that holds the current into VBP at the same value
      - V_R, and I_leak as the forced current less V_R/R and the source's own current. ileak and ileak_double from 105, 115 and 125 C, then m from V_R
+   * - current level
+     - the replica and pair blocks again, at the untrimmed current times R(00000)/R(code) for codes 10000 and 01111
+     - n_level, n_level_t, m_level and m_level_t, against the last pass's own tables
 
-The replica and pair blocks are forced at the model's own current, which depends on their results, so the bench repeats them until that current moves less than 0.01% (four passes at every corner). The parameters go to ``savir.params`` in the run folder, which the bench reads back before it compiles and runs the model. A missing parameter, a line that is not ``name = number`` or a value that does not parse stops the bench with the file and line. The bench then runs the model and savir_top in the reference loads of ``benches/include/`` from -40 to 125 C in 5 K steps with 27 C, at the corner's supply, and prints ``iout_error_pct``, the largest relative difference of ISNK0. It writes the sweep to ``model_sweep.csv`` in the run folder (``build/signoff/savir/spec/model/CORNER/`` under ``make test``) with the columns temp_c, iout_model_ua, iout_circuit_ua, gm_model_us and gm_circuit_us.
+The replica and pair blocks are forced at the model's own current, which depends on their results, so the bench repeats them until that current moves less than 0.01% (four passes at every corner), and then runs them once at each extreme code. The ratios of n and m are taken against the last pass's tables and not against the quadratic fits of n and m, which are good to only about 0.2% and would swamp a 1% change. The parameters go to ``savir.params`` in the run folder, which the bench reads back before it compiles and runs the model. A missing parameter, a line that is not ``name = number`` or a value that does not parse stops the bench with the file and line. The bench then runs the model and savir_top in the reference loads of ``benches/include/`` from -40 to 125 C in 5 K steps with 27 C, at the corner's supply, and prints ``iout_error_pct``, the largest relative difference of ISNK0. It writes the sweep to ``model_sweep.csv`` in the run folder (``build/signoff/savir/spec/model/CORNER/`` under ``make test``) with the columns temp_c, iout_model_ua, iout_circuit_ua, gm_model_us and gm_circuit_us. The same comparison then runs at codes 10000 and 01111, with the circuit's code set by ``alterparam`` on the trim sources of ``benches/include/dut.sp``, into ``model_trim_sweep.csv`` (the same columns with the signed code after temp_c). Its figures have no row.
 
-.. list-table:: model parameters from the blocks, ``signoff run signoff/savir.toml``
+.. list-table:: model parameters from the blocks, ``signoff sim signoff/savir.toml model --corner CORNER``, every block extracted
    :header-rows: 1
 
    * - Parameter
@@ -929,37 +940,65 @@ The replica and pair blocks are forced at the model's own current, which depends
      - ss_cold
      - ff_hot
    * - n0, n_tc1 (1/K), n_tc2 (1/K^2)
-     - 1.6842, -4.676e-4, 2.857e-6
-     - 1.6745, -4.526e-4, 2.779e-6
-     - 1.6971, -4.838e-4, 2.945e-6
+     - 1.6842, -4.676e-4, 2.858e-6
+     - 1.6745, -4.526e-4, 2.780e-6
+     - 1.6971, -4.839e-4, 2.946e-6
    * - m0, m_tc1, m_tc2
-     - 1.3011, -1.164e-4, 9.251e-7
-     - 1.3008, -1.145e-4, 9.386e-7
-     - 1.3022, -1.175e-4, 9.077e-7
+     - 1.3011, -1.164e-4, 9.290e-7
+     - 1.3008, -1.145e-4, 9.394e-7
+     - 1.3022, -1.175e-4, 9.085e-7
+   * - n_level, n_level_t (1/K)
+     - 0.0584, -9.153e-5
+     - 0.0542, -1.011e-4
+     - 0.0644, -7.913e-5
+   * - m_level, m_level_t (1/K)
+     - 0.0073, -2.020e-5
+     - 0.0050, -2.906e-5
+     - 0.0105, -9.861e-6
    * - r1 (kOhm at 30 C), r1_tc1, r1_tc2
-     - 68.837, 2.269e-4, 5.385e-7
-     - 77.281, 2.283e-4, 5.418e-7
-     - 59.985, 2.236e-4, 5.308e-7
+     - 53.013, 2.269e-4, 5.385e-7
+     - 59.515, 2.283e-4, 5.418e-7
+     - 46.195, 2.236e-4, 5.308e-7
    * - r2 (kOhm at 27 C), r2_tc1, r2_tc2
-     - 0.7748, 8.916e-4, 8.443e-7
-     - 0.8995, 8.916e-4, 8.443e-7
-     - 0.6724, 8.916e-4, 8.443e-7
+     - 16.589, 2.578e-4, 5.300e-7
+     - 18.652, 2.596e-4, 5.355e-7
+     - 14.454, 2.582e-4, 5.179e-7
+   * - rtrim0 (% of R1 at 30 C), rtrim0_tc1, rtrim0_tc2
+     - +1.8540, -1.927e-5, -2.634e-8
+     - +1.8544, -1.765e-5, -5.248e-8
+     - +1.8536, -3.349e-5, 1.745e-8
+   * - rtrim1 (% of R1 at 30 C), rtrim1_tc1, rtrim1_tc2
+     - +3.7198, -1.062e-5, -4.550e-8
+     - +3.7203, -9.926e-6, -6.254e-8
+     - +3.7194, -1.762e-5, -1.939e-8
+   * - rtrim2 (% of R1 at 30 C), rtrim2_tc1, rtrim2_tc2
+     - +7.4516, -6.452e-6, -6.008e-8
+     - +7.4521, -6.255e-6, -7.347e-8
+     - +7.4510, -9.806e-6, -4.200e-8
+   * - rtrim3 (% of R1 at 30 C), rtrim3_tc1, rtrim3_tc2
+     - +14.9151, -4.514e-6, -7.137e-8
+     - +14.9157, -4.595e-6, -8.386e-8
+     - +14.9145, -5.998e-6, -5.633e-8
+   * - rtrim4 (% of R1 at 30 C), rtrim4_tc1, rtrim4_tc2
+     - -29.8276, -2.823e-6, -1.490e-8
+     - -29.8285, -2.693e-6, -2.047e-8
+     - -29.8266, -4.529e-6, -7.111e-9
    * - ileak (nA at 125 C), ileak_double (K)
-     - 12.33, 9.17
-     - 12.32, 9.18
-     - 12.33, 9.19
+     - 12.41, 9.30
+     - 12.34, 9.18
+     - 12.36, 9.17
    * - ksup (1/V), ksup_tc (1/V/K)
-     - 8.594e-3, -4.254e-5
-     - 8.797e-3, -4.427e-5
-     - 8.446e-3, -4.104e-5
+     - 8.601e-3, -4.253e-5
+     - 8.805e-3, -4.427e-5
+     - 8.450e-3, -4.101e-5
    * - vgm0 (V), vgm_tc1, vgm_tc2
-     - 0.5101, -1.373e-3, 8.790e-7
-     - 0.5196, -1.376e-3, 8.530e-7
-     - 0.5016, -1.361e-3, 9.087e-7
+     - 0.5101, -1.373e-3, 8.798e-7
+     - 0.5196, -1.376e-3, 8.535e-7
+     - 0.5016, -1.362e-3, 9.092e-7
 
-K is 8 at every corner. The n of the replica is 1.65 to 1.76 over temperature, above the card's weak-inversion 1.42, because the replica runs in moderate inversion and its gm/I is about 0.87 of the weak-inversion value at 27 C (``scripts/drift_terms.py``). m takes up the same effect in V_R, so n/m stays near 1.29. The resistor fits are exact to the printed digits, since R1's zero-TC heads only add a constant to a quadratic body. On the previous core, the pair's V_R agreed with v(xcore.ns) of the closed core loop within 0.007% at tt.
+K is 8 at every corner. The n of the replica is 1.65 to 1.76 over temperature, above the card's weak-inversion 1.42, because the replica runs in moderate inversion and its gm/I is about 0.87 of the weak-inversion value at 27 C (``scripts/drift_terms.py``). m takes up the same effect in V_R, so n/m stays near 1.29. The R1 fit is exact to the printed digits, since R1's zero-TC heads only add a constant to a quadratic body. The r2 fit is good to 0.006 to 0.010%, because r2 holds the four switches that are on at code 00000, whose resistance is not quadratic in temperature. On the previous core, the pair's V_R agreed with v(xcore.ns) of the closed core loop within 0.007% at tt.
 
-.. list-table:: model against the whole circuit, -40 to 125 C, ``signoff run signoff/savir.toml``
+.. list-table:: model against the whole circuit at code 00000, -40 to 125 C, ``signoff sim signoff/savir.toml model --corner CORNER``, every block extracted
    :header-rows: 1
 
    * - Corner
@@ -968,22 +1007,77 @@ K is 8 at every corner. The n of the replica is 1.65 to 1.76 over temperature, a
      - gm error (largest)
      - iout_error_pct without the leakage term
    * - tt
-     - 0.220 (+0.22% at -5 C)
-     - -0.11%, +0.15%
-     - 0.039%
-     - 1.26 (at 125 C)
+     - 0.221 (+0.22% at -5 C)
+     - -0.10%, +0.16%
+     - 0.043%
+     - 1.27 (at 125 C)
    * - ss_cold
-     - 0.240 (+0.24% at -5 C)
-     - -0.10%, +0.18%
-     - 0.057%
+     - 0.243 (+0.24% at -5 C)
+     - -0.09%, +0.18%
+     - 0.060%
      - 1.42 (at 125 C)
    * - ff_hot
-     - 0.231 (+0.23% at -5 C)
+     - 0.230 (+0.23% at -5 C)
      - -0.11%, +0.14%
      - 0.054%
-     - 1.08 (at 125 C)
+     - 1.09 (at 125 C)
 
-The remaining I_out error is the output bank's copy ratio, which the model takes as exact. Since the bank's reference copy became two fingers of M4, drawn like M4's, the error fell from 0.53 to 0.61% to 0.22 to 0.24% at the three corners (``signoff run signoff/savir.toml``, every block extracted), and the paragraph below describes the earlier bank. On the previous core, in a scratch copy of the bench's circuit deck at tt, the source ISRC0, which copies M4 in the same fingers, stayed within 0.17% of the model over temperature, while ISNK0, copied through the shorter reference copy xpr and the NMOS reference diode, ran 0.45% below the model at -40 C and 0.48% above it near 95 C. The bank is unchanged apart from the replica, and the error keeps that shape. The model carries the leakage term because the numbers need it. Without the term, the model falls 1.08 to 1.42% below the drawn circuit at 125 C (1.46 to 2.01% before the bank was drawn, past the 2% row at ss_cold), because the 16x self-cascodes carry 12.3 nA of leakage at 125 C. With it, the replica gm of the model turns at the same temperature as the circuit's (110 C at every corner) and rises to 125 C by 0.39, 0.51 and 0.26% at tt, ss_cold and ff_hot against the circuit's 0.33, 0.44 and 0.22%. The model's gm stays within 0.06% of the circuit over the whole range, and its I_out within 0.18% from 105 to 125 C. The bench prints these as ``iout_error_above_105c_pct``, ``gm_error_pct`` and ``iout_error_without_leakage_pct``.
+The remaining I_out error is the output bank's copy ratio, which the model takes as exact. Since the bank's reference copy became two fingers of M4, drawn like M4's, the error fell from 0.53 to 0.61% to 0.22 to 0.24% at the three corners (``signoff run signoff/savir.toml``, every block extracted), and the paragraph below describes the earlier bank. On the previous core, in a scratch copy of the bench's circuit deck at tt, the source ISRC0, which copies M4 in the same fingers, stayed within 0.17% of the model over temperature, while ISNK0, copied through the shorter reference copy xpr and the NMOS reference diode, ran 0.45% below the model at -40 C and 0.48% above it near 95 C. The bank is unchanged apart from the replica, and the error keeps that shape. The model carries the leakage term because the numbers need it. Without the term, the model falls 1.09 to 1.42% below the drawn circuit at 125 C (1.46 to 2.01% before the bank was drawn, past the 2% row at ss_cold), because the 16x self-cascodes carry 12.3 nA of leakage at 125 C. With it, the replica gm of the model turns at the same temperature as the circuit's (110 C at every corner) and rises to 125 C by 0.39, 0.51 and 0.26% at tt, ss_cold and ff_hot against the circuit's 0.33, 0.44 and 0.22%. The model's gm stays within 0.06% of the circuit over the whole range, and its I_out within 0.18% from 105 to 125 C. The bench prints these as ``iout_error_above_105c_pct``, ``gm_error_pct`` and ``iout_error_without_leakage_pct``.
+
+Trim codes
+~~~~~~~~~~
+
+The ladder moves R in steps of 1.41 to 1.44% of R at 27 C (tt, every code of the resistor block), from -22.71% at code 10000 to +21.28% at 01111, and each bit's weight against R1 is the same at the three corners within 0.002% of R1. Every code agrees with the sum of its bits' weights within 0.015, 0.017 and 0.013% of R at tt, ss_cold and ff_hot, worst at 01111 and 125 C, and a single-bit code with its own quadratic fit within 0.004%. The supply moves R by at most 0.006, 0.007 and 0.003% from 1.62 to 1.98 V, so the model leaves the switches' supply dependence out. A first fit with one weight per bit and no TC, on a scratch ladder in the schematic before the drawn ladder was merged, missed the sum by 0.04% of R, because its LSB weight moved by 1.9% of itself from -40 to 125 C with its switch's resistance. One TC shared by the whole ladder did worse (0.06%), since the switches weigh differently in each bit, so each bit carries its own TCs.
+
+At the extreme codes the model is compared with the whole circuit in the same sweep, with the circuit's code set by ``alterparam``. The figures have no row:
+
+.. list-table:: model against the whole circuit at the extreme codes, -40 to 125 C, ``signoff sim signoff/savir.toml model --corner CORNER``, every block extracted
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - I_out at 27 C against 00000, circuit and model
+     - iout error (largest)
+     - gm error (largest)
+     - iout error without n_level and m_level
+   * - tt
+     - 10000
+     - +31.14%, +31.09%
+     - 0.311% (-0.31% at -40 C)
+     - 0.126%
+     - 1.72%
+   * - tt
+     - 01111
+     - -18.29%, -18.36%
+     - 0.245% (-0.25% at 80 C)
+     - 0.111%
+     - 1.23%
+   * - ss_cold
+     - 10000
+     - +31.04%, +31.01%
+     - 0.240% (-0.24% at -40 C)
+     - 0.124%
+     - 1.61%
+   * - ss_cold
+     - 01111
+     - -18.26%, -18.32%
+     - 0.227% (-0.23% at 80 C)
+     - 0.114%
+     - 1.22%
+   * - ff_hot
+     - 10000
+     - +31.26%, +31.18%
+     - 0.337%
+     - 0.155%
+     - 1.82%
+   * - ff_hot
+     - 01111
+     - -18.33%, -18.40%
+     - 0.260%
+     - 0.105%
+     - 1.28%
+
+The bench prints these as ``iout_error_code10000_pct``, ``gm_error_code10000_pct``, ``iout_error_code10000_without_level_pct``, ``trim_code10000_circuit_pct`` and ``trim_code10000_model_pct``, and the same for 01111, with the resistor fit's ``trim_fit_error_pct``, ``trim_bit_error_pct``, ``trim_supply_pct`` and ``trim_step_pct``. R falls 22.7% at 10000 and I_out rises 31.1%, where 1/R gives 29.4%, and at 01111 I_out falls 18.3% where 1/R gives 17.5%. Without n_level and m_level the model misses that by up to 1.82%, close to the 2% of the untrimmed row. With them the I_out error at the extreme codes stays within 0.34% and the gm error within 0.16% at the three corners. n_level is 0.054 to 0.064, so n rises about 2.6% from code 01111 to 10000 at tt, and the fit of n and m along ln(I/I_0) is good to 0.18% over both codes and every block temperature.
 
 The model row judges I_out only, and n cancels in n/m, so it can't see a slip in the model's gm. The project's own row ``model_gm`` in ``signoff/savir.toml`` holds ``gm_error_pct`` to at most 0.25% at every corner. The model stands in for the transistors when you simulate a system that takes its gm from SAVIR, and a gm error of 0.25% at one end of the range and -0.25% at the other misstates the drift by 0.5%, a third of the 1.5% gm drift goal. Two slips in scratch copies of ``model/bench.py``, run with ``signoff sim signoff/savir.toml model --corner ss_cold`` on the extracted core, show why the row is needed:
 
@@ -1003,9 +1097,9 @@ The model row judges I_out only, and n cancels in n/m, so it can't see a slip in
      - 0.902
      - 0.501
 
-``tests/test_model.py`` checks the model on known answers from ``tests/cases/``: an ideal 60 kOhm resistor with tc1 = +1e-3/K in R1 or in R2 (current at 27 C, the ratio 1.451 of the 125 C and -40 C currents, and the slope at 27 C), gm = I_out/(n U_T), the supply term, and the leakage term against the loop equation solved by iteration. It also checks that the bench's own copy of the equations follows the Verilog-A, and that a missing or garbled parameter file, one with an unknown or repeated name or a value of nan or inf, and a failed simulation stop the bench with a message that names the line.
+``tests/test_model.py`` checks the model on known answers from ``tests/cases/``: an ideal 60 kOhm resistor with tc1 = +1e-3/K in R1 or in R2 (current at 27 C, the ratio 1.451 of the 125 C and -40 C currents, and the slope at 27 C), gm = I_out/(n U_T), the supply term, and the leakage term against the loop equation solved by iteration. With bit weights that all differ, it checks the current at each single-bit code and at 01111 and 11111 against the ideal current over 1 plus the set weights, at 1.8 and at 1.62 V. It also checks that the bench's own copy of the equations follows the Verilog-A at codes 00000 and 10011 with the tt parameters, and at 10000, 01111 and 11111 with weight TCs far above the ladder's, and that a missing or garbled parameter file, one with an unknown or repeated name or a value of nan or inf, and a failed simulation stop the bench with a message that names the line.
 
-The fit is tested without ngspice. ``fit_resistors``, ``fit_supply`` and ``fit_pair`` in ``model/bench.py`` take the block tables, and ``fit_parameters`` takes a function that returns the replica and pair tables at the currents that each pass forces. The tests build those tables with the model's own equations from ``tests/cases/model_fit_truth.params``, in which every TC, the leakage and the supply term are non-zero, and require every parameter back within 1e-6 of its value (the supply term with both signs). A factor of 2 or a sign slip in n, m, the quadratic fit, either resistor TC, the leakage, its doubling temperature or the supply term, each applied to a scratch copy of the bench, fails these tests. The split left the parameter file unchanged, because ``savir.params`` and ``model_sweep.csv`` from ``signoff sim signoff/savir.toml model --corner CORNER`` are identical before and after it at tt, ss_cold and ff_hot.
+The fit is tested without ngspice. ``fit_resistors``, ``fit_supply`` and ``fit_pair`` in ``model/bench.py`` take the block tables, and ``fit_parameters`` takes a function that returns the replica and pair tables at the currents that each pass forces. The tests build those tables with the model's own equations from ``tests/cases/model_fit_truth.params``, in which every TC, the leakage, the supply term, the five bit weights with their TCs and the current-level terms are non-zero, and require every parameter of a block fit back within 1e-6 of its value (the supply term with both signs). The whole fit, whose passes stop within 1e-4 of the current, is held to 1e-4. ``fit_trim`` gets the weights of a known ladder back, and of ladders with TRIM4's sign reversed, TRIM2's weight doubled or TRIM0 and TRIM1 swapped. It refuses a table in which one code is 0.2% off the sum of its bits, or which lacks a code, and it reports a supply dependence of known size. ``fit_level`` gets n_level and m_level back with the last pass at the model's own current and 0.2% off it. A factor of 2 or a sign slip in n, m, the quadratic fit, either resistor TC, the leakage, its doubling temperature or the supply term, each applied to a scratch copy of the bench, fails these tests. So do these slips in scratch copies of the bench and the Verilog-A: each bit weight taken against R instead of R1, with the wrong sign, with TRIM3 and TRIM4 swapped or with TRIM2 doubled, the weight TCs fitted about 27 C, the sign of x, the level blocks forced at the other code's current, the level ratios taken against the quadratic n, the m ratio without its leakage term, the trim applied to R instead of R1 or with the wrong sign, the TRIM threshold at VDD instead of half of it, and the sign of one weight's tc1 or of n_level_t. The split left the parameter file unchanged, because ``savir.params`` and ``model_sweep.csv`` from ``signoff sim signoff/savir.toml model --corner CORNER`` are identical before and after it at tt, ss_cold and ff_hot.
 
 The planted fault ``sink0_width_slip`` enters the bottom device of the ISNK0 sink at w = 14.86 instead of 13.86 um. No block of the model sees the sinks, so only the circuit moves, and the model row reads 7.09 to 7.36% against its limit of 2%.
 

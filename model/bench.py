@@ -803,6 +803,12 @@ def signoff_flow():
         code_gm_error = np.abs(trimmed_model["gm"] / trimmed_circuit["gm"] - 1) * 100
         print(f"iout_error_code{name}_pct = {np.max(code_iout_error):.6g}")
         print(f"gm_error_code{name}_pct = {np.max(code_gm_error):.6g}")
+
+        # the same model with n and m held at their untrimmed values
+        flat = dict(values, n_level=0.0, n_level_t=0.0, m_level=0.0, m_level_t=0.0)
+        flat_model = model_sweep(folder, flat, corner["vdd"], SWEEP_TEMPS, osdi, f"model_{name}_without_level", code)
+        flat_error = np.abs(flat_model["iout"] / trimmed_circuit["iout"] - 1) * 100
+        print(f"iout_error_code{name}_without_level_pct = {np.max(flat_error):.6g}")
         print(f"trim_code{name}_circuit_pct = {(trimmed_circuit['iout'][middle] / circuit['iout'][middle] - 1) * 100:.6g}")
         print(f"trim_code{name}_model_pct = {(trimmed_model['iout'][middle] / model['iout'][middle] - 1) * 100:.6g}")
         rows += [(temp, signed_code(code), iout_model * 1e6, iout_circuit * 1e6, gm_model * 1e6, gm_circuit * 1e6)
