@@ -30,13 +30,13 @@ module savir(VDD, VSS, PD, ISNK0, ISNK1, ISNK2, ISNK3, ISRC0, ISRC1, VGM, TRIM0,
     parameter real m_level = 0;
     parameter real m_level_t = 0;
 
-    // R1, res_high_po
+    // R1 from ns to nr, res_high_po
     parameter real r1 = 64.7e3 from [0:inf);
     parameter real r1_tc1 = 0;
     parameter real r1_tc2 = 0;
     parameter real r1_tnom = 30;
 
-    // R2, res_generic_po
+    // R2 and the ladder at code 00000, from nr to VSS
     parameter real r2 = 3.5e3 from [0:inf);
     parameter real r2_tc1 = 0;
     parameter real r2_tc2 = 0;
