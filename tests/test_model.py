@@ -450,6 +450,22 @@ def test_bad_parameter_file_fails_clearly(tmp_path, case, message):
     assert not (tmp_path / "model_sweep.csv").exists()
 
 
+def test_trim_weights_below_zero_fail_clearly(tmp_path):
+    values = params.read(os.path.join(CASES, "model_tt.params"))
+    values.update(rtrim4=-0.7, rtrim3=0.1, rtrim2=-0.35)
+    parameter_file = tmp_path / "case.params"
+    params.write(parameter_file, values, "SAVIR model parameters, trim weights that reach below zero")
+    result = run_bench(["--params", str(parameter_file), "--out", str(tmp_path)])
+    assert result.returncode != 0
+    assert "the trim weights take R1 to zero or below at some code" in result.stderr
+
+
+def test_bad_trim_code_fails_clearly(tmp_path):
+    result = run_bench(["--params", os.path.join(CASES, "model_tt.params"), "--out", str(tmp_path), "--code", "0101"])
+    assert result.returncode != 0
+    assert "--code takes 5 binary digits" in result.stderr
+
+
 def test_failed_simulation_fails_the_bench(tmp_path):
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.8",
                        SIGNOFF_HEADER=os.path.join(CASES, "model_empty_header.spice"),
