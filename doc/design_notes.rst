@@ -1101,7 +1101,7 @@ The model row judges I_out only, and n cancels in n/m, so it can't see a slip in
 
 The fit is tested without ngspice. ``fit_resistors``, ``fit_supply`` and ``fit_pair`` in ``model/bench.py`` take the block tables, and ``fit_parameters`` takes a function that returns the replica and pair tables at the currents that each pass forces. The tests build those tables with the model's own equations from ``tests/cases/model_fit_truth.params``, in which every TC, the leakage, the supply term, the five bit weights with their TCs and the current-level terms are non-zero, and require every parameter of a block fit back within 1e-6 of its value (the supply term with both signs). The whole fit, whose passes stop within 1e-4 of the current, is held to 1e-4. ``fit_trim`` gets the weights of a known ladder back, and of ladders with TRIM4's sign reversed, TRIM2's weight doubled or TRIM0 and TRIM1 swapped. It refuses a table in which one code is 0.2% off the sum of its bits, or which lacks a code, and it reports a supply dependence of known size. ``fit_level`` gets n_level and m_level back with the last pass at the model's own current and 0.2% off it. A factor of 2 or a sign slip in n, m, the quadratic fit, either resistor TC, the leakage, its doubling temperature or the supply term, each applied to a scratch copy of the bench, fails these tests. So do these slips in scratch copies of the bench and the Verilog-A: each bit weight taken against R instead of R1, with the wrong sign, with TRIM3 and TRIM4 swapped or with TRIM2 doubled, the weight TCs fitted about 27 C, the sign of x, the level blocks forced at the other code's current, the level ratios taken against the quadratic n, the m ratio without its leakage term, the trim applied to R instead of R1 or with the wrong sign, the TRIM threshold at VDD instead of half of it, and the sign of one weight's tc1 or of n_level_t. The split left the parameter file unchanged, because ``savir.params`` and ``model_sweep.csv`` from ``signoff sim signoff/savir.toml model --corner CORNER`` are identical before and after it at tt, ss_cold and ff_hot.
 
-The planted fault ``sink0_width_slip`` enters the bottom device of the ISNK0 sink at w = 14.86 instead of 13.86 um. No block of the model sees the sinks, so only the circuit moves, and the model row reads 7.09 to 7.36% against its limit of 2%.
+The planted fault ``sink0_width_slip`` enters the bottom device of the ISNK0 sink at w = 14.86 instead of 13.86 um. No block of the model sees the sinks, so only the circuit moves, and the model row reads 7.09 to 7.36% against its limit of 2%. With the ladder in the core, ``signoff sim signoff/savir.toml model --corner tt`` on a scratch copy with the patch applied reads 6.94%.
 
 Matched core and start-up
 -------------------------
