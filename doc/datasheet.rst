@@ -396,7 +396,57 @@ Trim
 
 Untrimmed, the output current at 27 C follows the resistor corner (about -12% at ss_cold and +16% at ff_hot) and the mismatch, so replica gm at 27 C spans about 20.4 to 26.4 uS over the three corners. The five TRIM pins set a code that moves R, and with it every output and replica gm, in steps of about 1.4%. The code is read as two's complement, c = -16 TRIM4 + 8 TRIM3 + 4 TRIM2 + 2 TRIM1 + TRIM0, and a larger c gives a larger R and a smaller current. Code 00000 (c = 0, every pin low, as blank fuses give it) is the untrimmed design, which every other section of this datasheet describes. The range runs from 10000 (c = -16, R about 23% lower) to 01111 (c = +15, R about 21% higher).
 
-@CODETABLE@
+.. list-table:: code table at tt, 1.8 V, 27 C (``signoff sim signoff/savir.toml function gm --corner tt --at trimN=B``, every block extracted)
+   :header-rows: 1
+
+   * - Code (c)
+     - R against 00000 (%)
+     - Every output (uA)
+     - Replica gm (uS)
+   * - 10000 (-16)
+     - -22.7
+     - 1.3114 to 1.3115
+     - 29.64
+   * - 10100 (-12)
+     - -17.0
+     - 1.2170
+     - 27.64
+   * - 11000 (-8)
+     - -11.4
+     - 1.1350
+     - 25.89
+   * - 11100 (-4)
+     - -5.7
+     - 1.0633 to 1.0634
+     - 24.35
+   * - 11111 (-1)
+     - -1.4
+     - 1.0153
+     - 23.31
+   * - 00000 (0)
+     - 0
+     - 0.99998 to 1.00003
+     - 22.97
+   * - 00001 (+1)
+     - +1.4
+     - 0.98539 to 0.98543
+     - 22.66
+   * - 00100 (+4)
+     - +5.7
+     - 0.94376 to 0.94380
+     - 21.75
+   * - 01000 (+8)
+     - +11.4
+     - 0.89337 to 0.89341
+     - 20.64
+   * - 01100 (+12)
+     - +17.0
+     - 0.84810 to 0.84813
+     - 19.65
+   * - 01111 (+15)
+     - +21.3
+     - 0.81708 to 0.81711
+     - 18.96
 
 To trim a part:
 
@@ -441,7 +491,7 @@ The table gives the trimmed figures of ``signoff run signoff/savir.toml`` (trim 
 
 Over 200 mismatch samples at tt (``make trim``, trim bench, every block extracted), the search chose c = -1, 0 and +1, and every one of the 1,200 outputs lay within 2% of 1.00 uA after trim, from -1.80 to +1.74%. That run holds the process at tt, so it shows what mismatch leaves after trim. The gm drift at the trimmed code stays within the 8% of the untrimmed specification at every corner, and over the five codes that the bench reports at each corner (00000, the chosen code, 11111, 10000 and 01111) it spans 1.29 to 1.63%, highest at 10000 at ff_hot.
 
-@MODELTRIM@
+The Verilog-A model takes the TRIM pins and carries R at every code (see Behavioural model).
 
 Typical curves
 --------------
@@ -486,16 +536,17 @@ Output current noise density of ISNK0 and ISRC0 from ``.noise`` (noise bench of 
 Behavioural model
 -----------------
 
-``model/savir.va`` is a Verilog-A model of SAVIR for system simulation. Compile it with OpenVAF and load it in ngspice as an OSDI device (``pre_osdi savir.osdi``, an instance name that starts with N). Its pins are VDD, VSS, PD, ISNK0, ISRC0 and VGM, and it gives the output current and the replica gm against temperature and supply from the equations of the core:
+``model/savir.va`` is a Verilog-A model of SAVIR for system simulation. Compile it with OpenVAF and load it in ngspice as an OSDI device (``pre_osdi savir.osdi``, an instance name that starts with N). Its pins are savir_top's, in the same order (VDD, VSS, PD, ISNK0 to ISNK3, ISRC0, ISRC1, VGM, TRIM0 to TRIM4), so you can drop it in place of the transistors. A TRIM pin reads as 1 above VDD/2. The model gives the output currents and the replica gm against temperature, supply and trim code from the equations of the core:
 
 .. code-block:: text
 
    I_out = (V_R/R + I_leak) (1 + k_sup (VDD - 1.8 V))
    V_R   = (n/m) U_T ln(K I_0/(I_0 - I_leak)),  I_0 = (n/m) U_T ln K / R + I_leak
-   R     = R1 (T) + R2 (T),  each with its own tc1 and tc2
+   R     = R1 (T) (1 + sum of w_i (T) b_i) + R2 (T),  each with its own tc1 and tc2
+   n, m  scaled by (1 + (level + level_t dT) ln(R(00000)/R)) away from code 00000
    gm    = I_out/(n U_T)
 
-The parameters of each corner come from block simulations (the resistor string, the core against supply, the replica and the M1/M2 pair at forced equal currents) and never from the output current that the model is compared with. ``make model`` makes them at tt, and ``signoff run signoff/savir.toml`` at every corner. The model carries the junction leakage that M4 carries and R does not (I_leak, about 12 nA at 125 C, doubling every 9.2 K), so it follows the gm upturn above 110 C. Without that term it would fall up to 1.4% below the transistors at 125 C. With it, the model's output current lies within 0.24% of the transistors over -40 to 125 C at every corner, and its gm within 0.06% (model bench of ``signoff run signoff/savir.toml``, against the extracted blocks). Its largest remaining error is the bank's copy ratio, which the model takes as exact.
+The parameters of each corner come from block simulations (the resistor string, the core against supply, the replica and the M1/M2 pair at forced equal currents) and never from the output current that the model is compared with. ``make model`` makes them at tt, and ``signoff run signoff/savir.toml`` at every corner. The model carries the junction leakage that M4 carries and R does not (I_leak, about 12 nA at 125 C, doubling every 9.2 K), so it follows the gm upturn above 110 C. Without that term it would fall up to 1.4% below the transistors at 125 C. With it, the model's output current lies within 0.24% of the transistors over -40 to 125 C at every corner, and its gm within 0.06% (model bench of ``signoff run signoff/savir.toml``, against the extracted blocks). Its largest remaining error is the bank's copy ratio, which the model takes as exact. The weight w_i of each trim bit is fitted from the resistor string at every code, and n and m carry the change of inversion level with the trimmed current. At the ends of the code range, 10000 and 01111, the model's output current lies within 0.34% of the transistors and its gm within 0.16% at every corner (model bench, recorded without a row).
 
 The model leaves out the start-up, the power-down dynamics, the quiescent current, noise, mismatch, the supply rejection above DC and the copy errors between outputs. Use the transistor netlists for those. Records longer than the sign-off sweeps, such as fine grids of temperature and supply, should come from the model.
 

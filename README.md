@@ -116,7 +116,11 @@ The report goes to `build/sizing/report.txt`, the sensitivities of every device 
 make model
 ```
 
-`make model` runs the model bench at typical. `model/bench.py` simulates the resistor string, the core against supply, the replica and the M1/M2 pair at forced equal currents, fits the parameters of `model/savir.va` from them, compiles the model with OpenVAF and runs it beside the whole circuit from -40 to 125 C. The run folder holds the parameter file `savir.params` and the sweep `model_sweep.csv` (temp_c, iout_model_ua, iout_circuit_ua, gm_model_us, gm_circuit_us). To run the model alone on a parameter file of your own, use `python3 model/bench.py --params FILE --out FOLDER --vdd 1.8`. The design notes give the equations, the parameters at each corner and where the model departs from the transistors.
+`make model` runs the model bench at typical. `model/bench.py` simulates the resistor string, the core against supply, the replica and the M1/M2 pair at forced equal currents, fits the parameters of `model/savir.va` from them, compiles the model with OpenVAF and runs it beside the whole circuit from -40 to 125 C. The run folder holds the parameter file `savir.params` and the sweep `model_sweep.csv` (temp_c, iout_model_ua, iout_circuit_ua, gm_model_us, gm_circuit_us). To run the model alone on a parameter file of your own, use `python3 model/bench.py --params FILE --out FOLDER --vdd 1.8`. The design notes give the equations, the parameters at each corner and where the model departs from the transistors. With the trim ladder the model has savir_top's pins, TRIM0 to TRIM4 included, and the bench also compares it with the circuit at the extreme codes 10000 and 01111 (`model_trim_sweep.csv` in the run folder, printed without a row). `python3 model/bench.py --params FILE --out FOLDER --vdd 1.8 --code 01011` runs the model alone at a code.
+
+### Trim
+
+`make trim` runs the trim search over 200 mismatch samples at tt (`trim/montecarlo.toml`, outside `signoff/`, two cores) and `trim/share.py` prints the share of the 1,200 outputs that lie within 2% of 1.00 uA after trim. The datasheet's Trim section gives the code table, the procedure and the trimmed figures.
 
 ### Outside CI
 
@@ -161,6 +165,7 @@ make model
 | psrr | supply ripple into quiet loads, 10 Hz to 100 MHz, then a test current into each output pin at 10 MHz | psrr_100khz_isnk0_db and the like at 100 kHz, 1, 10 and 100 MHz, cout_isnk0_ff and the like for each pin |
 | stability | leaf cells wired with a Tian probe between VGN and VGN2, 1 Hz to 1 GHz | loop_gain_db |
 | model | command bench: block simulations give the Verilog-A parameters, then model and whole circuit from -40 to 125 C | iout_error_pct, gm_error_pct |
+| trim | command bench: the trim code that brings the outputs nearest 1.00 uA at 27 C and the corner's process and supply, then the gm drift and the supply change at that code and at 00000, 11111, 10000 and 01111 | code, error_pct, gm_error_pct, drift_trimmed_pct |
 | kick | the drawn start-up alone, with the core off and with the core at 0.7 uA | kick_ua, residual_na |
 | headroom | operating point with every mirror and cascode margin by device name, schematic only (crossing runs) | iout_ua |
 | sense | sense-sink current against the core current, and the sense node's fall after a PD release (crossing runs) | sink_ratio, discharge_us |
