@@ -65,20 +65,9 @@ TAP_GAP = 0.45
 TAP_REACH = 10.0
 
 
-def strip_length(lengths):
-    return 0.29 * (len(lengths) + 1) + sum(lengths)
-
-
-class Channel:
-    """Horizontal met2 tracks, one for each net, lowest first."""
-
+class Channel(dv.Channel):
     def __init__(self, nets, bottom):
-        self.nets = nets
-        self.bottom = bottom
-        self.top = bottom + 2 * MARGIN + PITCH * len(nets)
-
-    def y(self, net):
-        return self.bottom + MARGIN + PITCH * (self.nets.index(net) + 0.5)
+        super().__init__(nets, bottom, MARGIN, PITCH)
 
 
 class Bank:
@@ -188,7 +177,7 @@ class Bank:
                 for pin in placed.pins["sd"]:
                     self.drop(pin, upper, "VSS")
                 self.drop(placed.pin("g"), lower, "VSS")
-                x += strip_length([REPLICA["l"]]) + UNIT_GAP
+                x += dv.diffusion_length([REPLICA["l"]]) + UNIT_GAP
             else:
                 placed = dv.place(self.cell, replica, x, row_y)
                 dv.name_gates(self.cell, placed, ["xrepa", "xrepb"])
@@ -197,18 +186,18 @@ class Bank:
                 for pin in placed.pins["d"]:
                     self.drop(pin, upper, "VGM")
                 self.drop(placed.pin("g"), lower, "VGM")
-                x += strip_length([REPLICA["l"]] * REPLICA["fingers"]) + UNIT_GAP
+                x += dv.diffusion_length([REPLICA["l"]] * REPLICA["fingers"]) + UNIT_GAP
         x = self.column_tap("p", x - UNIT_GAP, row_y, REPLICA["w"])
 
         # each sink with its cascode beside it, joined over the gap
         for drain in SINK_ORDER:
             main = dv.place(self.cell, sink, x, row_y)
-            x += strip_length([SINK["l"]]) + DEVICE_GAP
+            x += dv.diffusion_length([SINK["l"]]) + DEVICE_GAP
             top = dv.place(self.cell, cascode, x, row_y)
             names = ("xnr", "xnrc") if drain == "nr" else (f"xns{drain[-1]}", f"xnsc{drain[-1]}")
             dv.name_gates(self.cell, main, [names[0]])
             dv.name_gates(self.cell, top, [names[1]])
-            x = self.column_tap("p", x + strip_length([SINK_CASCODE["l"]]), row_y, SINK_CASCODE["w"])
+            x = self.column_tap("p", x + dv.diffusion_length([SINK_CASCODE["l"]]), row_y, SINK_CASCODE["w"])
             self.drop(main.pin("s"), upper, "VSS")
             self.drop(main.pin("g"), lower, "nr")
             self.drop(top.pin("d"), upper, drain)
@@ -231,7 +220,7 @@ class Bank:
         else:
             placed = dv.place(self.cell, device, x, row_y)
             self.drop(placed.pin("s"), upper, source)
-            right = x + strip_length([l])
+            right = x + dv.diffusion_length([l])
         self.drop(placed.pin("g"), lower, gate)
         self.drop(placed.pin("d"), upper, drain)
         return right
@@ -270,7 +259,7 @@ class Bank:
         for pin in placed.pins["sd"]:
             self.drop(pin, lower, "VDD")
         self.drop(placed.pin("g"), upper, "cp")
-        x = self.column_tap("n", x + strip_length([CP_CAPACITOR["l"]] * CP_CAPACITOR["fingers"]), row_y, 16.0)
+        x = self.column_tap("n", x + dv.diffusion_length([CP_CAPACITOR["l"]] * CP_CAPACITOR["fingers"]), row_y, 16.0)
         p_right = self.small_row(SMALL_PMOS, "n", x, row_y, lower, upper)
         return lower, upper, n_right, p_left, p_right
 
@@ -294,7 +283,7 @@ class Bank:
         self.drop(placed.pin("s"), lower, "pr")
         self.drop(placed.pin("d"), lower, "nr")
         gates.append(("cp", placed.pin("g")))
-        x = self.column_tap("n", x + strip_length([COPY_CASCODE["l"]]), row_y, COPY["w"])
+        x = self.column_tap("n", x + dv.diffusion_length([COPY_CASCODE["l"]]), row_y, COPY["w"])
 
         copy_names = {"ps0": ["xps0a", "xps0b"], "pr": ["xpra", "xprb"], "ps1": ["xps1a", "xps1b"]}
         for drain in COPY_ORDER:
@@ -303,7 +292,7 @@ class Bank:
             self.drop(placed.pin("s"), lower, "VDD")
             self.drop(placed.pin("d"), lower, drain)
             gates.append(("bp", placed.pin("g")))
-            x = self.column_tap("n", x + strip_length([COPY["l"]]), row_y, COPY["w"])
+            x = self.column_tap("n", x + dv.diffusion_length([COPY["l"]]), row_y, COPY["w"])
 
         for source, drain in (("ps0", "ISRC0"), ("ps1", "ISRC1")):
             placed = dv.place(self.cell, source_cascode, x, row_y)
@@ -312,7 +301,7 @@ class Bank:
             for pin in placed.pins["d"]:
                 self.drop(pin, lower, drain)
             gates.append(("cp", placed.pin("g")))
-            x += strip_length([SOURCE_CASCODE["l"]] * SOURCE_CASCODE["fingers"]) + DEVICE_GAP
+            x += dv.diffusion_length([SOURCE_CASCODE["l"]] * SOURCE_CASCODE["fingers"]) + DEVICE_GAP
         return lower, upper_bottom, gates, x - DEVICE_GAP
 
     # filter resistors

@@ -29,16 +29,9 @@ SPINES = ["PDI", "VGN", "VCN", "VCP", "pcn", "VBP", "PDB"]
 PORTS = ["PDI", "VGN", "VCN", "VCP", "VBP", "PDB"]
 
 
-class Channel:
-    """Horizontal met2 tracks, one for each net, lowest first."""
-
+class Channel(dv.Channel):
     def __init__(self, nets, bottom):
-        self.nets = nets
-        self.bottom = bottom
-        self.top = bottom + 2 * MARGIN + PITCH * len(nets)
-
-    def y(self, net):
-        return self.bottom + MARGIN + PITCH * (self.nets.index(net) + 0.5)
+        super().__init__(nets, bottom, MARGIN, PITCH)
 
 
 class Router:

@@ -71,23 +71,12 @@ R2_PITCH = R2["w"] + 0.6
 ROW_GAP = 1.2
 
 
-def diffusion_length(lengths):
-    return 0.29 * (len(lengths) + 1) + sum(lengths)
-
-
-class Channel:
-    """Horizontal met2 tracks, one for each net, lowest first."""
-
+class Channel(dv.Channel):
     def __init__(self, nets, bottom):
-        self.nets = nets
-        self.bottom = bottom
-        self.top = bottom + 2 * MARGIN + PITCH * len(nets)
+        super().__init__(nets, bottom, MARGIN, PITCH)
         self.side = None
         self.ends = {}
         self.spines = {}
-
-    def y(self, net):
-        return self.bottom + MARGIN + PITCH * (self.nets.index(net) + 0.5)
 
 
 class Core:
@@ -172,11 +161,11 @@ class Core:
         upper = Channel(["VGN", "VGN2", "VSS"], cascode_y + CASCODE["w"] + 0.9)
 
         # dummies at both ends
-        cascode_length = diffusion_length([CASCODE["l"]] * CASCODE["fingers"])
-        main_length = diffusion_length([UNIT["l"]] * UNIT["fingers"])
+        cascode_length = dv.diffusion_length([CASCODE["l"]] * CASCODE["fingers"])
+        main_length = dv.diffusion_length([UNIT["l"]] * UNIT["fingers"])
         footprint = max(cascode_length, main_length)
         pitch = footprint + UNIT_GAP
-        dummy_length = max(diffusion_length([CASCODE["l"]]), diffusion_length([UNIT["l"]]))
+        dummy_length = max(dv.diffusion_length([CASCODE["l"]]), dv.diffusion_length([UNIT["l"]]))
         start = x0 + max(4.5, dummy_length + UNIT_GAP)
         dummy_x = [x0, start + pitch * len(kinds) - UNIT_GAP + 1.4]
         for x in dummy_x:
@@ -221,7 +210,7 @@ class Core:
             self.drop(cascode.pin("g"), upper, nets["gate"])
 
         # power-down clamps on VGN and VGN2
-        right = dummy_x[1] + diffusion_length([UNIT["l"]])
+        right = dummy_x[1] + dv.diffusion_length([UNIT["l"]])
         if switches:
             for index, net in enumerate(["VGN", "VGN2"]):
                 clamp = dv.place(self.cell, self.switch, right + 1.5 + 2.5 * index, main_y)
@@ -477,8 +466,8 @@ class Core:
         lower_y = lower.top + 0.9
         upper_y = lower_y + MIRROR["w"] + ROW_TAP
         upper = Channel(["p3", "p4", "PDB", "VCP", "VBP", "VDD"], upper_y + MIRROR["w"] + 0.9)
-        finger_length = diffusion_length([MIRROR["l"]])
-        cascode_length = diffusion_length([MIRROR_CASCODE["l"]] * MIRROR_CASCODE["fingers"])
+        finger_length = dv.diffusion_length([MIRROR["l"]])
+        cascode_length = dv.diffusion_length([MIRROR_CASCODE["l"]] * MIRROR_CASCODE["fingers"])
         cascode_x = x0 + 2 * finger_length + FINGER_GAP + 1.0
 
         # one row of fingers facing each channel

@@ -36,6 +36,10 @@
 #   name_gates(cell, placed, names)
 #       Schematic instance names as text on the gate.name layer at each gate of a placed
 #       transistor, in gate order, for the SA/SB check (layout/stress.py).
+#   diffusion_length(lengths)
+#       Length of a mos_row of these gate lengths with 0.29 um strips.
+#   Channel(nets, bottom, margin, pitch)
+#       Horizontal met2 tracks above bottom, one a net, lowest first; y(net) is a track's centre.
 
 import klayout.db as db
 
@@ -497,3 +501,22 @@ def name_gates(cell, placed, names):
     for name, gate in zip(names, gates):
         centre = gate.center()
         cell.shapes(layer).insert(db.DText(name, centre.x, centre.y))
+
+
+def diffusion_length(lengths):
+    return 0.29 * (len(lengths) + 1) + sum(lengths)
+
+
+class Channel:
+    """Horizontal met2 tracks, one for each net, lowest first."""
+
+    def __init__(self, nets, bottom, margin, pitch):
+        self.nets = nets
+        self.bottom = bottom
+        self.margin = margin
+        self.pitch = pitch
+        self.top = bottom + 2 * margin + pitch * len(nets)
+
+    def y(self, net):
+        return self.bottom + self.margin + self.pitch * (self.nets.index(net) + 0.5)
+
