@@ -111,7 +111,7 @@ Operation
 
 When PD falls, the sense sink in the start-up re-arms its injector, which lifts the core out of its zero-current state. Once the core current wins against the sense sink, the injector turns off with no gate drive, so it adds less than 1 nA to the core at 125 C (0.012 nA at ff_hot, kick bench of ``signoff run signoff/savir_drawn.toml``, extracted start-up). The outputs settle to within 1% of their final value in at most 38 us from the start of a 10 us supply ramp, and in at most 26 us from the PD release edge, at every corner (startup and powerdown benches of ``signoff run signoff/savir.toml``, extracted core).
 
-While PD is high, VGN and VGN2 are pulled to VSS, VBP and VCP to VDD and VCN to VSS, so every output carries at most 0.32 nA and the supply at most 11.9 nA at ff_hot (powerdown bench of ``signoff run signoff/savir.toml``, extracted core). A PD pulse as short as 1 ns is followed by a clean restart (the same bench's pulses of 1 ns to 1 us).
+While PD is high, VGN and VGN2 are pulled to VSS, VBP and VCP to VDD and VCN to VSS, so every output carries at most 0.32 nA and the supply at most 12.2 nA at ff_hot (powerdown bench of ``signoff run signoff/savir.toml``, extracted core). A PD pulse as short as 1 ns is followed by a clean restart (the same bench's pulses of 1 ns to 1 us).
 
 Electrical characteristics
 --------------------------
@@ -164,17 +164,17 @@ Every figure is taken before trim, with every TRIM pin low (code 00000). The cor
      - ``signoff run signoff/savir.toml``, gm bench
    * - Replica gm drift, -40 to 125 C, against 27 C
      - at each corner's process and supply
-     - 1.344
-     - 1.424
-     - 1.483
+     - 1.346
+     - 1.427
+     - 1.490
      - %
      - extracted
      - ``signoff run signoff/savir.toml``, gm bench
    * - Model against transistors, largest I_out difference
      - -40 to 125 C, ISNK0
-     - 0.220
-     - 0.220
-     - 0.240
+     - 0.221
+     - 0.221
+     - 0.243
      - %
      - model, extracted
      - ``signoff run signoff/savir.toml``, model bench
@@ -182,14 +182,14 @@ Every figure is taken before trim, with every TRIM pin low (code 00000). The cor
      - at -40 C and 125 C, each output
      - 0.18
      - 0.47
-     - 0.48
+     - 0.49
      - %
      - extracted
      - ``signoff run signoff/savir.toml``, supply bench
    * - Output current mismatch, sigma/mean of ISNK0
      - tt, 200 samples
      -
-     - 0.875
+     - 0.844
      -
      - %
      - extracted
@@ -220,9 +220,9 @@ Every figure is taken before trim, with every TRIM pin low (code 00000). The cor
      - ``signoff run signoff/savir.toml`` (tt), ``signoff sim signoff/savir.toml iq --corner ss_cold,ff_hot``
    * - Supply current, PD high
      - end of a 20 us hold
-     - 0.153
-     - 0.193
-     - 11.9
+     - 0.163
+     - 0.205
+     - 12.2
      - nA
      - extracted
      - ``signoff run signoff/savir.toml``, powerdown bench
@@ -260,9 +260,9 @@ Every figure is taken before trim, with every TRIM pin low (code 00000). The cor
      - ``signoff run signoff/savir.toml``, stability bench
    * - Supply rejection of ISNK0, 20 log10 of (dI/I)/(dVDD/VDD)
      - 10 Hz, quiet load
-     - -41.4
-     - -36.7
-     - -31.9
+     - -41.2
+     - -36.5
+     - -31.8
      - dB
      - extracted
      - ``signoff run signoff/savir.toml``, psrr bench
@@ -284,25 +284,25 @@ Every figure is taken before trim, with every TRIM pin low (code 00000). The cor
      - ``signoff run signoff/savir.toml``, psrr bench
    * - Supply rejection of ISNK0
      - 10 MHz
-     - -24.1
-     - -21.4
+     - -24.2
+     - -21.5
      - -19.4
      - dB
      - extracted
      - ``signoff run signoff/savir.toml``, psrr bench
    * - Supply rejection of ISNK0
      - 100 MHz
+     - -12.3
      - -12.0
-     - -11.4
-     - -11.4
+     - -12.0
      - dB
      - extracted
      - ``signoff run signoff/savir.toml``, psrr bench
    * - Supply rejection of ISRC0, 20 log10 of (dI/I)/(dVDD/VDD)
      - 10 Hz, quiet load
-     - -41.4
-     - -36.7
-     - -31.9
+     - -41.2
+     - -36.5
+     - -31.8
      - dB
      - extracted
      - ``signoff run signoff/savir.toml``, psrr bench
@@ -316,41 +316,41 @@ Every figure is taken before trim, with every TRIM pin low (code 00000). The cor
      - ``signoff run signoff/savir.toml``, psrr bench
    * - Supply rejection of ISRC0
      - 1 MHz
-     - -29.5
-     - -26.4
+     - -29.3
+     - -26.2
      - -23.4
      - dB
      - extracted
      - ``signoff run signoff/savir.toml``, psrr bench
    * - Supply rejection of ISRC0
      - 10 MHz
-     - -7.2
-     - -3.6
-     - -0.6
+     - -8.4
+     - -4.7
+     - -1.6
      - dB
      - extracted
      - ``signoff run signoff/savir.toml``, psrr bench
    * - Supply rejection of ISRC0
      - 100 MHz
-     - +15.7
-     - +18.9
-     - +21.2
+     - +14.8
+     - +18.1
+     - +20.5
      - dB
      - extracted
      - ``signoff run signoff/savir.toml``, psrr bench
    * - Output capacitance, ISNK0 to ISNK3, each
      - at 10 MHz, without the load
-     - 78.0
-     - 90.7
-     - 92.1
+     - 78.7
+     - 91.5
+     - 92.9
      - fF
      - extracted
      - ``signoff run signoff/savir.toml``, psrr bench
    * - Output capacitance, ISRC0 and ISRC1, each
      - at 10 MHz, without the load
-     - 59.1
-     - 78.2
-     - 78.4
+     - 58.1
+     - 78.9
+     - 79.1
      - fF
      - extracted
      - ``signoff run signoff/savir.toml``, psrr bench
@@ -387,9 +387,9 @@ Every figure is taken before trim, with every TRIM pin low (code 00000). The cor
      - extracted
      - ``make curves``, noise bench
 
-The output current runs roughly proportional to absolute temperature and follows the resistor corner, so it is 0.72 uA at ss_cold and 1.49 uA at ff_hot. It is the gm of a matched device, not the current, that SAVIR holds. The mismatch figure comes from 200 fixed-seed Monte Carlo samples at tt (95% confidence interval 0.797 to 0.971%). The sizing tool predicts 0.830% for the same output (``make sizing``).
+The output current runs roughly proportional to absolute temperature and follows the resistor corner, so it is 0.72 uA at ss_cold and 1.49 uA at ff_hot. It is the gm of a matched device, not the current, that SAVIR holds. The mismatch figure comes from 200 fixed-seed Monte Carlo samples at tt (95% confidence interval 0.768 to 0.936%). The sizing tool predicts 0.830% for the same output (``make sizing``, before the trim ladder).
 
-SAVIR passes its PMOS bias lines to the outputs through on-chip low-pass filters to VDD (a corner near 10 kHz for the copies of the core's mirror gate), so into the loads named above a supply ripple reaches the outputs at least 15 dB below its own relative size at 100 kHz and 21 dB below it at 1 MHz, at every corner (psrr bench of ``signoff run signoff/savir.toml``, extracted core). ISNK0 stays at -11 dB or better up to 100 MHz, while ISRC0 reads -0.6 to -7.2 dB at 10 MHz and crosses 0 dB above it. The filters are bypassed for about 40 to 55 us after a PD release or a supply ramp, so they do not slow the start. Above about 10 MHz a source's own drain junction to its n-well carries the ripple straight to the pin, so ISRC0 and ISRC1 reach +15.7 to +21.2 dB at 100 MHz, which no bias filter can remove. Filter VDD where a consumer needs clean bias there. The sinks' figures hold only while the load's own supply is quiet. A load on the rippling VDD drives the sink pin through the output capacitance above, and the rejection is then the load's. The filter resistors add their thermal noise below the filters' corners, which raises the noise density at 1 kHz, while the rms noise over the band falls. The rejection and the capacitance come from the drawn blocks' extraction, with the routing between blocks as the macro's extraction gives it. Most of an output's capacitance is its trunk in the macro, and about half of that couples to the neighbouring output's trunk.
+SAVIR passes its PMOS bias lines to the outputs through on-chip low-pass filters to VDD (a corner near 10 kHz for the copies of the core's mirror gate), so into the loads named above a supply ripple reaches the outputs at least 15 dB below its own relative size at 100 kHz and 21 dB below it at 1 MHz, at every corner (psrr bench of ``signoff run signoff/savir.toml``, extracted core). ISNK0 stays at -11 dB or better up to 100 MHz, while ISRC0 reads -1.6 to -8.4 dB at 10 MHz and crosses 0 dB above it. The filters are bypassed for about 40 to 55 us after a PD release or a supply ramp, so they do not slow the start. Above about 10 MHz a source's own drain junction to its n-well carries the ripple straight to the pin, so ISRC0 and ISRC1 reach +14.8 to +20.5 dB at 100 MHz, which no bias filter can remove. Filter VDD where a consumer needs clean bias there. The sinks' figures hold only while the load's own supply is quiet. A load on the rippling VDD drives the sink pin through the output capacitance above, and the rejection is then the load's. The filter resistors add their thermal noise below the filters' corners, which raises the noise density at 1 kHz, while the rms noise over the band falls. The rejection and the capacitance come from the drawn blocks' extraction, with the routing between blocks as the macro's extraction gives it. Most of an output's capacitance is its trunk in the macro, and about half of that couples to the neighbouring output's trunk.
 
 Trim
 ----
@@ -546,7 +546,7 @@ Behavioural model
    n, m  scaled by (1 + (level + level_t dT) ln(R(00000)/R)) away from code 00000
    gm    = I_out/(n U_T)
 
-The parameters of each corner come from block simulations (the resistor string, the core against supply, the replica and the M1/M2 pair at forced equal currents) and never from the output current that the model is compared with. ``make model`` makes them at tt, and ``signoff run signoff/savir.toml`` at every corner. The model carries the junction leakage that M4 carries and R does not (I_leak, about 12 nA at 125 C, doubling every 9.2 K), so it follows the gm upturn above 110 C. Without that term it would fall up to 1.4% below the transistors at 125 C. With it, the model's output current lies within 0.24% of the transistors over -40 to 125 C at every corner, and its gm within 0.06% (model bench of ``signoff run signoff/savir.toml``, against the extracted blocks). Its largest remaining error is the bank's copy ratio, which the model takes as exact. The weight w_i of each trim bit is fitted from the resistor string at every code, and n and m carry the change of inversion level with the trimmed current. At the ends of the code range, 10000 and 01111, the model's output current lies within 0.34% of the transistors and its gm within 0.16% at every corner (model bench, recorded without a row).
+The parameters of each corner come from block simulations (the resistor string, the core against supply, the replica and the M1/M2 pair at forced equal currents) and never from the output current that the model is compared with. ``make model`` makes them at tt, and ``signoff run signoff/savir.toml`` at every corner. The model carries the junction leakage that M4 carries and R does not (I_leak, about 12 nA at 125 C, doubling every 9.2 K), so it follows the gm upturn above 110 C. Without that term it would fall up to 1.4% below the transistors at 125 C. With it, the model's output current lies within 0.25% of the transistors over -40 to 125 C at every corner, and its gm within 0.07% (model bench of ``signoff run signoff/savir.toml``, against the extracted blocks). Its largest remaining error is the bank's copy ratio, which the model takes as exact. The weight w_i of each trim bit is fitted from the resistor string at every code, and n and m carry the change of inversion level with the trimmed current. At the ends of the code range, 10000 and 01111, the model's output current lies within 0.34% of the transistors and its gm within 0.16% at every corner (model bench, recorded without a row).
 
 The model leaves out the start-up, the power-down dynamics, the quiescent current, noise, mismatch, the supply rejection above DC and the copy errors between outputs. Use the transistor netlists for those. Records longer than the sign-off sweeps, such as fine grids of temperature and supply, should come from the model.
 

@@ -38,18 +38,18 @@ Load each sink with a weak-inversion PMOS mirror input (pfet_01v8, W/L of 30 or 
 
 ## Results
 
-Every figure below is taken before trim from `make test`, which runs `signoff run signoff/savir.toml` with the kit's `libs.tech/combined` models. In that run all five leaf cells (savir_core, savir_startup, savir_cascode_bias, savir_bank and savir_pd) are simulated from the Magic extraction of their drawn layout, and `cells/savir_top.spice` joins them with estimated loads on the routing between blocks. The extraction holds the drawn devices and their capacitance only, with no wire resistance and no SA and SB. The matched layout gives every finger the same SA and SB as its partners, which the `stress` rows of `signoff/savir_drawn.toml` check on the GDS, and the schematics list them. An RC extraction of savir_core and savir_startup (`make rc`, outside CI, on the core before it was drawn again) read 3.4 to 4.1% less current at every corner, mostly because the joints of the resistor string add to R (0.963 uA at tt), and 0.07 to 0.10% less gm drift. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, resistors and capacitors low). Each figure is the worst over the corners and outputs that its row names.
+Every figure below comes from `make test`, which runs `signoff run signoff/savir.toml` with the kit's `libs.tech/combined` models, and is taken before trim, at code 00000, except in the three rows marked after trim. In that run all five leaf cells (savir_core, savir_startup, savir_cascode_bias, savir_bank and savir_pd) are simulated from the Magic extraction of their drawn layout, and `cells/savir_top.spice` joins them with estimated loads on the routing between blocks. The extraction holds the drawn devices and their capacitance only, with no wire resistance and no SA and SB. The matched layout gives every finger the same SA and SB as its partners, which the `stress` rows of `signoff/savir_drawn.toml` check on the GDS, and the schematics list them. An RC extraction of savir_core and savir_startup (`make rc`, outside CI, on the core before it was drawn again) read 3.4 to 4.1% less current at every corner, mostly because the joints of the resistor string add to R (0.963 uA at tt), and 0.07 to 0.10% less gm drift. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, resistors and capacitors low). Each figure is the worst over the corners and outputs that its row names.
 
 | Row | Specification | Result | Bench, corner | Netlist | Status |
 |---|---|---|---|---|---|
 | iout | 0.95 to 1.05 uA | 0.99998 to 1.00003 uA | function, tt | extracted | met |
 | function | copy error at most 2% | 0.022% | function, ss_cold | extracted | met |
-| gm_drift | at most 8% | 1.48% | gm, ff_hot (1.42% at tt, 1.34% at ss_cold) | extracted | met |
-| gm_drift_stretch | at most 3% | 1.48% | gm, ff_hot | extracted | met (stretch) |
-| gm_drift_goal (project's own) | at most 1.5% | 1.48% | gm, ff_hot | extracted | met (stretch) |
-| supply | at most 2% | 0.48% | supply, ss_cold at -40 C | extracted | met |
-| mismatch | sigma/mean at most 2% | 0.875% | mismatch, tt, 200 samples | extracted | met |
-| mismatch_stretch | at most 1% | 0.875% (95% interval 0.797 to 0.971%) | mismatch, tt, 200 samples | extracted | met (stretch) |
+| gm_drift | at most 8% | 1.49% | gm, ff_hot (1.43% at tt, 1.35% at ss_cold) | extracted | met |
+| gm_drift_stretch | at most 3% | 1.49% | gm, ff_hot | extracted | met (stretch) |
+| gm_drift_goal (project's own) | at most 1.5% | 1.49% | gm, ff_hot | extracted | met (stretch) |
+| supply | at most 2% | 0.49% | supply, ss_cold at -40 C | extracted | met |
+| mismatch | sigma/mean at most 2% | 0.844% | mismatch, tt, 200 samples | extracted | met |
+| mismatch_stretch | at most 1% | 0.844% (95% interval 0.768 to 0.936%) | mismatch, tt, 200 samples | extracted | met (stretch) |
 | startup_settle | at most 50 us | 38.3 us | startup, ss_cold | extracted | met |
 | startup_alive | at least 0.5 uA | 0.718 uA | startup, ss_cold | extracted | met |
 | powerdown_settle | at most 50 us | 25.2 us | powerdown, ss_cold | extracted | met |
@@ -57,12 +57,15 @@ Every figure below is taken before trim from `make test`, which runs `signoff ru
 | sink | spread at most 2% | 0.045% | sink, ss_cold | extracted | met |
 | iq | at most 8 uA | 5.19 uA | iq, tt | extracted | met |
 | stability | loop gain at most -3 dB | -9.08 dB | stability, ss_cold | extracted | met |
-| model | error at most 2% | 0.240% | model, ss_cold (0.220% at tt, 0.231% at ff_hot) | model against extracted | met |
-| model_gm (project's own) | gm error at most 0.25% | 0.057% | model, ss_cold (0.039% at tt, 0.054% at ff_hot) | model against extracted | met |
+| model | error at most 2% | 0.243% | model, ss_cold (0.221% at tt, 0.230% at ff_hot) | model against extracted | met |
+| model_gm (project's own) | gm error at most 0.25% | 0.060% | model, ss_cold (0.043% at tt, 0.054% at ff_hot) | model against extracted | met |
+| trim_iout (project's own, after trim) | each output within 2% of 1.00 uA at 27 C | -0.64 to +0.31% | trim, every corner (codes 00000, 11000, 01011) | extracted | met |
+| trim_gm_drift (project's own, after trim) | at most 8% | 1.43% | trim, tt (1.39% at ss_cold, 1.43% at ff_hot) | extracted | met |
+| trim_gm_drift_goal (project's own, after trim) | at most 1.5% | 1.43% | trim, tt | extracted | met (stretch) |
 
-The sizing tool predicts sigma/mean 0.830% for ISNK0 at tt on the schematic (`make sizing`), beside the 0.875% of the 200 samples above. The 200 fixed seeds fall on the devices in the order of the extracted netlists, so a layout change that renumbers the devices draws another sample: the core before it was drawn again read 0.855%, and an earlier core 0.806% and then 0.888% for a move of its PMOS row alone. The gm drift rows moved from 2.7% to 1.3 to 1.5% when M1, M2 and the replica went to W/L 8 at L = 5.13 um, their self-cascodes to 16x, and R1's heads to 56% of R1. The design notes take the drift apart term by term. The first build's README reported the stretch mismatch row as met from 30 samples (0.79%). That run was too short to judge it, and 200 samples of the same circuit read 1.13%. The row is met now because the mirror and the M1/M2 array were resized with the sizing tool.
+The sizing tool predicts sigma/mean 0.830% for ISNK0 at tt on the schematic (`make sizing`, before the trim ladder), beside the 0.844% of the 200 samples above. The 200 fixed seeds fall on the devices in the order of the extracted netlists, so a layout change that renumbers the devices draws another sample: the drawn macro read 0.875% before the trim ladder, the core before it was drawn again 0.855%, and an earlier core 0.806% and then 0.888% for a move of its PMOS row alone. The gm drift rows moved from 2.7% to 1.3 to 1.5% when M1, M2 and the replica went to W/L 8 at L = 5.13 um, their self-cascodes to 16x, and R1's heads to 56% of R1. The design notes take the drift apart term by term. The first build's README reported the stretch mismatch row as met from 30 samples (0.79%). That run was too short to judge it, and 200 samples of the same circuit read 1.13%. The row is met now because the mirror and the M1/M2 array were resized with the sizing tool.
 
-The powerdown bench also holds the powered-down state to two rows of the project's own: at the end of a 20 us PD hold every output carries at most 0.32 nA (limit 10 nA) and the supply 11.9 nA (limit 500 nA), both at ff_hot. The psrr bench holds the supply rejection of ISNK0 and ISRC0 into quiet loads to stretch rows of the project's own at every corner: at most -10 dB at 100 kHz (worst -15.0 dB, ISRC0 at ss_cold), -20 dB at 1 MHz (worst -21.7 dB, ISNK0 at ss_cold) and 0 dB at 10 MHz (worst -0.62 dB, ISRC0 at ss_cold). The stability bench's loop gain at tt, -9.19 dB, is checked against its known answer 1/(1 + ln 8) = -9.8 dB in `tests/test_benches.py`.
+The powerdown bench also holds the powered-down state to two rows of the project's own: at the end of a 20 us PD hold every output carries at most 0.32 nA (limit 10 nA) and the supply 12.2 nA (limit 500 nA), both at ff_hot. The psrr bench holds the supply rejection of ISNK0 and ISRC0 into quiet loads to stretch rows of the project's own at every corner: at most -10 dB at 100 kHz (worst -15.0 dB, ISRC0 at ss_cold), -20 dB at 1 MHz (worst -21.7 dB, ISNK0 at ss_cold) and 0 dB at 10 MHz (worst -1.6 dB, ISRC0 at ss_cold). The stability bench's loop gain at tt, -9.19 dB, is checked against its known answer 1/(1 + ln 8) = -9.8 dB in `tests/test_benches.py`.
 
 `signoff run signoff/savir_drawn.toml` checks the drawn cells. The five leaf cells and the macro savir_top pass DRC in KLayout and in Magic and match their schematic in Netgen, and the macro's LEF abstract passes its check.
 
