@@ -27,7 +27,9 @@ PATTERNS = {
     MIRROR: (r"xdut\.xcore\.xm[34]" + FINGER + r"|xdut\.xbank\.xpr[ab]", r"xdut\.xcore\.xmc[34]" + FINGER),
     OUTPUTS: (r"xdut\.xbank\.x(nr|ns\d+)", r"xdut\.xbank\.x(prc|nrc|nsc\d+)"),
 }
-RESISTOR_PATH = r"xdut\.xcore\..*"
+# The trim segments of TRIM0 to TRIM3 are shorted by their switches at code 00000, where the
+# prediction is made, so they carry no current and stay out of the resistor group.
+RESISTOR_PATH = r"xdut\.xcore\.(?!xt[0-3]\.).*"
 
 # Devices that must keep the size of a group's devices but do not carry ISNK0: the replica
 # follows M1 so that its gm still reads the core, and the sources stay copies of M4.

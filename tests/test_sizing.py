@@ -380,8 +380,8 @@ def test_project_netlists_flatten():
     for device in devices:
         group, role = predict.classify(device)
         groups.setdefault((group, role, device.model), []).append(device)
-    # 174 segments in R at code 00000 and 45 trim segments shorted at that code
-    assert len(groups[(predict.RESISTORS, "main", HIGH_PO)]) == 219
+    # the 174 segments in R at code 00000; the 45 trim segments shorted at that code stay out
+    assert len(groups[(predict.RESISTORS, "main", HIGH_PO)]) == 174
     assert len(groups[(predict.RESISTORS, "main", kit.GENERIC_PO)]) == 8
     assert len(groups[(predict.M1_M2, "main", NFET)]) == 18
     assert len(groups[(predict.M1_M2, "cascode", NFET)]) == 72
