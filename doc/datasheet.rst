@@ -387,7 +387,7 @@ Every figure is taken before trim, with every TRIM pin low (code 00000). The cor
      - extracted
      - ``make curves``, noise bench
 
-The output current runs roughly proportional to absolute temperature and follows the resistor corner, so it is 0.72 uA at ss_cold and 1.49 uA at ff_hot. It is the gm of a matched device, not the current, that SAVIR holds. The mismatch figure comes from 200 fixed-seed Monte Carlo samples at tt (95% confidence interval 0.768 to 0.936%). The sizing tool predicts 0.830% for the same output (``make sizing``, before the trim ladder).
+The output current runs roughly proportional to absolute temperature and follows the resistor corner, so it is 0.72 uA at ss_cold and 1.49 uA at ff_hot. It is the gm of a matched device, not the current, that SAVIR holds. The mismatch figure comes from 200 fixed-seed Monte Carlo samples at tt (95% confidence interval 0.768 to 0.936%). The sizing tool predicts 0.830% for the same output (``make sizing``).
 
 SAVIR passes its PMOS bias lines to the outputs through on-chip low-pass filters to VDD (a corner near 10 kHz for the copies of the core's mirror gate), so into the loads named above a supply ripple reaches the outputs at least 15 dB below its own relative size at 100 kHz and 21 dB below it at 1 MHz, at every corner (psrr bench of ``signoff run signoff/savir.toml``, extracted core). ISNK0 stays at -11 dB or better up to 100 MHz, while ISRC0 reads -1.6 to -8.4 dB at 10 MHz and crosses 0 dB above it. The filters are bypassed for about 40 to 55 us after a PD release or a supply ramp, so they do not slow the start. Above about 10 MHz a source's own drain junction to its n-well carries the ripple straight to the pin, so ISRC0 and ISRC1 reach +14.8 to +20.5 dB at 100 MHz, which no bias filter can remove. Filter VDD where a consumer needs clean bias there. The sinks' figures hold only while the load's own supply is quiet. A load on the rippling VDD drives the sink pin through the output capacitance above, and the rejection is then the load's. The filter resistors add their thermal noise below the filters' corners, which raises the noise density at 1 kHz, while the rms noise over the band falls. The rejection and the capacitance come from the drawn blocks' extraction, with the routing between blocks as the macro's extraction gives it. Most of an output's capacitance is its trunk in the macro, and about half of that couples to the neighbouring output's trunk.
 

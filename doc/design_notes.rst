@@ -1274,6 +1274,12 @@ The planted fault ``tests/faults/trim_bits_swapped.patch`` swaps the gates of th
 Design failures
 ---------------
 
+Sizing check tripped by the trim ladder
+   With the ladder in the core, ``make sizing`` stopped with the resistor pieces 126% apart on d(ln I)/d(ln R), against its 1% check. The segments of TRIM0 to TRIM3 are shorted by their switches at code 00000, where the tool takes its operating point, so they move the current by almost nothing. They are now left out of the resistor group, which holds the 174 segments in R at that code.
+
+Planted faults that no longer applied
+   The trim ladder changed savir_top's ports and the bank's layout script, and the PD input faults and the ISNK0 width slip stopped applying, which sign-off reports as a failed build and not as a catch. The patches were made again on the new files, and every fault in ``signoff/savir.toml`` and ``signoff/savir_drawn.toml`` is caught by its row.
+
 Self-cascode too narrow for moderate inversion
    With M1 at W/L 8 and its self-cascode at 8x, the lower device of M1 read -2.5 to -14.8 mV of V_DS - V_DSsat at all 14 crossings of ``make crossings``, worst hot, where it had kept 1.7 mV in weak inversion. The 8x cascode sets that device's V_DS near U_T ln 9, and moderate inversion raises its V_DSsat. The supply change at -40 C also rose from 0.58% to 0.99%. The self-cascodes are now 16x (eight 16/1 um fingers), and R1's segments were shortened to 0.51 um to win back the drift that the wider cascode costs.
 

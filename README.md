@@ -63,7 +63,7 @@ Every figure below comes from `make test`, which runs `signoff run signoff/savir
 | trim_gm_drift (project's own, after trim) | at most 8% | 1.43% | trim, tt (1.39% at ss_cold, 1.43% at ff_hot) | extracted | met |
 | trim_gm_drift_goal (project's own, after trim) | at most 1.5% | 1.43% | trim, tt | extracted | met (stretch) |
 
-The sizing tool predicts sigma/mean 0.830% for ISNK0 at tt on the schematic (`make sizing`, before the trim ladder), beside the 0.844% of the 200 samples above. The 200 fixed seeds fall on the devices in the order of the extracted netlists, so a layout change that renumbers the devices draws another sample: the drawn macro read 0.875% before the trim ladder, the core before it was drawn again 0.855%, and an earlier core 0.806% and then 0.888% for a move of its PMOS row alone. The gm drift rows moved from 2.7% to 1.3 to 1.5% when M1, M2 and the replica went to W/L 8 at L = 5.13 um, their self-cascodes to 16x, and R1's heads to 56% of R1. The design notes take the drift apart term by term. The first build's README reported the stretch mismatch row as met from 30 samples (0.79%). That run was too short to judge it, and 200 samples of the same circuit read 1.13%. The row is met now because the mirror and the M1/M2 array were resized with the sizing tool.
+The sizing tool predicts sigma/mean 0.830% for ISNK0 at tt on the schematic (`make sizing`), beside the 0.844% of the 200 samples above. The 200 fixed seeds fall on the devices in the order of the extracted netlists, so a layout change that renumbers the devices draws another sample: the drawn macro read 0.875% before the trim ladder, the core before it was drawn again 0.855%, and an earlier core 0.806% and then 0.888% for a move of its PMOS row alone. The gm drift rows moved from 2.7% to 1.3 to 1.5% when M1, M2 and the replica went to W/L 8 at L = 5.13 um, their self-cascodes to 16x, and R1's heads to 56% of R1. The design notes take the drift apart term by term. The first build's README reported the stretch mismatch row as met from 30 samples (0.79%). That run was too short to judge it, and 200 samples of the same circuit read 1.13%. The row is met now because the mirror and the M1/M2 array were resized with the sizing tool.
 
 The powerdown bench also holds the powered-down state to two rows of the project's own: at the end of a 20 us PD hold every output carries at most 0.32 nA (limit 10 nA) and the supply 12.2 nA (limit 500 nA), both at ff_hot. The psrr bench holds the supply rejection of ISNK0 and ISRC0 into quiet loads to stretch rows of the project's own at every corner: at most -10 dB at 100 kHz (worst -15.0 dB, ISRC0 at ss_cold), -20 dB at 1 MHz (worst -21.7 dB, ISNK0 at ss_cold) and 0 dB at 10 MHz (worst -1.6 dB, ISRC0 at ss_cold). The stability bench's loop gain at tt, -9.19 dB, is checked against its known answer 1/(1 + ln 8) = -9.8 dB in `tests/test_benches.py`.
 
