@@ -95,6 +95,35 @@ def high_intervals(time, signal, threshold):
     return intervals
 
 
+def supply_ramps(time, supply, level=1e-3):
+    """(start, stop) of every ramp from 0 V: from the time the supply leaves `level` upward, to the
+    time it next falls from within `level` of its full value, or to the run's end.
+
+    A run in which the supply never rests at 0 V has no ramp and is an error, as is one whose
+    supply is not up to its full value at the start of the run.
+    """
+    time = np.asarray(time, dtype=float)
+    supply = np.asarray(supply, dtype=float)
+    full = float(np.max(supply))
+    if full <= level:
+        raise MeasureError("the supply never rises")
+    if supply[0] < full - level:
+        raise MeasureError("the supply is not up at the start of the run")
+    ramps = []
+    start = None
+    for index in range(1, len(supply)):
+        if supply[index - 1] <= level < supply[index]:
+            start = _crossing(time, supply, index, level)
+        elif start is not None and supply[index - 1] >= full - level > supply[index]:
+            ramps.append((start, _crossing(time, supply, index, full - level)))
+            start = None
+    if start is not None:
+        ramps.append((start, float(time[-1])))
+    if not ramps:
+        raise MeasureError("the supply never ramps from 0 V")
+    return ramps
+
+
 def first_fall(time, signal, start, threshold):
     """Time from start until the signal first falls to threshold or below.
 

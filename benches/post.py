@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import (MeasureError, check_sweep, compliance_floor, copy_errors_pct, drift_pct, first_fall,
                      high_intervals, integrated_rms, level_at, outputs_below, peak_db, peak_point, pin_capacitance,
-                     read_table, rejection_db, relative_span_pct, settle_time, spot_density, tian_loop_gain,
+                     read_table, rejection_db, relative_span_pct, settle_time, spot_density, supply_ramps, tian_loop_gain,
                      window_mean, write_csv)
 
 OUTPUTS = ["isnk0", "isnk1", "isnk2", "isnk3", "isrc0", "isrc1"]
@@ -101,6 +101,24 @@ def startup(folder):
     settle, end = settling(table, 0.0)
     emit("settle_us", settle * 1e6)
     emit("iout_end_ua", end * 1e6)
+
+
+def startup_cycle(folder):
+    """Every ramp after a power-off: settling from the ramp's start, and the current at the end of its window."""
+    table = read_table(os.path.join(folder, "startup_cycle.dat"), ["time", "supply"] + OUTPUTS)
+    time = table["time"]
+    ramps = supply_ramps(time, table["supply"])
+    # the power cycles mean nothing unless the part was running before the first of them
+    power_off = time[np.argmax(table["supply"] < np.max(table["supply"]) - 1e-3)]
+    before = dict(zip(OUTPUTS, settled_currents(table, power_off - 5e-6, power_off)))
+    if not core_running("startup_cycle", before):
+        raise MeasureError("the part is not running before the first power-off")
+    for start, stop in ramps:
+        window = time <= stop
+        part = {name: values[window] for name, values in table.items()}
+        settle, end = settling(part, start)
+        emit("settle_us", settle * 1e6)
+        emit("iout_end_ua", end * 1e6)
 
 
 def powerdown(folder):
@@ -279,7 +297,7 @@ def noise(folder):
 
 
 BENCHES = {name: globals()[name] for name in
-           ("function", "mismatch", "iq", "startup", "powerdown", "sense", "supply", "sink", "sink_floor",
+           ("function", "mismatch", "iq", "startup", "startup_cycle", "powerdown", "sense", "supply", "sink", "sink_floor",
             "gm", "stability", "psrr", "noise")}
 
 

@@ -14,7 +14,7 @@ import post  # noqa: E402
 from measure import (MeasureError, check_sweep, compliance_floor, copy_errors_pct, drift_pct,  # noqa: E402
                      first_fall, high_intervals, integrated_rms, level_at, outputs_below, peak_db, peak_point,
                      pin_capacitance, read_table, rejection_db, relative_span_pct, settle_time, spot_density,
-                     tian_loop_gain, window_mean)
+                     supply_ramps, tian_loop_gain, window_mean)
 
 CASES = os.path.join(ROOT, "tests", "cases")
 
@@ -173,6 +173,49 @@ def test_high_intervals_still_high_at_the_end_fails():
     time = np.linspace(0, 10, 11)
     with pytest.raises(MeasureError, match="still high"):
         high_intervals(time, time, 5)
+
+
+# supply ramps after a power-off
+
+def power_cycles():
+    """Up at 1.8 V, then two cycles: down in 1 s, 1 s and 3 s at 0 V, a 2 s ramp, and up again."""
+    corners = [(0, 1.8), (2, 1.8), (3, 0), (4, 0), (6, 1.8), (10, 1.8), (11, 0), (14, 0), (16, 1.8), (20, 1.8)]
+    time = np.linspace(0, 20, 20001)
+    return time, np.interp(time, *zip(*corners))
+
+
+def test_supply_ramps_known_edges():
+    time, supply = power_cycles()
+    ramps = supply_ramps(time, supply)
+    assert len(ramps) == 2
+    assert ramps[0][0] == pytest.approx(4.0, abs=0.01) and ramps[0][1] == pytest.approx(10.0, abs=0.01)
+    assert ramps[1][0] == pytest.approx(14.0, abs=0.01) and ramps[1][1] == 20
+
+
+def test_supply_ramps_without_a_power_off_fail():
+    time = np.linspace(0, 10, 101)
+    with pytest.raises(MeasureError, match="never ramps"):
+        supply_ramps(time, np.where(time < 5, 1.8, 1.0))
+
+
+def test_supply_ramps_from_a_run_that_starts_low_fail():
+    time, supply = power_cycles()
+    with pytest.raises(MeasureError, match="not up at the start"):
+        supply_ramps(time[3000:], supply[3000:])
+
+
+def test_startup_cycle_figures_of_a_settled_ramp(tmp_path, monkeypatch, capsys):
+    """Outputs that rise linearly to 1 uA over 5 s from each ramp's start enter 1% at 4.95 s."""
+    time, supply = power_cycles()
+    current = np.where(time <= 3, 1e-6, 0.0)
+    for start in (4.0, 14.0):
+        current = np.where(time >= start, 1e-6 * np.minimum((time - start) / 5, 1.0), current)
+    write_table(tmp_path / "startup_cycle.dat", {"time": time, "supply": supply,
+                                                 **{name: current for name in post.OUTPUTS}})
+    post.startup_cycle(str(tmp_path))
+    lines = capsys.readouterr().out.split("\n")
+    settles = [float(line.split("=")[1]) for line in lines if line.startswith("settle_us")]
+    assert settles == pytest.approx([4.95e6, 4.95e6], rel=1e-3)
 
 
 # sense-node discharge
