@@ -64,7 +64,7 @@ let level = v(xdut.xcore.p4)[length(time) - 1] - v(xdut.vbp)[length(time) - 1]
 echo "  xcore.xmc4 $&level"
 let level = v(vdd)[length(time) - 1] - v(xdut.xstart.pc)[length(time) - 1]
 echo "  xstart.xpc $&level"
-let level = v(xdut.xstart.pc)[length(time) - 1] - v(xdut.xstart.sn)[length(time) - 1]
+let level = v(xdut.xstart.pc)[length(time) - 1] - v(xdut.sn)[length(time) - 1]
 echo "  xstart.xpcc $&level"
 let level = v(xdut.xcb.ncp)[length(time) - 1]
 echo "  xcb.xncp $&level"

@@ -19,6 +19,9 @@ PD_LONG_HOLD = 10e-6
 
 # keep clear of each PD edge, which the PD buffer answers before its 50% point
 PD_GUARD = 100e-9
+
+# and clear of each supply fall, which the outputs follow at once through their capacitance
+SUPPLY_GUARD = 100e-9
 PD_OUTPUT_LIMIT = 10e-9
 PD_SUPPLY_LIMIT = 0.5e-6
 
@@ -114,7 +117,7 @@ def startup_cycle(folder):
     if not core_running("startup_cycle", before):
         raise MeasureError("the part is not running before the first power-off")
     for start, stop in ramps:
-        window = time <= stop
+        window = time <= stop - SUPPLY_GUARD
         part = {name: values[window] for name, values in table.items()}
         settle, end = settling(part, start)
         emit("settle_us", settle * 1e6)

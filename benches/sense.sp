@@ -13,7 +13,7 @@ vpd pdsrc 0 pwl(0 {vdd} 20u {vdd} 20.001u 0)
 rpd pdsrc pd 1k
 
 .control
-save v(pd) v(vdd) v(xdut.xstart.sn)
+save v(pd) v(vdd) v(xdut.sn)
 + @m.xdut.xstart.xks.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xcore.xm1.xf1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm1.xf2.msky130_fd_pr__nfet_01v8[id]
 tran 10n 80u
@@ -21,7 +21,7 @@ tran 10n 80u
 * the sink current is the current of its PDB-switched top device, the core current M1's two fingers
 let pd = v(pd)
 let vdd = v(vdd)
-let sense = v(xdut.xstart.sn)
+let sense = v(xdut.sn)
 let isink = @m.xdut.xstart.xks.msky130_fd_pr__nfet_01v8[id]
 let icore = @m.xdut.xcore.xm1.xf1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm1.xf2.msky130_fd_pr__nfet_01v8[id]
 set wr_vecnames

@@ -16,13 +16,13 @@ rpd pdsrc pd 1k
 * leaf cells, wired as in savir_top but for the probe
 xpd    vdd vss pd pdi pdb savir_pd
 xcore  vdd vss pdi pdb vbp vcp vgn vgn2 trim0 trim1 trim2 trim3 trim4 savir_core
-xstart vdd vss pdi pdb vbp vcp vgn savir_startup
+xstart vdd vss pdi pdb vbp vcp vgn sn savir_startup
 xcb    vdd vss pdi pdb vbp vgn vcp vcn savir_cascode_bias
-xbank  vdd vss pdi pdb vbp vcp vcn isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 vgm savir_bank
+xbank  vdd vss pdi pdb vbp vcp vcn isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 vgm sn savir_bank
 
 * wire loads of the routing, as in savir_top, with VGN's on the core side of the probe
 cw1 vdd vss 82.6f
-cw2 pdb pdi 70.0f
+cw2 pdb pdi 68.9f
 cw3 pdi vbp 47.2f
 cw4 vbp vcn 44.4f
 cw5 vcn vcp 42.4f
@@ -34,11 +34,11 @@ cw10 isnk1 isnk2 34.1f
 cw11 pd pdb 33.2f
 cw12 isnk2 isnk3 32.3f
 cw13 isnk3 isrc0 31.6f
-cw14 vgn vss 28.0f
+cw14 vgn vss 27.9f
 cw15 isnk0 vss 26.1f
-cw16 pdb vss 24.9f
-cw17 pdi vss 23.0f
-cw18 vcp vss 21.7f
+cw16 pdb vss 24.2f
+cw17 pdi vss 23.5f
+cw18 vcp vss 21.0f
 cw19 vcn vss 19.3f
 cw20 isrc1 vgm 17.4f
 cw21 vbp vcp 12.2f
@@ -46,23 +46,25 @@ cw22 vbp vss 11.8f
 cw23 isrc1 vss 10.8f
 cw24 isnk1 vss 7.8f
 cw25 isrc0 vss 7.5f
-cw26 vgm vss 7.2f
-cw27 isnk2 vss 6.5f
-cw28 vbp vdd 6.2f
-cw29 isnk3 vss 6.0f
-cw30 pdb vgn 4.9f
-cw31 isrc1 pdi 4.6f
-cw32 pdb vcp 4.6f
-cw33 pdi vdd 3.8f
-cw34 pdi vgn 2.9f
-cw35 vdd vgn 2.6f
-cw36 vbp vgn 2.5f
-cw37 vcn vdd 2.3f
-cw38 isnk0 pd 2.3f
-cw39 isrc1 pdb 1.8f
-cw40 pdb vdd 1.7f
-cw41 pdi vcn 1.3f
-cw42 vcp vdd 1.3f
+cw26 sn vss 7.5f
+cw27 vgm vss 7.2f
+cw28 isnk2 vss 6.5f
+cw29 vbp vdd 6.2f
+cw30 isnk3 vss 6.0f
+cw31 pdb vgn 4.9f
+cw32 isrc1 pdi 4.6f
+cw33 pdb vcp 4.6f
+cw34 pdi vdd 3.6f
+cw35 pdi vgn 2.9f
+cw36 vdd vgn 2.6f
+cw37 vbp vgn 2.5f
+cw38 vcn vdd 2.3f
+cw39 isnk0 pd 2.3f
+cw40 isrc1 pdb 1.8f
+cw41 pdb vdd 1.3f
+cw42 pdi vcn 1.3f
+cw43 vcp vdd 1.3f
+cw44 pdi sn 1.2f
 
 * source loads
 vm4 isrc0 l4 0

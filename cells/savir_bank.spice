@@ -9,7 +9,7 @@ xs4 s3 s4 sub sky130_fd_pr__res_high_po w=0.35 l=100
 xs5 s4 b  sub sky130_fd_pr__res_high_po w=0.35 l=100
 .ends savir_bank_filter_row
 
-.subckt savir_bank VDD VSS PDI PDB VBP VCP VCN ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 VGM
+.subckt savir_bank VDD VSS PDI PDB VBP VCP VCN ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 VGM SN
 
 * PMOS copy into the reference diode
 * xpr is two fingers exactly like M4's, so nr carries the core current 1:1. Every matched finger
@@ -83,7 +83,7 @@ xrn1 VCN rn1 VSS savir_bank_filter_row
 xrn2 rn1 cn  VSS savir_bank_filter_row
 xcn  VSS cn  VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* filter bypass, closed in power-down and until the timer runs out
+* filter bypass, closed in power-down, during a start and until the timer runs out
 * Minimum devices keep the opening step under 0.04% of the outputs. Between about 0.75 and 1.2 V
 * at ss_cold neither device conducts, so bp trails VBP while it falls.
 xsbn VBP byn bp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -92,21 +92,37 @@ xscn VCP byn cp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 xscp VCP byb cp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * bypass timer
-* A copy of about 1/40 of the sinks' reference current charges the timer, and the bypass opens 39
-* to 54 us after a release, after the outputs have settled at every corner. The copy is taken
-* from nr and not from VBP, because every gate on VBP slows the core's settling. The capacitor is
-* in depletion below its threshold, so the delay is longest at ff_hot, not at ss_cold.
+* A small copy of the sinks' reference current charges the timer, and the bypass opens 53 to
+* 73 us after a release, after the outputs have settled at every corner. The copy is taken from nr and not from VBP, because every gate on VBP slows the core's
+* settling.
 xtn   td  nr  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xtd   td  td  VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xtm   tm  td  VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xtm   tm  td  VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=6 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xtcap VSS tm  VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * The reset empties the capacitor within a 10 ns PD pulse. A partial reset retrips the timer
 * while the core is still settling, and the outputs then follow the filter's slow tail.
 xtr   tm  PDI VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* The long NMOS lifts the threshold toward mid-supply. The slowly charging timer makes byn fall
-* over about a microsecond, and byb follows through a slow inverter, so the NMOS switch opens
-* first and the opening spike on the outputs stays small.
-xti1n byn tm  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* timer reset at a start
+* A power-off leaves tm about a diode drop above 0 V, held by the drain junction of xtm to its
+* n-well, and the next ramp would read that as a timer that has run out. The start-up's sense
+* node SN is low from the moment VDD can turn the core on until the core conducts, so its inverse
+* empties the timer before a start from zero. SN sits near VDD while the core runs, so the inverter
+* draws no current then.
+xrkp  rk  SN  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrkn  rk  SN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtk   tm  rk  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* After a power-off of a few microseconds the core keeps enough charge to restart on its own, so
+* SN never falls. xtq then drains tm into VDD while VDD is down, to about 0.54 V at tt after 1 us
+* at 0 V, and the bypass still opens 44 us after the ramp starts, after the restart has settled.
+* It is off while VDD is up.
+xtq   tm  tm  VDD VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* timer output
+* The long NMOS lifts the threshold toward mid-supply, above what xtq leaves on tm. The slowly
+* charging timer makes byn fall over about a microsecond, and byb follows through a slow
+* inverter, so the NMOS switch opens first and the opening spike on the outputs stays small.
+xti1n byn tm  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xti1p byn tm  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xti2n byb byn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xti2p byb byn VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=10 ad=0.15 as=0.15 pd=1.58 ps=1.58

@@ -20,20 +20,25 @@ SMALL_NMOS = [
     ("xtcap", "n", 16.0, 16.0, "tm", "VSS", "VSS"),
     ("xtn", "n", 0.5, 20.0, "nr", "VSS", "td"),
     ("xtr", "n", 4.0, 0.15, "PDI", "VSS", "tm"),
-    ("xti1n", "n", 0.42, 4.0, "tm", "VSS", "byn"),
+    ("xti1n", "n", 0.42, 12.0, "tm", "VSS", "byn"),
     ("xti2n", "n", 0.5, 10.0, "byn", "VSS", "byb"),
     ("xsnr", "n", 0.42, 1.0, "PDI", "VSS", "nr"),
     ("xspn", "n", 0.42, 4.0, "PDI", "VSS", "cn"),
     ("xsbn", "n", 0.42, 0.15, "byn", "bp", "VBP"),
     ("xscn", "n", 0.42, 0.15, "byn", "cp", "VCP"),
+    ("xtk", "n", 1.0, 0.5, "rk", "VSS", "tm"),
+    ("xtq", "n", 1.0, 0.5, "tm", "VDD", "tm"),
+    ("xrkn", "n", 0.42, 1.0, "SN", "VSS", "rk"),
 ]
+# xrkp must stay left of xspb, because SN shares its track row with PDB.
 SMALL_PMOS = [
+    ("xrkp", "p", 0.42, 1.0, "SN", "VDD", "rk"),
     ("xsbp", "p", 0.42, 0.15, "byb", "bp", "VBP"),
     ("xscp", "p", 0.42, 0.15, "byb", "cp", "VCP"),
     ("xspb", "p", 0.42, 4.0, "PDB", "VDD", "bp"),
     ("xspc", "p", 0.42, 4.0, "PDB", "VDD", "cp"),
     ("xtd", "p", 0.5, 5.0, "td", "VDD", "td"),
-    ("xtm", "p", 0.5, 5.0, "td", "VDD", "tm"),
+    ("xtm", "p", 0.5, 6.0, "td", "VDD", "tm"),
     ("xti1p", "p", 0.42, 1.0, "tm", "VDD", "byn"),
     ("xti2p", "p", 0.5, 10.0, "byn", "VDD", "byb"),
 ]
@@ -55,6 +60,7 @@ MARGIN = 0.6
 SPINE = 0.4
 SPINE_PITCH = 0.8
 SPINES = ["cp", "bp", "VDD", "VBP", "VCP", "VSS", "nr", "cn"]
+MET2_SPACE = 0.14
 RING = 0.29
 RING_GAP = 0.6
 DEVICE_GAP = 1.0
@@ -66,8 +72,19 @@ TAP_REACH = 10.0
 
 
 class Channel(dv.Channel):
+    """Track rows as in devices.Channel, where an entry may also be a tuple of nets that share one row."""
+
     def __init__(self, nets, bottom):
         super().__init__(nets, bottom, MARGIN, PITCH)
+
+    def row(self, net):
+        for index, entry in enumerate(self.nets):
+            if net == entry or (isinstance(entry, tuple) and net in entry):
+                return index
+        raise ValueError(f"no track row for {net}")
+
+    def y(self, net):
+        return self.bottom + self.margin + self.pitch * (self.row(net) + 0.5)
 
 
 class Bank:
@@ -85,10 +102,14 @@ class Bank:
         half = LANDING / 2
         dv.via_stack(self.cell, db.DBox(x - half, y - half, x + half, y + half), "met1", "met2")
 
-    def tap(self, channel, net, x):
+    def extend(self, channel, net, x):
+        """Run a net's track out to x without a via."""
         if channel not in self.channels:
             self.channels.append(channel)
         self.taps.setdefault((self.channels.index(channel), net), []).append(x)
+
+    def tap(self, channel, net, x):
+        self.extend(channel, net, x)
         self.via(x, channel.y(net))
 
     def drop(self, pin, channel, net):
@@ -105,15 +126,26 @@ class Bank:
     def trunks(self):
         """Draw every track across its taps and out to its spine; return each spine's ends."""
         ends = {}
+        rows = {}
         for (index, net), xs in self.taps.items():
-            y = self.channels[index].y(net)
+            channel = self.channels[index]
+            y = channel.y(net)
             xs = list(xs)
             if net in self.spine_x:
                 xs.append(self.spine_x[net])
                 self.via(self.spine_x[net], y)
                 ends.setdefault(net, []).append(y)
-            left, right = min(xs), max(xs)
-            dv.rect(self.cell, "met2", left - LANDING / 2, y - TRACK / 2, right + LANDING / 2, y + TRACK / 2)
+            left, right = min(xs) - LANDING / 2, max(xs) + LANDING / 2
+            dv.rect(self.cell, "met2", left, y - TRACK / 2, right, y + TRACK / 2)
+            rows.setdefault((index, channel.row(net)), []).append((left, right, net))
+
+        # check nets on a shared row
+        for segments in rows.values():
+            segments.sort()
+            for (_, right, net), (left, _, other) in zip(segments, segments[1:]):
+                if left - right < MET2_SPACE:
+                    raise ValueError(f"tracks of {net} and {other} share a row but come within "
+                                     f"{MET2_SPACE} um ({right:.2f} to {left:.2f})")
         return ends
 
     def riser(self, lower, upper, net, x):
@@ -241,18 +273,24 @@ class Bank:
 
     def switch_band(self, x0, bottom):
         # The bypass controls swing rail to rail, so their tracks are kept away from nr and cn.
-        lower = Channel(["byb", "byn", "td", "tm", "PDB", "PDI", "VDD", "VSS", "cn", "nr"], bottom)
+        # SN and rk share rows with PDB, cn and nr beyond the ends of their tracks, because one more row
+        # would add 0.8 um to the height of the whole bank.
+        lower = Channel(["byb", "byn", "td", "tm", ("PDB", "SN"), "PDI", "VDD", "VSS", ("cn", "rk"), "nr"],
+                        bottom)
         row_y = lower.top + 0.9
-        upper = Channel(["nr", "cn", "VSS", "VBP", "VCP", "VDD", "bp", "cp", "td", "tm", "byn", "byb"],
+        upper = Channel([("nr", "rk"), "cn", "VSS", "VBP", "VCP", "VDD", "bp", "cp", "td", "tm", "byn", "byb"],
                         row_y + 16.0 + 0.6)
         local = ["td", "tm", "byn", "byb"]
         for index, net in enumerate(local):
             self.riser(lower, upper, net, x0 + 0.4 + PITCH * index)
         n_right = self.small_row(SMALL_NMOS, "p", x0 + 0.4 + PITCH * len(local) + 0.6, row_y, lower, upper)
+        p_left = n_right + WELL_GAP + 2 * RING + 2 * RING_GAP + 1.0
+
+        # run rk up between the rings
+        self.riser(lower, upper, "rk", (n_right + p_left) / 2)
 
         # cp's capacitor to VDD first in the well, gate up to cp and plates down to VDD
-        x = n_right + WELL_GAP + 2 * RING + 2 * RING_GAP + 1.0
-        p_left = x
+        x = p_left
         capacitor = dv.mos(self.layout, "p", CP_CAPACITOR["w"], CP_CAPACITOR["l"],
                            fingers=CP_CAPACITOR["fingers"], gate="top", well=False, name="savir_bank_cp_capacitor")
         placed = dv.place(self.cell, capacitor, x, row_y)
@@ -407,6 +445,10 @@ def draw_bank(layout):
         bank.tap(channel, net, placed.pin("ring", 0).center().x)
     bank.tap(upper3, "VDD", ring3.pin("ring", 1).center().x)
 
+    # run SN out to the free column between the spines and the rings
+    sn_x = (bank.spine_x["cn"] + SPINE / 2 + x0 - RING) / 2
+    bank.extend(lower2, "SN", sn_x)
+
     # spines
     ends = bank.trunks()
     for net, ys in ends.items():
@@ -424,4 +466,9 @@ def draw_bank(layout):
                          (lower2, "PDB"), (upper3, "VCN")):
         box = bank.track_box(channel, net)
         dv.label(cell, net, "met2", db.DBox(box.right - 1.0, box.bottom, box.right, box.top))
+
+    # label SN in the free column
+    # The macro escapes SN straight up from this point on met4, and that line must cross no device or resistor.
+    box = bank.track_box(lower2, "SN")
+    dv.label(cell, "SN", "met2", db.DBox(box.left, box.bottom, box.left + LANDING, box.top))
     return cell

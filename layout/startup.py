@@ -124,6 +124,12 @@ def draw_startup(layout):
     dv.wire(top, "met2", [(strips[2].center().x, strips[2].bottom + 0.25), (strips[2].center().x, sn_y),
                           (sn_x, sn_y), (sn_x, sn_sink.center().y)], width=0.2)
 
+    # SN out to the bottom edge, right of the sink's ring, for the bank's timer reset
+    sn_port_x = p_ring.box.right + 2.5
+    sn_port = db.DBox(sn_port_x - 0.15, p_ring.box.bottom, sn_port_x + 0.15, p_ring.box.bottom + 1.0)
+    dv.wire(top, "met2", [(sn_x, sn_sink.center().y), (sn_port_x, sn_sink.center().y),
+                          (sn_port_x, p_ring.box.bottom + 0.15)], width=0.3)
+
     # PDB from the clamp gate to xks
     pdb_x = clamp_gate.center().x
     pdb_sink = sink.pin("pdb")
@@ -151,5 +157,6 @@ def draw_startup(layout):
     dv.label(top, "VCP", "met1", copy.pin("bar", 1))
     dv.label(top, "VGN", "met1", vgn)
     dv.label(top, "PDB", "met2", pdb_wire)
+    dv.label(top, "SN", "met2", sn_port)
     dv.label(top, "PDI", "met2", db.DBox(1.0, -1.9, 2.0, -1.6))
     return top

@@ -13,6 +13,9 @@ COLUMNS = [[["savir_core"]], [["savir_bank"], ["savir_startup", "savir_cascode_b
 # the PD buffer has no matched device, so escapes may cross it
 OPEN = {"savir_pd"}
 NETS = {"VGN2": "VGN"}
+
+# nets joined leaf to leaf across the gap between a column's tiers, with each end's escape
+LOCAL = {"SN": {"savir_bank": "up", "savir_startup": "down"}}
 PINS = ["VDD", "VSS", "PD", "ISNK0", "ISNK1", "ISNK2", "ISNK3", "ISRC0", "ISRC1", "VGM",
         "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4"]
 
@@ -127,7 +130,8 @@ class Escapes:
             if layer == "met1":
                 vias = self.leaf_vias.interacting(own)
                 self.own_above = metal["met2"].merged().interacting(vias)
-            choice = self.best(box, layer, pin, own, metal, near, directions)
+            ways = {LOCAL[port][name]: PENALTY[0]} if port in LOCAL else directions
+            choice = self.best(box, layer, pin, own, metal, near, ways)
             if choice is None:
                 raise ValueError(f"top.py: port {port} of {name} has no clear way out")
             self.found.append((NETS.get(port, port), name, *choice))
@@ -285,7 +289,7 @@ def draw_top():
         for number in (67, 68, 69):
             for datatype in (5, 16):
                 leaf.shapes(macro.layout.layer(number, datatype)).clear()
-    nets = sorted({net for net, *_ in escapes.found} | set(PINS),
+    nets = sorted({net for net, *_ in escapes.found if net not in LOCAL} | set(PINS),
                   key=lambda net: (net not in PINS, PINS.index(net) if net in PINS else net))
 
     # trunks under the leaves and over them
@@ -316,9 +320,12 @@ def draw_top():
             x += step
 
     half = WIDTH / 2
+    ends = {}
     for net, name, direction, point, wire in escapes.found:
         box = boxes[name]
-        if direction == "down":
+        if net in LOCAL:
+            ends.setdefault(net, []).append((point.x, box.top if direction == "up" else box.bottom))
+        elif direction == "down":
             macro.add("met4", dbox(point.x - half, box.bottom, point.x + half, below[net] - half))
             taps[("below", net)].append(point.x)
         elif direction == "up":
@@ -333,6 +340,25 @@ def draw_top():
             via3(macro, x, point.y)
             macro.add("met4", dbox(x - half, min(point.y, end) - half, x + half, max(point.y, end) + half))
             taps.setdefault((side, net), []).append(x)
+
+    # local nets: each end up or down to the middle of the gap, and a jog between them
+    for net, points in ends.items():
+        if len(points) != 2:
+            raise ValueError(f"top.py: local net {net} has {len(points)} ends, not 2")
+        (x1, y1), (x2, y2) = sorted(points, key=lambda point: point[1])
+
+        # jog in the middle of the gap under every leaf that the jog passes
+        low, high = min(x1, x2) - LANE, max(x1, x2) + LANE
+        over = [box for box in boxes.values() if box.left < high and box.right > low and box.bottom >= y1]
+        middle = round((y1 + min(box.bottom for box in over)) / 2 * 200) / 200
+        jog = dbox(low, middle - half - CLEAR, high, middle + half + CLEAR)
+        if any(escapes.used[level].interacting(db.Region(escapes.ibox(jog))).count() for level in ("met3", "met4")):
+            raise ValueError(f"top.py: the jog of local net {net} at y = {middle:.2f} meets another wire")
+        macro.add("met4", dbox(x1 - half, y1, x1 + half, middle + half))
+        macro.add("met4", dbox(x2 - half, middle - half, x2 + half, y2))
+        via3(macro, x1, middle)
+        via3(macro, x2, middle)
+        macro.add("met3", dbox(min(x1, x2) - 0.25, middle - half, max(x1, x2) + 0.25, middle + half))
 
     # joins from the trunks over the leaves to those under them, and the pins at the bottom edge
     left = min(box.left for box in boxes.values()) - GAP

@@ -223,7 +223,7 @@ def core_block(corner, folder):
     count = len(BLOCK_TEMPS) * len(SUPPLIES)
     text = deck_head("core against supply", corner) + f"""
 xcore  vdd 0 0 vdd vbp vcp vgn vgn {trim_pins()} savir_core
-xstart vdd 0 0 vdd vbp vcp vgn savir_startup
+xstart vdd 0 0 vdd vbp vcp vgn sn savir_startup
 xcb    vdd 0 0 vdd vbp vgn vcp vcn savir_cascode_bias
 vdd vdd 0 {VDD_REF}
 {trim_drivers()}
@@ -259,7 +259,7 @@ def replica_block(corner, folder, currents, name):
     columns = ["temp", "gm", "vgm"]
     text = deck_head("replica", corner) + f"""
 * bank with its copies off and its reference clamped, ISRC1 strapped to VGM
-xbank vdd 0 vdd 0 vdd vdd 0 snk snk snk snk src vgm vgm savir_bank
+xbank vdd 0 vdd 0 vdd vdd 0 snk snk snk snk src vgm vgm vdd savir_bank
 vdd vdd 0 {VDD_REF}
 vsnk snk 0 {SINK_VOLTAGE}
 vsrc src 0 {SINK_VOLTAGE}

@@ -7,7 +7,7 @@ import re
 import sys
 
 LEAVES = ["savir_core", "savir_startup", "savir_cascode_bias", "savir_bank", "savir_pd"]
-NETS = ["VBP", "VCP", "VGN", "VCN", "PDI", "PDB", "ISNK0", "ISNK1", "ISNK2", "ISNK3", "ISRC0", "ISRC1", "VGM"]
+NETS = ["VBP", "VCP", "VGN", "VCN", "PDI", "PDB", "SN", "ISNK0", "ISNK1", "ISNK2", "ISNK3", "ISRC0", "ISRC1", "VGM"]
 PINS = ["VDD", "VSS", "PD"]
 
 # pairs below this are left out of the netlist lines
