@@ -109,7 +109,7 @@ Load each sink with a weak-inversion PMOS mirror input (``pfet_01v8``, W/L of 30
 Operation
 ---------
 
-When PD falls, the sense sink in the start-up re-arms its injector, which lifts the core out of its zero-current state. Once the core current wins against the sense sink, the injector turns off with no gate drive, so it adds less than 1 nA to the core at 125 C (0.012 nA at ff_hot, kick bench of ``signoff run signoff/savir_drawn.toml``, extracted start-up). The outputs settle to within 1% of their final value in at most 38 us from the start of a 10 us supply ramp, and in at most 26 us from the PD release edge, at every corner (startup and powerdown benches of ``signoff run signoff/savir.toml``, extracted core).
+When PD falls, the sense sink in the start-up re-arms its injector, which lifts the core out of its zero-current state. Once the core current wins against the sense sink, the injector turns off with no gate drive, so it adds less than 1 nA to the core at 125 C (0.012 nA at ff_hot, kick bench of ``signoff run signoff/savir_drawn.toml``, extracted start-up). The outputs settle to within 1% of their final value in at most 38.3 us from the start of a 10 us supply ramp, and in at most 36.5 us when the ramp follows 1 us to 1 ms at 0 V with PD low, and in at most 25.6 us from the PD release edge, at every corner (startup, startup_cycle and powerdown benches of ``signoff run signoff/savir.toml``, every block extracted). The bank's filters are bypassed during a start. PD and the start-up's sense node empty the bypass timer, and a diode drains it while VDD is off, so a power-off does not leave it part-charged.
 
 While PD is high, VGN and VGN2 are pulled to VSS, VBP and VCP to VDD and VCN to VSS, so every output carries at most 0.32 nA and the supply at most 12.2 nA at ff_hot (powerdown bench of ``signoff run signoff/savir.toml``, extracted core). A PD pulse as short as 1 ns is followed by a clean restart (the same bench's pulses of 1 ns to 1 us).
 
@@ -236,17 +236,25 @@ Every figure is taken before trim, with every TRIM pin low (code 00000). The cor
      - ``signoff run signoff/savir.toml``, powerdown bench
    * - Settling after a 10 us supply ramp, to 1%
      - from the ramp start
-     - 29.1
-     - 32.5
-     - 38.3
+     - 28.8
+     - 32.3
+     - 38.2
      - us
      - extracted
      - ``signoff run signoff/savir.toml``, startup bench
+   * - Settling after a power cycle, to 1%
+     - from the start of a 10 us ramp after 1 us, 100 us and 1 ms at 0 V, PD low, worst of the three
+     - 28.8
+     - 33.0
+     - 36.5
+     - us
+     - extracted
+     - ``signoff run signoff/savir.toml``, startup_cycle bench
    * - Settling after a PD release, to 1%
      - from the release edge, worst over PD pulses of 1 ns to 20 us
-     - 16.3
-     - 19.8
-     - 25.2
+     - 16.4
+     - 20.0
+     - 25.5
      - us
      - extracted
      - ``signoff run signoff/savir.toml``, powerdown bench
@@ -389,7 +397,7 @@ Every figure is taken before trim, with every TRIM pin low (code 00000). The cor
 
 The output current runs roughly proportional to absolute temperature and follows the resistor corner, so it is 0.72 uA at ss_cold and 1.49 uA at ff_hot. It is the gm of a matched device, not the current, that SAVIR holds. The mismatch figure comes from 200 fixed-seed Monte Carlo samples at tt (95% confidence interval 0.768 to 0.936%). The sizing tool predicts 0.830% for the same output (``make sizing``).
 
-SAVIR passes its PMOS bias lines to the outputs through on-chip low-pass filters to VDD (a corner near 10 kHz for the copies of the core's mirror gate), so into the loads named above a supply ripple reaches the outputs at least 15 dB below its own relative size at 100 kHz and 21 dB below it at 1 MHz, at every corner (psrr bench of ``signoff run signoff/savir.toml``, extracted core). ISNK0 stays at -11 dB or better up to 100 MHz, while ISRC0 reads -1.6 to -8.4 dB at 10 MHz and crosses 0 dB above it. The filters are bypassed for about 40 to 55 us after a PD release or a supply ramp, so they do not slow the start. Above about 10 MHz a source's own drain junction to its n-well carries the ripple straight to the pin, so ISRC0 and ISRC1 reach +14.8 to +20.5 dB at 100 MHz, which no bias filter can remove. Filter VDD where a consumer needs clean bias there. The sinks' figures hold only while the load's own supply is quiet. A load on the rippling VDD drives the sink pin through the output capacitance above, and the rejection is then the load's. The filter resistors add their thermal noise below the filters' corners, which raises the noise density at 1 kHz, while the rms noise over the band falls. The rejection and the capacitance come from the drawn blocks' extraction, with the routing between blocks as the macro's extraction gives it. Most of an output's capacitance is its trunk in the macro, and about half of that couples to the neighbouring output's trunk.
+SAVIR passes its PMOS bias lines to the outputs through on-chip low-pass filters to VDD (a corner near 10 kHz for the copies of the core's mirror gate), so into the loads named above a supply ripple reaches the outputs at least 15 dB below its own relative size at 100 kHz and 21 dB below it at 1 MHz, at every corner (psrr bench of ``signoff run signoff/savir.toml``, extracted core). ISNK0 stays at -11 dB or better up to 100 MHz, while ISRC0 reads -1.6 to -8.4 dB at 10 MHz and crosses 0 dB above it. The filters are bypassed for 53 to 73 us after a PD release, and for about as long after the core starts at a supply ramp, so they do not slow the start. Above about 10 MHz a source's own drain junction to its n-well carries the ripple straight to the pin, so ISRC0 and ISRC1 reach +14.8 to +20.5 dB at 100 MHz, which no bias filter can remove. Filter VDD where a consumer needs clean bias there. The sinks' figures hold only while the load's own supply is quiet. A load on the rippling VDD drives the sink pin through the output capacitance above, and the rejection is then the load's. The filter resistors add their thermal noise below the filters' corners, which raises the noise density at 1 kHz, while the rms noise over the band falls. The rejection and the capacitance come from the drawn blocks' extraction, with the routing between blocks as the macro's extraction gives it. Most of an output's capacitance is its trunk in the macro, and about half of that couples to the neighbouring output's trunk.
 
 Trim
 ----
@@ -496,7 +504,7 @@ The Verilog-A model takes the TRIM pins and carries R at every code (see Behavio
 Typical curves
 --------------
 
-The curves are drawn by ``doc/plots.py`` from the runs of ``make plots``, with savir_core and savir_startup simulated from their extraction and the other blocks from their schematic. The plots below were drawn by the last run of ``make plots``, on the same netlists as the tables above.
+The curves are drawn by ``doc/plots.py`` from the runs of ``make plots``, with savir_core and savir_startup simulated from their extraction and the other blocks from their schematic. The plots below were drawn by ``make plots`` before the bank's timer reset and its SN port were added, and were not drawn again for this build. On the extracted blocks that change moved the startup and powerdown settle times by less than 0.4 us.
 
 .. image:: plots/iout_temperature.png
    :width: 80%

@@ -397,7 +397,7 @@ savir_bank
 The filter resistors stand in two rows of 100 um segments at a 0.6 um pitch on the left. The VBP and VCP lines share one row over an n-well tied to VDD, with bp and cp on neighbouring segments in the middle so that the filtered ends face each other and not an unfiltered line. The VCN row sits over the substrate. Each row lies under one marker and implant, between P+ poly dummies whose two heads are tied to VSS. Every line leaves from the top of its row. A column of metal1 spines follows, then three bands of devices, each between a lower and an upper metal2 channel:
 
 - The sink band holds the replica between two dummy fingers, spaced like the core's M1 unit, and the reference diode and the four sinks, each with its cascode beside it.
-- The switch band holds the VCN and timer capacitors, the timer, the bypass gates and the power-down switches, NMOS in a substrate ring and PMOS in a well ring. Long narrow devices stand on end.
+- The switch band holds the VCN and timer capacitors, the timer with its resets, the bypass gates and the power-down switches, NMOS in a substrate ring and PMOS in a well ring. Long narrow devices stand on end. The timer reset's nets share track rows with nets whose tracks end short of them (SN with PDB, rk with cn and nr), and the script stops if two tracks on one row come closer than the metal2 spacing. SN's track runs left to the free column between the spines and the ring, where its port label lies, so that the macro can take it straight up.
 - The copy band holds the six copies of M4 in the order ps0, pr, ps1, ps1, pr, ps0, with the reference cascode next to the spines and the two source cascodes at the far end.
 
 Every matched finger sits on a diffusion of its own, and no metal lies over any gate of the cell. The schematic lists these fingers with sa and sb in um, which the kit's subcircuits scale like w and l.
@@ -508,7 +508,7 @@ The two inverters stand side by side, NMOS below PMOS with their gate bars facin
 Macro
 ~~~~~
 
-``layout/top.py`` reads each leaf's box and port labels from its GDS, so a leaf can change size without an edit to the script. The core stands on the left. The bank stands on its right, and the start-up, the cascode bias and the PD buffer stand in a row above the bank against the top of the core. Each port leaves its leaf on one straight wire, met4 upward or downward and met3 sideways, which keeps clear of every device larger than 20 um^2 of diffusion and of every resistor, with gaps under 2.2 um inside their arrays closed. The PD buffer holds no matched device, so its wires may cross it. Every net then runs on a met3 trunk under the macro, and the upper row reaches trunks over it, which join those under it at the left edge. The ten pins are met4 stubs at the bottom edge. With the leaves of this build the macro measures 369.1 by 212.2 um (78,325 um^2). A port that reaches no device (the start-up's PDI) is left unwired, and the script stops with an error if a port has no clear way out.
+``layout/top.py`` reads each leaf's box and port labels from its GDS, so a leaf can change size without an edit to the script. The core stands on the left. The bank stands on its right, and the start-up, the cascode bias and the PD buffer stand in a row above the bank against the top of the core. Each port leaves its leaf on one straight wire, met4 upward or downward and met3 sideways, which keeps clear of every device larger than 20 um^2 of diffusion and of every resistor, with gaps under 2.2 um inside their arrays closed. The PD buffer holds no matched device, so its wires may cross it. Every net then runs on a met3 trunk under the macro, and the upper row reaches trunks over it, which join those under it at the left edge. The ten pins are met4 stubs at the bottom edge. With the leaves of this build the macro measures 369.1 by 212.2 um (78,325 um^2). A port that reaches no device (the start-up's PDI) is left unwired, and the script stops with an error if a port has no clear way out. SN joins only the bank and the start-up above it, so it takes no trunk. It leaves the bank upward and the start-up downward, and a met3 jog joins the two in the middle of the gap under the upper row, where the script checks that no other wire lies.
 
 The LEF abstract gives the size, each pin on met4 and obstructions over the whole macro on li1 to met3 and on met4 except around the pins. LVS of the macro reads ``cells/savir_top_drawn.spice``, which is ``cells/savir_top.spice`` without its estimated wire loads, because LVS refuses ideal elements. ``tests/test_top.py`` keeps the two netlists alike. The benches keep the estimated loads of the routing between blocks, since ``signoff/savir.toml`` lists leaf cells only.
 
@@ -647,7 +647,7 @@ VBP sits inside the core's loop at about 130 kOhm, with about 18 pF of PMOS gate
      - about 100 kHz
      - no
 
-A transmission gate of minimum devices shorts the bp and cp resistors while PD is high and until a timer in the bank runs out. The timer charges a 16 by 16 um NMOS capacitor from a copy of about 1/40 of the sinks' reference current (taken from nr, so that no further gate loads VBP) and opens the bypass after the outputs have settled: 38.7 us after the release of the 20 us PD hold at ss_cold, 46.5 us at tt and 53.6 us at ff_hot (a scratch rerun of the powerdown deck that saves the timer node). The NMOS capacitor holds only its depletion capacitance below its threshold, which is highest at ss_cold, so the delay does not follow the core's settling time and is longest at ff_hot. The timer's inverter turns the NMOS switch off first and slowly, and a long-channel inverter then turns the PMOS switch off, so the outputs move by at most 0.037% at the opening, and that step decays with the filter's time constant. PDI empties the timer through a 4 um switch, which resets it fully within a 10 ns PD pulse. Weak pull-ups on bp and cp, and a pull-down on cn, hold the filtered lines off while PD is high. The source cascodes are folded on a shared drain, which halves the drain junction to the n-well that carries VDD ripple straight into ISRC0 and ISRC1.
+A transmission gate of minimum devices shorts the bp and cp resistors while PD is high and until a timer in the bank runs out. The timer charges a 16 by 16 um NMOS capacitor from a small copy of the sinks' reference current (taken from nr, so that no further gate loads VBP) and opens the bypass after the outputs have settled: 73.2 us after a PD release at ss_cold, 66.7 us at tt and 53.4 us at ff_hot (a scratch copy of the powerdown bench's run deck with a single release that saves the timer node, extracted blocks). The timer's inverter turns the NMOS switch off first and slowly, and a long-channel inverter then turns the PMOS switch off. In the same runs ISNK0 moves by up to 0.09% for less than 2 us at the opening, and both outputs lie within 0.04% of the value before it from 2 us on. PDI empties the timer through a 4 um switch, which resets it fully within a 10 ns PD pulse. The start-up's sense node SN, which falls only while the start-up injects, empties it through an inverter at every start from zero, and an NMOS diode from the timer node to VDD drains it while VDD is off (see Timer left charged by a power-off). Weak pull-ups on bp and cp, and a pull-down on cn, hold the filtered lines off while PD is high. The source cascodes are folded on a shared drain, which halves the drain junction to the n-well that carries VDD ripple straight into ISRC0 and ISRC1.
 
 The filter resistor rows must be drawn over an n-well tied to VDD, and the bp and cp tracks over the PMOS n-well, which the schematic models by tying the resistors' substrate terminal and those wire loads to VDD. With the substrate terminal on VSS, the rows' own poly capacitance (about 70 fF on bp) set a floor near -40 dB on bp above 30 kHz, and ISRC0 read only -9.2 dB at 100 kHz at ss_cold.
 
@@ -747,27 +747,31 @@ Every block is drawn now, so the tracks inside a block come from its extraction,
    * - VCP
      - 35
      - 126
-     - 42 fF to VCN, 42 fF to VGN
+     - 42 fF to VCN, 41 fF to VGN
    * - VGN
      - 15
-     - 83
-     - 42 fF to VCP, 28 fF to VSS
+     - 84
+     - 41 fF to VCP, 28 fF to VSS
    * - VCN
      - 10
-     - 112
+     - 111
      - 45 fF to VBP, 42 fF to VCP
    * - PDI, PDB
      - none
-     - 154, 148
-     - 70 fF between them
+     - 155, 142
+     - 69 fF between them
    * - ISNK0 to ISNK3, ISRC0, ISRC1
      - 15 each
      - 67 to 81 each
      - 31 to 37 fF to the neighbouring output's trunk
    * - VGM
      - none
-     - 41
+     - 28
      - 17 fF to ISRC1
+   * - SN
+     - none
+     - 11
+     - 7.5 fF to VSS
 
 With these loads, at ss_cold on the extracted blocks, the startup bench read 38.31 us against 38.04 us, the powerdown bench 25.21 against 24.88 us, ISNK0's rejection at 1 MHz -21.7 against -22.6 dB and ISRC0's at 10 MHz -0.62 against -1.51 dB (``signoff sim signoff/savir.toml BENCH --corner ss_cold``). The 47 fF from PDI to VBP is a switching line beside a bias node, as the review of the first drawn core found inside it. PDI moves only at a PD edge, while the core is held or being released, so it does not disturb the settled outputs.
 
@@ -1356,7 +1360,7 @@ Parameter named ln
    A scratch deck with ``.param ln=10`` failed with undefined model parameters, because ``ln`` is an ngspice function. Parameters in decks avoid function names.
 
 Bypass opened before the core settled
-   The first timer charged about 0.8 pF from a 1/40 copy of VBP and opened the bypass 6 us after the core current started. VBP was still 30 mV from its final value at ss_cold, so the outputs followed the filter's 20 us time constant, and the startup bench read 89.7 us at ss_cold (``signoff sim signoff/savir.toml startup``, extracted core). The timer now charges a 16 by 16 um NMOS capacitor from a copy of about 1/40 of the sinks' reference current, and opens the bypass 39 to 54 us after a release.
+   The first timer charged about 0.8 pF from a 1/40 copy of VBP and opened the bypass 6 us after the core current started. VBP was still 30 mV from its final value at ss_cold, so the outputs followed the filter's 20 us time constant, and the startup bench read 89.7 us at ss_cold (``signoff sim signoff/savir.toml startup``, extracted core). The timer now charges a 16 by 16 um NMOS capacitor from a small copy of the sinks' reference current, and opens the bypass 53 to 73 us after a release.
 
 Filtered line tied to VSS by its own resistor
    With the filter rows' substrate terminal on VSS, their poly capacitance and the bp track held bp near 0.8% of the supply ripple from 30 kHz up, whatever the resistor, and ISRC0 read -9.2 dB at 100 kHz and -14.6 dB at 1 MHz at ss_cold. The rows and the filtered tracks are now placed over VDD's n-well, which gives -14 to -21 dB at 100 kHz and -25 to -31 dB at 1 MHz on ISRC0.
@@ -1372,6 +1376,13 @@ Settling slower than before the filter
 
 Timer that never ran out at ff_hot
    A timer discharged from VDD into a PMOS capacitor ran out 48 us after a release at ss_cold and not within the 80 us windows of the powerdown bench at ff_hot. The PMOS capacitor is in depletion near VDD, and its threshold, and so its capacitance over the timer's swing, moves with the corner. The timer now charges an NMOS capacitor from VSS.
+
+Timer left charged by a power-off
+   The bypass timer was emptied only through PDI. When VDD fell, the drain junction of xtm to its n-well held the timer node about a diode drop above 0 V (0.43 V at ff_hot to 0.78 V at ss_cold after 1 us at 0 V), and no PD edge came before the next ramp. At ss_cold the timer's inverter read that as a timer that had run out, so the bypass never closed and bp and cp settled through the filters. The power-cycle bench read 123.5, 133.2 and 53.5 us at ss_cold after 1 us, 100 us and 1 ms at 0 V (``signoff sim signoff/savir.toml startup_cycle --corner ss_cold``, extracted blocks), against 50 us. The startup bench starts from a discharged circuit and the powerdown bench resets the timer through PD, so neither showed it.
+
+   Four builds were run with the same bench on the extracted blocks. A reset node pulled up by a long PMOS gated from nr and pulled down by a copy of nr met the row on the schematic (32.0 to 36.1 us at ss_cold), but the PMOS gate on nr took ISNK0's rejection at ss_cold from -23.4 to -15.9 dB at 1 MHz and from -16.5 to -4.9 dB at 100 MHz (psrr bench, schematic), so it was dropped. The start-up's sense node alone, brought to the bank as the port SN, read 32.1 to 36.5 us at ss_cold but 67.6 us at tt after 1 us at 0 V. There the core kept enough charge to restart on its own, SN never fell, and the timer, left at 0.65 V, opened the bypass about 27 us after the ramp started, while the outputs were at 90%. With SN, xtm at L = 12 um and the 12 um inverter NMOS below, every corner met the row, but the bypass opened 98 to 130 us after a release, inside the 100 to 120 us windows of the iq, function and trim benches, and the iq bench read 5.32 uA at tt from the timer's inverter in mid-swing.
+
+   The adopted bank empties the timer from SN through an inverter (xrkp, xrkn, xtk), drains it into VDD while VDD is off through an NMOS diode (xtq, which leaves 0.54 V at tt after 1 us at 0 V), lifts the first timer inverter's threshold with a 12 um NMOS, and charges the timer through xtm at L = 6 um. The power-cycle bench reads 31.0 to 33.0 us at tt, 32.1 to 36.5 us at ss_cold and 24.9 to 28.8 us at ff_hot, and after the tt restart on its own the bypass opens 44 us after the ramp starts. The planted fault ``timer_reset_missing`` (xtk left out) reads 123.7 us at ss_cold.
 
 Opening spike on the sources
    With the bypass switched by fast inverters, opening it moved ISRC0 by 0.14% at ss_cold, and by up to 0.59% at ff_hot when the PMOS switch opened first. The charge of the switches reached the sources' gates and cascodes within tens of nanoseconds. The NMOS switch now opens first, driven straight from the slowly charging timer, and the PMOS switch follows through a long-channel inverter, which keeps the step at or under 0.037%.

@@ -231,8 +231,13 @@ The drawn build, with savir_core and savir_startup extracted, was reviewed again
    * - E4
      - A 1 MOhm filter on the bank's 7.7 pF of gate settles in about 56 us from VDD, past the 50 us rows.
      - breaks startup_settle and powerdown_settle
-     - A transmission gate bypasses the bp and cp resistors until a timer, charged from a copy of the sinks' reference, runs out 39 to 54 us after a release, with an opening step of at most 0.037% of the outputs. The bypass still does not conduct between about 0.75 and 1.2 V at ss_cold, and with the resized core the settling was 1.1 us slower than before at ss_cold. The start-up injector at L = 0.5 um now charges VGN twice as fast, and the settle times read 38.3 us from a ramp and 25.2 us from a release at ss_cold on the drawn macro, against 38.9 and 26.1 us before the filter.
+     - A transmission gate bypasses the bp and cp resistors until a timer, charged from a copy of the sinks' reference, runs out 53 to 73 us after a release, with the outputs within 0.04% of their value 2 us after the opening. The bypass still does not conduct between about 0.75 and 1.2 V at ss_cold, and with the resized core the settling was 1.1 us slower than before at ss_cold. The start-up injector at L = 0.5 um now charges VGN twice as fast, and the settle times read 38.2 us from a ramp and 25.5 us from a release at ss_cold on the drawn macro, against 38.9 and 26.1 us before the filter.
      - startup and powerdown rows at every corner; design notes (Settling with the filter)
+   * - E6
+     - A power-off left the bypass timer charged, so the next ramp settled in 133 us.
+     - breaks settling
+     - SN empties the timer at a start and a diode drains it at power-off (36.5 us).
+     - startup_cycle rows; fault timer_reset_missing
    * - E1
      - A trim switch of about 0.2% of R, with up to four on at a mid code, brings a triode resistance that rises about 0.4%/K and falls 27% over the supply range, which would move gm by a further 0.3% at 125 C and the supply figure by 0.2%.
      - breaks the TC balance at other codes; eats the supply margin

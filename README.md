@@ -10,18 +10,19 @@ The circuits are hand-written ngspice subcircuits in `cells/`, one block a file,
  PD ──► savir_pd ──PDI, PDB──► every block
                                           VCP, VCN
  savir_startup ◄──VBP, VCP── savir_core ──VBP, VGN──► savir_cascode_bias ──┐
-      └──kick──► VGN          M1, M2 + self-cascodes,                      │
-                              M3, M4 + PMOS cascodes,                      ▼
-                              R = R1 + R2 ──VBP──────────────► savir_bank ──► ISNK0..3, ISRC0, ISRC1
-                              (VGN2 joined to VGN in savir_top) (replica of M1) ──► VGM
+   │  └──kick──► VGN          M1, M2 + self-cascodes,                      │
+   │                          M3, M4 + PMOS cascodes,                      ▼
+   │                          R = R1 + R2 ──VBP──────────────► savir_bank ──► ISNK0..3, ISRC0, ISRC1
+   │                          (VGN2 joined to VGN in savir_top) (replica of M1) ──► VGM
+   └──SN (timer reset)──────────────────────────────────────────► savir_bank
 ```
 
 | Cell | Contents | Ports |
 |---|---|---|
 | savir_core | M1 and M2 (8 units of M1) in moderate inversion with self-cascodes on their gates, M3/M4 PMOS mirror with wide-swing PMOS cascodes, R1 + R2 and the trim ladder with its switches and bit buffers, power-down switches | VDD VSS PDI PDB VBP VCP VGN VGN2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 |
-| savir_startup | 2:1 PMOS copy of the core current cascoded from VCP, sense sink switched from PDB, PMOS injector into VGN | VDD VSS PDI PDB VBP VCP VGN |
+| savir_startup | 2:1 PMOS copy of the core current cascoded from VCP, sense sink switched from PDB, PMOS injector into VGN; its sense node SN is low while it injects | VDD VSS PDI PDB VBP VCP VGN SN |
 | savir_cascode_bias | VCP from a PMOS diode pulled by an M1 copy on VGN, VCN from a cascoded M4 copy into a long NMOS diode | VDD VSS PDI PDB VBP VGN VCP VCN |
-| savir_bank | PMOS copy into a cascoded NMOS reference, four cascoded sinks, two cascoded sources, replica of M1, filters on its bias lines with a timed bypass | VDD VSS PDI PDB VBP VCP VCN ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 VGM |
+| savir_bank | PMOS copy into a cascoded NMOS reference, four cascoded sinks, two cascoded sources, replica of M1, filters on its bias lines with a timed bypass, whose timer PD and SN empty | VDD VSS PDI PDB VBP VCP VCN ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 VGM SN |
 | savir_pd | two inverters giving PDB and PDI | VDD VSS PD PDI PDB |
 | savir_top | wiring only, joins VGN2 to VGN | VDD VSS PD ISNK0 ISNK1 ISNK2 ISNK3 ISRC0 ISRC1 VGM TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 |
 
@@ -50,9 +51,11 @@ Every figure below comes from `make test`, which runs `signoff run signoff/savir
 | supply | at most 2% | 0.49% | supply, ss_cold at -40 C | extracted | met |
 | mismatch | sigma/mean at most 2% | 0.844% | mismatch, tt, 200 samples | extracted | met |
 | mismatch_stretch | at most 1% | 0.844% (95% interval 0.768 to 0.936%) | mismatch, tt, 200 samples | extracted | met (stretch) |
-| startup_settle | at most 50 us | 38.3 us | startup, ss_cold | extracted | met |
+| startup_settle | at most 50 us | 38.2 us | startup, ss_cold | extracted | met |
 | startup_alive | at least 0.5 uA | 0.718 uA | startup, ss_cold | extracted | met |
-| powerdown_settle | at most 50 us | 25.2 us | powerdown, ss_cold | extracted | met |
+| startup_cycle_settle | at most 50 us | 36.5 us | startup_cycle, ss_cold after 1 ms at 0 V (33.0 us at tt, 28.8 us at ff_hot) | extracted | met |
+| startup_cycle_alive | at least 0.5 uA | 0.718 uA | startup_cycle, ss_cold | extracted | met |
+| powerdown_settle | at most 50 us | 25.5 us | powerdown, ss_cold | extracted | met |
 | powerdown_alive | at least 0.5 uA | 0.718 uA | powerdown, ss_cold | extracted | met |
 | sink | spread at most 2% | 0.045% | sink, ss_cold | extracted | met |
 | iq | at most 8 uA | 5.19 uA | iq, tt | extracted | met |
@@ -162,6 +165,7 @@ make model
 | supply | supply swept from 1.62 to 1.98 V, at -40 and 125 C | change_pct |
 | mismatch | settled ISNK0, one Monte Carlo sample a run | iout_ua |
 | startup | 10 us supply ramp through a source resistance, 200 us run | settle_us, iout_end_ua |
+| startup_cycle | settled at the corner's supply with PD low, then three times the supply pulled to 0 V in 1 us, held there for 1 us, 100 us and 1 ms and ramped again in 10 us; each ramp read over the 250 us after it | settle_us, iout_end_ua (one of each a ramp) |
 | powerdown | PD held 20 us and released with a 1 ns edge, then PD pulses of 1 ns, 10 ns, 100 ns and 1 us | hold_output_na, hold_supply_na, settle_us, iout_end_ua |
 | sink | each sink swept from 0.5 to 1.2 V | spread_pct |
 | iq | supply current less the two delivered source currents, sink loads on their own supply | iq_ua |
@@ -188,6 +192,7 @@ Planted faults in `tests/faults/` must each turn a passing item into a failing o
 | array_two_m1 | the layout script lists M1 twice in the centre row of the array | LVS of savir_core (`signoff/savir_drawn.toml`) |
 | mirror_finger_at_end | the lower mirror row drawn as one diffusion, so an M3 finger sits at a diffusion end, which DRC and LVS pass | matched_sasb (`signoff/savir_drawn.toml`) |
 | trim_bits_swapped | the gates of the TRIM0 and TRIM3 switches swapped, in the schematic and the drawn core, which LVS and code 00000 pass | trim_iout |
+| timer_reset_missing | the bank's timer reset from SN (xtk) left out, in the schematic and the drawn bank, which every bench that starts from discharged nodes passes | startup_cycle_settle |
 
 ## Documents
 
