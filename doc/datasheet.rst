@@ -291,7 +291,7 @@ Every figure is taken before trim, with every TRIM pin low (code 00000). The cor
      - extracted
      - ``signoff run signoff/savir.toml``, psrr bench
    * - Supply rejection of ISNK0
-     - 10 MHz
+     - 10 MHz, routing couplings of 1 fF or more only
      - -24.2
      - -21.5
      - -19.4
@@ -299,7 +299,7 @@ Every figure is taken before trim, with every TRIM pin low (code 00000). The cor
      - extracted
      - ``signoff run signoff/savir.toml``, psrr bench
    * - Supply rejection of ISNK0
-     - 100 MHz
+     - 100 MHz, routing couplings of 1 fF or more only
      - -12.3
      - -12.0
      - -12.0
@@ -331,7 +331,7 @@ Every figure is taken before trim, with every TRIM pin low (code 00000). The cor
      - extracted
      - ``signoff run signoff/savir.toml``, psrr bench
    * - Supply rejection of ISRC0
-     - 10 MHz
+     - 10 MHz, routing couplings of 1 fF or more only
      - -8.4
      - -4.7
      - -1.6
@@ -339,7 +339,7 @@ Every figure is taken before trim, with every TRIM pin low (code 00000). The cor
      - extracted
      - ``signoff run signoff/savir.toml``, psrr bench
    * - Supply rejection of ISRC0
-     - 100 MHz
+     - 100 MHz, routing couplings of 1 fF or more only
      - +14.8
      - +18.1
      - +20.5
@@ -397,7 +397,7 @@ Every figure is taken before trim, with every TRIM pin low (code 00000). The cor
 
 The output current runs roughly proportional to absolute temperature and follows the resistor corner, so it is 0.72 uA at ss_cold and 1.49 uA at ff_hot. It is the gm of a matched device, not the current, that SAVIR holds. The mismatch figure comes from 200 fixed-seed Monte Carlo samples at tt (95% confidence interval 0.768 to 0.936%). The sizing tool predicts 0.830% for the same output (``make sizing``).
 
-SAVIR passes its PMOS bias lines to the outputs through on-chip low-pass filters to VDD (a corner near 10 kHz for the copies of the core's mirror gate), so into the loads named above a supply ripple reaches the outputs at least 15 dB below its own relative size at 100 kHz and 21 dB below it at 1 MHz, at every corner (psrr bench of ``signoff run signoff/savir.toml``, extracted core). ISNK0 stays at -11 dB or better up to 100 MHz, while ISRC0 reads -1.6 to -8.4 dB at 10 MHz and crosses 0 dB above it. The filters are bypassed for 53 to 73 us after a PD release, and for about as long after the core starts at a supply ramp, so they do not slow the start. Above about 10 MHz a source's own drain junction to its n-well carries the ripple straight to the pin, so ISRC0 and ISRC1 reach +14.8 to +20.5 dB at 100 MHz, which no bias filter can remove. Filter VDD where a consumer needs clean bias there. The sinks' figures hold only while the load's own supply is quiet. A load on the rippling VDD drives the sink pin through the output capacitance above, and the rejection is then the load's. The filter resistors add their thermal noise below the filters' corners, which raises the noise density at 1 kHz, while the rms noise over the band falls. The rejection and the capacitance come from the drawn blocks' extraction, with the routing between blocks as the macro's extraction gives it. Most of an output's capacitance is its trunk in the macro, and about half of that couples to the neighbouring output's trunk.
+SAVIR passes its PMOS bias lines to the outputs through on-chip low-pass filters to VDD (a corner near 10 kHz for the copies of the core's mirror gate), so into the loads named above a supply ripple reaches the outputs at least 15 dB below its own relative size at 100 kHz and 21 dB below it at 1 MHz, at every corner (psrr bench of ``signoff run signoff/savir.toml``, extracted core). ISRC0 reads -1.6 to -8.4 dB at 10 MHz and crosses 0 dB above it. Above 1 MHz these figures come from the routing couplings of 1 fF or more between top-level nets. The macro's own extraction also holds smaller couplings of the output trunks to the bias lines, and reads worse rejection there. The filters are bypassed for 53 to 73 us after a PD release, and for about as long after the core starts at a supply ramp, so they do not slow the start. Above about 10 MHz a source's own drain junction to its n-well carries the ripple straight to the pin, so ISRC0 and ISRC1 reach +14.8 to +20.5 dB at 100 MHz, which no bias filter can remove. Filter VDD where a consumer needs clean bias there. The sinks' figures hold only while the load's own supply is quiet. A load on the rippling VDD drives the sink pin through the output capacitance above, and the rejection is then the load's. The filter resistors add their thermal noise below the filters' corners, which raises the noise density at 1 kHz, while the rms noise over the band falls. The rejection and the capacitance come from the drawn blocks' extraction, joined by the couplings of 1 fF or more between top-level nets that the macro's extraction gives. Most of an output's capacitance is its trunk in the macro, and about half of that couples to the neighbouring output's trunk.
 
 Trim
 ----
@@ -459,8 +459,8 @@ Untrimmed, the output current at 27 C follows the resistor corner (about -12% at
 To trim a part:
 
 1. Tie the TRIM pins to the code of the fuses or register bits, with every pin static and driven to VDD or VSS by a CMOS output, and hold SAVIR powered up with PD low.
-2. At 27 C and the part's supply, measure one output (a sink into a current meter held at 0.5 to 1.2 V, or a source into the replica-sized load) with code 00000.
-3. Each step of c moves the current by about -1.4%, so start from c = round((I/1.00 uA - 1)/0.014), measure, and step c by one toward 1.00 uA until the current crosses it. Keep the code nearest to 1.00 uA.
+2. At 27 C and the part's supply, measure every output (each sink into a current meter held at 0.5 to 1.2 V, each source into the replica-sized load) with code 00000, and take their mean.
+3. Each step of c moves the current by about -1.4%, so start from c = round((I_mean/1.00 uA - 1)/0.014), measure, and step c by one toward 1.00 uA until the mean crosses it. Keep the code whose mean is nearest to 1.00 uA.
 4. Blow the fuses or store the code. The code holds over temperature and supply, because every trim step is made of the same resistor segments as R.
 
 The table gives the trimmed figures of ``signoff run signoff/savir.toml`` (trim bench, every block extracted), in which the bench searches the code at 27 C with each corner's process, resistors and supply. These are figures after trim.
@@ -497,7 +497,7 @@ The table gives the trimmed figures of ``signoff run signoff/savir.toml`` (trim 
      - 1.427%
      - 0.458%
 
-Over 200 mismatch samples at tt (``make trim``, trim bench, every block extracted), the search chose c = -1, 0 and +1, and every one of the 1,200 outputs lay within 2% of 1.00 uA after trim, from -1.80 to +1.74%. That run holds the process at tt, so it shows what mismatch leaves after trim. The gm drift at the trimmed code stays within the 8% of the untrimmed specification at every corner, and over the five codes that the bench reports at each corner (00000, the chosen code, 11111, 10000 and 01111) it spans 1.29 to 1.63%, highest at 10000 at ff_hot.
+Over 200 mismatch samples at tt (``make trim``, trim bench, every block extracted, on the build before the bank's timer reset from SN was added), the search chose c = -1, 0 and +1, and every one of the 1,200 outputs lay within 2% of 1.00 uA after trim, from -1.80 to +1.74%. That run holds the process at tt, so it shows what mismatch leaves after trim. The search reads the mean of the six outputs. A code chosen on one output alone leaves the others off by their copy mismatch, and can put one of them outside 2%. The gm drift at the trimmed code stays within the 8% of the untrimmed specification at every corner, and over the five codes that the bench reports at each corner (00000, the chosen code, 11111, 10000 and 01111) it spans 1.29 to 1.63%, highest at 10000 at ff_hot.
 
 The Verilog-A model takes the TRIM pins and carries R at every code (see Behavioural model).
 

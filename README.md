@@ -68,7 +68,7 @@ Every figure below comes from `make test`, which runs `signoff run signoff/savir
 
 The sizing tool predicts sigma/mean 0.830% for ISNK0 at tt on the schematic (`make sizing`), beside the 0.844% of the 200 samples above. The 200 fixed seeds fall on the devices in the order of the extracted netlists, so a layout change that renumbers the devices draws another sample: the drawn macro read 0.875% before the trim ladder, the core before it was drawn again 0.855%, and an earlier core 0.806% and then 0.888% for a move of its PMOS row alone. The gm drift rows moved from 2.7% to 1.3 to 1.5% when M1, M2 and the replica went to W/L 8 at L = 5.13 um, their self-cascodes to 16x, and R1's heads to 56% of R1. The design notes take the drift apart term by term. The first build's README reported the stretch mismatch row as met from 30 samples (0.79%). That run was too short to judge it, and 200 samples of the same circuit read 1.13%. The row is met now because the mirror and the M1/M2 array were resized with the sizing tool.
 
-The powerdown bench also holds the powered-down state to two rows of the project's own: at the end of a 20 us PD hold every output carries at most 0.32 nA (limit 10 nA) and the supply 12.2 nA (limit 500 nA), both at ff_hot. The psrr bench holds the supply rejection of ISNK0 and ISRC0 into quiet loads to stretch rows of the project's own at every corner: at most -10 dB at 100 kHz (worst -15.0 dB, ISRC0 at ss_cold), -20 dB at 1 MHz (worst -21.7 dB, ISNK0 at ss_cold) and 0 dB at 10 MHz (worst -1.6 dB, ISRC0 at ss_cold). The stability bench's loop gain at tt, -9.19 dB, is checked against its known answer 1/(1 + ln 8) = -9.8 dB in `tests/test_benches.py`.
+The powerdown bench also holds the powered-down state to two rows of the project's own: at the end of a 20 us PD hold every output carries at most 0.32 nA (limit 10 nA) and the supply 12.2 nA (limit 500 nA), both at ff_hot. The psrr bench holds the supply rejection of ISNK0 and ISRC0 into quiet loads to stretch rows of the project's own at every corner: at most -10 dB at 100 kHz (worst -15.0 dB, ISRC0 at ss_cold), -20 dB at 1 MHz (worst -21.7 dB, ISNK0 at ss_cold) and 0 dB at 10 MHz (worst -1.6 dB, ISRC0 at ss_cold). Above 1 MHz these figures rest on the routing couplings of 1 fF or more between top-level nets that `cells/savir_top.spice` carries, and the 10 MHz row was not measured on the macro's own extraction, which also holds smaller couplings of the output trunks to the bias lines. The stability bench's loop gain at tt, -9.19 dB, is checked against its known answer 1/(1 + ln 8) = -9.8 dB in `tests/test_benches.py`.
 
 `signoff run signoff/savir_drawn.toml` checks the drawn cells. The five leaf cells and the macro savir_top pass DRC in KLayout and in Magic and match their schematic in Netgen, and the macro's LEF abstract passes its check.
 
@@ -126,7 +126,7 @@ make model
 
 ### Trim
 
-`make trim` runs the trim search over 200 mismatch samples at tt (`trim/montecarlo.toml`, outside `signoff/`, two cores) and `trim/share.py` prints the share of the 1,200 outputs that lie within 2% of 1.00 uA after trim. The datasheet's Trim section gives the code table, the procedure and the trimmed figures.
+`make trim` runs the trim search over 200 mismatch samples at tt (`trim/montecarlo.toml`, outside `signoff/`, two cores) and `trim/share.py` prints the share of the 1,200 outputs that lie within 2% of 1.00 uA after trim. For each sample the search keeps the code that brings the mean of the six outputs nearest 1.00 uA. The datasheet's Trim section gives the code table, the procedure and the trimmed figures.
 
 ### Outside CI
 
@@ -172,7 +172,7 @@ make model
 | psrr | supply ripple into quiet loads, 10 Hz to 100 MHz, then a test current into each output pin at 10 MHz | psrr_100khz_isnk0_db and the like at 100 kHz, 1, 10 and 100 MHz, cout_isnk0_ff and the like for each pin |
 | stability | leaf cells wired with a Tian probe between VGN and VGN2, 1 Hz to 1 GHz | loop_gain_db |
 | model | command bench: block simulations give the Verilog-A parameters, then model and whole circuit from -40 to 125 C | iout_error_pct, gm_error_pct |
-| trim | command bench: the trim code that brings the outputs nearest 1.00 uA at 27 C and the corner's process and supply, then the gm drift and the supply change at that code and at 00000, 11111, 10000 and 01111 | code, error_pct, gm_error_pct, drift_trimmed_pct |
+| trim | command bench: the trim code that brings the mean of the six outputs nearest 1.00 uA at 27 C and the corner's process and supply, then the gm drift and the supply change at that code and at 00000, 11111, 10000 and 01111 | code, error_pct, gm_error_pct, drift_trimmed_pct |
 | kick | the drawn start-up alone, with the core off and with the core at 0.7 uA | kick_ua, residual_na |
 | headroom | operating point with every mirror and cascode margin by device name, schematic only (crossing runs) | iout_ua |
 | sense | sense-sink current against the core current, and the sense node's fall after a PD release (crossing runs) | sink_ratio, discharge_us |
