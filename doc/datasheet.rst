@@ -132,7 +132,7 @@ Every figure is taken before trim, with every TRIM pin low (code 00000). The cor
      - Run
    * - Output current, each output
      - tt, 1.8 V, 27 C
-     - 0.99998
+     - 0.99997
      - 1.0000
      - 1.0000
      - uA
@@ -189,7 +189,7 @@ Every figure is taken before trim, with every TRIM pin low (code 00000). The cor
    * - Output current mismatch, sigma/mean of ISNK0
      - tt, 200 samples
      -
-     - 0.844
+     - 0.792
      -
      - %
      - extracted
@@ -213,7 +213,7 @@ Every figure is taken before trim, with every TRIM pin low (code 00000). The cor
    * - Supply current, outputs excluded
      - over the corners
      - 3.73
-     - 5.19
+     - 5.18
      - 7.63
      - uA
      - extracted
@@ -276,9 +276,9 @@ Every figure is taken before trim, with every TRIM pin low (code 00000). The cor
      - ``signoff run signoff/savir.toml``, psrr bench
    * - Supply rejection of ISNK0
      - 100 kHz
-     - -19.8
-     - -18.0
-     - -16.4
+     - -19.7
+     - -17.9
+     - -16.3
      - dB
      - extracted
      - ``signoff run signoff/savir.toml``, psrr bench
@@ -294,15 +294,15 @@ Every figure is taken before trim, with every TRIM pin low (code 00000). The cor
      - 10 MHz, routing couplings of 1 fF or more only
      - -24.2
      - -21.5
-     - -19.4
+     - -19.5
      - dB
      - extracted
      - ``signoff run signoff/savir.toml``, psrr bench
    * - Supply rejection of ISNK0
      - 100 MHz, routing couplings of 1 fF or more only
      - -12.3
-     - -12.0
-     - -12.0
+     - -11.9
+     - -11.9
      - dB
      - extracted
      - ``signoff run signoff/savir.toml``, psrr bench
@@ -316,31 +316,31 @@ Every figure is taken before trim, with every TRIM pin low (code 00000). The cor
      - ``signoff run signoff/savir.toml``, psrr bench
    * - Supply rejection of ISRC0
      - 100 kHz
-     - -19.0
-     - -16.9
-     - -15.0
+     - -18.9
+     - -16.8
+     - -14.9
      - dB
      - extracted
      - ``signoff run signoff/savir.toml``, psrr bench
    * - Supply rejection of ISRC0
      - 1 MHz
-     - -29.3
-     - -26.2
-     - -23.4
+     - -29.1
+     - -26.1
+     - -23.3
      - dB
      - extracted
      - ``signoff run signoff/savir.toml``, psrr bench
    * - Supply rejection of ISRC0
      - 10 MHz, routing couplings of 1 fF or more only
-     - -8.4
-     - -4.7
-     - -1.6
+     - -8.5
+     - -4.8
+     - -1.7
      - dB
      - extracted
      - ``signoff run signoff/savir.toml``, psrr bench
    * - Supply rejection of ISRC0
      - 100 MHz, routing couplings of 1 fF or more only
-     - +14.8
+     - +14.9
      - +18.1
      - +20.5
      - dB
@@ -397,14 +397,14 @@ Every figure is taken before trim, with every TRIM pin low (code 00000). The cor
 
 The output current runs roughly proportional to absolute temperature and follows the resistor corner, so it is 0.72 uA at ss_cold and 1.49 uA at ff_hot. It is the gm of a matched device, not the current, that SAVIR holds. The mismatch figure comes from 200 fixed-seed Monte Carlo samples at tt (95% confidence interval 0.768 to 0.936%). The sizing tool predicts 0.830% for the same output (``make sizing``).
 
-SAVIR passes its PMOS bias lines to the outputs through on-chip low-pass filters to VDD (a corner near 10 kHz for the copies of the core's mirror gate), so into the loads named above a supply ripple reaches the outputs at least 15 dB below its own relative size at 100 kHz and 21 dB below it at 1 MHz, at every corner (psrr bench of ``signoff run signoff/savir.toml``, extracted core). ISRC0 reads -1.6 to -8.4 dB at 10 MHz and crosses 0 dB above it. Above 1 MHz these figures come from the routing couplings of 1 fF or more between top-level nets. The macro's own extraction also holds smaller couplings of the output trunks to the bias lines, and reads worse rejection there. The filters are bypassed for 53 to 73 us after a PD release, and for about as long after the core starts at a supply ramp, so they do not slow the start. Above about 10 MHz a source's own drain junction to its n-well carries the ripple straight to the pin, so ISRC0 and ISRC1 reach +14.8 to +20.5 dB at 100 MHz, which no bias filter can remove. Filter VDD where a consumer needs clean bias there. The sinks' figures hold only while the load's own supply is quiet. A load on the rippling VDD drives the sink pin through the output capacitance above, and the rejection is then the load's. The filter resistors add their thermal noise below the filters' corners, which raises the noise density at 1 kHz, while the rms noise over the band falls. The rejection and the capacitance come from the drawn blocks' extraction, joined by the couplings of 1 fF or more between top-level nets that the macro's extraction gives. Most of an output's capacitance is its trunk in the macro, and about half of that couples to the neighbouring output's trunk.
+SAVIR passes its PMOS bias lines to the outputs through on-chip low-pass filters to VDD (a corner near 10 kHz for the copies of the core's mirror gate), so into the loads named above a supply ripple reaches the outputs at least 14.8 dB below its own relative size at 100 kHz and 21.6 dB below it at 1 MHz, at every corner (psrr bench of ``signoff run signoff/savir.toml``, extracted core). ISRC0 reads -1.7 to -8.5 dB at 10 MHz and crosses 0 dB above it. Above 1 MHz these figures come from the routing couplings of 1 fF or more between top-level nets. The macro's own extraction also holds smaller couplings of the output trunks to the bias lines, and reads worse rejection there. The filters are bypassed for 53 to 73 us after a PD release, and for about as long after the core starts at a supply ramp, so they do not slow the start. Above about 10 MHz a source's own drain junction to its n-well carries the ripple straight to the pin, so ISRC0 and ISRC1 reach +14.9 to +20.5 dB at 100 MHz, which no bias filter can remove. Filter VDD where a consumer needs clean bias there. The sinks' figures hold only while the load's own supply is quiet. A load on the rippling VDD drives the sink pin through the output capacitance above, and the rejection is then the load's. The filter resistors add their thermal noise below the filters' corners, which raises the noise density at 1 kHz, while the rms noise over the band falls. The rejection and the capacitance come from the drawn blocks' extraction, joined by the couplings of 1 fF or more between top-level nets that the macro's extraction gives. Most of an output's capacitance is its trunk in the macro, and about half of that couples to the neighbouring output's trunk.
 
 Trim
 ----
 
 Untrimmed, the output current at 27 C follows the resistor corner (about -12% at ss_cold and +16% at ff_hot) and the mismatch, so replica gm at 27 C spans about 20.4 to 26.4 uS over the three corners. The five TRIM pins set a code that moves R, and with it every output and replica gm, in steps of about 1.4%. The code is read as two's complement, c = -16 TRIM4 + 8 TRIM3 + 4 TRIM2 + 2 TRIM1 + TRIM0, and a larger c gives a larger R and a smaller current. Code 00000 (c = 0, every pin low, as blank fuses give it) is the untrimmed design, which every other section of this datasheet describes. The range runs from 10000 (c = -16, R about 23% lower) to 01111 (c = +15, R about 21% higher).
 
-.. list-table:: code table at tt, 1.8 V, 27 C (``signoff sim signoff/savir.toml function gm --corner tt --at trimN=B``, every block extracted)
+.. list-table:: code table at tt, 1.8 V, 27 C (``signoff sim signoff/savir.toml function gm --corner tt --at trimN=B``, every block extracted, on the build before the bank's timer reset from SN)
    :header-rows: 1
 
    * - Code (c)

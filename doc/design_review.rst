@@ -186,7 +186,7 @@ The drawn build, with savir_core and savir_startup extracted, was reviewed again
    * - D6
      - VBP stops following VDD from about 2 kHz, so into quiet loads ISRC0 read -2.0 dB at 100 kHz, -0.1 dB at 1 MHz and +11.1 dB at 10 MHz at tt (the adopted circuit with the filter rows shorted).
      - a risk for the PLL and clock-buffer consumers
-     - savir_bank filters its copies of VBP and VCP to VDD and of VCN to VSS through high-poly resistors, with a timed bypass and power-down pull-ups. With every block drawn and the trim ladder at code 00000, ISRC0 now reads -16.9, -26.2 and -4.7 dB there, and both outputs meet the project's own stretch rows at every corner (worst -15.0 dB at 100 kHz, ISRC0, -21.7 dB at 1 MHz, ISNK0, and -1.6 dB at 10 MHz, ISRC0, all at ss_cold).
+     - savir_bank filters its copies of VBP and VCP to VDD and of VCN to VSS through high-poly resistors, with a timed bypass and power-down pull-ups. With every block drawn and the trim ladder at code 00000, ISRC0 now reads -16.8, -26.1 and -4.8 dB there, and both outputs meet the project's own stretch rows at every corner (worst -14.9 dB at 100 kHz, ISRC0, -21.7 dB at 1 MHz, ISNK0, and -1.7 dB at 10 MHz, ISRC0, all at ss_cold).
      - psrr rows of the project's own (stretch) at every corner; startup and powerdown rows
    * - D7
      - The psrr bench tied the sink loads to the rippling VDD, so its ISNK0 figure measured the load.

@@ -43,14 +43,14 @@ Every figure below comes from `make test`, which runs `signoff run signoff/savir
 
 | Row | Specification | Result | Bench, corner | Netlist | Status |
 |---|---|---|---|---|---|
-| iout | 0.95 to 1.05 uA | 0.99998 to 1.00003 uA | function, tt | extracted | met |
+| iout | 0.95 to 1.05 uA | 0.99997 to 1.00002 uA | function, tt | extracted | met |
 | function | copy error at most 2% | 0.022% | function, ss_cold | extracted | met |
 | gm_drift | at most 8% | 1.49% | gm, ff_hot (1.43% at tt, 1.35% at ss_cold) | extracted | met |
 | gm_drift_stretch | at most 3% | 1.49% | gm, ff_hot | extracted | met (stretch) |
 | gm_drift_goal (project's own) | at most 1.5% | 1.49% | gm, ff_hot | extracted | met (stretch) |
 | supply | at most 2% | 0.49% | supply, ss_cold at -40 C | extracted | met |
-| mismatch | sigma/mean at most 2% | 0.844% | mismatch, tt, 200 samples | extracted | met |
-| mismatch_stretch | at most 1% | 0.844% (95% interval 0.768 to 0.936%) | mismatch, tt, 200 samples | extracted | met (stretch) |
+| mismatch | sigma/mean at most 2% | 0.792% | mismatch, tt, 200 samples | extracted | met |
+| mismatch_stretch | at most 1% | 0.792% (95% interval 0.721 to 0.878%) | mismatch, tt, 200 samples | extracted | met (stretch) |
 | startup_settle | at most 50 us | 38.2 us | startup, ss_cold | extracted | met |
 | startup_alive | at least 0.5 uA | 0.718 uA | startup, ss_cold | extracted | met |
 | startup_cycle_settle | at most 50 us | 36.5 us | startup_cycle, ss_cold after 1 ms at 0 V (33.0 us at tt, 28.8 us at ff_hot) | extracted | met |
@@ -58,7 +58,7 @@ Every figure below comes from `make test`, which runs `signoff run signoff/savir
 | powerdown_settle | at most 50 us | 25.5 us | powerdown, ss_cold | extracted | met |
 | powerdown_alive | at least 0.5 uA | 0.718 uA | powerdown, ss_cold | extracted | met |
 | sink | spread at most 2% | 0.045% | sink, ss_cold | extracted | met |
-| iq | at most 8 uA | 5.19 uA | iq, tt | extracted | met |
+| iq | at most 8 uA | 5.18 uA | iq, tt | extracted | met |
 | stability | loop gain at most -3 dB | -9.08 dB | stability, ss_cold | extracted | met |
 | model | error at most 2% | 0.243% | model, ss_cold (0.221% at tt, 0.230% at ff_hot) | model against extracted | met |
 | model_gm (project's own) | gm error at most 0.25% | 0.060% | model, ss_cold (0.043% at tt, 0.054% at ff_hot) | model against extracted | met |
@@ -66,9 +66,9 @@ Every figure below comes from `make test`, which runs `signoff run signoff/savir
 | trim_gm_drift (project's own, after trim) | at most 8% | 1.43% | trim, tt (1.39% at ss_cold, 1.43% at ff_hot) | extracted | met |
 | trim_gm_drift_goal (project's own, after trim) | at most 1.5% | 1.43% | trim, tt | extracted | met (stretch) |
 
-The sizing tool predicts sigma/mean 0.830% for ISNK0 at tt on the schematic (`make sizing`), beside the 0.844% of the 200 samples above. The 200 fixed seeds fall on the devices in the order of the extracted netlists, so a layout change that renumbers the devices draws another sample: the drawn macro read 0.875% before the trim ladder, the core before it was drawn again 0.855%, and an earlier core 0.806% and then 0.888% for a move of its PMOS row alone. The gm drift rows moved from 2.7% to 1.3 to 1.5% when M1, M2 and the replica went to W/L 8 at L = 5.13 um, their self-cascodes to 16x, and R1's heads to 56% of R1. The design notes take the drift apart term by term. The first build's README reported the stretch mismatch row as met from 30 samples (0.79%). That run was too short to judge it, and 200 samples of the same circuit read 1.13%. The row is met now because the mirror and the M1/M2 array were resized with the sizing tool.
+The sizing tool predicts sigma/mean 0.830% for ISNK0 at tt on the schematic (`make sizing`), beside the 0.792% of the 200 samples above. The 200 fixed seeds fall on the devices in the order of the extracted netlists, so a layout change that renumbers the devices draws another sample: the build before the bank's timer reset read 0.844%, the drawn macro 0.875% before the trim ladder, the core before it was drawn again 0.855%, and an earlier core 0.806% and then 0.888% for a move of its PMOS row alone. The gm drift rows moved from 2.7% to 1.3 to 1.5% when M1, M2 and the replica went to W/L 8 at L = 5.13 um, their self-cascodes to 16x, and R1's heads to 56% of R1. The design notes take the drift apart term by term. The first build's README reported the stretch mismatch row as met from 30 samples (0.79%). That run was too short to judge it, and 200 samples of the same circuit read 1.13%. The row is met now because the mirror and the M1/M2 array were resized with the sizing tool.
 
-The powerdown bench also holds the powered-down state to two rows of the project's own: at the end of a 20 us PD hold every output carries at most 0.32 nA (limit 10 nA) and the supply 12.2 nA (limit 500 nA), both at ff_hot. The psrr bench holds the supply rejection of ISNK0 and ISRC0 into quiet loads to stretch rows of the project's own at every corner: at most -10 dB at 100 kHz (worst -15.0 dB, ISRC0 at ss_cold), -20 dB at 1 MHz (worst -21.7 dB, ISNK0 at ss_cold) and 0 dB at 10 MHz (worst -1.6 dB, ISRC0 at ss_cold). Above 1 MHz these figures rest on the routing couplings of 1 fF or more between top-level nets that `cells/savir_top.spice` carries, and the 10 MHz row was not measured on the macro's own extraction, which also holds smaller couplings of the output trunks to the bias lines. The stability bench's loop gain at tt, -9.19 dB, is checked against its known answer 1/(1 + ln 8) = -9.8 dB in `tests/test_benches.py`.
+The powerdown bench also holds the powered-down state to two rows of the project's own: at the end of a 20 us PD hold every output carries at most 0.32 nA (limit 10 nA) and the supply 12.2 nA (limit 500 nA), both at ff_hot. The psrr bench holds the supply rejection of ISNK0 and ISRC0 into quiet loads to stretch rows of the project's own at every corner: at most -10 dB at 100 kHz (worst -14.9 dB, ISRC0 at ss_cold), -20 dB at 1 MHz (worst -21.7 dB, ISNK0 at ss_cold) and 0 dB at 10 MHz (worst -1.7 dB, ISRC0 at ss_cold). Above 1 MHz these figures rest on the routing couplings of 1 fF or more between top-level nets that `cells/savir_top.spice` carries, and the 10 MHz row was not measured on the macro's own extraction, which also holds smaller couplings of the output trunks to the bias lines. The stability bench's loop gain at tt, -9.19 dB, is checked against its known answer 1/(1 + ln 8) = -9.8 dB in `tests/test_benches.py`.
 
 `signoff run signoff/savir_drawn.toml` checks the drawn cells. The five leaf cells and the macro savir_top pass DRC in KLayout and in Magic and match their schematic in Netgen, and the macro's LEF abstract passes its check.
 
